@@ -1,0 +1,55 @@
+BLOCKS := bias ldo vco outbuf mmd pfd cp loop_filter
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+CONFIG := signoff/pumice-tile.toml
+PYTHON ?= python3
+
+.PHONY: all setup netlists schematics rtl test check signoff lock-typical swaps plots clean
+
+all: netlists rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(MAKE) all
+
+netlists: $(NETLISTS)
+
+# xschem exits 10 after a good netlist, so the netlist itself is checked
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym cells/sym/*.sym) xschemrc
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	@rm -f $@
+	-@xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) $< >$@.log 2>&1
+	@grep -q '^\.ends' $@ || { cat $@.log; echo "no netlist for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+# the leaf cells are drawn by scripts; rerun after editing one
+schematics:
+	$(PYTHON) -m tools.schematics
+
+rtl: build/cosim/mash111_cosim.vvp build/cosim/settling_cosim.vvp
+
+build/cosim/mash111_cosim.vvp: rtl/mash111.sv benches/cosim/mash111_cosim.sv benches/cosim/build.sh
+	bash benches/cosim/build.sh build/cosim
+
+build/cosim/settling_cosim.vvp: benches/behavioural/settling_cosim.sv rtl/mash111.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s settling_cosim -o $@ $^
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+lock-typical: all
+	signoff sim $(CONFIG) loop --corner tt
+
+swaps: all
+	$(PYTHON) -m pumice.swaps
+
+plots: all
+	$(PYTHON) -m pumice.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* vco_tune: ring frequency at one band code and one control voltage
+.include corner.spice
+.include cells.spice
+
+.param band=7
+.param vtune=0.30
+.param tsettle=60n
+.param ncycles=30
+.param tstep={1e-12*min(8, floor(1e12/(50*1.7e9*1.12**band)))}
+.param tstop={tsettle + 1.4*ncycles/(1.5e9*1.12**band)}
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vreg vreg 0 0.5
+Iib vdd ibias {10u/rspread}
+Cwi ibias 0 {1f*wireload}
+Vmid mid_src 0 0.3
+Rmid mid_src vc_mid 100k
+Vtn tune_src 0 {vtune}
+Rtn tune_src vtune 10k
+
+* REFERENCE CLOCK AND BAND CODE
+Vclk clk_src 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
+Rclk clk_src ref_clk 1k
+Vb0 b0_src 0 {vdd*(band - 2*floor(band/2))}
+Vb1 b1_src 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Vb2 b2_src 0 {vdd*floor(band/4)}
+Rb0 b0_src band0 1k
+Rb1 b1_src band1 1k
+Rb2 b2_src band2 1k
+
+* OSCILLATOR AND OUTPUT BUFFER INPUT LOAD
+Xvco vtune band0 band1 band2 ref_clk vc_mid ibias ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd vss vco
+Vss vss 0 0
+Nla la ph0 vss vss nmos_lvt l=21n nfin=4
+Npla la ph0 vreg vreg pmos_lvt l=21n nfin=4
+Nlb lb phb0 vss vss nmos_lvt l=21n nfin=4
+Nplb lb phb0 vreg vreg pmos_lvt l=21n nfin=4
+Cwa ph0 0 {1f*wireload}
+Cwb phb0 0 {1f*wireload}
+
+.options method=trap
+.tran {tstep} {tstop} 0 {tstep}
+
+.meas tran t_first when v(ph0)=v(phb0) rise=1 td={tsettle}
+.meas tran t_last when v(ph0)=v(phb0) rise={ncycles+1} td={tsettle}
+.meas tran f_ghz param='ncycles/(t_last - t_first)/1e9'
+.meas tran i_vreg_a avg i(Vreg) from={tsettle} to={tstop}
+.meas tran i_vreg_ma param='-1e3*i_vreg_a'
+.meas tran vrs_v avg v(xvco.vrs) from={tsettle} to={tstop}
+
+.end

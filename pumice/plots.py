@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pumice.lock import phase_errors
+from pumice.measure import edges
+from pumice.spice import ROOT
+
+RUNS = ROOT / "build" / "signoff" / "pumice-tile" / "spec"
+IMAGES = ROOT / "doc" / "img"
+
+
+def tuning_curves(corner="tt"):
+    import matplotlib.pyplot as plt
+
+    path = RUNS / "model" / corner / "vco_table.csv"
+    table = np.loadtxt(path, delimiter=",", ndmin=2)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for band in range(1, table.shape[1]):
+        axes.plot(table[:, 0], table[:, band], marker=".", label=f"band {band - 1}")
+    axes.axvspan(0.15, 0.45, color="0.92", zorder=0)
+    axes.axhline(2.0, color="0.5", lw=0.8, ls="--")
+    axes.axhline(4.0, color="0.5", lw=0.8, ls="--")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Oscillator bands, schematic, {corner}", fontsize=10)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"tuning_{corner}.png")
+
+
+def lock_transient(corner="tt", vdd=0.7):
+    import matplotlib.pyplot as plt
+
+    data = np.loadtxt(RUNS / "loop" / corner / "runs" / "loop" / "loop.txt", ndmin=2)
+    t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    when, error, _ = phase_errors(edges(t, ref, vdd / 2), edges(t, div, vdd / 2), 4e-9)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
+    upper.plot(t * 1e9, vtune * 1e3, lw=0.6)
+    upper.set_ylabel("vtune (mV)")
+    lower.plot(when * 1e9, error * 1e12, ".", ms=2)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title(f"Transistor loop at 3.3 GHz (N = 13.2), schematic, {corner}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"lock_{corner}.png")
+
+
+def main(argv):
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    tuning_curves()
+    lock_transient()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

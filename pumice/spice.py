@@ -1,0 +1,185 @@
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FINISHED = "pumice run finished"
+
+# ngspice aborts with exit code 0, so the log is read for these as well; warnings of the operating
+# point's gmin stepping are not among them, since source stepping then takes over
+FAILURE_MARKERS = (
+    "simulation(s) aborted",
+    "Timestep too small",
+    "doAnalyses: ",
+    "Error:",
+    "ERROR:",
+    "error on line",
+    "Could not find",
+    "unknown subckt",
+    "no such vector",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands to a command bench, read from its environment."""
+
+    @classmethod
+    def from_limits(cls, name, folder, limits=ROOT / "signoff" / "pumice-tile.limits.toml"):
+        """A corner of the locked limits file, for runs made outside signoff (make targets)."""
+        import tomllib
+
+        corners = {entry["name"]: entry for entry in tomllib.loads(limits.read_text())["corner"]}
+        if name not in corners:
+            raise SimulationError(f"no corner {name} in {limits}")
+        entry = corners[name]
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+        params = "".join(f".param {key}={value}\n" for key, value in entry["params"].items())
+        header = folder / "header.spice"
+        header.write_text(f"* {name}\n.include {models}/7nm_{entry['process'].upper()}.pm\n"
+                          f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n{params}")
+        netlist = folder / "cells.spice"
+        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name,
+                   "SIGNOFF_VDD": str(entry["vdd"]), "SIGNOFF_TEMP": str(entry["temp"])}
+        environ.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in entry["params"].items()})
+        return cls(environ)
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not environ.get(key)]
+        if missing:
+            raise SimulationError("the bench runs under signoff, which sets " + ", ".join(missing))
+        self.name = environ["SIGNOFF_CORNER"]
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.rspread = float(environ.get("SIGNOFF_RSPREAD", "1"))
+        self.cspread = float(environ.get("SIGNOFF_CSPREAD", "1"))
+        self.wireload = float(environ.get("SIGNOFF_WIRELOAD", "1"))
+        seed = environ.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed.strip() else None
+
+
+def osdi_path():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+def set_param(text, name, value):
+    """Rewrite the deck's line `.param NAME=...`, which must exist exactly once."""
+    pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"deck has {len(found)} lines .param {name}=, expected one")
+    return pattern.sub(f".param {name}={value}", text)
+
+
+def read_values(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+class Runner:
+    """Runs ngspice decks in folders of their own beside the corner's header and netlist."""
+
+    def __init__(self, corner, jobs=2, timeout_s=3600):
+        self.corner = corner
+        self.jobs = jobs
+        self.timeout_s = timeout_s
+        self.cpu_s = 0.0
+        self.base = corner.folder / "runs"
+        self.base.mkdir(parents=True, exist_ok=True)
+        self.inputs = {
+            "corner.spice": corner.header.read_text(),
+            "cells.spice": corner.netlist.read_text(),
+            "top.spice": (ROOT / "spice" / "pumice_tile.sp").read_text(),
+        }
+
+    def run(self, name, deck, extra_files=None, netlist_edit=None):
+        folder = self.base / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")
+        files = {**self.inputs, **(extra_files or {})}
+        if netlist_edit is not None:
+            files["cells.spice"] = netlist_edit(files["cells.spice"])
+        for file_name, content in files.items():
+            if isinstance(content, Path):
+                shutil.copyfile(content, folder / file_name)
+            else:
+                (folder / file_name).write_text(content)
+        (folder / "deck.sp").write_text(deck)
+        log_path = folder / "run.log"
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            started = time.monotonic()
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() - started > self.timeout_s:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    raise SimulationError(f"{name}: ngspice passed {self.timeout_s} s")
+                time.sleep(0.05)
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu_s += cpu
+        text = log_path.read_text(errors="replace")
+        problems = [marker for marker in FAILURE_MARKERS if marker in text]
+        if os.waitstatus_to_exitcode(status) != 0 or problems or FINISHED not in text:
+            tail = "\n".join(text.splitlines()[-15:])
+            raise SimulationError(f"{name}: ngspice failed ({', '.join(problems) or 'no finish line'})"
+                                  f" in {folder}\n{tail}")
+        return Result(name, folder, text, cpu)
+
+    def run_many(self, jobs):
+        """jobs: list of (name, deck) or (name, deck, extra_files)."""
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(self.run, *job) for job in jobs]
+            return [future.result() for future in futures]
+
+
+class Result:
+    def __init__(self, name, folder, log, cpu_s):
+        self.name = name
+        self.folder = folder
+        self.log = log
+        self.cpu_s = cpu_s
+        self.values = read_values(log)
+
+    def value(self, key):
+        if key not in self.values:
+            raise SimulationError(f"{self.name}: the log has no value {key}")
+        return self.values[key]
+
+    def table(self, file_name):
+        """Columns of a wrdata file, with ngspice's repeated scale columns dropped."""
+        import numpy as np
+
+        path = self.folder / file_name
+        if not path.exists():
+            raise SimulationError(f"{self.name}: {file_name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.size == 0:
+            raise SimulationError(f"{self.name}: {file_name} is empty")
+        return data

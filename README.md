@@ -1,0 +1,45 @@
+# pumice-tile
+
+pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-core accelerator. It multiplies a 250 MHz reference to 2.0 to 4.0 GHz on the ASAP7 predictive FinFET kit (low-threshold devices) at 0.7 V ±5% from -40 to 110 °C. A regulator gives the ring oscillator its own 0.50 V rail, and a current-steering charge pump with a servoed dummy branch keeps UP and DN matched across the control range. The analog blocks are transistor schematics in xschem with hand-written SPICE above them, and the MASH modulator is SystemVerilog that runs inside the transistor loop through ngspice's d_cosim.
+
+```
+ ref_clk ──►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────┐ vtune ┌─────────────────────┐   ┌────────┐
+            │ pfd ├──────►│ cp, trim ├──────►│ 3rd-order├──────►│ V-to-I, 4-stage ring├──►│ outbuf ├──► clk_out
+        ┌──►└─────┘       │ + servo  │       │ filter,  │       │ 3-bit cap bank      │   └───┬────┘
+        │                 └────▲─────┘       │ ctrim    │       └─────────▲───────────┘       │ clk_mmd
+        │ div_clk              │ trim, force └──────────┘                 │ vreg, band        │
+        │   ┌──────────────────┴────────────────────────────┐       ┌─────┴─────┐             │
+        └───┤ mmd 4..31 (TSPC 2/3 cells) ◄── p[4:0] ── MASH ◄┤       │ ldo, bias │◄── iref     │
+            └──────────────────────────────────────▲────────┘       └───────────┘             │
+                                                   └──────────────────────────────────────────┘
+```
+
+## Results
+
+@RESULTS@
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice 45, xschem, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+On a fresh machine:
+
+```
+make setup     # Python packages, block netlists from the schematics, the MASH and settling images
+make check     # pytest, then signoff run signoff/pumice-tile.toml over every bench and corner
+```
+
+`make lock-typical` runs the closed loop alone at tt. `make swaps` repeats the behavioural-to-transistor swap sequence at tt and rewrites doc/swaps.md, and `make plots` redraws the PNG files in doc/img from the last sign-off run.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, one block a file, with the project's FinFET symbols in cells/sym |
+| spice/ | the analog top level, pumice_tile |
+| rtl/ | SystemVerilog logic (the MASH modulator) |
+| benches/ | ngspice benches of each block and of the loop; behavioural stand-ins in benches/behavioural, the d_cosim wrapper in benches/cosim |
+| pumice/ | bench scripts that signoff runs, lock judgement, measurement code, the MASH reference |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases; inputs the project writes are in tests/cases |
+| doc/ | datasheet, design review, swap record, failure notes, plots |
