@@ -21,11 +21,9 @@ Iload vreg 0 {iload}
 Cwreg vreg 0 {1f*wireload}
 
 .options method=trap
-.tran 10p 100n 0 10p
 
 .control
-run
-
+tran 10p 100n 0 10p
 * last two ripple cycles
 meas tran vreg_max max v(vreg) from=60n to=100n
 meas tran vreg_min min v(vreg) from=60n to=100n

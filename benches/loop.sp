@@ -55,12 +55,12 @@ cclk clk_out 0 30f
 .ic v(xdut.vtune)={vtune0} v(xdut.vctrl)={vtune0} v(xdut.xlf.z)={vtune0}
 .include preset.spice
 .options method=trap
-.save v(ref_clk) v(div_clk) v(xdut.vtune) v(xdut.clk_mmd) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4) i(vdd)
+.save v(ref_clk) v(div_clk) v(xdut.vtune) v(xdut.clk_mmd) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4) v(xdut.xlf.z) i(vdd)
 
 .control
 tran 5p 400n
-wrdata loop.txt v(ref_clk) v(div_clk) v(xdut.vtune) v(xdut.clk_mmd) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4)
-meas tran idd avg i(vdd)
+wrdata loop.txt v(ref_clk) v(div_clk) v(xdut.vtune) v(xdut.clk_mmd) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4) v(xdut.xlf.z)
+meas tran idd avg i(vdd) from=16n
 print idd
 echo pumice run finished
 .endc

@@ -79,10 +79,10 @@ Cmod modout 0 1f
 
 * A 2 ps step, because 5 ps steps stopped on a collapsed time step at 0.55 ns.
 .options method=trap
-.tran 2p {tstop} 0 2p
+.csparam stop={tstop}
 
 .control
-run
+tran 2p $&stop 0 2p
 wrdata mmd_counts.txt v(clk_in) v(div_clk) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4)
 .endc
 .end

@@ -33,10 +33,10 @@ Cmod modout 0 1f
 
 * A 2 ps step, because 5 ps steps stopped this divider on a collapsed time step.
 .options method=trap
-.tran 2p {tsweep} 0 2p
+.csparam stop={tsweep}
 
 .control
-run
+tran 2p $&stop 0 2p
 let half = 0.5*v(vdd)[0]
 let phprev = -1
 let fmax = 0

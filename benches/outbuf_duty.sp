@@ -42,13 +42,14 @@ Cout clk_out 0 30f
 Cmmd clk_mmd 0 {3f + 1f*wireload}
 
 .options method=trap
-.tran {tstep} {tstop} 0 {tstep}
+.csparam step={tstep}
+.csparam stop={tstop}
 
 .csparam tset={tsettle}
 .csparam vsup={vdd}
 
 .control
-run
+tran $&step $&stop 0 $&step
 let lo = 0.2*vsup
 let hi = 0.8*vsup
 let mid = 0.5*vsup

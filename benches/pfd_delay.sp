@@ -24,14 +24,13 @@ Cdn dn 0 2f
 Cdnb dnb 0 2f
 
 .options method=trap
-.tran 2p 5.6n 0 2p
 
 .control
 set maxerr = 0
 foreach off 0 -20 -10 -5 -2 2 5 10 20
   alterparam offset_ps = $off
   reset
-  run
+  tran 2p 5.6n 0 2p
   let half = 0.5*v(vdd)[0]
   meas tran tur when v(up)=$&half rise=2
   meas tran tuf when v(up)=$&half fall=2
@@ -65,5 +64,6 @@ foreach off 0 -20 -10 -5 -2 2 5 10 20
   end
 end
 echo "net_width_error_ps = $maxerr"
+echo pumice run finished
 .endc
 .end

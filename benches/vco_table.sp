@@ -3,7 +3,7 @@ pumice-tile oscillator table, one band, vtune 0.10 to 0.50 V in 50 mV steps
 .include cells.spice
 
 .param band=7
-.param tstep={1e-12*min(5, floor(1e12/(50*1.7e9*1.12**band)))}
+.param tstep={1e-12*min(4, floor(1e12/(60*1.7e9*1.12**band)))}
 
 * Control voltage steps every 14 ns after the reference has settled, each measured over ten cycles from 6 ns into the step
 * SUPPLIES AND BIAS
@@ -37,7 +37,7 @@ Cwa ph0 0 {1f*wireload}
 Cwb phb0 0 {1f*wireload}
 
 .options method=trap
-.tran {tstep} 186n 0 {tstep}
+.csparam step={tstep}
 .meas tran i_vreg_a avg i(Vreg) from=60n to=70n
 .meas tran preset_xs find v(xvco.xs) at=60n
 .meas tran preset_g find v(xvco.g) at=60n
@@ -73,7 +73,7 @@ Cwb phb0 0 {1f*wireload}
 .meas tran f_ghz_8 param='10/(tb8 - ta8)/1e9'
 
 .control
-run
+tran $&step 186n 0 $&step
 echo pumice run finished
 .endc
 .end

@@ -46,14 +46,14 @@ Cwa ph0 0 {1f*wireload}
 Cwb phb0 0 {1f*wireload}
 
 .options method=trap
-.tran {tstep} {tsettle+6*thold} 0 {tstep}
+.csparam step={tstep}
+.csparam stop={tsettle+6*thold}
 
 .csparam tset={tsettle}
 .csparam th={thold}
 
 .control
-run
-
+tran $&step $&stop 0 $&step
 * RING CURRENT OVER THE LAST 2.5 NS OF EACH LEVEL
 let ilist = vector(7)
 let k = 0

@@ -115,3 +115,20 @@ project yet; every case without one is on ``signoff/pending``.
      - transistor divider count bench across 8→7, 6→14, 15→16, 16→15, 14→4 and 5→19
        (benches/mmd_counts.sp with benches/mmd_counts.py); 7→8 and modulus 31 not reached yet
      - yes, in part
+
+Changes found during the first design
+-------------------------------------
+
+These changed the plan while the blocks were drawn. They have not had a review of their own yet.
+
+- The pump's servo acts on the pump's own UP and DN devices between pulses rather than on a separate replica.
+  With a 15 mV offset per device, a separate replica and the main pair form four independent groups, and a
+  replica servo then does no better than plain mirrors.
+- Sixteen trim codes cannot span 2.5:1 in steps of 5% or less (1.05^15 = 2.08). The pump keeps the 2.5:1
+  range with binary weighting, so the steps run from 10% at the lowest code to 4% at the highest.
+- The V-to-I runs from vdd, not vreg. A gate input at vtune = 0.45 V and a PMOS source-gate voltage do not fit
+  under 0.5 V.
+- With the fixed ring current following C and the tuning current following 1/R, the span S − 1 scales as
+  1/(rspread × cspread), that is ×0.69 at ss and ×1.56 at ff, so S cannot stay within 1.25 to 1.45 at both.
+- The ring runs at 0.25 to 0.37 mA against the 5 mA the plan budgeted, which leaves the ring's phase noise
+  unestimated and at risk until the noise budget exists.

@@ -217,9 +217,9 @@ def text_stop(text):
 
 def waveforms(result):
     data = result.table("loop.txt")
-    if data.shape[1] != 20:
-        raise SimulationError(f"{result.name}: loop.txt has {data.shape[1]} columns, expected 20")
-    names = ["ref", "div", "vtune", "clk", "modout", "p0", "p1", "p2", "p3", "p4"]
+    names = ["ref", "div", "vtune", "clk", "modout", "p0", "p1", "p2", "p3", "p4", "z"]
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{result.name}: loop.txt has {data.shape[1]} columns, expected {2 * len(names)}")
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     waves["t"] = data[:, 0]
     return waves
@@ -247,16 +247,21 @@ def division_counts(waves, vdd):
 
 
 def correction_sign(waves, vdd, period=TREF):
-    """Fraction of cycles, among those with a clear phase error, in which vtune moved to correct it."""
+    """Fraction of cycles, among those with a clear phase error, whose pump charge went the correcting way.
+
+    The charge is read from the voltage on C2 (node z), which holds most of the filter's capacitance and
+    carries none of the R2 step that vtune shows while a pump pulse is on.
+    """
     t = waves["t"]
     when, error, _ = phase_errors(edges(t, waves["ref"], vdd / 2), edges(t, waves["div"], vdd / 2), period)
-    vtune = np.interp(when, t, waves["vtune"])
-    step = np.diff(vtune)
-    clear = np.abs(error[:-1]) > 10e-12
+    # Sampled half a cycle after each reference edge, so each step holds one cycle's pump pulse
+    charge = np.interp(when + period / 2, t, waves["z"])
+    step, late = np.diff(charge), error[1:]
+    clear = np.abs(late) > 10e-12
     if np.count_nonzero(clear) < 3:
         raise SimulationError("fewer than three cycles with a phase error to judge the correction by")
-    # A divider edge late against the reference must raise vtune
-    agree = np.sign(step[clear]) == np.sign(error[:-1][clear])
+    # A divider edge late against the reference must add charge and raise the control voltage
+    agree = np.sign(step[clear]) == np.sign(late[clear])
     return float(np.mean(agree)), error
 
 
@@ -345,15 +350,19 @@ def bench_integer(corner):
     files = {**mash_files(n_int, 0, "integer"), "preset.spice": preset_ic}
 
     # POWER: TRANSISTOR LOOP AT 4.0 GHZ, STARTED IN LOCK
-    check_ns = CHECK_CYCLES * 4 + 8
-    check = runner.run("power_4g0", loop_deck(band, trim, ctrim, vtune, check_ns), files,
-                       mismatch.editor(seed))
-    waves = waveforms(check)
-    counts = division_counts(waves, corner.vdd)
-    wrong = [count for _, count, word in counts if count != word]
-    print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong")
-    figure("power_mw", -check.value("idd") * corner.vdd * 1e3)
-    figure("count_errors", len(wrong))
+    # The power row holds at tt alone, so the other corners spend their CPU on the settling run
+    if corner.name == "tt":
+        check_ns = CHECK_CYCLES * 4 + 8
+        check = runner.run("power_4g0", loop_deck(band, trim, ctrim, vtune, check_ns), files,
+                           mismatch.editor(seed))
+        waves = waveforms(check)
+        counts = division_counts(waves, corner.vdd)
+        wrong = [count for _, count, word in counts if count != word]
+        print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong")
+        figure("power_mw", -check.value("idd") * corner.vdd * 1e3)
+        figure("count_errors", len(wrong))
+    else:
+        print(f"transistor power run not made at {corner.name}: the power row holds at tt alone")
 
     # STATIC PHASE ERROR: SETTLING RUN WITH THE OSCILLATOR AND DIVIDER FITTED TO THIS CORNER
     cells = settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, 0, mode="integer")

@@ -11,10 +11,10 @@ RUNS = ROOT / "build" / "signoff" / "pumice-tile" / "spec"
 IMAGES = ROOT / "doc" / "img"
 
 
-def tuning_curves(corner="tt"):
+def tuning_curves(runs, corner="tt"):
     import matplotlib.pyplot as plt
 
-    path = RUNS / "model" / corner / "vco_table.csv"
+    path = runs / "model" / corner / "vco_table.csv"
     table = np.loadtxt(path, delimiter=",", ndmin=2)
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band in range(1, table.shape[1]):
@@ -30,10 +30,10 @@ def tuning_curves(corner="tt"):
     figure.savefig(IMAGES / f"tuning_{corner}.png")
 
 
-def lock_transient(corner="tt", vdd=0.7):
+def lock_transient(runs, corner="tt", vdd=0.7):
     import matplotlib.pyplot as plt
 
-    data = np.loadtxt(RUNS / "loop" / corner / "runs" / "loop" / "loop.txt", ndmin=2)
+    data = np.loadtxt(runs / "loop" / corner / "runs" / "settle" / "loop.txt", ndmin=2)
     t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     when, error, _ = phase_errors(edges(t, ref, vdd / 2), edges(t, div, vdd / 2), 4e-9)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
@@ -42,15 +42,17 @@ def lock_transient(corner="tt", vdd=0.7):
     lower.plot(when * 1e9, error * 1e12, ".", ms=2)
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"Transistor loop at 3.3 GHz (N = 13.2), schematic, {corner}", fontsize=10)
+    upper.set_title(f"Loop settling run at 3.3 GHz (N = 13.2), {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(IMAGES / f"lock_{corner}.png")
 
 
 def main(argv):
+    """Redraw the plots from a sign-off run's folder (default: this tree's last signoff run)."""
+    runs = Path(argv[1]) if len(argv) > 1 else RUNS
     IMAGES.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
+    tuning_curves(runs)
+    lock_transient(runs)
     return 0
 
 

@@ -173,7 +173,7 @@ class Result:
         return self.values[key]
 
     def table(self, file_name):
-        """Columns of a wrdata file, with ngspice's repeated scale columns dropped."""
+        """Columns of a wrdata file, one row a time point."""
         import numpy as np
 
         path = self.folder / file_name
@@ -182,4 +182,6 @@ class Result:
         data = np.loadtxt(path, ndmin=2)
         if data.size == 0:
             raise SimulationError(f"{self.name}: {file_name} is empty")
-        return data
+        # ngspice writes a breakpoint's time twice; the later sample stands
+        keep = np.append(np.diff(data[:, 0]) > 0, True)
+        return data[keep]

@@ -50,10 +50,16 @@ def run_stage(runner, index, swapped):
     corner = runner.corner
     fractional = "mmd" in swapped
     n_int, frac = bench.LOOP_CHANNEL if fractional else (BEHAVIOURAL_N, 0)
+    netlist = stage_netlist(swapped)
     band, vtune, preset = 3, 0.30, ""
     if "vco" in swapped:
-        band, vtune, _, preset = bench.preset_codes(runner, bench.FREF * (n_int + frac / 65536))
-    files = {"cells.spice": stage_netlist(swapped), "preset.spice": preset,
+        parts = Runner(corner, jobs=2)
+        parts.base = runner.base / f"stage{index}_presets"
+        parts.base.mkdir(parents=True, exist_ok=True)
+        parts.inputs["cells.spice"] = netlist
+        band, vtune, _, preset = bench.preset_codes(parts, bench.FREF * (n_int + frac / 65536))
+        runner.cpu_s += parts.cpu_s
+    files = {"cells.spice": netlist, "preset.spice": preset,
              **bench.mash_files(n_int, frac, "fractional" if fractional else "integer")}
     ratio = f"{n_int + frac / 65536:.4f}"
     if "vco" not in swapped:

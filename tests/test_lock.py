@@ -138,21 +138,24 @@ def test_division_count_error_is_seen():
 
 
 def test_correction_sign_follows_phase():
-    t, ref, div, _ = record(lag=lambda k: 40e-12 * (-1) ** k)
-    # vtune steps up half a cycle after a late divider edge and down after an early one
+    t, ref, div, vtune = record(lag=lambda k: 40e-12 * (-1) ** k)
+    # each cycle's pump charge lands at its reference edge, up after a late divider edge
     signs = np.array([(-1) ** k for k in range(80)])
-    cycle = np.floor((t - TREF / 2) / TREF).astype(int)
+    pulses = np.searchsorted(TREF * np.arange(1, 81), t)
     climb = np.concatenate([[0], np.cumsum(signs)])
-    waves = {"t": t, "ref": ref, "div": div, "vtune": 0.3 + 1e-4 * climb[np.clip(cycle, 0, 79)]}
+    waves = {"t": t, "ref": ref, "div": div, "vtune": vtune, "z": 0.3 + 1e-4 * climb[pulses]}
     agree, error = correction_sign(waves, VDD)
     assert agree == pytest.approx(1.0)
     assert error[0] == pytest.approx(40e-12, abs=0.5e-12)
-    waves["vtune"] = 0.6 - waves["vtune"]
+    waves["z"] = 0.6 - waves["z"]
     agree, _ = correction_sign(waves, VDD)
     assert agree == pytest.approx(0.0)
+    waves["z"] = 0.3 + 1e-4 * climb[np.clip(pulses - 1, 0, 80)]      # one cycle late: no longer follows
+    agree, _ = correction_sign(waves, VDD)
+    assert agree < 0.1
 
 
 def test_correction_needs_phase_errors():
     t, ref, div, vtune = record(lag=lambda k: 0.0)
     with pytest.raises(Exception, match="fewer than three cycles"):
-        correction_sign({"t": t, "ref": ref, "div": div, "vtune": vtune}, VDD)
+        correction_sign({"t": t, "ref": ref, "div": div, "vtune": vtune, "z": vtune}, VDD)

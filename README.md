@@ -18,6 +18,12 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 @RESULTS@
 
+## How the loop is verified
+
+A whole lock run on transistors costs about 17 CPU seconds per simulated nanosecond at tt, so the 600 ns that the loop needs to settle would take close to three hours a corner. The loop and integer benches therefore use the specification's two-run form. The check run puts every block on transistors, with the MASH in d_cosim, starts from the preset band, vtune and reference voltages, and runs ten reference cycles. It passes when every division counts the word that the divider loaded for it and the pump charge of at least three quarters of the cycles with a clear phase error goes the correcting way. The settling run keeps the PFD, pump, filter, bias and regulator on transistors, replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table and to the divider's load timing, and runs 600 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV. loop.locked is 1 only when both runs pass.
+
+Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice 45, xschem, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -1,0 +1,58 @@
+# pumice-tile datasheet
+
+pumice-tile is a fractional-N charge-pump PLL for one tile of a many-core accelerator. A 250 MHz reference is multiplied by 8.0 to 16.0 to give 2.0 to 4.0 GHz. The ring oscillator runs from its own 0.50 V regulator, its band is chosen from a 3-bit capacitor bank, and the MASH 1-1-1 modulator sets the divider's modulus every reference cycle. Every figure here comes from schematic netlists (no layout exists yet) and names the bench and corner that made it. Figures from the sign-off run are in the README's table.
+
+## Operation
+
+The reference and the divided clock meet in a NAND-reset tri-state PFD. Its UP and DN pulses steer a 20 µA pump current either into the loop filter or into a dummy node, and the pump never switches its sources off. Between pulses both currents flow into the dummy node, where an amplifier with complementary input pairs compares the dummy node with vctrl and sets the DN sink's gate through a sample switch. The servo equalises DN against UP on the pump's own devices, so threshold mismatch in the sources does not appear as a static phase error. A 2 pF hold capacitor keeps the DN gate still while a pulse is on.
+
+The third-order passive filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF) drives a V-to-I whose fixed part comes from a switched-capacitor reference of the bank's capacitor type, so a band's centre follows the capacitor spread. The tuning part is (vtune − vc_mid)/18.6 kΩ. The four-stage pseudo-differential ring feeds an output buffer that restores the swing to vdd, gates clk_out glitch-free with en, and always drives the divider.
+
+The divider has four TSPC 2/3 cells with an OR extension and divides by 4 to 31. The word loads on modout, and the extension is decoded from the same word on the same edge. A bypassed cell is held at the state a running cell has at that edge, so crossing 7/8 or 15/16 divides correctly on the first cycle. The word loaded at one modout edge sets the division after the current one, and the MASH is clocked by div_clk, one divider clock after modout.
+
+## Ports of the analog top level (spice/pumice_tile.sp)
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | in | 250 MHz reference, vdd swing |
+| iref | in | 10 µA bias current from the chip (VBG/R, scales as 1/rspread) |
+| en_bias, en_ldo | in | enables of the bias block and the regulator |
+| en_clk | in | glitch-free gate of clk_out; clk_mmd always runs |
+| rc_start, rc_done | in, out | replica RC timer: start (held discharged while high) and done |
+| band0 to band2 | in | oscillator band, decoded to seven thermometer capacitors |
+| trim0 to trim3 | in | pump current trim, 10 + code units of 1.11 µA, 20 µA at code 8 |
+| force0, force1 | in | band search: 01, 10, 11 force vctrl to vc_lo, vc_mid, vc_hi |
+| ctrim0 to ctrim2 | in | filter capacitor trim, C = Cnom × (0.72 + 0.15 × code), code 2 nominal |
+| p0 to p4 | in | divider modulus, 4 to 31, loaded on modout |
+| clk_out | out | tile clock, drives 30 fF |
+| div_clk, modout | out | divided clock (to the PFD and the MASH) and the divider's load strobe |
+| vdd, vss | supply | 0.7 V ±5% |
+
+## Blocks
+
+Each figure was made by the named bench, run on its own outside CI during design at the corners listed. A missing corner was not run.
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| pfd | reset pulse at zero phase error (ps) | 59.7 | 78.9 | 46.8 | benches/pfd_delay.sp |
+| pfd | UP against DN delay (ps) | −0.08 | −0.07 | −0.10 | benches/pfd_delay.sp |
+| cp | I_up / I_dn at vctrl 0.30 V, code 8 (µA) | 20.01 / 20.20 | 16.53 / 16.35 | 25.23 / 25.05 | benches/cp_pulse.sp |
+| cp | UP switching delay, UP current edge 10-90% (ps) | 7.1, 1.8 | 9.8, 3.4 | 5.2, 1.7 | benches/cp_pulse.sp |
+| bias | vref_ldo / vc_lo / vc_mid / vc_hi (mV) | 250.2 / 200.1 / 300.2 / 400.3 | 247.7 / 198.1 / 297.2 / 396.3 | 252.6 / 202.1 / 303.2 / 404.2 | benches/bias_taps.sp |
+| bias | replica RC timer (ns) | 261.9 | 373.6 | 168.8 | benches/bias_rctimer.sp |
+| ldo | vreg at 0.1 / 6 mA (V) | 0.5024 / 0.4943 | 0.5065 / 0.4890 | 0.5010 / 0.4960 | benches/ldo_load.sp |
+| ldo | phase margin at 0.1 / 6 mA (deg) | 82.6 / 71.9 | 95.2 / 92.1 | 63.1 / 58.6 | benches/ldo_ac.sp |
+| ldo | supply rejection at 50 MHz, worst load (dB), 20 mV below vdd | 29.9 | 22.9 | 33.3 | benches/ldo_ac.sp |
+| loop_filter | zero, code 2 (MHz) | 1.11 | 0.76 | 1.74 | benches/loop_filter_ac.sp |
+| vco | band 7 at vtune 0.15 / 0.30 / 0.45 (GHz) | 3.597 / 4.230 / 4.737 | | | benches/vco_tune.sp |
+| vco | band 7 at vtune 0.45 (GHz), 120 ns settle | | 3.769 | 5.597 | benches/vco_tune.sp |
+| vco | band 0 at vtune 0.15 (GHz) | 1.561 | 1.674 | 1.593 | benches/vco_tune.sp |
+| vco | supply sensitivity at band 7, vtune 0.45 (%/10 mV of vreg) | 1.81 | | | benches/vco_supply.sp |
+| vco | V-to-I local gain against its average, 0.15 to 0.45 V | ±18% | | | benches/vco_vtoi.sp |
+| outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
+| mmd | division counts checked across 8→7, 15→16, 16→15, 14→4, 5→19 | 21, no error | | | benches/mmd_counts.sp, benches/mmd_counts.py |
+| mmd | highest input frequency at modulus 16 (GHz) | | ≥ 9.72 (end of the sweep) | | benches/mmd_fmax.sp |
+
+## Limits not met yet
+
+The oscillator's top band reaches only 3.77 GHz at ss, its V-to-I gain varies by ±18% against ±7% planned, and the frequency of band 7 moves by −8.5% at rspread = cspread = 1.2 against ±5% planned, since about a third of each ring node's capacitance is transistor capacitance that does not follow cspread. The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps. The regulator takes about 0.48 mA of its own, mostly the divider that also serves as its minimum load. Mismatch runs of the PFD and the divider, the corner crossings, the phase-domain model, the logic other than the MASH, and the wire-load doubling are not run yet. signoff/pending lists each of these.
