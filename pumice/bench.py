@@ -59,6 +59,12 @@ def vco_table(runner, bands=BANDS, settled=None):
     template = deck("vco_table.sp")
     results = runner.run_many([(f"vco_band{band}", with_params(template, band=band)) for band in bands])
     table = np.array([[result.value(f"f_ghz_{k}") for k in range(len(VTUNE_STEPS))] for result in results])
+    # A ring that does not oscillate cleanly gives crossings of noise, so every band must rise step by step
+    for band, row in zip(bands, table):
+        if not np.all(np.diff(row) > 0):
+            listed = " ".join(f"{f:.3f}" for f in row)
+            raise SimulationError(f"band {band} does not rise with vtune ({listed} GHz): the ring is not "
+                                  "oscillating cleanly, so no table is taken")
     if settled is not None:
         settled.update({node: results[-1].value(f"preset_{node}") for node in REFERENCE_NODES})
     return np.array(VTUNE_STEPS), table
@@ -200,23 +206,57 @@ def without_subcircuits(netlist, names):
     return "\n".join(kept) + "\n"
 
 
+OP_FAILURES = ("Transient op failed", "could not be simulated", "initial timepoint")
+RAMP_NS = 8
+
+
+def op_failed(runner, name):
+    log = runner.base / name / "run.log"
+    return log.exists() and any(marker in log.read_text(errors="replace") for marker in OP_FAILURES)
+
+
+def ramped(text):
+    """The same run with vdd ramped up over 1 ns from zero, whose operating point is trivial, and RAMP_NS longer."""
+    if "vdd vdd 0 {vdd}" not in text:
+        raise SimulationError("deck has no plain vdd source to ramp")
+    text = text.replace("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 1n {vdd})")
+    stop = float(text_stop(text).rstrip("n"))
+    return with_tran(text, re.search(r"^tran\s+(\S+)", text, re.MULTILINE).group(1), f"{stop + RAMP_NS:g}n")
+
+
+def run_loop(runner, name, text, files, netlist_edit=None):
+    """A loop run, from the operating point or, where that does not converge, from a supply ramp.
+
+    Returns the result and the time from which its waveforms are judged. Each fallback is fixed, so a
+    deck always takes the same path.
+    """
+    try:
+        return runner.run(name, text, files, netlist_edit), 0.0
+    except SimulationError:
+        if not op_failed(runner, name):
+            raise
+        print(f"{name}: the operating point did not converge, so the run starts from a supply ramp")
+        return runner.run(name, ramped(text), files, netlist_edit), RAMP_NS * 1e-9
+
+
 def run_settling(runner, name, text, files, netlist_edit=None):
     """A settling run, repeated once at a 2 ps step where the 5 ps step collapses at a bridge's edge."""
     try:
-        return runner.run(name, text, files, netlist_edit)
+        return run_loop(runner, name, text, files, netlist_edit)
     except SimulationError as error:
-        if "Timestep too small" not in str(error):
+        if "Timestep too small" not in str(error) or op_failed(runner, name):
             raise
         print(f"{name}: time step collapsed at 5 ps, repeated at 2 ps")
-        return runner.run(name, with_tran(text, "2p", text_stop(text)), files, netlist_edit)
+        return run_loop(runner, name, with_tran(text, "2p", text_stop(text)), files, netlist_edit)
 
 
 def text_stop(text):
     return re.search(r"^tran\s+\S+\s+(\S+)", text, re.MULTILINE).group(1)
 
 
-def waveforms(result):
+def waveforms(result, start=0.0):
     data = result.table("loop.txt")
+    data = data[data[:, 0] >= start]
     names = ["ref", "div", "vtune", "clk", "modout", "p0", "p1", "p2", "p3", "p4", "z"]
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{result.name}: loop.txt has {data.shape[1]} columns, expected {2 * len(names)}")
@@ -303,8 +343,8 @@ def bench_loop(corner):
 
     # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
     check_ns = CHECK_CYCLES * 4 + 8
-    check = runner.run("check", loop_deck(band, trim, ctrim, vtune, check_ns), files)
-    waves = waveforms(check)
+    check, start = run_loop(runner, "check", loop_deck(band, trim, ctrim, vtune, check_ns), files)
+    waves = waveforms(check, start)
     counts = division_counts(waves, corner.vdd)
     wrong = [(when, count, word) for when, count, word in counts if count != word]
     for when, count, word in wrong:
@@ -328,8 +368,8 @@ def bench_loop(corner):
         print(f"settling run: oscillator and divider behavioural, fitted to band {band} at {corner.name}")
         cells = settling_files(runner.inputs["cells.spice"], vtunes, table[0], n_int, frac)
         text = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step="5p")
-    settle = run_settling(runner, "settle", text, {**files, **cells})
-    settled = waveforms(settle)
+    settle, start = run_settling(runner, "settle", text, {**files, **cells})
+    settled = waveforms(settle, start)
     verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
     print(f"settling run: {verdict.reason}")
     figure("settle_locked", 1 if verdict.locked else 0)
@@ -353,9 +393,9 @@ def bench_integer(corner):
     # The power row holds at tt alone, so the other corners spend their CPU on the settling run
     if corner.name == "tt":
         check_ns = CHECK_CYCLES * 4 + 8
-        check = runner.run("power_4g0", loop_deck(band, trim, ctrim, vtune, check_ns), files,
-                           mismatch.editor(seed))
-        waves = waveforms(check)
+        check, start = run_loop(runner, "power_4g0", loop_deck(band, trim, ctrim, vtune, check_ns), files,
+                                mismatch.editor(seed))
+        waves = waveforms(check, start)
         counts = division_counts(waves, corner.vdd)
         wrong = [count for _, count, word in counts if count != word]
         print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong")
@@ -366,9 +406,10 @@ def bench_integer(corner):
 
     # STATIC PHASE ERROR: SETTLING RUN WITH THE OSCILLATOR AND DIVIDER FITTED TO THIS CORNER
     cells = settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, 0, mode="integer")
-    settle = run_settling(runner, "settle_4g0", loop_deck(band, trim, ctrim, vtune, INTEGER_RUN_NS, step="5p"),
-                          {**files, **cells}, mismatch.editor(seed))
-    settled = waveforms(settle)
+    settle, start = run_settling(runner, "settle_4g0",
+                                 loop_deck(band, trim, ctrim, vtune, INTEGER_RUN_NS, step="5p"),
+                                 {**files, **cells}, mismatch.editor(seed))
+    settled = waveforms(settle, start)
     verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
     print(f"settling run: {verdict.reason}")
     if verdict.locked:

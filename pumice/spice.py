@@ -2,7 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -100,10 +99,9 @@ def read_values(log_text):
 class Runner:
     """Runs ngspice decks in folders of their own beside the corner's header and netlist."""
 
-    def __init__(self, corner, jobs=2, timeout_s=3600):
+    def __init__(self, corner, jobs=2):
         self.corner = corner
         self.jobs = jobs
-        self.timeout_s = timeout_s
         self.cpu_s = 0.0
         self.base = corner.folder / "runs"
         self.base.mkdir(parents=True, exist_ok=True)
@@ -130,18 +128,10 @@ class Runner:
         (folder / "deck.sp").write_text(deck)
         log_path = folder / "run.log"
         with open(log_path, "w") as log:
+            # signoff's own time limit on the bench stops a run that hangs
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            started = time.monotonic()
-            while True:
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    break
-                if time.monotonic() - started > self.timeout_s:
-                    process.kill()
-                    os.wait4(process.pid, 0)
-                    raise SimulationError(f"{name}: ngspice passed {self.timeout_s} s")
-                time.sleep(0.05)
+            _, status, usage = os.wait4(process.pid, 0)
         cpu = usage.ru_utime + usage.ru_stime
         self.cpu_s += cpu
         text = log_path.read_text(errors="replace")

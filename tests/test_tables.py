@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pumice.bench import VTUNE_STEPS, range_figures, vco_table  # noqa: E402
+from pumice.spice import SimulationError  # noqa: E402
+
+VTUNES = np.array(VTUNE_STEPS)
+
+
+def band(low, high):
+    """A band linear in vtune with the given frequencies at 0.15 and 0.45 V."""
+    return low + (high - low) * (VTUNES - 0.15) / 0.30
+
+
+def test_range_and_overlap_of_known_bands():
+    table = np.array([band(1.0 + 0.5 * k, 2.0 + 0.5 * k) for k in range(8)])
+    fmin, fmax, overlap, span_min, span_max = range_figures(VTUNES, table)
+    assert fmin == pytest.approx(1.0)
+    assert fmax == pytest.approx(5.5)
+    assert overlap == pytest.approx(50.0)
+    assert span_max == pytest.approx(2.0)
+    assert span_min == pytest.approx(5.5 / 4.5)
+
+
+def test_least_overlap_found_in_either_order():
+    rows = [band(1.0, 2.0), band(1.8, 2.8), band(2.1, 3.1)]     # 20% then 70%
+    for order in (rows, rows[::-1], [rows[1], rows[2], rows[0]]):
+        assert range_figures(VTUNES, np.array(order))[2] == pytest.approx(20.0)
+
+
+def test_narrower_band_sets_the_share():
+    rows = [band(1.0, 3.0), band(2.5, 3.0)]                      # 0.5 shared, narrower band 0.5 wide
+    assert range_figures(VTUNES, np.array(rows))[2] == pytest.approx(100.0)
+
+
+def test_falling_band_fails():
+    with pytest.raises(SimulationError, match="does not rise"):
+        range_figures(VTUNES, np.array([band(2.0, 1.0)]))
+
+
+class Result:
+    def __init__(self, row):
+        self.values = {f"f_ghz_{k}": f for k, f in enumerate(row)}
+
+    def value(self, key):
+        return self.values[key]
+
+
+class Runner:
+    def __init__(self, rows):
+        self.rows = rows
+
+    def run_many(self, jobs):
+        return [Result(row) for row in self.rows]
+
+
+def test_table_of_a_ring_that_does_not_oscillate_is_refused():
+    good = band(1.0, 2.0)
+    noisy = good.copy()
+    noisy[4], noisy[5] = noisy[5], noisy[4]
+    vtunes, table = vco_table(Runner([good]), bands=[0])
+    assert np.allclose(table[0], good)
+    with pytest.raises(SimulationError, match="band 1 does not rise"):
+        vco_table(Runner([good, noisy]), bands=[0, 1])

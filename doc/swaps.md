@@ -4,11 +4,11 @@ Written by `make swaps` (pumice/swaps.py). Each stage runs the loop bench deck a
 
 | Stage | On transistors | N | Run | Passed | Verdict | Phase error (ps) | vtune (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | none |  |  | no | t is not strictly increasing at index 163756 (np.float64(5.846e-07) then np.float64(5.846e-07)) |  |  |  |
-| 1 | loop_filter |  |  | no | t is not strictly increasing at index 116668 (np.float64(4.16619994e-07) then np.float64(4.16619994e-07)) |  |  |  |
-| 2 | loop_filter, cp |  |  | no | t is not strictly increasing at index 38306 (np.float64(1.36806e-07) then np.float64(1.36806e-07)) |  |  |  |
-| 3 | loop_filter, cp, bias | 13.0000 | 600 ns settling | yes | locked | -4.6 | 0.282 | 489 |
-| 4 | loop_filter, cp, bias, ldo | 13.0000 | 600 ns settling | yes | locked | -5.2 | 0.282 | 844 |
-| 5 | loop_filter, cp, bias, ldo, pfd | 13.0000 | 600 ns settling | yes | locked | -7.7 | 0.282 | 871 |
-| 6 | loop_filter, cp, bias, ldo, pfd, vco, outbuf |  |  | no | vco_band5: ngspice failed (Error:, unknown subckt) in /work/main/build/swaps/runs/vco_band5 |  |  |  |
-| 7 | loop_filter, cp, bias, ldo, pfd, vco, outbuf, mmd |  |  | no | vco_band5: ngspice failed (Error:, unknown subckt) in /work/main/build/swaps/runs/vco_band5 |  |  |  |
+| 0 | none | 13.0000 | 600 ns settling | yes | locked | -3.3 | 0.282 | 7 |
+| 1 | loop_filter | 13.0000 | 600 ns settling | yes | locked | -4.5 | 0.282 | 42 |
+| 2 | loop_filter, cp | 13.0000 | 600 ns settling | yes | locked | -5.0 | 0.282 | 401 |
+| 3 | loop_filter, cp, bias | 13.0000 | 600 ns settling | yes | locked | -4.6 | 0.282 | 469 |
+| 4 | loop_filter, cp, bias, ldo |  |  | no | stage4: ngspice passed 3600 s |  |  |  |
+| 5 | loop_filter, cp, bias, ldo, pfd | 13.0000 | 600 ns settling | yes | locked | -7.7 | 0.282 | 936 |
+| 6 | loop_filter, cp, bias, ldo, pfd, vco, outbuf | 13.0000 | 48 ns from lock | yes | 10 divisions, 0 miscounted; 100% of cycles corrected the right way | -25.4 | 0.255 | 414 |
+| 7 | loop_filter, cp, bias, ldo, pfd, vco, outbuf, mmd |  |  | no | stage7: ngspice passed 3600 s |  |  |  |
