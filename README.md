@@ -31,7 +31,7 @@ All figures are from schematic netlists; nothing is extracted yet, and no row co
 | bandwidth, phase margin, settling, jitter, spur, model agreement | | | | | the phase-domain model is not built | open |
 | logic bench, reset, flow violations, slack | | | | | the logic other than the MASH is not built | open |
 
-At tt the loop's check run on transistors counted every one of ten divisions right against the MASH words and moved the pump charge the correcting way in 91% of the cycles with a clear phase error, and the settling run locked with a mean phase error of −14.6 ps at vtune 0.271 V (rehearsal). The whole transistor loop costs 20.5 CPU seconds per simulated ns on the loaded machine of the rehearsal (17.3 in an earlier run of the same deck with less load), so a 600 ns lock run would take about 3.4 hours a corner. The CI log prints each bench's CPU time and the wall time at its end. The CI run named above had not finished when this table was written: after 53 minutes on 8 cores it was still in the loop bench's settling run at tt, so its wall time is not recorded here yet.
+At tt the loop's check run on transistors counted every one of ten divisions right against the MASH words and moved the pump charge the correcting way in 91% of the cycles with a clear phase error, and the settling run locked with a mean phase error of −14.6 ps at vtune 0.271 V (rehearsal). The whole transistor loop costs 20.5 CPU seconds per simulated ns on the loaded machine of the rehearsal (17.3 in an earlier run of the same deck with less load), so a 600 ns lock run would take about 3.4 hours a corner. The CI log prints each bench's CPU time and the wall time at its end. The CI run named above had not finished when this table was written: after 50 minutes on 8 cores it was still in the loop bench's settling run at tt, so its wall time is not recorded here yet.
 
 
 ## How the loop is verified
