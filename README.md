@@ -22,9 +22,9 @@ All figures are from schematic netlists; nothing is extracted yet, and no row co
 |---|---|---|---|---|---|---|
 | lock_typical (loop.locked) | 1 | 1 | | | rehearsal, loop bench, two-run form | met |
 | lock_corners (loop.locked) | 1 at every corner | 1 | no table | not run: no operating point, even from a supply ramp | rehearsal (tt), CI (ss, ff), loop bench | open |
-| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.573 | no table | 1.594 | rehearsal (tt), ff sim | open at ss |
-| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 4.74 (band 7, benches/vco_tune.sp) | no table | 5.599 | block bench (tt), ff sim | open at ss |
-| band_overlap (model.osc_overlap_pct) | ≥ 25% | 60.0 | no table | 81.2 | rehearsal (tt, bands 0 to 5), ff sim | open at ss |
+| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.573 | no table | 1.594 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
+| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 4.778 | no table | 5.599 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
+| band_overlap (model.osc_overlap_pct) | ≥ 25% | 60.1 | no table | 81.2 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 1.591 | 5.474 | 2.315 | CI, supply bench | open |
 | static_phase_error (integer.spe_ps) | ≤ 25 ps | not yet read | no table | 6.6 | ff sim, integer bench, seed 1 | open |
 | power (integer.power_mw) | ≤ 32 mW | 3.11 | | | CI, integer bench, transistor run at 4.0 GHz, seed 1, started from a supply ramp (value read from its run log) | met |
@@ -33,6 +33,10 @@ All figures are from schematic netlists; nothing is extracted yet, and no row co
 
 At tt the loop's check run on transistors counted every one of ten divisions right against the MASH words and moved the pump charge the correcting way in 91% of the cycles with a clear phase error, and the settling run locked with a mean phase error of −14.6 ps at vtune 0.271 V (rehearsal). The whole transistor loop costs 20.5 CPU seconds per simulated ns on the loaded machine of the rehearsal (17.3 in an earlier run of the same deck with less load), so a 600 ns lock run would take about 3.4 hours a corner. The CI log prints each bench's CPU time and the wall time at its end. The CI run named above had not finished when this table was written: after 50 minutes on 8 cores it was still in the loop bench's settling run at tt, so its wall time is not recorded here yet.
 
+
+![Oscillator bands at tt](doc/img/tuning_tt.png)
+
+The tuning curves are the model bench's oscillator table at tt from the CI run named above (schematic), drawn by pumice/plots.py (`make plots`). The lock transient plot waits for that run's settling run at tt.
 
 ## How the loop is verified
 
