@@ -172,6 +172,8 @@ class Result:
         data = np.loadtxt(path, ndmin=2)
         if data.size == 0:
             raise SimulationError(f"{self.name}: {file_name} is empty")
-        # ngspice writes a breakpoint's time twice; the later sample stands
-        keep = np.append(np.diff(data[:, 0]) > 0, True)
-        return data[keep]
+        # ngspice writes a breakpoint's time twice; the later sample stands, but time never runs back
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise SimulationError(f"{self.name}: time runs backwards in {file_name}")
+        return data[np.append(step > 0, True)]

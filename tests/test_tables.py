@@ -67,3 +67,15 @@ def test_table_of_a_ring_that_does_not_oscillate_is_refused():
     assert np.allclose(table[0], good)
     with pytest.raises(SimulationError, match="band 1 does not rise"):
         vco_table(Runner([good, noisy]), bands=[0, 1])
+
+
+def test_wrdata_repeated_time_kept_once_and_backward_time_refused(tmp_path):
+    from pumice.spice import Result
+
+    (tmp_path / "a.txt").write_text("0 0.0\n1 0.1\n1 0.2\n2 0.3\n")
+    data = Result("run", tmp_path, "", 0).table("a.txt")
+    assert data[:, 0].tolist() == [0, 1, 2]
+    assert data[:, 1].tolist() == [0.0, 0.2, 0.3]
+    (tmp_path / "b.txt").write_text("0 0.0\n2 0.1\n1 0.2\n")
+    with pytest.raises(SimulationError, match="time runs backwards"):
+        Result("run", tmp_path, "", 0).table("b.txt")
