@@ -1,8 +1,16 @@
 #!/usr/bin/env python3
-"""Check every division count of the mmd_counts.sp run against the loaded modulus."""
+"""Check every division count of the mmd_counts.sp run against the loaded modulus.
+
+Run after the deck: reads mmd_counts.txt from the folder given, else from $SIGNOFF_DIR, else from here.
+"""
+import os
 import sys
 
 import numpy as np
+
+# Word changes that the run must check: both ways across 7/8 and 15/16 by one, and the full
+# range from 4 to 31 and back, which crosses both boundaries at once.
+REQUIRED = ((7, 8), (8, 7), (15, 16), (16, 15), (4, 31), (31, 4))
 
 # The word on p4..p0 at a modout rising edge sets the count between the next two div_clk
 # rising edges, because div_clk follows modout by one clk_in period.
@@ -14,8 +22,22 @@ def rising(t, v, level):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
+def read(path):
+    """The deck's wrdata table: time and value for clk_in, div_clk, modout and p0 to p4."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f'{path}: unreadable wrdata table ({error})')
+    if data.shape[0] < 2 or data.shape[1] != 16:
+        raise SystemExit(f'{path}: expected 16 columns of wrdata over many points, got {data.shape}')
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise SystemExit(f'{path}: time does not rise throughout, so the table is cut or garbled')
+    return data
+
+
 def main(path):
-    data = np.loadtxt(path)
+    data = read(path)
     t = data[:, 0]
     clk, div, mod = data[:, 1], data[:, 3], data[:, 5]
     bits = [data[:, 7 + 2 * k] for k in range(5)]
@@ -42,13 +64,20 @@ def main(path):
         seen.append(loaded)
         print(f'{start * 1e9:9.3f} ns  modulus {loaded:2d}  count {count:2d}  {"ok" if ok else "WRONG"}')
 
+    changes = sorted({(a, b) for a, b in zip(seen[:-1], seen[1:]) if a != b})
     crossings = sum(1 for a, b in zip(seen[:-1], seen[1:]) if (a < 8) != (b < 8) or (a < 16) != (b < 16))
+    print('word changes checked: ' + ', '.join(f'{a}->{b}' for a, b in changes))
     print(f'cycles_checked = {checked}')
     print(f'moduli_covered = {len(set(seen))}')
     print(f'boundary_crossings = {crossings}')
     print(f'count_errors = {errors}')
-    return 1 if errors or checked == 0 else 0
+    missing = [f'{a}->{b}' for a, b in REQUIRED if (a, b) not in changes]
+    if missing:
+        print('required word changes not checked: ' + ', '.join(missing))
+    print(f'changes_missing = {len(missing)}')
+    return 1 if errors or missing or checked == 0 else 0
 
 
 if __name__ == '__main__':
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else 'mmd_counts.txt'))
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
+    sys.exit(main(os.path.join(folder, 'mmd_counts.txt')))

@@ -1,10 +1,10 @@
 * mmd division count through a modulus sequence
-.include corner.spice
-.include cells.spice
+* signoff supplies the corner (models, temperature, vdd, rspread, cspread, wireload) and the cells
+* (signoff sim signoff/pumice-tile.toml mmd_counts --corner tt); benches/mmd_counts.py checks the counts.
 
 .param fin_ghz=4
 .param tck={1n/fin_ghz}
-.param tstop={317*tck}
+.param tstop={560*tck}
 
 Vdd vdd 0 {vdd}
 
@@ -17,29 +17,29 @@ NNb clk_in ckb 0 0 nmos_lvt l=21n nfin=6
 
 * MODULUS SEQUENCE
 * Words change on a fixed time grid and are retimed to div_clk below, as the modulator's
-* output would be. Each word lasts one cycle of the longest modulus in flight plus one
-* clock period, so every word is loaded at least once.
-Vs0 s0 0 pwl(0 0 {15*tck} 0 {15*tck+20p} {vdd} {23*tck} {vdd} {23*tck+20p} 0 
-+ {32*tck} 0 {32*tck+20p} {vdd} {42*tck} {vdd} {42*tck+20p} 0 
-+ {52*tck} 0 {52*tck+20p} {vdd} {62*tck} {vdd} {62*tck+20p} 0 
-+ {86*tck} 0 {86*tck+20p} {vdd} {102*tck} {vdd} {102*tck+20p} 0 
-+ {119*tck} 0 {119*tck+20p} {vdd} {137*tck} {vdd} {137*tck+20p} 0 
-+ {155*tck} 0 {155*tck+20p} {vdd} {173*tck} {vdd} {173*tck+20p} 0 
-+ {206*tck} 0 {206*tck+20p} {vdd} {273*tck} {vdd} {273*tck+20p} 0)
-Vs1 s1 0 pwl(0 0 {8*tck} 0 {8*tck+20p} {vdd} {23*tck} {vdd} {23*tck+20p} 0 
-+ {52*tck} 0 {52*tck+20p} {vdd} {102*tck} {vdd} {102*tck+20p} 0 
-+ {155*tck} 0 {155*tck+20p} {vdd} {190*tck} {vdd} {190*tck+20p} 0 
-+ {221*tck} 0 {221*tck+20p} {vdd} {273*tck} {vdd} {273*tck+20p} 0)
-Vs2 s2 0 pwl(0 0 {8*tck} 0 {8*tck+20p} {vdd} {23*tck} {vdd} {23*tck+20p} 0 
-+ {52*tck} 0 {52*tck+20p} {vdd} {102*tck} {vdd} {102*tck+20p} 0 
-+ {155*tck} 0 {155*tck+20p} {vdd} {221*tck} {vdd} {221*tck+20p} 0 
-+ {241*tck} 0 {241*tck+20p} {vdd})
-Vs3 s3 0 pwl(0 0 {23*tck} 0 {23*tck+20p} {vdd} {52*tck} {vdd} {52*tck+20p} 0 
-+ {71*tck} 0 {71*tck+20p} {vdd} {102*tck} {vdd} {102*tck+20p} 0 
-+ {155*tck} 0 {155*tck+20p} {vdd} {190*tck} {vdd} {190*tck+20p} 0 
-+ {241*tck} 0 {241*tck+20p} {vdd} {273*tck} {vdd} {273*tck+20p} 0)
-Vs4 s4 0 pwl(0 0 {102*tck} 0 {102*tck+20p} {vdd} {155*tck} {vdd} {155*tck+20p} 0 
-+ {221*tck} 0 {221*tck+20p} {vdd} {273*tck} {vdd} {273*tck+20p} 0)
+* output would be. Each word lasts two cycles of the longest modulus in flight plus two clock
+* periods, so every word is loaded at least twice and each change is a checked pair.
+*   from (tck)   0  30  52  70  88 120 154 188 220 284 348 382 416 480
+*   word        10   7   8   7  15  16  15   4  31   4  16   8  31   7
+* This crosses 7/8 and 15/16 both ways, by one and by jumps, and reaches both ends, 4 and 31.
+* The run stops before the last change, 31 to 7, is checked; benches/mmd_counts.py lists the changes it saw.
+Vs0 s0 0 pwl(0 0 {30*tck} 0 {30*tck+20p} {vdd} {52*tck} {vdd} {52*tck+20p} 0
++ {70*tck} 0 {70*tck+20p} {vdd} {120*tck} {vdd} {120*tck+20p} 0 {154*tck} 0 {154*tck+20p} {vdd}
++ {188*tck} {vdd} {188*tck+20p} 0 {220*tck} 0 {220*tck+20p} {vdd} {284*tck} {vdd} {284*tck+20p} 0
++ {416*tck} 0 {416*tck+20p} {vdd})
+Vs1 s1 0 pwl(0 {vdd} {52*tck} {vdd} {52*tck+20p} 0 {70*tck} 0 {70*tck+20p} {vdd}
++ {120*tck} {vdd} {120*tck+20p} 0 {154*tck} 0 {154*tck+20p} {vdd} {188*tck} {vdd} {188*tck+20p} 0
++ {220*tck} 0 {220*tck+20p} {vdd} {284*tck} {vdd} {284*tck+20p} 0 {416*tck} 0 {416*tck+20p} {vdd})
+Vs2 s2 0 pwl(0 0 {30*tck} 0 {30*tck+20p} {vdd} {52*tck} {vdd} {52*tck+20p} 0
++ {70*tck} 0 {70*tck+20p} {vdd} {120*tck} {vdd} {120*tck+20p} 0 {154*tck} 0 {154*tck+20p} {vdd}
++ {348*tck} {vdd} {348*tck+20p} 0 {416*tck} 0 {416*tck+20p} {vdd})
+Vs3 s3 0 pwl(0 {vdd} {30*tck} {vdd} {30*tck+20p} 0 {52*tck} 0 {52*tck+20p} {vdd}
++ {70*tck} {vdd} {70*tck+20p} 0 {88*tck} 0 {88*tck+20p} {vdd} {120*tck} {vdd} {120*tck+20p} 0
++ {154*tck} 0 {154*tck+20p} {vdd} {188*tck} {vdd} {188*tck+20p} 0 {220*tck} 0 {220*tck+20p} {vdd}
++ {284*tck} {vdd} {284*tck+20p} 0 {382*tck} 0 {382*tck+20p} {vdd} {480*tck} {vdd} {480*tck+20p} 0)
+Vs4 s4 0 pwl(0 0 {120*tck} 0 {120*tck+20p} {vdd} {154*tck} {vdd} {154*tck+20p} 0
++ {220*tck} 0 {220*tck+20p} {vdd} {284*tck} {vdd} {284*tck+20p} 0 {348*tck} 0 {348*tck+20p} {vdd}
++ {382*tck} {vdd} {382*tck+20p} 0 {416*tck} 0 {416*tck+20p} {vdd} {480*tck} {vdd} {480*tck+20p} 0)
 
 * RETIMING TO DIV_CLK
 * Each bit is sampled by a pass gate while div_clk is high, so the word settles one clk_in period after
@@ -83,6 +83,7 @@ Cmod modout 0 1f
 
 .control
 tran 2p $&stop 0 2p
+rusage time
 wrdata mmd_counts.txt v(clk_in) v(div_clk) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4)
 .endc
 .end

@@ -40,7 +40,6 @@ Cwb phb0 0 {1f*wireload}
 .csparam step={tstep}
 .meas tran i_vreg_a avg i(Vreg) from=60n to=70n
 .meas tran preset_xs find v(xvco.xs) at=60n
-.meas tran preset_g find v(xvco.g) at=60n
 .meas tran preset_f1 find v(xvco.f1) at=60n
 .meas tran preset_f2 find v(xvco.f2) at=60n
 .meas tran preset_f3 find v(xvco.f3) at=60n

@@ -112,9 +112,10 @@ project yet; every case without one is on ``signoff/pending``.
      - wrong output frequency in fractional mode
      - Bypassed cells are held at the state a running cell has at the modout edge, and the extension is
        decoded from the same modulus word and loaded on the same modout edge
-     - transistor divider count bench across 8→7, 6→14, 15→16, 16→15, 14→4 and 5→19
-       (benches/mmd_counts.sp with benches/mmd_counts.py); 7→8 and modulus 31 not reached yet
-     - yes, in part
+     - transistor divider count bench at 4 GHz through 7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and jumps
+       across both boundaries (benches/mmd_counts.sp with benches/mmd_counts.py), rows
+       ``mmd_count_errors`` and ``mmd_count_coverage`` of the project's configuration at every corner
+     - yes
 
 Changes found during the first design
 -------------------------------------

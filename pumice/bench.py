@@ -1,6 +1,7 @@
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -10,7 +11,10 @@ from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
 
 FREF = 250e6
-REFERENCE_NODES = ["xs", "g", "f1", "f2", "f3"]   # the oscillator's switched-capacitor reference and its filter
+# The oscillator's switched-capacitor reference node and its RC filter, preset from the corner's oscillator
+# run. The amplifier's output g between them is left to the operating point: forcing both the input and
+# the output of a high-gain loop over-constrains it, and the operating point then failed to converge.
+REFERENCE_NODES = ["xs", "f1", "f2", "f3"]
 BAND0_GHZ = 1.7                   # band plan: centre of band 0 and ratio between band centres
 BAND_STEP = 1.13
 TREF = 1 / FREF
@@ -24,6 +28,8 @@ LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
 LOOP_RUN_NS = 600
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
+START_RUN_NS = 12         # the short runs that find the divider's first edges: 31 counts of a ring above 2.6 GHz
+LEAD_S = 100e-12          # the check run's reference leads each of the divider's first two edges by this
 FULL_RUN_LIMIT_S = 1800           # the specification's 30 minutes a corner
 INTEGER_RUN_NS = 600
 
@@ -173,9 +179,56 @@ def mash_files(n_int, frac, mode):
     return {"mash.spice": "\n".join(lines) + "\n", "mash111_cosim.vvp": vvp}
 
 
-def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n"):
-    text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref)
-    return with_tran(text, step, f"{run_ns}n")
+def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n", tfirst="1"):
+    text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref,
+                       tfirst=tfirst)
+    return with_tran(text, step, f"{run_ns:g}n")
+
+
+def divider_edges(result, start, vdd):
+    waves = waveforms(result, start)
+    return edges(waves["t"], waves["div"], vdd / 2)
+
+
+def first_edge_run(runner, name, band, trim, ctrim, vtune, files, netlist_edit=None):
+    """The first short run of an aligned check: no reference, to find the divider's first edge."""
+    text = loop_deck(band, trim, ctrim, vtune, START_RUN_NS, tref="1", tfirst="1")
+    return run_loop(runner, f"{name}_start1", text, files, netlist_edit)
+
+
+def aligned_check(runner, name, band, trim, ctrim, vtune, files, vdd, netlist_edit=None, first=None):
+    """A transistor check run of CHECK_CYCLES reference cycles that starts just ahead of the divider.
+
+    From the operating point the divider's first division has an arbitrary count, and the modulator's
+    reset word follows it, so a reference that runs from a fixed time starts the loop a cycle or more from
+    lock. Two short runs from the same operating point find the divider's first two edges: the first with
+    no reference (first_edge_run, or `first` where it has been run), the second with a lone reference edge
+    LEAD_S ahead of the first divider edge. The check run keeps that lone edge and starts the periodic
+    reference LEAD_S ahead of the second divider edge; up to that edge it is the same circuit with the same
+    inputs as the second short run.
+
+    Returns the check result, the time from which it is judged (the periodic reference's first edge, less
+    half a nanosecond), and its simulated length in ns.
+    """
+    first, start = first or first_edge_run(runner, name, band, trim, ctrim, vtune, files, netlist_edit)
+    div = divider_edges(first, start, vdd)
+    if len(div) < 1:
+        raise SimulationError(f"{name}: no divider edge within {START_RUN_NS} ns of the start")
+    t_first = max(div[0] - LEAD_S, 20e-12)
+    stop_ns = np.ceil((div[0] + START_RUN_NS * 1e-9) * 1e9)
+    text = loop_deck(band, trim, ctrim, vtune, stop_ns, tref="1", tfirst=f"{t_first * 1e9:.4f}n")
+    second, start = run_loop(runner, f"{name}_start2", text, files, netlist_edit)
+    div = divider_edges(second, start, vdd)
+    div = div[div > t_first + LEAD_S + 0.5e-9]
+    if len(div) < 1:
+        raise SimulationError(f"{name}: no second divider edge within {START_RUN_NS} ns of the first")
+    t_ref = div[0] - LEAD_S
+    print(f"{name}: divider edges at {(t_first + LEAD_S) * 1e9:.3f} and {div[0] * 1e9:.3f} ns, "
+          f"reference {LEAD_S * 1e12:.0f} ps ahead of each")
+    run_ns = float(np.ceil((t_ref + (CHECK_CYCLES + 1) * TREF) * 1e9))
+    text = loop_deck(band, trim, ctrim, vtune, run_ns, tref=f"{t_ref * 1e9:.4f}n", tfirst=f"{t_first * 1e9:.4f}n")
+    check, start = run_loop(runner, name, text, files, netlist_edit)
+    return check, max(start, t_ref - 0.5e-9), run_ns
 
 
 def settling_files(netlist, vtunes, frequencies_ghz, n_int, frac, mode="fractional"):
@@ -341,25 +394,11 @@ def bench_loop(corner):
     print(f"preset: band {band}, vtune {vtune:.3f} V, trim {trim}, ctrim {ctrim}")
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
 
-    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-    check_ns = CHECK_CYCLES * 4 + 8
-    check, start = run_loop(runner, "check", loop_deck(band, trim, ctrim, vtune, check_ns), files)
-    waves = waveforms(check, start)
-    counts = division_counts(waves, corner.vdd)
-    wrong = [(when, count, word) for when, count, word in counts if count != word]
-    for when, count, word in wrong:
-        print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-    agree, error = correction_sign(waves, corner.vdd)
-    per_ns = check.cpu_s / check_ns
-    print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong; "
-          f"{100 * agree:.0f}% of cycles corrected in the right direction")
-    figure("count_errors", len(wrong))
-    figure("correction_agree_pct", 100 * agree)
-    figure("cpu_s_per_ns", per_ns)
-    estimate = per_ns * LOOP_RUN_NS
-    figure("full_run_estimate_s", estimate)
-
     # SETTLING: WHOLE TRANSISTOR LOOP IF IT FITS 30 MINUTES, ELSE BEHAVIOURAL OSCILLATOR AND DIVIDER
+    # The estimate comes from the check's first short run, and the settling run goes beside the check.
+    first = first_edge_run(runner, "check", band, trim, ctrim, vtune, files)
+    estimate = first[0].cpu_s / START_RUN_NS * LOOP_RUN_NS
+    figure("full_run_estimate_s", estimate)
     if estimate <= FULL_RUN_LIMIT_S:
         print("settling run: the whole transistor loop")
         text, cells = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS), {}
@@ -368,7 +407,25 @@ def bench_loop(corner):
         print(f"settling run: oscillator and divider behavioural, fitted to band {band} at {corner.name}")
         cells = settling_files(runner.inputs["cells.spice"], vtunes, table[0], n_int, frac)
         text = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step="5p")
-    settle, start = run_settling(runner, "settle", text, {**files, **cells})
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(run_settling, runner, "settle", text, {**files, **cells})
+
+        # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+        check, start, check_ns = aligned_check(runner, "check", band, trim, ctrim, vtune, files, corner.vdd,
+                                               first=first)
+        waves = waveforms(check, start)
+        counts = division_counts(waves, corner.vdd)
+        wrong = [(when, count, word) for when, count, word in counts if count != word]
+        for when, count, word in wrong:
+            print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
+        agree, error = correction_sign(waves, corner.vdd)
+        per_ns = check.cpu_s / check_ns
+        print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong; "
+              f"{100 * agree:.0f}% of cycles corrected in the right direction")
+        figure("count_errors", len(wrong))
+        figure("correction_agree_pct", 100 * agree)
+        figure("cpu_s_per_ns", per_ns)
+        settle, start = settling.result()
     settled = waveforms(settle, start)
     verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
     print(f"settling run: {verdict.reason}")

@@ -42,17 +42,22 @@ def lock_transient(runs, corner="tt", vdd=0.7):
     lower.plot(when * 1e9, error * 1e12, ".", ms=2)
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"Loop settling run at 3.3 GHz (N = 13.2), {corner}", fontsize=10)
+    upper.set_title(f"Settling run at 3.3 GHz (N = 13.2), {corner}: schematic PFD, pump, filter,\n"
+                    "bias and regulator; ring and divider behavioural, fitted to the tables", fontsize=8)
     figure.tight_layout()
     figure.savefig(IMAGES / f"lock_{corner}.png")
 
 
 def main(argv):
-    """Redraw the plots from a sign-off run's folder (default: this tree's last signoff run)."""
+    """Redraw the plots from a sign-off run's folder (default: this tree's last signoff run);
+    further arguments pick the plots, tuning or lock."""
     runs = Path(argv[1]) if len(argv) > 1 else RUNS
+    which = argv[2:] or ["tuning", "lock"]
     IMAGES.mkdir(parents=True, exist_ok=True)
-    tuning_curves(runs)
-    lock_transient(runs)
+    if "tuning" in which:
+        tuning_curves(runs)
+    if "lock" in which:
+        lock_transient(runs)
     return 0
 
 

@@ -69,17 +69,28 @@ def run_stage(runner, index, swapped):
         verdict = bench.judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
         return (ratio, f"{RUN_NS} ns settling", "yes" if verdict.locked else "no", verdict.reason,
                 f"{verdict.phase_s * 1e12:.1f}", f"{verdict.vtune_v:.3f}", f"{result.cpu_s:.0f}")
-    check_ns = bench.CHECK_CYCLES * 4 + 8
-    result, start = bench.run_loop(runner, f"stage{index}",
-                                   bench.loop_deck(band, 8, bench.ctrim_code(corner), vtune, check_ns), files)
+    result, start, check_ns = bench.aligned_check(runner, f"stage{index}", band, 8, bench.ctrim_code(corner),
+                                                  vtune, files, corner.vdd)
     waves = bench.waveforms(result, start)
     counts = bench.division_counts(waves, corner.vdd)
     wrong = sum(1 for _, count, word in counts if count != word)
     agree, error = bench.correction_sign(waves, corner.vdd)
     good = wrong == 0 and agree >= 0.75
     reason = f"{len(counts)} divisions, {wrong} miscounted; {100 * agree:.0f}% of cycles corrected the right way"
-    return (ratio, f"{check_ns} ns from lock", "yes" if good else "no", reason,
+    return (ratio, f"{check_ns:g} ns from lock", "yes" if good else "no", reason,
             f"{np.mean(error[-4:]) * 1e12:.1f}", f"{vtune:.3f}", f"{result.cpu_s:.0f}")
+
+
+def kept_rows(stages):
+    """Rows of the existing report for the stages not being run, so that a partial rerun keeps them."""
+    if not REPORT.exists():
+        return []
+    rows = []
+    for line in REPORT.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and cells[0].isdigit() and int(cells[0]) not in stages:
+            rows.append(tuple(cells))
+    return rows
 
 
 def main(argv):
@@ -99,6 +110,9 @@ def main(argv):
         rows = list(pool.map(attempt, stages))
     for row in rows:
         print(" | ".join(str(item) for item in row))
+    kept = kept_rows(set(stages))
+    rerun = sorted(stages) if kept else []
+    rows = sorted(rows + kept, key=lambda row: int(row[0]))
     lines = [
         "# Block swaps at tt",
         "",
@@ -109,6 +123,12 @@ def main(argv):
         "those stages run ten reference cycles from the preset band and vtune and are judged on the division "
         "counts and the direction of each correction, as in the loop bench. Schematic netlists, no layout.",
         "",
+    ]
+    if rerun:
+        lines += [f"Stages {', '.join(str(index) for index in rerun)} were rerun on their own "
+                  f"(`python3 -m pumice.swaps {' '.join(str(index) for index in rerun)}`); the other rows are "
+                  "kept from the report before.", ""]
+    lines += [
         "| Stage | On transistors | N | Run | Passed | Verdict | Phase error (ps) | vtune (V) | CPU (s) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]

@@ -4,11 +4,11 @@ Written by `make swaps` (pumice/swaps.py). Each stage runs the loop bench deck a
 
 | Stage | On transistors | N | Run | Passed | Verdict | Phase error (ps) | vtune (V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | none | 13.0000 | 600 ns settling | yes | locked | -3.3 | 0.282 | 7 |
-| 1 | loop_filter | 13.0000 | 600 ns settling | yes | locked | -4.5 | 0.282 | 42 |
-| 2 | loop_filter, cp | 13.0000 | 600 ns settling | yes | locked | -5.0 | 0.282 | 401 |
-| 3 | loop_filter, cp, bias | 13.0000 | 600 ns settling | yes | locked | -4.6 | 0.282 | 469 |
-| 4 | loop_filter, cp, bias, ldo |  |  | no | stage4: ngspice passed 3600 s |  |  |  |
-| 5 | loop_filter, cp, bias, ldo, pfd | 13.0000 | 600 ns settling | yes | locked | -7.7 | 0.282 | 936 |
-| 6 | loop_filter, cp, bias, ldo, pfd, vco, outbuf | 13.0000 | 48 ns from lock | yes | 10 divisions, 0 miscounted; 100% of cycles corrected the right way | -25.4 | 0.255 | 414 |
-| 7 | loop_filter, cp, bias, ldo, pfd, vco, outbuf, mmd |  |  | no | stage7: ngspice passed 3600 s |  |  |  |
+| 0 | none | 13.0000 | 600 ns settling | yes | locked | -3.3 | 0.282 | 5 |
+| 1 | loop_filter | 13.0000 | 600 ns settling | yes | locked | -4.5 | 0.282 | 30 |
+| 2 | loop_filter, cp | 13.0000 | 600 ns settling | yes | locked | -5.0 | 0.282 | 366 |
+| 3 | loop_filter, cp, bias | 13.0000 | 600 ns settling | yes | locked | -4.6 | 0.282 | 445 |
+| 4 | loop_filter, cp, bias, ldo | 13.0000 | 600 ns settling | yes | locked | -5.2 | 0.282 | 690 |
+| 5 | loop_filter, cp, bias, ldo, pfd | 13.0000 | 600 ns settling | yes | locked | -7.7 | 0.282 | 756 |
+| 6 | loop_filter, cp, bias, ldo, pfd, vco, outbuf | 13.0000 | 48 ns from lock | yes | 10 divisions, 0 miscounted; 90% of cycles corrected the right way | 21.6 | 0.255 | 287 |
+| 7 | loop_filter, cp, bias, ldo, pfd, vco, outbuf, mmd | 13.2000 | 48 ns from lock | no | 9 divisions, 0 miscounted; 40% of cycles corrected the right way | 955.4 | 0.271 | 632 |
