@@ -9,17 +9,13 @@ pumice-tile closed loop from preset codes
 .param ctrim=2
 .param vtune0=0.30
 .param tref=0
-.param tfirst=1
 
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref {10u/rspread}
-* The periodic reference from tref, and a lone first edge at tfirst (tfirst=1, a second, leaves it out).
-* The transistor check run puts both just ahead of the divider's first two edges (pumice/bench.py).
-vref refsrc ref1 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
-vref1 ref1 0 pulse(0 {vdd} {tfirst} 20p 20p 0.5n 1)
+vref refsrc 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
 rref refsrc ref_clk 200
 
 * CONTROL WORDS FROM THE LOGIC

@@ -6,7 +6,9 @@
 .param tck={1n/fin_ghz}
 .param tstop={560*tck}
 
-Vdd vdd 0 {vdd}
+* The supply ramps up over 1 ns from zero, because at ff the operating point of the dynamic divider
+* did not converge; the lead-in word covers the divider's start.
+Vdd vdd 0 pwl(0 0 1n {vdd})
 
 * INPUT CLOCK THROUGH TWO INVERTERS
 Vck ck0 0 pulse(0 {vdd} 0 20p 20p {tck/2-20p} {tck})

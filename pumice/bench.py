@@ -1,12 +1,11 @@
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from pumice import mismatch
-from pumice.lock import judge_lock, phase_errors
+from pumice.lock import judge_lock
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
 
@@ -28,8 +27,6 @@ LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
 LOOP_RUN_NS = 600
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
-START_RUN_NS = 12         # the short runs that find the divider's first edges: 31 counts of a ring above 2.6 GHz
-LEAD_S = 100e-12          # the check run's reference leads each of the divider's first two edges by this
 FULL_RUN_LIMIT_S = 1800           # the specification's 30 minutes a corner
 INTEGER_RUN_NS = 600
 
@@ -179,56 +176,9 @@ def mash_files(n_int, frac, mode):
     return {"mash.spice": "\n".join(lines) + "\n", "mash111_cosim.vvp": vvp}
 
 
-def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n", tfirst="1"):
-    text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref,
-                       tfirst=tfirst)
-    return with_tran(text, step, f"{run_ns:g}n")
-
-
-def divider_edges(result, start, vdd):
-    waves = waveforms(result, start)
-    return edges(waves["t"], waves["div"], vdd / 2)
-
-
-def first_edge_run(runner, name, band, trim, ctrim, vtune, files, netlist_edit=None):
-    """The first short run of an aligned check: no reference, to find the divider's first edge."""
-    text = loop_deck(band, trim, ctrim, vtune, START_RUN_NS, tref="1", tfirst="1")
-    return run_loop(runner, f"{name}_start1", text, files, netlist_edit)
-
-
-def aligned_check(runner, name, band, trim, ctrim, vtune, files, vdd, netlist_edit=None, first=None):
-    """A transistor check run of CHECK_CYCLES reference cycles that starts just ahead of the divider.
-
-    From the operating point the divider's first division has an arbitrary count, and the modulator's
-    reset word follows it, so a reference that runs from a fixed time starts the loop a cycle or more from
-    lock. Two short runs from the same operating point find the divider's first two edges: the first with
-    no reference (first_edge_run, or `first` where it has been run), the second with a lone reference edge
-    LEAD_S ahead of the first divider edge. The check run keeps that lone edge and starts the periodic
-    reference LEAD_S ahead of the second divider edge; up to that edge it is the same circuit with the same
-    inputs as the second short run.
-
-    Returns the check result, the time from which it is judged (the periodic reference's first edge, less
-    half a nanosecond), and its simulated length in ns.
-    """
-    first, start = first or first_edge_run(runner, name, band, trim, ctrim, vtune, files, netlist_edit)
-    div = divider_edges(first, start, vdd)
-    if len(div) < 1:
-        raise SimulationError(f"{name}: no divider edge within {START_RUN_NS} ns of the start")
-    t_first = max(div[0] - LEAD_S, 20e-12)
-    stop_ns = np.ceil((div[0] + START_RUN_NS * 1e-9) * 1e9)
-    text = loop_deck(band, trim, ctrim, vtune, stop_ns, tref="1", tfirst=f"{t_first * 1e9:.4f}n")
-    second, start = run_loop(runner, f"{name}_start2", text, files, netlist_edit)
-    div = divider_edges(second, start, vdd)
-    div = div[div > t_first + LEAD_S + 0.5e-9]
-    if len(div) < 1:
-        raise SimulationError(f"{name}: no second divider edge within {START_RUN_NS} ns of the first")
-    t_ref = div[0] - LEAD_S
-    print(f"{name}: divider edges at {(t_first + LEAD_S) * 1e9:.3f} and {div[0] * 1e9:.3f} ns, "
-          f"reference {LEAD_S * 1e12:.0f} ps ahead of each")
-    run_ns = float(np.ceil((t_ref + (CHECK_CYCLES + 1) * TREF) * 1e9))
-    text = loop_deck(band, trim, ctrim, vtune, run_ns, tref=f"{t_ref * 1e9:.4f}n", tfirst=f"{t_first * 1e9:.4f}n")
-    check, start = run_loop(runner, name, text, files, netlist_edit)
-    return check, max(start, t_ref - 0.5e-9), run_ns
+def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n"):
+    text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref)
+    return with_tran(text, step, f"{run_ns}n")
 
 
 def settling_files(netlist, vtunes, frequencies_ghz, n_int, frac, mode="fractional"):
@@ -339,23 +289,48 @@ def division_counts(waves, vdd):
     return checked
 
 
-def correction_sign(waves, vdd, period=TREF):
-    """Fraction of cycles, among those with a clear phase error, whose pump charge went the correcting way.
+def pfd_pulses(ref_edges, div_edges):
+    """The pulses of an ideal tri-state PFD driven by these edges: start, end and signed width.
 
-    The charge is read from the voltage on C2 (node z), which holds most of the filter's capacitance and
-    carries none of the R2 step that vtune shows while a pump pulse is on.
+    The width is positive for UP (the reference edge came first, the divider is late) and negative for DN.
+    An edge that arrives while its own input's state is already set is absorbed, as in the PFD's
+    flip-flop, so a divider that has lost a cycle gives one long UP pulse a cycle, not a pairing with the
+    nearest reference edge.
+    """
+    events = sorted([(float(time), 1) for time in ref_edges] + [(float(time), -1) for time in div_edges])
+    pulses, state, begun = [], 0, 0.0
+    for time, side in events:
+        if state == 0:
+            state, begun = side, time
+        elif state != side:
+            pulses.append((begun, time, state * (time - begun)))
+            state = 0
+    return np.array(pulses, dtype=float).reshape(-1, 3)
+
+
+def correction_sign(waves, vdd):
+    """Fraction of PFD pulses, among those wider than 10 ps, whose pump charge went the way of the pulse.
+
+    The pulses are those that an ideal tri-state PFD makes from the reference and divider edges of the run
+    (pfd_pulses), so the check holds the transistor PFD and pump to the direction that the loop must take,
+    also where the divider is more than half a cycle away. The charge is read from the voltage on C2
+    (node z), which holds most of the filter's capacitance and carries none of the R2 step that vtune shows
+    while a pump pulse is on, from just before one pulse to just before the next.
+
+    Returns the fraction and the signed pulse widths (the phase error as the PFD sees it).
     """
     t = waves["t"]
-    when, error, _ = phase_errors(edges(t, waves["ref"], vdd / 2), edges(t, waves["div"], vdd / 2), period)
-    # Sampled half a cycle after each reference edge, so each step holds one cycle's pump pulse
-    charge = np.interp(when + period / 2, t, waves["z"])
-    step, late = np.diff(charge), error[1:]
-    clear = np.abs(late) > 10e-12
+    pulses = pfd_pulses(edges(t, waves["ref"], vdd / 2), edges(t, waves["div"], vdd / 2))
+    if len(pulses) < 2:
+        raise SimulationError("fewer than two PFD pulses to judge the correction by")
+    charge = np.interp(pulses[:, 0] - 20e-12, t, waves["z"])
+    step, width = np.diff(charge), pulses[:-1, 2]
+    clear = np.abs(width) > 10e-12
     if np.count_nonzero(clear) < 3:
         raise SimulationError("fewer than three cycles with a phase error to judge the correction by")
-    # A divider edge late against the reference must add charge and raise the control voltage
-    agree = np.sign(step[clear]) == np.sign(late[clear])
-    return float(np.mean(agree)), error
+    # An UP pulse (divider late) must add charge and raise the control voltage
+    agree = np.sign(step[clear]) == np.sign(width[clear])
+    return float(np.mean(agree)), pulses[:, 2]
 
 
 def bench_model(corner):
@@ -394,11 +369,25 @@ def bench_loop(corner):
     print(f"preset: band {band}, vtune {vtune:.3f} V, trim {trim}, ctrim {ctrim}")
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
 
-    # SETTLING: WHOLE TRANSISTOR LOOP IF IT FITS 30 MINUTES, ELSE BEHAVIOURAL OSCILLATOR AND DIVIDER
-    # The estimate comes from the check's first short run, and the settling run goes beside the check.
-    first = first_edge_run(runner, "check", band, trim, ctrim, vtune, files)
-    estimate = first[0].cpu_s / START_RUN_NS * LOOP_RUN_NS
+    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+    check_ns = CHECK_CYCLES * 4 + 8
+    check, start = run_loop(runner, "check", loop_deck(band, trim, ctrim, vtune, check_ns), files)
+    waves = waveforms(check, start)
+    counts = division_counts(waves, corner.vdd)
+    wrong = [(when, count, word) for when, count, word in counts if count != word]
+    for when, count, word in wrong:
+        print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
+    agree, error = correction_sign(waves, corner.vdd)
+    per_ns = check.cpu_s / check_ns
+    print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong; "
+          f"{100 * agree:.0f}% of cycles corrected in the right direction")
+    figure("count_errors", len(wrong))
+    figure("correction_agree_pct", 100 * agree)
+    figure("cpu_s_per_ns", per_ns)
+    estimate = per_ns * LOOP_RUN_NS
     figure("full_run_estimate_s", estimate)
+
+    # SETTLING: WHOLE TRANSISTOR LOOP IF IT FITS 30 MINUTES, ELSE BEHAVIOURAL OSCILLATOR AND DIVIDER
     if estimate <= FULL_RUN_LIMIT_S:
         print("settling run: the whole transistor loop")
         text, cells = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS), {}
@@ -407,25 +396,7 @@ def bench_loop(corner):
         print(f"settling run: oscillator and divider behavioural, fitted to band {band} at {corner.name}")
         cells = settling_files(runner.inputs["cells.spice"], vtunes, table[0], n_int, frac)
         text = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step="5p")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(run_settling, runner, "settle", text, {**files, **cells})
-
-        # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-        check, start, check_ns = aligned_check(runner, "check", band, trim, ctrim, vtune, files, corner.vdd,
-                                               first=first)
-        waves = waveforms(check, start)
-        counts = division_counts(waves, corner.vdd)
-        wrong = [(when, count, word) for when, count, word in counts if count != word]
-        for when, count, word in wrong:
-            print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-        agree, error = correction_sign(waves, corner.vdd)
-        per_ns = check.cpu_s / check_ns
-        print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong; "
-              f"{100 * agree:.0f}% of cycles corrected in the right direction")
-        figure("count_errors", len(wrong))
-        figure("correction_agree_pct", 100 * agree)
-        figure("cpu_s_per_ns", per_ns)
-        settle, start = settling.result()
+    settle, start = run_settling(runner, "settle", text, {**files, **cells})
     settled = waveforms(settle, start)
     verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
     print(f"settling run: {verdict.reason}")

@@ -69,8 +69,9 @@ def run_stage(runner, index, swapped):
         verdict = bench.judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
         return (ratio, f"{RUN_NS} ns settling", "yes" if verdict.locked else "no", verdict.reason,
                 f"{verdict.phase_s * 1e12:.1f}", f"{verdict.vtune_v:.3f}", f"{result.cpu_s:.0f}")
-    result, start, check_ns = bench.aligned_check(runner, f"stage{index}", band, 8, bench.ctrim_code(corner),
-                                                  vtune, files, corner.vdd)
+    check_ns = bench.CHECK_CYCLES * 4 + 8
+    result, start = bench.run_loop(runner, f"stage{index}",
+                                   bench.loop_deck(band, 8, bench.ctrim_code(corner), vtune, check_ns), files)
     waves = bench.waveforms(result, start)
     counts = bench.division_counts(waves, corner.vdd)
     wrong = sum(1 for _, count, word in counts if count != word)

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.bench import correction_sign, division_counts  # noqa: E402
+from pumice.bench import correction_sign, division_counts, pfd_pulses  # noqa: E402
 from pumice.lock import judge_lock, phase_errors  # noqa: E402
 
 VDD = 0.7
@@ -159,3 +159,40 @@ def test_correction_needs_phase_errors():
     t, ref, div, vtune = record(lag=lambda k: 0.0)
     with pytest.raises(Exception, match="fewer than three cycles"):
         correction_sign({"t": t, "ref": ref, "div": div, "vtune": vtune, "z": vtune}, VDD)
+
+
+def test_pfd_pulses_absorb_a_second_edge():
+    # the divider loses a cycle: the second reference edge comes while UP is already set
+    ref = [4e-9, 8e-9, 12e-9, 16e-9]
+    div = [4.05e-9, 14.5e-9, 18.2e-9]
+    pulses = pfd_pulses(ref, div)
+    assert pulses[:, 2] == pytest.approx([0.05e-9, 6.5e-9, 2.2e-9])
+    early = pfd_pulses([4e-9, 8e-9], [3.9e-9, 7.7e-9])
+    assert early[:, 2] == pytest.approx([-0.1e-9, -0.3e-9])
+    assert early[:, 0] == pytest.approx([3.9e-9, 7.7e-9])
+
+
+def test_correction_sign_through_a_lost_cycle():
+    # After a lost cycle every divider edge is late: the PFD pumps up each cycle, which corrects, although
+    # the nearest reference edge would call most of these edges early.
+    cycles = 14
+    t = np.arange(0, (cycles + 1) * TREF, STEP)
+    ref_times = TREF * np.arange(1, cycles)
+    late = [TREF * k + 2.6e-9 - 0.1e-9 * (k - 4) for k in range(4, cycles - 1)]
+    div_times = np.array([TREF + 50e-12, 3.6 * TREF] + late)
+    ref, div = clock(t, ref_times, TREF / 2), clock(t, div_times, TREF / 4)
+    pulses = pfd_pulses(ref_times, div_times)
+    assert np.all(pulses[:, 2] > 0)
+    # the charge rises through each UP pulse
+    rise = np.zeros_like(t)
+    for begun, ended, _ in pulses:
+        rise += np.clip((t - begun) / (ended - begun), 0, 1)
+    waves = {"t": t, "ref": ref, "div": div, "vtune": 0.3 + 0 * t, "z": 0.3 + 1e-3 * rise}
+    agree, widths = correction_sign(waves, VDD)
+    assert agree == pytest.approx(1.0)
+    assert widths[1] == pytest.approx(3.6 * TREF - 2 * TREF, abs=2e-12)
+    _, nearest, _ = phase_errors(ref_times, div_times, TREF)
+    assert np.count_nonzero(nearest < 0) >= 3
+    waves["z"] = 0.6 - waves["z"]
+    agree, _ = correction_sign(waves, VDD)
+    assert agree == pytest.approx(0.0)

@@ -1,4 +1,7 @@
-# Check run started a cycle away from lock
+# Check run judged against the nearest reference edge after a lost cycle
 
-Once the operating point converged again, the loop bench's ten-cycle transistor run at tt counted all nine divisions right but judged only 40% of the corrections to go the right way. The divider's first division from the operating point lasted 30.6 ring cycles (its state there is a DC solution of dynamic logic, and the modulator's word was still 0), and the next one carried the modulator's reset word, 16. Against a reference that ran from a fixed 0.6 ns, the divider fell 1.2 to 1.9 ns behind, more than a quarter of a cycle. The tri-state PFD then pumped up for most of each cycle, which was right for a divider that had lost a cycle, but paired to the nearest reference edge the errors read as early, so the direction check failed. In the rehearsal the divider's first division had happened to be regular, and .ic on the word bits showed the count of that first division changing with the word held at the operating point (30 counts with 0 or 16, 15 with 13).
-The check run now finds the divider's first two edges by two short runs from the same operating point, the first with no reference and the second with a lone reference edge 100 ps ahead of the first divider edge, and puts that lone edge and the periodic reference 100 ps ahead of the first and second divider edges (pumice/bench.py, aligned_check). It is judged from the periodic reference's first edge on. The block swaps use the same start.
+Once the operating point converged again, the loop bench's ten-cycle transistor run at tt counted all nine divisions right but judged only 40% of the corrections to go the right way. The divider's first division from the operating point lasted 30.6 ring cycles (its state there is a DC solution of dynamic logic, and the modulator's word was still 0), and the next one carried the modulator's reset word, 16. The divider fell 1.2 to 2.5 ns behind a reference that runs from 0.6 ns, that is, it lost a cycle. The tri-state PFD then pumped up in every cycle, which is the right way for a divider that is late, but the check paired each divider edge with the nearest reference edge and read most of those edges as early. In the rehearsal the first division had happened to be regular; with .ic on the word bits the count of that first division changed with the word held at the operating point (30 counts with 0 or 16, 15 with 13).
+
+Two ways of starting the check run at the divider's own first edges were tried and dropped. A lone reference edge ahead of the first divider edge, made by a second pulse source in series with the reference's, broke the operating point again, also with that source held at 0 V. A single PWL source fixed that, but the periodic reference then started only after the divider's long first division, and for those 10 ns the oscillator's switched-capacitor reference, which runs on ref_clk, was not clocked: the ring fell from 3.3 to 1.6 GHz at a constant vtune (block swap stage 7).
+
+The check now keeps the reference running from 0.6 ns and judges each cycle against the pulse that an ideal tri-state PFD makes from the same reference and divider edges (pumice/bench.py, pfd_pulses and correction_sign): an UP pulse must raise the charge on C2 and a DN pulse lower it. Within half a cycle of lock this is the old test; beyond it, it follows the PFD's own pairing, so a divider that has lost a cycle must still be pulled back by UP pulses. tests/test_lock.py holds a lost-cycle record in which the nearest-edge pairing reads several edges as early and the PFD pulses are all UP.
