@@ -16,27 +16,30 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-All figures are from schematic netlists; nothing is extracted yet, and no row comes from the model, which is not built. "CI" is the run of `bash .ci/run` on a fresh clone of commit 87e2f30 on 2026-12-20; "rehearsal" is `signoff run signoff/pumice-tile.toml` in the work tree at commit 8b98453 the same day, and "ff sim" is `signoff sim signoff/pumice-tile.toml BENCH --corner ff` at the same commit with the oscillator table's step at 4 ps, as committed now.
+All figures are from schematic netlists; nothing is extracted yet, and no row comes from the model, which is not built. "CI" is the run of `bash .ci/run` on a fresh clone of commit 4b715b5 on 2026-12-20, with the shared folder beside it, on 8 cores; it ended with SIGNOFF OPEN (every failing row is on the pending list) and exit code 0. "ff sim" is `signoff sim signoff/pumice-tile.toml BENCH --corner ff` at commit 8b98453 the same day, with the oscillator table's step at 4 ps, as committed now.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| lock_typical (loop.locked) | 1 | 1 | | | rehearsal, loop bench, two-run form | met |
-| lock_corners (loop.locked) | 1 at every corner | 1 | no table | not run: no operating point, even from a supply ramp | rehearsal (tt), CI (ss, ff), loop bench | open |
-| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.573 | no table | 1.594 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
-| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 4.778 | no table | 5.599 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
-| band_overlap (model.osc_overlap_pct) | ≥ 25% | 60.1 | no table | 81.2 | CI (tt, read from the model bench's vco_table.csv), ff sim | open at ss |
+| lock_typical (loop.locked) | 1 | 1 | | | CI, loop bench, two-run form | met |
+| lock_corners (loop.locked) | 1 at every corner | 1 | no table | check run failed: no operating point, and a collapsed time step after the supply ramp | CI, loop bench | open |
+| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.573 | no table | 1.594 | CI, model bench | open at ss |
+| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 4.778 | no table | 5.599 | CI, model bench | open at ss |
+| band_overlap (model.osc_overlap_pct) | ≥ 25% | 60.1 | no table | 81.2 | CI, model bench | open at ss |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 1.591 | 5.474 | 2.315 | CI, supply bench | open |
-| static_phase_error (integer.spe_ps) | ≤ 25 ps | not yet read | no table | 6.6 | ff sim, integer bench, seed 1 | open |
-| power (integer.power_mw) | ≤ 32 mW | 3.11 | | | CI, integer bench, transistor run at 4.0 GHz, seed 1, started from a supply ramp (value read from its run log) | met |
+| static_phase_error (integer.spe_ps) | ≤ 25 ps | 11.86 | no table | 6.60 | CI, integer bench, 4.0 GHz, mismatch seed 1 | open at ss, and the runs near the ends of the control range are not built |
+| power (integer.power_mw) | ≤ 32 mW | 3.11 | | | CI, integer bench, transistor run at 4.0 GHz, seed 1, started from a supply ramp | met |
+| mmd_count_errors (mmd_counts.count_errors), the project's own row | 0 | 0 | 0 | 0 | CI, divider count bench at 4 GHz | met |
+| mmd_count_coverage (mmd_counts.changes_missing), the project's own row | 0 | 0 | 0 | 0 | CI, divider count bench | met |
 | bandwidth, phase margin, settling, jitter, spur, model agreement | | | | | the phase-domain model is not built | open |
 | logic bench, reset, flow violations, slack | | | | | the logic other than the MASH is not built | open |
 
-At tt the loop's check run on transistors counted every one of ten divisions right against the MASH words and moved the pump charge the correcting way in 91% of the cycles with a clear phase error, and the settling run locked with a mean phase error of −14.6 ps at vtune 0.271 V (rehearsal). The whole transistor loop costs 20.5 CPU seconds per simulated ns on the loaded machine of the rehearsal (17.3 in an earlier run of the same deck with less load), so a 600 ns lock run would take about 3.4 hours a corner. The CI log prints each bench's CPU time and the wall time at its end. The CI run named above had not finished when this table was written: after 50 minutes on 8 cores it was still in the loop bench's settling run at tt, so its wall time is not recorded here yet.
-
+At tt the loop's check run on transistors (CI) counted all nine divisions it could pair right against the MASH words, and all of the PFD's pulses wider than 10 ps moved the filter charge their way. It started from the operating point, where the divider's first division has an arbitrary count; there it lost a cycle, which the PFD's UP pulses were pulling back over the ten cycles. The settling run locked with a mean phase error of −14.9 ps at vtune 0.271 V. The check run cost 16.67 CPU seconds per simulated ns, so a whole 600 ns lock run on transistors would take about 2.8 hours a corner; the loop bench at tt took 3292 CPU seconds in all, its settling run 1513. The CI run took 3775 s of wall time, and its log lists each bench's CPU time. At ss the oscillator does not oscillate cleanly at 0.665 V and 110 °C, so the model, loop and integer benches refuse the corner (doc/failures, "Oscillator table at ss is noise"); at ff the loop's check run found no operating point and its supply-ramp start stopped on a collapsed time step.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
-The tuning curves are the model bench's oscillator table at tt from the CI run named above (schematic), drawn by pumice/plots.py (`make plots`). The lock transient plot waits for that run's settling run at tt.
+![Lock transient at tt](doc/img/lock_tt.png)
+
+Both plots are from the CI run named above (schematic) and are drawn by pumice/plots.py (`make plots`, or `python3 -m pumice.plots FOLDER` for another run's spec folder): the tuning curves from the model bench's oscillator table at tt, the lock transient from the loop bench's settling run at tt. That run keeps the PFD, pump, filter, bias and regulator on transistors and the ring and divider behavioural; its per-cycle phase error carries the MASH's quantisation of a few ring periods, and lock is judged on the mean of 32-cycle windows.
 
 ## How the loop is verified
 

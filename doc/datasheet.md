@@ -50,7 +50,7 @@ Each figure was made by the named bench, run on its own outside CI during design
 | vco | supply sensitivity at band 7, vtune 0.45 (%/10 mV of vreg) | 1.81 | | | benches/vco_supply.sp |
 | vco | V-to-I local gain against its average, 0.15 to 0.45 V | ±18% | | | benches/vco_vtoi.sp |
 | outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
-| mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes) | 34, no error | | | benches/mmd_counts.sp, benches/mmd_counts.py |
+| mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
 | mmd | highest input frequency at modulus 16 (GHz) | | ≥ 9.72 (end of the sweep) | | benches/mmd_fmax.sp |
 
 ## Limits not met yet
