@@ -5,8 +5,13 @@ Run after the deck: reads mmd_counts.txt from the folder given, else from $SIGNO
 """
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pumice.spice import SimulationError, read_table  # noqa: E402
 
 # Word changes that the run must check: both ways across 7/8 and 15/16 by one, and the full
 # range from 4 to 31 and back, which crosses both boundaries at once.
@@ -25,14 +30,14 @@ def rising(t, v, level):
 def read(path):
     """The deck's wrdata table: time and value for clk_in, div_clk, modout and p0 to p4."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = read_table(path)
     except ValueError as error:
         raise SystemExit(f'{path}: unreadable wrdata table ({error})')
+    except SimulationError as error:
+        raise SystemExit(f'{path}: time does not rise throughout, so the table is cut or garbled ({error})'
+                         if 'backwards' in str(error) else f'{path}: {error}')
     if data.shape[0] < 2 or data.shape[1] != 16:
         raise SystemExit(f'{path}: expected 16 columns of wrdata over many points, got {data.shape}')
-    t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise SystemExit(f'{path}: time does not rise throughout, so the table is cut or garbled')
     return data
 
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from pumice.lock import phase_errors
 from pumice.measure import edges
-from pumice.spice import ROOT, Result
+from pumice.spice import ROOT, read_table
 
 RUNS = ROOT / "build" / "signoff" / "pumice-tile" / "spec"
 IMAGES = ROOT / "doc" / "img"
@@ -33,8 +33,7 @@ def tuning_curves(runs, corner="tt"):
 def lock_transient(runs, corner="tt", vdd=0.7):
     import matplotlib.pyplot as plt
 
-    folder = runs / "loop" / corner / "runs" / "settle"
-    data = Result("settle", folder, "", 0.0).table("loop.txt")
+    data = read_table(runs / "loop" / corner / "runs" / "settle" / "loop.txt")
     t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     when, error, _ = phase_errors(edges(t, ref, vdd / 2), edges(t, div, vdd / 2), 4e-9)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)

@@ -164,16 +164,24 @@ class Result:
 
     def table(self, file_name):
         """Columns of a wrdata file, one row a time point."""
-        import numpy as np
+        return read_table(self.folder / file_name, self.name)
 
-        path = self.folder / file_name
-        if not path.exists():
-            raise SimulationError(f"{self.name}: {file_name} was not written")
-        data = np.loadtxt(path, ndmin=2)
-        if data.size == 0:
-            raise SimulationError(f"{self.name}: {file_name} is empty")
-        # ngspice writes a breakpoint's time twice; the later sample stands, but time never runs back
-        step = np.diff(data[:, 0])
-        if np.any(step < 0):
-            raise SimulationError(f"{self.name}: time runs backwards in {file_name}")
-        return data[np.append(step > 0, True)]
+
+def read_table(path, name=None):
+    """Columns of a wrdata file, one row a time point, for a run called `name` (default: the path).
+
+    ngspice writes a breakpoint's time twice; the later sample stands, but time never runs back.
+    """
+    import numpy as np
+
+    path = Path(path)
+    name = name or str(path.parent)
+    if not path.exists():
+        raise SimulationError(f"{name}: {path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{name}: {path.name} is empty")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{name}: time runs backwards in {path.name}")
+    return data[np.append(step > 0, True)]

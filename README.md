@@ -43,7 +43,7 @@ Both plots are from the CI run named above (schematic) and are drawn by pumice/p
 
 ## How the loop is verified
 
-A whole lock run on transistors costs about 17 CPU seconds per simulated nanosecond at tt, so the 600 ns that the loop needs to settle would take close to three hours a corner. The loop and integer benches therefore use the specification's two-run form. The check run puts every block on transistors, with the MASH in d_cosim, starts from the preset band, vtune and reference voltages, and runs ten reference cycles. It passes when every division counts the word that the divider loaded for it and, of the pulses wider than 10 ps that an ideal tri-state PFD makes from the run's reference and divider edges, at least three quarters move the charge on the filter's large capacitor their way (UP raises it). Near lock this is the direction of the phase error; where the divider's arbitrary first division from the operating point costs a cycle, it is the direction in which the PFD must pull the loop back. The settling run keeps the PFD, pump, filter, bias and regulator on transistors, replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table and to the divider's load timing, and runs 600 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV. loop.locked is 1 only when both runs pass.
+A whole lock run on transistors costs about 17 CPU seconds per simulated nanosecond at tt (16.67 in the CI run's check run, schematic), so the 600 ns that the loop needs to settle would take close to three hours a corner. The loop and integer benches therefore use the specification's two-run form. The check run puts every block on transistors, with the MASH in d_cosim, starts from the preset band, vtune and reference voltages, and runs ten reference cycles. It passes when every division counts the word that the divider loaded for it and, of the pulses wider than 10 ps that an ideal tri-state PFD makes from the run's reference and divider edges, at least three quarters move the charge on the filter's large capacitor their way (UP raises it). Near lock this is the direction of the phase error; where the divider's arbitrary first division from the operating point costs a cycle, it is the direction in which the PFD must pull the loop back. The settling run keeps the PFD, pump, filter, bias and regulator on transistors, replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table and to the divider's load timing, and runs 600 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV. loop.locked is 1 only when both runs pass.
 
 Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
 

@@ -55,4 +55,4 @@ Each figure was made by the named bench, run on its own outside CI during design
 
 ## Limits not met yet
 
-The oscillator's top band reaches only 3.77 GHz at ss, its V-to-I gain varies by ±18% against ±7% planned, and the frequency of band 7 moves by −8.5% at rspread = cspread = 1.2 against ±5% planned, since about a third of each ring node's capacitance is transistor capacitance that does not follow cspread. The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps. The regulator takes about 0.48 mA of its own, mostly the divider that also serves as its minimum load. Mismatch runs of the PFD and the divider, the corner crossings, the phase-domain model, the logic other than the MASH, and the wire-load doubling are not run yet. signoff/pending lists each of these.
+The oscillator's top band reaches only 3.77 GHz at ss (benches/vco_tune.sp, in the table above), and its V-to-I gain varies by ±18% against ±7% planned (benches/vco_vtoi.sp at tt). The frequency of band 7 moved by −8.5% at rspread = cspread = 1.2 against ±5% planned, since about a third of each ring node's capacitance is transistor capacitance that does not follow cspread; that figure and the regulator's own current of about 0.48 mA, mostly the divider that also serves as its minimum load, come from schematic runs during design whose decks and settings were not recorded, so both are to be measured again by a committed bench. The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation). Mismatch runs of the PFD and the divider, the corner crossings, the phase-domain model, the logic other than the MASH, and the wire-load doubling are not run yet. signoff/pending lists each of these.
