@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists schematics rtl test check signoff lock-typical swaps plots clean
+.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots clean
 
 all: netlists rtl
 
@@ -20,10 +20,6 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym cells/sym/
 	-@xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o $(@D) $< >$@.log 2>&1
 	@grep -q '^\.ends' $@ || { cat $@.log; echo "no netlist for $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
-
-# the leaf cells are drawn by scripts; rerun after editing one
-schematics:
-	$(PYTHON) -m tools.schematics
 
 rtl: build/cosim/mash111_cosim.vvp build/cosim/settling_cosim.vvp
 

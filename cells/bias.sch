@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {BIAS, TAP STRING AND REPLICA RC TIMER} 0 -400 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/bias.py; edit the script and rerun make schematics} 0 -440 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=ref_clk}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=en}

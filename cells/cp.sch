@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {CURRENT-STEERING CHARGE PUMP WITH SAMPLED DN SERVO} 0 -400 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/cp.py; edit the script and rerun make schematics} 0 -440 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=dn}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {LOW-DROPOUT REGULATOR, 0.50 V} -400 -400 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/ldo.py; edit the script and rerun make schematics} -400 -440 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -340 0 0 {name=p1 lab=vref_ldo}
 C {ipin.sym} -400 -310 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=en}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {REGULATOR CORE} -400 -700 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/ldo.py; edit the script and rerun make schematics} -400 -740 0 0 0.25 0.25 {}
 T {vsense is the OTA feedback input and vfb the divider tap. The parent joins them, and the loop-gain testbench opens the loop between them.} -400 -650 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=vref_ldo}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=ibias}

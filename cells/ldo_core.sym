@@ -36,4 +36,3 @@ B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
 T {vss} 75 14 0 1 0.15 0.15 {}
 T {@symname} -60 -125 0 0 0.2 0.2 {}
 T {@name} -60 135 0 0 0.2 0.2 {}
-T {Drawn by tools/schematics/ldo.py; edit the script and rerun make schematics} -80 -165 0 0 0.15 0.15 {hide=instance}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {THIRD-ORDER PASSIVE FILTER WITH 3-BIT CAPACITOR TRIM} -400 -560 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/loop_filter.py; edit the script and rerun make schematics} -400 -600 0 0 0.25 0.25 {}
 T {C = Cnom x (0.72 + 0.15 x ctrim), code 2 is nominal} -400 -510 0 0 0.25 0.25 {}
 T {Off parts float on their bottom plate and relax to vss through the switch leakage.} -400 -480 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vctrl}

@@ -15,7 +15,6 @@ C {opin.sym} -300 -190 0 0 {name=p8 lab=modout}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
 T {MULTI-MODULUS DIVIDER 4 TO 31} -300 -560 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -300 -600 0 0 0.25 0.25 {}
 T {The word loaded on a modout edge sets the division from the next modout edge on.} -300 -520 0 0 0.3 0.3 {}
 T {2/3 CELLS} -100 110 0 0 0.4 0.4 {}
 C {mmd_cell.sym} 0 200 0 0 {name=X0}

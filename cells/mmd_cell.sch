@@ -11,7 +11,6 @@ C {opin.sym} -300 -310 0 0 {name=p4 lab=q1}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=mod}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vss}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -300 -560 0 0 0.25 0.25 {}
 T {Q1+ = NOR(Q1, Q2), Q2+ = Q1 MODIN P, MOD+ = Q1 MODIN} -300 -520 0 0 0.3 0.3 {}
 T {NEXT STATE} -100 110 0 0 0.4 0.4 {}
 C {sym/pfet.sym} 0 200 0 0 {name=NP1 model=pmos_lvt l=21n nfin=3}

@@ -12,7 +12,6 @@ C {opin.sym} -300 -280 0 0 {name=p5 lab=q1}
 C {opin.sym} -300 -250 0 0 {name=p6 lab=mod}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -300 -600 0 0 0.25 0.25 {}
 T {While byp is high the cell is held at Q1 = 0, Q2 = P, MOD = 0 on its own clock.} -300 -560 0 0 0.3 0.3 {}
 T {That is the state a running cell has at the modout edge, so re-entry is exact.} -300 -530 0 0 0.3 0.3 {}
 T {NEXT STATE} -100 110 0 0 0.4 0.4 {}

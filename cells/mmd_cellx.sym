@@ -37,4 +37,3 @@ L 4 80 20 60 20 {}
 T {vss} 55 15 0 1 0.15 0.15 {}
 T {@symname} -50 55 0 0 0.2 0.2 {}
 T {@name} -50 -70 0 0 0.2 0.2 {}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -60 -100 0 0 0.15 0.15 {hide=instance}

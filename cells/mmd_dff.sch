@@ -9,7 +9,6 @@ C {ipin.sym} -300 -370 0 0 {name=p2 lab=d}
 C {opin.sym} -300 -340 0 0 {name=p3 lab=q}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=vss}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -300 -440 0 0 0.25 0.25 {}
 T {LOCAL CLOCKS} -100 110 0 0 0.4 0.4 {}
 C {sym/pfet.sym} 0 200 0 0 {name=NP1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=ckb}

@@ -12,7 +12,6 @@ C {opin.sym} -300 120 0 0 {name=p5 lab=clk_mmd}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=vreg}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=vss}
-T {Drawn by tools/schematics/outbuf.py; edit the script and rerun make schematics} 0 -140 0 0 0.25 0.25 {}
 T {INPUT STAGE ON VREG} 0 -90 0 0 0.4 0.4 {}
 C {sym/nfet.sym} 60 0 0 0 {name=NIA model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 lab=a}

@@ -13,7 +13,6 @@ C {opin.sym} -300 -250 0 0 {name=p6 lab=dnb}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
 T {NAND-RESET TRI-STATE PHASE-FREQUENCY DETECTOR} -300 -560 0 0 0.4 0.4 {}
-T {Drawn by tools/schematics/pfd.py; edit the script and rerun make schematics} -300 -600 0 0 0.25 0.25 {}
 T {U FLIP-FLOP, D HIGH} -100 110 0 0 0.4 0.4 {}
 C {sym/pfet.sym} 0 200 0 0 {name=NP1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=un1}

@@ -28,4 +28,3 @@ L 4 -80 0 -60 0 {}
 T {vss} -55 -5 0 0 0.15 0.15 {}
 T {@symname} -50 35 0 0 0.2 0.2 {}
 T {@name} -50 -70 0 0 0.2 0.2 {}
-T {Drawn by tools/schematics/mmd.py; edit the script and rerun make schematics} -60 -100 0 0 0.15 0.15 {hide=instance}
