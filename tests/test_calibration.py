@@ -1,0 +1,79 @@
+import math
+
+import pytest
+
+from model import calibration as cal
+
+CENTRES_GHZ = [1.7 * 1.13 ** band for band in range(8)]
+
+
+def table_measure(centres=CENTRES_GHZ, gain=0.9):
+    """Counts of a ring whose frequency is centre * (1 + gain (v - 0.3))."""
+    def measure(band, tap):
+        volts = cal.TAP_VOLTS[tap]
+        return cal.ideal_count(1e9 * centres[band] * (1 + gain * (volts - 0.30)))
+    return measure
+
+
+def test_word_steps():
+    assert cal.word(13.2) == 865075
+    assert cal.word_valid(cal.word(8.0)) and cal.word_valid(cal.word(16.0))
+    assert not cal.word_valid(cal.word(7.99)) and not cal.word_valid(cal.word(16.01))
+
+
+def test_ideal_count_of_3g3():
+    # 3.3 GHz / 16 over 1024 cycles of 4 ns
+    assert cal.ideal_count(3.3e9) == 844
+    assert cal.ideal_count(3.3e9, phase=0.99) == 845
+
+
+@pytest.mark.parametrize("ratio", [8.0, 9.1, 10.5, 12.0, 13.2, 14.7, 16.0])
+def test_band_search_keeps_the_nearer_centre(ratio):
+    band, _ = cal.band_search(table_measure(), cal.word(ratio))
+    target = ratio * 0.25
+    nearest = min(range(8), key=lambda b: abs(math.log(CENTRES_GHZ[b] / target)))
+    assert band == nearest
+
+
+def test_band_search_neighbour_both_orders():
+    # just below the next centre the upper band must win, just above a centre the lower one
+    below_next = CENTRES_GHZ[4] * 0.99 / 0.25
+    above_this = CENTRES_GHZ[3] * 1.01 / 0.25
+    assert cal.band_search(table_measure(), cal.word(below_next))[0] == 4
+    assert cal.band_search(table_measure(), cal.word(above_this))[0] == 3
+
+
+def test_gain_trim_nominal_and_direction():
+    value = cal.word(13.2)
+    assert cal.gain_trim(value, 844 - 74, 844 + 74) == 8
+    # twice the gain halves the current the loop needs, so the code falls
+    assert cal.gain_trim(value, 844 - 148, 844 + 148) < 8
+    assert cal.gain_trim(value, 844 - 37, 844 + 37) == cal.TRIM_MAX
+
+
+def test_out_of_reach():
+    assert not cal.out_of_reach(844 << 10, 800, 888)
+    assert cal.out_of_reach(760 << 10, 800, 888)
+    assert cal.out_of_reach(930 << 10, 800, 888)
+    assert cal.out_of_reach(844 << 10, 888, 800)
+
+
+def test_rc_trim():
+    assert cal.rc_trim(65) == 2
+    assert cal.rc_trim(66) == 2
+    assert cal.rc_trim(93) == 0
+    assert cal.rc_trim(42) == 6
+
+
+def test_calibrate_and_retune():
+    measure = table_measure()
+    result = cal.calibrate(measure, cal.word(13.2), 65)
+    assert not result.error and result.ctrim == 2
+    inside = cal.retune(result, cal.word(13.2 * 1.02))
+    assert inside is not None and inside.band == result.band
+    assert cal.retune(result, cal.word(13.2 * 1.3)) is None
+
+
+def test_unreachable_target_is_an_error():
+    measure = table_measure(centres=[c * 0.5 for c in CENTRES_GHZ])
+    assert cal.calibrate(measure, cal.word(16.0), 65).error
