@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots clean
 
 all: netlists rtl
 
@@ -29,6 +29,16 @@ build/cosim/mash111_cosim.vvp: rtl/mash111.sv benches/cosim/mash111_cosim.sv ben
 build/cosim/settling_cosim.vvp: benches/behavioural/settling_cosim.sv rtl/mash111.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s settling_cosim -o $@ $^
+
+LOGIC_RTL := rtl/calibration_pkg.sv rtl/sync2.sv rtl/div_counter.sv rtl/word_cdc.sv rtl/regs.sv \
+	rtl/band_search.sv rtl/gain_trim.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/mash111.sv rtl/pumice_logic.sv
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+synth-logic:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/pumice_logic.log -p "read_slang $(LOGIC_RTL) --top pumice_logic; synth -top pumice_logic; stat"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,63 @@
+// Constants and arithmetic of the start-up calibration, shared by band search, gain trim and the sequencer.
+package calibration_pkg;
+
+  // COUNT WINDOWS
+  localparam int COUNT_BITS    = 12;
+  localparam int COUNT_CYCLES  = 1024;      // reference cycles in one count window
+  localparam int SETTLE_CYCLES = 64;        // band or tap change to window start
+
+  // FREQ WORD
+  localparam int WORD_BITS = 21;            // N as 5.16 fixed point
+  localparam logic [31:0] WORD_MIN = 32'h0008_0000;
+  localparam logic [31:0] WORD_MAX = 32'h0010_0000;
+
+  // TRIM CONSTANTS
+  localparam int GAIN_K    = 207;
+  localparam int RC_TARGET = 6681;
+  localparam int TRIM_MAX  = 15;
+
+  // FORCE CODES
+  localparam logic [1:0] FORCE_OFF = 2'b00;
+  localparam logic [1:0] FORCE_LO  = 2'b01;
+  localparam logic [1:0] FORCE_MID = 2'b10;
+  localparam logic [1:0] FORCE_HI  = 2'b11;
+
+  // True when the target lies outside f(0.15 V) to f(0.45 V), extrapolated from the tap counts.
+  function automatic logic out_of_reach(input logic [WORD_BITS-1:0] value,
+                                        input logic [COUNT_BITS-1:0] count_lo,
+                                        input logic [COUNT_BITS-1:0] count_hi);
+    logic signed [15:0] slope;
+    logic signed [15:0] low;
+    logic signed [15:0] high;
+    logic signed [31:0] target;
+    logic signed [31:0] low_edge;
+    logic signed [31:0] high_edge;
+    slope     = $signed({4'b0, count_hi}) - $signed({4'b0, count_lo});
+    low       = $signed({2'b0, count_lo, 2'b00}) - slope;
+    high      = $signed({2'b0, count_hi, 2'b00}) + slope;
+    target    = $signed({9'b0, value, 2'b00});
+    low_edge  = 32'(low) <<< 10;
+    high_edge = 32'(high) <<< 10;
+    return (slope <= 0) || (target < low_edge) || (target > high_edge);
+  endfunction
+
+  // Filter capacitor code whose R C product lands nearest nominal; ties take the lower code.
+  function automatic logic [2:0] rc_trim(input logic [7:0] rc_cycles);
+    logic [16:0] product;
+    logic [16:0] error;
+    logic [16:0] best;
+    logic [2:0]  code;
+    best = '1;
+    code = '0;
+    for (int trial = 0; trial < 8; trial++) begin
+      product = 17'(rc_cycles) * 17'(72 + 15 * trial);
+      error   = (product >= 17'(RC_TARGET)) ? product - 17'(RC_TARGET) : 17'(RC_TARGET) - product;
+      if (error < best) begin
+        best = error;
+        code = 3'(trial);
+      end
+    end
+    return code;
+  endfunction
+
+endpackage
