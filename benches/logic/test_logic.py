@@ -9,7 +9,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, SimTimeoutError, 
 from cocotb.utils import get_sim_time
 
 from model import calibration as cal
-from plant import FREF, Loop, OscillatorTable
+from plant import FREF, Loop, OscillatorTable, TableError
 
 ROOT = Path(os.environ.get("PUMICE_ROOT", Path(__file__).resolve().parents[2]))
 TABLES = Path(os.environ.get("PUMICE_TABLES", ROOT / "model" / "tables"))
@@ -23,7 +23,8 @@ IDLE, POWER_UP, RC_TRIM, BAND_SEARCH, GAIN_TRIM, CLOSE = 0, 1, 2, 3, 4, 5
 LOCKING, LOCKED, RETUNE, RELOCK, CAL_ERROR = 6, 7, 8, 9, 10
 
 TAP_CODES = {"lo": 1, "mid": 2, "hi": 3}
-RC_TIMER_NS = 261.9                          # replica timer at tt
+# Replica RC timer of the bias block's own bench, schematic, at each corner
+RC_TIMER_NS = {"tt": 261.9, "ss": 373.6, "ff": 168.8}
 PERIOD_NS = 4.0
 CALIBRATION_US = 45                          # start-up to lock, with margin
 LOCK_US = 25                                 # closed loop to lock, with margin
@@ -51,7 +52,7 @@ def status_fields(value):
 
 
 class Bench:
-    def __init__(self, dut, oscillator=None, error=0.0, rc_ns=RC_TIMER_NS):
+    def __init__(self, dut, oscillator=None, error=0.0, rc_ns=RC_TIMER_NS["tt"]):
         self.dut = dut
         self.loop = Loop(oscillator, error) if oscillator else None
         self.rc_ns = rc_ns
@@ -302,7 +303,7 @@ class Bench:
 
 # CASES
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 @cocotb.parametrize(ratio=[8.0, 9.3, 10.75, 12.0, 13.2, 14.6, 16.0])
 async def lock_from_reset(dut, ratio):
     bench = Bench(dut, table("tt"))
@@ -311,7 +312,7 @@ async def lock_from_reset(dut, ratio):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def band_search_cannot_succeed(dut):
     """A slow ring whose top band ends at 3.42 GHz, asked for 4.0 GHz."""
     bench = Bench(dut, table("tt").scaled(0.75))
@@ -341,25 +342,32 @@ def band_edges(oscillator):
     return targets, outside
 
 
-@cocotb.test()
-@cocotb.parametrize(corner=["ss", "ff"], band=list(range(8)))
-async def band_edge(dut, corner, band):
+def edge_cases():
+    """Every channel edge of the ss and ff tables; a missing table gives one case that fails."""
+    cases = []
+    for corner in ("ss", "ff"):
+        try:
+            targets, _ = band_edges(table(corner))
+        except TableError:
+            cases.append((corner, -1, "none"))
+            continue
+        cases += [(corner, band, end) for band, end, _ in targets]
+    return cases
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+@cocotb.parametrize((("corner", "band", "end"), edge_cases()))
+async def band_edge(dut, corner, band, end):
     oscillator = table(corner)
     targets, outside = band_edges(oscillator)
     for edge in outside:
         if edge[0] == band:
-            dut._log.info(f"{corner} band {band} {edge[1]} edge at N {edge[2]:.3f} is not a channel")
-    faults = []
-    for _, end, ratio in [edge for edge in targets if edge[0] == band]:
-        bench = Bench(dut, oscillator)
-        await bench.start()
-        await bench.lock_from_reset(ratio, f"{corner} band {band} {end} edge, N {ratio:.4f}")
-        faults += bench.faults
-        bench.stop()
-        await Timer(20, unit="ns")
-    for fault in faults:
-        dut._log.error(fault)
-    assert not faults, f"{len(faults)} faults: {faults[0] if faults else ''}"
+            dut._log.info(f"{corner} band {edge[0]} {edge[1]} edge at N {edge[2]:.3f} is not a channel")
+    ratio = next(ratio for edge_band, edge_end, ratio in targets if (edge_band, edge_end) == (band, end))
+    bench = Bench(dut, oscillator, rc_ns=RC_TIMER_NS[corner])
+    await bench.start()
+    await bench.lock_from_reset(ratio, f"{corner} band {band} {end} edge, N {ratio:.4f}")
+    bench.finish()
 
 
 async def retune_partner(bench, previous, ratio, inside):
@@ -377,7 +385,7 @@ async def retune_partner(bench, previous, ratio, inside):
     return None, None
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def retune_inside_band(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -402,7 +410,7 @@ async def retune_inside_band(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def retune_outside_band(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -428,7 +436,7 @@ async def retune_outside_band(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_detector_one_percent_off(dut):
     bench = Bench(dut, table("tt"), error=0.01)
     await bench.start()
@@ -447,7 +455,7 @@ async def lock_detector_one_percent_off(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_detector_across_retune(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -456,14 +464,17 @@ async def lock_detector_across_retune(dut):
     written = now_ns()
     dropped = await bench.status()
     bench.check(dropped["lock"] == 0, "lock still set after the FREQ write")
-    await RisingEdge(dut.lock)
+    try:
+        await with_timeout(RisingEdge(dut.lock), LOCK_US, "us")
+    except SimTimeoutError:
+        bench.check(False, f"no lock within {LOCK_US} us of the retune")
     elapsed = (now_ns() - written) / PERIOD_NS
     bench.check(elapsed >= 1024, f"lock set again {elapsed:.0f} cycles after the write")
     bench.check_settled(12.24, "lock after retune")
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def bad_register_writes(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
