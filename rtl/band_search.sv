@@ -30,6 +30,7 @@ module band_search
   localparam logic [2:0] STEP_ABOVE  = 3'd4;
   localparam logic [2:0] STEP_LO     = 3'd5;
   localparam logic [2:0] STEP_HI     = 3'd6;
+  localparam logic [2:0] STEP_DECIDE = 3'd7;
 
   logic [2:0]            step;
   logic                  counting;
@@ -42,9 +43,11 @@ module band_search
   logic [2:0]            measure_band;
   logic [1:0]            measure_tap;
   logic [2:0]            trial;
-  logic [41:0]           target_squared;
+  logic [41:0]           product;
+  logic [41:0]           addend;
+  logic [WORD_BITS-1:0]  multiplier;
+  logic                  squaring;
   logic [23:0]           neighbours;
-  logic                  keep_lower;
 
   // MEASUREMENT OF EACH STEP
   always_comb begin
@@ -76,12 +79,6 @@ module band_search
 
   assign measured = div_count - start_count;
 
-  // NEIGHBOUR CHECK
-  // keep the lower band when target / below <= above / target
-  assign target_squared = target * target;
-  assign neighbours     = below * measured;
-  assign keep_lower     = target_squared <= {neighbours, 20'b0};
-
   // WINDOWS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -104,6 +101,11 @@ module band_search
       target      <= '0;
       found       <= '0;
       below       <= '0;
+      product     <= '0;
+      addend      <= '0;
+      multiplier  <= '0;
+      squaring    <= 1'b0;
+      neighbours  <= '0;
     end else begin
       done        <= 1'b0;
       window_done <= 1'b0;
@@ -121,6 +123,35 @@ module band_search
         timer     <= '0;
         band      <= 3'b100;
         force_tap <= FORCE_MID;
+      end else if (busy && step == STEP_DECIDE) begin
+        // NEIGHBOUR CHECK
+        // Keep the lower band when target / below <= above / target. The two products are
+        // formed by shift and add, below times above first, then the target squared.
+        band      <= measure_band;
+        force_tap <= measure_tap;
+        if (multiplier != '0) begin
+          if (multiplier[0])
+            product <= product + addend;
+          addend     <= addend << 1;
+          multiplier <= multiplier >> 1;
+        end else if (!squaring) begin
+          squaring   <= 1'b1;
+          neighbours <= product[23:0];
+          product    <= '0;
+          addend     <= 42'(target);
+          multiplier <= target;
+        end else begin
+          if (product <= {neighbours, 20'b0}) begin
+            band      <= found;
+            count_mid <= below;
+          end else begin
+            band      <= found + 3'd1;
+            count_mid <= count;
+          end
+          step     <= STEP_LO;
+          counting <= 1'b0;
+          timer    <= '0;
+        end
       end else if (busy) begin
         band      <= measure_band;
         force_tap <= measure_tap;
@@ -157,14 +188,11 @@ module band_search
               end
             end
             STEP_ABOVE: begin
-              if (keep_lower) begin
-                band      <= found;
-                count_mid <= below;
-              end else begin
-                band      <= found + 3'd1;
-                count_mid <= measured;
-              end
-              step <= STEP_LO;
+              step       <= STEP_DECIDE;
+              squaring   <= 1'b0;
+              product    <= '0;
+              addend     <= 42'(below);
+              multiplier <= WORD_BITS'(measured);
             end
             STEP_LO: begin
               count_lo <= measured;

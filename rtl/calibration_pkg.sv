@@ -41,23 +41,4 @@ package calibration_pkg;
     return (slope <= 0) || (target < low_edge) || (target > high_edge);
   endfunction
 
-  // Filter capacitor code whose R C product lands nearest nominal; ties take the lower code.
-  function automatic logic [2:0] rc_trim(input logic [7:0] rc_cycles);
-    logic [16:0] product;
-    logic [16:0] error;
-    logic [16:0] best;
-    logic [2:0]  code;
-    best = '1;
-    code = '0;
-    for (int trial = 0; trial < 8; trial++) begin
-      product = 17'(rc_cycles) * 17'(72 + 15 * trial);
-      error   = (product >= 17'(RC_TARGET)) ? product - 17'(RC_TARGET) : 17'(RC_TARGET) - product;
-      if (error < best) begin
-        best = error;
-        code = 3'(trial);
-      end
-    end
-    return code;
-  endfunction
-
 endpackage

@@ -76,8 +76,17 @@ module sequencer
   logic        retune_open;                    // clk_out stays open through this retune
   logic        trim_ready;
   logic        in_reach;
+  logic        choosing;                       // RC trim code search
+  logic [7:0]  rc_count;
+  logic [16:0] rc_product;                     // rc_cycles (72 + 15 code)
+  logic [16:0] rc_error;
+  logic [16:0] rc_best;
+  logic [2:0]  rc_code;
 
   assign in_reach = !out_of_reach(word, count_lo, count_hi);
+  assign rc_count = 8'(timer - 13'(RC_LATENCY));
+  assign rc_error = (rc_product >= 17'(RC_TARGET)) ? rc_product - 17'(RC_TARGET)
+                                                    : 17'(RC_TARGET) - rc_product;
 
   always_comb begin
     lock_enable = (state == LOCKING) || (state == LOCKED) || (state == RETUNE) || (state == RELOCK);
@@ -112,6 +121,10 @@ module sequencer
       timing       <= 1'b0;
       retune_open  <= 1'b0;
       trim_ready   <= 1'b0;
+      choosing     <= 1'b0;
+      rc_product   <= '0;
+      rc_best      <= '1;
+      rc_code      <= '0;
     end else begin
       search_start <= 1'b0;
       search_abort <= 1'b0;
@@ -136,6 +149,7 @@ module sequencer
         mash_run <= 1'b0;
         timer    <= '0;
         timing   <= 1'b0;
+        choosing <= 1'b0;
         search_abort <= search_busy;
       end else begin
         case (state)
@@ -149,29 +163,43 @@ module sequencer
 
           POWER_UP: begin
             if (timer == 13'(POWER_CYCLES - 1)) begin
-              state  <= RC_TRIM;
-              timer  <= '0;
-              timing <= 1'b0;
+              state    <= RC_TRIM;
+              timer    <= '0;
+              timing   <= 1'b0;
+              choosing <= 1'b0;
             end
           end
 
           // The timer holds the replica discharged while rc_start is high and
           // runs from its falling edge; the count drops the synchroniser's delay.
           RC_TRIM: begin
-            if (!timing) begin
+            if (choosing) begin
+              if (rc_error < rc_best) begin
+                rc_best <= rc_error;
+                ctrim   <= rc_code;
+              end
+              rc_product <= rc_product + ({9'b0, rc_cycles} << 4) - {9'b0, rc_cycles};
+              rc_code    <= rc_code + 3'd1;
+              if (rc_code == 3'd7) begin
+                choosing     <= 1'b0;
+                state        <= BAND_SEARCH;
+                search_start <= 1'b1;
+                cal_error    <= 1'b0;
+              end
+            end else if (!timing) begin
               if (timer == 13'(DISCHARGE_CYCLES - 1)) begin
                 rc_start <= 1'b0;
                 timing   <= 1'b1;
                 timer    <= '0;
               end
             end else if (rc_done || timer == 13'd255 + 13'(RC_LATENCY)) begin
-              rc_start     <= 1'b1;
-              timing       <= 1'b0;
-              rc_cycles    <= 8'(timer - 13'(RC_LATENCY));
-              ctrim        <= rc_trim(8'(timer - 13'(RC_LATENCY)));
-              state        <= BAND_SEARCH;
-              search_start <= 1'b1;
-              cal_error    <= 1'b0;
+              rc_start   <= 1'b1;
+              timing     <= 1'b0;
+              choosing   <= 1'b1;
+              rc_cycles  <= rc_count;
+              rc_product <= ({9'b0, rc_count} << 6) + ({9'b0, rc_count} << 3);
+              rc_best    <= '1;
+              rc_code    <= '0;
             end
           end
 
