@@ -1,5 +1,3 @@
-"""Ring oscillator, loop and divider seen by the control logic, on the oscillator bench's tables."""
-
 import bisect
 import csv
 import math

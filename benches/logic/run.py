@@ -1,5 +1,3 @@
-"""Runs the cocotb bench of the control logic and the Icarus reset test; prints failures and unknowns."""
-
 import os
 import resource
 import subprocess

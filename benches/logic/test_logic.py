@@ -1,5 +1,3 @@
-"""Self-checking cases of the control logic, closed around the ring, loop and divider of plant.py."""
-
 import os
 from pathlib import Path
 
@@ -21,6 +19,8 @@ UNMAPPED = [0x18, 0x1C, 0x20, 0x3C]
 # SEQUENCER STATES
 IDLE, POWER_UP, RC_TRIM, BAND_SEARCH, GAIN_TRIM, CLOSE = 0, 1, 2, 3, 4, 5
 LOCKING, LOCKED, RETUNE, RELOCK, CAL_ERROR = 6, 7, 8, 9, 10
+STATE_NAMES = ["IDLE", "POWER_UP", "RC_TRIM", "BAND_SEARCH", "GAIN_TRIM", "CLOSE", "LOCKING", "LOCKED", "RETUNE",
+               "RELOCK", "CAL_ERROR"]
 
 TAP_CODES = {"lo": 1, "mid": 2, "hi": 3}
 # Replica RC timer of the bias block's own bench, schematic, at each corner
@@ -58,6 +58,7 @@ class Bench:
         self.rc_ns = rc_ns
         self.windows = []                    # (band, tap code, count) of every count window
         self.gate = []                       # (time ns, en_clk, state, lock, force)
+        self.states = []                     # (time ns, state)
         self.faults = []
         self.tasks = []
         self.clock = None
@@ -79,7 +80,8 @@ class Bench:
         await Timer(10, unit="ns")
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
-        work = [self.rc_timer(), self.window_monitor(), self.gate_monitor(), self.force_monitor()]
+        work = [self.rc_timer(), self.window_monitor(), self.gate_monitor(), self.force_monitor(),
+                self.state_monitor()]
         if self.loop:
             work.append(self.divider())
         self.tasks = [cocotb.start_soon(job) for job in work]
@@ -198,6 +200,18 @@ class Bench:
             self.gate.append((now_ns(), int(dut.en_clk.value), int(dut.state.value), int(dut.lock.value),
                               int(dut.force_tap.value)))
 
+    async def state_monitor(self):
+        dut = self.dut
+        self.states.append((now_ns(), int(dut.state.value)))
+        while True:
+            await ValueChange(dut.state)
+            await ReadOnly()
+            self.states.append((now_ns(), int(dut.state.value)))
+
+    def phase_cycles(self):
+        steps = zip(self.states, self.states[1:] + [(now_ns(), None)])
+        return ", ".join(f"{STATE_NAMES[state]} {round((end - start) / PERIOD_NS)}" for (start, state), (end, _) in steps)
+
     async def force_monitor(self):
         dut = self.dut
         while True:
@@ -285,6 +299,7 @@ class Bench:
         self.check(all(event[2] == LOCKED and event[3] == 1 for event in opened),
                    f"{label}: clk_out opened before lock: {opened}")
         self.check_settled(ratio, label)
+        self.dut._log.info(f"{label}: reference cycles in each state: {self.phase_cycles()}")
         return expected
 
     def check_settled(self, ratio, label):
@@ -433,6 +448,28 @@ async def retune_outside_band(dut):
     counts = await bench.counts()
     await bench.check_calibration(cal.word(ratio), bench.windows[windows:], counts["rc_cycles"], "after retune")
     bench.check_settled(ratio, "after retune")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def retune_during_band_search(dut):
+    bench = Bench(dut, table("tt"))
+    await bench.start()
+    await bench.tune(9.0)
+    await bench.write(CTRL, 1)
+    searching = await bench.until_state({BAND_SEARCH}, 5)
+    while len(bench.windows) < 2:
+        await RisingEdge(dut.search.window_done)
+    await Timer(1, unit="us")
+    windows = len(bench.windows)
+    await bench.tune(14.0)
+    locked = await bench.until_state({LOCKED, CAL_ERROR}, CALIBRATION_US)
+    state = await bench.status()
+    bench.check(searching and locked and state["state"] == LOCKED, f"no lock at N 14.0 (state {state['state']})")
+    counts = await bench.counts()
+    await bench.check_calibration(cal.word(14.0), bench.windows[windows:], counts["rc_cycles"], "restarted search")
+    bench.check(not [event for event in bench.gate_opened() if event[2] != LOCKED], "clk_out opened before lock")
+    bench.check_settled(14.0, "restarted search")
     bench.finish()
 
 
