@@ -141,7 +141,7 @@ module band_search
           addend     <= 42'(target);
           multiplier <= target;
         end else begin
-          if (product <= {neighbours, 20'b0}) begin
+          if ({2'b00, product} <= {neighbours, 20'b0}) begin
             band      <= found;
             count_mid <= below;
           end else begin

@@ -49,6 +49,8 @@ module pumice_logic
   logic [COUNT_BITS-1:0] div_count;
 
   logic                  sequencer_clk;
+  logic [1:0]            force_request;
+  logic [1:0]            force_delayed;
   logic [1:0]            sequencer_force;
   logic [2:0]            sequencer_band;
   logic [3:0]            sequencer_trim;
@@ -222,14 +224,28 @@ module pumice_logic
     .lock      (lock)
   );
 
-  // TEST OVERRIDE
-  // A forced control voltage closes the clk_out gate, whatever the sequencer's state.
+  // TEST OVERRIDE AND OUTPUTS
+  // A forced control voltage reaches the pump two cycles after it is asked for, and en_clk is a
+  // flop that falls one cycle after the request, so the clk_out gate is always shut before vctrl
+  // moves and opens only after the force has been released for two cycles.
   always_comb begin
-    band      = override_enable ? override_band  : sequencer_band;
-    trim      = override_enable ? override_trim  : sequencer_trim;
-    ctrim     = override_enable ? override_ctrim : sequencer_ctrim;
-    force_tap = override_enable ? override_force : sequencer_force;
-    en_clk    = sequencer_clk && (force_tap == FORCE_OFF);
+    force_request = override_enable ? override_force : sequencer_force;
+    band          = override_enable ? override_band  : sequencer_band;
+    trim          = override_enable ? override_trim  : sequencer_trim;
+    ctrim         = override_enable ? override_ctrim : sequencer_ctrim;
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      force_delayed <= FORCE_OFF;
+      force_tap     <= FORCE_OFF;
+      en_clk        <= 1'b0;
+    end else begin
+      force_delayed <= force_request;
+      force_tap     <= force_delayed;
+      en_clk        <= sequencer_clk && force_request == FORCE_OFF && force_delayed == FORCE_OFF
+                       && force_tap == FORCE_OFF;
+    end
   end
 
   // MASH ON DIV_CLK

@@ -93,7 +93,7 @@ module sequencer
     band        = search_band;
     force_tap   = FORCE_OFF;
     case (state)
-      BAND_SEARCH:                 force_tap = search_force;
+      BAND_SEARCH:                 force_tap = search_busy ? search_force : FORCE_OFF;
       GAIN_TRIM, CLOSE, CAL_ERROR: force_tap = FORCE_MID;
       default: ;
     endcase

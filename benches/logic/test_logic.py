@@ -59,6 +59,7 @@ class Bench:
         self.windows = []                    # (band, tap code, count) of every count window
         self.gate = []                       # (time ns, en_clk, state, lock, force)
         self.states = []                     # (time ns, state)
+        self.force_changed = -1e9
         self.faults = []
         self.tasks = []
         self.clock = None
@@ -197,8 +198,30 @@ class Bench:
         while True:
             await ValueChange(dut.en_clk)
             await ReadOnly()
-            self.gate.append((now_ns(), int(dut.en_clk.value), int(dut.state.value), int(dut.lock.value),
-                              int(dut.force_tap.value)))
+            event = (now_ns(), int(dut.en_clk.value), int(dut.state.value), int(dut.lock.value),
+                     int(dut.force_tap.value))
+            self.gate.append(event)
+            if event[1]:
+                # the force monitor may see a change in the same step only after this one
+                await Timer(1, unit="ps")
+                if event[0] - self.force_changed < PERIOD_NS:
+                    self.faults.append(f"clk_out opened within a cycle of a force change at {event[0]:.0f} ns")
+
+    async def force_monitor(self):
+        """vctrl may only be forced once clk_out has been shut for a whole reference cycle."""
+        dut = self.dut
+        while True:
+            await ValueChange(dut.force_tap)
+            await ReadOnly()
+            changed = now_ns()
+            self.force_changed = changed
+            if int(dut.force_tap.value) == 0:
+                continue
+            await Timer(1, unit="ps")
+            shut = [event for event in self.gate if event[0] <= changed]
+            # no event at all means en_clk has stayed low since reset
+            if shut and (shut[-1][1] != 0 or changed - shut[-1][0] < PERIOD_NS):
+                self.faults.append(f"vctrl forced at {changed:.0f} ns with clk_out open or just shut")
 
     async def state_monitor(self):
         dut = self.dut
@@ -211,14 +234,6 @@ class Bench:
     def phase_cycles(self):
         steps = zip(self.states, self.states[1:] + [(now_ns(), None)])
         return ", ".join(f"{STATE_NAMES[state]} {round((end - start) / PERIOD_NS)}" for (start, state), (end, _) in steps)
-
-    async def force_monitor(self):
-        dut = self.dut
-        while True:
-            await ValueChange(dut.force_tap)
-            await ReadOnly()
-            if int(dut.force_tap.value) != 0 and int(dut.en_clk.value) != 0:
-                self.faults.append(f"clk_out open with vctrl forced at {now_ns():.0f} ns")
 
     def gate_opened(self, since=0.0):
         return [event for event in self.gate if event[1] == 1 and event[0] >= since]
@@ -508,6 +523,26 @@ async def lock_detector_across_retune(dut):
     elapsed = (now_ns() - written) / PERIOD_NS
     bench.check(elapsed >= 1024, f"lock set again {elapsed:.0f} cycles after the write")
     bench.check_settled(12.24, "lock after retune")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def override_for_test(dut):
+    bench = Bench(dut, table("tt"))
+    await bench.start()
+    await bench.lock_from_reset(13.2, "before override")
+    await bench.write(OVERRIDE, 1 | (2 << 4) | (3 << 8) | (5 << 12) | (4 << 16))
+    await Timer(40, unit="ns")
+    state = await bench.status()
+    bench.check((int(dut.band.value), int(dut.trim.value), int(dut.ctrim.value), int(dut.force_tap.value))
+                == (3, 5, 4, 2), "override codes not on the outputs")
+    bench.check((state["band"], state["trim"], state["ctrim"]) == (3, 5, 4), "STATUS does not show the override")
+    bench.check(int(dut.en_clk.value) == 0, "clk_out open with vctrl forced by the override")
+    await bench.write(OVERRIDE, 0)
+    relocked = await bench.until_state({LOCKED}, LOCK_US)
+    state = await bench.status()
+    bench.check(relocked and state["lock"] == 1, f"no lock after the override was released (state {state['state']})")
+    bench.check_settled(13.2, "after override")
     bench.finish()
 
 
