@@ -60,7 +60,9 @@ def reset_unknowns(work):
     subprocess.run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", str(image), str(RESET_TEST), *sources],
                    check=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    print(run.stdout, end="")
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown after reset"):
+            print(line)
     lines = [line for line in run.stdout.splitlines() if line.startswith("reset_unknowns =")]
     if len(lines) != 1:
         raise RuntimeError("the reset test printed no count of unknown outputs")
