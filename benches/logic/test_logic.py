@@ -32,7 +32,7 @@ VTUNE_RANGE = (0.15, 0.45)
 
 
 def table(corner):
-    return OscillatorTable.read(TABLES / f"vco_{corner}.csv")
+    return OscillatorTable.read(TABLES / f"oscillator_{corner}.csv")
 
 
 def now_ns():
@@ -379,7 +379,7 @@ def edge_cases():
         try:
             targets, _ = band_edges(table(corner))
         except TableError:
-            cases.append((corner, -1, "none"))
+            cases.append((corner, "all", "all"))
             continue
         cases += [(corner, band, end) for band, end, _ in targets]
     return cases
