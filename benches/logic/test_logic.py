@@ -489,6 +489,26 @@ async def retune_during_band_search(dut):
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")
+async def recalibrate_when_locked(dut):
+    bench = Bench(dut, table("tt"))
+    await bench.start()
+    await bench.lock_from_reset(13.2, "before recalibration")
+    windows = len(bench.windows)
+    await bench.write(CTRL, 3)
+    await Timer(20, unit="ns")
+    state = await bench.status()
+    bench.check(state["state"] == RC_TRIM and int(dut.en_clk.value) == 0, f"no RC trim after CTRL recalibrate "
+                f"(state {state['state']}, en_clk {int(dut.en_clk.value)})")
+    bench.check((await bench.read(CTRL)) == 1, "recalibrate bit does not clear itself")
+    locked = await bench.until_state({LOCKED, CAL_ERROR}, CALIBRATION_US)
+    bench.check(locked and int(dut.state.value) == LOCKED, "no lock after recalibration")
+    counts = await bench.counts()
+    await bench.check_calibration(cal.word(13.2), bench.windows[windows:], counts["rc_cycles"], "recalibration")
+    bench.check_settled(13.2, "recalibration")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
 async def lock_detector_one_percent_off(dut):
     bench = Bench(dut, table("tt"), error=0.01)
     await bench.start()
