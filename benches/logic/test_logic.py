@@ -531,7 +531,9 @@ async def lock_detector_one_percent_off(dut):
 async def lock_detector_across_retune(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
-    await bench.lock_from_reset(12.0, "before retune")
+    previous = await bench.lock_from_reset(12.0, "before retune")
+    assert previous is not None, bench.faults
+    expected = cal.retune(previous, cal.word(12.24))
     await bench.tune(12.24)
     written = now_ns()
     dropped = await bench.status()
@@ -542,6 +544,9 @@ async def lock_detector_across_retune(dut):
         bench.check(False, f"no lock within {LOCK_US} us of the retune")
     elapsed = (now_ns() - written) / PERIOD_NS
     bench.check(elapsed >= 1024, f"lock set again {elapsed:.0f} cycles after the write")
+    state = await bench.status()
+    bench.check(expected is not None and (state["band"], state["trim"]) == (expected.band, expected.trim),
+                f"band {state['band']} trim {state['trim']} after the retune, model {expected}")
     bench.check_settled(12.24, "lock after retune")
     bench.finish()
 
