@@ -267,11 +267,9 @@ class Bench:
     async def check_calibration(self, value, windows, rc_cycles, label):
         """The model fed with the counts the logic measured must reach the logic's band, codes and verdict."""
         replay = iter(windows)
-        order = []
 
         def measure(band, tap):
             got = next(replay, None)
-            order.append((band, TAP_CODES[tap]))
             if got is None or got[:2] != (band, TAP_CODES[tap]):
                 raise AssertionError(f"{label}: logic measured {got} where the model measures band {band} {tap}")
             return got[2]
@@ -400,7 +398,7 @@ async def band_edge(dut, corner, band, end):
     bench.finish()
 
 
-async def retune_partner(bench, previous, ratio, inside):
+def retune_partner(previous, ratio, inside):
     """A nearby channel that the stored counts hold (inside) or do not (outside), with a new trim when inside."""
     for step in range(1, 40):
         for sign in (1, -1):
@@ -421,7 +419,7 @@ async def retune_inside_band(dut):
     await bench.start()
     previous = await bench.lock_from_reset(12.0, "before retune")
     assert previous is not None, bench.faults
-    ratio, expected = await retune_partner(bench, previous, 12.0, inside=True)
+    ratio, expected = retune_partner(previous, 12.0, inside=True)
     assert ratio is not None, "no channel inside the band changes the trim"
     windows = len(bench.windows)
     written = now_ns()
