@@ -398,18 +398,16 @@ async def band_edge(dut, corner, band, end):
     bench.finish()
 
 
-def retune_partner(previous, ratio, inside):
-    """A nearby channel that the stored counts hold (inside) or do not (outside), with a new trim when inside."""
+def retune_partner(previous, ratio):
+    """The nearest channel that the stored counts still hold and that takes a new trim."""
     for step in range(1, 40):
         for sign in (1, -1):
             candidate = ratio * (1 + sign * 0.005 * step)
             if not 8.0 <= candidate <= 16.0:
                 continue
             retuned = cal.retune(previous, cal.word(candidate))
-            if inside and retuned is not None and retuned.trim != previous.trim:
+            if retuned is not None and retuned.trim != previous.trim:
                 return candidate, retuned
-            if not inside and retuned is None:
-                return candidate, None
     return None, None
 
 
@@ -419,7 +417,7 @@ async def retune_inside_band(dut):
     await bench.start()
     previous = await bench.lock_from_reset(12.0, "before retune")
     assert previous is not None, bench.faults
-    ratio, expected = retune_partner(previous, 12.0, inside=True)
+    ratio, expected = retune_partner(previous, 12.0)
     assert ratio is not None, "no channel inside the band changes the trim"
     windows = len(bench.windows)
     written = now_ns()
