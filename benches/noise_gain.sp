@@ -1,0 +1,87 @@
+pumice-tile ring frequency against small steps of vtune, vreg, vc_mid and ibias, and the settled reference
+.include corner.spice
+.include cells.spice
+
+.param band=6
+.param vtune=0.30
+.param tstep=5p
+.param dvtune=10m
+.param dvreg=10m
+.param dvmid=5m
+.param dibias=0.02               $ share of ibias
+
+* Windows: settle to 100 ns, then a step every 30 ns, each measured over its last 12 ns
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vreg vreg 0 pwl(0 0.5 130n 0.5 130.05n {0.5 + dvreg} 160n {0.5 + dvreg} 160.05n 0.5)
+Iib vdd ibias pwl(0 {10u/rspread} 190n {10u/rspread} 190.05n {10u*(1 + dibias)/rspread})
+Cwi ibias 0 {1f*wireload}
+Vmid mid_src 0 pwl(0 0.3 160n 0.3 160.05n {0.3 + dvmid} 190n {0.3 + dvmid} 190.05n 0.3)
+Rmid mid_src vc_mid 100k
+Vtn tune_src 0 pwl(0 {vtune} 100n {vtune} 100.05n {vtune + dvtune} 130n {vtune + dvtune} 130.05n {vtune})
+Rtn tune_src vtune 10k
+
+* REFERENCE CLOCK AND BAND CODE
+Vclk clk_src 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
+Rclk clk_src ref_clk 1k
+Vb0 b0_src 0 {vdd*(band - 2*floor(band/2))}
+Vb1 b1_src 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Vb2 b2_src 0 {vdd*floor(band/4)}
+Rb0 b0_src band0 1k
+Rb1 b1_src band1 1k
+Rb2 b2_src band2 1k
+
+* OSCILLATOR AND OUTPUT BUFFER INPUT LOAD
+Xvco vtune band0 band1 band2 ref_clk vc_mid ibias ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd vss vco
+Vss vss 0 0
+Nla la ph0 vss vss nmos_lvt l=21n nfin=4
+Npla la ph0 vreg vreg pmos_lvt l=21n nfin=4
+Nlb lb phb0 vss vss nmos_lvt l=21n nfin=4
+Nplb lb phb0 vreg vreg pmos_lvt l=21n nfin=4
+Cwa ph0 0 {1f*wireload}
+Cwb phb0 0 {1f*wireload}
+
+* START-UP KICK
+* Pulls ph0 low and phb0 high at 30 ns, after the tail is up, so the ring leaves its state with ph0 = phb0
+Vst st 0 pulse(0 5 30n 10p 10p 100p 1)
+Rsta st phb0 20k
+Vstb stb 0 pulse(0 -5 30n 10p 10p 100p 1)
+Rstb stb ph0 20k
+
+.options method=trap
+.csparam step={tstep}
+
+* SETTLED REFERENCE
+.meas tran xs_first avg v(xvco.xs) from=78n to=88n
+.meas tran xs_second avg v(xvco.xs) from=88n to=98n
+.meas tran f3_first avg v(xvco.f3) from=78n to=88n
+.meas tran f3_second avg v(xvco.f3) from=88n to=98n
+.meas tran preset_xs avg v(xvco.xs) from=96n to=98n
+.meas tran preset_f1 avg v(xvco.f1) from=96n to=98n
+.meas tran preset_f2 avg v(xvco.f2) from=96n to=98n
+.meas tran preset_f3 avg v(xvco.f3) from=96n to=98n
+.meas tran swing_pp pp v(ph0) from=88n to=98n
+.meas tran i_vreg_a avg i(Vreg) from=86n to=98n
+
+* FREQUENCY IN EACH WINDOW
+.meas tran ta0 when v(ph0)=v(phb0) rise=1 td=86n
+.meas tran tb0 when v(ph0)=v(phb0) rise=31 td=86n
+.meas tran f_base param='30/(tb0 - ta0)'
+.meas tran ta1 when v(ph0)=v(phb0) rise=1 td=116n
+.meas tran tb1 when v(ph0)=v(phb0) rise=31 td=116n
+.meas tran f_vtune param='30/(tb1 - ta1)'
+.meas tran ta2 when v(ph0)=v(phb0) rise=1 td=146n
+.meas tran tb2 when v(ph0)=v(phb0) rise=31 td=146n
+.meas tran f_vreg param='30/(tb2 - ta2)'
+.meas tran ta3 when v(ph0)=v(phb0) rise=1 td=176n
+.meas tran tb3 when v(ph0)=v(phb0) rise=31 td=176n
+.meas tran f_vmid param='30/(tb3 - ta3)'
+.meas tran ta4 when v(ph0)=v(phb0) rise=1 td=206n
+.meas tran tb4 when v(ph0)=v(phb0) rise=31 td=206n
+.meas tran f_ibias param='30/(tb4 - ta4)'
+
+.control
+tran $&step 218n 0 $&step
+echo pumice run finished
+.endc
+.end

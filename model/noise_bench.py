@@ -1,0 +1,384 @@
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import noise
+from pumice.mash import mash111
+from pumice.measure import edges
+from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
+
+FREF = 250e6
+CHANNEL = (13, 13107)             # N = 13.2, 3.3 GHz
+CHANNEL_TOLERANCE = 0.05          # share the ring may sit off the channel before the figures are refused
+REFERENCE_NODES = ("xs", "f1", "f2", "f3")
+SETTLED_V = 1e-3
+
+# KICKS
+KICK_COUNT = 30
+KICK_CYCLES = 5                   # ring cycles between kicks, so each kick has died out before the next
+KICK_VOLTS = 5.0
+KICK_START = 20e-9
+KICK_CENTRE = 15e-12              # from the pulse's delay to the middle of its 10 ps flat top
+KICK_WINDOW = (-5e-12, 60e-12)    # charge integration window around each pulse
+SETTLE_CYCLES = 2.5               # cycles after a kick before its phase shift is read
+ISF_STEP = "1.5p"
+
+# BIAS POINTS AND DEVICE NOISE
+BIAS_POINTS = 16
+RING_NODE = "ph0"
+RING_NODES = 8                    # four pseudo-differential stages
+TAIL_DRAINS = ("vrs", "dn")
+PUMP_TRIM = 8
+PUMP_DRAINS = ("pup", "ndn", "tsum", "tb0", "tb1", "tb2", "tb3", "tb4")
+RESET_PULSE = 80e-12              # PFD reset pulse at ss, the top of its 60 to 80 ps range
+MASH_CYCLES = 1 << 14
+
+# SENSITIVITY STEPS, as in benches/noise_gain.sp
+STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02}
+
+FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
+
+
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def with_params(text, **values):
+    for name, value in values.items():
+        text = set_param(text, name, value)
+    return text
+
+
+# FROZEN DEVICES
+
+def subcircuit_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?$(.*?)^\.ends\b", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"the netlist has no subcircuit {name}")
+    return match.group(1).splitlines()
+
+
+def frozen_devices(body, drains, voltages, sensed):
+    """The FinFETs of `body` whose drain is in `drains`, every other terminal held at `voltages`.
+
+    The sensed node is held by Vsense, whose current noise appears as the voltage of node sense through
+    Hsense. Drains that are neither sensed nor held are left free, so their own devices set them.
+    """
+    devices = []
+    for line in body:
+        match = FINFET.match(line.strip())
+        if match and match.group(2).lower() in drains:
+            devices.append(match)
+    if not devices:
+        raise SimulationError(f"no device has its drain on {', '.join(drains)}")
+    free = set(drains) - {sensed} - set(voltages)
+    nodes = set()
+    for match in devices:
+        nodes.update(node.lower() for node in match.groups()[1:5])
+    missing = sorted(nodes - free - set(voltages) - {sensed})
+    if missing:
+        raise SimulationError(f"no bias voltage for {', '.join(missing)}")
+    if sensed not in voltages:
+        raise SimulationError(f"no bias voltage for the sensed node {sensed}")
+    lines = [match.group(0) for match in devices]
+    lines += [f"Vhold_{node} {node} 0 {voltages[node]:.6f}" for node in sorted(nodes & set(voltages)) if node != sensed]
+    lines += [f"Vsense {sensed} 0 dc {voltages[sensed]:.6f} ac 1", "Hsense sense 0 Vsense 1"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_density(result, file_name):
+    """Frequencies and the one-sided density in unit^2/Hz of an onoise_spectrum written in unit/sqrt(Hz)."""
+    data = result.table(file_name)
+    if data.shape[1] < 2:
+        raise SimulationError(f"{result.name}: {file_name} has no noise column")
+    spectrum = noise.Spectrum(data[:, 0], data[:, 1] ** 2)
+    return spectrum
+
+
+# CHARGE KICKS
+
+@dataclass
+class Kicks:
+    phases: np.ndarray            # cycle phase of each kick, 0 at the rising zero crossing of ph0 - phb0
+    sensitivity: np.ndarray       # rad/C
+    charge: np.ndarray            # C
+    period: float
+    capacitance: float
+    swing: float
+
+
+def crossings(t, v):
+    rising = edges(t, v, 0.0)
+    falling = edges(t, v, 0.0, rising=False)
+    return np.sort(np.concatenate([rising, falling])), rising
+
+
+def kick_response(reference, kicked, kick_times):
+    """Phase shift per unit charge of each kick, from the two runs' zero crossings of ph0 - phb0.
+
+    reference and kicked are (t, ph0, phb0, i_kick) arrays; kick_times are the pulses' delays.
+    """
+    t_ref, vd_ref = reference[0], reference[1] - reference[2]
+    t_kick, vd_kick = kicked[0], kicked[1] - kicked[2]
+    cross_ref, rising_ref = crossings(t_ref, vd_ref)
+    cross_kick, _ = crossings(t_kick, vd_kick)
+    periods = np.diff(rising_ref)
+    period = float(np.median(periods))
+    if len(cross_ref) != len(cross_kick):
+        raise SimulationError(f"the runs have {len(cross_ref)} and {len(cross_kick)} crossings: a kick "
+                              "was large enough to add or drop an edge")
+    shift = cross_ref - cross_kick
+    if np.max(np.abs(shift)) > period / 4:
+        raise SimulationError(f"the kicked run drifted {1e12 * np.max(np.abs(shift)):.1f} ps from the reference")
+
+    spacing = float(np.median(np.diff(kick_times))) if len(kick_times) > 1 else KICK_CYCLES * period
+    settled = []
+    for k, start in enumerate(np.append(kick_times, kick_times[-1] + spacing)):
+        previous = start - spacing
+        window = (cross_ref > previous + SETTLE_CYCLES * period) & (cross_ref < start - 0.05 * period)
+        if k == 0:
+            window = (cross_ref > start - SETTLE_CYCLES * period) & (cross_ref < start - 0.05 * period)
+        if window.sum() < 2:
+            raise SimulationError(f"fewer than two settled crossings before kick {k}")
+        settled.append(float(np.mean(shift[window])))
+    phase_step = 2 * np.pi * np.diff(settled) / period
+
+    current_ref = np.interp(t_kick, t_ref, reference[3])
+    injected = -(kicked[3] - current_ref)
+    charge, phases = [], []
+    for start in kick_times:
+        inside = (t_kick >= start + KICK_WINDOW[0]) & (t_kick <= start + KICK_WINDOW[1])
+        charge.append(noise.integrate(t_kick[inside], injected[inside]))
+        centre = start + KICK_CENTRE
+        before = rising_ref[rising_ref <= centre]
+        if len(before) == 0:
+            raise SimulationError("a kick came before the first rising crossing")
+        phases.append(((centre - before[-1]) / period) % 1.0)
+    charge = np.array(charge)
+    if np.any(charge <= 0):
+        raise SimulationError("a kick injected no charge")
+
+    # node capacitance from the voltage step of kicks that land on a flat part of the waveform
+    v_ref = np.interp(t_kick, t_ref, reference[1])
+    swing = float(np.max(reference[1]) - np.min(reference[1]))
+    steps = []
+    for start, q in zip(kick_times, charge):
+        after = start + 40e-12
+        ref_now = float(np.interp(after, t_kick, v_ref))
+        slope = abs(float(np.interp(after + 5e-12, t_ref, reference[1])) - float(np.interp(after - 5e-12, t_ref, reference[1]))) / 10e-12
+        if slope < 0.05 * swing / period:
+            steps.append(q / max(float(np.interp(after, t_kick, kicked[1])) - ref_now, 1e-6))
+    capacitance = float(np.median(steps)) if steps else float("nan")
+    order = np.argsort(phases)
+    return Kicks(np.array(phases)[order], (phase_step / charge)[order], charge[order], period, capacitance, swing)
+
+
+def bias_points(data, columns, period, start, count=BIAS_POINTS):
+    """Node voltages at `count` evenly spread phases of one cycle from the rising crossing `start`."""
+    t = data[:, 0]
+    points = []
+    for j in range(count):
+        when = start + j * period / count
+        points.append({name: float(np.interp(when, t, data[:, index])) for name, index in columns.items()})
+    return points
+
+
+# MASH AND PUMP DUTY
+
+def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
+    """Mean |divider edge error| in ring periods, from the bit-exact modulator sequence."""
+    words = np.array(mash111(frac, cycles), dtype=float)
+    error = np.cumsum(words - frac / 65536.0)
+    return float(np.mean(np.abs(error - error.mean())))
+
+
+# ENTRY POINT
+
+def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True):
+    """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
+
+    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel.
+    Returns the figures as a dict; every figure is a model estimate from simulated sensitivities and
+    device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+    """
+    started = time.time()
+    cpu_before = runner.cpu_s
+    n_int, frac = CHANNEL
+    ratio = n_int + frac / 65536
+    f_channel = FREF * ratio
+    netlist = runner.inputs["cells.spice"]
+    vco_body = subcircuit_body(netlist, "vco")
+    cp_body = subcircuit_body(netlist, "cp")
+    from pumice.bench import ctrim_code
+    ctrim = ctrim_code(corner)
+    cpu = {}
+
+    # SENSITIVITIES AND SMALL-SIGNAL NOISE
+    first = runner.run_many([
+        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}")),
+        ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
+        ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
+        ("noise_bias", deck("noise_bias.sp")),
+    ])
+    gain, pump_op, filter_run, bias_run = first
+    for result in first:
+        cpu[result.name] = result.cpu_s
+    for node in ("xs", "f3"):
+        drift = abs(gain.value(f"{node}_second") - gain.value(f"{node}_first"))
+        if drift > SETTLED_V:
+            raise SimulationError(f"noise_gain: the oscillator reference node {node} moved {1e3 * drift:.2f} mV "
+                                  "between two 10 ns windows, so it has not settled")
+    if gain.value("swing_pp") < 0.3:
+        raise SimulationError("noise_gain: ph0 swings less than 300 mV, so the ring is latched")
+    f_base = gain.value("f_base")
+    if abs(f_base / f_channel - 1) > CHANNEL_TOLERANCE:
+        raise SimulationError(f"the ring runs at {f_base / 1e9:.3f} GHz in band {band} at vtune {vtune:.3f} V, "
+                              f"not at the channel's {f_channel / 1e9:.3f} GHz")
+    ibias = 10e-6 / corner.rspread
+    kvco = (gain.value("f_vtune") - f_base) / STEPS["vtune"]
+    kvreg = (gain.value("f_vreg") - f_base) / STEPS["vreg"]
+    kmid = (gain.value("f_vmid") - f_base) / STEPS["vmid"]
+    kibias = (gain.value("f_ibias") - f_base) / (STEPS["ibias"] * ibias)
+    ring_current = abs(gain.value("i_vreg_a"))
+    presets = "".join(f".ic v(xvco.{node})={gain.value(f'preset_{node}'):.5f}\n" for node in REFERENCE_NODES)
+
+    # KICKED AND REFERENCE RUNS
+    spacing = KICK_CYCLES / f_base + 1 / (KICK_COUNT * f_base)
+    stop = KICK_START + (KICK_COUNT + 1) * spacing
+    isf = with_params(deck("noise_isf.sp"), band=band, vtune=f"{vtune:.4f}", kick_count=KICK_COUNT,
+                      kick_start=f"{KICK_START * 1e9:.4f}n", kick_spacing=f"{spacing * 1e12:.3f}p",
+                      kick_stop=f"{stop * 1e9:.4f}n", tstep=ISF_STEP)
+    files = {"preset.spice": presets}
+    ldo = with_params(deck("noise_ldo.sp"), iload=f"{ring_current * 1e3:.4f}m")
+    second = runner.run_many([("noise_ldo", ldo, {}),
+                              ("noise_isf_kicked", with_params(isf, kick_volts=KICK_VOLTS), files),
+                              ("noise_isf_reference", with_params(isf, kick_volts=0), files)])
+    ldo_run, kicked_run, reference_run = second
+    for result in second:
+        cpu[result.name] = result.cpu_s
+    for node in ("xs", "f3"):
+        drift = abs(reference_run.value(f"{node}_second") - reference_run.value(f"{node}_first"))
+        if drift > SETTLED_V:
+            raise SimulationError(f"noise_isf: reference node {node} moved {1e3 * drift:.2f} mV over the kicks")
+    if reference_run.value("swing_pp") < 0.3:
+        raise SimulationError("noise_isf: ph0 swings less than 300 mV, so the ring is latched")
+    reference = reference_run.table("isf.txt")
+    kicked = kicked_run.table("isf.txt")
+    kick_times = KICK_START + spacing * np.arange(KICK_COUNT)
+    kicks = kick_response(reference[:, [0, 1, 3, 5]].T, kicked[:, [0, 1, 3, 5]].T, kick_times)
+
+    # BIAS POINTS ACROSS ONE CYCLE
+    columns = {"ph0": 1, "phb0": 3, "ph3": 7, "phb3": 9, "vrs": 11, "dn": 13, "vreg": 15,
+               "f3": 17, "pt": 19, "wm": 21}
+    t = reference[:, 0]
+    _, rising = crossings(t, reference[:, 1] - reference[:, 3])
+    middle = rising[np.searchsorted(rising, 0.5 * (KICK_START + stop))]
+    points = bias_points(reference, columns, kicks.period, middle)
+    mean_bias = {name: float(np.mean([point[name] for point in points])) for name in columns}
+    frozen = deck("noise_frozen.sp")
+    frozen_jobs = []
+    for j, point in enumerate(points):
+        voltages = {**point, "vss": 0.0}
+        frozen_jobs.append((f"noise_ring_{j:02d}", frozen,
+                            {"frozen.spice": frozen_devices(vco_body, {RING_NODE}, voltages, RING_NODE)}))
+    tail_voltages = {key: mean_bias[key] for key in ("vrs", "f3", "pt", "wm")}
+    tail_voltages.update(vss=0.0, vdd=corner.vdd)
+    frozen_jobs.append(("noise_tail", frozen, {"frozen.spice": frozen_devices(vco_body, set(TAIL_DRAINS),
+                                                                               tail_voltages, "vrs")}))
+    pump_voltages = {name: pump_op.value(f"v_{name}") for name in
+                     ("pup", "ndn", "vbn", "ibias", "trim0", "trim1", "trim2", "trim3")}
+    pump_voltages.update(vss=0.0, vdd=corner.vdd)
+    for side in ("pup", "ndn"):
+        held = dict(pump_voltages)
+        frozen_jobs.append((f"noise_pump_{side}", frozen,
+                            {"frozen.spice": frozen_devices(cp_body, set(PUMP_DRAINS) - {"ndn" if side == "pup" else "pup"},
+                                                            held, side)}))
+    third = runner.run_many(frozen_jobs)
+    for result in third:
+        cpu["noise_frozen"] = cpu.get("noise_frozen", 0.0) + result.cpu_s
+    ring_runs, tail_run, pump_runs = third[:BIAS_POINTS], third[BIAS_POINTS], third[BIAS_POINTS + 1:]
+
+    # RING NODE NOISE ACROSS THE CYCLE
+    white, flicker = [], []
+    for result in ring_runs:
+        spectrum = noise_density(result, "frozen_noise.txt")
+        level, coefficient = noise.split_flicker(spectrum.frequency, spectrum.density)
+        white.append(level)
+        flicker.append(coefficient)
+    ring = noise.RingNoise(kicks.phases, kicks.sensitivity, np.arange(BIAS_POINTS) / BIAS_POINTS,
+                           np.array(white), np.array(flicker), nodes=RING_NODES,
+                           q_max=kicks.capacitance * kicks.swing)
+    gamma_rms, gamma_dc = ring.gamma()
+
+    # SOURCES
+    tail = noise_density(tail_run, "frozen_noise.txt")
+    tail_current = abs(tail_run.value("i_sense"))
+    pump = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
+    icp = 0.5 * (abs(pump_runs[0].value("i_sense")) + abs(pump_runs[1].value("i_sense")))
+    mash_mean = mash_error_mean(n_int, frac)
+    duty = RESET_PULSE * FREF + 0.5 * mash_mean / f_channel * FREF
+    filter_noise = noise_density(filter_run, "filter_noise.txt")
+    ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
+    mid_noise = noise_density(bias_run, "vc_mid_noise.txt")
+    ib_noise = noise_density(bias_run, "ib_vco_noise.txt")
+    sources = [
+        noise.phase_source(ring.phase, "ring"),
+        noise.frequency_source(lambda f: tail(f) * (f_base / tail_current) ** 2, "tail"),
+        noise.pump_source(lambda f: pump[0](f) + pump[1](f), icp, ratio, duty),
+        noise.voltage_source(filter_noise, kvco, "filter"),
+        noise.mash_source(FREF),
+        noise.voltage_source(ldo_noise, kvreg, "regulator"),
+        noise.frequency_source(lambda f: mid_noise(f) * kmid ** 2 + ib_noise(f) * kibias ** 2, "bias"),
+    ]
+    result = noise.budget(sources, open_loop, f_base)
+    ring_1mhz = float(noise.ssb_dbc(ring.phase(1e6)))
+
+    figures = {"jitter_ps": 1e12 * result.total_s}
+    figures.update({f"jitter_{name}_ps": 1e12 * value for name, value in result.jitter_s.items()})
+    figures.update({"ring_l_1mhz_dbc": ring_1mhz, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
+                    "ring_ghz": f_base / 1e9, "kvco_ghz_per_v": kvco / 1e9, "kvreg_ghz_per_v": kvreg / 1e9,
+                    "kvmid_ghz_per_v": kmid / 1e9, "kibias_ghz_per_ua": kibias / 1e9 * 1e-6,
+                    "icp_ua": icp * 1e6, "pump_duty": duty, "node_ff": kicks.capacitance * 1e15,
+                    "noise_cpu_s": runner.cpu_s - cpu_before, "noise_wall_s": time.time() - started})
+    figures.update({f"{name}_cpu_s": value for name, value in cpu.items()})
+    if verbose:
+        print(f"random jitter estimate at {corner.name}, {f_base / 1e9:.3f} GHz (band {band}, vtune {vtune:.3f} V), "
+              f"{noise.BAND[0] / 1e3:g} kHz to {noise.BAND[1] / 1e6:g} MHz, from simulated sensitivities and "
+              "device noise (model estimate, not a periodic noise analysis)")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    figures["_budget"] = result
+    figures["_ring"] = ring
+    return figures
+
+
+def main(argv):
+    """Design run outside signoff: python3 -m model.noise_bench [corner] [band] [vtune]."""
+    name = argv[1] if len(argv) > 1 else "ss"
+    band = int(argv[2]) if len(argv) > 2 else 6
+    vtune = float(argv[3]) if len(argv) > 3 else 0.39
+    folder = ROOT / "build" / "noise" / name
+    corner = Corner.from_limits(name, folder)
+    netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not netlists:
+        raise SimulationError("no block netlists: run make netlists")
+    corner.netlist.write_text("".join(path.read_text() for path in netlists))
+    runner = Runner(corner, jobs=2)
+    started = time.process_time()
+    try:
+        figures = jitter_figures(runner, corner, noise.charge_pump_loop(), band, vtune)
+    finally:
+        print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s")
+    np.savez(folder / "phase_noise.npz", f=figures["_budget"].f,
+             **{name: value for name, value in figures["_budget"].output.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

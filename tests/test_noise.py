@@ -1,0 +1,252 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import noise  # noqa: E402
+from model.noise import NoiseError  # noqa: E402
+
+F_OUT = 3.3e9
+FC = 5e6
+BAND = (10e3, 100e6)
+
+
+def first_order(fc=FC):
+    """L = fc/(j f), so |1/(1+L)|^2 = f^2/(f^2+fc^2) and |L/(1+L)|^2 = fc^2/(f^2+fc^2)."""
+    return lambda f: fc / (1j * np.asarray(f, dtype=float))
+
+
+def flat(density, name="flat", side="oscillator"):
+    return noise.Source(name, side, lambda f: np.full(np.shape(f), density))
+
+
+def jitter_of(variance):
+    return math.sqrt(variance) / (2 * math.pi * F_OUT)
+
+
+# KNOWN INTEGRALS
+
+def test_flat_source_with_loop_open():
+    density = 1e-12
+    result = noise.budget([flat(density)], lambda f: np.zeros(np.shape(f)), F_OUT, BAND)
+    expected = jitter_of(density * (BAND[1] - BAND[0]))
+    assert result.total_s == pytest.approx(expected, rel=1e-3)
+
+
+def test_flat_source_through_high_pass():
+    density = 1e-12
+    result = noise.budget([flat(density)], first_order(), F_OUT, BAND)
+    low, high = BAND
+    variance = density * ((high - low) - FC * (math.atan(high / FC) - math.atan(low / FC)))
+    assert result.total_s == pytest.approx(jitter_of(variance), rel=1e-3)
+
+
+def test_flat_source_through_low_pass():
+    density = 1e-12
+    result = noise.budget([flat(density, side="reference")], first_order(), F_OUT, BAND)
+    low, high = BAND
+    variance = density * FC * (math.atan(high / FC) - math.atan(low / FC))
+    assert result.total_s == pytest.approx(jitter_of(variance), rel=1e-3)
+
+
+def test_sources_add_in_power():
+    result = noise.budget([flat(1e-12, "a"), flat(3e-12, "b")], lambda f: np.zeros(np.shape(f)), F_OUT, BAND)
+    assert result.jitter_s["b"] == pytest.approx(math.sqrt(3) * result.jitter_s["a"], rel=1e-9)
+    assert result.total_s == pytest.approx(2 * result.jitter_s["a"], rel=1e-9)
+
+
+def test_voltage_source_through_kvco():
+    kvco, density = 3e9, 1e-16
+    source = noise.voltage_source(lambda f: np.full(np.shape(f), density), kvco, "vtune")
+    f = np.array([1e5, 1e6])
+    assert source.phase(f) == pytest.approx(density * kvco ** 2 / f ** 2, rel=1e-12)
+
+
+def test_pump_source_referred_to_output():
+    icp, n, duty, density = 20e-6, 13.2, 0.04, 1e-23
+    source = noise.pump_source(lambda f: np.full(np.shape(f), density), icp, n, duty)
+    assert source.side == "reference"
+    expected = duty * density * (2 * math.pi * n / icp) ** 2
+    assert source.phase(np.array([1e6]))[0] == pytest.approx(expected, rel=1e-12)
+
+
+# FACTORS OF 2
+
+def test_first_order_mash_holds_the_quantiser_variance():
+    fref = 250e6
+    source = noise.mash_source(fref, order=1)
+    f = np.linspace(1.0, fref / 2, 10001)
+    variance = noise.integrate(f, source.phase(f))
+    assert variance == pytest.approx((2 * math.pi) ** 2 / 12, rel=1e-3)
+
+
+def test_third_order_mash_shaping():
+    fref = 250e6
+    source = noise.mash_source(fref)
+    f = 1e6
+    expected = 2 * (2 * math.pi) ** 2 / (12 * fref) * (2 * math.sin(math.pi * f / fref)) ** 4
+    assert source.phase(np.array([f]))[0] == pytest.approx(expected, rel=1e-12)
+    assert source.phase(np.array([2 * f]))[0] == pytest.approx(16 * expected, rel=1e-3)
+
+
+def test_ssb_is_half_the_one_sided_density():
+    assert noise.ssb_dbc(2e-10) == pytest.approx(-100.0, abs=1e-9)
+
+
+def test_four_times_the_density_doubles_the_jitter():
+    open_loop = first_order()
+    one = noise.budget([flat(1e-12)], open_loop, F_OUT, BAND).total_s
+    four = noise.budget([flat(4e-12)], open_loop, F_OUT, BAND).total_s
+    assert four == pytest.approx(2 * one, rel=1e-9)
+
+
+def test_jitter_falls_with_output_frequency():
+    open_loop = first_order()
+    base = noise.budget([flat(1e-12)], open_loop, F_OUT, BAND).total_s
+    double = noise.budget([flat(1e-12)], open_loop, 2 * F_OUT, BAND).total_s
+    assert double == pytest.approx(base / 2, rel=1e-9)
+
+
+# RING FROM ITS SENSITIVITY
+
+def ring(sensitivity, white, flicker, nodes=1):
+    phases = np.arange(64) / 64
+    return noise.RingNoise(phases, sensitivity(phases), phases, np.full(64, white), np.full(64, flicker),
+                           nodes=nodes, q_max=1.0)
+
+
+def test_ring_white_noise_through_constant_sensitivity():
+    s, white = 2e13, 1e-23
+    model = ring(lambda x: np.full_like(x, s), white, 0.0, nodes=8)
+    f = np.array([1e6])
+    assert model.phase(f)[0] == pytest.approx(8 * s ** 2 * white / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_ring_white_noise_sees_gamma_rms():
+    s, white = 2e13, 1e-23
+    model = ring(lambda x: s * np.sin(2 * np.pi * x), white, 0.0)
+    f = np.array([1e6])
+    assert model.phase(f)[0] == pytest.approx(0.5 * s ** 2 * white / (2 * math.pi * 1e6) ** 2, rel=1e-2)
+
+
+def test_ring_flicker_sees_only_gamma_dc():
+    s, flicker = 2e13, 1e-17
+    odd = ring(lambda x: s * np.sin(2 * np.pi * x), 0.0, flicker)
+    offset = ring(lambda x: s * (0.25 + np.sin(2 * np.pi * x)), 0.0, flicker)
+    f = np.array([1e5])
+    assert odd.phase(f)[0] == pytest.approx(0.0, abs=1e-12 * offset.phase(f)[0])
+    expected = (0.25 * s) ** 2 * flicker / 1e5 / (2 * math.pi * 1e5) ** 2
+    assert offset.phase(f)[0] == pytest.approx(expected, rel=1e-2)
+    assert offset.gamma()[1] == pytest.approx(0.25 * s, rel=1e-2)
+
+
+def test_split_flicker_recovers_both_terms():
+    f = np.logspace(3, 10, 141)
+    white, flicker = 4e-24, 2e-17
+    assert noise.split_flicker(f, white + flicker / f) == pytest.approx((white, flicker), rel=1e-6)
+
+
+# WRONG BAND
+
+def test_band_in_the_wrong_order_fails():
+    with pytest.raises(NoiseError):
+        noise.budget([flat(1e-12)], first_order(), F_OUT, (100e6, 10e3))
+
+
+@pytest.mark.parametrize("band", [(0, 100e6), (-1, 1e6), (1e6,), "10k-100M", None])
+def test_band_garbled_fails(band):
+    with pytest.raises(NoiseError):
+        noise.budget([flat(1e-12)], first_order(), F_OUT, band)
+
+
+def test_default_band_is_the_row():
+    assert noise.BAND == (10e3, 100e6)
+
+
+def test_band_limits_the_integral():
+    density = 1e-12
+    narrow = noise.budget([flat(density)], lambda f: np.zeros(np.shape(f)), F_OUT, (10e3, 1e6)).total_s
+    wide = noise.budget([flat(density)], lambda f: np.zeros(np.shape(f)), F_OUT, (10e3, 100e6)).total_s
+    assert narrow == pytest.approx(jitter_of(density * (1e6 - 10e3)), rel=1e-3)
+    assert wide / narrow == pytest.approx(math.sqrt((100e6 - 10e3) / (1e6 - 10e3)), rel=1e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    spectrum = noise.Spectrum([1e5, 1e9], [1e-20, 1e-20])
+    source = noise.voltage_source(spectrum, 3e9, "short")
+    with pytest.raises(NoiseError):
+        noise.budget([source], first_order(), F_OUT, BAND)
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1e3, 1e4, 1e5], [1e-20, 1e-20]),
+    ([1e3, 1e5, 1e4], [1e-20, 1e-20, 1e-20]),
+    ([1e3, float("nan")], [1e-20, 1e-20]),
+    ([1e3, 1e4], [1e-20, -1e-20]),
+    ([0.0, 1e4], [1e-20, 1e-20]),
+    ([1e3], [1e-20]),
+    ([], []),
+])
+def test_garbled_spectrum_fails(frequency, density):
+    with pytest.raises(NoiseError):
+        noise.Spectrum(frequency, density)
+
+
+def test_no_sources_fails():
+    with pytest.raises(NoiseError):
+        noise.budget([], first_order(), F_OUT, BAND)
+
+
+def test_open_loop_of_the_wrong_shape_fails():
+    with pytest.raises(NoiseError):
+        noise.budget([flat(1e-12)], lambda f: 1.0, F_OUT, BAND)
+
+
+def test_open_loop_with_nan_fails():
+    with pytest.raises(NoiseError):
+        noise.budget([flat(1e-12)], lambda f: np.full(np.shape(f), np.nan), F_OUT, BAND)
+
+
+def test_source_with_nan_fails():
+    with pytest.raises(NoiseError):
+        noise.budget([flat(float("nan"))], first_order(), F_OUT, BAND)
+
+
+def test_unknown_side_fails():
+    with pytest.raises(NoiseError):
+        noise.Source("odd", "divider", lambda f: f)
+
+
+def test_pump_duty_out_of_range_fails():
+    with pytest.raises(NoiseError):
+        noise.pump_source(lambda f: f, 20e-6, 13.2, duty=1.5)
+
+
+@pytest.mark.parametrize("phases", [np.arange(3) / 3, np.array([0.0, 0.5, 0.25, 0.75]), np.array([0, 0.25, 0.5, 1.0])])
+def test_ring_with_bad_phases_fails(phases):
+    with pytest.raises(NoiseError):
+        noise.RingNoise(phases, np.ones(len(phases)), np.arange(4) / 4, np.ones(4), np.ones(4))
+
+
+def test_ring_with_nan_sensitivity_fails():
+    sensitivity = np.ones(8)
+    sensitivity[3] = np.nan
+    with pytest.raises(NoiseError):
+        noise.RingNoise(np.arange(8) / 8, sensitivity, np.arange(4) / 4, np.ones(4), np.ones(4))
+
+
+# REFERENCE LOOP
+
+def test_reference_loop_crossover_and_margin():
+    loop = noise.charge_pump_loop()
+    f = np.logspace(5, 9, 4001)
+    gain = loop(f)
+    crossing = np.argmin(np.abs(np.abs(gain) - 1))
+    assert 3.5e6 < f[crossing] < 6.5e6
+    assert 180 + np.degrees(np.angle(gain[crossing])) > 50
