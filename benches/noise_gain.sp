@@ -10,15 +10,16 @@ pumice-tile ring frequency against small steps of vtune, vreg, vc_mid and ibias,
 .param dvmid=5m
 .param dibias=0.02               $ share of ibias
 
-* Windows: settle to 100 ns, then a step every 30 ns, each measured over its last 12 ns
+* Windows: settle to 140 ns, since the reference takes about 120 ns at ss, then a step every 30 ns, each
+* measured over its last 12 ns
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Vreg vreg 0 pwl(0 0.5 130n 0.5 130.05n {0.5 + dvreg} 160n {0.5 + dvreg} 160.05n 0.5)
-Iib vdd ibias pwl(0 {10u/rspread} 190n {10u/rspread} 190.05n {10u*(1 + dibias)/rspread})
+Vreg vreg 0 pwl(0 0.5 170n 0.5 170.05n {0.5 + dvreg} 200n {0.5 + dvreg} 200.05n 0.5)
+Iib vdd ibias pwl(0 {10u/rspread} 230n {10u/rspread} 230.05n {10u*(1 + dibias)/rspread})
 Cwi ibias 0 {1f*wireload}
-Vmid mid_src 0 pwl(0 0.3 160n 0.3 160.05n {0.3 + dvmid} 190n {0.3 + dvmid} 190.05n 0.3)
+Vmid mid_src 0 pwl(0 0.3 200n 0.3 200.05n {0.3 + dvmid} 230n {0.3 + dvmid} 230.05n 0.3)
 Rmid mid_src vc_mid 100k
-Vtn tune_src 0 pwl(0 {vtune} 100n {vtune} 100.05n {vtune + dvtune} 130n {vtune + dvtune} 130.05n {vtune})
+Vtn tune_src 0 pwl(0 {vtune} 140n {vtune} 140.05n {vtune + dvtune} 170n {vtune + dvtune} 170.05n {vtune})
 Rtn tune_src vtune 10k
 
 * REFERENCE CLOCK AND BAND CODE
@@ -51,37 +52,56 @@ Rstb stb ph0 20k
 .options method=trap
 .csparam step={tstep}
 
+.control
+tran $&step 258n 0 $&step
+
 * SETTLED REFERENCE
-.meas tran xs_first avg v(xvco.xs) from=78n to=88n
-.meas tran xs_second avg v(xvco.xs) from=88n to=98n
-.meas tran f3_first avg v(xvco.f3) from=78n to=88n
-.meas tran f3_second avg v(xvco.f3) from=88n to=98n
-.meas tran preset_xs avg v(xvco.xs) from=96n to=98n
-.meas tran preset_f1 avg v(xvco.f1) from=96n to=98n
-.meas tran preset_f2 avg v(xvco.f2) from=96n to=98n
-.meas tran preset_f3 avg v(xvco.f3) from=96n to=98n
-.meas tran swing_pp pp v(ph0) from=88n to=98n
-.meas tran i_vreg_a avg i(Vreg) from=86n to=98n
+meas tran xs_first avg v(xvco.xs) from=118n to=128n
+meas tran xs_second avg v(xvco.xs) from=128n to=138n
+meas tran f3_first avg v(xvco.f3) from=118n to=128n
+meas tran f3_second avg v(xvco.f3) from=128n to=138n
+
+* PRESETS FOR THE KICK RUNS
+meas tran preset_xs avg v(xvco.xs) from=136n to=138n
+meas tran preset_f1 avg v(xvco.f1) from=136n to=138n
+meas tran preset_f2 avg v(xvco.f2) from=136n to=138n
+meas tran preset_f3 avg v(xvco.f3) from=136n to=138n
+
+* SWING AND RING CURRENT
+meas tran swing_pp pp v(ph0) from=128n to=138n
+meas tran i_vreg_a avg i(Vreg) from=126n to=138n
 
 * FREQUENCY IN EACH WINDOW
-.meas tran ta0 when v(ph0)=v(phb0) rise=1 td=86n
-.meas tran tb0 when v(ph0)=v(phb0) rise=31 td=86n
-.meas tran f_base param='30/(tb0 - ta0)'
-.meas tran ta1 when v(ph0)=v(phb0) rise=1 td=116n
-.meas tran tb1 when v(ph0)=v(phb0) rise=31 td=116n
-.meas tran f_vtune param='30/(tb1 - ta1)'
-.meas tran ta2 when v(ph0)=v(phb0) rise=1 td=146n
-.meas tran tb2 when v(ph0)=v(phb0) rise=31 td=146n
-.meas tran f_vreg param='30/(tb2 - ta2)'
-.meas tran ta3 when v(ph0)=v(phb0) rise=1 td=176n
-.meas tran tb3 when v(ph0)=v(phb0) rise=31 td=176n
-.meas tran f_vmid param='30/(tb3 - ta3)'
-.meas tran ta4 when v(ph0)=v(phb0) rise=1 td=206n
-.meas tran tb4 when v(ph0)=v(phb0) rise=31 td=206n
-.meas tran f_ibias param='30/(tb4 - ta4)'
-
-.control
-tran $&step 218n 0 $&step
+meas tran ta0 when v(ph0)=v(phb0) rise=1 td=126n
+meas tran tb0 when v(ph0)=v(phb0) rise=31 td=126n
+meas tran ta1 when v(ph0)=v(phb0) rise=1 td=156n
+meas tran tb1 when v(ph0)=v(phb0) rise=31 td=156n
+meas tran ta2 when v(ph0)=v(phb0) rise=1 td=186n
+meas tran tb2 when v(ph0)=v(phb0) rise=31 td=186n
+meas tran ta3 when v(ph0)=v(phb0) rise=1 td=216n
+meas tran tb3 when v(ph0)=v(phb0) rise=31 td=216n
+meas tran ta4 when v(ph0)=v(phb0) rise=1 td=246n
+meas tran tb4 when v(ph0)=v(phb0) rise=31 td=246n
+let f_base = 30/(tb0 - ta0)
+let f_vtune = 30/(tb1 - ta1)
+let f_vreg = 30/(tb2 - ta2)
+let f_vmid = 30/(tb3 - ta3)
+let f_ibias = 30/(tb4 - ta4)
+echo xs_first = $&xs_first
+echo xs_second = $&xs_second
+echo f3_first = $&f3_first
+echo f3_second = $&f3_second
+echo preset_xs = $&preset_xs
+echo preset_f1 = $&preset_f1
+echo preset_f2 = $&preset_f2
+echo preset_f3 = $&preset_f3
+echo swing_pp = $&swing_pp
+echo i_vreg_a = $&i_vreg_a
+echo f_base = $&f_base
+echo f_vtune = $&f_vtune
+echo f_vreg = $&f_vreg
+echo f_vmid = $&f_vmid
+echo f_ibias = $&f_ibias
 echo pumice run finished
 .endc
 .end

@@ -7,9 +7,9 @@ pumice-tile ring impulse sensitivity, charge kicks into ph0 against an unkicked 
 .param vtune=0.30
 .param kick_volts=5              $ 0 in the reference run
 .param kick_count=30
-.param kick_start=20n
-.param kick_spacing=1.5n
-.param kick_stop=66n
+.param kick_start=35n
+.param kick_spacing=0.92n
+.param kick_stop=64n
 .param tstep=1.5p
 
 * Each kick is a 20 ps trapezoid of kick_volts through 100 kohm, about 1 fC; its exact charge is read
@@ -56,17 +56,26 @@ Vkick kick 0 pulse(0 {kick_volts} {kick_start} 10p 10p 10p {kick_spacing} {kick_
 Rkick kick ph0 100k
 
 .options method=trap
-.meas tran xs_first avg v(xvco.xs) from={kick_start} to={kick_start + 0.5*(kick_stop - kick_start)}
-.meas tran xs_second avg v(xvco.xs) from={kick_start + 0.5*(kick_stop - kick_start)} to={kick_stop}
-.meas tran f3_first avg v(xvco.f3) from={kick_start} to={kick_start + 0.5*(kick_stop - kick_start)}
-.meas tran f3_second avg v(xvco.f3) from={kick_start + 0.5*(kick_stop - kick_start)} to={kick_stop}
-.meas tran swing_pp pp v(ph0) from={kick_start} to={kick_stop}
-.meas tran i_vreg_a avg i(Vreg) from={kick_start} to={kick_stop}
 .csparam step={tstep}
 .csparam stop={kick_stop}
+.csparam first={kick_stop - 20n}
+.csparam middle={kick_stop - 10n}
+.csparam kicks={kick_start}
 
 .control
 tran $&step $&stop 0 $&step
+meas tran xs_first avg v(xvco.xs) from=$&first to=$&middle
+meas tran xs_second avg v(xvco.xs) from=$&middle to=$&stop
+meas tran f3_first avg v(xvco.f3) from=$&first to=$&middle
+meas tran f3_second avg v(xvco.f3) from=$&middle to=$&stop
+meas tran swing_pp pp v(ph0) from=$&kicks to=$&stop
+meas tran i_vreg_a avg i(Vreg) from=$&kicks to=$&stop
+echo xs_first = $&xs_first
+echo xs_second = $&xs_second
+echo f3_first = $&f3_first
+echo f3_second = $&f3_second
+echo swing_pp = $&swing_pp
+echo i_vreg_a = $&i_vreg_a
 wrdata isf.txt v(ph0) v(phb0) i(Vkick) v(ph3) v(phb3) v(xvco.vrs) v(xvco.dn) v(vreg) v(xvco.f3) v(xvco.pt) v(xvco.wm)
 echo pumice run finished
 .endc

@@ -20,12 +20,12 @@ SETTLED_V = 1e-3
 
 # KICKS
 KICK_COUNT = 30
-KICK_CYCLES = 5                   # ring cycles between kicks, so each kick has died out before the next
+KICK_CYCLES = 3                   # ring cycles between kicks; a kick has died out within one
 KICK_VOLTS = 5.0
-KICK_START = 20e-9
+KICK_START = 35e-9                # the preset reference needs about 35 ns at ss to settle within 0.2 mV
 KICK_CENTRE = 15e-12              # from the pulse's delay to the middle of its 10 ps flat top
 KICK_WINDOW = (-5e-12, 60e-12)    # charge integration window around each pulse
-SETTLE_CYCLES = 2.5               # cycles after a kick before its phase shift is read
+SETTLE_CYCLES = 1.5               # cycles after a kick before its phase shift is read
 ISF_STEP = "1.5p"
 
 # BIAS POINTS AND DEVICE NOISE
@@ -126,16 +126,31 @@ def kick_response(reference, kicked, kick_times):
     """
     t_ref, vd_ref = reference[0], reference[1] - reference[2]
     t_kick, vd_kick = kicked[0], kicked[1] - kicked[2]
-    cross_ref, rising_ref = crossings(t_ref, vd_ref)
-    cross_kick, _ = crossings(t_kick, vd_kick)
-    periods = np.diff(rising_ref)
-    period = float(np.median(periods))
-    if len(cross_ref) != len(cross_kick):
-        raise SimulationError(f"the runs have {len(cross_ref)} and {len(cross_kick)} crossings: a kick "
-                              "was large enough to add or drop an edge")
-    shift = cross_ref - cross_kick
+    rising_ref = edges(t_ref, vd_ref, 0.0)
+    period = float(np.median(np.diff(rising_ref)))
+    end = min(t_ref[-1], t_kick[-1]) - 0.5 * period
+
+    # Each reference crossing is paired with the kicked run's nearest crossing of the same direction, from
+    # a few cycles before the first kick to half a cycle before either record ends, where a shifted run
+    # may hold one edge more.
+    pairs = []
+    for rising in (True, False):
+        ref = edges(t_ref, vd_ref, 0.0, rising=rising)
+        kick = edges(t_kick, vd_kick, 0.0, rising=rising)
+        ref = ref[(ref > kick_times[0] - SETTLE_CYCLES * period) & (ref < end)]
+        if len(ref) < 2 or len(kick) < 2:
+            raise SimulationError("the records hold too few crossings around the kicks")
+        nearest = np.clip(np.searchsorted(kick, ref), 1, len(kick) - 1)
+        nearest -= (ref - kick[nearest - 1]) < (kick[nearest] - ref)
+        if len(np.unique(nearest)) != len(nearest):
+            raise SimulationError("two reference crossings share one kicked crossing")
+        pairs.append(np.column_stack([ref, ref - kick[nearest]]))
+    pairs = np.concatenate(pairs)
+    pairs = pairs[np.argsort(pairs[:, 0])]
+    cross_ref, shift = pairs[:, 0], pairs[:, 1]
     if np.max(np.abs(shift)) > period / 4:
-        raise SimulationError(f"the kicked run drifted {1e12 * np.max(np.abs(shift)):.1f} ps from the reference")
+        raise SimulationError(f"the kicked run moved {1e12 * np.max(np.abs(shift)):.1f} ps from the reference: "
+                              "a kick was large enough to add or drop an edge")
 
     spacing = float(np.median(np.diff(kick_times))) if len(kick_times) > 1 else KICK_CYCLES * period
     settled = []
@@ -164,19 +179,14 @@ def kick_response(reference, kicked, kick_times):
     if np.any(charge <= 0):
         raise SimulationError("a kick injected no charge")
 
-    # node capacitance from the voltage step of kicks that land on a flat part of the waveform
-    v_ref = np.interp(t_kick, t_ref, reference[1])
+    # At the steepest edge a kick moves the crossing by dq/(C dv/dt), which gives the node capacitance
+    # that turns the measured dphi/dq into Gamma = q_max dphi/dq with q_max = C times the swing.
+    sensitivity = phase_step / charge
     swing = float(np.max(reference[1]) - np.min(reference[1]))
-    steps = []
-    for start, q in zip(kick_times, charge):
-        after = start + 40e-12
-        ref_now = float(np.interp(after, t_kick, v_ref))
-        slope = abs(float(np.interp(after + 5e-12, t_ref, reference[1])) - float(np.interp(after - 5e-12, t_ref, reference[1]))) / 10e-12
-        if slope < 0.05 * swing / period:
-            steps.append(q / max(float(np.interp(after, t_kick, kicked[1])) - ref_now, 1e-6))
-    capacitance = float(np.median(steps)) if steps else float("nan")
+    slope = float(np.max(np.abs(np.gradient(reference[1], t_ref))))
+    capacitance = 2 * np.pi / (period * np.max(np.abs(sensitivity)) * slope)
     order = np.argsort(phases)
-    return Kicks(np.array(phases)[order], (phase_step / charge)[order], charge[order], period, capacitance, swing)
+    return Kicks(np.array(phases)[order], sensitivity[order], charge[order], period, capacitance, swing)
 
 
 def bias_points(data, columns, period, start, count=BIAS_POINTS):
@@ -278,7 +288,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
                "f3": 17, "pt": 19, "wm": 21}
     t = reference[:, 0]
     _, rising = crossings(t, reference[:, 1] - reference[:, 3])
-    middle = rising[np.searchsorted(rising, 0.5 * (KICK_START + stop))]
+    middle = rising[np.searchsorted(rising, stop - 8e-9)]
     points = bias_points(reference, columns, kicks.period, middle)
     mean_bias = {name: float(np.mean([point[name] for point in points])) for name in columns}
     frozen = deck("noise_frozen.sp")

@@ -250,3 +250,65 @@ def test_reference_loop_crossover_and_margin():
     crossing = np.argmin(np.abs(np.abs(gain) - 1))
     assert 3.5e6 < f[crossing] < 6.5e6
     assert 180 + np.degrees(np.angle(gain[crossing])) > 50
+
+
+# CHARGE KICK MEASUREMENT
+
+def kick_records(kick_times, steps, charge, period=0.3e-9, dt=1e-12, drop_edge=False):
+    """Reference and kicked runs of an ideal ring whose phase jumps by steps[k] 30 ps after kick k."""
+    t = np.arange(0.0, kick_times[-1] + 8 * period, dt)
+    phase = 2 * np.pi * t / period
+    jump = np.zeros_like(t)
+    for start, step in zip(kick_times, steps):
+        jump += np.where(t > start + 30e-12, step, 0.0)
+    if drop_edge:
+        jump += np.where(t > kick_times[-1] + 40e-12, 2 * np.pi * 0.6, 0.0)
+    current = np.zeros_like(t)
+    for start, q in zip(kick_times, charge):
+        inside = (t >= start) & (t < start + 20e-12)
+        current[inside] = -q / 20e-12
+    reference = np.array([t, 0.25 + 0.25 * np.sin(phase), 0.25 - 0.25 * np.sin(phase), np.zeros_like(t)])
+    kicked = np.array([t, 0.25 + 0.25 * np.sin(phase + jump), 0.25 - 0.25 * np.sin(phase + jump), current])
+    return reference, kicked
+
+
+def test_kick_response_recovers_each_sensitivity():
+    from model.noise_bench import kick_response
+
+    period, count = 0.3e-9, 12
+    kick_times = 2e-9 + (5 * period + period / count) * np.arange(count)
+    phases = ((kick_times + 15e-12) / period) % 1
+    charge = np.full(count, 1e-15) * (1 + 0.1 * np.arange(count) / count)
+    sensitivity = 4e13 * np.sin(2 * np.pi * phases) + 1e13
+    reference, kicked = kick_records(kick_times, sensitivity * charge, charge, period)
+
+    kicks = kick_response(reference, kicked, kick_times)
+    order = np.argsort(phases)
+    assert kicks.period == pytest.approx(period, rel=1e-4)
+    assert kicks.phases == pytest.approx(phases[order], abs=2e-3)
+    assert kicks.charge == pytest.approx(charge[order], rel=2e-2)
+    assert kicks.sensitivity == pytest.approx(sensitivity[order], rel=3e-2, abs=1e11)
+
+
+def test_kick_response_refuses_a_lost_edge():
+    from model.noise_bench import kick_response
+    from pumice.spice import SimulationError
+
+    period, count = 0.3e-9, 6
+    kick_times = 2e-9 + 5 * period * np.arange(count)
+    reference, kicked = kick_records(kick_times, np.full(count, 0.01), np.full(count, 1e-15), period,
+                                     drop_edge=True)
+    with pytest.raises(SimulationError):
+        kick_response(reference, kicked, kick_times)
+
+
+def test_kick_response_refuses_a_truncated_record():
+    from model.noise_bench import kick_response
+    from pumice.spice import SimulationError
+
+    period, count = 0.3e-9, 6
+    kick_times = 2e-9 + 5 * period * np.arange(count)
+    reference, kicked = kick_records(kick_times, np.full(count, 0.01), np.full(count, 1e-15), period)
+    short = reference.shape[1] // 2
+    with pytest.raises((SimulationError, ValueError)):
+        kick_response(reference[:, :short], kicked[:, :short], kick_times)
