@@ -4,22 +4,22 @@ pumice-tile ring frequency against small steps of vtune, vreg, vc_mid and ibias,
 
 .param band=6
 .param vtune=0.30
-.param tstep=5p
+.param tstep=6p
 .param dvtune=10m
 .param dvreg=10m
 .param dvmid=5m
 .param dibias=0.02               $ share of ibias
 
-* Windows: settle to 140 ns, since the reference takes about 120 ns at ss, then a step every 30 ns, each
-* measured over its last 12 ns
+* Windows: settle to 140 ns, since the reference takes about 120 ns at ss, then a step every 24 ns, each
+* measured over 30 cycles from 14 ns after it
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Vreg vreg 0 pwl(0 0.5 170n 0.5 170.05n {0.5 + dvreg} 200n {0.5 + dvreg} 200.05n 0.5)
-Iib vdd ibias pwl(0 {10u/rspread} 230n {10u/rspread} 230.05n {10u*(1 + dibias)/rspread})
+Vreg vreg 0 pwl(0 0.5 164n 0.5 164.05n {0.5 + dvreg} 188n {0.5 + dvreg} 188.05n 0.5)
+Iib vdd ibias pwl(0 {10u/rspread} 212n {10u/rspread} 212.05n {10u*(1 + dibias)/rspread})
 Cwi ibias 0 {1f*wireload}
-Vmid mid_src 0 pwl(0 0.3 200n 0.3 200.05n {0.3 + dvmid} 230n {0.3 + dvmid} 230.05n 0.3)
+Vmid mid_src 0 pwl(0 0.3 188n 0.3 188.05n {0.3 + dvmid} 212n {0.3 + dvmid} 212.05n 0.3)
 Rmid mid_src vc_mid 100k
-Vtn tune_src 0 pwl(0 {vtune} 140n {vtune} 140.05n {vtune + dvtune} 170n {vtune + dvtune} 170.05n {vtune})
+Vtn tune_src 0 pwl(0 {vtune} 140n {vtune} 140.05n {vtune + dvtune} 164n {vtune + dvtune} 164.05n {vtune})
 Rtn tune_src vtune 10k
 
 * REFERENCE CLOCK AND BAND CODE
@@ -53,7 +53,7 @@ Rstb stb ph0 20k
 .csparam step={tstep}
 
 .control
-tran $&step 258n 0 $&step
+tran $&step 238n 0 $&step
 
 * SETTLED REFERENCE
 meas tran xs_first avg v(xvco.xs) from=118n to=128n
@@ -74,14 +74,14 @@ meas tran i_vreg_a avg i(Vreg) from=126n to=138n
 * FREQUENCY IN EACH WINDOW
 meas tran ta0 when v(ph0)=v(phb0) rise=1 td=126n
 meas tran tb0 when v(ph0)=v(phb0) rise=31 td=126n
-meas tran ta1 when v(ph0)=v(phb0) rise=1 td=156n
-meas tran tb1 when v(ph0)=v(phb0) rise=31 td=156n
-meas tran ta2 when v(ph0)=v(phb0) rise=1 td=186n
-meas tran tb2 when v(ph0)=v(phb0) rise=31 td=186n
-meas tran ta3 when v(ph0)=v(phb0) rise=1 td=216n
-meas tran tb3 when v(ph0)=v(phb0) rise=31 td=216n
-meas tran ta4 when v(ph0)=v(phb0) rise=1 td=246n
-meas tran tb4 when v(ph0)=v(phb0) rise=31 td=246n
+meas tran ta1 when v(ph0)=v(phb0) rise=1 td=154n
+meas tran tb1 when v(ph0)=v(phb0) rise=31 td=154n
+meas tran ta2 when v(ph0)=v(phb0) rise=1 td=178n
+meas tran tb2 when v(ph0)=v(phb0) rise=31 td=178n
+meas tran ta3 when v(ph0)=v(phb0) rise=1 td=202n
+meas tran tb3 when v(ph0)=v(phb0) rise=31 td=202n
+meas tran ta4 when v(ph0)=v(phb0) rise=1 td=226n
+meas tran tb4 when v(ph0)=v(phb0) rise=31 td=226n
 let f_base = 30/(tb0 - ta0)
 let f_vtune = 30/(tb1 - ta1)
 let f_vreg = 30/(tb2 - ta2)

@@ -22,7 +22,7 @@ SETTLED_V = 1e-3
 KICK_COUNT = 30
 KICK_CYCLES = 3                   # ring cycles between kicks; a kick has died out within one
 KICK_VOLTS = 5.0
-KICK_START = 35e-9                # the preset reference needs about 35 ns at ss to settle within 0.2 mV
+KICK_START = 25e-9                # the preset reference is within 1 mV of its end value by then at ss
 KICK_CENTRE = 15e-12              # from the pulse's delay to the middle of its 10 ps flat top
 KICK_WINDOW = (-5e-12, 60e-12)    # charge integration window around each pulse
 SETTLE_CYCLES = 1.5               # cycles after a kick before its phase shift is read
@@ -40,6 +40,7 @@ MASH_CYCLES = 1 << 14
 
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
 STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02}
+GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
 
 FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
 
@@ -231,7 +232,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
 
     # SENSITIVITIES AND SMALL-SIGNAL NOISE
     first = runner.run_many([
-        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}")),
+        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}", tstep=GAIN_STEP)),
         ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
         ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
         ("noise_bias", deck("noise_bias.sp")),
@@ -363,8 +364,10 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
               "device noise (model estimate, not a periodic noise analysis)")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-    figures["_budget"] = result
-    figures["_ring"] = ring
+    archive = corner.folder / "phase_noise.npz"
+    np.savez(archive, f=result.f, ring_open=ring.phase(result.f), **result.output)
+    if verbose:
+        print(f"phase noise by source written to {archive}")
     return figures
 
 
@@ -372,7 +375,7 @@ def main(argv):
     """Design run outside signoff: python3 -m model.noise_bench [corner] [band] [vtune]."""
     name = argv[1] if len(argv) > 1 else "ss"
     band = int(argv[2]) if len(argv) > 2 else 6
-    vtune = float(argv[3]) if len(argv) > 3 else 0.39
+    vtune = float(argv[3]) if len(argv) > 3 else 0.397
     folder = ROOT / "build" / "noise" / name
     corner = Corner.from_limits(name, folder)
     netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
@@ -381,13 +384,12 @@ def main(argv):
     corner.netlist.write_text("".join(path.read_text() for path in netlists))
     runner = Runner(corner, jobs=2)
     started = time.process_time()
+    figures = {}
     try:
         figures = jitter_figures(runner, corner, noise.charge_pump_loop(), band, vtune)
     finally:
         print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s")
-    np.savez(folder / "phase_noise.npz", f=figures["_budget"].f,
-             **{name: value for name, value in figures["_budget"].output.items()})
-    return 0
+    return 0 if figures else 1
 
 
 if __name__ == "__main__":

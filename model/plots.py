@@ -18,13 +18,15 @@ def phase_noise(archive, corner, title, image):
 
     data = np.load(archive)
     f = data["f"]
-    names = [name for name in data.files if name != "f"]
+    names = [name for name in data.files if name not in ("f", "ring_open")]
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=90)
     total = np.zeros_like(f)
     for name in names:
         total += data[name]
         axes.semilogx(f, ssb_dbc(data[name]), lw=1, label=LABELS.get(name, name))
     axes.semilogx(f, ssb_dbc(total), color="k", lw=1.6, label="sum")
+    if "ring_open" in data.files:
+        axes.semilogx(f, ssb_dbc(data["ring_open"]), color="0.5", lw=0.8, ls="--", label="ring, free-running")
     axes.set_xlim(f[0], f[-1])
     axes.set_ylim(max(ssb_dbc(total).min() - 60, -200), ssb_dbc(total).max() + 10)
     axes.set_xlabel("offset frequency (Hz)")
