@@ -31,17 +31,19 @@ def phase_noise(archive, corner, title, image):
     axes.set_ylim(max(ssb_dbc(total).min() - 60, -200), ssb_dbc(total).max() + 10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title(title, fontsize=7)
     axes.grid(True, which="major", lw=0.4, color="0.85")
-    axes.legend(fontsize=6, loc="lower left")
+    axes.legend(fontsize=6, loc="lower left", framealpha=0.9)
     figure.tight_layout()
     figure.savefig(image, dpi=90)
 
 
 def main(argv):
-    """python3 -m model.plots [archive] [title]: closed-loop phase noise by source from a noise bench run."""
+    """python3 -m model.plots [archive] [run]: closed-loop phase noise by source from a noise bench run."""
     archive = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "noise" / "ss" / "phase_noise.npz"
-    title = argv[2] if len(argv) > 2 else "Closed-loop phase noise by source, ss, 3.3 GHz (model estimate)"
+    run = f", {argv[2]}" if len(argv) > 2 else ""
+    title = ("Closed-loop phase noise by source, ss, 3.3 GHz\n"
+             f"model estimate from schematic sensitivities and device noise{run}")
     IMAGES.mkdir(parents=True, exist_ok=True)
     phase_noise(archive, "ss", title, IMAGES / "phase_noise_ss.png")
     return 0
