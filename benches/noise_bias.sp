@@ -23,6 +23,8 @@ Cl1 vref_ldo vss {1f*wireload}
 
 X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
 
+* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
+* here although it is this build's default
 .options sparse
 .control
 op

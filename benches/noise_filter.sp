@@ -23,6 +23,8 @@ Vss vss 0 0
 
 X1 vctrl vtune ctrim0 ctrim1 ctrim2 vss loop_filter
 
+* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
+* here although it is this build's default
 .options sparse
 .control
 noise v(vtune) Vdc dec 20 1k 10G

@@ -2,8 +2,8 @@ pumice-tile device noise of one node's devices, frozen at one bias point, as a c
 .include corner.spice
 .include frozen.spice
 
-* ngspice 45 refuses .noise under option KLU, so the Sparse solver is named here in case a .spiceinit
-* selects KLU
+* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
+* here although it is this build's default
 .options sparse
 .control
 op

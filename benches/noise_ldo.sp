@@ -24,6 +24,8 @@ Xldo vref_ldo ib_ldo en vreg vdd vss ldo
 Iload vreg vss {iload}
 Cw3 vreg vss {1f*wireload}
 
+* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
+* here although it is this build's default
 .options sparse
 .control
 op

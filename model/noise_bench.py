@@ -1,9 +1,7 @@
-import math
 import re
 import sys
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 

@@ -312,3 +312,69 @@ def test_kick_response_refuses_a_truncated_record():
     short = reference.shape[1] // 2
     with pytest.raises((SimulationError, ValueError)):
         kick_response(reference[:, :short], kicked[:, :short], kick_times)
+
+
+# SIMULATOR OUTPUT
+
+class FakeResult:
+    def __init__(self, folder):
+        self.folder, self.name = folder, "fake"
+
+    def table(self, file_name):
+        from pumice.spice import read_table
+        return read_table(self.folder / file_name, self.name)
+
+
+def test_noise_density_squares_the_simulator_column(tmp_path):
+    from model.noise_bench import noise_density
+
+    (tmp_path / "n.txt").write_text("1e3 2e-9\n1e6 1e-9\n1e9 1e-9\n")
+    spectrum = noise_density(FakeResult(tmp_path), "n.txt")
+    assert spectrum(np.array([1e3]))[0] == pytest.approx(4e-18, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "1e3 2e-9\n1e6 nan\n", "1e3\n1e6\n", "1e3 2e-9\n1e6 x\n", "1e6 1e-9\n1e3 1e-9\n"])
+def test_noise_density_refuses_garbled_output(tmp_path, text):
+    from model.noise_bench import noise_density
+    from pumice.spice import SimulationError
+
+    (tmp_path / "n.txt").write_text(text)
+    with pytest.raises((NoiseError, SimulationError, ValueError)):
+        noise_density(FakeResult(tmp_path), "n.txt")
+
+
+def test_noise_density_refuses_a_missing_file(tmp_path):
+    from model.noise_bench import noise_density
+    from pumice.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        noise_density(FakeResult(tmp_path), "n.txt")
+
+
+# FROZEN DEVICES
+
+STAGE = """NRA0 ph0 phb3 vrs vss nmos_lvt l=21n nfin=44
+NPRA0 ph0 phb3 vreg vreg pmos_lvt l=21n nfin=44
+NRA1 ph1 ph0 vrs vss nmos_lvt l=21n nfin=44
+CW1 ph0 vss {0.15f*wireload} m=1""".splitlines()
+
+
+def test_frozen_devices_keep_the_node_drivers_only():
+    from model.noise_bench import frozen_devices
+
+    voltages = {"ph0": 0.2, "phb3": 0.3, "vrs": 0.1, "vss": 0.0, "vreg": 0.5}
+    text = frozen_devices(STAGE, {"ph0"}, voltages, "ph0")
+    assert "NRA0 " in text and "NPRA0 " in text and "NRA1" not in text and "CW1" not in text
+    assert "Vsense ph0 0 dc 0.200000 ac 1" in text
+    assert "Vhold_phb3 phb3 0 0.300000" in text
+    assert "Vhold_ph0" not in text
+
+
+def test_frozen_devices_refuse_a_missing_bias():
+    from model.noise_bench import frozen_devices
+    from pumice.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        frozen_devices(STAGE, {"ph0"}, {"ph0": 0.2, "phb3": 0.3, "vss": 0.0, "vreg": 0.5}, "ph0")
+    with pytest.raises(SimulationError):
+        frozen_devices(STAGE, {"xx"}, {"ph0": 0.2}, "ph0")
