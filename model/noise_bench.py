@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import noise
+from pumice.bench import ctrim_code
 from pumice.mash import mash111
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
@@ -209,7 +210,7 @@ def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
 
 # ENTRY POINT
 
-def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True):
+def jitter_figures(runner, corner, open_loop, band, vtune, verbose=True):
     """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
 
     open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel.
@@ -224,7 +225,6 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
     netlist = runner.inputs["cells.spice"]
     vco_body = subcircuit_body(netlist, "vco")
     cp_body = subcircuit_body(netlist, "cp")
-    from pumice.bench import ctrim_code
     ctrim = ctrim_code(corner)
     cpu = {}
 
@@ -303,11 +303,9 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
     pump_voltages = {name: pump_op.value(f"v_{name}") for name in
                      ("pup", "ndn", "vbn", "ibias", "trim0", "trim1", "trim2", "trim3")}
     pump_voltages.update(vss=0.0, vdd=corner.vdd)
-    for side in ("pup", "ndn"):
-        held = dict(pump_voltages)
-        frozen_jobs.append((f"noise_pump_{side}", frozen,
-                            {"frozen.spice": frozen_devices(cp_body, set(PUMP_DRAINS) - {"ndn" if side == "pup" else "pup"},
-                                                            held, side)}))
+    for side, other in (("pup", "ndn"), ("ndn", "pup")):
+        devices = frozen_devices(cp_body, set(PUMP_DRAINS) - {other}, pump_voltages, side)
+        frozen_jobs.append((f"noise_pump_{side}", frozen, {"frozen.spice": devices}))
     third = runner.run_many(frozen_jobs)
     for result in third:
         cpu["noise_frozen"] = cpu.get("noise_frozen", 0.0) + result.cpu_s
@@ -330,12 +328,16 @@ def jitter_figures(runner, corner, open_loop, band, vtune, jobs=2, verbose=True)
     tail_current = abs(tail_run.value("i_sense"))
     pump = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
     icp = 0.5 * (abs(pump_runs[0].value("i_sense")) + abs(pump_runs[1].value("i_sense")))
+    # Both sources conduct through the reset pulse, and one of them through the MASH's phase error
     mash_mean = mash_error_mean(n_int, frac)
     duty = RESET_PULSE * FREF + 0.5 * mash_mean / f_channel * FREF
     filter_noise = noise_density(filter_run, "filter_noise.txt")
     ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
     mid_noise = noise_density(bias_run, "vc_mid_noise.txt")
     ib_noise = noise_density(bias_run, "ib_vco_noise.txt")
+    # The starved ring runs in proportion to its tail current, so the tail's noise is taken as frequency
+    # noise through f/I_tail, which bounds the true df/dI from above. vc_mid and ib_vco share the bias
+    # block's PMOS source but are added in power.
     sources = [
         noise.phase_source(ring.phase, "ring"),
         noise.frequency_source(lambda f: tail(f) * (f_base / tail_current) ** 2, "tail"),
