@@ -9,17 +9,17 @@ pumice-tile ring frequency against small steps of vtune, vreg, vc_mid and ibias,
 .param dvreg=10m
 .param dvmid=5m
 .param dibias=0.02               $ share of ibias
+.param settle=140n              $ the reference takes about 120 ns at ss from the operating point
 
-* Windows: settle to 140 ns, since the reference takes about 120 ns at ss, then a step every 24 ns, each
-* measured over 30 cycles from 14 ns after it
+* A step every 24 ns from settle, each measured over 30 cycles from 14 ns after it
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Vreg vreg 0 pwl(0 0.5 164n 0.5 164.05n {0.5 + dvreg} 188n {0.5 + dvreg} 188.05n 0.5)
-Iib vdd ibias pwl(0 {10u/rspread} 212n {10u/rspread} 212.05n {10u*(1 + dibias)/rspread})
+Vreg vreg 0 pwl(0 0.5 {settle+24n} 0.5 {settle+24.05n} {0.5 + dvreg} {settle+48n} {0.5 + dvreg} {settle+48.05n} 0.5)
+Iib vdd ibias pwl(0 {10u/rspread} {settle+72n} {10u/rspread} {settle+72.05n} {10u*(1 + dibias)/rspread})
 Cwi ibias 0 {1f*wireload}
-Vmid mid_src 0 pwl(0 0.3 188n 0.3 188.05n {0.3 + dvmid} 212n {0.3 + dvmid} 212.05n 0.3)
+Vmid mid_src 0 pwl(0 0.3 {settle+48n} 0.3 {settle+48.05n} {0.3 + dvmid} {settle+72n} {0.3 + dvmid} {settle+72.05n} 0.3)
 Rmid mid_src vc_mid 100k
-Vtn tune_src 0 pwl(0 {vtune} 140n {vtune} 140.05n {vtune + dvtune} 164n {vtune + dvtune} 164.05n {vtune})
+Vtn tune_src 0 pwl(0 {vtune} {settle} {vtune} {settle+0.05n} {vtune + dvtune} {settle+24n} {vtune + dvtune} {settle+24.05n} {vtune})
 Rtn tune_src vtune 10k
 
 * REFERENCE CLOCK AND BAND CODE
@@ -51,37 +51,47 @@ Rstb stb ph0 20k
 
 .options method=trap
 .csparam step={tstep}
+.csparam stop={settle+98n}
+.csparam w0={settle-22n}
+.csparam w1={settle-12n}
+.csparam w2={settle-2n}
+.csparam w3={settle-4n}
+.csparam w4={settle-14n}
+.csparam t1={settle+14n}
+.csparam t2={settle+38n}
+.csparam t3={settle+62n}
+.csparam t4={settle+86n}
 
 .control
-tran $&step 238n 0 $&step
+tran $&step $&stop 0 $&step
 
 * SETTLED REFERENCE
-meas tran xs_first avg v(xvco.xs) from=118n to=128n
-meas tran xs_second avg v(xvco.xs) from=128n to=138n
-meas tran f3_first avg v(xvco.f3) from=118n to=128n
-meas tran f3_second avg v(xvco.f3) from=128n to=138n
+meas tran xs_first avg v(xvco.xs) from=$&w0 to=$&w1
+meas tran xs_second avg v(xvco.xs) from=$&w1 to=$&w2
+meas tran f3_first avg v(xvco.f3) from=$&w0 to=$&w1
+meas tran f3_second avg v(xvco.f3) from=$&w1 to=$&w2
 
 * PRESETS FOR THE KICK RUNS
-meas tran preset_xs avg v(xvco.xs) from=136n to=138n
-meas tran preset_f1 avg v(xvco.f1) from=136n to=138n
-meas tran preset_f2 avg v(xvco.f2) from=136n to=138n
-meas tran preset_f3 avg v(xvco.f3) from=136n to=138n
+meas tran preset_xs avg v(xvco.xs) from=$&w3 to=$&w2
+meas tran preset_f1 avg v(xvco.f1) from=$&w3 to=$&w2
+meas tran preset_f2 avg v(xvco.f2) from=$&w3 to=$&w2
+meas tran preset_f3 avg v(xvco.f3) from=$&w3 to=$&w2
 
 * SWING AND RING CURRENT
-meas tran swing_pp pp v(ph0) from=128n to=138n
-meas tran i_vreg_a avg i(Vreg) from=126n to=138n
+meas tran swing_pp pp v(ph0) from=$&w1 to=$&w2
+meas tran i_vreg_a avg i(Vreg) from=$&w4 to=$&w2
 
 * FREQUENCY IN EACH WINDOW
-meas tran ta0 when v(ph0)=v(phb0) rise=1 td=126n
-meas tran tb0 when v(ph0)=v(phb0) rise=31 td=126n
-meas tran ta1 when v(ph0)=v(phb0) rise=1 td=154n
-meas tran tb1 when v(ph0)=v(phb0) rise=31 td=154n
-meas tran ta2 when v(ph0)=v(phb0) rise=1 td=178n
-meas tran tb2 when v(ph0)=v(phb0) rise=31 td=178n
-meas tran ta3 when v(ph0)=v(phb0) rise=1 td=202n
-meas tran tb3 when v(ph0)=v(phb0) rise=31 td=202n
-meas tran ta4 when v(ph0)=v(phb0) rise=1 td=226n
-meas tran tb4 when v(ph0)=v(phb0) rise=31 td=226n
+meas tran ta0 when v(ph0)=v(phb0) rise=1 td=$&w4
+meas tran tb0 when v(ph0)=v(phb0) rise=31 td=$&w4
+meas tran ta1 when v(ph0)=v(phb0) rise=1 td=$&t1
+meas tran tb1 when v(ph0)=v(phb0) rise=31 td=$&t1
+meas tran ta2 when v(ph0)=v(phb0) rise=1 td=$&t2
+meas tran tb2 when v(ph0)=v(phb0) rise=31 td=$&t2
+meas tran ta3 when v(ph0)=v(phb0) rise=1 td=$&t3
+meas tran tb3 when v(ph0)=v(phb0) rise=31 td=$&t3
+meas tran ta4 when v(ph0)=v(phb0) rise=1 td=$&t4
+meas tran tb4 when v(ph0)=v(phb0) rise=31 td=$&t4
 let f_base = 30/(tb0 - ta0)
 let f_vtune = 30/(tb1 - ta1)
 let f_vreg = 30/(tb2 - ta2)

@@ -40,6 +40,7 @@ MASH_CYCLES = 1 << 14
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
 STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02}
 GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
+GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
 
 FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
 
@@ -210,10 +211,12 @@ def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
 
 # ENTRY POINT
 
-def jitter_figures(runner, corner, open_loop, band, vtune, verbose=True):
+def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, verbose=True):
     """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
 
-    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel.
+    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel. settle
+    is the time the oscillator bench waits before its first window, and the bench fails when the
+    reference has not settled by then.
     Returns the figures as a dict; every figure is a model estimate from simulated sensitivities and
     device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
     """
@@ -230,7 +233,8 @@ def jitter_figures(runner, corner, open_loop, band, vtune, verbose=True):
 
     # SENSITIVITIES AND SMALL-SIGNAL NOISE
     first = runner.run_many([
-        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}", tstep=GAIN_STEP)),
+        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}", tstep=GAIN_STEP,
+                                  settle=f"{settle * 1e9:.1f}n")),
         ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
         ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
         ("noise_bias", deck("noise_bias.sp")),
