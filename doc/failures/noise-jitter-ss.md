@@ -1,6 +1,6 @@
 # noise: random jitter estimate at ss misses 15 ps
 
-The noise bench at ss (`python3 -m model.noise_bench ss 6 0.397` at commit 045cbf7, schematic blocks, model estimate, reference loop of 4.8 MHz and 59 degrees in place of the phase-domain model's own gain) put the integrated random jitter at 3.304 GHz, 10 kHz to 100 MHz, at 23.3 ps rms against the 15 ps limit. The run before it at commit e689e90, with a longer settle before the kicks, gave 23.4 ps.
+The noise bench at ss (`python3 -m model.noise_bench ss 6 0.397` at commits 045cbf7 and c93f4a7, which agree to the last digit, schematic blocks, model estimate, reference loop of 4.8 MHz and 59 degrees in place of the phase-domain model's own gain) put the integrated random jitter at 3.304 GHz, 10 kHz to 100 MHz, at 23.3 ps rms against the 15 ps limit. The run before it at commit e689e90, with a longer settle before the kicks, gave 23.4 ps.
 
 | Source | ps rms |
 |---|---|
