@@ -1,0 +1,400 @@
+import re
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import noise
+from pumice.bench import ctrim_code
+from pumice.mash import mash111
+from pumice.measure import edges
+from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
+
+FREF = 250e6
+CHANNEL = (13, 13107)             # N = 13.2, 3.3 GHz
+CHANNEL_TOLERANCE = 0.05          # share the ring may sit off the channel before the figures are refused
+REFERENCE_NODES = ("xs", "f1", "f2", "f3")
+SETTLED_V = 1e-3
+
+# KICKS
+KICK_COUNT = 30
+KICK_CYCLES = 3                   # ring cycles between kicks; a kick has died out within one
+KICK_VOLTS = 5.0
+KICK_START = 25e-9                # the preset reference is within 1 mV of its end value by then at ss
+KICK_CENTRE = 15e-12              # from the pulse's delay to the middle of its 10 ps flat top
+KICK_WINDOW = (-5e-12, 60e-12)    # charge integration window around each pulse
+SETTLE_CYCLES = 1.5               # cycles after a kick before its phase shift is read
+ISF_STEP = "1.5p"
+
+# BIAS POINTS AND DEVICE NOISE
+BIAS_POINTS = 16
+RING_NODE = "ph0"
+RING_NODES = 8                    # four pseudo-differential stages
+TAIL_DRAINS = ("vrs", "dn")
+PUMP_TRIM = 8
+PUMP_DRAINS = ("pup", "ndn", "tsum", "tb0", "tb1", "tb2", "tb3", "tb4")
+RESET_PULSE = 80e-12              # PFD reset pulse at ss, the top of its 60 to 80 ps range
+MASH_CYCLES = 1 << 14
+
+# SENSITIVITY STEPS, as in benches/noise_gain.sp
+STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02}
+GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
+GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
+
+FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
+
+
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def with_params(text, **values):
+    for name, value in values.items():
+        text = set_param(text, name, value)
+    return text
+
+
+# FROZEN DEVICES
+
+def subcircuit_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?$(.*?)^\.ends\b", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"the netlist has no subcircuit {name}")
+    return match.group(1).splitlines()
+
+
+def frozen_devices(body, drains, voltages, sensed):
+    """The FinFETs of `body` whose drain is in `drains`, every other terminal held at `voltages`.
+
+    The sensed node is held by Vsense, whose current noise appears as the voltage of node sense through
+    Hsense. Drains that are neither sensed nor held are left free, so their own devices set them.
+    """
+    devices = []
+    for line in body:
+        match = FINFET.match(line.strip())
+        if match and match.group(2).lower() in drains:
+            devices.append(match)
+    if not devices:
+        raise SimulationError(f"no device has its drain on {', '.join(drains)}")
+    free = set(drains) - {sensed} - set(voltages)
+    nodes = set()
+    for match in devices:
+        nodes.update(node.lower() for node in match.groups()[1:5])
+    missing = sorted(nodes - free - set(voltages) - {sensed})
+    if missing:
+        raise SimulationError(f"no bias voltage for {', '.join(missing)}")
+    if sensed not in voltages:
+        raise SimulationError(f"no bias voltage for the sensed node {sensed}")
+    lines = [match.group(0) for match in devices]
+    lines += [f"Vhold_{node} {node} 0 {voltages[node]:.6f}" for node in sorted(nodes & set(voltages)) if node != sensed]
+    lines += [f"Vsense {sensed} 0 dc {voltages[sensed]:.6f} ac 1", "Hsense sense 0 Vsense 1"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_density(result, file_name):
+    """Frequencies and the one-sided density in unit^2/Hz of an onoise_spectrum written in unit/sqrt(Hz)."""
+    data = result.table(file_name)
+    if data.shape[1] < 2:
+        raise SimulationError(f"{result.name}: {file_name} has no noise column")
+    spectrum = noise.Spectrum(data[:, 0], data[:, 1] ** 2)
+    return spectrum
+
+
+# CHARGE KICKS
+
+@dataclass
+class Kicks:
+    phases: np.ndarray            # cycle phase of each kick, 0 at the rising zero crossing of ph0 - phb0
+    sensitivity: np.ndarray       # rad/C
+    charge: np.ndarray            # C
+    period: float
+    capacitance: float
+    swing: float
+
+
+def crossings(t, v):
+    rising = edges(t, v, 0.0)
+    falling = edges(t, v, 0.0, rising=False)
+    return np.sort(np.concatenate([rising, falling])), rising
+
+
+def kick_response(reference, kicked, kick_times):
+    """Phase shift per unit charge of each kick, from the two runs' zero crossings of ph0 - phb0.
+
+    reference and kicked are (t, ph0, phb0, i_kick) arrays; kick_times are the pulses' delays.
+    """
+    t_ref, vd_ref = reference[0], reference[1] - reference[2]
+    t_kick, vd_kick = kicked[0], kicked[1] - kicked[2]
+    rising_ref = edges(t_ref, vd_ref, 0.0)
+    period = float(np.median(np.diff(rising_ref)))
+    end = min(t_ref[-1], t_kick[-1]) - 0.5 * period
+
+    # Each reference crossing is paired with the kicked run's nearest crossing of the same direction, from
+    # a few cycles before the first kick to half a cycle before either record ends, where a shifted run
+    # may hold one edge more.
+    pairs = []
+    for rising in (True, False):
+        ref = edges(t_ref, vd_ref, 0.0, rising=rising)
+        kick = edges(t_kick, vd_kick, 0.0, rising=rising)
+        ref = ref[(ref > kick_times[0] - SETTLE_CYCLES * period) & (ref < end)]
+        if len(ref) < 2 or len(kick) < 2:
+            raise SimulationError("the records hold too few crossings around the kicks")
+        nearest = np.clip(np.searchsorted(kick, ref), 1, len(kick) - 1)
+        nearest -= (ref - kick[nearest - 1]) < (kick[nearest] - ref)
+        if len(np.unique(nearest)) != len(nearest):
+            raise SimulationError("two reference crossings share one kicked crossing")
+        pairs.append(np.column_stack([ref, ref - kick[nearest]]))
+    pairs = np.concatenate(pairs)
+    pairs = pairs[np.argsort(pairs[:, 0])]
+    cross_ref, shift = pairs[:, 0], pairs[:, 1]
+    if np.max(np.abs(shift)) > period / 4:
+        raise SimulationError(f"the kicked run moved {1e12 * np.max(np.abs(shift)):.1f} ps from the reference: "
+                              "a kick was large enough to add or drop an edge")
+
+    spacing = float(np.median(np.diff(kick_times))) if len(kick_times) > 1 else KICK_CYCLES * period
+    settled = []
+    for k, start in enumerate(np.append(kick_times, kick_times[-1] + spacing)):
+        previous = start - spacing
+        window = (cross_ref > previous + SETTLE_CYCLES * period) & (cross_ref < start - 0.05 * period)
+        if k == 0:
+            window = (cross_ref > start - SETTLE_CYCLES * period) & (cross_ref < start - 0.05 * period)
+        if window.sum() < 2:
+            raise SimulationError(f"fewer than two settled crossings before kick {k}")
+        settled.append(float(np.mean(shift[window])))
+    phase_step = 2 * np.pi * np.diff(settled) / period
+
+    current_ref = np.interp(t_kick, t_ref, reference[3])
+    injected = -(kicked[3] - current_ref)
+    charge, phases = [], []
+    for start in kick_times:
+        inside = (t_kick >= start + KICK_WINDOW[0]) & (t_kick <= start + KICK_WINDOW[1])
+        charge.append(noise.integrate(t_kick[inside], injected[inside]))
+        centre = start + KICK_CENTRE
+        before = rising_ref[rising_ref <= centre]
+        if len(before) == 0:
+            raise SimulationError("a kick came before the first rising crossing")
+        phases.append(((centre - before[-1]) / period) % 1.0)
+    charge = np.array(charge)
+    if np.any(charge <= 0):
+        raise SimulationError("a kick injected no charge")
+
+    # At the steepest edge a kick moves the crossing by dq/(C dv/dt), which gives the node capacitance
+    # that turns the measured dphi/dq into Gamma = q_max dphi/dq with q_max = C times the swing.
+    sensitivity = phase_step / charge
+    swing = float(np.max(reference[1]) - np.min(reference[1]))
+    slope = float(np.max(np.abs(np.gradient(reference[1], t_ref))))
+    capacitance = 2 * np.pi / (period * np.max(np.abs(sensitivity)) * slope)
+    order = np.argsort(phases)
+    return Kicks(np.array(phases)[order], sensitivity[order], charge[order], period, capacitance, swing)
+
+
+def bias_points(data, columns, period, start, count=BIAS_POINTS):
+    """Node voltages at `count` evenly spread phases of one cycle from the rising crossing `start`."""
+    t = data[:, 0]
+    points = []
+    for j in range(count):
+        when = start + j * period / count
+        points.append({name: float(np.interp(when, t, data[:, index])) for name, index in columns.items()})
+    return points
+
+
+# MASH AND PUMP DUTY
+
+def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
+    """Mean |divider edge error| in ring periods, from the bit-exact modulator sequence."""
+    words = np.array(mash111(frac, cycles), dtype=float)
+    error = np.cumsum(words - frac / 65536.0)
+    return float(np.mean(np.abs(error - error.mean())))
+
+
+# ENTRY POINT
+
+def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, verbose=True):
+    """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
+
+    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel. settle
+    is the time the oscillator bench waits before its first window, and the bench fails when the
+    reference has not settled by then.
+    Returns the figures as a dict; every figure is a model estimate from simulated sensitivities and
+    device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+    """
+    started = time.time()
+    cpu_before = runner.cpu_s
+    n_int, frac = CHANNEL
+    ratio = n_int + frac / 65536
+    f_channel = FREF * ratio
+    netlist = runner.inputs["cells.spice"]
+    vco_body = subcircuit_body(netlist, "vco")
+    cp_body = subcircuit_body(netlist, "cp")
+    ctrim = ctrim_code(corner)
+    cpu = {}
+
+    # SENSITIVITIES AND SMALL-SIGNAL NOISE
+    first = runner.run_many([
+        ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}", tstep=GAIN_STEP,
+                                  settle=f"{settle * 1e9:.1f}n")),
+        ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
+        ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
+        ("noise_bias", deck("noise_bias.sp")),
+    ])
+    gain, pump_op, filter_run, bias_run = first
+    for result in first:
+        cpu[result.name] = result.cpu_s
+    for node in ("xs", "f3"):
+        drift = abs(gain.value(f"{node}_second") - gain.value(f"{node}_first"))
+        if drift > SETTLED_V:
+            raise SimulationError(f"noise_gain: the oscillator reference node {node} moved {1e3 * drift:.2f} mV "
+                                  "between two 10 ns windows, so it has not settled")
+    if gain.value("swing_pp") < 0.3:
+        raise SimulationError("noise_gain: ph0 swings less than 300 mV, so the ring is latched")
+    f_base = gain.value("f_base")
+    if abs(f_base / f_channel - 1) > CHANNEL_TOLERANCE:
+        raise SimulationError(f"the ring runs at {f_base / 1e9:.3f} GHz in band {band} at vtune {vtune:.3f} V, "
+                              f"not at the channel's {f_channel / 1e9:.3f} GHz")
+    ibias = 10e-6 / corner.rspread
+    kvco = (gain.value("f_vtune") - f_base) / STEPS["vtune"]
+    kvreg = (gain.value("f_vreg") - f_base) / STEPS["vreg"]
+    kmid = (gain.value("f_vmid") - f_base) / STEPS["vmid"]
+    kibias = (gain.value("f_ibias") - f_base) / (STEPS["ibias"] * ibias)
+    ring_current = abs(gain.value("i_vreg_a"))
+    presets = "".join(f".ic v(xvco.{node})={gain.value(f'preset_{node}'):.5f}\n" for node in REFERENCE_NODES)
+
+    # KICKED AND REFERENCE RUNS
+    spacing = KICK_CYCLES / f_base + 1 / (KICK_COUNT * f_base)
+    stop = KICK_START + (KICK_COUNT + 1) * spacing
+    isf = with_params(deck("noise_isf.sp"), band=band, vtune=f"{vtune:.4f}", kick_count=KICK_COUNT,
+                      kick_start=f"{KICK_START * 1e9:.4f}n", kick_spacing=f"{spacing * 1e12:.3f}p",
+                      kick_stop=f"{stop * 1e9:.4f}n", tstep=ISF_STEP)
+    files = {"preset.spice": presets}
+    ldo = with_params(deck("noise_ldo.sp"), iload=f"{ring_current * 1e3:.4f}m")
+    second = runner.run_many([("noise_ldo", ldo, {}),
+                              ("noise_isf_kicked", with_params(isf, kick_volts=KICK_VOLTS), files),
+                              ("noise_isf_reference", with_params(isf, kick_volts=0), files)])
+    ldo_run, kicked_run, reference_run = second
+    for result in second:
+        cpu[result.name] = result.cpu_s
+    for node in ("xs", "f3"):
+        drift = abs(reference_run.value(f"{node}_second") - reference_run.value(f"{node}_first"))
+        if drift > SETTLED_V:
+            raise SimulationError(f"noise_isf: reference node {node} moved {1e3 * drift:.2f} mV over the kicks")
+    if reference_run.value("swing_pp") < 0.3:
+        raise SimulationError("noise_isf: ph0 swings less than 300 mV, so the ring is latched")
+    reference = reference_run.table("isf.txt")
+    kicked = kicked_run.table("isf.txt")
+    kick_times = KICK_START + spacing * np.arange(KICK_COUNT)
+    kicks = kick_response(reference[:, [0, 1, 3, 5]].T, kicked[:, [0, 1, 3, 5]].T, kick_times)
+
+    # BIAS POINTS ACROSS ONE CYCLE
+    columns = {"ph0": 1, "phb0": 3, "ph3": 7, "phb3": 9, "vrs": 11, "dn": 13, "vreg": 15,
+               "f3": 17, "pt": 19, "wm": 21}
+    t = reference[:, 0]
+    _, rising = crossings(t, reference[:, 1] - reference[:, 3])
+    middle = rising[np.searchsorted(rising, stop - 8e-9)]
+    points = bias_points(reference, columns, kicks.period, middle)
+    mean_bias = {name: float(np.mean([point[name] for point in points])) for name in columns}
+    frozen = deck("noise_frozen.sp")
+    frozen_jobs = []
+    for j, point in enumerate(points):
+        voltages = {**point, "vss": 0.0}
+        frozen_jobs.append((f"noise_ring_{j:02d}", frozen,
+                            {"frozen.spice": frozen_devices(vco_body, {RING_NODE}, voltages, RING_NODE)}))
+    tail_voltages = {key: mean_bias[key] for key in ("vrs", "f3", "pt", "wm")}
+    tail_voltages.update(vss=0.0, vdd=corner.vdd)
+    frozen_jobs.append(("noise_tail", frozen, {"frozen.spice": frozen_devices(vco_body, set(TAIL_DRAINS),
+                                                                               tail_voltages, "vrs")}))
+    pump_voltages = {name: pump_op.value(f"v_{name}") for name in
+                     ("pup", "ndn", "vbn", "ibias", "trim0", "trim1", "trim2", "trim3")}
+    pump_voltages.update(vss=0.0, vdd=corner.vdd)
+    for side, other in (("pup", "ndn"), ("ndn", "pup")):
+        devices = frozen_devices(cp_body, set(PUMP_DRAINS) - {other}, pump_voltages, side)
+        frozen_jobs.append((f"noise_pump_{side}", frozen, {"frozen.spice": devices}))
+    third = runner.run_many(frozen_jobs)
+    for result in third:
+        cpu["noise_frozen"] = cpu.get("noise_frozen", 0.0) + result.cpu_s
+    ring_runs, tail_run, pump_runs = third[:BIAS_POINTS], third[BIAS_POINTS], third[BIAS_POINTS + 1:]
+
+    # RING NODE NOISE ACROSS THE CYCLE
+    white, flicker = [], []
+    for result in ring_runs:
+        spectrum = noise_density(result, "frozen_noise.txt")
+        level, coefficient = noise.split_flicker(spectrum.frequency, spectrum.density)
+        white.append(level)
+        flicker.append(coefficient)
+    ring = noise.RingNoise(kicks.phases, kicks.sensitivity, np.arange(BIAS_POINTS) / BIAS_POINTS,
+                           np.array(white), np.array(flicker), nodes=RING_NODES,
+                           q_max=kicks.capacitance * kicks.swing)
+    gamma_rms, gamma_dc = ring.gamma()
+
+    # SOURCES
+    tail = noise_density(tail_run, "frozen_noise.txt")
+    tail_current = abs(tail_run.value("i_sense"))
+    pump = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
+    icp = 0.5 * (abs(pump_runs[0].value("i_sense")) + abs(pump_runs[1].value("i_sense")))
+    # Both sources conduct through the reset pulse, and one of them through the MASH's phase error
+    mash_mean = mash_error_mean(n_int, frac)
+    duty = RESET_PULSE * FREF + 0.5 * mash_mean / f_channel * FREF
+    filter_noise = noise_density(filter_run, "filter_noise.txt")
+    ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
+    mid_noise = noise_density(bias_run, "vc_mid_noise.txt")
+    ib_noise = noise_density(bias_run, "ib_vco_noise.txt")
+    # The starved ring runs in proportion to its tail current, so the tail's noise is taken as frequency
+    # noise through f/I_tail, which bounds the true df/dI from above. vc_mid and ib_vco share the bias
+    # block's PMOS source but are added in power.
+    sources = [
+        noise.phase_source(ring.phase, "ring"),
+        noise.frequency_source(lambda f: tail(f) * (f_base / tail_current) ** 2, "tail"),
+        noise.pump_source(lambda f: pump[0](f) + pump[1](f), icp, ratio, duty),
+        noise.voltage_source(filter_noise, kvco, "filter"),
+        noise.mash_source(FREF),
+        noise.voltage_source(ldo_noise, kvreg, "regulator"),
+        noise.frequency_source(lambda f: mid_noise(f) * kmid ** 2 + ib_noise(f) * kibias ** 2, "bias"),
+    ]
+    result = noise.budget(sources, open_loop, f_base)
+    ring_1mhz = float(noise.ssb_dbc(ring.phase(1e6)))
+
+    figures = {"jitter_ps": 1e12 * result.total_s}
+    figures.update({f"jitter_{name}_ps": 1e12 * value for name, value in result.jitter_s.items()})
+    figures.update({"ring_l_1mhz_dbc": ring_1mhz, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
+                    "ring_ghz": f_base / 1e9, "kvco_ghz_per_v": kvco / 1e9, "kvreg_ghz_per_v": kvreg / 1e9,
+                    "kvmid_ghz_per_v": kmid / 1e9, "kibias_ghz_per_ua": kibias / 1e9 * 1e-6,
+                    "icp_ua": icp * 1e6, "pump_duty": duty, "node_ff": kicks.capacitance * 1e15,
+                    "noise_cpu_s": runner.cpu_s - cpu_before, "noise_wall_s": time.time() - started})
+    figures.update({f"{name}_cpu_s": value for name, value in cpu.items()})
+    if verbose:
+        print(f"random jitter estimate at {corner.name}, {f_base / 1e9:.3f} GHz (band {band}, vtune {vtune:.3f} V), "
+              f"{noise.BAND[0] / 1e3:g} kHz to {noise.BAND[1] / 1e6:g} MHz, from simulated sensitivities and "
+              "device noise (model estimate, not a periodic noise analysis)")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    archive = corner.folder / "phase_noise.npz"
+    np.savez(archive, f=result.f, ring_open=ring.phase(result.f), **result.output)
+    if verbose:
+        print(f"phase noise by source written to {archive}")
+    return figures
+
+
+def main(argv):
+    """Design run outside signoff: python3 -m model.noise_bench [corner] [band] [vtune]."""
+    name = argv[1] if len(argv) > 1 else "ss"
+    band = int(argv[2]) if len(argv) > 2 else 6
+    vtune = float(argv[3]) if len(argv) > 3 else 0.397
+    folder = ROOT / "build" / "noise" / name
+    corner = Corner.from_limits(name, folder)
+    netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not netlists:
+        raise SimulationError("no block netlists: run make netlists")
+    corner.netlist.write_text("".join(path.read_text() for path in netlists))
+    runner = Runner(corner, jobs=2)
+    started = time.process_time()
+    figures = {}
+    try:
+        figures = jitter_figures(runner, corner, noise.charge_pump_loop(), band, vtune)
+    finally:
+        print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s")
+    return 0 if figures else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
