@@ -1,10 +1,14 @@
 import re
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 
 import numpy as np
 
 from pumice import mismatch
+from pumice.closed_loop import reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
@@ -27,7 +31,6 @@ LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
 LOOP_RUN_NS = 600
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
-FULL_RUN_LIMIT_S = 1800           # the specification's 30 minutes a corner
 INTEGER_RUN_NS = 600
 
 
@@ -126,6 +129,31 @@ def mismatch_figures(results):
 
 # CLOSED LOOP
 
+LEAD_IN_NS = 24
+REFERENCE_DELAY = 2e-9            # lead-in reference delay; the aligned run moves it onto the divider
+CHECK_NS = 52
+# Pulses narrower than the static phase error limit may take their sign from the pump's own offset
+CLEAR_PULSE_S = 25e-12
+MIN_PULSES = 2                    # of each sign in the check run
+AGREE_MIN = 0.75
+STEP_PS = 100
+STEP_AT_NS = 392
+STEP_SPAN_NS = 200
+INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
+INTEGER_RATIOS = range(8, 17)
+INTEGER_BANDS = (5, 6, 7)
+POWER_CYCLES = 8
+POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that still counts as lock
+
+
+def ring_step(frequency_hz):
+    """Step limit of a loop run: 50 steps a ring cycle, whether the ring is transistors or d_osc.
+
+    Where the step is longer, d_osc's edges and the PFD's first reference edge collapse the time step.
+    """
+    return f"{1e12 / (50 * frequency_hz):.2f}p"
+
+
 def preset_codes(runner, target_hz):
     """Band and vtune as band search would leave them, from this corner's oscillator runs.
 
@@ -143,13 +171,39 @@ def preset_codes(runner, target_hz):
                   if np.interp(CONTROL_RANGE[0], vtunes, row) <= target <= np.interp(CONTROL_RANGE[1], vtunes, row)}
         if inside:
             band = min(inside, key=lambda b: abs(inside[b] - 0.30))
-            preset = "".join(f".ic v(xdut.xvco.{node})={value:.5f}\n" for node, value in settled.items())
-            return band, inside[band], measured, preset
+            return band, inside[band], measured, reference_preset(settled)
         centres = {band: float(np.interp(0.30, vtunes, row)) for band, row in measured.items()}
         nearest = min(centres, key=lambda b: abs(np.log(centres[b] / target)))
         step = 1 if target > centres[nearest] else -1
         candidates = {nearest + step} - set(measured) if 0 <= nearest + step <= 7 else set()
     raise SimulationError(f"no band holds {target:.3f} GHz inside the control range")
+
+
+def reference_preset(settled):
+    return "".join(f".ic v(xdut.xvco.{node})={value:.5f}\n" for node, value in settled.items())
+
+
+def integer_plan(vtunes, table, bands=INTEGER_BANDS, targets=INTEGER_TARGETS, ratios=INTEGER_RATIOS):
+    """For each target vtune, the integer ratio and band whose settled vtune in the table lies nearest it.
+
+    Returns (target, seed, ratio, band, settled vtune) for each target.
+    """
+    plan = []
+    for target, seed in targets:
+        choices = []
+        for band, row in zip(bands, table):
+            if not np.all(np.diff(row) > 0):
+                raise SimulationError(f"band {band} does not rise with vtune")
+            for ratio in ratios:
+                frequency = FREF * ratio / 1e9
+                if row[0] <= frequency <= row[-1]:
+                    choices.append((abs(float(np.interp(frequency, row, vtunes)) - target), ratio, band,
+                                    float(np.interp(frequency, row, vtunes))))
+        if not choices:
+            raise SimulationError(f"no integer ratio of {FREF / 1e6:.0f} MHz falls in bands {list(bands)}")
+        _, ratio, band, vtune = min(choices)
+        plan.append((target, seed, ratio, band, vtune))
+    return plan
 
 
 def ctrim_code(corner):
@@ -173,12 +227,15 @@ def mash_files(n_int, frac, mode):
         lines += [f"v{name}{k} {name}{k} 0 {{vdd*{(value >> k) & 1}}}" for k in range(width)]
     ports = " ".join(f"{name}{k}" for name, _, width in word for k in range(width))
     lines.append(f"xmash {MASH_CLOCK} rst_n {ports} p0 p1 p2 p3 p4 mash111_cosim")
+    # The divider loads the word on p at the operating point for its first division, and the modulator's
+    # bridges show 0 there (a division of 30 counts), so the word is held at n_int for the operating point
+    lines.append(".ic " + " ".join(f"v(p{k})={{vdd*{(n_int >> k) & 1}}}" for k in range(5)))
     return {"mash.spice": "\n".join(lines) + "\n", "mash111_cosim.vvp": vvp}
 
 
 def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n"):
     text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref)
-    return with_tran(text, step, f"{run_ns}n")
+    return with_tran(text, step, f"{run_ns:g}n")
 
 
 def settling_files(netlist, vtunes, frequencies_ghz, n_int, frac, mode="fractional"):
@@ -243,14 +300,14 @@ def run_loop(runner, name, text, files, netlist_edit=None):
 
 
 def run_settling(runner, name, text, files, netlist_edit=None):
-    """A settling run, repeated once at a 2 ps step where the 5 ps step collapses at a bridge's edge."""
+    """A loop run, repeated once at a 2 ps step where its own step collapses at a bridge's edge."""
     try:
         return run_loop(runner, name, text, files, netlist_edit)
     except SimulationError as error:
         if "Timestep too small" not in str(error) or op_failed(runner, name):
             raise
-        print(f"{name}: time step collapsed at 5 ps, repeated at 2 ps")
-        return run_loop(runner, name, with_tran(text, "2p", text_stop(text)), files, netlist_edit)
+        print(f"{name}: time step collapsed, repeated at 2 ps as {name}_2ps")
+        return run_loop(runner, f"{name}_2ps", with_tran(text, "2p", text_stop(text)), files, netlist_edit)
 
 
 def text_stop(text):
@@ -333,6 +390,91 @@ def correction_sign(waves, vdd):
     return float(np.mean(agree)), pulses[:, 2]
 
 
+def correction_by_sign(waves, vdd, clear=CLEAR_PULSE_S):
+    """correction_sign for UP and DN pulses apart: the count of each, wider than `clear`, and the
+    fraction of those whose pump charge went their way (nan where a sign has no pulse)."""
+    t = waves["t"]
+    pulses = pfd_pulses(edges(t, waves["ref"], vdd / 2), edges(t, waves["div"], vdd / 2))
+    if len(pulses) < 2:
+        raise SimulationError("fewer than two PFD pulses to judge the correction by")
+    charge = np.interp(pulses[:, 0] - 20e-12, t, waves["z"])
+    step, width = np.diff(charge), pulses[:-1, 2]
+    signs = {}
+    for name, sign in (("up", 1), ("dn", -1)):
+        chosen = np.sign(width) * (np.abs(width) > clear) == sign
+        count = int(np.count_nonzero(chosen))
+        signs[name] = (count, float(np.mean(np.sign(step[chosen]) == sign)) if count else float("nan"))
+    return signs, pulses[:, 2]
+
+
+def sign_failures(signs, minimum=MIN_PULSES, agree=AGREE_MIN):
+    """What a check run's UP and DN pulses miss: too few of a sign, or a sign that corrects the wrong way."""
+    failures = []
+    for name, (count, fraction) in signs.items():
+        if count < minimum:
+            failures.append(f"{count} {name.upper()} pulses, at least {minimum} needed")
+        elif not fraction >= agree:
+            failures.append(f"{100 * fraction:.0f}% of {name.upper()} pulses moved the charge their way")
+    return failures
+
+
+def aligned_delay(waves, vdd, delay, skip=2):
+    """Reference delay that puts the reference edges on the divider edges after its first `skip` divisions.
+
+    The first division runs from the divider's state at the operating point and the second carries the
+    modulator's reset word, so neither shows where the divider settles against the reference.
+    """
+    divider = edges(waves["t"], waves["div"], vdd / 2)[skip:]
+    if len(divider) < 2:
+        raise SimulationError(f"the lead-in run shows {len(divider)} divider edges after its first {skip}")
+    angle = 2 * np.pi * (divider - delay) / TREF
+    shift = float(np.angle(np.mean(np.exp(1j * angle)))) * TREF / (2 * np.pi)
+    return (delay + shift - 0.2e-9) % TREF + 0.2e-9
+
+
+def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None):
+    """A transistor run started in lock: a lead-in finds where the divider's edges fall against a reference
+    delayed by REFERENCE_DELAY, and the run proper has its reference moved onto them.
+
+    make_deck(run_ns, tref) gives the deck. Returns the result, the time from which it is judged and the
+    reference delay.
+    """
+    lead, start = run_settling(runner, f"{name}_lead", make_deck(LEAD_IN_NS, f"{REFERENCE_DELAY * 1e9:.4f}n"),
+                               files, netlist_edit)
+    delay = aligned_delay(waveforms(lead, start), vdd, REFERENCE_DELAY)
+    result, start = run_settling(runner, name, make_deck(run_ns, f"{delay * 1e9:.4f}n"), files, netlist_edit)
+    return result, start, delay, lead.cpu_s
+
+
+def run_side_by_side(jobs, workers=3):
+    """Run the named callables side by side; every one runs to its end, and the first failure is raised after."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except (SimulationError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+    return results, failures
+
+
+def power_window(run_ns, delay):
+    """The last POWER_CYCLES whole reference cycles of a run, from a reference edge."""
+    cycles = int((run_ns * 1e-9 - 1e-9 - delay) // TREF)
+    end = delay + cycles * TREF
+    return end - POWER_CYCLES * TREF, end
+
+
+def power_deck(text, run_ns, tref):
+    """Supply current averaged over power_window instead of from 16 ns."""
+    pattern = re.compile(r"^meas tran idd avg i\(vdd\) from=\S+$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise SimulationError("deck needs exactly one line meas tran idd avg i(vdd) from=...")
+    begin, end = power_window(run_ns, float(tref.rstrip("n")) * 1e-9)
+    return pattern.sub(f"meas tran idd avg i(vdd) from={begin * 1e9:.4f}n to={end * 1e9:.4f}n", text)
+
+
 def bench_model(corner):
     runner = Runner(corner, jobs=2)
     vtunes, table = vco_table(runner)
@@ -357,92 +499,179 @@ def bench_model(corner):
     pulse = runner.run("cp_pulse", deck("cp_pulse.sp"))
     for key, value in pulse.values.items():
         figure(f"cp_{key}", value)
-    figure("model_cpu_s", runner.cpu_s)
+
+
+def judge_check(runs, corner, band, verdicts):
+    """Ten cycles on transistors, started in lock: every division's count and both signs of correction."""
+    result, start, delay, lead_cpu = runs["check"]
+    waves = waveforms(result, start)
+    counts = division_counts(waves, corner.vdd)
+    wrong = [(when, count, word) for when, count, word in counts if count != word]
+    for when, count, word in wrong:
+        print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
+    signs, widths = correction_by_sign(waves, corner.vdd)
+    problems = sign_failures(signs)
+    print(f"check run: reference delay {delay * 1e9:.3f} ns; {len(counts)} divisions checked, "
+          f"{len(wrong)} wrong; pulses (ps) " + " ".join(f"{1e12 * w:.0f}" for w in widths))
+    print("check run: " + ("; ".join(problems) or "both signs corrected their way"))
+    figure("count_errors", len(wrong))
+    for name, (count, fraction) in signs.items():
+        figure(f"{name}_pulses", count)
+        if count:
+            figure(f"{name}_agree_pct", 100 * fraction)
+    figure("check_cpu_s", result.cpu_s + lead_cpu)
+    per_ns = result.cpu_s / CHECK_NS
+    figure("cpu_s_per_ns", per_ns)
+    figure("full_run_estimate_s", per_ns * LOOP_RUN_NS)
+    return not wrong and not problems
+
+
+def judge_settling(runs, corner, band, verdicts):
+    """Lock of the settling run, with the oscillator and divider behavioural and fitted to this corner."""
+    settle, start = runs["settle"]
+    waves = waveforms(settle, start)
+    verdict = judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
+    print(f"settling run, band {band} fitted at {corner.name}: {verdict.reason}")
+    figure("settle_locked", 1 if verdict.locked else 0)
+    figure("phase_error_ps", verdict.phase_s * 1e12)
+    figure("vtune_v", verdict.vtune_v)
+    figure("settle_cpu_s", settle.cpu_s)
+    return verdict, waves
+
+
+def judge_step(runs, corner, band, verdicts):
+    """Per-cycle response to the reference phase step, against the settling run as its baseline."""
+    if "settle" not in verdicts:
+        raise SimulationError("no settling run to take as the baseline")
+    stepped, start = runs["step"]
+    times, response = step_response(verdicts["settle"][1], waveforms(stepped, start), corner.vdd,
+                                    STEP_AT_NS * 1e-9, STEP_SPAN_NS * 1e-9)
+    np.savetxt(corner.folder / "phase_step.csv", np.column_stack([times * 1e9, response * 1e12]),
+               delimiter=",", fmt="%.4f", header=f"time_ns,phase_error_ps: {STEP_PS} ps reference step at "
+               f"{STEP_AT_NS} ns, settling run at {corner.name}")
+    figure("step_peak_ps", 1e12 * response[np.argmax(np.abs(response))])
+    figure("step_final_ps", 1e12 * response[-1])
+    figure("step_cpu_s", stepped.cpu_s)
+    return times, response
 
 
 def bench_loop(corner):
-    runner = Runner(corner, jobs=2)
+    runner = Runner(corner, jobs=3)
     n_int, frac = LOOP_CHANNEL
     target = FREF * (n_int + frac / 65536)
     band, vtune, presets, preset_ic = preset_codes(runner, target)
     trim, ctrim = 8, ctrim_code(corner)
     print(f"preset: band {band}, vtune {vtune:.3f} V, trim {trim}, ctrim {ctrim}")
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
+    cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
 
-    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-    check_ns = CHECK_CYCLES * 4 + 8
-    check, start = run_loop(runner, "check", loop_deck(band, trim, ctrim, vtune, check_ns), files)
-    waves = waveforms(check, start)
-    counts = division_counts(waves, corner.vdd)
-    wrong = [(when, count, word) for when, count, word in counts if count != word]
-    for when, count, word in wrong:
-        print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-    agree, error = correction_sign(waves, corner.vdd)
-    per_ns = check.cpu_s / check_ns
-    print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong; "
-          f"{100 * agree:.0f}% of cycles corrected in the right direction")
-    figure("count_errors", len(wrong))
-    figure("correction_agree_pct", 100 * agree)
-    figure("cpu_s_per_ns", per_ns)
-    estimate = per_ns * LOOP_RUN_NS
-    figure("full_run_estimate_s", estimate)
+    def check():
+        return aligned_run(runner, "check", lambda ns, tref: loop_deck(band, trim, ctrim, vtune, ns,
+                                                                       ring_step(target), tref),
+                           CHECK_NS, files, corner.vdd)
 
-    # SETTLING: WHOLE TRANSISTOR LOOP IF IT FITS 30 MINUTES, ELSE BEHAVIOURAL OSCILLATOR AND DIVIDER
-    if estimate <= FULL_RUN_LIMIT_S:
-        print("settling run: the whole transistor loop")
-        text, cells = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS), {}
-    else:
-        vtunes, table = np.array(VTUNE_STEPS), presets[band][None, :]
-        print(f"settling run: oscillator and divider behavioural, fitted to band {band} at {corner.name}")
-        cells = settling_files(runner.inputs["cells.spice"], vtunes, table[0], n_int, frac)
-        text = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step="5p")
-    settle, start = run_settling(runner, "settle", text, {**files, **cells})
-    settled = waveforms(settle, start)
-    verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
-    print(f"settling run: {verdict.reason}")
-    figure("settle_locked", 1 if verdict.locked else 0)
-    figure("phase_error_ps", verdict.phase_s * 1e12)
-    figure("vtune_v", verdict.vtune_v)
-    figure("settle_cpu_s", settle.cpu_s)
-    locked = verdict.locked and not wrong and agree >= 0.75
-    figure("locked", 1 if locked else 0)
-    figure("loop_cpu_s", runner.cpu_s)
+    # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
+    settle_deck = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step=ring_step(target))
+    stop, at = LOOP_RUN_NS * 1e-9, STEP_AT_NS * 1e-9
+    settle_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop))
+    stepped_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop, at, STEP_PS * 1e-12))
+
+    runs, failures = run_side_by_side({
+        "check": check,
+        "settle": lambda: run_settling(runner, "settle", settle_text, cells),
+        "step": lambda: run_settling(runner, "step_response", stepped_text, cells)})
+
+    verdicts = {}
+    for name, judge in (("check", judge_check), ("settle", judge_settling), ("step", judge_step)):
+        if name not in runs:
+            continue
+        try:
+            verdicts[name] = judge(runs, corner, band, verdicts)
+        except (SimulationError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+    figure("locked", 1 if verdicts["check"] and verdicts["settle"][0].locked else 0)
 
 
 def bench_integer(corner):
-    runner = Runner(corner, jobs=2)
-    n_int, seed = 16, 1
-    band, vtune, presets, preset_ic = preset_codes(runner, FREF * n_int)
+    runner = Runner(corner, jobs=3)
+    settled = {}
+    vtunes, table = vco_table(runner, INTEGER_BANDS, settled)
+    plan = integer_plan(vtunes, table)
     trim, ctrim = 8, ctrim_code(corner)
-    print(f"preset: band {band}, vtune {vtune:.3f} V at 4.0 GHz, mismatch seed {seed}")
-    files = {**mash_files(n_int, 0, "integer"), "preset.spice": preset_ic}
+    jobs = {}
+    for target, seed, ratio, band, vtune in plan:
+        print(f"integer run near vtune {target:.2f} V: ratio {ratio}, band {band}, table vtune {vtune:.3f} V, "
+              f"mismatch seed {seed}")
+        files = {**mash_files(ratio, 0, "integer"),
+                 **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, table[INTEGER_BANDS.index(band)],
+                                  ratio, 0, mode="integer")}
+        text = loop_deck(band, trim, ctrim, vtune, INTEGER_RUN_NS, step=ring_step(FREF * ratio))
+        name = f"spe_{target:.2f}"
+        jobs[name] = partial(run_settling, runner, name, text, files, mismatch.editor(seed))
 
-    # POWER: TRANSISTOR LOOP AT 4.0 GHZ, STARTED IN LOCK
-    # The power row holds at tt alone, so the other corners spend their CPU on the settling run
+    # POWER: TRANSISTOR LOOP LOCKED AT 4.0 GHZ
+    # The power row holds at tt alone, so the other corners spend their CPU on the settling runs
     if corner.name == "tt":
-        check_ns = CHECK_CYCLES * 4 + 8
-        check, start = run_loop(runner, "power_4g0", loop_deck(band, trim, ctrim, vtune, check_ns), files,
-                                mismatch.editor(seed))
-        waves = waveforms(check, start)
-        counts = division_counts(waves, corner.vdd)
-        wrong = [count for _, count, word in counts if count != word]
-        print(f"transistor run: {len(counts)} divisions checked, {len(wrong)} wrong")
-        figure("power_mw", -check.value("idd") * corner.vdd * 1e3)
-        figure("count_errors", len(wrong))
+        inside = [(abs(float(np.interp(4.0, row, vtunes)) - 0.30), band, float(np.interp(4.0, row, vtunes)))
+                  for band, row in zip(INTEGER_BANDS, table)
+                  if np.interp(CONTROL_RANGE[0], vtunes, row) <= 4.0 <= np.interp(CONTROL_RANGE[1], vtunes, row)]
+        if not inside:
+            raise SimulationError("no band holds 4.0 GHz inside the control range")
+        _, power_band, power_vtune = min(inside)
+        print(f"power run: band {power_band}, vtune {power_vtune:.3f} V at 4.0 GHz")
+        power_files = {**mash_files(16, 0, "integer"), "preset.spice": reference_preset(settled)}
+
+        def power():
+            return aligned_run(runner, "power_4g0", lambda ns, tref: power_deck(
+                loop_deck(power_band, trim, ctrim, power_vtune, ns, ring_step(4e9), tref), ns, tref),
+                LEAD_IN_NS + POWER_CYCLES * 4, power_files, corner.vdd)
+
+        # the power run is the longest chain, so it starts first
+        jobs = {"power": power, **jobs}
     else:
         print(f"transistor power run not made at {corner.name}: the power row holds at tt alone")
+    runs, failures = run_side_by_side(jobs)
 
-    # STATIC PHASE ERROR: SETTLING RUN WITH THE OSCILLATOR AND DIVIDER FITTED TO THIS CORNER
-    cells = settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, 0, mode="integer")
-    settle, start = run_settling(runner, "settle_4g0",
-                                 loop_deck(band, trim, ctrim, vtune, INTEGER_RUN_NS, step="5p"),
-                                 {**files, **cells}, mismatch.editor(seed))
-    settled = waveforms(settle, start)
-    verdict = judge_lock(settled["t"], settled["ref"], settled["div"], settled["vtune"], corner.vdd)
-    print(f"settling run: {verdict.reason}")
-    if verdict.locked:
-        figure("spe_ps", abs(verdict.phase_s) * 1e12)
-    figure("integer_cpu_s", runner.cpu_s)
+    if "power" in runs:
+        result, start, delay, lead_cpu = runs["power"]
+        waves = waveforms(result, start)
+        counts = division_counts(waves, corner.vdd)
+        wrong = [count for _, count, word in counts if count != word]
+        pulses = pfd_pulses(edges(waves["t"], waves["ref"], corner.vdd / 2),
+                            edges(waves["t"], waves["div"], corner.vdd / 2))
+        begin, _ = power_window(LEAD_IN_NS + POWER_CYCLES * 4, delay)
+        inside = pulses[pulses[:, 0] >= begin, 2]
+        print(f"power run: reference delay {delay * 1e9:.3f} ns, {len(counts)} divisions checked, {len(wrong)} "
+              f"wrong, PFD pulses in the window (ps) " + " ".join(f"{1e12 * w:.0f}" for w in inside))
+        figure("power_mw", -result.value("idd") * corner.vdd * 1e3)
+        figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)) if len(inside) else float("nan"))
+        figure("count_errors", len(wrong))
+        figure("power_cpu_s", result.cpu_s + lead_cpu)
+        if wrong or not len(inside) or np.max(np.abs(inside)) > POWER_PHASE_MAX_S:
+            failures.append("power: the loop was not locked over the averaging window")
+
+    # STATIC PHASE ERROR: SETTLING RUNS FITTED TO THIS CORNER, ONE A TARGET VTUNE
+    worst = None
+    for target, seed, ratio, band, vtune in plan:
+        name = f"spe_{target:.2f}"
+        if name not in runs:
+            continue
+        settle, start = runs[name]
+        settled_waves = waveforms(settle, start)
+        verdict = judge_lock(settled_waves["t"], settled_waves["ref"], settled_waves["div"],
+                             settled_waves["vtune"], corner.vdd)
+        print(f"{name}: ratio {ratio}, band {band}, seed {seed}: {verdict.reason}, vtune {verdict.vtune_v:.3f} V, "
+              f"phase error {verdict.phase_s * 1e12:.2f} ps, CPU {settle.cpu_s:.0f} s")
+        figure(f"spe_{round(100 * target)}_ps", verdict.phase_s * 1e12)
+        if not verdict.locked:
+            failures.append(f"{name}: {verdict.reason}")
+        elif worst is None or abs(verdict.phase_s) > worst:
+            worst = abs(verdict.phase_s)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    figure("spe_ps", worst * 1e12)
 
 
 def bench_supply(corner):
@@ -463,25 +692,36 @@ def bench_supply(corner):
         print(f"{result.name}: {frequency.mean() / 1e9:.3f} GHz, peak deviation {100 * deviation:.3f} %")
         worst = max(worst, 100 * deviation)
     figure("fdev_pct", worst)
-    figure("supply_cpu_s", runner.cpu_s)
 
 
 BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m pumice.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    name = argv[1]
     corner = Corner()
-    started = time.process_time()
+    started = time.monotonic()
+    status = 1
     try:
-        BENCHES[argv[1]](corner)
+        BENCHES[name](corner)
+        status = 0
     except (SimulationError, ValueError) as error:
-        print(f"bench {argv[1]} failed at {corner.name}: {error}", file=sys.stderr)
-        return 1
-    print(f"bench {argv[1]} at {corner.name}: script CPU {time.process_time() - started:.1f} s")
-    return 0
+        print(f"bench {name} failed at {corner.name}: {error}", file=sys.stderr)
+    finally:
+        # ngspice runs are children of this process, so their CPU time is counted once they are reaped
+        figure(f"{name}_cpu_s", cpu_seconds(), 6)
+        figure(f"{name}_wall_s", time.monotonic() - started, 6)
+        sys.stdout.flush()
+    return status
 
 
 if __name__ == "__main__":

@@ -186,6 +186,34 @@ def settle_time(div_edges, f_target, fref, ppm=20, window=64):
     return float(div[first + window])
 
 
+# MODEL AGREEMENT
+
+def response_difference_pct(times, response, other_times, other_response, span=200e-9, period=4e-9):
+    """Largest difference of two per-cycle phase-step responses over `span` from the step, in percent of the
+    first response's peak.
+
+    The second response is interpolated onto the first one's cycle times, and both must reach from the
+    first cycle after the step to within a cycle of the span's end.
+    """
+    times, response = _waveform(times, response)
+    other_times, other_response = _waveform(other_times, other_response)
+    span = _positive("span", span)
+    period = _positive("period", period)
+    for name, stamps in (("first", times), ("second", other_times)):
+        if stamps[0] > period or stamps[-1] < span - period:
+            raise ValueError(f"the {name} response covers {stamps[0] * 1e9:.1f} to {stamps[-1] * 1e9:.1f} ns, "
+                             f"not the {span * 1e9:.0f} ns after the step")
+
+    # a cycle that lands on the span's end by rounding still counts
+    end = span + period / 2
+    inside = (times >= max(0.0, other_times[0])) & (times <= min(end, other_times[-1]))
+    peak = float(np.max(np.abs(response[(times >= 0) & (times <= end)])))
+    if peak == 0:
+        raise ValueError("the first response is zero over the span, so it has no peak to scale by")
+    difference = np.abs(response[inside] - np.interp(times[inside], other_times, other_response))
+    return 100.0 * float(np.max(difference)) / peak
+
+
 # WORST CASE
 
 def worst(values, key=None):

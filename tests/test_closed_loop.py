@@ -1,0 +1,217 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pumice.bench import (POWER_CYCLES, aligned_delay, correction_by_sign, integer_plan,  # noqa: E402
+                          power_deck, power_window, sign_failures)
+from pumice.closed_loop import reference_pwl, step_response, with_reference  # noqa: E402
+from pumice.measure import edges  # noqa: E402
+from pumice.spice import SimulationError  # noqa: E402
+
+VDD = 0.7
+TREF = 4e-9
+STEP = 5e-12
+
+
+def clock(t, edge_times, width):
+    v = np.zeros_like(t)
+    for start in edge_times:
+        v += VDD * (np.clip((t - start) / 10e-12 + 0.5, 0, 1) - np.clip((t - start - width) / 10e-12 + 0.5, 0, 1))
+    return v
+
+
+def pwl_edges(line):
+    """Rising mid-supply crossings of a reference_pwl line, with vdd at VDD."""
+    body = re.search(r"pwl\((.*)\)", line).group(1).replace("{vdd}", str(VDD)).split()
+    t = np.array([float(x.rstrip("n")) * 1e-9 for x in body[0::2]])
+    v = np.array([float(x) for x in body[1::2]])
+    return edges(t, v, VDD / 2)
+
+
+# REFERENCE SOURCE
+
+def test_reference_pwl_period_and_step():
+    plain = pwl_edges(reference_pwl(0.6e-9, 100e-9))
+    assert plain[0] == pytest.approx(0.61e-9, abs=1e-13)
+    assert np.allclose(np.diff(plain), TREF, atol=1e-15)
+    stepped = pwl_edges(reference_pwl(0.6e-9, 100e-9, step_at=40e-9, step=100e-12))
+    assert np.allclose(stepped[plain < 40e-9], plain[plain < 40e-9], atol=1e-15)
+    assert np.allclose(stepped[plain >= 40e-9] - plain[plain >= 40e-9], 100e-12, atol=1e-15)
+
+
+def test_reference_pwl_refuses_no_cycle():
+    with pytest.raises(ValueError):
+        reference_pwl(0.6e-9, 0.5e-9)
+
+
+def test_with_reference_replaces_one_source():
+    deck = "title\nvref refsrc 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)\nrref refsrc ref_clk 200\n"
+    line = reference_pwl(0.6e-9, 10e-9)
+    assert with_reference(deck, line).splitlines()[1] == line
+    with pytest.raises(SimulationError):
+        with_reference(deck + deck, line)
+    with pytest.raises(SimulationError):
+        with_reference("title\n", line)
+
+
+# PHASE-STEP RESPONSE
+
+def step_waves(step=0.0, at=200e-9, tau=30e-9, stop=440e-9, cycles_lost=()):
+    """A loop record whose divider follows a reference step with time constant tau, over a shared dither."""
+    t = np.arange(0, stop, STEP)
+    ref_times = 0.6e-9 + TREF * np.arange(int((stop - 2e-9) / TREF))
+    dither = 150e-12 * np.sin(np.arange(len(ref_times)) * 2.1)
+    moved = np.where(ref_times >= at, step * (1 - np.exp(-(ref_times - at) / tau)), 0.0)
+    div_times = ref_times + 20e-12 + dither + moved
+    ref_times = ref_times + np.where(ref_times >= at, step, 0.0)
+    div_times = np.delete(div_times, list(cycles_lost))
+    return {"t": t, "ref": clock(t, ref_times, TREF / 2), "div": clock(t, div_times, TREF / 4)}
+
+
+def test_step_response_starts_at_minus_the_step_and_decays():
+    times, response = step_response(step_waves(), step_waves(step=100e-12), VDD, 200e-9, 200e-9)
+    assert times[0] == pytest.approx(0.6e-9, abs=1e-12)
+    assert response[0] == pytest.approx(-100e-12 * np.exp(-0.6e-9 / 30e-9), abs=0.3e-12)
+    assert np.allclose(response, -100e-12 * np.exp(-times / 30e-9) * (times >= 0), atol=0.3e-12)
+    assert times[-1] >= 196e-9
+
+
+def test_step_response_sign_follows_the_step():
+    _, early = step_response(step_waves(), step_waves(step=-100e-12), VDD, 200e-9, 200e-9)
+    assert early[0] > 90e-12
+
+
+def test_step_response_refuses_short_or_slipped_runs():
+    with pytest.raises(SimulationError, match="cover"):
+        step_response(step_waves(), step_waves(step=100e-12, stop=300e-9), VDD, 200e-9, 200e-9)
+    with pytest.raises(SimulationError, match="slipped"):
+        step_response(step_waves(), step_waves(step=100e-12, cycles_lost=[70]), VDD, 200e-9, 200e-9)
+
+
+# CHECK RUN BY SIGN
+
+def check_waves(lags, follow=1):
+    """Divider edges late by lags[k] against each reference edge; z steps by follow * sign(lag) after each."""
+    cycles = len(lags)
+    t = np.arange(0, (cycles + 2) * TREF, STEP)
+    ref_times = TREF * np.arange(1, cycles + 1)
+    div_times = ref_times + np.array(lags)
+    z = np.full_like(t, 0.3)
+    for begun, lag in zip(np.minimum(ref_times, div_times), lags):
+        z[t >= begun + abs(lag) + 10e-12] += follow * 1e-4 * np.sign(lag)
+    return {"t": t, "ref": clock(t, ref_times, TREF / 2), "div": clock(t, div_times, TREF / 4), "z": z}
+
+
+def test_both_signs_counted_and_judged():
+    lags = [200e-12, -150e-12, 80e-12, -300e-12, 40e-12, 5e-12, -60e-12, 120e-12, -20e-12, 90e-12]
+    signs, widths = correction_by_sign(check_waves(lags), VDD)
+    # the last pulse has no charge after it, and the 5 ps and 20 ps pulses are within the offset
+    assert signs["up"] == (4, 1.0)
+    assert signs["dn"] == (3, 1.0)
+    assert widths[0] == pytest.approx(200e-12, abs=1e-12)
+    assert widths[1] == pytest.approx(-150e-12, abs=1e-12)
+    assert sign_failures(signs) == []
+    wrong, _ = correction_by_sign(check_waves(lags, follow=-1), VDD)
+    assert wrong["up"] == (4, 0.0) and wrong["dn"] == (3, 0.0)
+    assert len(sign_failures(wrong)) == 2
+
+
+def test_one_sign_wrong_fails_alone():
+    lags = [200e-12, -150e-12, 80e-12, -300e-12, 40e-12, -60e-12, 120e-12, 90e-12]
+    waves = check_waves(lags)
+    # DN pulses raise the charge instead
+    waves["z"] = 0.3 + np.abs(waves["z"] - 0.3) * 0
+    for begun, lag in zip(TREF * np.arange(1, len(lags) + 1) + np.minimum(0, lags), lags):
+        waves["z"][waves["t"] >= begun + abs(lag) + 10e-12] += 1e-4
+    signs, _ = correction_by_sign(waves, VDD)
+    assert signs["up"][1] == 1.0 and signs["dn"][1] == 0.0
+    assert sign_failures(signs) == ["0% of DN pulses moved the charge their way"]
+
+
+def test_missing_sign_fails():
+    signs, _ = correction_by_sign(check_waves([200e-12, 150e-12, 80e-12, 300e-12, 40e-12, 60e-12]), VDD)
+    assert signs["dn"][0] == 0
+    assert sign_failures(signs) == ["0 DN pulses, at least 2 needed"]
+    signs, _ = correction_by_sign(check_waves([-200e-12, -150e-12, -80e-12, 300e-12, -40e-12, -60e-12]), VDD)
+    assert sign_failures(signs) == ["1 UP pulses, at least 2 needed"]
+
+
+def test_pulses_within_the_offset_are_not_judged():
+    lags = [20e-12, -20e-12, 15e-12, -15e-12, 200e-12, -200e-12, 200e-12, -200e-12, 50e-12]
+    signs, _ = correction_by_sign(check_waves(lags, follow=-1), VDD)
+    assert signs["up"][0] == 2 and signs["dn"][0] == 2
+
+
+# LEAD-IN ALIGNMENT
+
+def lead_waves(divider_times, stop=30e-9):
+    t = np.arange(0, stop, STEP)
+    return {"t": t, "div": clock(t, divider_times, 1e-9)}
+
+
+def test_aligned_delay_moves_onto_later_divider_edges():
+    divider = [1.8e-9, 6.4e-9, 11.1e-9, 15.1e-9, 19.1e-9, 23.1e-9]
+    assert aligned_delay(lead_waves(divider), VDD, 2e-9) == pytest.approx(3.1e-9, abs=2e-12)
+    # offsets that straddle a reference edge average across it, not to mid-cycle
+    divider = [1.8e-9, 6.4e-9, 9.9e-9, 14.1e-9, 17.9e-9, 22.1e-9]
+    assert aligned_delay(lead_waves(divider), VDD, 2e-9) == pytest.approx(2.0e-9, abs=5e-12)
+
+
+def test_aligned_delay_stays_in_one_reference_period():
+    divider = [1.8e-9, 6.4e-9, 10.1e-9, 14.1e-9, 18.1e-9]
+    delay = aligned_delay(lead_waves(divider), VDD, 2e-9)
+    assert 0.2e-9 <= delay < 4.2e-9
+    assert delay == pytest.approx(2.1e-9, abs=2e-12)
+    divider = [1.8e-9, 6.4e-9, 12.1e-9, 16.1e-9, 20.1e-9]
+    assert aligned_delay(lead_waves(divider), VDD, 2e-9) == pytest.approx(4.1e-9, abs=2e-12)
+
+
+def test_aligned_delay_needs_edges():
+    with pytest.raises(SimulationError, match="divider edges"):
+        aligned_delay(lead_waves([1.8e-9, 6.4e-9, 11.1e-9]), VDD, 2e-9)
+
+
+# INTEGER RUN PLAN
+
+VTUNES = np.array([0.10 + 0.05 * k for k in range(9)])
+
+
+def test_integer_plan_picks_the_nearest_vtune():
+    rows = np.array([2.6 + 2.0 * (VTUNES - 0.10), 3.2 + 2.0 * (VTUNES - 0.10)])
+    plan = integer_plan(VTUNES, rows, bands=(5, 6), targets=((0.16, 1), (0.30, 2), (0.44, 3)))
+    # 2.75 GHz sits at 0.175 V in band 5, 3.25 GHz at 0.125 V in band 6 and 0.425 V in band 5
+    assert plan[0][1:4] == (1, 11, 5)
+    assert plan[0][4] == pytest.approx(0.175)
+    assert plan[1][1:4] == (2, 12, 5) and plan[1][4] == pytest.approx(0.30)
+    assert plan[2][1:4] == (3, 13, 5) and plan[2][4] == pytest.approx(0.425)
+    low = integer_plan(VTUNES, rows, bands=(5, 6), targets=((0.12, 4),))
+    assert low[0][1:4] == (4, 13, 6)
+    swapped = integer_plan(VTUNES, rows[::-1], bands=(6, 5), targets=((0.16, 1), (0.30, 2), (0.44, 3)))
+    assert [entry[2:4] for entry in swapped] == [entry[2:4] for entry in plan]
+
+
+def test_integer_plan_refuses_a_bad_table():
+    rows = np.array([2.6 + 2.0 * (VTUNES - 0.10)])
+    rows[0, 4] = rows[0, 3]
+    with pytest.raises(SimulationError, match="does not rise"):
+        integer_plan(VTUNES, rows, bands=(5,))
+    with pytest.raises(SimulationError, match="no integer ratio"):
+        integer_plan(VTUNES, np.array([1.0 + 0.1 * VTUNES]), bands=(0,))
+
+
+# POWER WINDOW
+
+def test_power_window_is_whole_cycles_before_the_end():
+    begin, end = power_window(56, 1.3e-9)
+    assert end - begin == pytest.approx(POWER_CYCLES * TREF)
+    assert ((end - 1.3e-9) / TREF) == pytest.approx(round((end - 1.3e-9) / TREF))
+    assert 56e-9 - 1e-9 - TREF < end <= 56e-9 - 1e-9
+    deck = "meas tran idd avg i(vdd) from=16n\nprint idd\n"
+    assert f"from={begin * 1e9:.4f}n to={end * 1e9:.4f}n" in power_deck(deck, 56, "1.3000n")
+    with pytest.raises(SimulationError):
+        power_deck("print idd\n", 56, "1.3n")
