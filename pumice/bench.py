@@ -136,7 +136,7 @@ CHECK_NS = 52
 CLEAR_PULSE_S = 25e-12
 MIN_PULSES = 2                    # of each sign in the check run
 AGREE_MIN = 0.75
-STEP_PS = 100
+STEP_PS = 100                     # reference advance of the phase-step run
 STEP_AT_NS = 392
 STEP_SPAN_NS = 200
 INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
@@ -147,11 +147,14 @@ POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that s
 
 
 def ring_step(frequency_hz):
-    """Step limit of a loop run: 50 steps a ring cycle, whether the ring is transistors or d_osc.
+    """Step limit of a loop run: 50 steps a ring cycle, whether the ring is transistors or d_osc, and no
+    more than 5 ps.
 
-    Where the step is longer, d_osc's edges and the PFD's first reference edge collapse the time step.
+    At 20 ps and more the settling run collapsed at the first reference edge, and at 6 ps (50 steps a
+    cycle at 3.3 GHz) both forms collapsed within the first few divisions, so 5 ps, three steps of a
+    bridge's 15 ps edge, is the ceiling.
     """
-    return f"{1e12 / (50 * frequency_hz):.2f}p"
+    return f"{min(5.0, 1e12 / (50 * frequency_hz)):.2f}p"
 
 
 def preset_codes(runner, target_hz):
@@ -547,7 +550,7 @@ def judge_step(runs, corner, band, verdicts):
     times, response = step_response(verdicts["settle"][1], waveforms(stepped, start), corner.vdd,
                                     STEP_AT_NS * 1e-9, STEP_SPAN_NS * 1e-9)
     np.savetxt(corner.folder / "phase_step.csv", np.column_stack([times * 1e9, response * 1e12]),
-               delimiter=",", fmt="%.4f", header=f"time_ns,phase_error_ps: {STEP_PS} ps reference step at "
+               delimiter=",", fmt="%.4f", header=f"time_ns,phase_error_ps: reference advanced {STEP_PS} ps at "
                f"{STEP_AT_NS} ns, settling run at {corner.name}")
     figure("step_peak_ps", 1e12 * response[np.argmax(np.abs(response))])
     figure("step_final_ps", 1e12 * response[-1])
@@ -574,7 +577,7 @@ def bench_loop(corner):
     settle_deck = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step=ring_step(target))
     stop, at = LOOP_RUN_NS * 1e-9, STEP_AT_NS * 1e-9
     settle_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop))
-    stepped_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop, at, STEP_PS * 1e-12))
+    stepped_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop, at, advance=STEP_PS * 1e-12))
 
     runs, failures = run_side_by_side({
         "check": check,

@@ -13,8 +13,9 @@ REFERENCE_LINE = re.compile(r"^vref\s+refsrc\s+0\s+.*$", re.MULTILINE | re.IGNOR
 
 # REFERENCE SOURCE
 
-def reference_pwl(delay, stop, step_at=None, step=0.0, vdd="{vdd}"):
-    """A 250 MHz reference as one PWL source, its edges delayed by `step` from the first cycle at or after `step_at`.
+def reference_pwl(delay, stop, step_at=None, advance=0.0, vdd="{vdd}"):
+    """A 250 MHz reference as one PWL source whose edges arrive `advance` earlier from the first cycle at
+    or after `step_at`.
 
     The baseline and the stepped run of a phase-step response use this same source, so the two runs are
     the same deck up to the step.
@@ -24,8 +25,8 @@ def reference_pwl(delay, stop, step_at=None, step=0.0, vdd="{vdd}"):
     points = [(0.0, 0)]
     start = delay
     while start < stop:
-        shift = step if step_at is not None and start >= step_at else 0.0
-        rise = start + shift
+        shift = advance if step_at is not None and start >= step_at else 0.0
+        rise = start - shift
         fall = rise + TREF / 2 - EDGE_S
         points += [(rise, 0), (rise + EDGE_S, 1), (fall, 1), (fall + EDGE_S, 0)]
         start += TREF
@@ -54,7 +55,7 @@ def step_response(baseline, stepped, vdd, step_at, span):
 
     Pairing the runs cycle by cycle removes the start-up transient and the modulator's quantisation,
     which the two runs share. The phase error is the divider edge minus the reference edge, so a
-    reference delayed by a step starts the response at minus the step.
+    reference advanced by a step starts the response at plus the step, with the divider late.
     """
     base_index, base_when, base_error = cycle_errors(baseline, vdd)
     step_index, _, step_error = cycle_errors(stepped, vdd)
@@ -73,7 +74,7 @@ def step_response(baseline, stepped, vdd, step_at, span):
 
 def phase_step_response(runner, corner, deck, files, step_ps=100, at_ns=400, span_ns=200, delay_ns=0.6,
                         netlist_edit=None, baseline=None):
-    """Per-cycle phase-error response of a loop deck to a reference phase step of `step_ps` at `at_ns`.
+    """Per-cycle phase-error response of a loop deck to a reference advanced by `step_ps` at `at_ns`.
 
     `deck` is a loop deck (benches/loop.sp as the loop bench writes it, whole transistor or settling form)
     that runs at least to at_ns + span_ns. A baseline run of the same deck without the step is made beside
@@ -86,7 +87,7 @@ def phase_step_response(runner, corner, deck, files, step_ps=100, at_ns=400, spa
     at, span = at_ns * 1e-9, span_ns * 1e-9
     if stop < at + span + TREF:
         raise SimulationError(f"the deck stops at {stop * 1e9:.0f} ns, before the step's {span_ns} ns are over")
-    stepped_deck = with_reference(deck, reference_pwl(delay_ns * 1e-9, stop, at, step_ps * 1e-12))
+    stepped_deck = with_reference(deck, reference_pwl(delay_ns * 1e-9, stop, at, advance=step_ps * 1e-12))
     jobs = [("step_response", stepped_deck)]
     if baseline is None:
         jobs.append(("step_baseline", with_reference(deck, reference_pwl(delay_ns * 1e-9, stop))))

@@ -39,9 +39,9 @@ def test_reference_pwl_period_and_step():
     plain = pwl_edges(reference_pwl(0.6e-9, 100e-9))
     assert plain[0] == pytest.approx(0.61e-9, abs=1e-13)
     assert np.allclose(np.diff(plain), TREF, atol=1e-15)
-    stepped = pwl_edges(reference_pwl(0.6e-9, 100e-9, step_at=40e-9, step=100e-12))
+    stepped = pwl_edges(reference_pwl(0.6e-9, 100e-9, step_at=40e-9, advance=100e-12))
     assert np.allclose(stepped[plain < 40e-9], plain[plain < 40e-9], atol=1e-15)
-    assert np.allclose(stepped[plain >= 40e-9] - plain[plain >= 40e-9], 100e-12, atol=1e-15)
+    assert np.allclose(plain[plain >= 40e-9] - stepped[plain >= 40e-9], 100e-12, atol=1e-15)
 
 
 def test_reference_pwl_refuses_no_cycle():
@@ -62,28 +62,29 @@ def test_with_reference_replaces_one_source():
 # PHASE-STEP RESPONSE
 
 def step_waves(step=0.0, at=200e-9, tau=30e-9, stop=440e-9, cycles_lost=()):
-    """A loop record whose divider follows a reference step with time constant tau, over a shared dither."""
+    """A loop record whose divider follows a reference advanced by `step` with time constant tau, over a
+    shared dither."""
     t = np.arange(0, stop, STEP)
     ref_times = 0.6e-9 + TREF * np.arange(int((stop - 2e-9) / TREF))
     dither = 150e-12 * np.sin(np.arange(len(ref_times)) * 2.1)
     moved = np.where(ref_times >= at, step * (1 - np.exp(-(ref_times - at) / tau)), 0.0)
-    div_times = ref_times + 20e-12 + dither + moved
-    ref_times = ref_times + np.where(ref_times >= at, step, 0.0)
+    div_times = ref_times + 20e-12 + dither - moved
+    ref_times = ref_times - np.where(ref_times >= at, step, 0.0)
     div_times = np.delete(div_times, list(cycles_lost))
     return {"t": t, "ref": clock(t, ref_times, TREF / 2), "div": clock(t, div_times, TREF / 4)}
 
 
-def test_step_response_starts_at_minus_the_step_and_decays():
+def test_step_response_starts_at_the_step_and_decays():
     times, response = step_response(step_waves(), step_waves(step=100e-12), VDD, 200e-9, 200e-9)
     assert times[0] == pytest.approx(0.6e-9, abs=1e-12)
-    assert response[0] == pytest.approx(-100e-12 * np.exp(-0.6e-9 / 30e-9), abs=0.3e-12)
-    assert np.allclose(response, -100e-12 * np.exp(-times / 30e-9) * (times >= 0), atol=0.3e-12)
+    assert response[0] == pytest.approx(100e-12 * np.exp(-0.6e-9 / 30e-9), abs=0.3e-12)
+    assert np.allclose(response, 100e-12 * np.exp(-times / 30e-9) * (times >= 0), atol=0.3e-12)
     assert times[-1] >= 196e-9
 
 
 def test_step_response_sign_follows_the_step():
-    _, early = step_response(step_waves(), step_waves(step=-100e-12), VDD, 200e-9, 200e-9)
-    assert early[0] > 90e-12
+    _, delayed = step_response(step_waves(), step_waves(step=-100e-12), VDD, 200e-9, 200e-9)
+    assert delayed[0] < -90e-12
 
 
 def test_step_response_refuses_short_or_slipped_runs():
