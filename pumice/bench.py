@@ -135,6 +135,8 @@ CHECK_NS = 52
 # Pulses narrower than the static phase error limit may take their sign from the pump's own offset
 CLEAR_PULSE_S = 25e-12
 MIN_PULSES = 2                    # of each sign in the check run
+# Runs with the transistor ring collapsed at 5 and 6 ps once their divider started from the held word
+TRANSISTOR_STEP = "2p"
 AGREE_MIN = 0.75
 STEP_PS = 100                     # reference advance of the phase-step run
 STEP_AT_NS = 392
@@ -147,12 +149,11 @@ POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that s
 
 
 def ring_step(frequency_hz):
-    """Step limit of a loop run: 50 steps a ring cycle, whether the ring is transistors or d_osc, and no
-    more than 5 ps.
+    """Step limit of a settling run: 50 steps a cycle of the d_osc ring, and no more than 5 ps.
 
     At 20 ps and more the settling run collapsed at the first reference edge, and at 6 ps (50 steps a
-    cycle at 3.3 GHz) both forms collapsed within the first few divisions, so 5 ps, three steps of a
-    bridge's 15 ps edge, is the ceiling.
+    cycle at 3.3 GHz) within the first few divisions, so 5 ps, three steps of a bridge's 15 ps edge, is
+    the ceiling.
     """
     return f"{min(5.0, 1e12 / (50 * frequency_hz)):.2f}p"
 
@@ -570,7 +571,7 @@ def bench_loop(corner):
 
     def check():
         return aligned_run(runner, "check", lambda ns, tref: loop_deck(band, trim, ctrim, vtune, ns,
-                                                                       ring_step(target), tref),
+                                                                       TRANSISTOR_STEP, tref),
                            CHECK_NS, files, corner.vdd)
 
     # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
@@ -628,7 +629,7 @@ def bench_integer(corner):
 
         def power():
             return aligned_run(runner, "power_4g0", lambda ns, tref: power_deck(
-                loop_deck(power_band, trim, ctrim, power_vtune, ns, ring_step(4e9), tref), ns, tref),
+                loop_deck(power_band, trim, ctrim, power_vtune, ns, TRANSISTOR_STEP, tref), ns, tref),
                 LEAD_IN_NS + POWER_CYCLES * 4, power_files, corner.vdd)
 
         # the power run is the longest chain, so it starts first
