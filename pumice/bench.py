@@ -657,7 +657,7 @@ def bench_integer(corner):
             failures.append("power: the loop was not locked over the averaging window")
 
     # STATIC PHASE ERROR: SETTLING RUNS FITTED TO THIS CORNER, ONE A TARGET VTUNE
-    worst = None
+    worst, unlocked = None, []
     for target, seed, ratio, band, vtune in plan:
         name = f"spe_{target:.2f}"
         if name not in runs:
@@ -670,12 +670,14 @@ def bench_integer(corner):
               f"phase error {verdict.phase_s * 1e12:.2f} ps, CPU {settle.cpu_s:.0f} s")
         figure(f"spe_{round(100 * target)}_ps", verdict.phase_s * 1e12)
         if not verdict.locked:
-            failures.append(f"{name}: {verdict.reason}")
+            unlocked.append(f"{name}: {verdict.reason}")
         elif worst is None or abs(verdict.phase_s) > worst:
             worst = abs(verdict.phase_s)
+    if worst is not None and not unlocked and all(f"spe_{target:.2f}" in runs for target, *_ in plan):
+        figure("spe_ps", worst * 1e12)
+    failures += unlocked
     if failures:
         raise SimulationError("; ".join(failures))
-    figure("spe_ps", worst * 1e12)
 
 
 def bench_supply(corner):

@@ -1,0 +1,21 @@
+# Loop and integer benches too slow for CI
+
+In the first CI runs the loop bench at tt took 3292 CPU seconds and 36 minutes, its ten-cycle check run and its 600 ns settling run one after the other, and a bench that failed printed no CPU time. With every bench at three corners the configuration would pass CI's limit.
+
+We measured where the whole transistor deck's time goes (loop bench deck at tt, schematic, 16 ns from the operating point, ngspice rusage):
+
+| Deck | Step limit | Time points | Iterations | Transient CPU | CPU per ns |
+|---|---|---|---|---|---|
+| whole transistor loop | 2 ps | 8071 | 27678 | 169.4 s | 10.6 s |
+| whole transistor loop | 6 ps | 2912 | 13007 | 91.7 s | 5.7 s |
+| settling form (ring, buffer and divider behavioural) | 5 ps | 4656 | 10644 | 18.9 s | 1.2 s |
+| settling form, 120 ns | 5 ps | 34819 | 80373 | 119.7 s | 1.0 s |
+
+Device evaluation is 88% of the transient time (load time 148.8 of 169.4 s at 2 ps). An iteration of the whole loop costs 6.1 to 7.0 ms for its 551 FinFETs and one of the settling form 1.5 to 1.8 ms for 219, so the ring, output buffer and divider take about three quarters of every iteration. By device count the oscillator holds 185 FinFETs, the divider 113, the pump 91, the PFD 88, the output buffer 34, the bias 20, the regulator 11 and the filter trim 9. The step limit sets the rest: at 2 ps the step limit, not the edges, fixes the number of time points.
+
+A longer step would halve the transistor runs' cost, but at 5 and 6 ps those runs collapsed (note "Loop runs collapse at a longer step limit"), so the transistor runs stay at 2 ps and the settling runs at 5 ps. The time is cut instead by running side by side what does not depend on each other:
+- the loop bench runs its check chain (lead-in, then the check run), its settling run and its phase-step run at once, and its two oscillator bands at once;
+- the integer bench runs its three oscillator bands at once, then the power run and the three static-phase-error runs, three at a time with the power run first;
+- main() in pumice/bench.py prints `NAME_cpu_s` (its own and its ngspice runs' CPU time) and `NAME_wall_s` in a finally clause, so a failed bench prints them too.
+
+The loop bench at tt (`signoff sim signoff/pumice-tile.toml loop --corner tt`, commit 31f6d37, schematic, on a machine shared with other runs) then took 2803 CPU seconds and 1901 s of wall time, with a 5 ps attempt of both transistor runs that collapsed and was repeated at 2 ps: check chain 1024 s, settling run 558 s, phase-step run 559 s, oscillator bands about 392 s.
