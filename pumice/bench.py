@@ -649,12 +649,14 @@ def bench_integer(corner):
         inside = pulses[pulses[:, 0] >= begin, 2]
         print(f"power run: reference delay {delay * 1e9:.3f} ns, {len(counts)} divisions checked, {len(wrong)} "
               f"wrong, PFD pulses in the window (ps) " + " ".join(f"{1e12 * w:.0f}" for w in inside))
-        figure("power_mw", -result.value("idd") * corner.vdd * 1e3)
-        figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)) if len(inside) else float("nan"))
         figure("count_errors", len(wrong))
         figure("power_cpu_s", result.cpu_s + lead_cpu)
+        # a run that is not locked over its window gives no power figure, so the row fails as unmeasured
         if wrong or not len(inside) or np.max(np.abs(inside)) > POWER_PHASE_MAX_S:
-            failures.append("power: the loop was not locked over the averaging window")
+            print("power run: the loop was not locked over the averaging window, so no power figure is taken")
+        else:
+            figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)))
+            figure("power_mw", -result.value("idd") * corner.vdd * 1e3)
 
     # STATIC PHASE ERROR: SETTLING RUNS FITTED TO THIS CORNER, ONE A TARGET VTUNE
     worst, unlocked = None, []
@@ -668,14 +670,17 @@ def bench_integer(corner):
                              settled_waves["vtune"], corner.vdd)
         print(f"{name}: ratio {ratio}, band {band}, seed {seed}: {verdict.reason}, vtune {verdict.vtune_v:.3f} V, "
               f"phase error {verdict.phase_s * 1e12:.2f} ps, CPU {settle.cpu_s:.0f} s")
-        figure(f"spe_{round(100 * target)}_ps", verdict.phase_s * 1e12)
         if not verdict.locked:
             unlocked.append(f"{name}: {verdict.reason}")
-        elif worst is None or abs(verdict.phase_s) > worst:
+            continue
+        figure(f"spe_{round(100 * target)}_ps", verdict.phase_s * 1e12)
+        if worst is None or abs(verdict.phase_s) > worst:
             worst = abs(verdict.phase_s)
+    # an unsettled run gives no figure, so the row fails as unmeasured and the power row still stands
     if worst is not None and not unlocked and all(f"spe_{target:.2f}" in runs for target, *_ in plan):
         figure("spe_ps", worst * 1e12)
-    failures += unlocked
+    else:
+        print("static phase error not taken: " + "; ".join(unlocked or ["a run failed"]))
     if failures:
         raise SimulationError("; ".join(failures))
 

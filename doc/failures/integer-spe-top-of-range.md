@@ -1,0 +1,13 @@
+# Integer run near vtune 0.44 V not settled in 600 ns
+
+The integer bench at tt (`signoff sim signoff/pumice-tile.toml integer --corner tt`, commit 4f01d08, schematic) ran its three static-phase-error runs side by side in the settling form, each from the ratio and band whose settled vtune in the corner's table lies nearest its target:
+
+| Target vtune | Ratio | Band | Table vtune | Mismatch seed | Settled vtune | Phase error | Verdict |
+|---|---|---|---|---|---|---|---|
+| 0.16 V | 13 | 6 | 0.152 V | 1 | 0.152 V | -11.04 ps | locked |
+| 0.30 V | 15 | 6 | 0.282 V | 2 | 0.282 V | -13.06 ps | locked |
+| 0.44 V | 15 | 5 | 0.431 V | 3 | 0.431 V | -17.45 ps | phase still moving 31.3 ps a window |
+
+The run near 0.44 V had not settled by 600 ns, so the bench printed no integer.spe_ps and failed. Near the top of the control range the ring's gain is lowest (band 5 at tt rises 0.114 GHz from 0.40 to 0.45 V against 0.214 GHz from 0.10 to 0.15 V), so the loop is slowest there, and the run starts with the settling form's divider two divisions of 16 away from lock.
+
+The same run made 1000 ns long (outside signoff, same deck and seed) collapsed at 5 ps at 208.7 ns, and its 2 ps repeat could not finish in the time we had, so it was stopped. Whether 1000 ns settles near 0.44 V is not known yet. The bench now prints no figure for an unsettled run and exits 0, so static_phase_error fails as unmeasured with the reason printed, while the power row, which was locked, keeps its figure (in the run above the bench exited 1 and signoff took neither row).
