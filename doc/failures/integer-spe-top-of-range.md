@@ -11,3 +11,5 @@ The integer bench at tt (`signoff sim signoff/pumice-tile.toml integer --corner 
 The run near 0.44 V had not settled by 600 ns, so the bench printed no integer.spe_ps and failed. Near the top of the control range the ring's gain is lowest (band 5 at tt rises 0.114 GHz from 0.40 to 0.45 V against 0.214 GHz from 0.10 to 0.15 V), so the loop is slowest there, and the run starts with the settling form's divider two divisions of 16 away from lock.
 
 The same run made 1000 ns long (outside signoff, same deck and seed) collapsed at 5 ps at 208.7 ns, and its 2 ps repeat could not finish in the time we had, so it was stopped. Whether 1000 ns settles near 0.44 V is not known yet. The bench now prints no figure for an unsettled run and exits 0, so static_phase_error fails as unmeasured with the reason printed, while the power row, which was locked, keeps its figure (in the run above the bench exited 1 and signoff took neither row).
+
+At ff the run near 0.30 V missed in the same way. Made outside signoff from the ff oscillator table of bands 5 and 6 (ratio 15, band 5, table vtune 0.299 V, seed 2, settling form at 2 ps because the 5 ps runs at ff collapse, 1160 CPU seconds), it ended with vtune 0.299 V steady within 0.17 mV but a phase error of -19.4 ps still moving 32.7 ps a window. The phase settles through the filter's integrating path, whose time constant is over 100 ns, from a start two divisions of 16 away from lock, so 600 ns leaves some tens of picoseconds. Either a longer run or a settling-form start whose reference is placed on the behavioural divider's third edge (which can be computed from its fixed first moduli, with no lead-in) should fix it; neither is tried yet.
