@@ -4,10 +4,10 @@
 
 .param band=7
 .param vtune=0.45
-.param tsettle=60n
+.param tsettle=40n
 .param dvreg=0.02
 .param ncycles=30
-.param tstep={1e-12*min(8, floor(1e12/(50*1.7e9*1.12**band)))}
+.param tstep={1e-12*min(8, floor(1e12/(50*2.2e9*1.16**band)))}
 .param tcount={1.4*ncycles/(1.5e9*1.12**band)}
 .param tstepv={tsettle + tcount}
 .param tstop={tstepv + 3n + tcount}
@@ -43,7 +43,9 @@ Cwa ph0 0 {1f*wireload}
 Cwb phb0 0 {1f*wireload}
 
 .options method=trap
-.tran {tstep} {tstop} 0 {tstep}
+.csparam step={tstep}
+.csparam stop={tstop}
+.csparam tset={tsettle}
 
 .meas tran tl_first when v(ph0)=v(phb0) rise=1 td={tsettle}
 .meas tran tl_last when v(ph0)=v(phb0) rise={ncycles+1} td={tsettle}
@@ -53,4 +55,27 @@ Cwb phb0 0 {1f*wireload}
 .meas tran f_hi_ghz param='ncycles/(th_last - th_first)/1e9'
 .meas tran sens_pct_per_10mv param='100*(f_hi_ghz/f_lo_ghz - 1)*0.01/dvreg'
 
+
+.control
+tran $&step $&stop 0 $&step
+* REFERENCE CHECK: TWO 10 NS WINDOWS BEFORE THE FIRST FIGURE
+let tref_a = tset - 20e-9
+let tref_m = tset - 10e-9
+let worst = 0
+foreach node xs f1 f2 f3
+  meas tran ref_a avg v(xvco.$node) from=$&tref_a to=$&tref_m
+  meas tran ref_b avg v(xvco.$node) from=$&tref_m to=$&tset
+  let move = abs(ref_b - ref_a)
+  if move > worst
+    let worst = move
+  end
+end
+let ref_move_mv = 1e3*worst
+echo "ref_move_mv = $&ref_move_mv"
+if ref_move_mv < 1
+  echo pumice run finished
+else
+  echo "reference not settled before the figures, so they are not valid"
+end
+.endc
 .end

@@ -3,8 +3,8 @@
 .include cells.spice
 
 .param band=7
-.param tsettle=60n
-.param thold=4n
+.param tsettle=40n
+.param thold=8n
 .param tstep=5p
 
 * SUPPLIES AND BIAS
@@ -94,5 +94,24 @@ echo "gain_dev_pct = $&gain_dev_pct"
 echo "i_ratio = $&i_ratio"
 echo "pole_mhz = $&pole_mhz"
 print ilist g
+* REFERENCE CHECK: TWO 10 NS WINDOWS BEFORE THE FIRST FIGURE
+let tref_a = tset - 20e-9
+let tref_m = tset - 10e-9
+let worst = 0
+foreach node xs f1 f2 f3
+  meas tran ref_a avg v(xvco.$node) from=$&tref_a to=$&tref_m
+  meas tran ref_b avg v(xvco.$node) from=$&tref_m to=$&tset
+  let move = abs(ref_b - ref_a)
+  if move > worst
+    let worst = move
+  end
+end
+let ref_move_mv = 1e3*worst
+echo "ref_move_mv = $&ref_move_mv"
+if ref_move_mv < 1
+  echo pumice run finished
+else
+  echo "reference not settled before the figures, so they are not valid"
+end
 .endc
 .end

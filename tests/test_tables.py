@@ -43,9 +43,24 @@ def test_falling_band_fails():
         range_figures(VTUNES, np.array([band(2.0, 1.0)]))
 
 
+def table_values(row, swing=0.8, move_mv=0.2):
+    """Measures of one vco_table.sp run whose levels give the frequencies in row (GHz)."""
+    values = {"swing_min": -swing / 2, "swing_max": swing / 2}
+    for node in ("xs", "f1", "f2", "f3"):
+        values[f"ref_{node}_a"] = 0.3
+        values[f"ref_{node}_b"] = 0.3 + move_mv * 1e-3
+    for k, f in enumerate(row):
+        end = 40e-9 + 10e-9 * k
+        values[f"ta{k}"] = end - 9.9e-9
+        values[f"tb{k}"] = end - 9.9e-9 + 8 / (f * 1e9)
+        values[f"i_ring_{k}"] = -100e-6 * (1 + k)
+    return values
+
+
 class Result:
     def __init__(self, row):
-        self.values = {f"f_ghz_{k}": f for k, f in enumerate(row)}
+        self.name = "vco_band"
+        self.values = table_values(row)
 
     def value(self, key):
         return self.values[key]
