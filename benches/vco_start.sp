@@ -47,21 +47,34 @@ Bdif dif 0 v=v(ph0)-v(phb0)
 
 * START-UP: SWING BY 20 NS, AND AGAIN ONCE THE REFERENCE HAS SETTLED
 .meas tran t_release when v(xvco.hold)={vdd/2} fall=1
-.meas tran start_min min v(dif) from=16n to=20n
-.meas tran start_max max v(dif) from=16n to=20n
-.meas tran swing_min min v(dif) from=56n to=60n
-.meas tran swing_max max v(dif) from=56n to=60n
-.meas tran i_tail avg i(Vreg) from=50n to=60n
+.meas tran start_min_raw min v(dif) from=16n to=20n
+.meas tran start_min param='start_min_raw'
+.meas tran start_max_raw max v(dif) from=16n to=20n
+.meas tran start_max param='start_max_raw'
+.meas tran swing_min_raw min v(dif) from=56n to=60n
+.meas tran swing_min param='swing_min_raw'
+.meas tran swing_max_raw max v(dif) from=56n to=60n
+.meas tran swing_max param='swing_max_raw'
+.meas tran i_tail_raw avg i(Vreg) from=50n to=60n
+.meas tran i_tail param='i_tail_raw'
 
 * REFERENCE SETTLING
-.meas tran ref_xs_a avg v(xvco.xs) from=40n to=50n
-.meas tran ref_xs_b avg v(xvco.xs) from=50n to=60n
-.meas tran ref_f1_a avg v(xvco.f1) from=40n to=50n
-.meas tran ref_f1_b avg v(xvco.f1) from=50n to=60n
-.meas tran ref_f2_a avg v(xvco.f2) from=40n to=50n
-.meas tran ref_f2_b avg v(xvco.f2) from=50n to=60n
-.meas tran ref_f3_a avg v(xvco.f3) from=40n to=50n
-.meas tran ref_f3_b avg v(xvco.f3) from=50n to=60n
+.meas tran ref_xs_a_raw avg v(xvco.xs) from=40n to=50n
+.meas tran ref_xs_a param='ref_xs_a_raw'
+.meas tran ref_xs_b_raw avg v(xvco.xs) from=50n to=60n
+.meas tran ref_xs_b param='ref_xs_b_raw'
+.meas tran ref_f1_a_raw avg v(xvco.f1) from=40n to=50n
+.meas tran ref_f1_a param='ref_f1_a_raw'
+.meas tran ref_f1_b_raw avg v(xvco.f1) from=50n to=60n
+.meas tran ref_f1_b param='ref_f1_b_raw'
+.meas tran ref_f2_a_raw avg v(xvco.f2) from=40n to=50n
+.meas tran ref_f2_a param='ref_f2_a_raw'
+.meas tran ref_f2_b_raw avg v(xvco.f2) from=50n to=60n
+.meas tran ref_f2_b param='ref_f2_b_raw'
+.meas tran ref_f3_a_raw avg v(xvco.f3) from=40n to=50n
+.meas tran ref_f3_a param='ref_f3_a_raw'
+.meas tran ref_f3_b_raw avg v(xvco.f3) from=50n to=60n
+.meas tran ref_f3_b param='ref_f3_b_raw'
 
 .control
 tran $&step 60n 0 $&step

@@ -54,7 +54,7 @@ def figure(name, value, digits=4):
 
 # OSCILLATOR TABLE
 
-TABLE_CHECK_S = 40e-9             # end of the second reference window, then one vtune level every 10 ns
+TABLE_CHECK_S = 45e-9             # end of the second reference window, then one vtune level every 10 ns
 TABLE_LEVEL_S = 10e-9
 TABLE_CYCLES = 8
 REFERENCE_LIMIT_MV = 1.0
@@ -122,7 +122,7 @@ def gain_spread_pct(vtunes, row, span=CONTROL_RANGE):
 def band_row(name, values):
     """Frequencies (GHz) and tail currents (A) of one table run, after its checks."""
     move = reference_move_mv(values)
-    print(f"{name}: reference moved {move:.3f} mV between 20-30 ns and 30-40 ns")
+    print(f"{name}: reference moved {move:.3f} mV between 25-35 ns and 35-45 ns")
     if move >= REFERENCE_LIMIT_MV:
         raise SimulationError(f"{name}: reference not settled before the first level ({move:.3f} mV)")
     swing = values.get("swing_max", 0.0) - values.get("swing_min", 0.0)

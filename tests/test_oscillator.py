@@ -128,7 +128,7 @@ def test_missing_or_short_level_refuses_the_table():
     with pytest.raises(SimulationError, match="level 4"):
         band_row("run", values)
     values = table_values(np.linspace(2, 3, 9))
-    values["tb3"] = 40e-9 + 30e-9 + 1e-12                            # ninth crossing after the level ends
+    values["tb3"] = 45e-9 + 30e-9 + 1e-12                            # ninth crossing after the level ends
     with pytest.raises(SimulationError, match="level 3"):
         band_row("run", values)
     values = table_values(np.linspace(2, 3, 9))

@@ -50,7 +50,7 @@ def table_values(row, swing=0.8, move_mv=0.2):
         values[f"ref_{node}_a"] = 0.3
         values[f"ref_{node}_b"] = 0.3 + move_mv * 1e-3
     for k, f in enumerate(row):
-        end = 40e-9 + 10e-9 * k
+        end = 45e-9 + 10e-9 * k
         values[f"ta{k}"] = end - 9.9e-9
         values[f"tb{k}"] = end - 9.9e-9 + 8 / (f * 1e9)
         values[f"i_ring_{k}"] = -100e-6 * (1 + k)
