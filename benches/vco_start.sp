@@ -5,7 +5,7 @@ pumice-tile oscillator start-up, one band, bias current ramped from zero
 .param band=0
 .param vtune=0.10
 .param fest={2.2e9*1.16**band}
-.param tstep={1e-12*min(8, floor(1e12/(50*fest)))}
+.param tstep={1e-12*min(5, floor(1e12/(50*fest)))}
 
 * SUPPLIES AND BIAS
 * The bias current and so the tail start from zero; pumice.bench adds the forced common-mode .ic

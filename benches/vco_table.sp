@@ -4,7 +4,7 @@ pumice-tile oscillator table, one band, vtune 0.10 to 0.50 V in 50 mV steps
 
 .param band=7
 .param fest={2.2e9*1.16**band}
-.param tstep={1e-12*min(8, floor(1e12/(50*fest)))}
+.param tstep={1e-12*min(5, floor(1e12/(50*fest)))}
 
 * The reference is checked over 25-35 ns against 35-45 ns, then vtune steps every 10 ns and each level is
 * measured over its last 7 ns
