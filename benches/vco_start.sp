@@ -8,11 +8,12 @@ pumice-tile oscillator start-up, one band, bias current ramped from zero
 .param tstep={1e-12*min(5, floor(1e12/(50*fest)))}
 
 * SUPPLIES AND BIAS
-* The bias current and so the tail start from zero; pumice.bench adds the forced common-mode .ic
+* The bias current and so the tail start from 1%: with none at all the operating point at ff does
+* not converge. pumice.bench adds the forced common-mode .ic
 Vdd vdd 0 {vdd}
 Vreg vreg 0 0.5
 Vregl vregl 0 0.5
-Iib vdd ibias pwl(0 0 0.2n 0 2.2n {10u/rspread})
+Iib vdd ibias pwl(0 {0.1u/rspread} 0.2n {0.1u/rspread} 2.2n {10u/rspread})
 Cwi ibias 0 {1f*wireload}
 Vmid mid_src 0 0.3
 Rmid mid_src vc_mid 100k

@@ -176,7 +176,7 @@ def reference_record(result):
 
 def common_mode_start(text):
     """The start-up deck with the ring forced into its common-mode state and the bias already up."""
-    ramp = "Iib vdd ibias pwl(0 0 0.2n 0 2.2n {10u/rspread})"
+    ramp = "Iib vdd ibias pwl(0 {0.1u/rspread} 0.2n {0.1u/rspread} 2.2n {10u/rspread})"
     if ramp not in text or "\n.control\n" not in text:
         raise SimulationError("start-up deck has no bias ramp or control block to edit")
     ic = " ".join(f"v({side}{stage})={value}" for stage, value in COMMON_MODE_IC.items()

@@ -143,6 +143,6 @@ def test_common_mode_start_forces_both_sides_and_the_bias():
     assert len(ic) == 1
     for node, value in (("ph0", 0.464), ("phb0", 0.464), ("ph1", 0.201), ("phb3", 0.201)):
         assert f"v({node})={value}" in ic[0]
-    assert "pwl(0 0" not in text
+    assert "pwl(0" not in text
     with pytest.raises(SimulationError):
         common_mode_start("no deck here")
