@@ -22,7 +22,6 @@ def decaying(t, start, tau, step_at=0.0):
 
 def test_settle_time_of_an_exponential():
     t = np.linspace(0, 100e-9, 20001)
-    # windows 10 ns apart differ by 10 mV * exp(-(T-20 ns)/5 ns) * (e^2 - 1) / 2 ... solved numerically below
     column = 0.3 + decaying(t, 0.05, 5e-9)
     settled = settle_time(t, [column])
     means = []
