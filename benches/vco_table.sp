@@ -7,7 +7,7 @@ pumice-tile oscillator table, one band, vtune 0.10 to 0.50 V in 50 mV steps
 .param tstep={1e-12*min(5, floor(1e12/(50*fest)))}
 
 * The reference is checked over 25-35 ns against 35-45 ns, then vtune steps every 10 ns and each level is
-* measured over its last 7 ns
+* measured over its last 7 ns (8 ns for the first, which holds band 0 at ff near 1.25 GHz)
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vreg vreg 0 0.5
@@ -79,8 +79,8 @@ Bdif dif 0 v=v(ph0)-v(phb0)
 .meas tran vrs_top param='vrs_top_raw'
 
 * FREQUENCY AND TAIL CURRENT, EIGHT CYCLES AT EACH LEVEL
-.meas tran ta0 when v(ph0)=v(phb0) rise=1 td=38n
-.meas tran tb0 when v(ph0)=v(phb0) rise=9 td=38n
+.meas tran ta0 when v(ph0)=v(phb0) rise=1 td=37n
+.meas tran tb0 when v(ph0)=v(phb0) rise=9 td=37n
 .meas tran i_ring_0_raw avg i(Vreg) from=38n to=45n
 .meas tran i_ring_0 param='i_ring_0_raw'
 .meas tran ta1 when v(ph0)=v(phb0) rise=1 td=48n
