@@ -27,8 +27,9 @@ Cl3 vc_mid vss {1f*wireload}
 Cl4 vc_hi vss {1f*wireload}
 Cl5 rc_done vss {1f*wireload}
 Cl6 rc_start vss {1f*wireload}
+Cl7 vc_mid_vco vss {1f*wireload}
 
-X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
+X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss bias
 
 .options method=trap
 .control

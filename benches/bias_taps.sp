@@ -29,8 +29,9 @@ Cl3 vc_mid vss {1f*wireload}
 Cl4 vc_hi vss {1f*wireload}
 Cl5 rc_done vss {1f*wireload}
 Cl6 iref vss {1f*wireload}
+Cl7 vc_mid_vco vss {1f*wireload}
 
-X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
+X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss bias
 
 .options method=trap
 .control
@@ -43,7 +44,8 @@ let ib_cp_ua = 1e6*i(vscp)
 let ib_ldo_ua = 1e6*i(vsldo)
 let ib_vco_ua = 1e6*i(vsvco)
 let iref_ua = 1e6*@iref[current]
-print vref_ldo_mv vc_lo_mv vc_mid_mv vc_hi_mv
+let vc_mid_vco_mv = 1e3*v(vc_mid_vco)
+print vref_ldo_mv vc_lo_mv vc_mid_mv vc_hi_mv vc_mid_vco_mv
 print ib_cp_ua ib_ldo_ua ib_vco_ua iref_ua
 alter ven dc=0
 op

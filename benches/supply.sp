@@ -6,13 +6,28 @@ pumice-tile supply ripple, bias, regulator, oscillator and output buffer
 .param vtune=0.30
 .param ripple=20m
 .param fripple=50meg
-.param tripple=60n
+.param tripple=140n
+.param tfine=140n
+.param ripple_bias=1
+.param ripple_ldo=1
+.param ripple_vco=1
+.param ripple_out=1
 
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
 
-* SUPPLY WITH RIPPLE FROM 60 NS, AFTER THE OSCILLATOR'S REFERENCE HAS SETTLED
-vdd vdd 0 sin({vdd} {ripple} {fripple} {tripple})
-iref vdd iref {10u/rspread}
+* SUPPLIES, EACH BLOCK ON ITS OWN PIN
+* The ripple starts once the oscillator's reference has settled; the bench checks that it has.
+vdd_bias vdd_bias 0 sin({vdd} {ripple*ripple_bias} {fripple} {tripple})
+vdd_ldo vdd_ldo 0 sin({vdd} {ripple*ripple_ldo} {fripple} {tripple})
+vdd_vco vdd_vco 0 sin({vdd} {ripple*ripple_vco} {fripple} {tripple})
+vdd_out vdd_out 0 sin({vdd} {ripple*ripple_out} {fripple} {tripple})
+iref vdd_bias iref {10u/rspread}
+
+* STEP LIMIT
+* Every corner of this pulse is a breakpoint, so from tfine on the step is at most 1 ps while the run's
+* own limit before it, during the reference's start-up, is 4 ps.
+vfine fine 0 pulse(0 1m {tfine} 1p 1p 0 2p)
+rfine fine 0 1k
 
 * REFERENCE CLOCK, CONTROLS AND CONTROL VOLTAGE
 vref refsrc 0 pulse(0 {vdd} 0.5n 20p 20p {2n-20p} 4n)
@@ -32,12 +47,12 @@ vtn tune_src 0 {vtune}
 rtn tune_src vtune 10k
 
 * BLOCKS
-xbias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd 0 bias
-xldo vref_ldo ib_ldo en_ldo vreg vdd 0 ldo
-xvco vtune band0 band1 band2 ref_clk vc_mid ib_vco ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd 0 vco
-xout ph0 phb0 en_clk clk_out clk_mmd vreg vdd 0 outbuf
+xbias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd_bias 0 bias
+xldo vref_ldo ib_ldo en_ldo vreg vdd_ldo 0 ldo
+xvco vtune band0 band1 band2 ref_clk vc_mid_vco ib_vco ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd_vco 0 vco
+xout ph0 phb0 en_clk clk_out clk_mmd vreg vdd_out 0 outbuf
 
-* LOADS: THE PUMP'S BIAS INPUT, THE TILE'S CLOCK ROOT AND THE DIVIDER'S FIRST CELL
+* LOADS: THE PUMP'S BIAS INPUT AND FORCE BUFFER, THE TILE'S CLOCK ROOT AND THE DIVIDER'S FIRST CELL
 ncp ib_cp ib_cp 0 0 nmos_lvt l=21n nfin=4
 cclk clk_out 0 30f
 cmmd clk_mmd 0 3f
@@ -45,13 +60,21 @@ cw1 vreg 0 {1f*wireload}
 cw2 ph0 0 {1f*wireload}
 cw3 phb0 0 {1f*wireload}
 cw4 vtune 0 {1f*wireload}
+cw5 vref_ldo 0 {1f*wireload}
+cw6 vc_mid_vco 0 {1f*wireload}
+cw7 vc_lo 0 {1f*wireload}
+cw8 vc_mid 0 {1f*wireload}
+cw9 vc_hi 0 {1f*wireload}
+cw10 ib_vco 0 {1f*wireload}
+cw11 ib_ldo 0 {1f*wireload}
+cw12 ib_cp 0 {1f*wireload}
 
 .options method=trap
-.save v(clk_out) v(vreg)
+.save v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 
 .control
-tran 4p 100n
-wrdata supply.txt v(clk_out) v(vreg)
+tran 4p 240n 115n
+wrdata supply.txt v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 echo pumice run finished
 .endc
 .end

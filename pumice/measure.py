@@ -1,5 +1,6 @@
 import math
 from collections.abc import Mapping
+from typing import NamedTuple
 
 import numpy as np
 
@@ -220,3 +221,139 @@ def worst(values, key=None):
     # answer never depends on the order of the input.
     best = max(ranked, key=lambda item: item[:4])
     return (best[4], best[5]) if named else best[5]
+
+
+# PERIODIC RIPPLE AND FREQUENCY MODULATION
+
+def _periodic_fit(times, values, f_ripple, harmonics, origin):
+    """Least squares of offset, slope and the first `harmonics` harmonics of f_ripple.
+
+    Returns the offset, the slope and one complex amplitude a harmonic (the tone is Re(c * exp(j h w t))).
+    """
+    w = 2 * np.pi * f_ripple * (times - origin)
+    columns = [np.ones_like(times), times - times.mean()]
+    for h in range(1, harmonics + 1):
+        columns += [np.cos(h * w), np.sin(h * w)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the record cannot separate the ripple's harmonics from offset and slope")
+    tones = coefficients[2::2] - 1j * coefficients[3::2]
+    return coefficients[0], coefficients[1], tones
+
+
+def _periodic_peak(tones, points=720):
+    """Largest magnitude over one ripple period of the sum of harmonic tones."""
+    phase = 2 * np.pi * np.arange(points) / points
+    wave = sum((tone * np.exp(1j * h * phase)).real for h, tone in enumerate(tones, start=1))
+    return float(np.max(np.abs(wave)))
+
+
+def _ripple_window(t, f_ripple, start, periods):
+    f_ripple = _positive("f_ripple", f_ripple)
+    if not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"periods must be a positive integer, got {periods!r}")
+    try:
+        start = float(start)
+    except (TypeError, ValueError):
+        raise ValueError(f"start must be a number, got {start!r}") from None
+    stop = start + periods / f_ripple
+    slack = 1e-6 / f_ripple  # rounding of the window's ends
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"the record ({t[0]:.4g} to {t[-1]:.4g} s) does not hold {periods} whole ripple "
+                         f"periods from {start:.4g} s")
+    return f_ripple, start, stop
+
+
+def _harmonics(harmonics):
+    if not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
+        raise ValueError(f"harmonics must be a positive integer, got {harmonics!r}")
+    return int(harmonics)
+
+
+class Tone(NamedTuple):
+    peak: float           # largest excursion of the fitted periodic part, harmonics included
+    fundamental: complex  # Re(fundamental * exp(j w (t - start))) is the fitted fundamental
+    mean: float
+
+    @property
+    def amplitude(self):
+        return abs(self.fundamental)
+
+    @property
+    def in_phase(self):
+        """Part of the fundamental in phase with sin(w (t - start)), signed."""
+        return -self.fundamental.imag
+
+
+def ripple_tone(t, v, f_ripple, start, periods=4, harmonics=3, points_per_period=200):
+    """Fitted ripple of v at f_ripple and its harmonics over whole periods from `start`, in v's unit.
+
+    The record is resampled on a uniform grid first, so the simulator's uneven steps do not weight the fit.
+    """
+    t, v = _waveform(t, v)
+    harmonics = _harmonics(harmonics)
+    f_ripple, start, stop = _ripple_window(t, f_ripple, start, periods)
+    count = periods * points_per_period
+    grid = start + np.arange(count) * (stop - start) / count
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 4 * harmonics + 4:
+        raise ValueError(f"only {np.count_nonzero(inside)} samples in the ripple window")
+    offset, _, tones = _periodic_fit(grid, np.interp(grid, t, v), f_ripple, harmonics, start)
+    return Tone(_periodic_peak(tones), complex(tones[0]), float(offset))
+
+
+def fm_deviation(t, v, threshold, f_ripple, start, periods=4, harmonics=3, rising=True):
+    """Peak periodic frequency deviation of a clock at f_ripple and its harmonics, as a fraction.
+
+    Each period between crossings of `threshold` inside the window gives one frequency sample at its
+    midpoint. Offset, slope and the harmonics are fitted by least squares over `periods` whole ripple
+    periods from `start`, so a drift of the mean frequency is not read as deviation.
+
+    Returns a Tone whose peak and fundamental are relative to the mean frequency, and whose mean is in Hz.
+    """
+    t, v = _waveform(t, v)
+    harmonics = _harmonics(harmonics)
+    f_ripple, start, stop = _ripple_window(t, f_ripple, start, periods)
+    crossings = edges(t, v, threshold, rising=rising)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    per_ripple = (len(crossings) - 1) / periods
+    if per_ripple < 4 * harmonics:
+        raise ValueError(f"{len(crossings)} clock edges in {periods} ripple periods are too few to fit "
+                         f"{harmonics} harmonics")
+    durations = np.diff(crossings)
+
+    # A lost or extra edge gives a period far from its neighbours, and would be fitted as a tone
+    median = np.median(durations)
+    odd = np.flatnonzero(np.abs(durations / median - 1) > 0.25)
+    if len(odd):
+        bad = int(odd[0])
+        raise ValueError(f"clock period {bad} ({durations[bad]:.4g} s) is more than 25% from the median "
+                         f"{median:.4g} s: a missing or extra edge")
+
+    # Edges must reach both ends of the window, or a gap at either end goes unfitted
+    if crossings[0] - start > 2 * median or stop - crossings[-1] > 2 * median:
+        raise ValueError("the clock's edges do not cover the ripple window")
+
+    midpoints = 0.5 * (crossings[1:] + crossings[:-1])
+    offset, _, tones = _periodic_fit(midpoints, 1 / durations, f_ripple, harmonics, start)
+    if offset <= 0:
+        raise ValueError("fitted mean frequency is not positive")
+    return Tone(_periodic_peak(tones) / offset, complex(tones[0]) / offset, float(offset))
+
+
+def settled(t, v, end, window=10e-9, limit=1e-3):
+    """Whether v's means over the two windows before `end` differ by less than `limit`; returns (bool, change)."""
+    t, v = _waveform(t, v)
+    window = _positive("window", window)
+    limit = _positive("limit", limit)
+    end = float(end)
+    if end - 2 * window < t[0] or end > t[-1]:
+        raise ValueError(f"the record ({t[0]:.4g} to {t[-1]:.4g} s) does not hold two {window:.3g} s "
+                         f"windows before {end:.4g} s")
+    means = []
+    for first in (end - 2 * window, end - window):
+        grid = np.linspace(first, first + window, 201)
+        means.append(float(np.mean(np.interp(grid, t, v))))
+    change = means[1] - means[0]
+    return abs(change) < limit, change

@@ -5,11 +5,11 @@
 + p0 p1 p2 p3 p4 clk_out div_clk modout vdd vss
 
 * BIAS AND SUPPLY
-xbias iref ref_clk en_bias rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
+xbias iref ref_clk en_bias rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss bias
 xldo vref_ldo ib_ldo en_ldo vreg vdd vss ldo
 
 * OSCILLATOR AND OUTPUT
-xvco vtune band0 band1 band2 ref_clk vc_mid ib_vco ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd vss vco
+xvco vtune band0 band1 band2 ref_clk vc_mid_vco ib_vco ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd vss vco
 xout ph0 phb0 en_clk clk_out clk_mmd vreg vdd vss outbuf
 
 * FEEDBACK
@@ -26,6 +26,7 @@ cw_vref_ldo vref_ldo vss {1f*wireload}
 cw_vc_lo vc_lo vss {1f*wireload}
 cw_vc_mid vc_mid vss {1f*wireload}
 cw_vc_hi vc_hi vss {1f*wireload}
+cw_vc_mid_vco vc_mid_vco vss {1f*wireload}
 cw_vreg vreg vss {1f*wireload}
 cw_vtune vtune vss {1f*wireload}
 cw_vctrl vctrl vss {1f*wireload}

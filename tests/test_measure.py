@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.measure import edges, frequency, settle_time, spur_dbc, static_phase_error, worst  # noqa: E402
+from pumice.measure import (edges, fm_deviation, frequency, ripple_tone, settle_time, settled,  # noqa: E402
+                            spur_dbc, static_phase_error, worst)
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -331,3 +332,153 @@ def test_worst_breaks_ties_the_same_way_in_both_orders():
 def test_worst_rejects_bad_input(values, message):
     with pytest.raises(ValueError, match=message):
         worst(values)
+
+
+# SUPPLY RIPPLE: FM AND VOLTAGE TONES
+
+F_CLOCK = 4.0e9
+F_RIPPLE = 50e6
+RIPPLE_START = 20e-9
+
+
+def fm_clock(deviation, second=0.0, drift_per_s=0.0, jitter=0.0, stop=125e-9, step=1.5e-12, seed=3):
+    """Clock of mean F_CLOCK whose frequency is F_CLOCK * (1 + deviation sin + second sin(2 ...) + drift t).
+
+    The sines are in phase with sin(w (t - RIPPLE_START)); jitter is the rms of Gaussian edge-time noise,
+    drawn once a cycle and applied at the waveform's low point, so it never makes an extra crossing.
+    """
+    t = uneven_time(stop, step, seed)
+    w = 2 * np.pi * F_RIPPLE
+    x = t - RIPPLE_START
+    phase = F_CLOCK * (t + drift_per_s * t ** 2 / 2
+                       + deviation * (1 - np.cos(w * x)) / w
+                       + second * (1 - np.cos(2 * w * x)) / (2 * w))
+    noise = np.random.default_rng(seed).standard_normal(int(phase[-1]) + 2)
+    phase += F_CLOCK * jitter * noise[np.floor(phase).astype(int)]
+    return t, 0.35 - 0.35 * np.cos(2 * np.pi * phase)
+
+
+def test_fm_deviation_known_tone_with_noise_and_drift():
+    t, v = fm_clock(0.003, drift_per_s=0.01 / 100e-9, jitter=0.3e-12)
+    fit = fm_deviation(t, v, 0.35, F_RIPPLE, RIPPLE_START + 20e-9, periods=4)
+    assert fit.peak == pytest.approx(0.003, rel=0.03)
+    assert fit.amplitude == pytest.approx(0.003, rel=0.03)
+    assert fit.in_phase > 0
+    # The drift moves the frequency by 0.8% over the window and is fitted, not read as deviation
+    assert fit.mean == pytest.approx(F_CLOCK * (1 + 0.01 * 0.8), rel=2e-4)
+
+
+def test_fm_deviation_doubles_with_the_ripple():
+    small = fm_deviation(*fm_clock(0.002, jitter=0.3e-12), 0.35, F_RIPPLE, 40e-9).peak
+    large = fm_deviation(*fm_clock(0.004, jitter=0.3e-12), 0.35, F_RIPPLE, 40e-9).peak
+    assert large / small == pytest.approx(2.0, rel=0.03)
+
+
+def test_fm_deviation_swapped_sign_keeps_the_peak():
+    rising = fm_deviation(*fm_clock(0.003), 0.35, F_RIPPLE, 40e-9)
+    falling = fm_deviation(*fm_clock(-0.003), 0.35, F_RIPPLE, 40e-9)
+    assert rising.in_phase == pytest.approx(0.003, rel=0.02)
+    assert falling.in_phase == pytest.approx(-0.003, rel=0.02)
+    assert falling.peak == pytest.approx(rising.peak, rel=0.02)
+
+
+def test_fm_deviation_adds_the_second_harmonic():
+    fit = fm_deviation(*fm_clock(0.002, second=0.001), 0.35, F_RIPPLE, 40e-9)
+    x = np.linspace(0, 1, 2001)
+    expected = np.max(np.abs(0.002 * np.sin(2 * np.pi * x) + 0.001 * np.sin(4 * np.pi * x)))
+    assert fit.peak == pytest.approx(expected, rel=0.02)
+    assert fit.amplitude == pytest.approx(0.002, rel=0.02)
+
+
+def test_fm_deviation_of_a_clean_clock_is_below_the_control_limit():
+    t, v = fm_clock(0.0, drift_per_s=0.02 / 100e-9, jitter=0.3e-12)
+    assert fm_deviation(t, v, 0.35, F_RIPPLE, 30e-9).peak < 0.0005 / 5
+
+
+def test_fm_deviation_rejects_a_truncated_record():
+    t, v = fm_clock(0.003, stop=90e-9)
+    with pytest.raises(ValueError, match="whole ripple"):
+        fm_deviation(t, v, 0.35, F_RIPPLE, 40e-9, periods=4)
+
+
+def test_fm_deviation_rejects_a_missing_edge():
+    t, v = fm_clock(0.003)
+    gap = (t > 61.0e-9) & (t < 61.5e-9)
+    v = np.where(gap, 0.0, v)
+    with pytest.raises(ValueError, match="missing or extra edge"):
+        fm_deviation(t, v, 0.35, F_RIPPLE, 40e-9)
+
+
+def test_fm_deviation_rejects_a_clock_that_stops():
+    t, v = fm_clock(0.003)
+    v = np.where(t > 90e-9, 0.0, v)
+    with pytest.raises(ValueError, match="do not cover"):
+        fm_deviation(t, v, 0.35, F_RIPPLE, 40e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t, v: (t, np.where(np.arange(len(v)) == 5000, np.nan, v)), "NaN"),
+    (lambda t, v: (t[::-1], v), "not strictly increasing"),
+    (lambda t, v: (t, v[:-3]), "differ in length"),
+    (lambda t, v: (t, np.full_like(v, 0.1)), "no rising crossing"),
+])
+def test_fm_deviation_rejects_garbled_input(edit, message):
+    t, v = edit(*fm_clock(0.003))
+    with pytest.raises(ValueError, match=message):
+        fm_deviation(t, v, 0.35, F_RIPPLE, 40e-9)
+
+
+def test_fm_deviation_rejects_too_few_edges_for_the_harmonics():
+    t = uneven_time(125e-9, 20e-12)
+    v = triangle(t, 2e-9)
+    with pytest.raises(ValueError, match="too few"):
+        fm_deviation(t, v, 0.35, F_RIPPLE, 40e-9)
+
+
+def voltage_ripple(amplitude, drift=0.0, noise=0.0, stop=125e-9, seed=5):
+    t = uneven_time(stop, 20e-12, seed)
+    w = 2 * np.pi * F_RIPPLE
+    v = 0.3 + drift * t / stop + amplitude * np.sin(w * (t - RIPPLE_START)) * (t > RIPPLE_START)
+    return t, v + noise * np.random.default_rng(seed).standard_normal(len(t))
+
+
+def test_ripple_tone_known_amplitude_sign_and_factor_of_two():
+    one = ripple_tone(*voltage_ripple(150e-6, drift=1e-3, noise=50e-6), F_RIPPLE, 40e-9)
+    two = ripple_tone(*voltage_ripple(300e-6, drift=1e-3, noise=50e-6), F_RIPPLE, 40e-9)
+    negative = ripple_tone(*voltage_ripple(-150e-6, drift=1e-3, noise=50e-6), F_RIPPLE, 40e-9)
+    assert one.amplitude == pytest.approx(150e-6, rel=0.05)
+    assert two.amplitude / one.amplitude == pytest.approx(2.0, rel=0.05)
+    assert one.in_phase > 0 > negative.in_phase
+    assert one.mean == pytest.approx(0.3 + 1e-3 * 80 / 125, abs=20e-6)
+
+
+def test_ripple_tone_rejects_truncated_and_garbled_records():
+    t, v = voltage_ripple(150e-6)
+    with pytest.raises(ValueError, match="whole ripple"):
+        ripple_tone(t, v, F_RIPPLE, 60e-9, periods=4)
+    with pytest.raises(ValueError, match="NaN"):
+        ripple_tone(t, np.where(t > 50e-9, np.nan, v), F_RIPPLE, 40e-9)
+    with pytest.raises(ValueError, match="positive integer"):
+        ripple_tone(t, v, F_RIPPLE, 40e-9, periods=0)
+
+
+def test_settled_sees_a_node_still_moving():
+    t = uneven_time(160e-9, 50e-12)
+    v = 0.4 - 0.1 * np.exp(-t / 20e-9)
+    moving, change = settled(t, v, 40e-9)
+    still, small = settled(t, v, 150e-9)
+    assert not moving and change > 1e-3
+    assert still and abs(small) < 1e-3
+
+
+def test_settled_sign_follows_the_direction_of_travel():
+    t = uneven_time(100e-9, 50e-12)
+    _, rising = settled(t, 0.3 + 1e-4 * t / 1e-9, 60e-9)
+    _, falling = settled(t, 0.3 - 1e-4 * t / 1e-9, 60e-9)
+    assert rising == pytest.approx(1e-3, rel=0.01) and falling == pytest.approx(-1e-3, rel=0.01)
+
+
+def test_settled_rejects_a_record_without_two_windows():
+    t = uneven_time(15e-9, 50e-12)
+    with pytest.raises(ValueError, match="two"):
+        settled(t, np.full_like(t, 0.3), 15e-9)

@@ -4,7 +4,7 @@
 .param beh_nint=13
 
 * BIAS
-.subckt bias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss
+.subckt bias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss
 vin iref vss 0.3
 icp vdd ib_cp 10u
 ildo vdd ib_ldo 10u
@@ -13,6 +13,7 @@ vref vref_ldo vss 0.25
 vlo vc_lo vss 0.20
 vmid vc_mid vss 0.30
 vhi vc_hi vss 0.40
+vmidf vc_mid_vco vss 0.30
 rdone rc_done vss 1meg
 .ends bias
 
