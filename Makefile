@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots clean
+.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots supply-paths clean
 
 all: netlists rtl
 
@@ -46,6 +46,10 @@ swaps: all
 
 plots: all
 	$(PYTHON) -m pumice.plots
+
+# Ripple on each block's vdd pin alone, at every corner; a diagnostic outside CI
+supply-paths: all
+	$(PYTHON) -m pumice.supply_paths tt ss ff
 
 clean:
 	rm -rf build

@@ -7,7 +7,6 @@ pumice-tile supply ripple, bias, regulator, oscillator and output buffer
 .param ripple=20m
 .param fripple=50meg
 .param tripple=140n
-.param tfine=140n
 .param ripple_bias=1
 .param ripple_ldo=1
 .param ripple_vco=1
@@ -22,12 +21,6 @@ vdd_ldo vdd_ldo 0 sin({vdd} {ripple*ripple_ldo} {fripple} {tripple})
 vdd_vco vdd_vco 0 sin({vdd} {ripple*ripple_vco} {fripple} {tripple})
 vdd_out vdd_out 0 sin({vdd} {ripple*ripple_out} {fripple} {tripple})
 iref vdd_bias iref {10u/rspread}
-
-* STEP LIMIT
-* Every corner of this pulse is a breakpoint, so from tfine on the step is at most 1 ps while the run's
-* own limit before it, during the reference's start-up, is 4 ps.
-vfine fine 0 pulse(0 1m {tfine} 1p 1p 0 2p)
-rfine fine 0 1k
 
 * REFERENCE CLOCK, CONTROLS AND CONTROL VOLTAGE
 vref refsrc 0 pulse(0 {vdd} 0.5n 20p 20p {2n-20p} 4n)
@@ -73,7 +66,7 @@ cw12 ib_cp 0 {1f*wireload}
 .save v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 
 .control
-tran 4p 240n 115n
+tran 1p 240n 115n
 wrdata supply.txt v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 echo pumice run finished
 .endc

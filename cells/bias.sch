@@ -77,49 +77,65 @@ C {lab_pin.sym} 760 400 0 1 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 800 430 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {pulls pb high when en is low} 805 440 0 0 0.15 0.15 {}
+C {res.sym} 1040 400 0 0 {name=RG value="\{200k*rspread\}" m=1}
+C {lab_pin.sym} 1040 370 0 0 {name=l177 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1040 430 0 0 {name=l178 sig_type=std_logic lab=pbf}
+T {carries no DC current, so copies still match} 1065 440 0 0 0.15 0.15 {}
+C {capa.sym} 1300 400 0 0 {name=CG value="\{1p*cspread\}" m=1}
+C {lab_pin.sym} 1300 370 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 430 0 0 {name=l180 sig_type=std_logic lab=pbf}
+T {holds the copies' gate-source voltage over the ripple: pole 0.8 MHz} 1325 440 0 0 0.15 0.15 {}
+C {res.sym} 1560 400 0 0 {name=RG2 value="\{200k*rspread\}" m=1}
+C {lab_pin.sym} 1560 370 0 0 {name=l183 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1560 430 0 0 {name=l184 sig_type=std_logic lab=vcpf}
+T {same filter for the cascode gates} 1585 440 0 0 0.15 0.15 {}
+C {capa.sym} 1820 400 0 0 {name=CG2 value="\{1p*cspread\}" m=1}
+C {lab_pin.sym} 1820 370 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 430 0 0 {name=l186 sig_type=std_logic lab=vcpf}
+T {keeps the sources' drains still against vdd} 1845 440 0 0 0.15 0.15 {}
 T {OUTPUT CURRENTS} 0 520 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 600 0 0 {name=NPO1 model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=dcp}
-C {lab_pin.sym} -20 600 0 1 {name=l38 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -20 600 0 1 {name=l38 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {copies NPR 1:1} 25 640 0 0 0.15 0.15 {}
+T {copies NPR 1:1 through the gate filter} 25 640 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 600 0 0 {name=NPO1C model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 280 570 0 0 {name=l41 sig_type=std_logic lab=ib_cp}
-C {lab_pin.sym} 240 600 0 1 {name=l42 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 240 600 0 1 {name=l42 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 280 630 0 0 {name=l43 sig_type=std_logic lab=dcp}
 C {lab_pin.sym} 280 600 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {cascode, as NPRC} 285 640 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 520 600 0 0 {name=NPO2 model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 540 570 0 0 {name=l45 sig_type=std_logic lab=dldo}
-C {lab_pin.sym} 500 600 0 1 {name=l46 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 500 600 0 1 {name=l46 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 540 630 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 600 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sym/pfet.sym} 780 600 0 0 {name=NPO2C model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 800 570 0 0 {name=l49 sig_type=std_logic lab=ib_ldo}
-C {lab_pin.sym} 760 600 0 1 {name=l50 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 760 600 0 1 {name=l50 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 800 630 0 0 {name=l51 sig_type=std_logic lab=dldo}
 C {lab_pin.sym} 800 600 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sym/pfet.sym} 1040 600 0 0 {name=NPO3 model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 1060 570 0 0 {name=l53 sig_type=std_logic lab=dvco}
-C {lab_pin.sym} 1020 600 0 1 {name=l54 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1020 600 0 1 {name=l54 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 1060 630 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sym/pfet.sym} 1300 600 0 0 {name=NPO3C model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 1320 570 0 0 {name=l57 sig_type=std_logic lab=ib_vco}
-C {lab_pin.sym} 1280 600 0 1 {name=l58 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1280 600 0 1 {name=l58 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 1320 630 0 0 {name=l59 sig_type=std_logic lab=dvco}
 C {lab_pin.sym} 1320 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {TAP STRING} 0 720 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 800 0 0 {name=NPS model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 20 770 0 0 {name=l61 sig_type=std_logic lab=dtap}
-C {lab_pin.sym} -20 800 0 1 {name=l62 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -20 800 0 1 {name=l62 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 20 830 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 800 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {10 uA into 40k} 25 840 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 800 0 0 {name=NPSC model=pmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 280 770 0 0 {name=l65 sig_type=std_logic lab=vc_hi}
-C {lab_pin.sym} 240 800 0 1 {name=l66 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 240 800 0 1 {name=l66 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 280 830 0 0 {name=l67 sig_type=std_logic lab=dtap}
 C {lab_pin.sym} 280 800 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {cascode: 0.12 V across it at the ss trough} 285 840 0 0 0.15 0.15 {}
@@ -155,13 +171,13 @@ T {band search's vc_mid stays unfiltered} 805 1040 0 0 0.15 0.15 {}
 T {RC TIMER} 0 1120 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 1200 0 0 {name=NPT model=pmos_lvt l=42n nfin=3}
 C {lab_pin.sym} 20 1170 0 0 {name=l85 sig_type=std_logic lab=dtim}
-C {lab_pin.sym} -20 1200 0 1 {name=l86 sig_type=std_logic lab=pb}
+C {lab_pin.sym} -20 1200 0 1 {name=l86 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 20 1230 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {nfin 1: 2.5 uA charge current} 25 1240 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 260 1200 0 0 {name=NPTC model=pmos_lvt l=42n nfin=3}
 C {lab_pin.sym} 280 1170 0 0 {name=l89 sig_type=std_logic lab=vcap}
-C {lab_pin.sym} 240 1200 0 1 {name=l90 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 240 1200 0 1 {name=l90 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 280 1230 0 0 {name=l91 sig_type=std_logic lab=dtim}
 C {lab_pin.sym} 280 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {cascode at NPT's density} 285 1240 0 0 0.15 0.15 {}
@@ -177,13 +193,13 @@ C {lab_pin.sym} 800 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {holds CT discharged} 805 1240 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1040 1200 0 0 {name=NPCT model=pmos_lvt l=42n nfin=3}
 C {lab_pin.sym} 1060 1170 0 0 {name=l99 sig_type=std_logic lab=dcmp}
-C {lab_pin.sym} 1020 1200 0 1 {name=l100 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1020 1200 0 1 {name=l100 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 1060 1230 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1200 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {comparator tail 2.5 uA} 1065 1240 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1300 1200 0 0 {name=NPCTC model=pmos_lvt l=42n nfin=3}
 C {lab_pin.sym} 1320 1170 0 0 {name=l103 sig_type=std_logic lab=tc}
-C {lab_pin.sym} 1280 1200 0 1 {name=l104 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1280 1200 0 1 {name=l104 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 1320 1230 0 0 {name=l105 sig_type=std_logic lab=dcmp}
 C {lab_pin.sym} 1320 1200 0 0 {name=l106 sig_type=std_logic lab=vdd}
 T {cascode at NPCT's density} 1325 1240 0 0 0.15 0.15 {}
@@ -286,3 +302,9 @@ C {lab_pin.sym} 260 2030 0 0 {name=l174 lab=vss}
 C {capa.sym} 520 2000 0 0 {name=CW19 value="\{0.15f*wireload\}" m=1}
 C {lab_pin.sym} 520 1970 0 0 {name=l175 lab=vref_tap}
 C {lab_pin.sym} 520 2030 0 0 {name=l176 lab=vss}
+C {capa.sym} 780 2000 0 0 {name=CW20 value="\{0.15f*wireload\}" m=1}
+C {lab_pin.sym} 780 1970 0 0 {name=l181 lab=pbf}
+C {lab_pin.sym} 780 2030 0 0 {name=l182 lab=vss}
+C {capa.sym} 1040 2000 0 0 {name=CW21 value="\{0.15f*wireload\}" m=1}
+C {lab_pin.sym} 1040 1970 0 0 {name=l187 lab=vcpf}
+C {lab_pin.sym} 1040 2030 0 0 {name=l188 lab=vss}

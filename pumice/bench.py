@@ -467,12 +467,12 @@ def supply_deck(band, vtune, ripple=True, pins=SUPPLY_PINS):
     stop = fit_start + 1e9 * RIPPLE_FIT_PERIODS / RIPPLE_HZ
     save = RIPPLE_START_NS - 1e9 * (2 * SETTLE_WINDOW_S) - 5
     text = with_params(deck("supply.sp"), band=band, vtune=f"{vtune:.4f}", ripple="20m" if ripple else "0",
-                       fripple=f"{RIPPLE_HZ:g}", tripple=f"{RIPPLE_START_NS}n", tfine=f"{RIPPLE_START_NS}n",
+                       fripple=f"{RIPPLE_HZ:g}", tripple=f"{RIPPLE_START_NS}n",
                        **{f"ripple_{pin}": int(pin in pins) for pin in SUPPLY_PINS})
     pattern = re.compile(r"^tran\s+\S+\s+\S+\s+\S+$", re.MULTILINE)
     if len(pattern.findall(text)) != 1:
         raise SimulationError("supply deck needs exactly one line tran STEP STOP START")
-    return pattern.sub(f"tran 4p {stop:g}n {save:g}n", text)
+    return pattern.sub(f"tran 1p {stop:g}n {save:g}n", text)
 
 
 def top_band_vtune(runner, band=7):

@@ -1,0 +1,59 @@
+import sys
+import time
+
+from pumice.bench import CONTROL_LIMIT, SUPPLY_PINS, figure, supply_fit, supply_runs
+from pumice.spice import ROOT, Corner, Runner, SimulationError
+
+PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS}
+PATH_TARGET_PCT = 0.1
+TOP_BAND = 7
+BLOCKS = ("bias", "ldo", "vco", "outbuf")
+
+
+def corner_paths(name):
+    """Fitted FM tone of the top band at 4.0 GHz with ripple on each block's vdd pin alone, then on all."""
+    folder = ROOT / "build" / "supply_paths" / name
+    corner = Corner.from_limits(name, folder)
+    corner.netlist.write_text("".join((ROOT / "build" / "netlist" / f"{block}.spice").read_text()
+                                      for block in BLOCKS))
+    runner = Runner(corner, jobs=2)
+    cases = [(f"path_{path}", TOP_BAND, None, True, pins) for path, pins in PATHS.items()]
+    cases.append(("control", TOP_BAND, None, False, SUPPLY_PINS))
+    missed = []
+    try:
+        results, _ = supply_runs(runner, cases)
+        for (case, band, vtune, _, _), result in results:
+            fm, vreg = supply_fit(result, corner.vdd)
+            print(f"{name} {case}: band {band}, vtune {vtune:.3f} V, {fm.mean / 1e9:.4f} GHz, "
+                  f"vreg tone {1e3 * vreg.amplitude:.3f} mV")
+            figure(f"{name}_{case}_fdev_pct", 100 * fm.peak)
+            if case == "control" and fm.peak >= CONTROL_LIMIT:
+                raise SimulationError(f"{name}: the control run reads {100 * fm.peak:.4f}%, so the fit cannot "
+                                      "resolve a path's tone")
+            if case.startswith("path_") and case != "path_all" and 100 * fm.peak > PATH_TARGET_PCT:
+                missed.append(case)
+    finally:
+        figure(f"{name}_paths_cpu_s", runner.cpu_s)
+    return missed
+
+
+def main(argv):
+    corners = argv[1:] or ["tt"]
+    started = time.time()
+    missed = []
+    try:
+        for name in corners:
+            missed += [f"{name} {case}" for case in corner_paths(name)]
+    except SimulationError as error:
+        print(f"supply paths failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"supply paths wall time {time.time() - started:.0f} s")
+    if missed:
+        print(f"above the {PATH_TARGET_PCT}% target a path: {', '.join(missed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
