@@ -1,24 +1,25 @@
+import argparse
 import sys
 import time
 
 from pumice.bench import CONTROL_LIMIT, SUPPLY_PINS, figure, supply_fit, supply_runs
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
-PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS}
+PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS, "control": ()}
 PATH_TARGET_PCT = 0.1
 TOP_BAND = 7
 BLOCKS = ("bias", "ldo", "vco", "outbuf")
 
 
-def corner_paths(name):
-    """Fitted FM tone of the top band at 4.0 GHz with ripple on each block's vdd pin alone, then on all."""
+def corner_paths(name, paths=tuple(PATHS)):
+    """Fitted FM tone of the top band at 4.0 GHz with ripple on each block's vdd pin alone, on all, and none."""
     folder = ROOT / "build" / "supply_paths" / name
     corner = Corner.from_limits(name, folder)
     corner.netlist.write_text("".join((ROOT / "build" / "netlist" / f"{block}.spice").read_text()
                                       for block in BLOCKS))
     runner = Runner(corner, jobs=2)
-    cases = [(f"path_{path}", TOP_BAND, None, True, pins) for path, pins in PATHS.items()]
-    cases.append(("control", TOP_BAND, None, False, SUPPLY_PINS))
+    cases = [(f"path_{path}" if pins else path, TOP_BAND, None, bool(pins), pins or SUPPLY_PINS)
+             for path, pins in PATHS.items() if path in paths]
     missed = []
     try:
         results, _ = supply_runs(runner, cases)
@@ -38,12 +39,19 @@ def corner_paths(name):
 
 
 def main(argv):
-    corners = argv[1:] or ["tt"]
+    parser = argparse.ArgumentParser(prog="python3 -m pumice.supply_paths")
+    parser.add_argument("corners", nargs="*", default=["tt"])
+    parser.add_argument("--paths", default=",".join(PATHS), help="any of " + ", ".join(PATHS))
+    arguments = parser.parse_args(argv[1:])
+    paths = arguments.paths.split(",")
+    unknown = [path for path in paths if path not in PATHS]
+    if unknown:
+        parser.error(f"no path {', '.join(unknown)}")
     started = time.time()
     missed = []
     try:
-        for name in corners:
-            missed += [f"{name} {case}" for case in corner_paths(name)]
+        for name in arguments.corners:
+            missed += [f"{name} {case}" for case in corner_paths(name, paths)]
     except SimulationError as error:
         print(f"supply paths failed: {error}", file=sys.stderr)
         return 1
