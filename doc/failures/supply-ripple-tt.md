@@ -9,6 +9,14 @@ The supply bench now fits the ring's FM tone at 50 MHz and its second and third 
 | band 0, vtune 0.30 V, ripple | 1.853 | 0.784 | 0.769 | 0.186 |
 | band 0, control | | 0.0002 | | |
 
-The limit is 0.5%. The reference nodes moved at most 0.024 mV between the two 10 ns windows before the ripple. The frequency rises with vdd in both bands, and by nearly the same fraction, so the deviation is set in the current that both bands share rather than in the ring's own rail. The regulator passes 0.18 mV of the 20 mV (41 dB) and the filtered bias taps carry under 6 µV, so the remaining path is the oscillator's own vdd pin (its V-to-I and reference sources), whose repair is separate from this one.
+The limit is 0.5%. The reference nodes moved at most 0.024 mV between the two 10 ns windows before the ripple. The frequency rises with vdd in both bands, and by nearly the same fraction, so the deviation is set in the current that both bands share rather than in the ring's own rail.
 
-Before the bias repair the same split run in the design review gave 1.24% at band 7 with the bias path alone at 1.04%.
+`python3 -m pumice.supply_paths --paths bias,ldo tt` at commit 171e06c (schematic, band 7 at vtune 0.230 V, 4.000 GHz) puts the ripple on one block's vdd pin at a time:
+
+| Ripple on | Peak deviation (%) | Target (%) |
+|---|---|---|
+| bias alone | 0.0005 | 0.1 |
+| regulator alone (vreg tone 0.189 mV) | 0.018 | 0.1 |
+| all pins (the signoff run above) | 0.786 | |
+
+The design review's split run before the bias repair gave 1.04% for the bias alone, 0.06% for the regulator alone and 1.24% for all pins. What remains is the oscillator's own vdd pin (its V-to-I and reference sources), whose repair is separate from this one.
