@@ -1,4 +1,4 @@
-# supply: 0.79% of frequency deviation at tt after the bias repair
+# supply: 0.79% of frequency deviation at tt after the bias repair, 0.70% at ss and 1.61% at ff
 
 The supply bench now fits the ring's FM tone at 50 MHz and its second and third harmonics over four whole ripple periods at a 1 ps step, after the oscillator's reference has settled, beside a control run without ripple. `signoff sim signoff/pumice-tile.toml supply --corner tt` on the schematic at commit 87d6432 read:
 
@@ -20,3 +20,5 @@ The limit is 0.5%. The reference nodes moved at most 0.024 mV between the two 10
 | all pins (the signoff run above) | 0.786 | |
 
 The design review's split run before the bias repair gave 1.04% for the bias alone, 0.06% for the regulator alone and 1.24% for all pins. What remains is the oscillator's own vdd pin (its V-to-I and reference sources), whose repair is separate from this one.
+
+At ss and ff only one design run each was made, with the supply deck and fit of the bench at commit b5dfbe5 (schematic, band 7, ripple on every pin, no control run and no oscillator run to set vtune). At ss band 7 reaches only 3.773 GHz at vtune 0.45 V and read 0.697%. At ff vtune 0.15 V gave 3.446 GHz, not 4.0 GHz, and read 1.614%. Both rise with vdd, as at tt. The sign-off bench itself has not been run at ss or ff.
