@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had only the requirements and the plan.
 Each case below was shown with numbers, and the plan was changed before design. A second review of the
-plan added cases D1 to D3. The last column says whether the test or run that covers a case exists in the
-project yet; every case without one is on ``signoff/pending``.
+plan added cases D1 to D3, and the review of the first closed loop added E1 to E8. The last column says
+whether the test or run that covers a case exists in the project yet; every case without one, and every
+case whose run still misses, is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +117,82 @@ project yet; every case without one is on ``signoff/pending``.
        across both boundaries (benches/mmd_counts.sp with benches/mmd_counts.py), rows
        ``mmd_count_errors`` and ``mmd_count_coverage`` of the project's configuration at every corner
      - yes
+   * - E1
+     - The ring had a stable state with ph[k] = phb[k], because the crossover makes each side an even loop
+       of eight inverters. At ss the table deck's operating point left the tail off, and as the tail came up
+       the ring settled at ph0 = phb0 = 0.464 V; a 10 µA × 20 ps kick decayed within 0.5 ns, so the table
+       timed rounding noise
+     - blocks range at ss and every loop at ss
+     - A start-up hold on a switched-capacitor counter clocked by ref_clk keeps ph1 and phb0 at vreg and
+       the tail turned down until the second or third reference edge (6.6 to 6.8 ns), then releases the
+       ring from a differential state; matched dummies keep both sides' loads equal
+     - model bench start-up runs in bands 0 and 7 from a bias ramp and from the forced common-mode state at
+       every corner, at least 300 mV peak to peak at 16 to 20 ns, else "latched" (``osc_start_swing_mv``);
+       every table run refuses a band with less swing
+     - yes
+   * - E2
+     - Ripple reached the ring through the bias taps (vc_mid 3.4 mV, vref_ldo 2.8 mV for 20 mV on vdd)
+       and the oscillator's uncascoded vdd-side sources (0.74%), not through the regulator (0.06%)
+     - blocks supply ripple
+     - Every vdd-side source in the bias block is cascoded, the copies' mirror gates are filtered, and the
+       copies of vref_ldo and vc_mid that feed the regulator and the oscillator (vc_mid_vco) are RC-filtered
+       (200 kΩ, 8 pF); band search's taps stay unfiltered. The oscillator's own vdd-side sources are not
+       cascoded yet
+     - bias ripple run in the supply bench (``bias_vref_ldo_ripple_mv``, ``bias_vc_mid_vco_ripple_mv``, at
+       most 0.2 mV); ``make supply-paths`` (split-pin run, outside CI)
+     - bias and regulator yes, oscillator path still misses
+   * - E3
+     - ``supply.fdev_pct`` was the peak of per-period estimates during the reference's start-up at a 4 ps
+       step, 1.07% with no ripple at all
+     - wrong figure for supply ripple
+     - The figure is the peak of the periodic deviation fitted at 50 MHz and its harmonics with offset and
+       slope over four whole ripple periods at a 1 ps step, after a settling check of the reference, with a
+       control run without ripple that must read under 0.05%
+     - tests/test_measure.py on synthetic FM records; supply bench's ``control_pct``
+     - yes
+   * - E4
+     - The V-to-I's local gain varied by ±12.5% once settled, because the 1:10 tail mirror ran with its
+       drain near triode against its diode's 0.31 V
+     - risks bandwidth
+     - A follower and amplifier hold the diode's drain at the ring's tail drain, mirror devices at 84 nm.
+       The current gain now holds within ±2.7%, but the ring's df/dvtune still spreads 8.7 to 11.8% and the
+       tail drain reaches only 0.114 V
+     - model bench ``osc_current_gain_spread_pct``, ``osc_gain_spread_pct``, ``osc_tail_drain_min_v``
+     - yes, figure still misses
+   * - E5
+     - The oscillator's switched-capacitor reference had no DC definition and settled in 90 to 120 ns, so
+       figures were taken while it moved and the loop's operating point failed at ff
+     - wrong figures, no operating point at ff
+     - A switched DC path on the reference node during the start-up hold, capacitors not clocked until
+       release, a faster servo (16-fin pair, 4 pF). Loop decks preset the reference by .ic on the nodes
+       that do not over-constrain it; power is averaged in lock over the last eight reference cycles
+     - every oscillator deck checks the reference moved less than 1 mV between two 10 ns windows before
+       a figure (``osc_ref_settle_ns``); integer bench ``power_mw``; the loop's check run at ff
+     - yes; the check run still finds no operating point at ff
+   * - E6
+     - The leaf cells were drawn by Python scripts, so the xschem files were outputs and the reasons for
+       the sizes lived in the scripts
+     - unmaintainable sources
+     - The scripts are removed; ``cells/*.sch`` are the sources, edited by hand or in xschem, each device with
+       its reason beside it
+     - the Makefile builds every netlist from ``cells/*.sch`` and stops on a missing one
+     - yes
+   * - E7
+     - CI took 63 to 70 minutes with ss and ff failing early, the loop bench ran its runs one after the
+       other, and benches that failed printed no CPU time
+     - blocks CI
+     - Independent runs of each bench side by side, step limits from the ring's period where the ring is
+       behavioural (transistor rings keep 2 ps, since longer steps collapsed), every command bench prints
+       its CPU and wall time in a ``finally`` clause
+     - each bench's CPU and wall time in the CI log
+     - yes
+   * - E8
+     - The tt check run saw only UP pulses, so DN had never run on transistors in the loop
+     - untested half of the pump
+     - The check run's lead-in aligns the reference to the divider, and UP and DN pulses are judged
+       separately (at least two of each, three quarters the right way)
+     - tests/test_closed_loop.py; loop bench ``up_pulses``, ``dn_pulses``
+     - yes; both signs come from the start-up transient, not from lock
 
 Changes found during the first design
 -------------------------------------
