@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots clean
+.PHONY: all setup netlists rtl test check signoff lock-typical swaps plots tables clean
 
 all: netlists rtl
 
@@ -46,6 +46,10 @@ swaps: all
 
 plots: all
 	$(PYTHON) -m pumice.plots
+
+# oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
+tables: netlists
+	$(PYTHON) -m model.tables $(TABLE_CORNERS)
 
 clean:
 	rm -rf build

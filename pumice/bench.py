@@ -345,18 +345,11 @@ def bench_model(corner):
     figure("osc_span_min", span_min)
     figure("osc_span_max", span_max)
 
-    nominal = cp_table(runner)
-    vctrl, i_up, i_dn = pump_currents(nominal[8])
-    figure("icp_code8_ua", 1e6 * np.interp(0.30, vctrl, i_up))
-    seeded = cp_table(runner, trims=[8], seeds=MISMATCH_SEEDS)
-    figure("cp_mismatch_worst_pct", mismatch_figures(seeded))
-
-    pfd = runner.run("pfd", deck("pfd_delay.sp"))
-    for key, value in pfd.values.items():
-        figure(f"pfd_{key}", value)
-    pulse = runner.run("cp_pulse", deck("cp_pulse.sp"))
-    for key, value in pulse.values.items():
-        figure(f"cp_{key}", value)
+    # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES
+    # Pump tables are run only at the trim codes the model's calibrations choose, and the mismatch seeds
+    # only at the spur channel's code, since the pump runs are most of the bench's CPU after the oscillator.
+    from model import bench as model_bench
+    model_bench.run(runner, corner, vtunes, table)
     figure("model_cpu_s", runner.cpu_s)
 
 

@@ -48,16 +48,45 @@ def lock_transient(runs, corner="tt", vdd=0.7):
     figure.savefig(IMAGES / f"lock_{corner}.png")
 
 
+def model_settling(runs, corner):
+    import matplotlib.pyplot as plt
+
+    path = runs / "model" / corner / "model_settling.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: the model bench has not run at {corner}")
+    label = path.read_text().splitlines()[0].lstrip("# ").split(", ", 1)[1]
+    data = np.loadtxt(path, delimiter=",", skiprows=2, ndmin=2)
+    t, vtune, error = data[:, 0], data[:, 1], data[:, 2]
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
+    upper.plot(t, vtune * 1e3, lw=0.8)
+    upper.set_ylabel("vtune (mV)")
+    lower.plot(t, error, lw=0.8)
+    lower.axhspan(-20, 20, color="0.9", zorder=0)
+    lower.set_yscale("symlog", linthresh=20)
+    lower.set_ylabel("64-cycle average (ppm)")
+    lower.set_xlabel("time after the step (ns)")
+    upper.set_title(f"Phase-domain model on the block tables, {label}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"settle_model_{corner}.png")
+    plt.close(figure)
+
+
 def main(argv):
     """Redraw the plots from a sign-off run's folder (default: this tree's last signoff run);
-    further arguments pick the plots, tuning or lock."""
+    further arguments pick the plots, tuning, lock or model."""
     runs = Path(argv[1]) if len(argv) > 1 else RUNS
-    which = argv[2:] or ["tuning", "lock"]
+    which = argv[2:] or ["tuning", "lock", "model"]
     IMAGES.mkdir(parents=True, exist_ok=True)
     if "tuning" in which:
         tuning_curves(runs)
     if "lock" in which:
         lock_transient(runs)
+    if "model" in which:
+        for corner in ("tt", "ss", "ff"):
+            if (runs / "model" / corner / "model_settling.csv").exists():
+                model_settling(runs, corner)
+            else:
+                print(f"no model settling run at {corner} in {runs}")
     return 0
 
 

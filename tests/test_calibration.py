@@ -77,3 +77,40 @@ def test_calibrate_and_retune():
 def test_unreachable_target_is_an_error():
     measure = table_measure(centres=[c * 0.5 for c in CENTRES_GHZ])
     assert cal.calibrate(measure, cal.word(16.0), 65).error
+
+
+# ON THE MODEL'S TABLES
+
+def test_timer_count_is_whole_cycles():
+    from model.startup import timer_count
+    assert timer_count(65.48) == 65
+    assert timer_count(93.4) == 93
+    assert cal.rc_trim(timer_count(42.2)) == 6
+    with pytest.raises(ValueError):
+        timer_count(float("nan"))
+
+
+def test_counts_from_a_table_follow_the_first_edge_phase():
+    from model.startup import COUNT_PHASES, table_counts
+    from tests.model_cases import oscillator
+
+    taps = {"lo": 0.2, "mid": 0.3, "hi": 0.4}
+    table = oscillator()
+    typical = table_counts(table, taps, COUNT_PHASES["typical"])
+    low = table_counts(table, taps, COUNT_PHASES["slope_low"])
+    high = table_counts(table, taps, COUNT_PHASES["slope_high"])
+    assert typical(4, "mid") == cal.ideal_count(table.band(4).frequency(0.3), 0.5)
+    span = typical(4, "hi") - typical(4, "lo")
+    assert low(4, "hi") - low(4, "lo") <= span <= high(4, "hi") - high(4, "lo")
+    assert (high(4, "hi") - high(4, "lo")) - (low(4, "hi") - low(4, "lo")) == 2
+
+
+def test_start_up_on_a_table_keeps_the_target_inside_the_band():
+    from model.startup import start_up
+    from tests.model_cases import blocks
+
+    for ratio in (8.0, 11.75, 16.0):
+        result = start_up(blocks(), ratio)
+        band = blocks().oscillator.band(result.band)
+        assert 0.15 <= band.vtune_for(ratio * 250e6) <= 0.45
+        assert result.ctrim == 2 and not result.error

@@ -1,0 +1,136 @@
+import numpy as np
+
+from model import blocks as block_benches
+from model import figures
+from model.loop import TREF
+from model.measure import average_frequency
+from model.startup import COUNT_PHASES, retune, start_up
+from pumice.mash import frac_code
+
+MISMATCH_SEEDS = range(1, 9)
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def codes_in_use(blocks):
+    """Every trim code that start-up or a retune picks for the model's channels, and code 8."""
+    codes = {8}
+    ratios = set(figures.RATIOS) | {hz / figures.FREF for pair in figures.SETTLING_STEPS for hz in pair}
+    for ratio in sorted(ratios):
+        for phases in COUNT_PHASES.values():
+            calibration = start_up(blocks, ratio, phases)
+            codes.add(calibration.trim)
+            for end in figures.band_ends(blocks, calibration):
+                codes.add(retune(calibration, end).trim)
+            for other in ratios:
+                moved = retune(calibration, other)
+                if moved is not None and abs(other / ratio - 1) < 0.15:
+                    codes.add(moved.trim)
+    return sorted(codes)
+
+
+def write_settling(path, loop, step_time, target_hz, label):
+    record = loop.record
+    when, frequency = average_frequency(record.cycle_start, record.ring_phase)
+    ppm = np.full(len(record.cycle_start), np.nan)
+    ppm[len(record.cycle_start) - len(frequency):] = 1e6 * (frequency / target_hz - 1)
+    vtune = np.mean(np.array(record.vtune), axis=1)
+    times = np.array(record.cycle_start) - step_time
+    rows = np.column_stack([1e9 * times, vtune, ppm])
+    with open(path, "w") as handle:
+        handle.write(f"# model settling run (model/bench.py), {label}\n")
+        handle.write("time_ns,vtune_v,average_error_ppm\n")
+        np.savetxt(handle, rows, delimiter=",", fmt="%.6g")
+
+
+def run(runner, corner, vtunes, table_ghz):
+    """The phase-domain model on this corner's block tables; prints the model bench's figures."""
+    # BLOCK TABLES THE MODEL TAKES
+    blocks = block_benches.measure(runner, corner, vtunes, table_ghz)
+    for bench_name, prefix in (("pfd", "pfd"), ("cp", "cp")):
+        for key, value in blocks.values[bench_name].items():
+            show(f"{prefix}_{key}", value)
+    show("rc_timer_cycles", blocks.rc_cycles)
+    for name, volts in blocks.taps.items():
+        show(f"tap_{name}_mv", 1e3 * volts)
+    codes = codes_in_use(blocks)
+    print("pump tables at trim codes " + " ".join(str(code) for code in codes))
+    block_benches.measure_pumps(runner, blocks, codes)
+    show("icp_code8_ua", 1e6 * blocks.pump(8).currents(0.30)[0])
+
+    # BANDWIDTH AND PHASE MARGIN
+    points, failures = figures.dynamics(blocks)
+    for point in points:
+        if point.case == "typical":
+            print(f"ratio {point.ratio:6.3f}: band {point.band}, trim {point.trim}, ctrim {point.ctrim}, "
+                  f"vtune {point.vtune:.3f} V, bandwidth {point.bandwidth_hz / 1e6:.2f} MHz, "
+                  f"phase margin {point.phase_margin_deg:.1f} deg")
+    for ratio, case, reason in failures:
+        print(f"ratio {ratio:g} ({case}): no lock, {reason}")
+    outside = [p for p in points if not figures.CONTROL_RANGE[0] - 1e-6 <= p.vtune <= figures.CONTROL_RANGE[1] + 1e-6]
+    for point in outside:
+        print(f"ratio {point.ratio:.3f} ({point.case}) locks at vtune {point.vtune:.3f} V, outside the control range")
+    bandwidths = [p.bandwidth_hz for p in points]
+    low = min(points, key=lambda p: p.bandwidth_hz)
+    high = max(points, key=lambda p: p.bandwidth_hz)
+    margin = min(points, key=lambda p: p.phase_margin_deg)
+    print(f"least bandwidth at ratio {low.ratio:.3f} ({low.case}), greatest at {high.ratio:.3f} ({high.case}), "
+          f"least margin at {margin.ratio:.3f} ({margin.case})")
+    show("bw_min_mhz", 0.0 if failures else min(bandwidths) / 1e6)
+    show("bw_max_mhz", max(bandwidths) / 1e6)
+    show("pm_min_deg", 0.0 if failures else margin.phase_margin_deg)
+    show("cal_failures", len(failures))
+
+    # SETTLING, NOISELESS AND WITH THE MASH
+    worst, worst_loop = None, None
+    for start_hz, target_hz in figures.SETTLING_STEPS:
+        try:
+            seconds, loop = figures.settling_step(blocks, start_hz, target_hz)
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: settled in {seconds * 1e6:.3f} us")
+        except ValueError as error:
+            seconds, loop = float("inf"), None
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: {error}")
+        if worst is None or seconds > worst[0]:
+            worst, worst_loop = (seconds, start_hz, target_hz), loop
+    if worst_loop is not None:
+        target = figures.exact_ratio(worst[2] / figures.FREF) * figures.FREF
+        write_settling(corner.folder / "model_settling.csv", worst_loop, figures.PRE_STEP_CYCLES * TREF, target,
+                       f"corner {corner.name}, step {worst[1] / 1e9:g} to {worst[2] / 1e9:g} GHz, exact division")
+    if np.isfinite(worst[0]):
+        show("settle_us", worst[0] * 1e6)
+    else:
+        print("settle_us: a step did not settle, so no settling time is given")
+
+    settled = []
+    for start_hz, target_hz in figures.SETTLING_STEPS:
+        try:
+            seconds, _ = figures.settling_step(blocks, start_hz, target_hz, with_mash=True)
+            settled.append(seconds)
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz with the MASH: {seconds * 1e6:.3f} us")
+        except ValueError as error:
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz with the MASH: {error}")
+    show("settle_mash_steps_settled", len(settled))
+    if settled:
+        show("settle_mash_us", max(settled) * 1e6)
+    peak, rms = figures.mash_wander(blocks)
+    print(f"MASH wander of the 64-cycle average at N = {figures.WANDER_CHANNEL}: peak {peak:.1f} ppm, rms {rms:.1f} ppm")
+    show("mash_wander_ppm", peak)
+    show("mash_wander_rms_ppm", rms)
+
+    # REFERENCE SPUR, WORST MISMATCH SEED AT THE WORST INTEGER CHANNEL
+    ratio, levels = figures.worst_spur_ratio(blocks)
+    for n, level in levels.items():
+        print(f"spur, nominal pump, N = {n}: {level:.1f} dBc")
+    code = figures.channel(blocks, float(ratio)).trim
+    print(f"mismatch seeds at N = {ratio}, trim code {code}")
+    seeded = block_benches.measure_seeds(runner, blocks, code, MISMATCH_SEEDS)
+    from pumice.bench import mismatch_figures
+    show("cp_mismatch_worst_pct", mismatch_figures(seeded))
+    spurs = {seed: figures.spur(blocks, float(ratio), seed)[0] for seed in MISMATCH_SEEDS}
+    for seed, level in spurs.items():
+        print(f"spur, mismatch seed {seed}: {level:.1f} dBc")
+    show("spur_dbc", max(spurs.values()))
+    show("spur_ratio", ratio)
+    return blocks

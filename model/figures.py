@@ -1,0 +1,164 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import calibration as cal
+from model.linear import LoopGain
+from model.loop import FREF, TREF, ExactDivider, Loop, MashDivider
+from model.measure import ripple_fundamental, settling_time, spur_dbc, wander_ppm
+from model.startup import COUNT_PHASES, retune, start_up
+from pumice.mash import frac_code
+
+RATIOS = [8.0 + 0.25 * k for k in range(33)]
+CONTROL_RANGE = (0.15, 0.45)
+SETTLING_STEPS = [(2.0e9, 2.2e9), (2.2e9, 2.0e9), (3.0e9, 3.2e9), (3.2e9, 3.0e9), (4.0e9, 3.8e9), (3.8e9, 4.0e9)]
+PRE_STEP_CYCLES = 100
+SETTLE_CYCLES = 600               # 2.4 us after the step
+SPUR_RATIOS = range(8, 17)
+SPUR_CYCLES = 500
+RIPPLE_CYCLES = 64
+WANDER_CHANNEL = 13.2
+WANDER_CYCLES = 1500
+
+
+@dataclass
+class Operating:
+    """One calibrated channel as the loop runs it."""
+
+    ratio: float
+    case: str
+    band: int
+    trim: int
+    ctrim: int
+    vtune: float
+    bandwidth_hz: float
+    phase_margin_deg: float
+
+
+def exact_ratio(ratio):
+    return cal.word(ratio) / 65536
+
+
+def loop_gain(blocks, ratio, calibration, seed=None):
+    """L(f) of a calibrated channel at its locked vtune, and that vtune."""
+    band = blocks.oscillator.band(calibration.band)
+    vtune = band.vtune_for(exact_ratio(ratio) * FREF)
+    icp = blocks.pump(calibration.trim, seed).icp(vtune)
+    gain = LoopGain(icp, blocks.loop_filter(calibration.ctrim), band.gain(vtune), exact_ratio(ratio))
+    return gain, vtune
+
+
+def operating(blocks, ratio, calibration, case):
+    gain, vtune = loop_gain(blocks, ratio, calibration)
+    return Operating(ratio, case, calibration.band, calibration.trim, calibration.ctrim, vtune,
+                     gain.bandwidth_hz(), gain.phase_margin_deg())
+
+
+def band_ends(blocks, calibration):
+    """Ratios at the two ends of the band's control range that a retune in place accepts, inside 8 to 16."""
+    band = blocks.oscillator.band(calibration.band)
+    ends = []
+    for volts, inward in ((CONTROL_RANGE[0], 1.0), (CONTROL_RANGE[1], -1.0)):
+        ratio = min(max(band.frequency(volts) / FREF, 8.0), 16.0)
+        for _ in range(40):
+            if retune(calibration, ratio) is not None:
+                ends.append(ratio)
+                break
+            ratio = min(max(ratio * (1 + inward * 0.0025), 8.0), 16.0)
+    return ends
+
+
+def dynamics(blocks):
+    """Bandwidth and phase margin over every ratio after start-up, and after retunes to the band's ends.
+
+    Returns the operating points and the ratios whose calibration failed (CAL_ERROR or no lock in the table).
+    """
+    points, failures = [], []
+    for ratio in RATIOS:
+        for case, phases in COUNT_PHASES.items():
+            calibration = start_up(blocks, ratio, phases)
+            try:
+                if calibration.error:
+                    raise ValueError("CAL_ERROR")
+                points.append(operating(blocks, ratio, calibration, case))
+                for end in band_ends(blocks, calibration):
+                    points.append(operating(blocks, end, retune(calibration, end), f"{case}, retuned from {ratio:g}"))
+            except ValueError as error:
+                failures.append((ratio, case, str(error)))
+    return points, failures
+
+
+def channel(blocks, ratio):
+    calibration = start_up(blocks, ratio)
+    if calibration.error:
+        raise ValueError(f"ratio {ratio:g} ends in CAL_ERROR at {blocks.corner}")
+    return calibration
+
+
+def locked_loop(blocks, ratio, calibration, divider, seed=None):
+    band = blocks.oscillator.band(calibration.band)
+    vtune = band.vtune_for(exact_ratio(ratio) * FREF)
+    return Loop(band, blocks.pump(calibration.trim, seed), blocks.switching, blocks.loop_filter(calibration.ctrim),
+                divider, vtune)
+
+
+def settling_step(blocks, start_hz, target_hz, with_mash=False):
+    """Settling time after a step within one band, calibrated at the start and retuned in place."""
+    start, target = start_hz / FREF, target_hz / FREF
+    first = channel(blocks, start)
+    second = retune(first, target)
+    if second is None:
+        raise ValueError(f"{target_hz / 1e9:g} GHz is not inside the band chosen for {start_hz / 1e9:g} GHz")
+    if with_mash:
+        divider = MashDivider(*frac_code(exact_ratio(start)))
+        after = divider.retuned(*frac_code(exact_ratio(target)))
+    else:
+        divider, after = ExactDivider(exact_ratio(start)), ExactDivider(exact_ratio(target))
+    loop = locked_loop(blocks, start, first, divider)
+    loop.run(PRE_STEP_CYCLES)
+    loop.divider = after
+    loop.pump = blocks.pump(second.trim)
+    step_time = loop.cycle * TREF
+    loop.run(SETTLE_CYCLES)
+    record = loop.record
+    seconds = settling_time(record.cycle_start, record.ring_phase, exact_ratio(target) * FREF, step_time)
+    return seconds, loop
+
+
+def settling(blocks, with_mash=False):
+    """Worst settling time over the steps, with each step's time."""
+    results = []
+    for start_hz, target_hz in SETTLING_STEPS:
+        try:
+            seconds, _ = settling_step(blocks, start_hz, target_hz, with_mash)
+        except ValueError as error:
+            seconds = None
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: {error}")
+        results.append((start_hz, target_hz, seconds))
+    return results
+
+
+def spur(blocks, ratio, seed=None):
+    """Reference spur in integer mode from the locked loop's vtune ripple."""
+    calibration = channel(blocks, ratio)
+    loop = locked_loop(blocks, ratio, calibration, ExactDivider(ratio), seed)
+    loop.run(SPUR_CYCLES)
+    ripple = ripple_fundamental(np.array(loop.record.vtune[-RIPPLE_CYCLES:]))
+    band = blocks.oscillator.band(calibration.band)
+    vtune = float(np.mean(loop.record.vtune[-RIPPLE_CYCLES:]))
+    return spur_dbc(band.gain(vtune), ripple, FREF), calibration
+
+
+def worst_spur_ratio(blocks):
+    """The integer ratio whose nominal spur is highest."""
+    levels = {ratio: spur(blocks, float(ratio))[0] for ratio in SPUR_RATIOS}
+    return max(levels, key=levels.get), levels
+
+
+def mash_wander(blocks, ratio=WANDER_CHANNEL):
+    """Peak and rms wander of the 64-cycle average frequency with the MASH running in lock."""
+    calibration = channel(blocks, ratio)
+    loop = locked_loop(blocks, ratio, calibration, MashDivider(*frac_code(exact_ratio(ratio))))
+    loop.run(PRE_STEP_CYCLES + WANDER_CYCLES)
+    start = PRE_STEP_CYCLES
+    return wander_ppm(loop.record.cycle_start[start:], loop.record.ring_phase[start:], exact_ratio(ratio) * FREF)

@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+
+WINDOW = 64                       # reference cycles in the averaged frequency
+TOLERANCE = 20e-6
+
+
+def _series(name, values, minimum):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or len(array) < minimum:
+        raise ValueError(f"{name} needs at least {minimum} points, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not a number")
+    return array
+
+
+def average_frequency(times, ring_phase, window=WINDOW):
+    """Ring frequency averaged over the last `window` reference cycles, at each cycle's time."""
+    times = _series("times", times, window + 1)
+    ring_phase = _series("ring phase", ring_phase, window + 1)
+    if len(times) != len(ring_phase):
+        raise ValueError("times and ring phase differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise")
+    return times[window:], (ring_phase[window:] - ring_phase[:-window]) / (times[window:] - times[:-window])
+
+
+def settling_time(times, ring_phase, target_hz, step_time=0.0, window=WINDOW, tolerance=TOLERANCE,
+                  hold=WINDOW):
+    """Time after the step until the windowed frequency stays within tolerance of the target.
+
+    The record must end with at least `hold` windowed values inside the tolerance, or the loop is not
+    known to have settled and a ValueError is raised.
+    """
+    if not math.isfinite(target_hz) or target_hz <= 0:
+        raise ValueError(f"target frequency {target_hz!r} must be positive")
+    when, frequency = average_frequency(times, ring_phase, window)
+    error = np.abs(frequency / target_hz - 1)
+    outside = np.flatnonzero(error > tolerance)
+    last_out = outside[-1] if len(outside) else -1
+    if len(error) - 1 - last_out < hold:
+        raise ValueError(f"frequency is not within {tolerance * 1e6:g} ppm for the last {hold} cycles "
+                         f"(last error {error[-1] * 1e6:.1f} ppm)")
+    if last_out < 0 or when[last_out] < step_time:
+        return 0.0
+    # the first value inside for good is the one after the last outside
+    return when[last_out + 1] - step_time
+
+
+def wander_ppm(times, ring_phase, target_hz, window=WINDOW):
+    """Peak and rms deviation of the windowed frequency from the target, in ppm."""
+    _, frequency = average_frequency(times, ring_phase, window)
+    error = 1e6 * (frequency / target_hz - 1)
+    return float(np.max(np.abs(error))), float(np.sqrt(np.mean(error ** 2)))
+
+
+def ripple_fundamental(samples):
+    """Peak amplitude of the reference-frequency tone in vtune, from equally spaced samples of whole cycles.
+
+    samples has one row a reference cycle. A straight line through the record is removed first, so a
+    residual drift of the locked loop does not leak into the tone.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 1 or samples.shape[1] < 4:
+        raise ValueError(f"ripple needs rows of at least 4 samples a cycle, got shape {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("ripple samples hold a value that is not a number")
+    per_cycle = samples.shape[1]
+    flat = samples.reshape(-1)
+    index = np.arange(len(flat))
+    flat = flat - np.polyval(np.polyfit(index, flat, 1), index)
+    phase = np.exp(-2j * np.pi * np.arange(len(flat)) / per_cycle)
+    return float(2 * abs(np.sum(flat * phase)) / len(flat))
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, fref):
+    """Reference spur of narrow-band FM by a vtune tone of peak ripple_v at fref."""
+    if kvco_hz_per_v <= 0 or fref <= 0 or ripple_v < 0:
+        raise ValueError("spur needs a positive gain and reference and a non-negative ripple")
+    if ripple_v == 0:
+        return -math.inf
+    return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * fref))
