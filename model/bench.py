@@ -18,6 +18,7 @@ def codes_in_use(blocks):
     """Every trim code that start-up or a retune picks for the model's channels, and code 8."""
     codes = {8}
     ratios = set(figures.RATIOS) | {hz / figures.FREF for pair in figures.SETTLING_STEPS for hz in pair}
+    ratios |= {0.5 * (start + target) / figures.FREF for start, target in figures.SETTLING_STEPS}
     for ratio in sorted(ratios):
         for phases in COUNT_PHASES.values():
             calibration = start_up(blocks, ratio, phases)

@@ -28,10 +28,10 @@ class Blocks:
     def pump(self, trim, seed=None):
         if seed is None:
             if trim not in self.pumps:
-                raise ValueError(f"no pump table at trim code {trim}")
+                raise KeyError(f"no pump table at trim code {trim}")
             return self.pumps[trim]
         if trim != self.seed_trim or seed not in self.seeded:
-            raise ValueError(f"no pump table for mismatch seed {seed} at trim code {trim}")
+            raise KeyError(f"no pump table for mismatch seed {seed} at trim code {trim}")
         return self.seeded[seed]
 
     def loop_filter(self, ctrim):

@@ -108,7 +108,12 @@ def settling_step(blocks, start_hz, target_hz, with_mash=False):
     first = channel(blocks, start)
     second = retune(first, target)
     if second is None:
-        raise ValueError(f"{target_hz / 1e9:g} GHz is not inside the band chosen for {start_hz / 1e9:g} GHz")
+        # the band chosen for the start does not hold the target, so the pair is set up in the band
+        # that start-up picks for their midpoint, as a step within one band must be
+        middle = channel(blocks, 0.5 * (start + target))
+        first, second = retune(middle, start), retune(middle, target)
+        if first is None or second is None:
+            raise ValueError(f"no band holds both {start_hz / 1e9:g} and {target_hz / 1e9:g} GHz")
     if with_mash:
         divider = MashDivider(*frac_code(exact_ratio(start)))
         after = divider.retuned(*frac_code(exact_ratio(target)))

@@ -29,14 +29,17 @@ class ExactDivider:
 class MashDivider:
     """Integer moduli n_int + y from the bit-exact MASH 1-1-1; a new word keeps the modulator's state."""
 
-    def __init__(self, n_int, frac, modulator=None):
+    def __init__(self, n_int, frac, modulator=None, first_moduli=()):
         self.n_int, self.frac = n_int, frac
         self.modulator = modulator or Mash111()
+        self.queued = list(first_moduli)
 
     def retuned(self, n_int, frac):
         return MashDivider(n_int, frac, self.modulator)
 
     def next_modulus(self):
+        if self.queued:
+            return self.queued.pop(0)
         return self.n_int + self.modulator.step(self.frac)
 
 

@@ -349,8 +349,12 @@ def bench_model(corner):
     # Pump tables are run only at the trim codes the model's calibrations choose, and the mismatch seeds
     # only at the spur channel's code, since the pump runs are most of the bench's CPU after the oscillator.
     from model import bench as model_bench
-    model_bench.run(runner, corner, vtunes, table)
-    figure("model_cpu_s", runner.cpu_s)
+    started = time.monotonic()
+    try:
+        model_bench.run(runner, corner, vtunes, table)
+    finally:
+        figure("model_cpu_s", runner.cpu_s)
+        figure("model_part_wall_s", time.monotonic() - started)
 
 
 def bench_loop(corner):

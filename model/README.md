@@ -1,0 +1,41 @@
+# Phase-domain model
+
+The model steps the loop once per reference cycle on the block tables of one corner. It is run by the model bench (`python3 -m pumice.bench model`, under signoff), which measures the tables at that corner first, so every figure it prints comes from the model fed by schematic block runs of the same corner.
+
+## Loop
+
+- The ring phase integrates the frequency that the oscillator table gives at the V-to-I's output. The table is interpolated through every point by a monotone cubic, never fitted, and the V-to-I follows vtune with a single pole at 100 MHz, the block's budget floor.
+- The divider fires when the ring phase reaches the next modulus, from the bit-exact MASH 1-1-1 (pumice/mash.py) or from an exact fractional ratio.
+- The PFD's flops are carried across cycles, so a slip shows as a missing pairing and a long UP or DN pulse. Its outputs follow the edges by the measured delay and skew and clear after the measured reset pulse. An edge that arrives before the clear is lost.
+- The pump current is I_up(vctrl) or I_dn(vctrl) from the tables at the vctrl of the pulse's start, switched after the measured delay with linear edges of the measured 10 to 90% time.
+- The filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF, resistors times rspread, capacitors times cspread and the ctrim factor 0.72 + 0.15 code) and the V-to-I are advanced exactly by the matrix exponential over every interval in which the pump current is linear in time. vtune is sampled 32 times a cycle.
+
+## Figures
+
+| Figure | How |
+|---|---|
+| bw_min_mhz, bw_max_mhz, pm_min_deg | L(f) from the pump current at the locked vtune, the filter impedance, the local Kvco, the V-to-I pole, 1/N and half a cycle of delay, for every ratio 8.0 to 16.0 in 0.25 steps after start-up on the corner's tables, with three sets of count phases, and after retunes to both ends of the band |
+| settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window |
+| settle_mash_us, mash_wander_ppm | the same steps with the MASH running, and the wander of the 64-cycle average in lock at N = 13.2 |
+| spur_dbc | integer mode, worst of mismatch seeds 1 to 8 at the integer ratio whose nominal spur is highest and the trim code start-up chose there, 20 log(Kvco V1 / 2 fref) from the reference tone of vtune in lock |
+
+Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench.
+
+## Use from other benches
+
+```python
+from model import blocks, figures
+from model.linear import LoopGain
+from model.phase_step import phase_step
+
+found = blocks.measure(runner, corner, vtunes, table_ghz)     # PFD, pump timing, RC timer, taps
+blocks.measure_pumps(runner, found, [trim])                   # pump tables at the codes in use
+gain, vtune = figures.loop_gain(found, ratio, calibration)    # gain(f) is complex L(f), f in Hz
+times, errors = phase_step(found, band, trim, ctrim, vtune, n_int, frac, ref_advance_s=50e-12)
+```
+
+`phase_step` starts every filter node at vtune with the divider's edge on the reference edge at t = 0. From that edge on the reference arrives `ref_advance_s` earlier, so a positive step gives positive phase errors (divider edge less reference edge) and a rising vtune. It returns 200 ns of per-cycle errors, and `first_moduli` sets the divisions made before the MASH's first word reaches the divider.
+
+## Tables for the logic's bench
+
+`make tables` runs `python3 -m model.tables` at tt, ss and ff (`TABLE_CORNERS=tt` for one) and writes model/tables/oscillator_CORNER.csv (vtune_v, band0_ghz to band7_ghz, vtune 0.10 to 0.50 V) and pump_CORNER.csv (vctrl_v, then up and dn in µA for trim codes 0 to 15). The first line of each names the generator and the commit of the cells. A corner whose table the bench refuses is reported and left out.
