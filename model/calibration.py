@@ -21,9 +21,10 @@ WORD_MAX = 16 << 16
 GAIN_K = 207                      # 10 K, rounded
 
 # RC TRIM CONSTANT
-# The replica timer counts 65.5 reference cycles at nominal R and C, where code 2 (factor 1.02) is right,
-# so the trimmed product rc_cycles (72 + 15 code) aims at 65.5 x 102.
-RC_TARGET = 6681
+# The replica timer counts 65.5 reference cycles at nominal R and C. The trimmed product rc_cycles (72 + 15 code)
+# aims at 65.5 x 96, an R C 4% below nominal, because settling to 20 ppm follows the tail of C2's zero. With
+# this aim ff takes code 5 (R C 0.94) instead of code 6 (1.04), while tt keeps code 2 (1.02) and ss code 0 (1.04).
+RC_TARGET = 6288
 
 
 def word(ratio):

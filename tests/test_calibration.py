@@ -62,7 +62,8 @@ def test_rc_trim():
     assert cal.rc_trim(65) == 2
     assert cal.rc_trim(66) == 2
     assert cal.rc_trim(93) == 0
-    assert cal.rc_trim(42) == 6
+    assert cal.rc_trim(42) == 5
+    assert cal.rc_trim(43) == 5
 
 
 def test_calibrate_and_retune():
@@ -85,7 +86,7 @@ def test_timer_count_is_whole_cycles():
     from model.startup import timer_count
     assert timer_count(65.48) == 65
     assert timer_count(93.4) == 93
-    assert cal.rc_trim(timer_count(42.2)) == 6
+    assert cal.rc_trim(timer_count(42.2)) == 5
     with pytest.raises(ValueError):
         timer_count(float("nan"))
 
