@@ -98,7 +98,8 @@ def run(runner, corner, vtunes, table_ghz):
     if worst_loop is not None:
         target = figures.exact_ratio(worst[2] / figures.FREF) * figures.FREF
         write_settling(corner.folder / "model_settling.csv", worst_loop, figures.PRE_STEP_CYCLES * TREF, target,
-                       f"corner {corner.name}, step {worst[1] / 1e9:g} to {worst[2] / 1e9:g} GHz, exact division")
+                       f"corner {corner.name}, step {worst[1] / 1e9:g} to {worst[2] / 1e9:g} GHz, exact division, "
+                       f"within 20 ppm after {worst[0] * 1e6:.3f} us")
     if np.isfinite(worst[0]):
         show("settle_us", worst[0] * 1e6)
     else:

@@ -24,7 +24,8 @@ def phase_step(blocks, band, trim, ctrim, vtune, n_int, frac, ref_advance_s, dur
     loop = Loop(ring, blocks.pump(trim, seed), blocks.switching,
                 blocks.loop_filter(ctrim), divider, vtune)
     loop.advance_reference(ref_advance_s)
-    loop.run(int(np.ceil(duration_s / TREF)))
+    # one cycle beyond, so the divider edge paired with the last reference edge is in
+    loop.run(int(np.ceil(duration_s / TREF)) + 1)
     when, error = loop.phase_errors()
-    keep = when <= duration_s
+    keep = when <= duration_s * (1 + 1e-9)
     return when[keep], error[keep]

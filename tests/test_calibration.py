@@ -115,3 +115,18 @@ def test_start_up_on_a_table_keeps_the_target_inside_the_band():
         band = blocks().oscillator.band(result.band)
         assert 0.15 <= band.vtune_for(ratio * 250e6) <= 0.45
         assert result.ctrim == 2 and not result.error
+
+
+def test_every_ratio_calibrates_on_the_committed_tt_table():
+    from model.figures import RATIOS
+    from model.startup import start_up
+    from model.tables import FOLDER, read_oscillator
+    from tests.model_cases import blocks
+
+    found = blocks()
+    found.oscillator = read_oscillator(FOLDER / "oscillator_tt.csv")
+    for ratio in RATIOS:
+        result = start_up(found, ratio)
+        vtune = found.oscillator.band(result.band).vtune_for(ratio * 250e6)
+        assert not result.error and 0.15 <= vtune <= 0.45, f"ratio {ratio}: band {result.band}, vtune {vtune:.3f} V"
+        assert 4 <= result.trim <= 12

@@ -138,3 +138,13 @@ def test_dynamics_over_ratios():
     assert not failures
     assert {round(p.ratio, 2) for p in points} >= set(figures.RATIOS)
     assert 3.5e6 < min(p.bandwidth_hz for p in points) < max(p.bandwidth_hz for p in points) < 6.5e6
+
+
+def test_phase_step_on_a_band_of_its_own_with_the_reset_word_first():
+    band = oscillator().band(5)
+    vtune = band.vtune_for(13.2 / TREF)
+    when, error = phase_step(blocks(), band, 8, 2, vtune, 13, 13107, 0.0, first_moduli=[16])
+    # the reset word divides by 16 instead of about 13.2, so the divider's second edge is late by
+    # 2.8 ring periods (about 0.85 ns) before the loop pulls it back
+    assert error[1] == pytest.approx(2.8 / band.frequency(vtune), rel=0.05)
+    assert len(when) == 51 and when[-1] == pytest.approx(200e-9)
