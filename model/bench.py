@@ -3,7 +3,7 @@ import numpy as np
 from model import blocks as block_benches
 from model import figures
 from model.loop import TREF
-from model.measure import average_frequency
+from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice.mash import frac_code
 
@@ -85,25 +85,24 @@ def run(runner, corner, vtunes, table_ghz):
     show("cal_failures", len(failures))
 
     # SETTLING, NOISELESS AND WITH THE MASH
-    worst, worst_loop = None, None
+    times, loops = {}, {}
     for start_hz, target_hz in figures.SETTLING_STEPS:
         try:
-            seconds, loop = figures.settling_step(blocks, start_hz, target_hz)
-            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: settled in {seconds * 1e6:.3f} us")
+            times[start_hz, target_hz], loops[start_hz, target_hz] = figures.settling_step(blocks, start_hz, target_hz)
+            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: "
+                  f"settled in {times[start_hz, target_hz] * 1e6:.3f} us")
         except ValueError as error:
-            seconds, loop = float("inf"), None
+            times[start_hz, target_hz] = None
             print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz: {error}")
-        if worst is None or seconds > worst[0]:
-            worst, worst_loop = (seconds, start_hz, target_hz), loop
-    if worst_loop is not None:
-        target = figures.exact_ratio(worst[2] / figures.FREF) * figures.FREF
-        write_settling(corner.folder / "model_settling.csv", worst_loop, figures.PRE_STEP_CYCLES * TREF, target,
-                       f"corner {corner.name}, step {worst[1] / 1e9:g} to {worst[2] / 1e9:g} GHz, exact division, "
-                       f"within 20 ppm after {worst[0] * 1e6:.3f} us")
-    if np.isfinite(worst[0]):
-        show("settle_us", worst[0] * 1e6)
-    else:
+    start_hz, target_hz = worst(times)
+    if times[start_hz, target_hz] is None:
         print("settle_us: a step did not settle, so no settling time is given")
+    else:
+        target = figures.exact_ratio(target_hz / figures.FREF) * figures.FREF
+        write_settling(corner.folder / "model_settling.csv", loops[start_hz, target_hz], figures.PRE_STEP_CYCLES * TREF,
+                       target, f"corner {corner.name}, step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz, "
+                       f"exact division, within 20 ppm after {times[start_hz, target_hz] * 1e6:.3f} us")
+        show("settle_us", times[start_hz, target_hz] * 1e6)
 
     settled = []
     for start_hz, target_hz in figures.SETTLING_STEPS:
@@ -133,6 +132,8 @@ def run(runner, corner, vtunes, table_ghz):
     spurs = {seed: figures.spur(blocks, float(ratio), seed)[0] for seed in MISMATCH_SEEDS}
     for seed, level in spurs.items():
         print(f"spur, mismatch seed {seed}: {level:.1f} dBc")
-    show("spur_dbc", max(spurs.values()))
+    seed = worst(spurs)
+    print(f"worst spur from mismatch seed {seed}")
+    show("spur_dbc", spurs[seed])
     show("spur_ratio", ratio)
     return blocks

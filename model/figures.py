@@ -5,7 +5,7 @@ import numpy as np
 from model import calibration as cal
 from model.linear import LoopGain
 from model.loop import FREF, TREF, ExactDivider, Loop, MashDivider
-from model.measure import ripple_fundamental, settling_time, spur_dbc, wander_ppm
+from model.measure import ripple_fundamental, settling_time, spur_dbc, wander_ppm, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice.mash import frac_code
 
@@ -157,7 +157,7 @@ def spur(blocks, ratio, seed=None):
 def worst_spur_ratio(blocks):
     """The integer ratio whose nominal spur is highest."""
     levels = {ratio: spur(blocks, float(ratio))[0] for ratio in SPUR_RATIOS}
-    return max(levels, key=levels.get), levels
+    return worst(levels), levels
 
 
 def mash_wander(blocks, ratio=WANDER_CHANNEL):

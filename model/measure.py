@@ -81,3 +81,17 @@ def spur_dbc(kvco_hz_per_v, ripple_v, fref):
     if ripple_v == 0:
         return -math.inf
     return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * fref))
+
+
+def worst(results, lowest=False):
+    """Key of the largest value (or the smallest), wherever it sits; a value that is not a number is worst."""
+    if not results:
+        raise ValueError("no results to pick the worst of")
+
+    def badness(item):
+        value = item[1]
+        if value is None or not math.isfinite(value):
+            return math.inf
+        return -value if lowest else value
+
+    return max(results.items(), key=badness)[0]

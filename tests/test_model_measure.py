@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.measure import (average_frequency, ripple_fundamental, settling_time, spur_dbc,  # noqa: E402
-                           wander_ppm)
+                           wander_ppm, worst)
 
 TREF = 4e-9
 F0 = 3.2e9
@@ -127,3 +127,20 @@ def test_garbled_ripple_fails():
         ripple_fundamental(broken)
     with pytest.raises(ValueError):
         spur_dbc(-3e9, 1e-5, 250e6)
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("order", [[1, 2, 3], [3, 2, 1], [2, 3, 1]])
+def test_worst_is_found_in_any_order(order):
+    values = {1: 0.81, 2: 0.97, 3: 0.64}
+    shuffled = {key: values[key] for key in order}
+    assert worst(shuffled) == 2
+    assert worst(shuffled, lowest=True) == 3
+
+
+def test_a_case_without_a_value_is_worst():
+    assert worst({"a": 0.9, "b": None, "c": 0.95}) == "b"
+    assert worst({"a": -60.0, "b": float("nan")}) == "b"
+    with pytest.raises(ValueError):
+        worst({})
