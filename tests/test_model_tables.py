@@ -125,3 +125,17 @@ def test_committed_tables_read():
     assert {path.name for path in found} >= {"oscillator_tt.csv", "pump_tt.csv"}
     for path in found:
         (read_oscillator if path.name.startswith("oscillator") else read_pump)(path)
+
+
+def test_drawn_offsets_differ_by_seed_and_repeat():
+    from model.blocks import drawn_offsets
+
+    netlist = ".subckt cp a b\nNm1 a b 0 0 nmos_lvt l=21n nfin=2\nNm2 b a 0 0 pmos_lvt l=21n nfin=2\n.ends\n"
+    first, again, other = drawn_offsets(1)(netlist), drawn_offsets(1)(netlist), drawn_offsets(2)(netlist)
+    assert first == again and first != other
+    values = [float(line.split("delvtrand=")[1]) for line in first.splitlines() if "delvtrand" in line]
+    assert len(values) == 2 and values[0] != values[1] and all(abs(v) < 0.1 for v in values)
+    with pytest.raises(ValueError):
+        drawn_offsets(1)(".subckt r a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(ValueError):
+        drawn_offsets(0)
