@@ -32,6 +32,13 @@ def codes_in_use(blocks):
     return sorted(codes)
 
 
+def commit():
+    import subprocess
+
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
 def write_settling(path, loop, step_time, target_hz, label):
     record = loop.record
     when, frequency = average_frequency(record.cycle_start, record.ring_phase)
@@ -41,7 +48,7 @@ def write_settling(path, loop, step_time, target_hz, label):
     times = np.array(record.cycle_start) - step_time
     rows = np.column_stack([1e9 * times, vtune, ppm])
     with open(path, "w") as handle:
-        handle.write(f"# model settling run (model/bench.py), {label}\n")
+        handle.write(f"# model settling run (model/bench.py), {label}, commit {commit()}\n")
         handle.write("time_ns,vtune_v,average_error_ppm\n")
         np.savetxt(handle, rows, delimiter=",", fmt="%.6g")
 
