@@ -57,7 +57,7 @@ def model_settling(runs, corner):
     label = path.read_text().splitlines()[0].lstrip("# ").split(", ", 1)[1]
     data = np.loadtxt(path, delimiter=",", skiprows=2, ndmin=2)
     t, vtune, error = data[:, 0], data[:, 1], data[:, 2]
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     upper.plot(t, vtune * 1e3, lw=0.8)
     upper.set_ylabel("vtune (mV)")
     lower.plot(t, error, lw=0.8)
@@ -66,7 +66,7 @@ def model_settling(runs, corner):
     lower.set_ylabel("64-cycle average (ppm)")
     lower.set_xlabel("time after the step (ns)")
     upper.set_xlim(-100, 1500)
-    upper.set_title(f"Phase-domain model on the block tables (schematic),\n{label}", fontsize=8)
+    upper.set_title(f"Model bench, phase-domain model on schematic block tables,\n{label}", fontsize=7)
     figure.tight_layout()
     figure.savefig(IMAGES / f"settle_model_{corner}.png")
     plt.close(figure)
