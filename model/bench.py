@@ -111,17 +111,27 @@ def run(runner, corner, vtunes, table_ghz):
                        f"exact division, within 20 ppm after {times[start_hz, target_hz] * 1e6:.3f} us")
         show("settle_us", times[start_hz, target_hz] * 1e6)
 
-    settled = []
+    settled, entered = [], []
     for start_hz, target_hz in figures.SETTLING_STEPS:
+        label = f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz with the MASH"
+        loop = None
         try:
-            seconds, _ = figures.settling_step(blocks, start_hz, target_hz, with_mash=True)
+            seconds, loop = figures.settling_step(blocks, start_hz, target_hz, with_mash=True)
             settled.append(seconds)
-            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz with the MASH: {seconds * 1e6:.3f} us")
+            print(f"{label}: {seconds * 1e6:.3f} us")
+        except figures.NotSettled as error:
+            loop = error.loop
+            print(f"{label}: {error}")
         except ValueError as error:
-            print(f"step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz with the MASH: {error}")
+            print(f"{label}: {error}")
+        if loop is not None and loop.first_within is not None:
+            entered.append(loop.first_within)
+            print(f"{label}: first within 20 ppm after {loop.first_within * 1e6:.3f} us")
     show("settle_mash_steps_settled", len(settled))
-    if settled:
+    if len(settled) == len(figures.SETTLING_STEPS):
         show("settle_mash_us", max(settled) * 1e6)
+    if len(entered) == len(figures.SETTLING_STEPS):
+        show("settle_mash_first_us", max(entered) * 1e6)
     peak, rms = figures.mash_wander(blocks)
     print(f"MASH wander of the 64-cycle average at N = {figures.WANDER_CHANNEL}: peak {peak:.1f} ppm, rms {rms:.1f} ppm")
     show("mash_wander_ppm", peak)

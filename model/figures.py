@@ -5,7 +5,7 @@ import numpy as np
 from model import calibration as cal
 from model.linear import LoopGain
 from model.loop import FREF, TREF, ExactDivider, Loop, MashDivider
-from model.measure import ripple_fundamental, settling_time, spur_dbc, wander_ppm, worst
+from model.measure import first_within, ripple_fundamental, settling_time, spur_dbc, wander_ppm, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice.mash import frac_code
 
@@ -33,6 +33,14 @@ class Operating:
     vtune: float
     bandwidth_hz: float
     phase_margin_deg: float
+
+
+class NotSettled(ValueError):
+    """A step whose average frequency did not stay inside; the run is kept for what else it shows."""
+
+    def __init__(self, message, loop):
+        super().__init__(message)
+        self.loop = loop
 
 
 def exact_ratio(ratio):
@@ -126,7 +134,13 @@ def settling_step(blocks, start_hz, target_hz, with_mash=False):
     step_time = loop.cycle * TREF
     loop.run(SETTLE_CYCLES)
     record = loop.record
-    seconds = settling_time(record.cycle_start, record.ring_phase, exact_ratio(target) * FREF, step_time)
+    if with_mash:
+        # the MASH's wander can keep the average from staying inside, so the first entry is given as well
+        loop.first_within = first_within(record.cycle_start, record.ring_phase, exact_ratio(target) * FREF, step_time)
+    try:
+        seconds = settling_time(record.cycle_start, record.ring_phase, exact_ratio(target) * FREF, step_time)
+    except ValueError as error:
+        raise NotSettled(str(error), loop) from None
     return seconds, loop
 
 

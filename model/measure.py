@@ -48,6 +48,18 @@ def settling_time(times, ring_phase, target_hz, step_time=0.0, window=WINDOW, to
     return when[last_out + 1] - step_time
 
 
+def first_within(times, ring_phase, target_hz, step_time=0.0, window=WINDOW, tolerance=TOLERANCE):
+    """Time after the step at which the windowed frequency first comes back within tolerance, or None."""
+    when, frequency = average_frequency(times, ring_phase, window)
+    inside = np.abs(frequency / target_hz - 1) <= tolerance
+    after = when >= step_time
+    left = np.flatnonzero(after & ~inside)
+    if len(left) == 0:
+        return 0.0
+    back = np.flatnonzero(after & inside & (np.arange(len(when)) > left[0]))
+    return None if len(back) == 0 else float(when[back[0]] - step_time)
+
+
 def wander_ppm(times, ring_phase, target_hz, window=WINDOW):
     """Peak and rms deviation of the windowed frequency from the target, in ppm."""
     _, frequency = average_frequency(times, ring_phase, window)

@@ -144,3 +144,16 @@ def test_a_case_without_a_value_is_worst():
     assert worst({"a": -60.0, "b": float("nan")}) == "b"
     with pytest.raises(ValueError):
         worst({})
+
+
+def test_first_entry_comes_before_a_later_excursion():
+    from model.measure import first_within
+
+    times, phase, step = exponential_record(0.0625, 50e-9, cycles=1000)
+    bump = np.zeros(len(times))
+    bump[600:608] = 400e-6 * F0 * TREF
+    phase = phase + np.cumsum(bump)
+    entry = first_within(times, phase, F0, step)
+    assert entry == pytest.approx(analytic_settle(0.0625, 50e-9), abs=TREF)
+    assert entry < settling_time(times, phase, F0, step)
+    assert first_within(*exponential_record(0.0625, 1e-6, cycles=300)[:2], F0, 400e-9) is None
