@@ -16,10 +16,10 @@ The model steps the loop once per reference cycle on the block tables of one cor
 |---|---|
 | bw_min_mhz, bw_max_mhz, pm_min_deg | L(f) from the pump current at the locked vtune, the filter impedance, the local Kvco, the V-to-I pole, 1/N and half a cycle of delay, for every ratio 8.0 to 16.0 in 0.25 steps after start-up on the corner's tables, with three sets of count phases, and after retunes to both ends of the band |
 | settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window |
-| settle_mash_us, mash_wander_ppm | the same steps with the MASH running, and the wander of the 64-cycle average in lock at N = 13.2 |
+| settle_mash_us, settle_mash_first_us, mash_wander_ppm | the same steps with the MASH running. settle_mash_us is printed only when every step stays within 20 ppm, and settle_mash_first_us gives the worst first entry. mash_wander_ppm is the peak wander of the 64-cycle average in lock at N = 13.2 |
 | spur_dbc | integer mode, worst of mismatch seeds 1 to 8 at the integer ratio whose nominal spur is highest and the trim code start-up chose there, 20 log(Kvco V1 / 2 fref) from the reference tone of vtune in lock |
 
-Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench.
+Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C (RC_TARGET = 6288), because the settling tail follows C2's zero; the control logic must carry the same GAIN_K and RC_TARGET.
 
 ## Use from other benches
 
