@@ -122,7 +122,7 @@ def test_deck_gets_its_finish_line_once():
 
 def test_committed_tables_read():
     found = sorted(tables.FOLDER.glob("*.csv"))
-    assert {path.name for path in found} >= {"oscillator_tt.csv", "pump_tt.csv"}
+    assert {path.name for path in found} >= {"oscillator_tt.csv", "pump_tt.csv", "oscillator_ff.csv", "pump_ff.csv"}
     for path in found:
         (read_oscillator if path.name.startswith("oscillator") else read_pump)(path)
 
