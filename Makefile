@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables clean
 
 all: netlists rtl
 
@@ -60,6 +60,10 @@ plots: all
 # Ripple on each block's vdd pin alone, at every corner; a diagnostic outside CI
 supply-paths: all
 	$(PYTHON) -m pumice.supply_paths tt ss ff
+
+# oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
+tables: netlists
+	$(PYTHON) -m model.tables $(TABLE_CORNERS)
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ package calibration_pkg;
 
   // TRIM CONSTANTS
   localparam int GAIN_K    = 207;
-  localparam int RC_TARGET = 6681;
+  localparam int RC_TARGET = 6288;
   localparam int TRIM_MAX  = 15;
 
   // FORCE CODES

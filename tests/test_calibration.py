@@ -62,7 +62,8 @@ def test_rc_trim():
     assert cal.rc_trim(65) == 2
     assert cal.rc_trim(66) == 2
     assert cal.rc_trim(93) == 0
-    assert cal.rc_trim(42) == 6
+    assert cal.rc_trim(42) == 5
+    assert cal.rc_trim(43) == 5
 
 
 def test_calibrate_and_retune():
@@ -77,3 +78,55 @@ def test_calibrate_and_retune():
 def test_unreachable_target_is_an_error():
     measure = table_measure(centres=[c * 0.5 for c in CENTRES_GHZ])
     assert cal.calibrate(measure, cal.word(16.0), 65).error
+
+
+# ON THE MODEL'S TABLES
+
+def test_timer_count_is_whole_cycles():
+    from model.startup import timer_count
+    assert timer_count(65.48) == 65
+    assert timer_count(93.4) == 93
+    assert cal.rc_trim(timer_count(42.2)) == 5
+    with pytest.raises(ValueError):
+        timer_count(float("nan"))
+
+
+def test_counts_from_a_table_follow_the_first_edge_phase():
+    from model.startup import COUNT_PHASES, table_counts
+    from tests.model_cases import oscillator
+
+    taps = {"lo": 0.2, "mid": 0.3, "hi": 0.4}
+    table = oscillator()
+    typical = table_counts(table, taps, COUNT_PHASES["typical"])
+    low = table_counts(table, taps, COUNT_PHASES["slope_low"])
+    high = table_counts(table, taps, COUNT_PHASES["slope_high"])
+    assert typical(4, "mid") == cal.ideal_count(table.band(4).frequency(0.3), 0.5)
+    span = typical(4, "hi") - typical(4, "lo")
+    assert low(4, "hi") - low(4, "lo") <= span <= high(4, "hi") - high(4, "lo")
+    assert (high(4, "hi") - high(4, "lo")) - (low(4, "hi") - low(4, "lo")) == 2
+
+
+def test_start_up_on_a_table_keeps_the_target_inside_the_band():
+    from model.startup import start_up
+    from tests.model_cases import blocks
+
+    for ratio in (8.0, 11.75, 16.0):
+        result = start_up(blocks(), ratio)
+        band = blocks().oscillator.band(result.band)
+        assert 0.15 <= band.vtune_for(ratio * 250e6) <= 0.45
+        assert result.ctrim == 2 and not result.error
+
+
+def test_every_ratio_calibrates_on_the_committed_tt_table():
+    from model.figures import RATIOS
+    from model.startup import start_up
+    from model.tables import FOLDER, read_oscillator
+    from tests.model_cases import blocks
+
+    found = blocks()
+    found.oscillator = read_oscillator(FOLDER / "oscillator_tt.csv")
+    for ratio in RATIOS:
+        result = start_up(found, ratio)
+        vtune = found.oscillator.band(result.band).vtune_for(ratio * 250e6)
+        assert not result.error and 0.15 <= vtune <= 0.45, f"ratio {ratio}: band {result.band}, vtune {vtune:.3f} V"
+        assert 4 <= result.trim <= 12
