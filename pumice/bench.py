@@ -10,7 +10,7 @@ import numpy as np
 from pumice import mismatch
 from pumice.closed_loop import reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
-from pumice.measure import edges, fm_deviation, ripple_tone, settled
+from pumice.measure import edges, fm_deviation, response_difference_pct, ripple_tone, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
 
 FREF = 250e6
@@ -717,6 +717,32 @@ def judge_step(runs, corner, band, verdicts):
     return times, response
 
 
+def judge_agreement(runs, corner, band, verdicts):
+    """The model's phase-step response from the settled vtune against the transistor run's, in percent.
+
+    The transistor response is the stepped run less its baseline, so the MASH's quantisation cancels,
+    and the model takes an exact divider to match.
+    """
+    from model.phase_step import phase_step
+
+    if "step" not in verdicts:
+        raise SimulationError("no transistor phase-step response to compare the model with")
+    found = runs["blocks"]
+    n_int, frac = LOOP_CHANNEL
+    times, response = verdicts["step"]
+    vtune = verdicts["settle"][0].vtune_v
+    model_times, model_response = phase_step(found, 0, 8, ctrim_code(corner), vtune, n_int, frac,
+                                             STEP_PS * 1e-12, STEP_SPAN_NS * 1e-9, with_mash=False)
+    agree = response_difference_pct(times, response, model_times, model_response, STEP_SPAN_NS * 1e-9)
+    np.savetxt(corner.folder / "phase_step_model.csv", np.column_stack([model_times * 1e9, model_response * 1e12]),
+               delimiter=",", fmt="%.4f", header=f"time_ns,phase_error_ps: model, reference advanced {STEP_PS} ps "
+               f"from lock at vtune {vtune:.4f} V, band {band} at {corner.name}")
+    print(f"phase step: model peak {1e12 * model_response[np.argmax(np.abs(model_response))]:.1f} ps, "
+          f"transistor peak {1e12 * response[np.argmax(np.abs(response))]:.1f} ps")
+    figure("agree_pct", agree)
+    return agree
+
+
 def bench_loop(corner):
     runner = Runner(corner, jobs=3)
     n_int, frac = LOOP_CHANNEL
@@ -738,22 +764,39 @@ def bench_loop(corner):
     settle_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop))
     stepped_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop, at, advance=STEP_PS * 1e-12))
 
+    def model_blocks():
+        from model import blocks
+
+        found = blocks.measure(runner, corner, VTUNE_STEPS, presets[band][None, :])
+        blocks.measure_pumps(runner, found, [trim])
+        return found
+
     runs, failures = run_side_by_side({
         "check": check,
         "settle": lambda: run_settling(runner, "settle", settle_text, cells),
-        "step": lambda: run_settling(runner, "step_response", stepped_text, cells)})
+        "step": lambda: run_settling(runner, "step_response", stepped_text, cells),
+        "blocks": model_blocks}, workers=4)
 
+    # The model comparison gives loop.agree_pct alone; where it cannot be made, the figure is missing and its
+    # row fails, but the lock figures of the transistor runs still stand
+    comparison = [failure for failure in failures if failure.startswith("blocks:")]
+    failures = [failure for failure in failures if not failure.startswith("blocks:")]
     verdicts = {}
-    for name, judge in (("check", judge_check), ("settle", judge_settling), ("step", judge_step)):
+    for name, judge in (("check", judge_check), ("settle", judge_settling), ("step", judge_step),
+                        ("blocks", judge_agreement)):
         if name not in runs:
             continue
         try:
             verdicts[name] = judge(runs, corner, band, verdicts)
         except (SimulationError, ValueError) as error:
-            failures.append(f"{name}: {error}")
+            (comparison if name == "blocks" else failures).append(f"{name}: {error}")
+    for problem in comparison:
+        print(f"model agreement not taken: {problem}")
+    # lock stands on the check and settling runs alone, so a failed comparison does not hide it
+    if "check" in verdicts and "settle" in verdicts:
+        figure("locked", 1 if verdicts["check"] and verdicts["settle"][0].locked else 0)
     if failures:
         raise SimulationError("; ".join(failures))
-    figure("locked", 1 if verdicts["check"] and verdicts["settle"][0].locked else 0)
 
 
 def bench_integer(corner):
