@@ -6,6 +6,7 @@ from model.loop import TREF
 from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice.mash import frac_code
+from pumice.spice import SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
 JITTER_CORNERS = ("ss",)
@@ -69,7 +70,23 @@ def run(runner, corner, vtunes, table_ghz):
     block_benches.measure_pumps(runner, blocks, codes)
     show("icp_code8_ua", 1e6 * blocks.pump(8).currents(0.30)[0])
 
-    # BANDWIDTH AND PHASE MARGIN
+    sections = [("bandwidth and phase margin", dynamics, (blocks,), (ValueError,)),
+                ("settling", settling, (blocks, corner), (ValueError,)),
+                ("reference spur", spur, (runner, blocks), (ValueError,))]
+    # The specification states jitter at the slow corner, so the noise runs are made there alone. The
+    # jitter estimate's own decks are new at every change of the ring, so a failure of theirs leaves
+    # model.jitter_ps unmeasured rather than voiding the oscillator and loop figures before it.
+    if corner.name in JITTER_CORNERS:
+        sections.append(("random jitter", jitter, (runner, corner, blocks), (ValueError, SimulationError)))
+    for name, section, arguments, expected in sections:
+        try:
+            section(*arguments)
+        except expected as error:
+            print(f"{name}: no figure, {error}")
+    return blocks
+
+
+def dynamics(blocks):
     points, failures = figures.dynamics(blocks)
     for point in points:
         if point.case == "typical":
@@ -92,7 +109,8 @@ def run(runner, corner, vtunes, table_ghz):
     show("pm_min_deg", 0.0 if failures else margin.phase_margin_deg)
     show("cal_failures", len(failures))
 
-    # SETTLING, NOISELESS AND WITH THE MASH
+
+def settling(blocks, corner):
     times, loops = {}, {}
     for start_hz, target_hz in figures.SETTLING_STEPS:
         try:
@@ -138,7 +156,8 @@ def run(runner, corner, vtunes, table_ghz):
     show("mash_wander_ppm", peak)
     show("mash_wander_rms_ppm", rms)
 
-    # REFERENCE SPUR, WORST MISMATCH SEED AT THE WORST INTEGER CHANNEL
+
+def spur(runner, blocks):
     ratio, levels = figures.worst_spur_ratio(blocks)
     for n, level in levels.items():
         print(f"spur, nominal pump, N = {n}: {level:.1f} dBc")
@@ -155,15 +174,14 @@ def run(runner, corner, vtunes, table_ghz):
     show("spur_dbc", spurs[seed])
     show("spur_ratio", ratio)
 
-    # RANDOM JITTER ESTIMATE, FRACTIONAL 3.3 GHZ CHANNEL
-    # The specification states jitter at the slow corner, so the noise runs are made there alone
-    if corner.name in JITTER_CORNERS:
-        from model.noise_bench import CHANNEL, jitter_figures
 
-        ratio = CHANNEL[0] + CHANNEL[1] / 65536
-        calibration = figures.channel(blocks, ratio)
-        gain, vtune = figures.loop_gain(blocks, ratio, calibration)
-        print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, "
-              f"vtune {vtune:.3f} V, bandwidth {gain.bandwidth_hz() / 1e6:.2f} MHz")
-        jitter_figures(runner, corner, gain, calibration.band, vtune)
-    return blocks
+def jitter(runner, corner, blocks):
+    from model.noise_bench import CHANNEL, jitter_figures
+
+    ratio = CHANNEL[0] + CHANNEL[1] / 65536
+    calibration = figures.channel(blocks, ratio)
+    gain, vtune = figures.loop_gain(blocks, ratio, calibration)
+    print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, "
+          f"vtune {vtune:.3f} V, bandwidth {gain.bandwidth_hz() / 1e6:.2f} MHz")
+    jitter_figures(runner, corner, gain, calibration.band, vtune)
+
