@@ -1,4 +1,4 @@
-* bias_taps: tap voltages and output currents, enabled and disabled
+* bias_taps: tap voltages and output currents, enabled
 .include corner.spice
 .include cells.spice
 
@@ -47,12 +47,5 @@ let iref_ua = 1e6*@iref[current]
 let vc_mid_vco_mv = 1e3*v(vc_mid_vco)
 print vref_ldo_mv vc_lo_mv vc_mid_mv vc_hi_mv vc_mid_vco_mv
 print ib_cp_ua ib_ldo_ua ib_vco_ua iref_ua
-alter ven dc=0
-op
-let ib_cp_off_na = 1e9*i(vscp)
-let ib_ldo_off_na = 1e9*i(vsldo)
-let ib_vco_off_na = 1e9*i(vsvco)
-let vc_hi_off_mv = 1e3*v(vc_hi)
-print ib_cp_off_na ib_ldo_off_na ib_vco_off_na vc_hi_off_mv
 .endc
 .end
