@@ -287,7 +287,7 @@ STEP_AT_NS = 392
 STEP_SPAN_NS = 200
 INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
 INTEGER_RATIOS = range(8, 17)
-INTEGER_BANDS = tuple(range(8))     # every band, so each target vtune finds an integer ratio near it
+INTEGER_BANDS = (0, 1, 2, 5)   # low bands spread the integer channels over the control range; 5 holds 4.0 GHz
 POWER_CYCLES = 8
 POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that still counts as lock
 
