@@ -64,7 +64,7 @@ module sequencer
   localparam logic [3:0] CAL_ERROR   = 4'd10;
 
   // PHASE LENGTHS IN REFERENCE CYCLES
-  localparam int POWER_CYCLES     = 500;      // 2 us settle of bias and regulator
+  localparam int POWER_CYCLES     = 3500;     // 14 us, six time constants of the filtered vref_ldo at ss
   localparam int DISCHARGE_CYCLES = 16;
   localparam int RC_LATENCY       = 2;        // rc_done synchroniser
   localparam int CLOSE_CYCLES     = 256;      // C2 charged to vc_mid before release

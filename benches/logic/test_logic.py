@@ -26,7 +26,7 @@ TAP_CODES = {"lo": 1, "mid": 2, "hi": 3}
 # Replica RC timer of the bias block's own bench, schematic, at each corner
 RC_TIMER_NS = {"tt": 261.9, "ss": 373.6, "ff": 168.8}
 PERIOD_NS = 4.0
-CALIBRATION_US = 45                          # start-up to lock, with margin
+CALIBRATION_US = 60                          # start-up to lock, with margin
 LOCK_US = 25                                 # closed loop to lock, with margin
 VTUNE_RANGE = (0.15, 0.45)
 
@@ -331,7 +331,7 @@ class Bench:
 
 # CASES
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 @cocotb.parametrize(ratio=[8.0, 9.3, 10.75, 12.0, 13.2, 14.6, 16.0])
 async def lock_from_reset(dut, ratio):
     bench = Bench(dut, table("tt"))
@@ -340,7 +340,7 @@ async def lock_from_reset(dut, ratio):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def band_search_cannot_succeed(dut):
     """A slow ring whose top band ends at 3.42 GHz, asked for 4.0 GHz."""
     bench = Bench(dut, table("tt").scaled(0.75))
@@ -383,7 +383,7 @@ def edge_cases():
     return cases
 
 
-@cocotb.test(timeout_time=100, timeout_unit="us")
+@cocotb.test(timeout_time=150, timeout_unit="us")
 @cocotb.parametrize((("corner", "band", "end"), edge_cases()))
 async def band_edge(dut, corner, band, end):
     oscillator = table(corner)
@@ -411,7 +411,7 @@ def retune_partner(previous, ratio):
     return None, None
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def retune_inside_band(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -436,7 +436,7 @@ async def retune_inside_band(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def retune_outside_band(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -462,13 +462,13 @@ async def retune_outside_band(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def retune_during_band_search(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
     await bench.tune(9.0)
     await bench.write(CTRL, 1)
-    searching = await bench.until_state({BAND_SEARCH}, 5)
+    searching = await bench.until_state({BAND_SEARCH}, 20)
     while len(bench.windows) < 2:
         await RisingEdge(dut.search.window_done)
     await Timer(1, unit="us")
@@ -484,7 +484,7 @@ async def retune_during_band_search(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def recalibrate_when_locked(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -504,7 +504,7 @@ async def recalibrate_when_locked(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def lock_detector_one_percent_off(dut):
     bench = Bench(dut, table("tt"), error=0.01)
     await bench.start()
@@ -523,7 +523,7 @@ async def lock_detector_one_percent_off(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def lock_detector_across_retune(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -547,7 +547,7 @@ async def lock_detector_across_retune(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def override_for_test(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()
@@ -567,7 +567,7 @@ async def override_for_test(dut):
     bench.finish()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def bad_register_writes(dut):
     bench = Bench(dut, table("tt"))
     await bench.start()

@@ -8,6 +8,10 @@ The reference and the divided clock meet in a NAND-reset tri-state PFD. Its UP a
 
 The third-order passive filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF) drives a V-to-I whose fixed part comes from a switched-capacitor reference of the bank's capacitor type, so a band's centre follows the capacitor spread. The tuning part is (vtune − vc_mid)/18.6 kΩ. The four-stage pseudo-differential ring feeds an output buffer that restores the swing to vdd, gates clk_out glitch-free with en, and always drives the divider.
 
+The ring starts from a held state. A small switched-capacitor counter on ref_clk keeps ph1 and phb0 at vreg and the ring's tail turned down until the second or third reference edge, about 6.7 ns after power-up, and then releases the ring from a differential state, so the common-mode state that an even loop of inverters allows is never reached. The oscillator's reference node has a DC path during the hold and its switched capacitors start at release, so the reference settles within 35 to 40 ns. A follower holds the tail mirror's diode drain at the ring's tail drain, which keeps the V-to-I's current gain within ±3% over the control range.
+
+Every source from vdd in the bias block is cascoded, and the copies of vref_ldo and vc_mid that feed the regulator and the oscillator (vc_mid_vco) pass through a 200 kΩ, 8 pF filter. Band search's taps vc_lo, vc_mid and vc_hi stay unfiltered, so a forced control voltage settles at once. The filtered vref_ldo settles with a time constant of 1.6 µs (2.3 µs at ss), so the regulator reaches its final voltage about 12 µs after the bias is enabled.
+
 The divider has four TSPC 2/3 cells with an OR extension and divides by 4 to 31. The word loads on modout, and the extension is decoded from the same word on the same edge. A bypassed cell is held at the state a running cell has at that edge, so crossing 7/8 or 15/16 divides correctly on the first cycle. The word loaded at one modout edge sets the division after the current one, and the MASH is clocked by div_clk, one divider clock after modout.
 
 ## Ports of the analog top level (spice/pumice_tile.sp)
@@ -38,17 +42,21 @@ Each figure was made by the named bench, run on its own outside CI during design
 | pfd | UP against DN delay (ps) | −0.08 | −0.07 | −0.10 | benches/pfd_delay.sp |
 | cp | I_up / I_dn at vctrl 0.30 V, code 8 (µA) | 20.01 / 20.20 | 16.53 / 16.35 | 25.23 / 25.05 | benches/cp_pulse.sp |
 | cp | UP switching delay, UP current edge 10-90% (ps) | 7.1, 1.8 | 9.8, 3.4 | 5.2, 1.7 | benches/cp_pulse.sp |
-| bias | vref_ldo / vc_lo / vc_mid / vc_hi (mV) | 250.2 / 200.1 / 300.2 / 400.3 | 247.7 / 198.1 / 297.2 / 396.3 | 252.6 / 202.1 / 303.2 / 404.2 | benches/bias_taps.sp |
-| bias | replica RC timer (ns) | 261.9 | 373.6 | 168.8 | benches/bias_rctimer.sp |
+| bias | vref_ldo / vc_lo / vc_mid / vc_hi (mV) | 248.9 / 199.1 / 298.6 / 398.2 | 247.9 / 198.3 / 297.5 / 396.7 | 249.5 / 199.6 / 299.4 / 399.2 | benches/bias_taps.sp, cells of 87d6432 |
+| bias | replica RC timer (ns) | 279.9 | 403.9 | 179.6 | benches/bias_rctimer.sp, cells of 87d6432 |
+| bias | 50 MHz ripple on vref_ldo / vc_mid_vco (filtered copies, µV) for 20 mV on vdd | 1.65 / 5.80 | 1.76 / 4.20 | 2.05 / 9.20 | benches/bias_ripple.sp, cells of 87d6432 |
+| bias | 50 MHz ripple on vc_mid (band search's tap, unfiltered, mV) | 0.31 | 0.91 | 0.17 | benches/bias_ripple.sp, cells of 87d6432 |
 | ldo | vreg at 0.1 / 6 mA (V) | 0.5024 / 0.4943 | 0.5065 / 0.4890 | 0.5010 / 0.4960 | benches/ldo_load.sp |
 | ldo | phase margin at 0.1 / 6 mA (deg) | 82.6 / 71.9 | 95.2 / 92.1 | 63.1 / 58.6 | benches/ldo_ac.sp |
 | ldo | supply rejection at 50 MHz, worst load (dB), 20 mV below vdd | 29.9 | 22.9 | 33.3 | benches/ldo_ac.sp |
 | loop_filter | zero, code 2 (MHz) | 1.11 | 0.76 | 1.74 | benches/loop_filter_ac.sp |
-| vco | band 7 at vtune 0.15 / 0.30 / 0.45 (GHz) | 3.597 / 4.230 / 4.737 | | | benches/vco_tune.sp |
-| vco | band 7 at vtune 0.45 (GHz), 120 ns settle | | 3.769 | 5.597 | benches/vco_tune.sp |
-| vco | band 0 at vtune 0.15 (GHz) | 1.561 | 1.674 | 1.593 | benches/vco_tune.sp |
-| vco | supply sensitivity at band 7, vtune 0.45 (%/10 mV of vreg) | 1.81 | | | benches/vco_supply.sp |
-| vco | V-to-I local gain against its average, 0.15 to 0.45 V | ±18% | | | benches/vco_vtoi.sp |
+| vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.762, 5.908 | 1.546, 5.047 | 1.496, 6.093 | benches/vco_table.sp on the repaired ring of commits 6ff3bb8 to 69a3371 (ss by the model bench under signoff sim, tt and ff by design runs of the same deck) |
+| vco | least band overlap (%) and span S over 0.15 to 0.45 V | 69.0, 1.41 to 1.43 | 50.3, 1.28 to 1.30 | 86.0, 1.85 to 1.91 | benches/vco_table.sp, the same runs |
+| vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 676 | 617 | 663 | benches/vco_start.sp, the same commits |
+| vco | start-up hold released (ns) | 6.68 | 6.79 | 6.61 | benches/vco_start.sp, the same runs |
+| vco | reference settled (end of the first pair of 10 ns windows within 1 mV, ns) | 34.5 | 40 | 35 | benches/vco_start.sp, the same runs |
+| vco | V-to-I current gain dI/dvtune, spread about its average (%) | 2.16 | 2.70 | 1.03 | oscillator table runs above |
+| vco | ring df/dvtune, spread about the band's average (%) | 9.51 | 8.65 | 11.8 | oscillator table runs above |
 | outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
 | mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
 | mmd | highest input frequency at modulus 16 (GHz) | | ≥ 9.72 (end of the sweep) | | benches/mmd_fmax.sp |
