@@ -61,6 +61,59 @@ Each figure was made by the named bench, run on its own outside CI during design
 | mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
 | mmd | highest input frequency at modulus 16 (GHz) | | ≥ 9.72 (end of the sweep) | | benches/mmd_fmax.sp |
 
+## Control logic
+
+The logic runs on ref_clk, with the MASH and the div_clk count in the div_clk domain. Its APB port (psel, penable, pwrite, paddr[5:0], pwdata and prdata[31:0], pready always high) reaches these registers.
+
+| Address | Register | Field | Bits | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | enable | 0 | RW | 0 |
+| 0x00 | CTRL | recalibrate, from RC trim on | 1 | W, reads 0 | 0 |
+| 0x04 | FREQ | frac | 15:0 | RW | 0x3333 |
+| 0x04 | FREQ | n_int | 20:16 | RW | 13 |
+| 0x08 | STATUS | lock | 0 | RO | 0 |
+| 0x08 | STATUS | cal_error | 1 | RO | 0 |
+| 0x08 | STATUS | freq_error | 2 | RO | 0 |
+| 0x08 | STATUS | state | 7:4 | RO | 0 |
+| 0x08 | STATUS | band | 10:8 | RO | 0 |
+| 0x08 | STATUS | trim | 15:12 | RO | 8 |
+| 0x08 | STATUS | ctrim | 18:16 | RO | 2 |
+| 0x0C | CAL | count_mid | 11:0 | RO | 0 |
+| 0x0C | CAL | rc_cycles | 23:16 | RO | 0 |
+| 0x10 | CAL_GAIN | count_lo | 11:0 | RO | 0 |
+| 0x10 | CAL_GAIN | count_hi | 27:16 | RO | 0 |
+| 0x14 | OVERRIDE | enable | 0 | RW | 0 |
+| 0x14 | OVERRIDE | force | 5:4 | RW | 0 |
+| 0x14 | OVERRIDE | band | 10:8 | RW | 0 |
+| 0x14 | OVERRIDE | trim | 15:12 | RW | 0 |
+| 0x14 | OVERRIDE | ctrim | 18:16 | RW | 0 |
+
+A FREQ write outside 8.0 to 16.0 (0x80000 to 0x100000) sets freq_error and changes nothing else. An accepted write clears freq_error and lock. Unmapped addresses read zero and ignore writes. STATUS shows the codes that are driven, so it shows the override's codes while the override is on.
+
+Each lock-from-reset case of the logic bench (`make logic` at commit be3b67b) reaches lock and ends within 51 µs of simulated time on the committed tt table.
+
+| State | Length (reference cycles) |
+|---|---|
+| POWER_UP (en_bias, en_ldo) | 3500, six time constants of the filtered vref_ldo at ss |
+| RC_TRIM | 16 to discharge, the timer's count, 2 to synchronise and 8 to pick the code (92 at tt) |
+| BAND_SEARCH | 7 windows of 64 to settle and 1024 to count, and 34 for the neighbour's products (7650; 6530 when it ends in band 7) |
+| GAIN_TRIM, vctrl at vc_mid | at most 26 |
+| CLOSE, vc_mid held while C2 charges | 256 |
+| LOCKING, loop closed and clk_out gated | 1026 to 1229 |
+| LOCKED, clk_out open | |
+| RETUNE, then RELOCK | at least 16, then up to 4096 before a fall back to LOCKING |
+| CAL_ERROR, vctrl at vc_mid and clk_out gated | until a new FREQ or recalibrate |
+
+en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 4211 cells, 624 of them flip-flops (`make synth-logic`).
+
 ## Limits not met yet
 
-The oscillator's top band reaches only 3.77 GHz at ss (benches/vco_tune.sp, in the table above), and its V-to-I gain varies by ±18% against ±7% planned (benches/vco_vtoi.sp at tt). The frequency of band 7 moved by −8.5% at rspread = cspread = 1.2 against ±5% planned, since about a third of each ring node's capacitance is transistor capacitance that does not follow cspread; that figure and the regulator's own current of about 0.48 mA, mostly the divider that also serves as its minimum load, come from schematic runs during design whose decks and settings were not recorded, so both are to be measured again by a committed bench. The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation). Mismatch runs of the PFD and the divider, the corner crossings, the phase-domain model, the logic other than the MASH, and the wire-load doubling are not run yet. signoff/pending lists each of these.
+These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
+
+- The loop's bandwidth and phase margin miss at ff after a retune in place to the bottom of a band. The ring's span at ff is 1.85 to 1.91 against the planned 1.25 to 1.45, because the fixed ring current follows cspread while the tuning current follows 1/rspread. The pump trim is then at code 0 and cannot lower the current further.
+- The supply ripple figure misses at tt because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
+- The jitter estimate misses at ss. The regulator's reference noise and the ring's 1:10 tail mirror carry most of it.
+- The ring's df/dvtune spreads 8.7 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V.
+- The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation).
+- The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
+- Mismatch runs of the PFD and the divider, the corner crossings, the wire-load doubling, the logic's flow and the planted faults are not run yet.
