@@ -276,6 +276,8 @@ def mismatch_figures(results):
 LEAD_IN_NS = 24
 REFERENCE_DELAY = 2e-9            # lead-in reference delay; the aligned run moves it onto the divider
 CHECK_NS = 52
+CHECK_STEP_CYCLES = 6             # reference cycles of the check run before its reference is held back
+CHECK_STEP_S = 2e-9               # how far it is held back, half a reference cycle
 # Pulses narrower than the static phase error limit may take their sign from the pump's own offset
 CLEAR_PULSE_S = 25e-12
 MIN_PULSES = 2                    # of each sign in the check run
@@ -753,10 +755,18 @@ def bench_loop(corner):
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
     cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
 
+    def check_deck(ns, tref):
+        text = loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref)
+        if ns != CHECK_NS:
+            return text
+        # The reference is held back half-way through the run proper, so the divider leads and DN pulses
+        # must pull the loop back after the UP pulses of the first half
+        delay = float(tref.rstrip("n")) * 1e-9
+        return with_reference(text, reference_pwl(delay, ns * 1e-9, delay + CHECK_STEP_CYCLES * TREF,
+                                                  advance=-CHECK_STEP_S))
+
     def check():
-        return aligned_run(runner, "check", lambda ns, tref: loop_deck(band, trim, ctrim, vtune, ns,
-                                                                       TRANSISTOR_STEP, tref),
-                           CHECK_NS, files, corner.vdd)
+        return aligned_run(runner, "check", check_deck, CHECK_NS, files, corner.vdd)
 
     # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
     settle_deck = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step=ring_step(target))
