@@ -189,10 +189,11 @@ case whose run still misses, is on ``signoff/pending``.
    * - E8
      - The tt check run saw only UP pulses, so DN had never run on transistors in the loop
      - untested half of the pump
-     - The check run's lead-in aligns the reference to the divider, and UP and DN pulses are judged
-       separately (at least two of each, three quarters the right way)
-     - tests/test_closed_loop.py; loop bench ``up_pulses``, ``dn_pulses``
-     - yes; both signs come from the start-up transient, not from lock
+     - The check run's lead-in aligns the reference to the divider, the reference is held back by half a
+       cycle six cycles later so that the divider leads, and UP and DN pulses are judged separately (at
+       least two of each, three quarters the right way)
+     - tests/test_closed_loop.py; loop bench ``up_pulses``, ``dn_pulses`` at every corner
+     - yes
 
 Changes found during the first design
 -------------------------------------

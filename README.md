@@ -45,7 +45,7 @@ Both plots are from the CI run named above (schematic) and are drawn by pumice/p
 
 A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond at tt at a 2 ps step (schematic, measured on the loop deck while the benches were split; 13.8 in the loop bench's own check run under load), and longer steps collapse on the ring's edges, so the 600 ns that the loop needs to settle would take close to two hours a corner. The loop and integer benches therefore use the specification's two-run form, with the runs of a bench side by side.
 
-- The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. It passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four (the charge on the filter's large capacitor rises for UP). Both signs come from the settling of the divider's first divisions, not from a steady lock.
+- The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four (the charge on the filter's large capacitor rises for UP).
 - The settling run keeps the PFD, pump, filter, bias and regulator on transistors, replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table, and runs 600 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 392 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
