@@ -89,31 +89,10 @@ def measure_pumps(runner, blocks, trims):
 
 
 def drawn_offsets(seed, sigma=None):
-    """A netlist edit that gives every FinFET a threshold offset drawn in Python from the named seed.
-
-    The draws are made here rather than by agauss in the netlist, because ngspice gave every seed the same
-    draws when the seed option came in through the included cells file.
-    """
+    """A netlist edit that gives every FinFET a threshold offset drawn from the named seed."""
     from pumice import mismatch
 
-    sigma = mismatch.SIGMA_V if sigma is None else sigma
-    if seed < 1:
-        raise ValueError("mismatch seeds are named from 1")
-
-    def edit(netlist):
-        draws = np.random.default_rng(seed)
-        lines, count = [], 0
-        for line in netlist.splitlines():
-            match = mismatch.DEVICE.match(line)
-            if match and not line.lower().startswith(("nmos", "pmos")):
-                line = f"{match.group(1)} delvtrand={draws.normal(0.0, sigma):.6f}"
-                count += 1
-            lines.append(line)
-        if count == 0:
-            raise ValueError("the netlist has no FinFET to give an offset")
-        return "\n".join(lines) + "\n"
-
-    return edit
+    return mismatch.editor(seed, mismatch.SIGMA_V if sigma is None else sigma)
 
 
 def measure_seeds(runner, blocks, trim, seeds):
