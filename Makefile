@@ -43,8 +43,10 @@ synth-logic:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Twelve jobs, so that the integer bench starts with the other long benches instead of after them;
+# every ngspice run is one thread, and the machine's cores are shared by all of them
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j 12 $(CONFIG)
 
 check: test signoff
 

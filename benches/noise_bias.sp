@@ -1,4 +1,4 @@
-pumice-tile bias noise into the oscillator, vc_mid voltage and ib_vco current
+pumice-tile bias noise into the oscillator, vc_mid_vco voltage and ib_vco current
 .include corner.spice
 .include cells.spice
 
@@ -19,17 +19,18 @@ Vsvco ib_vco rvco 0
 Hsense sense 0 Vsvco 1
 Nrvco rvco rvco vss vss nmos_lvt l=42n nfin=4
 Cl3 vc_mid vss {1f*wireload}
+Cl8 vc_mid_vco vss {1f*wireload}
 Cl1 vref_ldo vss {1f*wireload}
 
-X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
+X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss bias
 
 * ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
 * here although it is this build's default
 .options sparse
 .control
 op
-print v(vc_mid) i(Vsvco)
-noise v(vc_mid) Vdd dec 20 1k 10G
+print v(vc_mid_vco) i(Vsvco)
+noise v(vc_mid_vco) Vdd dec 20 1k 10G
 setplot noise1
 wrdata vc_mid_noise.txt onoise_spectrum
 

@@ -14,7 +14,8 @@ Ren ena en 1k
 Vst sta 0 {vdd}
 Rst sta rc_start 1k
 Rck vss ref_clk 1k
-Xbias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vdd vss bias
+Cmv vc_mid_vco vss {1f*wireload}
+Xbias iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc_hi vc_mid_vco vdd vss bias
 Nrldo ib_ldo ib_ldo vss vss nmos_lvt l=42n nfin=3
 Nrvco ib_vco ib_vco vss vss nmos_lvt l=42n nfin=3
 Cw1 ib_cp vss {1f*wireload}

@@ -540,14 +540,33 @@ def correction_sign(waves, vdd):
     return float(np.mean(agree)), pulses[:, 2]
 
 
-def correction_by_sign(waves, vdd, clear=CLEAR_PULSE_S):
+def filter_charge(waves, rspread, cspread, ctrim):
+    """Charge on the loop filter's capacitors, C1 vctrl + C2 z + C3 vtune, for each sample of a run.
+
+    vctrl is not recorded, so it is rebuilt from the current through R2 into C2 (vctrl = z + R2 C2 dz/dt).
+    The pump's charge is the change of this sum; C2's voltage alone also moves with the charge that C1
+    hands on to it through R2 after a long pulse, which made short pulses of the other sign look wrong.
+    """
+    t, z = waves["t"], waves["z"]
+    if len(t) < 3 or np.any(np.diff(t) <= 0):
+        raise SimulationError("the filter charge needs three or more samples on a rising time axis")
+    trimmed = cspread * (0.72 + 0.15 * ctrim)
+    c1, c2, c3, r2 = 0.5e-12 * trimmed, 20e-12 * trimmed, 0.2e-12 * cspread, 7e3 * rspread
+    vctrl = z + r2 * c2 * np.gradient(z, t)
+    return c1 * vctrl + c2 * z + c3 * waves["vtune"]
+
+
+def correction_by_sign(waves, vdd, clear=CLEAR_PULSE_S, charge=None):
     """correction_sign for UP and DN pulses apart: the count of each, wider than `clear`, and the
-    fraction of those whose pump charge went their way (nan where a sign has no pulse)."""
+    fraction of those whose pump charge went their way (nan where a sign has no pulse).
+
+    charge is the filter's charge at each sample (filter_charge); without it C2's voltage stands in.
+    """
     t = waves["t"]
     pulses = pfd_pulses(edges(t, waves["ref"], vdd / 2), edges(t, waves["div"], vdd / 2))
     if len(pulses) < 2:
         raise SimulationError("fewer than two PFD pulses to judge the correction by")
-    charge = np.interp(pulses[:, 0] - 20e-12, t, waves["z"])
+    charge = np.interp(pulses[:, 0] - 20e-12, t, waves["z"] if charge is None else charge)
     step, width = np.diff(charge), pulses[:-1, 2]
     signs = {}
     for name, sign in (("up", 1), ("dn", -1)):
@@ -673,7 +692,8 @@ def judge_check(runs, corner, band, verdicts):
     wrong = [(when, count, word) for when, count, word in counts if count != word]
     for when, count, word in wrong:
         print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-    signs, widths = correction_by_sign(waves, corner.vdd)
+    charge = filter_charge(waves, corner.rspread, corner.cspread, ctrim_code(corner))
+    signs, widths = correction_by_sign(waves, corner.vdd, charge=charge)
     problems = sign_failures(signs)
     print(f"check run: reference delay {delay * 1e9:.3f} ns; {len(counts)} divisions checked, "
           f"{len(wrong)} wrong; pulses (ps) " + " ".join(f"{1e12 * w:.0f}" for w in widths))

@@ -216,3 +216,26 @@ def test_power_window_is_whole_cycles_before_the_end():
     assert f"from={begin * 1e9:.4f}n to={end * 1e9:.4f}n" in power_deck(deck, 56, "1.3000n")
     with pytest.raises(SimulationError):
         power_deck("print idd\n", 56, "1.3n")
+
+
+def test_filter_charge_holds_while_c1_hands_on_to_c2():
+    from pumice.bench import filter_charge
+
+    # no pump current: C1 discharges into C2 through R2, so the filter's charge stays put while z rises
+    c1, c2, r2 = 0.5e-12 * 1.02, 20e-12 * 1.02, 7e3
+    tau = r2 * c1 * c2 / (c1 + c2)
+    t = np.linspace(0, 5 * tau, 400)
+    final = (c1 * 0.40 + c2 * 0.30) / (c1 + c2)
+    vctrl = final + (0.40 - final) * np.exp(-t / tau)
+    z = final + (0.30 - final) * np.exp(-t / tau)
+    charge = filter_charge({"t": t, "z": z, "vtune": np.full_like(t, final)}, 1.0, 1.0, 2)
+    assert np.ptp(charge) < 0.01 * c1 * (0.40 - 0.30)
+    assert np.ptp(z) > 0.5 * (final - 0.30)
+    assert np.allclose(vctrl[5:-5], z[5:-5] + r2 * c2 * np.gradient(z, t)[5:-5], atol=1e-3)
+
+
+def test_filter_charge_refuses_a_short_record():
+    from pumice.bench import filter_charge
+
+    with pytest.raises(SimulationError):
+        filter_charge({"t": np.array([0.0, 1e-12]), "z": np.zeros(2), "vtune": np.zeros(2)}, 1.0, 1.0, 2)
