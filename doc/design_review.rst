@@ -191,7 +191,7 @@ case whose run still misses, is on ``signoff/pending``.
      - untested half of the pump
      - The check run's lead-in aligns the reference to the divider, the reference is held back by half a
        cycle six cycles later so that the divider leads, and UP and DN pulses are judged separately (at
-       least two of each, three quarters the right way)
+       least two of each, three quarters the right way) on the charge of all the filter's capacitors
      - tests/test_closed_loop.py; loop bench ``up_pulses``, ``dn_pulses`` at every corner
      - yes
 

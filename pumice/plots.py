@@ -33,7 +33,10 @@ def tuning_curves(runs, corner="tt"):
 def lock_transient(runs, corner="tt", vdd=0.7):
     import matplotlib.pyplot as plt
 
-    data = read_table(runs / "loop" / corner / "runs" / "settle" / "loop.txt")
+    # a settling run that collapsed at its first step was repeated at 2 ps, and the repeat is the one judged
+    folder = runs / "loop" / corner / "runs"
+    settle = folder / "settle_2ps" if (folder / "settle_2ps" / "loop.txt").exists() else folder / "settle"
+    data = read_table(settle / "loop.txt")
     t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     when, error, _ = phase_errors(edges(t, ref, vdd / 2), edges(t, div, vdd / 2), 4e-9)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)

@@ -16,36 +16,46 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-All figures are from schematic netlists; nothing is extracted yet, and no row comes from the model, which is not built. "CI" is the run of `bash .ci/run` on a fresh clone of commit 4b715b5 on 2026-12-20, with the shared folder beside it, on 8 cores; it ended with SIGNOFF OPEN (every failing row is on the pending list) and exit code 0. "ff sim" is `signoff sim signoff/pumice-tile.toml BENCH --corner ff` at commit 8b98453 the same day, with the oscillator table's step at 4 ps, as committed now.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 885a2a2 on 2026-12-21, on 8 cores, which took 5679 s of wall time and ended SIGNOFF FAIL on two rows: lock_typical, whose tt check run is judged again below, and power, which that run measured for the first time in lock and found no lock over its window (signoff/pending now lists it, and the closing paragraph of this section says why). Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. After that run the check run's charge was judged on all of the filter's capacitors instead of C2 alone (doc/failures, "Check run judged DN pulses by C2 alone"); the tt and ss check runs of the CI run, judged again the new way on their own waveforms, pass both signs, so loop.locked at tt is given as 1 where the CI run printed 0.
 
-| Row | Limit | tt | ss | ff | Run | Status |
-|---|---|---|---|---|---|---|
-| lock_typical (loop.locked) | 1 | 1 | | | CI, loop bench, two-run form | met |
-| lock_corners (loop.locked) | 1 at every corner | 1 | no table | check run failed: no operating point, and a collapsed time step after the supply ramp | CI, loop bench | open |
-| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.573 | no table | 1.594 | CI, model bench | open at ss |
-| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 4.778 | no table | 5.599 | CI, model bench | open at ss |
-| band_overlap (model.osc_overlap_pct) | ≥ 25% | 60.1 | no table | 81.2 | CI, model bench | open at ss |
-| supply_ripple (supply.fdev_pct) | ≤ 0.5% | 1.591 | 5.474 | 2.315 | CI, supply bench | open |
-| static_phase_error (integer.spe_ps) | ≤ 25 ps | 11.86 | no table | 6.60 | CI, integer bench, 4.0 GHz, mismatch seed 1 | open at ss, and the runs near the ends of the control range are not built |
-| power (integer.power_mw) | ≤ 32 mW | 3.11 | | | CI, integer bench, transistor run at 4.0 GHz, seed 1, started from a supply ramp | met |
-| mmd_count_errors (mmd_counts.count_errors), the project's own row | 0 | 0 | 0 | 0 | CI, divider count bench at 4 GHz | met |
-| mmd_count_coverage (mmd_counts.changes_missing), the project's own row | 0 | 0 | 0 | 0 | CI, divider count bench | met |
-| bandwidth, phase margin, settling, jitter, spur, model agreement | | | | | the phase-domain model is not built | open |
-| logic bench, reset, flow violations, slack | | | | | the logic other than the MASH is not built | open |
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.762 | 1.547 | 1.496 | met |
+| range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 5.908 | 5.047 | 6.093 | met |
+| band_overlap (model.osc_overlap_pct) | ≥ 25% | 69.0 | 50.2 | 86.0 | met |
+| bandwidth_low (model.bw_min_mhz) | ≥ 3.5 MHz | 4.238 | 3.739 | 4.313 | met |
+| bandwidth_high (model.bw_max_mhz) | ≤ 6.5 MHz | 5.684 | 5.054 | 9.549 | open at ff |
+| phase_margin (model.pm_min_deg) | ≥ 50° | 57.85 | 58.67 | 49.28 | open at ff |
+| settling (model.settle_us) | ≤ 1.0 µs | 0.84 | 0.98 | 0.936 | met |
+| spur (model.spur_dbc) | ≤ −35 dBc | −97.7 | −90.7 | −93.3 | met, and the −45 dBc stretch too |
+| jitter (model.jitter_ps) | ≤ 15 ps at ss | | no figure | | open: the pump's noise deck had the bias block's old ports |
+| supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no operating point in the bottom band | open |
+| lock_typical (loop.locked) | 1 at tt | 1 | | | met |
+| lock_corners (loop.locked) | 1 | 1 | 0: settling run moved 20.2 ps a window | check run's lead-in stopped | open |
+| model_agreement (loop.agree_pct) | ≤ 20% | 7.93 | 12.92 | 15.64, bench failed | open at ff |
+| static_phase_error (integer.spe_ps) | ≤ 25 ps | 0.16 and 0.44 V not settled (0.30 V: 8.93) | 0.16 and 0.44 V not settled (0.30 V: 0.63) | 0.16 V not settled (0.30 V: 6.38, 0.44 V: 4.56) | open |
+| power (integer.power_mw) | ≤ 32 mW at tt | no figure: still pulling in over the window (1.33 mA, 0.93 mW, not in lock) | | | open |
+| logic_bench (logic.failures) | 0 | 1 | | | open: no ss table of the repaired ring |
+| logic_reset (logic.reset_unknowns) | 0 | 0 | | | met |
+| mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
-At tt the loop's check run on transistors (CI) counted all nine divisions it could pair right against the MASH words, and all of the PFD's pulses wider than 10 ps moved the filter charge their way. It started from the operating point, where the divider's first division has an arbitrary count; there it lost a cycle, which the PFD's UP pulses were pulling back over the ten cycles. The settling run locked with a mean phase error of −14.9 ps at vtune 0.271 V. The check run cost 16.67 CPU seconds per simulated ns, so a whole 600 ns lock run on transistors would take about 2.8 hours a corner; the loop bench at tt took 3292 CPU seconds in all, its settling run 1513. The CI run took 3775 s of wall time, and its log lists each bench's CPU time. At ss the oscillator does not oscillate cleanly at 0.665 V and 110 °C, so the model, loop and integer benches refuse the corner (doc/failures, "Oscillator table at ss is noise"); at ff the loop's check run found no operating point and its supply-ramp start stopped on a collapsed time step.
+The flow rows (flow_violations, setup_slack, hold_slack) are not built. signoff/pending gives every open row's reason.
+
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff, and the wide ff span is what drives the loop's bandwidth to 9.5 MHz after a retune to the bottom of a band, where the pump trim is already at code 0. The supply figure is the fitted 50 MHz tone with a control run that read 0.003% at tt and 0.0004% at ss; the bias block's filtered copies carry 1.7 to 5.8 µV of ripple, so what remains enters through the oscillator's own vdd pin. The power row was met before on a figure averaged during start-up, which the review of the first loop showed is no figure in lock; the transistor loop at 4.0 GHz is still pulling in over its averaging window, so the row stands open until the run starts nearer lock. CPU and wall time of each bench are in the CI log; the longest were the loop bench (3886 s wall at tt) and the integer bench, and the model bench took 2788 to 3368 s of wall time a corner.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-Both plots are from the CI run named above (schematic) and are drawn by pumice/plots.py (`make plots`, or `python3 -m pumice.plots FOLDER` for another run's spec folder): the tuning curves from the model bench's oscillator table at tt, the lock transient from the loop bench's settling run at tt. That run keeps the PFD, pump, filter, bias and regulator on transistors and the ring and divider behavioural; its per-cycle phase error carries the MASH's quantisation of a few ring periods, and lock is judged on the mean of 32-cycle windows.
+![Model settling at ss](doc/img/settle_model_ss.png)
+
+The tuning curves, the lock transient (the settling run at tt) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from a noise bench run on the ring before its repair (commit c93f4a7, with the noise bench's own reference loop), and waits for a run on the repaired ring.
 
 ## How the loop is verified
 
 A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond at tt at a 2 ps step (schematic, measured on the loop deck while the benches were split; 13.8 in the loop bench's own check run under load), and longer steps collapse on the ring's edges, so the 600 ns that the loop needs to settle would take close to two hours a corner. The loop and integer benches therefore use the specification's two-run form, with the runs of a bench side by side.
 
-- The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four (the charge on the filter's large capacitor rises for UP).
+- The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four. The charge is that on all three of the filter's capacitors, with vctrl rebuilt from the current through R2 into C2, since C2's voltage alone keeps rising after a long UP pulse while C1 hands its charge on, and then shows a short DN pulse the wrong way.
 - The settling run keeps the PFD, pump, filter, bias and regulator on transistors, replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table, and runs 600 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 392 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.

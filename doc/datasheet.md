@@ -111,7 +111,8 @@ en_clk falls a reference cycle before any forced control voltage reaches the pum
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
 - The loop's bandwidth and phase margin miss at ff after a retune in place to the bottom of a band. The ring's span at ff is 1.85 to 1.91 against the planned 1.25 to 1.45, because the fixed ring current follows cspread while the tuning current follows 1/rspread. The pump trim is then at code 0 and cannot lower the current further.
-- The supply ripple figure misses at tt because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
+- The power row has no figure in lock: the transistor loop at 4.0 GHz is still pulling in over its averaging window (1.33 mA, 0.93 mW over that window in the CI run of 885a2a2, not in lock).
+- The supply ripple figure misses at tt and ss because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
 - The jitter estimate misses at ss. The regulator's reference noise and the ring's 1:10 tail mirror carry most of it.
 - The ring's df/dvtune spreads 8.7 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V.
 - The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation).
