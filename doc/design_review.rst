@@ -27,7 +27,7 @@ case whose run still misses, is on ``signoff/pending``.
        3-bit capacitor trim set at start-up from the replica RC timer, holding R·C within ±10%
      - model ``pm_min_deg`` and ``settle_us`` at every ratio with R·C at both ends before trim; loop filter
        AC bench (benches/loop_filter_ac.sp)
-     - filter bench yes, model no
+     - yes: filter bench, and the model bench's ``pm_min_deg`` and ``settle_us`` at every corner (CI run of 885a2a2; phase margin misses at ff)
    * - R2
      - With the MASH running, 1 to 3.5 ps rms of filtered quantisation moves the 64-cycle average
        frequency by 6 to 20 ppm rms, so a fractional channel never stays within 20 ppm
@@ -35,7 +35,7 @@ case whose run still misses, is on ``signoff/pending``.
      - The settling row is judged on the noiseless model with an exact fractional divider; the figure with
        the MASH running is printed beside it
      - model ``settle_us`` and ``settle_mash_us``
-     - no
+     - yes: model bench ``settle_us`` and ``settle_mash_first_us`` (CI run of 885a2a2)
    * - R3
      - Gain trim from 256-cycle counts at ratio 8 sees only 17 to 22 counts between 0.2 and 0.4 V, and an
        in-place retune kept the old trim, so the bandwidth landed at 3.3 or 6.8 MHz
@@ -43,7 +43,7 @@ case whose run still misses, is on ``signoff/pending``.
      - Counts over 1024 cycles, trim recomputed from the stored Kvco and the new N on every retune, pump
        trim 2.5:1, V-to-I local gain within ±7%
      - model bandwidth after band search and after retunes; logic bench on the trim code
-     - no
+     - yes: model bench bandwidth after start-up and retunes (misses at ff); logic bench retune_inside_band
    * - R4
      - A binary band search at vc_mid stops on one side of the target, and a third of the channels between
        adjacent band centres then need vtune of 0.09 or 0.55 V
@@ -51,7 +51,7 @@ case whose run still misses, is on ``signoff/pending``.
      - Count the neighbouring band after the binary search and keep the nearer centre in ratio;
        CAL_ERROR when the target lies outside f(0.15) to f(0.45) extrapolated from the gain counts
      - logic bench at every band edge on ss and ff tables
-     - no
+     - logic bench yes; its ss band-edge case fails for want of the repaired ring's ss table
    * - R5
      - Ring current from iref (1/rspread) into bank capacitors (cspread) moves a band by 0.74 at ss and
        1.43 at ff from passives alone, more than a 3-bit bank can cover with 25% overlap
@@ -60,7 +60,7 @@ case whose run still misses, is on ``signoff/pending``.
        so passives move a band centre by ±5% at most; seven thermometer capacitors for near-geometric steps
      - model bench oscillator table at ss and ff (``osc_*`` figures); passives-against-transistors crossings
        outside CI
-     - table yes, crossings no
+     - table yes at every corner (CI run of 885a2a2), crossings no
    * - R6
      - The ring needs about 5.4 mA against a 3 mA regulator rating, and vreg 0.55 V left 78 to 95 mV of
        headroom at the ss ripple trough, so PSRR at 50 MHz fell to 12 to 16 dB
@@ -76,7 +76,7 @@ case whose run still misses, is on ``signoff/pending``.
      - Replica servo through the dummy-branch amplifier for σ(ΔI/I) of 3% or less; reset pulse 60 to 80 ps
        at ss; budget held at 3σ
      - pump tables with 8 named seeds (``model.cp_mismatch_worst_pct``); integer loop runs with named seeds
-     - tables yes, loop runs in part
+     - tables yes (seeds now drawn in Python); integer runs with named seeds yes, five of nine unsettled in 600 ns in the CI run of 885a2a2
    * - R8
      - One loop bench with five transistor runs needs 60 to 70 CPU minutes a corner, and lock judged by the
        detector adds 1 µs a run, past CI's time
@@ -95,7 +95,7 @@ case whose run still misses, is on ``signoff/pending``.
        sequencer must close the gate before any band search and open it after lock
      - output buffer bench with en toggled at random phase (benches/outbuf_duty.sp); the sequencer's part
        waits for the logic bench
-     - buffer yes, logic no
+     - yes: buffer bench, and every case of the logic bench checks clk_out opens only in lock
    * - D2
      - The planned lock detector counts div_clk over 64 reference cycles and accepts ±1. With the output
        1% low every window reads 63 or 64 (a 20-window count of the rule, run in Python, gave only 63 and
@@ -105,7 +105,7 @@ case whose run still misses, is on ``signoff/pending``.
      - A running difference of div_clk and ref_clk counts kept across windows, lock when it stays within
        ±1 for 1024 cycles, loss of lock when it drifts further, lock cleared on every FREQ write
      - logic bench with a 1% frequency error and with a retune
-     - no
+     - yes: logic bench lock_detector_one_percent_off and lock_detector_across_retune pass
    * - D3
      - A bypassed 2/3 cell keeps toggling in an arbitrary state, so when the modulus crosses 7/8 or 15/16
        the re-entering cell can make the first division wrong by several cycles, while the loop still

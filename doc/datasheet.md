@@ -110,11 +110,11 @@ en_clk falls a reference cycle before any forced control voltage reaches the pum
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
-- The loop's bandwidth and phase margin miss at ff after a retune in place to the bottom of a band. The ring's span at ff is 1.85 to 1.91 against the planned 1.25 to 1.45, because the fixed ring current follows cspread while the tuning current follows 1/rspread. The pump trim is then at code 0 and cannot lower the current further.
+- The loop's bandwidth and phase margin miss at ff after a retune in place to the bottom of a band. The ring's span at ff is 1.85 to 1.91 (schematic, model bench in the CI run of 885a2a2) against the planned 1.25 to 1.45, because the fixed ring current follows cspread while the tuning current follows 1/rspread. The pump trim is then at code 0 and cannot lower the current further.
 - The power row has no figure in lock: the transistor loop at 4.0 GHz is still pulling in over its averaging window (1.33 mA, 0.93 mW over that window in the CI run of 885a2a2, not in lock).
-- The supply ripple figure misses at tt and ss because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
-- The jitter estimate misses at ss. The regulator's reference noise and the ring's 1:10 tail mirror carry most of it.
-- The ring's df/dvtune spreads 8.7 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V.
+- The supply ripple figure misses at tt (2.10%) and ss (1.49%) (schematic, supply bench in the CI run of 885a2a2) because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
+- The jitter estimate has no figure on the repaired ring. Before the repair it read 23.3 ps at ss (model estimate, noise bench at commit c93f4a7), mostly the regulator's reference noise and the ring's 1:10 tail mirror.
+- The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of 885a2a2).
 - The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation).
 - The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
 - Mismatch runs of the PFD and the divider, the corner crossings, the wire-load doubling, the logic's flow and the planted faults are not run yet.
