@@ -5,6 +5,7 @@ from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
+from pumice.bench import figure
 from pumice.mash import frac_code
 from pumice.spice import SimulationError
 
@@ -12,8 +13,6 @@ MISMATCH_SEEDS = range(1, 9)
 JITTER_CORNERS = ("ss",)
 
 
-def show(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
 
 
 def codes_in_use(blocks):
@@ -61,14 +60,14 @@ def run(runner, corner, vtunes, table_ghz):
     blocks = block_benches.measure(runner, corner, vtunes, table_ghz)
     for bench_name, prefix in (("pfd", "pfd"), ("cp", "cp")):
         for key, value in blocks.values[bench_name].items():
-            show(f"{prefix}_{key}", value)
-    show("rc_timer_cycles", blocks.rc_cycles)
+            figure(f"{prefix}_{key}", value)
+    figure("rc_timer_cycles", blocks.rc_cycles)
     for name, volts in blocks.taps.items():
-        show(f"tap_{name}_mv", 1e3 * volts)
+        figure(f"tap_{name}_mv", 1e3 * volts)
     codes = codes_in_use(blocks)
     print("pump tables at trim codes " + " ".join(str(code) for code in codes))
     block_benches.measure_pumps(runner, blocks, codes)
-    show("icp_code8_ua", 1e6 * blocks.pump(8).currents(0.30)[0])
+    figure("icp_code8_ua", 1e6 * blocks.pump(8).currents(0.30)[0])
 
     sections = [("bandwidth and phase margin", dynamics, (blocks,), (ValueError,)),
                 ("settling", settling, (blocks, corner), (ValueError,)),
@@ -104,10 +103,10 @@ def dynamics(blocks):
     margin = min(points, key=lambda p: p.phase_margin_deg)
     print(f"least bandwidth at ratio {low.ratio:.3f} ({low.case}), greatest at {high.ratio:.3f} ({high.case}), "
           f"least margin at {margin.ratio:.3f} ({margin.case})")
-    show("bw_min_mhz", 0.0 if failures else min(bandwidths) / 1e6)
-    show("bw_max_mhz", max(bandwidths) / 1e6)
-    show("pm_min_deg", 0.0 if failures else margin.phase_margin_deg)
-    show("cal_failures", len(failures))
+    figure("bw_min_mhz", 0.0 if failures else min(bandwidths) / 1e6)
+    figure("bw_max_mhz", max(bandwidths) / 1e6)
+    figure("pm_min_deg", 0.0 if failures else margin.phase_margin_deg)
+    figure("cal_failures", len(failures))
 
 
 def settling(blocks, corner):
@@ -128,7 +127,7 @@ def settling(blocks, corner):
         write_settling(corner.folder / "model_settling.csv", loops[start_hz, target_hz], figures.PRE_STEP_CYCLES * TREF,
                        target, f"corner {corner.name}, step {start_hz / 1e9:g} to {target_hz / 1e9:g} GHz, "
                        f"exact division, within 20 ppm after {times[start_hz, target_hz] * 1e6:.3f} us")
-        show("settle_us", times[start_hz, target_hz] * 1e6)
+        figure("settle_us", times[start_hz, target_hz] * 1e6)
 
     settled, entered = [], []
     for start_hz, target_hz in figures.SETTLING_STEPS:
@@ -146,15 +145,15 @@ def settling(blocks, corner):
         if loop is not None and loop.first_within is not None:
             entered.append(loop.first_within)
             print(f"{label}: first within 20 ppm after {loop.first_within * 1e6:.3f} us")
-    show("settle_mash_steps_settled", len(settled))
+    figure("settle_mash_steps_settled", len(settled))
     if len(settled) == len(figures.SETTLING_STEPS):
-        show("settle_mash_us", max(settled) * 1e6)
+        figure("settle_mash_us", max(settled) * 1e6)
     if len(entered) == len(figures.SETTLING_STEPS):
-        show("settle_mash_first_us", max(entered) * 1e6)
+        figure("settle_mash_first_us", max(entered) * 1e6)
     peak, rms = figures.mash_wander(blocks)
     print(f"MASH wander of the 64-cycle average at N = {figures.WANDER_CHANNEL}: peak {peak:.1f} ppm, rms {rms:.1f} ppm")
-    show("mash_wander_ppm", peak)
-    show("mash_wander_rms_ppm", rms)
+    figure("mash_wander_ppm", peak)
+    figure("mash_wander_rms_ppm", rms)
 
 
 def spur(runner, blocks):
@@ -165,14 +164,14 @@ def spur(runner, blocks):
     print(f"mismatch seeds at N = {ratio}, trim code {code}")
     seeded = block_benches.measure_seeds(runner, blocks, code, MISMATCH_SEEDS)
     from pumice.bench import mismatch_figures
-    show("cp_mismatch_worst_pct", mismatch_figures(seeded))
+    figure("cp_mismatch_worst_pct", mismatch_figures(seeded))
     spurs = {seed: figures.spur(blocks, float(ratio), seed)[0] for seed in MISMATCH_SEEDS}
     for seed, level in spurs.items():
         print(f"spur, mismatch seed {seed}: {level:.1f} dBc")
     seed = worst(spurs)
     print(f"worst spur from mismatch seed {seed}")
-    show("spur_dbc", spurs[seed])
-    show("spur_ratio", ratio)
+    figure("spur_dbc", spurs[seed])
+    figure("spur_ratio", ratio)
 
 
 def jitter(runner, corner, blocks):

@@ -6,15 +6,14 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import noise
-from pumice.bench import ctrim_code
+from pumice.bench import REFERENCE_NODES, ctrim_code, deck, with_params
 from pumice.mash import mash111
 from pumice.measure import edges
-from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
+from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 FREF = 250e6
 CHANNEL = (13, 13107)             # N = 13.2, 3.3 GHz
 CHANNEL_TOLERANCE = 0.05          # share the ring may sit off the channel before the figures are refused
-REFERENCE_NODES = ("xs", "f1", "f2", "f3")
 SETTLED_V = 1e-3
 
 # KICKS
@@ -43,16 +42,6 @@ GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
 GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
 
 FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
-
-
-def deck(name):
-    return (ROOT / "benches" / name).read_text()
-
-
-def with_params(text, **values):
-    for name, value in values.items():
-        text = set_param(text, name, value)
-    return text
 
 
 # FROZEN DEVICES
