@@ -5,7 +5,7 @@ module lock_detect
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  enable,         // loop closed
-  input  logic                  clear,          // FREQ write or new word at the divider
+  input  logic                  clear,          // FREQ write, new word at the divider or test override
   input  logic [COUNT_BITS-1:0] div_count,      // free-running, synchronised
   output logic                  lock
 );

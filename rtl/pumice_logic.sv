@@ -219,7 +219,7 @@ module pumice_logic
     .clk       (ref_clk),
     .rst_n     (rst_n),
     .enable    (lock_enable),
-    .clear     (lock_clear || word_written),
+    .clear     (lock_clear || word_written || override_enable),
     .div_count (div_count),
     .lock      (lock)
   );

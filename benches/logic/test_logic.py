@@ -343,7 +343,8 @@ async def lock_from_reset(dut, ratio):
 @cocotb.test(timeout_time=300, timeout_unit="us")
 async def band_search_cannot_succeed(dut):
     """A slow ring whose top band ends at 3.42 GHz, asked for 4.0 GHz."""
-    bench = Bench(dut, table("tt").scaled(0.75))
+    typical = table("tt")
+    bench = Bench(dut, typical.scaled(3.42e9 / typical.frequency(7, 0.45)))
     await bench.start()
     await bench.tune(16.0)
     await bench.write(CTRL, 1)
