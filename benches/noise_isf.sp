@@ -76,7 +76,7 @@ echo f3_first = $&f3_first
 echo f3_second = $&f3_second
 echo swing_pp = $&swing_pp
 echo i_vreg_a = $&i_vreg_a
-wrdata isf.txt v(ph0) v(phb0) i(Vkick) v(ph3) v(phb3) v(xvco.vrs) v(xvco.dn) v(vreg) v(xvco.f3) v(xvco.pt) v(xvco.wm)
+wrdata isf.txt v(ph0) v(phb0) i(Vkick) v(ph3) v(phb3) v(xvco.vrs) v(xvco.dn) v(vreg) v(xvco.f3) v(xvco.pt) v(xvco.wm) v(xvco.gc) v(xvco.hold) v(xvco.hs)
 echo pumice run finished
 .endc
 .end

@@ -15,6 +15,7 @@ FREF = 250e6
 CHANNEL = (13, 13107)             # N = 13.2, 3.3 GHz
 CHANNEL_TOLERANCE = 0.05          # share the ring may sit off the channel before the figures are refused
 SETTLED_V = 1e-3
+TAIL_DN_V = 10e-3                 # mirror gate of the tail run against the running ring
 
 # KICKS
 KICK_COUNT = 30
@@ -30,16 +31,22 @@ ISF_STEP = "1.5p"
 BIAS_POINTS = 16
 RING_NODE = "ph0"
 RING_NODES = 8                    # four pseudo-differential stages
-TAIL_DRAINS = ("vrs", "dn")
 PUMP_TRIM = 8
 PUMP_DRAINS = ("pup", "ndn", "tsum", "tb0", "tb1", "tb2", "tb3", "tb4")
 RESET_PULSE = 80e-12              # PFD reset pulse at ss, the top of its 60 to 80 ps range
 MASH_CYCLES = 1 << 14
 
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
-STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02}
+STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02, "tail": 5e-6}
 GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
 GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
+
+# OSCILLATOR NODES OF THE TAIL SECTION
+TAIL_NODES = {"vdd", "vss", "vtune", "vc_mid", "ibias", "pbias", "vb", "xs", "g", "tail", "da", "f1", "f2", "f3",
+              "ft", "xt", "yt", "zt", "wt", "fm", "xm", "ym", "zm", "wm", "pt", "dn", "dm", "gc", "ls1", "ls2",
+              "vrsf", "tn", "e1", "vrs", "hs", "xr", "hold"}
+RING_SIDE = re.compile(r"^(ph\d|phb\d|bp\w+|t\d|xphb?\d|d\d\w*|clkb?|sclb?|g[ab]|k[12]|pp|cnt|run|vreg|ref_clk|band\d)$")
+SWITCHED = {"k1", "k2"}           # the reference's switched capacitors
 
 FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
 
@@ -80,6 +87,39 @@ def frozen_devices(body, drains, voltages, sensed):
     lines += [f"Vhold_{node} {node} 0 {voltages[node]:.6f}" for node in sorted(nodes & set(voltages)) if node != sensed]
     lines += [f"Vsense {sensed} 0 dc {voltages[sensed]:.6f} ac 1", "Hsense sense 0 Vsense 1"]
     return "\n".join(lines) + "\n"
+
+
+def tail_section(body, fref=FREF):
+    """The oscillator without its ring, band decoder and start-up hold, for the tail current's .noise run.
+
+    The switched capacitors become their mean resistance 1/(C fref), whose thermal noise equals their
+    sampled kT/C noise below fref. Every node must be placed on one side or the other, so a change of the
+    cell stops the run instead of dropping devices from it.
+    """
+    kept, switched = [], []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        kind = words[0][0].upper()
+        if kind == "N":
+            nodes = [node.lower() for node in words[1:5]]
+        elif kind in "RC":
+            nodes = [node.lower() for node in words[1:3]]
+        else:
+            raise SimulationError(f"the tail section cannot place the oscillator's line {line.strip()!r}")
+        unplaced = [node for node in nodes if node not in TAIL_NODES and not RING_SIDE.match(node)]
+        if unplaced:
+            raise SimulationError(f"oscillator node {', '.join(unplaced)} is on neither the ring's side nor the tail's")
+        if kind == "C" and set(nodes) & SWITCHED and set(nodes) <= SWITCHED | {"vss"}:
+            switched.append(words[3].strip("{}"))
+        if all(node in TAIL_NODES for node in nodes):
+            kept.append(line.strip())
+    if not kept or not switched:
+        raise SimulationError("the oscillator has no tail section or no switched capacitor")
+    capacitance = " + ".join(switched)
+    kept.append(f"Rsc xs vss {{1/({fref:.6g}*({capacitance}))}}")
+    return "\n".join(kept) + "\n"
 
 
 def noise_density(result, file_name):
@@ -247,6 +287,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     kvreg = (gain.value("f_vreg") - f_base) / STEPS["vreg"]
     kmid = (gain.value("f_vmid") - f_base) / STEPS["vmid"]
     kibias = (gain.value("f_ibias") - f_base) / (STEPS["ibias"] * ibias)
+    ktail = (gain.value("f_tail") - gain.value("f_ibias")) / STEPS["tail"]
     ring_current = abs(gain.value("i_vreg_a"))
     presets = "".join(f".ic v(xvco.{node})={gain.value(f'preset_{node}'):.5f}\n" for node in REFERENCE_NODES)
 
@@ -277,7 +318,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
 
     # BIAS POINTS ACROSS ONE CYCLE
     columns = {"ph0": 1, "phb0": 3, "ph3": 7, "phb3": 9, "vrs": 11, "dn": 13, "vreg": 15,
-               "f3": 17, "pt": 19, "wm": 21}
+               "f3": 17, "pt": 19, "wm": 21, "gc": 23, "hold": 25}
     t = reference[:, 0]
     _, rising = crossings(t, reference[:, 1] - reference[:, 3])
     middle = rising[np.searchsorted(rising, stop - 8e-9)]
@@ -286,13 +327,12 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     frozen = deck("noise_frozen.sp")
     frozen_jobs = []
     for j, point in enumerate(points):
-        voltages = {**point, "vss": 0.0}
+        voltages = {**point, "vss": 0.0, "vdd": corner.vdd}
         frozen_jobs.append((f"noise_ring_{j:02d}", frozen,
                             {"frozen.spice": frozen_devices(vco_body, {RING_NODE}, voltages, RING_NODE)}))
-    tail_voltages = {key: mean_bias[key] for key in ("vrs", "f3", "pt", "wm")}
-    tail_voltages.update(vss=0.0, vdd=corner.vdd)
-    frozen_jobs.append(("noise_tail", frozen, {"frozen.spice": frozen_devices(vco_body, set(TAIL_DRAINS),
-                                                                               tail_voltages, "vrs")}))
+    tail_deck = with_params(deck("noise_tail.sp"), vtune=f"{vtune:.4f}", vrs=f"{mean_bias['vrs']:.5f}",
+                            hold=f"{mean_bias['hold']:.5f}")
+    frozen_jobs.append(("noise_tail", tail_deck, {"tail.spice": tail_section(vco_body)}))
     pump_voltages = {name: pump_op.value(f"v_{name}") for name in
                      ("pup", "ndn", "vbn", "ibias", "trim0", "trim1", "trim2", "trim3")}
     pump_voltages.update(vss=0.0, vdd=corner.vdd)
@@ -317,8 +357,11 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     gamma_rms, gamma_dc = ring.gamma()
 
     # SOURCES
-    tail = noise_density(tail_run, "frozen_noise.txt")
+    tail = noise_density(tail_run, "tail_noise.txt")
     tail_current = abs(tail_run.value("i_sense"))
+    if abs(tail_run.value("v_dn") - mean_bias["dn"]) > TAIL_DN_V:
+        raise SimulationError(f"noise_tail: the mirror gate sits at {tail_run.value('v_dn'):.4f} V against "
+                              f"{mean_bias['dn']:.4f} V in the running ring, so its bias is not the ring's")
     pump = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
     icp = 0.5 * (abs(pump_runs[0].value("i_sense")) + abs(pump_runs[1].value("i_sense")))
     # Both sources conduct through the reset pulse, and one of them through the MASH's phase error
@@ -328,12 +371,10 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
     mid_noise = noise_density(bias_run, "vc_mid_noise.txt")
     ib_noise = noise_density(bias_run, "ib_vco_noise.txt")
-    # The starved ring runs in proportion to its tail current, so the tail's noise is taken as frequency
-    # noise through f/I_tail, which bounds the true df/dI from above. vc_mid and ib_vco share the bias
-    # block's PMOS source but are added in power.
+    # vc_mid and ib_vco share the bias block's PMOS source but are added in power
     sources = [
         noise.phase_source(ring.phase, "ring"),
-        noise.frequency_source(lambda f: tail(f) * (f_base / tail_current) ** 2, "tail"),
+        noise.frequency_source(lambda f: tail(f) * ktail ** 2, "tail"),
         noise.pump_source(lambda f: pump[0](f) + pump[1](f), icp, ratio, duty),
         noise.voltage_source(filter_noise, kvco, "filter"),
         noise.mash_source(FREF),
@@ -348,6 +389,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     figures.update({"ring_l_1mhz_dbc": ring_1mhz, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
                     "ring_ghz": f_base / 1e9, "kvco_ghz_per_v": kvco / 1e9, "kvreg_ghz_per_v": kvreg / 1e9,
                     "kvmid_ghz_per_v": kmid / 1e9, "kibias_ghz_per_ua": kibias / 1e9 * 1e-6,
+                    "ktail_ghz_per_ma": ktail / 1e9 * 1e-3, "tail_ma": tail_current * 1e3,
                     "icp_ua": icp * 1e6, "pump_duty": duty, "node_ff": kicks.capacitance * 1e15,
                     "noise_cpu_s": runner.cpu_s - cpu_before, "noise_wall_s": time.time() - started})
     figures.update({f"{name}_cpu_s": value for name, value in cpu.items()})
@@ -364,24 +406,89 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     return figures
 
 
+def changed_netlist(netlist, changes):
+    """The netlist with element values or FinFET parameters set, each change as CELL.ELEMENT=VALUE or
+    CELL.ELEMENT.PARAMETER=VALUE (vco.RF1=5k*rspread, vco.ND.l=168n)."""
+    for change in changes:
+        match = re.fullmatch(r"(\w+)\.(\w+)(?:\.(\w+))?=(\S+)", change)
+        if not match:
+            raise SimulationError(f"a change is CELL.ELEMENT=VALUE or CELL.ELEMENT.PARAMETER=VALUE, not {change!r}")
+        cell, element, parameter, value = match.groups()
+        body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not body:
+            raise SimulationError(f"the netlist has no subcircuit {cell}")
+        lines = body.group(0).splitlines()
+        found = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == element.lower()]
+        if len(found) != 1:
+            raise SimulationError(f"{cell} has {len(found)} elements named {element}")
+        words = lines[found[0]].split()
+        if parameter is None:
+            if words[0][0].upper() not in "RC":
+                raise SimulationError(f"{cell}.{element}: only a resistor or capacitor takes a bare value")
+            words[3] = f"{{{value}}}"
+        else:
+            keys = [k for k, word in enumerate(words) if word.lower().startswith(parameter.lower() + "=")]
+            if len(keys) != 1:
+                raise SimulationError(f"{cell}.{element} has no parameter {parameter}")
+            words[keys[0]] = f"{parameter}={value}"
+        lines[found[0]] = " ".join(words)
+        netlist = netlist[:body.start()] + "\n".join(lines) + netlist[body.end():]
+    return netlist
+
+
+def model_loop(runner, corner, ratio):
+    """The phase-domain model's open-loop gain of the jitter channel at this corner, with its band and vtune,
+    from this corner's oscillator table, timing benches and the pump table at the trim code it picks."""
+    from model import blocks as block_benches
+    from model import figures as model_figures
+    from pumice import bench
+
+    vtunes, table = bench.vco_table(runner)
+    blocks = block_benches.measure(runner, corner, vtunes, table)
+    calibration = model_figures.channel(blocks, ratio)
+    block_benches.measure_pumps(runner, blocks, [calibration.trim])
+    gain, vtune = model_figures.loop_gain(blocks, ratio, calibration)
+    print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, ctrim {calibration.ctrim}, "
+          f"vtune {vtune:.4f} V, bandwidth {gain.bandwidth_hz() / 1e6:.3f} MHz, "
+          f"phase margin {gain.phase_margin_deg():.1f} deg")
+    return gain, calibration.band, vtune
+
+
 def main(argv):
-    """Design run outside signoff: python3 -m model.noise_bench [corner] [band] [vtune]."""
-    name = argv[1] if len(argv) > 1 else "ss"
-    band = int(argv[2]) if len(argv) > 2 else 6
-    vtune = float(argv[3]) if len(argv) > 3 else 0.397
+    """Design run outside signoff.
+
+    python3 -m model.noise_bench CORNER BAND VTUNE [CHANGE ...] runs the budget on the reference loop of
+    charge_pump_loop; python3 -m model.noise_bench CORNER model [CHANGE ...] first measures the oscillator
+    table, timing and pump at that corner and runs it on the phase-domain model's own loop gain, at the band
+    and vtune that the model's calibration picks, as the model bench does. A CHANGE (see changed_netlist)
+    applies to this run alone, to cost a proposed change of a cell before it is drawn.
+    """
+    arguments = [word for word in argv[1:] if "=" not in word]
+    changes = [word for word in argv[1:] if "=" in word]
+    name = arguments[0] if arguments else "ss"
+    use_model = len(arguments) > 1 and arguments[1] == "model"
+    band = 6 if use_model or len(arguments) < 2 else int(arguments[1])
+    vtune = float(arguments[2]) if len(arguments) > 2 and not use_model else 0.397
     folder = ROOT / "build" / "noise" / name
     corner = Corner.from_limits(name, folder)
     netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
     if not netlists:
         raise SimulationError("no block netlists: run make netlists")
-    corner.netlist.write_text("".join(path.read_text() for path in netlists))
+    corner.netlist.write_text(changed_netlist("".join(path.read_text() for path in netlists), changes))
+    for change in changes:
+        print(f"design change for this run: {change}")
     runner = Runner(corner, jobs=2)
-    started = time.process_time()
+    started, wall = time.process_time(), time.time()
     figures = {}
     try:
-        figures = jitter_figures(runner, corner, noise.charge_pump_loop(), band, vtune)
+        if use_model:
+            open_loop, band, vtune = model_loop(runner, corner, CHANNEL[0] + CHANNEL[1] / 65536)
+        else:
+            open_loop = noise.charge_pump_loop()
+        figures = jitter_figures(runner, corner, open_loop, band, vtune)
     finally:
-        print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s")
+        print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s, "
+              f"wall {time.time() - wall:.1f} s")
     return 0 if figures else 1
 
 

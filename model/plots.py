@@ -7,7 +7,7 @@ from model.noise import ssb_dbc
 from pumice.spice import ROOT
 
 IMAGES = ROOT / "doc" / "img"
-LABELS = {"ring": "ring devices", "tail": "ring tail and V-to-I mirror", "pump": "pump",
+LABELS = {"ring": "ring devices", "tail": "ring tail, V-to-I and reference", "pump": "pump",
           "filter": "filter R2, R3", "mash": "MASH 1-1-1", "regulator": "regulator", "bias": "bias (vc_mid, ib_vco)"}
 
 

@@ -378,3 +378,78 @@ def test_frozen_devices_refuse_a_missing_bias():
         frozen_devices(STAGE, {"ph0"}, {"ph0": 0.2, "phb3": 0.3, "vss": 0.0, "vreg": 0.5}, "ph0")
     with pytest.raises(SimulationError):
         frozen_devices(STAGE, {"xx"}, {"ph0": 0.2}, "ph0")
+
+
+# TAIL SECTION
+
+OSCILLATOR = """NPF dn f3 vdd vdd pmos_lvt l=42n nfin=8
+ND dm dn vss vss nmos_lvt l=84n nfin=32
+NSK0 vrs dn vss vss nmos_lvt l=84n nfin=32
+NS1 xs scl k1 vss nmos_lvt l=21n nfin=8
+CR1 k1 vss {0.243p*cspread} m=1
+CR2 k2 vss {0.243p*cspread} m=1
+CF xs vss {4p*cspread} m=1
+NRA0 ph0 phb3 vrs vss nmos_lvt l=21n nfin=80
+CB10 ph0 bp10 {5.95f*cspread} m=1
+CW90 vrs vss {0.15f*wireload} m=1""".splitlines()
+
+
+def test_tail_section_keeps_the_mirror_and_drops_the_ring():
+    from model.noise_bench import tail_section
+
+    text = tail_section(OSCILLATOR)
+    names = [line.split()[0] for line in text.splitlines()]
+    assert names[:4] == ["NPF", "ND", "NSK0", "CF"]
+    assert "CW90" in names
+    assert not {"NS1", "CR1", "CR2", "NRA0", "CB10"} & set(names)
+
+
+def test_tail_section_replaces_the_switched_capacitors_by_their_resistance():
+    from model.noise_bench import tail_section
+
+    line = tail_section(OSCILLATOR, fref=250e6).splitlines()[-1]
+    assert line == "Rsc xs vss {1/(2.5e+08*(0.243p*cspread + 0.243p*cspread))}"
+    # both capacitors at 0.243 pF and 250 MHz: 8.23 kohm, not the 16.5 kohm of one
+    assert 1 / (250e6 * 2 * 0.243e-12) == pytest.approx(8230, rel=1e-3)
+
+
+def test_tail_section_refuses_an_unplaced_node():
+    from model.noise_bench import tail_section
+    from pumice.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        tail_section(OSCILLATOR + ["NPC dn vcas pdn vdd pmos_lvt l=42n nfin=8"])
+    with pytest.raises(SimulationError):
+        tail_section(OSCILLATOR + ["L1 dn vss 1n"])
+    with pytest.raises(SimulationError):
+        tail_section([line for line in OSCILLATOR if not line.startswith("CR")])
+
+
+# DESIGN CHANGES
+
+NETLIST = """.subckt vco vtune vss
+RF1 g f1 {50k*rspread} m=1
+ND dm dn vss vss nmos_lvt l=84n nfin=32
+.ends
+.subckt ldo vreg vss
+RF1 a b {1k*rspread} m=1
+.ends
+"""
+
+
+def test_changed_netlist_sets_a_value_in_its_own_cell_only():
+    from model.noise_bench import changed_netlist
+
+    text = changed_netlist(NETLIST, ["vco.RF1=5k*rspread", "vco.ND.l=168n"])
+    assert "RF1 g f1 {5k*rspread} m=1" in text
+    assert "ND dm dn vss vss nmos_lvt l=168n nfin=32" in text
+    assert "RF1 a b {1k*rspread} m=1" in text
+
+
+@pytest.mark.parametrize("change", ["vco.RX=1k", "cp.RF1=1k", "vco.ND=1k", "vco.ND.w=1u", "RF1=1k", "vco.RF1="])
+def test_changed_netlist_refuses_what_it_cannot_place(change):
+    from model.noise_bench import changed_netlist
+    from pumice.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        changed_netlist(NETLIST, [change])
