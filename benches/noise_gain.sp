@@ -1,4 +1,4 @@
-pumice-tile ring frequency against small steps of vtune, vreg, vc_mid, ibias and the tail current, and the settled reference
+pumice-tile ring frequency against small steps of vtune, vreg and the tail current, and the settled reference
 .include corner.spice
 .include cells.spice
 
@@ -7,21 +7,19 @@ pumice-tile ring frequency against small steps of vtune, vreg, vc_mid, ibias and
 .param tstep=6p
 .param dvtune=10m
 .param dvreg=10m
-.param dvmid=5m
-.param dibias=0.02               $ share of ibias
 .param ditail=5u
 .param settle=140n              $ the reference takes about 120 ns at ss from the operating point
 
-* A step every 24 ns from settle, each measured over 30 cycles from 14 ns after it. The ibias step stays
-* on, so the tail step is read against the ibias window
+* A step every 24 ns from settle, each measured over 30 cycles from 14 ns after it. The window after the
+* vreg step returns must read f_base again, which shows that the tail step starts from a settled ring
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vreg vreg 0 pwl(0 0.5 {settle+24n} 0.5 {settle+24.05n} {0.5 + dvreg} {settle+48n} {0.5 + dvreg} {settle+48.05n} 0.5)
-Iib vdd ibias pwl(0 {10u/rspread} {settle+72n} {10u/rspread} {settle+72.05n} {10u*(1 + dibias)/rspread})
+Iib vdd ibias {10u/rspread}
 Cwi ibias 0 {1f*wireload}
 * The tail step draws current from the ring's tail node beside its mirror, as the mirror's own noise does
-Itail xvco.vrs 0 pwl(0 0 {settle+96n} 0 {settle+96.05n} {ditail})
-Vmid mid_src 0 pwl(0 0.3 {settle+48n} 0.3 {settle+48.05n} {0.3 + dvmid} {settle+72n} {0.3 + dvmid} {settle+72.05n} 0.3)
+Itail xvco.vrs 0 pwl(0 0 {settle+72n} 0 {settle+72.05n} {ditail})
+Vmid mid_src 0 0.3
 Rmid mid_src vc_mid 100k
 Vtn tune_src 0 pwl(0 {vtune} {settle} {vtune} {settle+0.05n} {vtune + dvtune} {settle+24n} {vtune + dvtune} {settle+24.05n} {vtune})
 Rtn tune_src vtune 10k
@@ -55,7 +53,7 @@ Rstb stb ph0 20k
 
 .options method=trap
 .csparam step={tstep}
-.csparam stop={settle+122n}
+.csparam stop={settle+98n}
 .csparam w0={settle-22n}
 .csparam w1={settle-12n}
 .csparam w2={settle-2n}
@@ -65,7 +63,6 @@ Rstb stb ph0 20k
 .csparam t2={settle+38n}
 .csparam t3={settle+62n}
 .csparam t4={settle+86n}
-.csparam t5={settle+110n}
 
 .control
 tran $&step $&stop 0 $&step
@@ -97,14 +94,11 @@ meas tran ta3 when v(ph0)=v(phb0) rise=1 td=$&t3
 meas tran tb3 when v(ph0)=v(phb0) rise=31 td=$&t3
 meas tran ta4 when v(ph0)=v(phb0) rise=1 td=$&t4
 meas tran tb4 when v(ph0)=v(phb0) rise=31 td=$&t4
-meas tran ta5 when v(ph0)=v(phb0) rise=1 td=$&t5
-meas tran tb5 when v(ph0)=v(phb0) rise=31 td=$&t5
 let f_base = 30/(tb0 - ta0)
 let f_vtune = 30/(tb1 - ta1)
 let f_vreg = 30/(tb2 - ta2)
-let f_vmid = 30/(tb3 - ta3)
-let f_ibias = 30/(tb4 - ta4)
-let f_tail = 30/(tb5 - ta5)
+let f_rest = 30/(tb3 - ta3)
+let f_tail = 30/(tb4 - ta4)
 echo xs_first = $&xs_first
 echo xs_second = $&xs_second
 echo f3_first = $&f3_first
@@ -118,8 +112,7 @@ echo i_vreg_a = $&i_vreg_a
 echo f_base = $&f_base
 echo f_vtune = $&f_vtune
 echo f_vreg = $&f_vreg
-echo f_vmid = $&f_vmid
-echo f_ibias = $&f_ibias
+echo f_rest = $&f_rest
 echo f_tail = $&f_tail
 echo pumice run finished
 .endc

@@ -2,6 +2,7 @@ import re
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -37,7 +38,7 @@ RESET_PULSE = 80e-12              # PFD reset pulse at ss, the top of its 60 to 
 MASH_CYCLES = 1 << 14
 
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
-STEPS = {"vtune": 10e-3, "vreg": 10e-3, "vmid": 5e-3, "ibias": 0.02, "tail": 5e-6}
+STEPS = {"vtune": 10e-3, "vreg": 10e-3, "tail": 5e-6}
 GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
 GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
 
@@ -120,6 +121,50 @@ def tail_section(body, fref=FREF):
     capacitance = " + ".join(switched)
     kept.append(f"Rsc xs vss {{1/({fref:.6g}*({capacitance}))}}")
     return "\n".join(kept) + "\n"
+
+
+def noise_shares(path):
+    """Frequencies, the total output density and each element's share, in unit^2/Hz, of an ascii raw file
+    of an ngspice noise spectrum with its per-element summary.
+
+    An element's share is its vector onoise_NAME (element names here carry no underscore, and the
+    vectors named onoise_NAME_PART are its parts). The shares must add up to the total in power.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path.name}: not an ascii raw file of one plot") from None
+    names = [line.split()[1] for line in lines[start:values_at] if line.split()]
+    if len(names) != count or names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise SimulationError(f"{path.name}: expected {count} variables from frequency with onoise_spectrum")
+    words = " ".join(lines[values_at + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise SimulationError(f"{path.name}: {len(words)} numbers where {points} points of {count} make "
+                              f"{points * (count + 1)}, so the file is cut short or garbled")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path.name}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path.name}: the points are out of order or hold a value that is not a number")
+    columns = dict(zip(names, table[:, 1:].T))
+    frequency = columns["frequency"]
+    total = columns["onoise_spectrum"] ** 2
+    shares = {name[len("onoise_"):]: column ** 2 for name, column in columns.items()
+              if name.startswith("onoise_") and name != "onoise_spectrum" and "_" not in name[len("onoise_"):]}
+    if not shares:
+        raise SimulationError(f"{path.name}: no element shares (run .noise with a summary at every point)")
+    added = np.sum(list(shares.values()), axis=0)
+    if np.any(np.abs(added - total) > 0.01 * total):
+        raise SimulationError(f"{path.name}: the element shares do not add up to the total noise")
+    return frequency, total, shares
 
 
 def noise_density(result, file_name):
@@ -266,9 +311,8 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
                                   settle=f"{settle * 1e9:.1f}n")),
         ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
         ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
-        ("noise_bias", deck("noise_bias.sp")),
     ])
-    gain, pump_op, filter_run, bias_run = first
+    gain, pump_op, filter_run = first
     for result in first:
         cpu[result.name] = result.cpu_s
     for node in ("xs", "f3"):
@@ -282,12 +326,12 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     if abs(f_base / f_channel - 1) > CHANNEL_TOLERANCE:
         raise SimulationError(f"the ring runs at {f_base / 1e9:.3f} GHz in band {band} at vtune {vtune:.3f} V, "
                               f"not at the channel's {f_channel / 1e9:.3f} GHz")
-    ibias = 10e-6 / corner.rspread
     kvco = (gain.value("f_vtune") - f_base) / STEPS["vtune"]
     kvreg = (gain.value("f_vreg") - f_base) / STEPS["vreg"]
-    kmid = (gain.value("f_vmid") - f_base) / STEPS["vmid"]
-    kibias = (gain.value("f_ibias") - f_base) / (STEPS["ibias"] * ibias)
-    ktail = (gain.value("f_tail") - gain.value("f_ibias")) / STEPS["tail"]
+    ktail = (gain.value("f_tail") - gain.value("f_rest")) / STEPS["tail"]
+    if abs(gain.value("f_rest") - f_base) > 0.1 * abs(gain.value("f_tail") - gain.value("f_rest")):
+        raise SimulationError(f"noise_gain: the ring reads {gain.value('f_rest') / 1e9:.4f} GHz after the vreg step "
+                              f"against {f_base / 1e9:.4f} GHz before it, so the tail step starts from a moving ring")
     ring_current = abs(gain.value("i_vreg_a"))
     presets = "".join(f".ic v(xvco.{node})={gain.value(f'preset_{node}'):.5f}\n" for node in REFERENCE_NODES)
 
@@ -331,7 +375,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
         frozen_jobs.append((f"noise_ring_{j:02d}", frozen,
                             {"frozen.spice": frozen_devices(vco_body, {RING_NODE}, voltages, RING_NODE)}))
     tail_deck = with_params(deck("noise_tail.sp"), vtune=f"{vtune:.4f}", vrs=f"{mean_bias['vrs']:.5f}",
-                            hold=f"{mean_bias['hold']:.5f}")
+                            hold=f"{mean_bias['hold']:.5f}", f3=f"{mean_bias['f3']:.5f}")
     frozen_jobs.append(("noise_tail", tail_deck, {"tail.spice": tail_section(vco_body)}))
     pump_voltages = {name: pump_op.value(f"v_{name}") for name in
                      ("pup", "ndn", "vbn", "ibias", "trim0", "trim1", "trim2", "trim3")}
@@ -357,8 +401,19 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     gamma_rms, gamma_dc = ring.gamma()
 
     # SOURCES
-    tail = noise_density(tail_run, "tail_noise.txt")
+    # The bias block reaches the ring only through the oscillator's ibias and vc_mid inputs, so its share
+    # of the tail run is its whole effect on the ring, with the reference loop's own response
+    tail_f, _, shares = noise_shares(tail_run.folder / "tail_noise.raw")
+    if not any(".xbias." in name for name in shares):
+        raise SimulationError("noise_tail: no element of the bias block has a share of the tail noise")
+    bias_part = np.sum([share for name, share in shares.items() if ".xbias." in name], axis=0)
+    oscillator_part = np.sum([share for name, share in shares.items() if ".xbias." not in name], axis=0)
+    tail = noise.Spectrum(tail_f, oscillator_part)
+    bias = noise.Spectrum(tail_f, bias_part)
     tail_current = abs(tail_run.value("i_sense"))
+    if abs(tail_run.value("v_f3") - mean_bias["f3"]) > TAIL_DN_V:
+        raise SimulationError(f"noise_tail: no switched-capacitor resistance brings the reference copy's gate to "
+                              f"{mean_bias['f3']:.4f} V (it reached {tail_run.value('v_f3'):.4f} V)")
     if abs(tail_run.value("v_dn") - mean_bias["dn"]) > TAIL_DN_V:
         raise SimulationError(f"noise_tail: the mirror gate sits at {tail_run.value('v_dn'):.4f} V against "
                               f"{mean_bias['dn']:.4f} V in the running ring, so its bias is not the ring's")
@@ -369,9 +424,6 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     duty = RESET_PULSE * FREF + 0.5 * mash_mean / f_channel * FREF
     filter_noise = noise_density(filter_run, "filter_noise.txt")
     ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
-    mid_noise = noise_density(bias_run, "vc_mid_noise.txt")
-    ib_noise = noise_density(bias_run, "ib_vco_noise.txt")
-    # vc_mid and ib_vco share the bias block's PMOS source but are added in power
     sources = [
         noise.phase_source(ring.phase, "ring"),
         noise.frequency_source(lambda f: tail(f) * ktail ** 2, "tail"),
@@ -379,7 +431,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
         noise.voltage_source(filter_noise, kvco, "filter"),
         noise.mash_source(FREF),
         noise.voltage_source(ldo_noise, kvreg, "regulator"),
-        noise.frequency_source(lambda f: mid_noise(f) * kmid ** 2 + ib_noise(f) * kibias ** 2, "bias"),
+        noise.frequency_source(lambda f: bias(f) * ktail ** 2, "bias"),
     ]
     result = noise.budget(sources, open_loop, f_base)
     ring_1mhz = float(noise.ssb_dbc(ring.phase(1e6)))
@@ -388,7 +440,6 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     figures.update({f"jitter_{name}_ps": 1e12 * value for name, value in result.jitter_s.items()})
     figures.update({"ring_l_1mhz_dbc": ring_1mhz, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
                     "ring_ghz": f_base / 1e9, "kvco_ghz_per_v": kvco / 1e9, "kvreg_ghz_per_v": kvreg / 1e9,
-                    "kvmid_ghz_per_v": kmid / 1e9, "kibias_ghz_per_ua": kibias / 1e9 * 1e-6,
                     "ktail_ghz_per_ma": ktail / 1e9 * 1e-3, "tail_ma": tail_current * 1e3,
                     "icp_ua": icp * 1e6, "pump_duty": duty, "node_ff": kicks.capacitance * 1e15,
                     "noise_cpu_s": runner.cpu_s - cpu_before, "noise_wall_s": time.time() - started})

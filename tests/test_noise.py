@@ -453,3 +453,60 @@ def test_changed_netlist_refuses_what_it_cannot_place(change):
 
     with pytest.raises(SimulationError):
         changed_netlist(NETLIST, [change])
+
+
+# NOISE SHARES
+
+def raw_text(points=3, shares=(("rf1", 3.0), ("n.xbias.npo3", 4.0)), total=5.0, parts=True):
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    for name, _ in shares:
+        names += [f"onoise_{name}"] + ([f"onoise_{name}_thermal"] if parts else [])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k in range(points):
+        values = [10.0 ** (3 + k), 1.0, total * 1e-12]
+        for _, share in shares:
+            values += [share * 1e-12] + ([0.5 * share * 1e-12] if parts else [])
+        lines.append(f" {k}\t{values[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in values[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_shares_squares_each_element(tmp_path):
+    from model.noise_bench import noise_shares
+
+    (tmp_path / "n.raw").write_text(raw_text())
+    frequency, total, shares = noise_shares(tmp_path / "n.raw")
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert total == pytest.approx(np.full(3, 25e-24))
+    assert set(shares) == {"rf1", "n.xbias.npo3"}
+    assert shares["rf1"] == pytest.approx(np.full(3, 9e-24))
+    assert shares["n.xbias.npo3"] == pytest.approx(np.full(3, 16e-24))
+
+
+@pytest.mark.parametrize("text", [
+    raw_text(total=7.0),                                          # shares short of the total
+    raw_text().replace("No. Points: 3", "No. Points: 4"),         # cut short
+    raw_text().replace("1.000000e+00", "x", 1),                   # garbled value
+    raw_text().replace("onoise_spectrum", "onoise_other"),        # no total
+    raw_text(shares=()),                                          # no element shares
+    "",
+])
+def test_noise_shares_refuses_bad_files(tmp_path, text):
+    from model.noise_bench import noise_shares
+    from pumice.spice import SimulationError
+
+    (tmp_path / "n.raw").write_text(text)
+    with pytest.raises(SimulationError):
+        noise_shares(tmp_path / "n.raw")
+
+
+def test_noise_shares_refuses_a_missing_file(tmp_path):
+    from model.noise_bench import noise_shares
+    from pumice.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        noise_shares(tmp_path / "n.raw")
