@@ -16,7 +16,7 @@ FREF = 250e6
 CHANNEL = (13, 13107)             # N = 13.2, 3.3 GHz
 CHANNEL_TOLERANCE = 0.05          # share the ring may sit off the channel before the figures are refused
 SETTLED_V = 1e-3
-TAIL_DN_V = 10e-3                 # mirror gate of the tail run against the running ring
+TAIL_DN_V = 10e-3                 # f3 and dn of the tail run against the running ring
 
 # KICKS
 KICK_COUNT = 30
@@ -512,7 +512,8 @@ def main(argv):
     charge_pump_loop; python3 -m model.noise_bench CORNER model [CHANGE ...] first measures the oscillator
     table, timing and pump at that corner and runs it on the phase-domain model's own loop gain, at the band
     and vtune that the model's calibration picks, as the model bench does. A CHANGE (see changed_netlist)
-    applies to this run alone, to cost a proposed change of a cell before it is drawn.
+    applies to this run alone, to cost a proposed change of a cell before it is drawn, and such a run works
+    in build/noise/CORNER_changed.
     """
     arguments = [word for word in argv[1:] if "=" not in word]
     changes = [word for word in argv[1:] if "=" in word]
@@ -520,7 +521,7 @@ def main(argv):
     use_model = len(arguments) > 1 and arguments[1] == "model"
     band = 6 if use_model or len(arguments) < 2 else int(arguments[1])
     vtune = float(arguments[2]) if len(arguments) > 2 and not use_model else 0.397
-    folder = ROOT / "build" / "noise" / name
+    folder = ROOT / "build" / "noise" / (f"{name}_changed" if changes else name)
     corner = Corner.from_limits(name, folder)
     netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
     if not netlists:
