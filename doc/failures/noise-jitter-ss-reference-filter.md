@@ -4,7 +4,7 @@ The largest share of the tail noise at ss is the thermal noise of RF1 to RF3, th
 filter the reference amplifier's output g on its way to the copy NPF (see "random jitter at ss on the
 repaired ring misses 15 ps"). The same three poles near 130 MHz were tried with 1 kohm and 1 pF
 (`python3 -m model.noise_bench ss model vco.RF1=1k*rspread vco.RF2=1k*rspread vco.RF3=1k*rspread
-vco.CF1=1p*cspread vco.CF2=1p*cspread vco.CF3=1p*cspread` on the cells of a2c2251). The tail run alone, at
+vco.CF1=1p*cspread vco.CF2=1p*cspread vco.CF3=1p*cspread` on the cells of c9a8783). The tail run alone, at
 the bias point of the c9a8783 run, gave 69 pA/rtHz at 10 MHz against 160, which would make the jitter
 about 19.4 ps (tail spectrum scaled onto that run's tail share, not a run of the changed oscillator).
 

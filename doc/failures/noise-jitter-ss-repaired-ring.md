@@ -34,4 +34,5 @@ Parted by element at 10 MHz (power sums, pA/rtHz at the tail):
 The three filter resistors dominate. Their thermal noise sits on NPF's gate below their 130 MHz poles, and
 the ten-fold mirror multiplies NPF's current. Every other group is a branch of about 30 uA whose noise the
 mirror also multiplies by ten. The cell is the oscillator's, so the changes are costed in the bench rather
-than drawn (the notes "reference copy filter at 1 kohm" and "V-to-I branches at four times the current").
+than drawn (the notes "reference copy filter at 1 kohm leaves the reference unsettled" and "V-to-I
+branches at four times the current still miss 15 ps").
