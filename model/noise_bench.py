@@ -519,8 +519,8 @@ def main(argv):
     changes = [word for word in argv[1:] if "=" in word]
     name = arguments[0] if arguments else "ss"
     use_model = len(arguments) > 1 and arguments[1] == "model"
-    band = 6 if use_model or len(arguments) < 2 else int(arguments[1])
-    vtune = float(arguments[2]) if len(arguments) > 2 and not use_model else 0.397
+    band = 5 if use_model or len(arguments) < 2 else int(arguments[1])
+    vtune = float(arguments[2]) if len(arguments) > 2 and not use_model else 0.245
     folder = ROOT / "build" / "noise" / (f"{name}_changed" if changes else name)
     corner = Corner.from_limits(name, folder)
     netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
