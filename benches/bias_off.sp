@@ -42,5 +42,6 @@ let ib_ldo_off_na = 1e9*i(vsldo)
 let ib_vco_off_na = 1e9*i(vsvco)
 let vc_hi_off_mv = 1e3*v(vc_hi)
 print ib_cp_off_na ib_ldo_off_na ib_vco_off_na vc_hi_off_mv
+echo pumice run finished
 .endc
 .end

@@ -16,10 +16,12 @@ pumice-tile supply ripple, bias, regulator, oscillator and output buffer
 
 * SUPPLIES, EACH BLOCK ON ITS OWN PIN
 * The ripple starts once the oscillator's reference has settled; the bench checks that it has.
-vdd_bias vdd_bias 0 sin({vdd} {ripple*ripple_bias} {fripple} {tripple})
-vdd_ldo vdd_ldo 0 sin({vdd} {ripple*ripple_ldo} {fripple} {tripple})
-vdd_vco vdd_vco 0 sin({vdd} {ripple*ripple_vco} {fripple} {tripple})
-vdd_out vdd_out 0 sin({vdd} {ripple*ripple_out} {fripple} {tripple})
+* Each supply states its dc value. At ff the oscillator's operating point needs ngspice's source stepping,
+* which failed on these sin sources until they had one.
+vdd_bias vdd_bias 0 dc {vdd} sin({vdd} {ripple*ripple_bias} {fripple} {tripple})
+vdd_ldo vdd_ldo 0 dc {vdd} sin({vdd} {ripple*ripple_ldo} {fripple} {tripple})
+vdd_vco vdd_vco 0 dc {vdd} sin({vdd} {ripple*ripple_vco} {fripple} {tripple})
+vdd_out vdd_out 0 dc {vdd} sin({vdd} {ripple*ripple_out} {fripple} {tripple})
 iref vdd_bias iref {10u/rspread}
 
 * REFERENCE CLOCK, CONTROLS AND CONTROL VOLTAGE

@@ -308,3 +308,41 @@ C {lab_pin.sym} 780 2030 0 0 {name=l182 lab=vss}
 C {capa.sym} 1040 2000 0 0 {name=CW21 value="\{0.15f*wireload\}" m=1}
 C {lab_pin.sym} 1040 1970 0 0 {name=l187 lab=vcpf}
 C {lab_pin.sym} 1040 2030 0 0 {name=l188 lab=vss}
+T {DISABLED STATE} 0 2200 0 0 0.3 0.3 {}
+T {With en low both devices of every output cascode are off, and at ff and -40 C the node between them has no DC path that the operating point can find, so a switch ties it to vdd.} 0 2240 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 0 2400 0 0 {name=NPZ1 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 2370 0 0 {name=l2001 sig_type=std_logic lab=dcp}
+C {lab_pin.sym} -20 2400 0 1 {name=l2002 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 2430 0 0 {name=l2003 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2400 0 0 {name=l2004 sig_type=std_logic lab=vdd}
+T {nfin 1: off while en is high} 25 2440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 260 2400 0 0 {name=NPZ2 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 280 2370 0 0 {name=l2005 sig_type=std_logic lab=dldo}
+C {lab_pin.sym} 240 2400 0 1 {name=l2006 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 2430 0 0 {name=l2007 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 2400 0 0 {name=l2008 sig_type=std_logic lab=vdd}
+T {as NPZ1} 285 2440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 520 2400 0 0 {name=NPZ3 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 540 2370 0 0 {name=l2009 sig_type=std_logic lab=dvco}
+C {lab_pin.sym} 500 2400 0 1 {name=l2010 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 2430 0 0 {name=l2011 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2400 0 0 {name=l2012 sig_type=std_logic lab=vdd}
+T {as NPZ1} 545 2440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 780 2400 0 0 {name=NPZ4 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l2013 sig_type=std_logic lab=dtap}
+C {lab_pin.sym} 760 2400 0 1 {name=l2014 sig_type=std_logic lab=en}
+C {lab_pin.sym} 800 2430 0 0 {name=l2015 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 2400 0 0 {name=l2016 sig_type=std_logic lab=vdd}
+T {as NPZ1} 805 2440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1040 2400 0 0 {name=NPZ5 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1060 2370 0 0 {name=l2017 sig_type=std_logic lab=dtim}
+C {lab_pin.sym} 1020 2400 0 1 {name=l2018 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1060 2430 0 0 {name=l2019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2400 0 0 {name=l2020 sig_type=std_logic lab=vdd}
+T {as NPZ1} 1065 2440 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1300 2400 0 0 {name=NPZ6 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1320 2370 0 0 {name=l2021 sig_type=std_logic lab=dcmp}
+C {lab_pin.sym} 1280 2400 0 1 {name=l2022 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1320 2430 0 0 {name=l2023 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 2400 0 0 {name=l2024 sig_type=std_logic lab=vdd}
+T {as NPZ1} 1325 2440 0 0 0.15 0.15 {}

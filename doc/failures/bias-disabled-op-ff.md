@@ -2,11 +2,33 @@
 
 The tap bench (benches/bias_taps.sp) also took an operating point with en low. At ff (0.735 V, −40 °C)
 that second operating point stopped on "Timestep too small; trouble with node iref", even with a 1 TΩ
-shunt on every node: with the block off, the 12.5 µA reference current has no path but the junctions,
-and neither gmin nor source stepping found the node. The enabled operating point at the same corner
-converges and gives the taps within 1 mV of their values.
+shunt on every node. Because the model bench reads the taps from that deck, the failed second operating
+point voided the whole model bench at ff. The disabled check now stands in its own deck,
+benches/bias_off.sp, and the tap deck takes the enabled operating point alone.
 
-Because the model bench reads the taps from that deck, the failed second operating point voided the whole
-model bench at ff. The disabled check now stands in its own deck, benches/bias_off.sp, which no bench
-runs, and the tap deck takes the enabled operating point alone. The disabled state at ff is still not
-shown; a real source impedance on iref in the deck (the chip's PMOS mirror output) is the next step.
+## Cause
+
+The reference current was not the problem: iref always flows through RN, NIRC and NIR, whatever en is.
+The node named in the message is only the first one that ngspice lists, and every node of the failed
+solution was NaN. A sweep of en from vdd down to 0 converged to 0.255 V and then failed. A transient
+with en falling showed the midpoints of the output cascodes (dcp, dldo, dvco, dtap, dtim, dcmp) left
+between two off devices, since NPE pulls pb and through RS also vcp to vdd. Each sits at whatever the
+leakage gives, near 0.72 V. With a 10 MΩ resistor from those six nodes to vdd in a copy of the netlist
+the operating point converged at ff. The same resistor on pd, on tc or on the output ports did not help.
+
+## Fix
+
+Six PMOS switches (NPZ1 to NPZ6, nfin 1, gate en) tie the midpoints to vdd while en is low and are off
+while it is high. benches/bias_off.sp also prints its finish line now, without which the runner rejected
+even a converged run.
+
+`benches/bias_off.sp` on the schematic (bias block alone, outside signoff with
+pumice.spice.Corner.from_limits) now converges at every corner:
+
+| Corner | ib_cp, ib_ldo, ib_vco off (nA) | vc_hi off (mV) |
+|---|---|---|
+| tt | 0.60 | 0.025 |
+| ss | 16.8 | 0.83 |
+| ff | 0.010 | 0.0003 |
+
+No bench runs bias_off.sp yet, so this check is not part of signoff.
