@@ -25,8 +25,13 @@ still failed at ff. It converged once the switched-capacitor reference, or the r
 cut out, so the hard part of the solution is the held ring with its tail and the reference servo, not
 a floating node.
 
-## Fix
+## First attempt, not a fix
 
 Every supply of benches/supply.sp now states `dc {vdd}` beside its sin ripple, which changes nothing in
-the transient. The oscillator's own operating point at ff still needs source stepping. Giving the held
-ring a state that gmin stepping finds is still open.
+the transient. That takes one cause away, but the whole supply deck at ff, band 0 and vtune 0.30 V still
+has no operating point: gmin stepping, true gmin stepping and source stepping all fail (schematic, with
+the bias block's disabled-state switches and the oscillator as before the cascode attempt). With the
+dc values in place it still failed with the regulator replaced by an ideal source, with the output
+buffer taken out, with the oscillator's bias from ideal sources, and with any two of those three at once.
+Only the oscillator alone converged, and then by source stepping. The oscillator's own operating point
+at ff needs a state that gmin stepping finds, which is still open, and supply_ff_op stays pending.
