@@ -31,4 +31,8 @@ pumice.spice.Corner.from_limits) now converges at every corner:
 | ss | 16.8 | 0.83 |
 | ff | 0.010 | 0.0003 |
 
+With en high the switches leave the block as it was. benches/bias_taps.sp, run the same way with and
+without them, gives the same taps and currents at tt and ff to the printed digit, and at ss (110 °C,
+where their leakage is largest) moves the taps by 0.1 mV and the output currents by 2 nA in 8.33 µA.
+
 No bench runs bias_off.sp yet, so this check is not part of signoff.
