@@ -23,66 +23,66 @@ C {iopin.sym} -400 120 0 0 {name=p15 lab=vctrl}
 C {iopin.sym} -400 150 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -400 180 0 0 {name=p17 lab=vss}
 T {BIAS AND TRIM} 0 120 0 0 0.3 0.3 {}
-C {sym/nfet.sym} 0 200 0 0 {name=NIB model=nmos_lvt l=42n nfin=9}
+C {sym/nfet.sym} 0 200 0 0 {name=NIB model=nmos_lvt l=42n nfin=18}
 C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 200 0 1 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {nfin 9: 1.1 uA a fin, trim unit} 25 240 0 0 0.15 0.15 {}
+T {nfin 18: 0.56 uA a fin, so a 3-fin trim step is 1.7 uA} 25 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 260 200 0 0 {name=NTB model=nmos_lvt l=42n nfin=10}
 C {lab_pin.sym} 280 170 0 0 {name=l5 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 240 200 0 1 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {nfin 10: base of 10 units} 285 240 0 0 0.15 0.15 {}
+T {nfin 10: base, 5.6 uA at code 0 for the wide ff span} 285 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 520 200 0 0 {name=NSB model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 540 170 0 0 {name=l9 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 500 200 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 230 0 0 {name=l11 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 540 200 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {always on, matches bit switches} 545 240 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 780 200 0 0 {name=NTT0 model=nmos_lvt l=42n nfin=1}
+C {sym/nfet.sym} 780 200 0 0 {name=NTT0 model=nmos_lvt l=42n nfin=3}
 C {lab_pin.sym} 800 170 0 0 {name=l13 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 760 200 0 1 {name=l14 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 230 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {nfin 1: 1 units} 805 240 0 0 0.15 0.15 {}
+T {nfin 3: one trim step} 805 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1040 200 0 0 {name=NST0 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1060 170 0 0 {name=l17 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 1020 200 0 1 {name=l18 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1060 230 0 0 {name=l19 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 1060 200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {trim switch} 1065 240 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1300 200 0 0 {name=NTT1 model=nmos_lvt l=42n nfin=2}
+C {sym/nfet.sym} 1300 200 0 0 {name=NTT1 model=nmos_lvt l=42n nfin=6}
 C {lab_pin.sym} 1320 170 0 0 {name=l21 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 1280 200 0 1 {name=l22 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1320 230 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {nfin 2: 2 units} 1325 240 0 0 0.15 0.15 {}
+T {nfin 6: two steps} 1325 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1560 200 0 0 {name=NST1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1580 170 0 0 {name=l25 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 1540 200 0 1 {name=l26 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 1580 230 0 0 {name=l27 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 1580 200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {trim switch} 1585 240 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 1820 200 0 0 {name=NTT2 model=nmos_lvt l=42n nfin=4}
+C {sym/nfet.sym} 1820 200 0 0 {name=NTT2 model=nmos_lvt l=42n nfin=12}
 C {lab_pin.sym} 1840 170 0 0 {name=l29 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1800 200 0 1 {name=l30 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1840 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {nfin 4: 4 units} 1845 240 0 0 0.15 0.15 {}
+T {nfin 12: four steps} 1845 240 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 400 0 0 {name=NST2 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} -20 400 0 1 {name=l34 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {trim switch} 25 440 0 0 0.15 0.15 {}
-C {sym/nfet.sym} 260 400 0 0 {name=NTT3 model=nmos_lvt l=42n nfin=8}
+C {sym/nfet.sym} 260 400 0 0 {name=NTT3 model=nmos_lvt l=42n nfin=24}
 C {lab_pin.sym} 280 370 0 0 {name=l37 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 240 400 0 1 {name=l38 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {nfin 8: 8 units} 285 440 0 0 0.15 0.15 {}
+T {nfin 24: eight steps} 285 440 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 520 400 0 0 {name=NST3 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 500 400 0 1 {name=l42 sig_type=std_logic lab=trim3}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 1580 370 0 0 {name=l57 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 1540 400 0 1 {name=l58 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 1580 430 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {sym/nfet.sym} 1820 400 0 0 {name=NMB model=nmos_lvt l=42n nfin=1}
+C {sym/nfet.sym} 1820 400 0 0 {name=NMB model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 1840 370 0 0 {name=l61 sig_type=std_logic lab=vpt}
 C {lab_pin.sym} 1800 400 0 1 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1840 430 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {nfin 1: 1.1 uA amplifier bias} 1845 440 0 0 0.15 0.15 {}
+T {nfin 2: 1.1 uA amplifier bias} 1845 440 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 600 0 0 {name=NPB model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=vpt}
 C {lab_pin.sym} -20 600 0 1 {name=l66 sig_type=std_logic lab=vpt}
@@ -449,12 +449,12 @@ C {lab_pin.sym} 1540 2600 0 1 {name=l318 sig_type=std_logic lab=nrm}
 C {lab_pin.sym} 1580 2630 0 0 {name=l319 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 1580 2600 0 0 {name=l320 sig_type=std_logic lab=vdd}
 T {SERVO AMPLIFIER} 0 2720 0 0 0.3 0.3 {}
-C {sym/nfet.sym} 0 2800 0 0 {name=NAT model=nmos_lvt l=42n nfin=1}
+C {sym/nfet.sym} 0 2800 0 0 {name=NAT model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 20 2770 0 0 {name=l321 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -20 2800 0 1 {name=l322 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 2830 0 0 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2800 0 0 {name=l324 sig_type=std_logic lab=vss}
-T {nfin 1: 1.1 uA tail sets servo bandwidth} 25 2840 0 0 0.15 0.15 {}
+T {nfin 2: 1.1 uA tail sets servo bandwidth} 25 2840 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 260 2800 0 0 {name=NA1 model=nmos_lvt l=42n nfin=2}
 C {lab_pin.sym} 280 2770 0 0 {name=l325 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 240 2800 0 1 {name=l326 sig_type=std_logic lab=dum}

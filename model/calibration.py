@@ -13,12 +13,19 @@ TAP_VOLTS = {"lo": 0.20, "mid": 0.30, "hi": 0.40}
 WORD_MIN = 8 << 16                # FREQ holds N as 5.16 fixed point
 WORD_MAX = 16 << 16
 
-# GAIN TRIM CONSTANT
-# Icp(code) = I0 (1 + code/10) and the loop's crossover is Icp R2 Kvco / (2 pi N), so the code that
-# puts it at 5 MHz is 10 K N / dc - 10, with dc the count difference between the lo and hi taps and
-# K = 2 pi 5 MHz 1024 0.2 V / (R2 16 fref I0) for R2 7 kohm and I0 11.1 uA. Icp R2 does not move with
-# rspread, because the pump's bias comes from iref.
-GAIN_K = 207                      # 10 K, rounded
+# GAIN TRIM CONSTANTS
+# The pump's bias sums TRIM_BASE + TRIM_STEP code fins against an 18-fin diode on iref, so
+# Icp(code) = (10 + 3 code) iref / 18, 5.6 to 30.6 uA at tt, in steps of 30% at code 0 and 6% at code 15.
+# The ff ring's span of up to 1.9 takes code 0 after a retune to the bottom of a band, and ss takes up to
+# code 13 at the top of one. The crossover is Icp R2 Kvco / (2 pi N), so the level in fins that puts it at
+# 5 MHz is GAIN_K N / s, with s the ring's slope at the target in counts per 0.2 V (lo to hi tap), and
+# GAIN_K = 2 pi 5 MHz 1024 0.2 V 18 / (R2 16 fref iref) = 414 for R2 7 kohm and iref 10 uA. The corners'
+# tables put it at 430, since the pump's current falls by up to 15% towards vctrl 0.45 V at ss.
+# Icp R2 does not move with rspread, because the pump's bias comes from iref.
+GAIN_K = 430
+TRIM_BASE = 10
+TRIM_STEP = 3
+LOCAL_REACH = 768                 # target held within 0.15 V of vc_mid, the control range's ends
 
 # RC TRIM CONSTANT
 # The replica timer counts 65.5 reference cycles at nominal R and C. The trimmed product rc_cycles (72 + 15 code)
@@ -82,12 +89,30 @@ def out_of_reach(value, count_lo, count_hi):
     return (value << 2) < (4 * count_lo - slope) << 10 or (value << 2) > (4 * count_hi + slope) << 10
 
 
-def gain_trim(value, count_lo, count_hi):
-    """Pump trim code from the stored tap counts and the FREQ word."""
+def local_slope(value, count_lo, count_mid, count_hi):
+    """256 slope times the ring's slope at the target, from the parabola through the three tap counts.
+
+    The slope is in counts per 0.2 V, as count_hi - count_lo is. The target's place is taken on the straight
+    line through the taps and held within the control range.
+    """
     slope = max(count_hi - count_lo, 1)
-    ratio = value >> 6                                   # N in 10 fractional bits
-    code = (GAIN_K * ratio + 512 * slope) // (1024 * slope) - 10
-    return min(max(code, 0), TRIM_MAX)
+    curve = count_hi - 2 * count_mid + count_lo
+    offset = min(max(value - (count_mid << 10), -LOCAL_REACH * slope), LOCAL_REACH * slope)
+    return max((slope * slope << 8) + curve * offset, slope * slope << 7)
+
+
+def gain_trim(value, count_lo, count_mid, count_hi):
+    """Pump trim code from the stored tap counts and the FREQ word.
+
+    The level GAIN_K N / s in fins, with s the slope at the target, is rounded to the nearest code of
+    TRIM_BASE + TRIM_STEP code, all in the integers that the logic divides.
+    """
+    slope = max(count_hi - count_lo, 1)
+    local = local_slope(value, count_lo, count_mid, count_hi)
+    numerator = 2 * GAIN_K * (value >> 6) * slope - 4 * (2 * TRIM_BASE - TRIM_STEP) * local
+    if numerator < 0:
+        return 0
+    return min(numerator // (8 * TRIM_STEP * local), TRIM_MAX)
 
 
 def rc_trim(rc_cycles):
@@ -103,7 +128,7 @@ def calibrate(measure, value, rc_cycles):
     count_lo = measure(band, "lo")
     count_hi = measure(band, "hi")
     error = out_of_reach(value, count_lo, count_hi)
-    trim = gain_trim(value, count_lo, count_hi)
+    trim = gain_trim(value, count_lo, count_mid, count_hi)
     return Calibration(band, trim, ctrim, count_mid, count_lo, count_hi, error)
 
 
@@ -111,6 +136,6 @@ def retune(previous, value):
     """A new FREQ word: a calibration in place when the band holds it, else None (rerun band search)."""
     if previous.error or out_of_reach(value, previous.count_lo, previous.count_hi):
         return None
-    trim = gain_trim(value, previous.count_lo, previous.count_hi)
+    trim = gain_trim(value, previous.count_lo, previous.count_mid, previous.count_hi)
     return Calibration(previous.band, trim, previous.ctrim, previous.count_mid, previous.count_lo,
                        previous.count_hi, False)

@@ -12,9 +12,12 @@ package calibration_pkg;
   localparam logic [31:0] WORD_MAX = 32'h0010_0000;
 
   // TRIM CONSTANTS
-  localparam int GAIN_K    = 207;
-  localparam int RC_TARGET = 6288;
-  localparam int TRIM_MAX  = 15;
+  localparam int GAIN_K      = 430;
+  localparam int TRIM_BASE   = 10;        // pump bias fins at code 0
+  localparam int TRIM_STEP   = 3;         // fins a code
+  localparam int LOCAL_REACH = 768;       // target held within 0.15 V of vc_mid
+  localparam int RC_TARGET   = 6288;
+  localparam int TRIM_MAX    = 15;
 
   // FORCE CODES
   localparam logic [1:0] FORCE_OFF = 2'b00;

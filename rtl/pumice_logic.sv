@@ -204,15 +204,16 @@ module pumice_logic
   );
 
   gain_trim pump_trim (
-    .clk      (ref_clk),
-    .rst_n    (rst_n),
-    .start    (trim_start),
-    .value    (target),
-    .count_lo (count_lo),
-    .count_hi (count_hi),
-    .busy     (trim_busy),
-    .done     (trim_done),
-    .code     (trim_code)
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .start     (trim_start),
+    .value     (target),
+    .count_lo  (count_lo),
+    .count_mid (count_mid),
+    .count_hi  (count_hi),
+    .busy      (trim_busy),
+    .done      (trim_done),
+    .code      (trim_code)
   );
 
   lock_detect lock_detector (

@@ -45,10 +45,38 @@ def test_band_search_neighbour_both_orders():
 
 def test_gain_trim_nominal_and_direction():
     value = cal.word(13.2)
-    assert cal.gain_trim(value, 844 - 74, 844 + 74) == 8
-    # twice the gain halves the current the loop needs, so the code falls
-    assert cal.gain_trim(value, 844 - 148, 844 + 148) < 8
-    assert cal.gain_trim(value, 844 - 37, 844 + 37) == cal.TRIM_MAX
+    # level 430 x 13.2 / 148 = 38.4 fins, so (38.4 - 10) / 3 = 9.45 rounds to code 9
+    assert cal.gain_trim(value, 844 - 74, 844, 844 + 74) == 9
+    # twice the gain halves the current the loop needs: 19.2 fins is code 3
+    assert cal.gain_trim(value, 844 - 148, 844, 844 + 148) == 3
+    assert cal.gain_trim(value, 844 - 37, 844, 844 + 37) == cal.TRIM_MAX
+
+
+def test_gain_trim_floor():
+    # a ring with four times the gain asks for 9.6 fins, below the base of 10, so code 0
+    assert cal.gain_trim(cal.word(13.2), 844 - 296, 844, 844 + 296) == 0
+    assert cal.gain_trim(cal.word(8.0), 512 - 300, 512, 512 + 300) == 0
+
+
+def test_gain_trim_takes_the_slope_at_the_target():
+    above, below = cal.word(13.9), cal.word(12.5)
+    straight = (cal.gain_trim(above, 770, 844, 918), cal.gain_trim(below, 770, 844, 918))
+    assert straight == (10, 9)
+    # slope rising with vtune: steeper above the middle tap, so less current there, and more below
+    rising = (cal.gain_trim(above, 770, 840, 918), cal.gain_trim(below, 770, 840, 918))
+    assert rising == (9, 10)
+    falling = (cal.gain_trim(above, 770, 848, 918), cal.gain_trim(below, 770, 848, 918))
+    assert falling == (11, 8)
+
+
+def test_local_slope_is_held_at_the_control_range():
+    # 1.5 tap steps above the middle tap is 111 counts; a target further out takes the same slope
+    edge = cal.local_slope((848 + 111) << 10, 770, 848, 918)
+    assert cal.local_slope((848 + 200) << 10, 770, 848, 918) == edge
+    assert cal.local_slope((848 - 200) << 10, 770, 848, 918) == cal.local_slope((848 - 111) << 10, 770, 848, 918)
+    assert edge == 148 * 148 * 256 - 8 * 768 * 148
+    # a curve steep enough to reverse the slope is held at half the straight slope
+    assert cal.local_slope((900 + 111) << 10, 770, 900, 918) == (148 * 148) << 7
 
 
 def test_out_of_reach():
