@@ -3,3 +3,13 @@
 The model bench at ff (signoff sim, commit 21b385c) gave bw_max_mhz = 7.454 against 6.5. Start-up alone keeps every ratio from 8.0 to 16.0 within 4.67 to 5.64 MHz. The high figure comes from retunes in place to the bottom of a band, the worst being band 2 calibrated at N = 10.5 and retuned to N = 8.16, where the loop settles at vtune 0.157 V with trim code 0.
 
 The ff ring's gain is about 1.6 times that at tt (band spans 1.62 to 1.65, against 1.25 to 1.45 planned and 1.31 to 1.33 at tt), so gain trim asks for code -1 to 0 at start-up and for lower codes after a retune to a lower ratio, but the code stops at 0. The local gain at the bottom of band 2 is also 15% above the average that the tap counts measure (4.9 against 4.3 GHz/V). Neither GAIN_K nor the RC trim can lower the pump current below code 0's, so this is not mended in the model. The pump's trim range must reach about 0.7 of code 0's current, or the ring's span at ff must come back within 1.45. This is the first recorded attempt.
+
+## Second record, CI run of 885a2a2
+
+After the ring's repair the ff span grew to 1.85 to 1.91, and the model bench gave bw_max_mhz = 9.549 and pm_min_deg = 49.28, with every start-up channel already at code 0 (5.76 to 6.93 MHz). Both figures come from one channel. Band 4 is calibrated at N = 13.25 with tap counts 706, 887 and 1055, an average gain of 6.82 GHz/V, and then retuned in place to N = 9.669 (2.42 GHz, vtune 0.155 V). There the local gain is 7.84 GHz/V, 15% above the counts' average, and Kvco/f is 3.24 /V, against 2.06 /V at the calibrated channel and 1.23 /V at tt. The old arithmetic asked for code -4, the code stopped at 0 (14.3 µA), and the crossover moved to 9.55 MHz, near the filter's upper poles, which leaves 49.3°. Working the same arithmetic on every ratio of the three corners' tables of that run, ff needs 0.50 to 1.21 of the old code 0's current for 5 MHz and ss up to 2.8 times it, a range of 5.6 to 1 against the trim's 2.5 to 1. The counts' average also misses the gain where the loop sits by a factor of 0.87 to 1.32 after retunes to the ends of a band, which alone moved ss down to 3.74 MHz.
+
+## Fix
+
+- The pump's bias now sums 10 + 3 code fins against an 18-fin diode on iref (cells/cp.sch), so Icp runs from 5.8 to about 38 µA at tt over codes 0 to 15, a range of 5.5 to 1, with code 8 within 5% of its old current. The bias amplifier's and the servo tail's mirrors take two fins to keep their 1.1 µA.
+- Gain trim takes the ring's slope at the target from the parabola through the lo, mid and hi counts, with the target held within the control range, and rounds the level GAIN_K N / slope to the nearest code. GAIN_K is 430 (model/calibration.py and rtl/calibration_pkg.sv, checked bit for bit by tests/test_gain_trim_rtl.py). A retune in place reruns it with the new N, as before, so the trim follows the gain where the loop will settle.
+- On the oscillator tables of the CI run of 885a2a2 with pump tables of the new cell (schematic, design runs at codes 0, 3, 8 and 15 at ff, interpolated between), the worst channel above takes code 0 and 5.16 MHz with 58.5°, and the arithmetic gives 4.76 to 5.49 MHz at tt, 4.03 to 5.21 at ss and 4.73 to 5.74 at ff, with at least 57.8°.
