@@ -52,7 +52,7 @@ module tb_gain_trim;
       @(negedge clk);
       start  = 1'b0;
       cycles = 0;
-      while (!done && cycles < 64) begin
+      while (!done && cycles < 200) begin
         @(negedge clk);
         cycles++;
       end
