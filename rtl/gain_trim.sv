@@ -1,4 +1,4 @@
-// Pump trim code from the tap counts and the FREQ word, by shift-and-add products and repeated subtraction.
+// Pump trim code from the tap counts and the FREQ word, by serial products and repeated subtraction.
 module gain_trim
   import calibration_pkg::*;
 (
@@ -15,8 +15,8 @@ module gain_trim
 );
 
   // code = (2 GAIN_K N slope - 4 (2 TRIM_BASE - TRIM_STEP) local) / (8 TRIM_STEP local), N in 10 fractional
-  // bits and local = 256 slope^2 + curve offset, the parabola's slope at the target. One serial multiplier
-  // forms slope^2, curve offset and GAIN_K N slope in turn, so a code takes at most 70 cycles.
+  // bits and local = 256 slope^2 + curve offset, the parabola's slope at the target. One multiplier takes
+  // four bits a cycle of slope^2, curve offset and GAIN_K N slope in turn, so a code takes at most 34 cycles.
   localparam int WIDE = 48;
 
   typedef enum logic [2:0] {IDLE, LOAD, SQUARE, BEND, GAIN, DIVIDE} phase_t;
@@ -98,10 +98,9 @@ module gain_trim
         phase    <= SQUARE;
       end else if (phase == SQUARE || phase == BEND || phase == GAIN) begin
         if (bits != 0) begin
-          if (bits[0])
-            product <= product + addend;
-          addend <= addend <<< 1;
-          bits   <= bits >> 1;
+          product <= product + addend * $signed({1'b0, bits[3:0]});
+          addend  <= addend <<< 4;
+          bits    <= bits >> 4;
         end else begin
           case (phase)
             SQUARE: begin

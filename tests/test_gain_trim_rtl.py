@@ -64,7 +64,7 @@ def test_rtl_matches_reference(testbench, tmp_path):
     mismatch = [(vector, got, cal.gain_trim(*vector)) for vector, (got, _) in zip(vectors, rtl)
                 if got != cal.gain_trim(*vector)]
     assert not mismatch, f"{len(mismatch)} codes differ, first {mismatch[0]} (vector, rtl, python)"
-    assert max(cycles for _, cycles in rtl) <= 70
+    assert max(cycles for _, cycles in rtl) <= 34
 
 
 def test_vectors_reach_every_code(tmp_path):
