@@ -17,3 +17,5 @@ After the ring's repair the ff span grew to 1.85 to 1.91, and the model bench ga
 ## Result
 
 The model bench at ff (`signoff sim signoff/pumice-tile.toml model --corner ff`, commit c492a3a, model fed by schematic block runs) gives bw_min_mhz = 4.747, bw_max_mhz = 5.74 and pm_min_deg = 57.76, with no calibration failure. Start-up takes codes 2 and 3 (4.85 to 5.73 MHz), and retunes take codes 0 to 5. The greatest bandwidth is now a start-up channel at N = 12.75 with slope_low counts, which rounds up to code 3, where a step is 19% of the current, and the least is N = 14.292 retuned from 10.5 to the top of band 2. settle_us is 0.924 and spur_dbc -93.4 at the same run.
+
+The same bench at tt (commit 7a76812, whose cells and model are those of c492a3a) gives 4.762 to 5.514 MHz and 58.03°, with codes 5 to 7 at start-up and 4 to 10 after retunes, and settle_us = 0.84. At ss (commit 0ff7aaa, the same cells and model) it gives 4.029 to 5.22 MHz and 58.43°, with codes 7 to 13, and settle_us = 0.988 against 0.98 in the CI run of 885a2a2.
