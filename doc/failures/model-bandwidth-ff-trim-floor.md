@@ -12,10 +12,10 @@ After the ring's repair the ff span grew to 1.85 to 1.91, and the model bench ga
 
 - The pump's bias now sums 10 + 3 code fins against an 18-fin diode on iref (cells/cp.sch), a range of 5.5 to 1 by fin count. The design runs at tt read 5.75 µA at code 0, 19.1 µA at code 8 (5% under its old current) and 25.6 µA at code 12, at vctrl 0.30 V. The bias amplifier's and the servo tail's mirrors take two fins to keep their 1.1 µA.
 - Gain trim takes the ring's slope at the target from the parabola through the lo, mid and hi counts, with the target held within the control range, and rounds the level GAIN_K N / slope to the nearest code. GAIN_K is 430 (model/calibration.py and rtl/calibration_pkg.sv, checked bit for bit by tests/test_gain_trim_rtl.py). A retune in place reruns it with the new N, as before, so the trim follows the gain where the loop will settle.
-- On the oscillator tables of the CI run of 885a2a2 with pump tables of the new cell (schematic, design runs at codes 0, 3, 8 and 15 at ff, interpolated between), the worst channel above takes code 0 and 5.16 MHz with 58.5°, and the arithmetic gives 4.76 to 5.49 MHz at tt, 4.03 to 5.21 at ss and 4.73 to 5.74 at ff, with at least 57.8°.
+- On the oscillator tables of the CI run of 885a2a2 with pump tables of the new cell (schematic design runs at four codes a corner, interpolated between), the worst channel above takes code 0 and 5.16 MHz with 58.5°, and the arithmetic gives 4.76 to 5.49 MHz at tt, 4.03 to 5.21 at ss and 4.73 to 5.74 at ff, with at least 57.8°.
 
 ## Result
 
-The model bench at ff (`signoff sim signoff/pumice-tile.toml model --corner ff`, commit c492a3a, model fed by schematic block runs) gives bw_min_mhz = 4.747, bw_max_mhz = 5.74 and pm_min_deg = 57.76, with no calibration failure. Start-up takes codes 2 and 3 (4.85 to 5.73 MHz), and retunes take codes 0 to 5. The greatest bandwidth is now a start-up channel at N = 12.75 with slope_low counts, which rounds up to code 3, where a step is 19% of the current, and the least is N = 14.292 retuned from 10.5 to the top of band 2. settle_us is 0.924 and spur_dbc -93.4 at the same run.
+The model bench at ff (`signoff sim signoff/pumice-tile.toml model --corner ff`, commit c492a3a, model fed by schematic block runs) gives bw_min_mhz = 4.747, bw_max_mhz = 5.74 and pm_min_deg = 57.76, with no calibration failure. Start-up with typical counts takes codes 2 and 3 (4.85 to 5.73 MHz), and retunes take codes 0 to 5. The greatest bandwidth is now a start-up channel at N = 12.75 with slope_low counts, which rounds up to code 3, where a step is 19% of the current, and the least is N = 14.292 retuned from 10.5 to the top of band 2. settle_us is 0.924 and spur_dbc -93.4 at the same run.
 
 The same bench at tt (commit 7a76812, whose cells and model are those of c492a3a) gives 4.762 to 5.514 MHz and 58.03°, with codes 5 to 7 at start-up and 4 to 10 after retunes, and settle_us = 0.84. At ss (commit 0ff7aaa, the same cells and model) it gives 4.029 to 5.22 MHz and 58.43°, with codes 7 to 13, and settle_us = 0.988 against 0.98 in the CI run of 885a2a2.
