@@ -8,7 +8,7 @@ from functools import partial
 import numpy as np
 
 from pumice import mismatch
-from pumice.closed_loop import reference_pwl, step_response, with_reference
+from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
 from pumice.measure import edges, fm_deviation, response_difference_pct, ripple_tone, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
@@ -297,9 +297,10 @@ POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that s
 def ring_step(frequency_hz):
     """Step limit of a settling run: 50 steps a cycle of the d_osc ring, and no more than 5 ps.
 
-    At 20 ps and more the settling run collapsed at the first reference edge, and at 6 ps (50 steps a
-    cycle at 3.3 GHz) within the first few divisions, so 5 ps, three steps of a bridge's 15 ps edge, is
-    the ceiling.
+    d_osc places its edges on the analog steps, and at 10 ps its edges scatter by 1.8 ps rms against
+    0.04 ps at 5 ps, so 5 ps, three steps of a bridge's 15 ps edge, is the ceiling. The collapses that
+    the settling runs met at 5 to 20 ps came at the PFD's reset after a quiet spell, and the tighter
+    charge tolerance in benches/behavioural/settling.sp removes them.
     """
     return f"{min(5.0, 1e12 / (50 * frequency_hz)):.2f}p"
 
@@ -615,6 +616,231 @@ def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None):
     return result, start, delay, lead.cpu_s
 
 
+# RUNS STARTED IN LOCK
+
+LOCK_LEAD_NS = 24                 # quiet lead-in of a run that starts in lock
+LEAD_SKIP = 2                     # divisions of a lead-in left out of its timing
+FREQUENCY_TOLERANCE = 3e-4        # ring frequency error that a lead-in leaves uncorrected
+LEAD_RESISTOR = "rlead div_clk refsrc 100"
+
+
+def quiet_lead_in(text):
+    """The deck with the PFD's reference input fed from the divider's own output.
+
+    Both PFD inputs then see the same edge, so the pump gives only its reset pulses and vtune holds its
+    preset while the lead-in times the ring and the divider.
+    """
+    return with_reference(text, LEAD_RESISTOR)
+
+
+def ring_period(clock):
+    """Least-squares period of a run of ring edges; d_osc places its edges on the analog steps, so the
+    end points alone carry a picosecond or two of error."""
+    return float(np.polyfit(np.arange(len(clock)), clock, 1)[0])
+
+
+def lead_timing(waves, vdd, skip=LEAD_SKIP):
+    """The first divider edge of a lead-in, the phase of its later edges within a reference cycle and the
+    ring's frequency over those divisions.
+
+    The phase is a circular mean, so edges that straddle a reference edge do not average to mid-cycle. The
+    ring's frequency is timed on the divider's input clock, so a fractional word does not disturb it.
+    """
+    t = waves["t"]
+    divider = edges(t, waves["div"], vdd / 2)
+    if len(divider) < skip + 3:
+        raise SimulationError(f"the lead-in shows {len(divider)} divider edges, at least {skip + 3} needed")
+    later = divider[skip:]
+    clock = edges(t, waves["clk"], vdd / 2)
+    clock = clock[(clock >= later[0]) & (clock <= later[-1])]
+    if len(clock) < 8:
+        raise SimulationError(f"the lead-in shows {len(clock)} ring edges over its timed divisions")
+    frequency = 1 / ring_period(clock)
+    angle = 2 * np.pi * later / TREF
+    phase = float(np.angle(np.mean(np.exp(1j * angle)))) * TREF / (2 * np.pi) % TREF
+    return float(divider[0]), phase, float(frequency)
+
+
+def reference_delay(first, phase, edge=EDGE_S):
+    """Delay of a reference source (edge time `edge`) whose mid-supply crossings fall at `phase` in each
+    cycle, with its first crossing the one nearest the divider's first edge `first`.
+
+    A divider edge that comes with no reference edge near it holds DN on for a whole cycle, so the reference
+    starts with the divider rather than from time zero.
+    """
+    crossing = phase + TREF * round((first - phase) / TREF)
+    while crossing - edge / 2 < edge:
+        crossing += TREF
+    return crossing - edge / 2
+
+
+def corrected_vtune(vtunes, row, vtune, measured_hz, target_hz):
+    """vtune that brings the ring to target_hz, from its frequency measured_hz at vtune.
+
+    The ring on the loop deck is taken to run off the oscillator table (row, GHz) by a fixed ratio, since
+    its regulator and loads differ from the table bench's, and the table's local slope carries it from there.
+    """
+    vtunes, row = np.asarray(vtunes, dtype=float), np.asarray(row, dtype=float)
+    if not np.all(np.diff(row) > 0) or not np.isfinite(measured_hz) or measured_hz <= 0:
+        raise SimulationError("vtune correction needs a rising table and a measured frequency")
+    wanted = float(np.interp(vtune, vtunes, row)) * target_hz / measured_hz
+    if not row[0] <= wanted <= row[-1]:
+        raise SimulationError(f"the ring needs {wanted:.3f} GHz on the table for {target_hz / 1e9:.3f} GHz, "
+                              f"outside {row[0]:.3f} to {row[-1]:.3f}")
+    return float(np.interp(wanted, row, vtunes))
+
+
+def locked_start(runner, name, make_deck, target_hz, vtunes, row, vtune, files, vdd, netlist_edit=None,
+                 lead_ns=LOCK_LEAD_NS):
+    """vtune and reference delay that start a loop run in lock, from quiet lead-ins.
+
+    make_deck(vtune, run_ns) gives the deck. A lead-in at the table's vtune times the ring and the divider;
+    where the ring runs more than FREQUENCY_TOLERANCE off target_hz, vtune is corrected through the table
+    and a second lead-in there gives the divider's phase. Returns vtune, the reference delay and the
+    lead-ins' CPU seconds.
+    """
+    cpu = 0.0
+    for attempt in (1, 2):
+        label = f"{name}_lead" if attempt == 1 else f"{name}_lead{attempt}"
+        lead, start = run_settling(runner, label, quiet_lead_in(make_deck(vtune, lead_ns)), files, netlist_edit)
+        cpu += lead.cpu_s
+        first, phase, frequency = lead_timing(waveforms(lead, start), vdd)
+        error = frequency / target_hz - 1
+        print(f"{label}: vtune {vtune:.4f} V, ring {frequency / 1e9:.5f} GHz ({1e6 * error:+.0f} ppm), "
+              f"first divider edge {1e9 * first:.3f} ns, divider phase {1e9 * phase:.3f} ns, CPU {lead.cpu_s:.0f} s")
+        if abs(error) <= FREQUENCY_TOLERANCE or attempt == 2:
+            break
+        vtune = corrected_vtune(vtunes, row, vtune, frequency, target_hz)
+    return vtune, reference_delay(first, phase), cpu
+
+
+def locked_run(runner, name, make_deck, run_ns, target_hz, vtunes, row, vtune, files, vdd, netlist_edit=None,
+               step_at=None, advance=0.0):
+    """A loop run started in lock (locked_start), with a PWL reference that may step at step_at.
+
+    Returns the result, the time from which it is judged, the reference delay and the lead-ins' CPU seconds.
+    """
+    vtune, delay, lead_cpu = locked_start(runner, name, make_deck, target_hz, vtunes, row, vtune, files, vdd,
+                                          netlist_edit)
+    text = with_reference(make_deck(vtune, run_ns), reference_pwl(delay, run_ns * 1e-9, step_at, advance))
+    result, start = run_settling(runner, name, text, files, netlist_edit)
+    return result, start, delay, lead_cpu
+
+
+# POWER RUN RELEASED IN LOCK
+
+POWER_FORCE = 2                   # force[1:0] = 10 holds vctrl at vc_mid while the ring and divider start
+POWER_STEP = "5p"                 # 50 steps a cycle at 4.0 GHz
+POWER_LEAD_NS = 26
+POWER_SETTLE_NS = 8               # from the release to the averaging window
+RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD has reset
+
+
+def with_charge_tolerance(text):
+    """The deck with the settling form's charge tolerance, under which a 5 ps run on transistors also
+    got through the PFD's reset after the start-up pulses."""
+    line = "\n.options method=trap\n"
+    if text.count(line) != 1:
+        raise SimulationError("deck needs exactly one line .options method=trap")
+    return text.replace(line, "\n.options method=trap chgtol=1e-15\n")
+
+
+def forced_lead_timing(waves, vdd, skip=1):
+    """From a lead-in with vctrl forced: the divider edge that the run is released after, and the ring's
+    frequency and vtune from that edge to the end of the record.
+
+    The ring starts some nanoseconds after the operating point and the divider's first division runs on
+    from its state there, so the edge `skip` is the first that closes a regular division.
+    """
+    t = waves["t"]
+    divider = edges(t, waves["div"], vdd / 2)
+    if len(divider) < skip + 2:
+        raise SimulationError(f"the forced lead-in shows {len(divider)} divider edges, at least {skip + 2} needed")
+    anchor = divider[skip]
+    clock = edges(t, waves["clk"], vdd / 2)
+    clock = clock[clock >= anchor]
+    if len(clock) < 16:
+        raise SimulationError(f"the forced lead-in shows {len(clock)} ring edges after its divider edge "
+                              f"at {1e9 * anchor:.3f} ns, at least 16 needed")
+    span = t >= anchor
+    return float(anchor), 1 / ring_period(clock), float(np.mean(waves["vtune"][span]))
+
+
+def release_plan(anchor, delay, edge=EDGE_S):
+    """Reference step and release time that pair a reference crossing with the divider edge `anchor`.
+
+    The reference keeps the lead-in's delay up to half a cycle before the pair, so the run proper follows
+    the lead-in up to there. Returns the step time, the advance of the reference edges from it, the edge
+    that the first moved reference crossing pairs with, and the release time.
+    """
+    cycle = round((anchor - delay - edge / 2) / TREF)
+    if cycle < 1:
+        raise SimulationError(f"divider edge {1e9 * anchor:.3f} ns comes before the reference's second cycle")
+    advance = delay + edge / 2 + cycle * TREF - anchor
+    # an advance near half a cycle would put a rising edge on the end of the falling one, so the moved
+    # edge is taken a cycle later and pairs with the next divider edge instead
+    if advance > TREF / 2 - 2 * edge:
+        advance -= TREF
+        anchor += TREF
+    return delay + (cycle - 0.5) * TREF, advance, anchor, anchor + RELEASE_AFTER_S
+
+
+def power_deck_at(band, trim, ctrim, vtune, run_ns, release_s, step_at=None, advance=0.0):
+    """The transistor loop deck at 4.0 GHz, forced to vc_mid until release_s, its reference stepped at step_at."""
+    text = with_params(loop_deck(band, trim, ctrim, vtune, run_ns, POWER_STEP), force=POWER_FORCE,
+                       release=f"{release_s * 1e9:.4f}n")
+    text = with_charge_tolerance(text)
+    return with_reference(text, reference_pwl(REFERENCE_DELAY, run_ns * 1e-9, step_at, advance))
+
+
+def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
+    """The transistor loop released into lock at 4.0 GHz, its supply current averaged over its last cycles.
+
+    The lead-in holds vctrl at vc_mid throughout. The run proper follows it with the reference moved onto
+    the divider's edges, and is released at the vtune that the lead-in's ring needs for 4.0 GHz. Returns
+    the result, the time it is judged from, the reference delay after the step, the lead-in's CPU seconds
+    and the run's length in ns.
+    """
+    lead, start = run_settling(runner, "power_4g0_lead", power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, 1.0),
+                               files)
+    anchor, frequency, forced = forced_lead_timing(waveforms(lead, start), corner.vdd)
+    locked = corrected_vtune(vtunes, row, forced, frequency, 4.0e9)
+    step_at, advance, anchor, release = release_plan(anchor, REFERENCE_DELAY)
+    run_ns = round(1e9 * release) + POWER_SETTLE_NS + 4 * POWER_CYCLES + 2
+    delay = REFERENCE_DELAY - advance
+    print(f"power run: forced lead-in ring {frequency / 1e9:.5f} GHz at vtune {forced:.4f} V, CPU {lead.cpu_s:.0f} s; "
+          f"released at {1e9 * release:.3f} ns at vtune {locked:.4f} V, reference advanced {1e12 * advance:.0f} ps "
+          f"from {1e9 * step_at:.3f} ns onto the divider edge at {1e9 * anchor:.3f} ns, {run_ns} ns")
+    text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, release, step_at, advance), run_ns,
+                      f"{delay * 1e9:.4f}n")
+    result, start = run_settling(runner, "power_4g0", text, files)
+    return result, start, delay, lead.cpu_s, run_ns
+
+
+def judge_power(run, corner):
+    """Division counts and PFD pulses over the power window, then the power figure if the loop held lock."""
+    result, start, delay, lead_cpu, run_ns = run
+    waves = waveforms(result, start)
+    counts = division_counts(waves, corner.vdd)
+    wrong = [count for _, count, word in counts if count != word]
+    pulses = pfd_pulses(edges(waves["t"], waves["ref"], corner.vdd / 2),
+                        edges(waves["t"], waves["div"], corner.vdd / 2))
+    begin, _ = power_window(run_ns, delay)
+    inside = pulses[pulses[:, 0] >= begin, 2]
+    print(f"power run: reference delay {delay * 1e9:.3f} ns, {len(counts)} divisions checked, {len(wrong)} "
+          f"wrong, PFD pulses (ps) " + " ".join(f"{1e12 * w:.0f}" for w in pulses[:, 2])
+          + "; in the window " + " ".join(f"{1e12 * w:.0f}" for w in inside))
+    figure("count_errors", len(wrong))
+    figure("power_cpu_s", result.cpu_s + lead_cpu)
+    # a run that is not locked over its window gives no power figure, so the row fails as unmeasured
+    if wrong or not len(inside) or np.max(np.abs(inside)) > POWER_PHASE_MAX_S:
+        print("power run: the loop was not locked over the averaging window, so no power figure is taken")
+        return None
+    figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)))
+    figure("power_mw", -result.value("idd") * corner.vdd * 1e3)
+    return -result.value("idd") * corner.vdd
+
+
 def run_side_by_side(jobs, workers=3):
     """Run the named callables side by side; every one runs to its end, and the first failure is raised after."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -789,23 +1015,50 @@ def bench_loop(corner):
         return aligned_run(runner, "check", check_deck, CHECK_NS, files, corner.vdd)
 
     # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
-    settle_deck = loop_deck(band, trim, ctrim, vtune, LOOP_RUN_NS, step=ring_step(target))
-    stop, at = LOOP_RUN_NS * 1e-9, STEP_AT_NS * 1e-9
-    settle_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop))
-    stepped_text = with_reference(settle_deck, reference_pwl(0.6e-9, stop, at, advance=STEP_PS * 1e-12))
+    # and the same start from one lead-in
+    def settling_deck(vtune, run_ns):
+        return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(target))
+
+    def settling_pair():
+        start_vtune, delay, lead_cpu = locked_start(runner, "settle", settling_deck, target, VTUNE_STEPS,
+                                                    presets[band], vtune, cells, corner.vdd)
+        text = settling_deck(start_vtune, LOOP_RUN_NS)
+        stop, at = LOOP_RUN_NS * 1e-9, STEP_AT_NS * 1e-9
+        pair = {"settle": lambda: run_settling(runner, "settle", with_reference(text, reference_pwl(delay, stop)),
+                                               cells),
+                "step": lambda: run_settling(runner, "step_response", with_reference(
+                    text, reference_pwl(delay, stop, at, advance=STEP_PS * 1e-12)), cells)}
+        figure("settle_lead_cpu_s", lead_cpu)
+        return run_side_by_side(pair, workers=2)
 
     def model_blocks():
         from model import blocks
 
-        found = blocks.measure(runner, corner, VTUNE_STEPS, presets[band][None, :])
-        blocks.measure_pumps(runner, found, [trim])
+        found = blocks.measure(block_runner, corner, VTUNE_STEPS, presets[band][None, :])
+        blocks.measure_pumps(block_runner, found, [trim])
         return found
 
-    runs, failures = run_side_by_side({
-        "check": check,
-        "settle": lambda: run_settling(runner, "settle", settle_text, cells),
-        "step": lambda: run_settling(runner, "step_response", stepped_text, cells),
-        "blocks": model_blocks}, workers=4)
+    # The block runs go one at a time ahead of the settling runs' lead-in, so the bench holds no more
+    # than three simulations at once
+    block_runner = Runner(corner, jobs=1)
+
+    def blocks_then_settling():
+        try:
+            found = model_blocks()
+        except (SimulationError, ValueError) as error:
+            found = error
+        return found, settling_pair()
+
+    runs, failures = run_side_by_side({"check": check, "settling": blocks_then_settling}, workers=2)
+    if "settling" in runs:
+        found, (pair_runs, pair_failures) = runs.pop("settling")
+        if isinstance(found, Exception):
+            failures.append(f"blocks: {found}")
+        else:
+            runs["blocks"] = found
+        pair_runs, pair_failures = runs.pop("settling")
+        runs.update(pair_runs)
+        failures += pair_failures
 
     # The model comparison gives loop.agree_pct alone; where it cannot be made, the figure is missing and its
     # row fails, but the lock figures of the transistor runs still stand
@@ -839,12 +1092,16 @@ def bench_integer(corner):
     for target, seed, ratio, band, vtune in plan:
         print(f"integer run near vtune {target:.2f} V: ratio {ratio}, band {band}, table vtune {vtune:.3f} V, "
               f"mismatch seed {seed}")
+        row = table[INTEGER_BANDS.index(band)]
         files = {**mash_files(ratio, 0, "integer"),
-                 **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, table[INTEGER_BANDS.index(band)],
-                                  ratio, 0, mode="integer")}
-        text = loop_deck(band, trim, ctrim, vtune, INTEGER_RUN_NS, step=ring_step(FREF * ratio))
+                 **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, row, ratio, 0, mode="integer")}
+
+        def make_deck(vtune, run_ns, band=band, ratio=ratio):
+            return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(FREF * ratio))
+
         name = f"spe_{target:.2f}"
-        jobs[name] = partial(run_settling, runner, name, text, files, mismatch.editor(seed))
+        jobs[name] = partial(locked_run, runner, name, make_deck, INTEGER_RUN_NS, FREF * ratio, vtunes, row,
+                             vtune, files, corner.vdd, mismatch.editor(seed))
 
     # POWER: TRANSISTOR LOOP LOCKED AT 4.0 GHZ
     # The power row holds at tt alone, so the other corners spend their CPU on the settling runs
@@ -857,11 +1114,8 @@ def bench_integer(corner):
         _, power_band, power_vtune = min(inside)
         print(f"power run: band {power_band}, vtune {power_vtune:.3f} V at 4.0 GHz")
         power_files = {**mash_files(16, 0, "integer"), "preset.spice": reference_preset(settled)}
-
-        def power():
-            return aligned_run(runner, "power_4g0", lambda ns, tref: power_deck(
-                loop_deck(power_band, trim, ctrim, power_vtune, ns, TRANSISTOR_STEP, tref), ns, tref),
-                LEAD_IN_NS + POWER_CYCLES * 4, power_files, corner.vdd)
+        power = partial(power_in_lock, runner, corner, power_band, power_vtune, vtunes,
+                        table[INTEGER_BANDS.index(power_band)], trim, ctrim, power_files)
 
         # the power run is the longest chain, so it starts first
         jobs = {"power": power, **jobs}
@@ -870,24 +1124,7 @@ def bench_integer(corner):
     runs, failures = run_side_by_side(jobs)
 
     if "power" in runs:
-        result, start, delay, lead_cpu = runs["power"]
-        waves = waveforms(result, start)
-        counts = division_counts(waves, corner.vdd)
-        wrong = [count for _, count, word in counts if count != word]
-        pulses = pfd_pulses(edges(waves["t"], waves["ref"], corner.vdd / 2),
-                            edges(waves["t"], waves["div"], corner.vdd / 2))
-        begin, _ = power_window(LEAD_IN_NS + POWER_CYCLES * 4, delay)
-        inside = pulses[pulses[:, 0] >= begin, 2]
-        print(f"power run: reference delay {delay * 1e9:.3f} ns, {len(counts)} divisions checked, {len(wrong)} "
-              f"wrong, PFD pulses in the window (ps) " + " ".join(f"{1e12 * w:.0f}" for w in inside))
-        figure("count_errors", len(wrong))
-        figure("power_cpu_s", result.cpu_s + lead_cpu)
-        # a run that is not locked over its window gives no power figure, so the row fails as unmeasured
-        if wrong or not len(inside) or np.max(np.abs(inside)) > POWER_PHASE_MAX_S:
-            print("power run: the loop was not locked over the averaging window, so no power figure is taken")
-        else:
-            figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)))
-            figure("power_mw", -result.value("idd") * corner.vdd * 1e3)
+        judge_power(runs["power"], corner)
 
     # STATIC PHASE ERROR: SETTLING RUNS FITTED TO THIS CORNER, ONE A TARGET VTUNE
     worst, unlocked = None, []
@@ -895,12 +1132,13 @@ def bench_integer(corner):
         name = f"spe_{target:.2f}"
         if name not in runs:
             continue
-        settle, start = runs[name]
+        settle, start, delay, lead_cpu = runs[name]
         settled_waves = waveforms(settle, start)
         verdict = judge_lock(settled_waves["t"], settled_waves["ref"], settled_waves["div"],
                              settled_waves["vtune"], corner.vdd)
         print(f"{name}: ratio {ratio}, band {band}, seed {seed}: {verdict.reason}, vtune {verdict.vtune_v:.3f} V, "
-              f"phase error {verdict.phase_s * 1e12:.2f} ps, CPU {settle.cpu_s:.0f} s")
+              f"phase error {verdict.phase_s * 1e12:.2f} ps moving {verdict.phase_drift_s * 1e12:.2f} ps a window, "
+              f"CPU {settle.cpu_s:.0f} s and {lead_cpu:.0f} s of lead-in")
         if not verdict.locked:
             unlocked.append(f"{name}: {verdict.reason}")
             continue

@@ -239,3 +239,150 @@ def test_filter_charge_refuses_a_short_record():
 
     with pytest.raises(SimulationError):
         filter_charge({"t": np.array([0.0, 1e-12]), "z": np.zeros(2), "vtune": np.zeros(2)}, 1.0, 1.0, 2)
+
+
+# RUNS STARTED IN LOCK
+
+def lead_record(divider_times, ring_hz, stop=30e-9):
+    t = np.arange(0, stop, 2e-12)
+    ring = np.arange(0.25 / ring_hz, stop - 1 / ring_hz, 1 / ring_hz)
+    return {"t": t, "div": clock(t, divider_times, 1e-9), "clk": clock(t, ring, 0.5 / ring_hz)}
+
+
+def test_quiet_lead_in_feeds_the_reference_from_the_divider():
+    from pumice.bench import quiet_lead_in
+
+    deck = "title\nvref refsrc 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)\nrref refsrc ref_clk 200\n"
+    lines = quiet_lead_in(deck).splitlines()
+    assert lines[1].split()[1:3] == ["div_clk", "refsrc"]
+    assert lines[2] == "rref refsrc ref_clk 200"
+    with pytest.raises(SimulationError):
+        quiet_lead_in("title\nrref refsrc ref_clk 200\n")
+
+
+def test_lead_timing_reads_phase_and_ring_frequency():
+    from pumice.bench import lead_timing
+
+    divider = [2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9, 18.7e-9, 22.7e-9]
+    first, phase, frequency = lead_timing(lead_record(divider, 3.25e9), VDD)
+    assert first == pytest.approx(2.9e-9, abs=2e-12)
+    assert phase == pytest.approx(2.7e-9, abs=2e-12)
+    assert frequency == pytest.approx(3.25e9, rel=2e-4)
+    slow = lead_timing(lead_record(divider, 1.625e9), VDD)[2]
+    assert slow == pytest.approx(1.625e9, rel=2e-4)
+
+
+def test_lead_timing_averages_across_a_reference_edge():
+    from pumice.bench import lead_timing
+
+    divider = [1.0e-9, 4.0e-9, 7.95e-9, 12.05e-9, 15.95e-9, 20.05e-9]
+    phase = lead_timing(lead_record(divider, 4e9), VDD)[1]
+    assert min(phase, 4e-9 - phase) < 5e-12
+
+
+def test_lead_timing_needs_edges():
+    from pumice.bench import lead_timing
+
+    with pytest.raises(SimulationError, match="divider edges"):
+        lead_timing(lead_record([2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9], 3.25e9), VDD)
+    with pytest.raises(SimulationError, match="ring edges"):
+        lead_timing(lead_record([2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9, 18.7e-9], 0.25e9), VDD)
+    record = lead_record([2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9, 18.7e-9], 3.25e9)
+    record["clk"] = np.zeros_like(record["t"])
+    with pytest.raises(ValueError, match="no rising crossing"):
+        lead_timing(record, VDD)
+
+
+def test_reference_delay_pairs_the_first_edges():
+    from pumice.bench import reference_delay
+
+    # crossings 10 ps after the source's edge starts, the first one nearest the divider's first edge
+    assert reference_delay(4.9e-9, 0.8e-9) == pytest.approx(4.79e-9, abs=1e-15)
+    assert reference_delay(2.9e-9, 0.8e-9) == pytest.approx(4.79e-9, abs=1e-15)
+    assert reference_delay(2.7e-9, 0.8e-9) == pytest.approx(0.79e-9, abs=1e-15)
+    assert reference_delay(4.1e-9, 3.9e-9) == pytest.approx(3.89e-9, abs=1e-15)
+    # a crossing too early for the source's first edge moves a cycle on
+    assert reference_delay(0.1e-9, 0.02e-9) == pytest.approx(4.01e-9, abs=1e-15)
+
+
+def test_corrected_vtune_follows_the_ring_both_ways():
+    from pumice.bench import corrected_vtune
+
+    row = 3.0 + 2.0 * (VTUNES - 0.10)
+    # the ring runs 2% fast at 0.30 V (3.4 GHz on the table), so it needs 3.6 / 1.02 GHz of table
+    fast = corrected_vtune(VTUNES, row, 0.30, 3.4e9 * 1.02, 3.6e9)
+    assert fast == pytest.approx(0.10 + (3.6 / 1.02 - 3.0) / 2.0, abs=1e-6)
+    slow = corrected_vtune(VTUNES, row, 0.30, 3.4e9 * 0.98, 3.6e9)
+    assert slow == pytest.approx(0.10 + (3.6 / 0.98 - 3.0) / 2.0, abs=1e-6)
+    assert slow > fast
+    assert corrected_vtune(VTUNES, row, 0.30, 3.4e9, 3.4e9) == pytest.approx(0.30, abs=1e-9)
+
+
+def test_corrected_vtune_refuses_what_the_table_cannot_reach():
+    from pumice.bench import corrected_vtune
+
+    row = 3.0 + 2.0 * (VTUNES - 0.10)
+    with pytest.raises(SimulationError, match="outside"):
+        corrected_vtune(VTUNES, row, 0.30, 1.7e9, 4.0e9)
+    with pytest.raises(SimulationError):
+        corrected_vtune(VTUNES, row, 0.30, float("nan"), 4.0e9)
+    with pytest.raises(SimulationError):
+        corrected_vtune(VTUNES, row[::-1], 0.30, 3.4e9, 4.0e9)
+
+
+# POWER RUN RELEASED IN LOCK
+
+def test_forced_lead_timing_skips_the_start_up_divisions():
+    from pumice.bench import forced_lead_timing
+
+    # a ring that starts late and runs 1% slow, a long first division, then divisions of 16
+    period = 16 / 3.96e9
+    divider = [9.5e-9, 16.7e-9, 16.7e-9 + period]
+    record = lead_record(divider, 3.96e9, stop=26e-9)
+    record["vtune"] = np.where(record["t"] < 16e-9, 0.25, 0.301)
+    anchor, frequency, vtune = forced_lead_timing(record, VDD)
+    assert anchor == pytest.approx(16.7e-9, abs=2e-12)
+    assert frequency == pytest.approx(3.96e9, rel=2e-4)
+    assert vtune == pytest.approx(0.301, abs=1e-6)
+    slow = lead_record(divider, 1.98e9, stop=26e-9)
+    slow["vtune"] = record["vtune"]
+    assert forced_lead_timing(slow, VDD)[1] == pytest.approx(1.98e9, rel=2e-4)
+    with pytest.raises(SimulationError, match="divider edges"):
+        forced_lead_timing(lead_record(divider[:2], 3.96e9, stop=17e-9), VDD)
+    with pytest.raises(SimulationError, match="ring edges"):
+        forced_lead_timing(lead_record(divider, 0.5e9, stop=26e-9), VDD)
+
+
+def test_charge_tolerance_goes_on_the_one_options_line():
+    from pumice.bench import with_charge_tolerance
+
+    deck = "title\n.options method=trap\ntran 5p 10n\n"
+    assert "\n.options method=trap chgtol=1e-15\n" in with_charge_tolerance(deck)
+    with pytest.raises(SimulationError):
+        with_charge_tolerance("title\ntran 5p 10n\n")
+
+
+def test_release_plan_pairs_a_moved_crossing_with_the_divider():
+    from pumice.bench import release_plan
+
+    for anchor in (20.9e-9, 19.3e-9, 22.0e-9):
+        step_at, advance, paired, release = release_plan(anchor, 2e-9)
+        # reference crossings are 10 ps after each source edge, delay + k TREF before the step
+        start = 2e-9 + TREF * np.arange(12)
+        crossings = np.where(start >= step_at, start - advance, start) + 10e-12
+        assert np.min(np.abs(crossings - paired)) < 1e-15
+        assert paired - anchor in (0.0, pytest.approx(TREF))
+        assert release == pytest.approx(paired + 0.5e-9)
+        assert paired - TREF < step_at < paired
+        assert abs(advance) <= TREF / 2
+    # a divider edge 1.99 ns ahead of a crossing would need a rising edge on the end of the falling one
+    step_at, advance, paired, _ = release_plan(20.02e-9, 2e-9)
+    assert advance == pytest.approx(-2.01e-9, abs=1e-15)
+    assert paired == pytest.approx(24.02e-9, abs=1e-15)
+
+
+def test_release_plan_refuses_an_early_edge():
+    from pumice.bench import release_plan
+
+    with pytest.raises(SimulationError):
+        release_plan(3.0e-9, 2e-9)

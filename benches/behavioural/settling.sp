@@ -1,6 +1,10 @@
 * Oscillator, output buffer and divider for the settling run, fitted to the corner's oscillator and divider benches
 * Each output leaves through 300 ohm, so the transistor blocks see real edges rather than a bridge's ideal source
 
+* A charge tolerance ten times below the default keeps the step short into the PFD's reset. At the default
+* the settling form collapsed there ("Timestep too small") whenever a quiet spell had let the step grow
+.options chgtol=1e-15
+
 .subckt vco vtune band0 band1 band2 ref_clk vc_mid ibias ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vreg vdd vss
 rin ibias vss 30k
 aosc vtune osc fitted

@@ -26,6 +26,10 @@ module settling_cosim (
       $finish;
     end
     integer_mode = $test$plusargs("integer");
+    // The divider starts on the integer word, so its edges fall in step with the ring from the first
+    // division and a lead-in can time them
+    modulus = n_int;
+    loaded = n_int;
   end
 
   assign clk = in[0];
