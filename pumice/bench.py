@@ -28,10 +28,10 @@ BANDS = range(8)
 TRIMS = range(16)
 MISMATCH_SEEDS = range(1, 9)
 LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
-LOOP_RUN_NS = 600
+LOOP_RUN_NS = 304
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
-INTEGER_RUN_NS = 600
+INTEGER_RUN_NS = 300
 
 
 def deck(name):
@@ -285,7 +285,7 @@ MIN_PULSES = 2                    # of each sign in the check run
 TRANSISTOR_STEP = "2p"
 AGREE_MIN = 0.75
 STEP_PS = 100                     # reference advance of the phase-step run
-STEP_AT_NS = 392
+STEP_AT_NS = 100
 STEP_SPAN_NS = 200
 INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
 INTEGER_RATIOS = range(8, 17)
