@@ -730,7 +730,9 @@ def locked_run(runner, name, make_deck, run_ns, target_hz, vtunes, row, vtune, f
 # POWER RUN RELEASED IN LOCK
 
 POWER_FORCE = 2                   # force[1:0] = 10 holds vctrl at vc_mid while the ring and divider start
-POWER_STEP = "5p"                 # 50 steps a cycle at 4.0 GHz
+# The forced lead-in runs at 50 steps a cycle at 4.0 GHz. The run proper stays at 2 ps, since at 5 ps it
+# collapsed at 28.9 ns, ten cycles after the release, even with the tighter charge tolerance
+POWER_LEAD_STEP = "5p"
 POWER_LEAD_NS = 26
 POWER_SETTLE_NS = 8               # from the release to the averaging window
 RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD has reset
@@ -785,9 +787,9 @@ def release_plan(anchor, delay, edge=EDGE_S):
     return delay + (cycle - 0.5) * TREF, advance, anchor, anchor + RELEASE_AFTER_S
 
 
-def power_deck_at(band, trim, ctrim, vtune, run_ns, release_s, step_at=None, advance=0.0):
+def power_deck_at(band, trim, ctrim, vtune, run_ns, step, release_s, step_at=None, advance=0.0):
     """The transistor loop deck at 4.0 GHz, forced to vc_mid until release_s, its reference stepped at step_at."""
-    text = with_params(loop_deck(band, trim, ctrim, vtune, run_ns, POWER_STEP), force=POWER_FORCE,
+    text = with_params(loop_deck(band, trim, ctrim, vtune, run_ns, step), force=POWER_FORCE,
                        release=f"{release_s * 1e9:.4f}n")
     text = with_charge_tolerance(text)
     return with_reference(text, reference_pwl(REFERENCE_DELAY, run_ns * 1e-9, step_at, advance))
@@ -796,13 +798,13 @@ def power_deck_at(band, trim, ctrim, vtune, run_ns, release_s, step_at=None, adv
 def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     """The transistor loop released into lock at 4.0 GHz, its supply current averaged over its last cycles.
 
-    The lead-in holds vctrl at vc_mid throughout. The run proper follows it with the reference moved onto
+    The lead-in holds vctrl at vc_mid throughout. The run proper follows it, with the reference moved onto
     the divider's edges, and is released at the vtune that the lead-in's ring needs for 4.0 GHz. Returns
     the result, the time it is judged from, the reference delay after the step, the lead-in's CPU seconds
     and the run's length in ns.
     """
-    lead, start = run_settling(runner, "power_4g0_lead", power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, 1.0),
-                               files)
+    lead, start = run_settling(runner, "power_4g0_lead",
+                               power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, POWER_LEAD_STEP, 1.0), files)
     anchor, frequency, forced = forced_lead_timing(waveforms(lead, start), corner.vdd)
     locked = corrected_vtune(vtunes, row, forced, frequency, 4.0e9)
     step_at, advance, anchor, release = release_plan(anchor, REFERENCE_DELAY)
@@ -811,8 +813,8 @@ def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     print(f"power run: forced lead-in ring {frequency / 1e9:.5f} GHz at vtune {forced:.4f} V, CPU {lead.cpu_s:.0f} s; "
           f"released at {1e9 * release:.3f} ns at vtune {locked:.4f} V, reference advanced {1e12 * advance:.0f} ps "
           f"from {1e9 * step_at:.3f} ns onto the divider edge at {1e9 * anchor:.3f} ns, {run_ns} ns")
-    text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, release, step_at, advance), run_ns,
-                      f"{delay * 1e9:.4f}n")
+    text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, TRANSISTOR_STEP, release, step_at, advance),
+                      run_ns, f"{delay * 1e9:.4f}n")
     result, start = run_settling(runner, "power_4g0", text, files)
     return result, start, delay, lead.cpu_s, run_ns
 

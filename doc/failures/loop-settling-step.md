@@ -7,3 +7,17 @@ To cut CPU time we tried longer step limits on the loop bench's decks (schematic
 - whole transistor deck at tt with the word held at the operating point, at 6.06 ps and at 5 ps: the lead-in runs at 11.20 and 11.44 ns, just after a falling edge of div_clk, and the check runs at 28.2 ns. A 16 ns run at 6 ps without the held word had gone through.
 
 The settling and phase-step runs now take 50 steps a ring cycle and no more than 5 ps (ring_step in pumice/bench.py), three steps of a bridge's 15 ps edge, and the runs with the transistor ring take 2 ps. A run that still collapses is repeated once at 2 ps under its own name with the suffix _2ps, so the failed run's log is kept. At ff that repeat makes the settling and phase-step runs about twice as long.
+
+## Cause and fix
+
+We reproduced the collapse in 10 ns runs of the settling form at tt (integer, ratio 8, band 1, with the reference fed from the divider so both PFD inputs switch together). At 10 and 20 ps it stopped at 4.333 ns, 49 ps after the divider's first edge and inside the PFD's reset, with the step at 1.25e-23 and 2.5e-23 s. No event of the behavioural blocks falls there, and every Newton attempt failed down to the smallest step, so the step that had grown over the quiet first 4 ns was too long going into the reset. The trials, all at 20 ps:
+
+| Options | Result |
+|---|---|
+| method=trap (as the deck was) | collapsed at 4.333 ns |
+| method=gear | collapsed at 4.368 ns |
+| trtol=7, itl4=100, abstol=1e-10 or 1e-11 | collapsed at 4.333 ns |
+| method=gear maxord=1 | ran through |
+| chgtol=1e-15 (a tenth of the default) | ran through |
+
+benches/behavioural/settling.sp now sets chgtol=1e-15 for every settling-form run. Over a 24 ns lead-in at 5 ps it cost 28.6 CPU seconds against 30.6 s without it. A longer step limit does not pay, since the ring's events set most of the time points: 24 ns took 28.7 s at 10 ps and 25.3 s at 20 ps, while d_osc's edges, which it places on the analog steps, scattered by 1.8 ps rms at 10 ps against 0.04 ps at 5 ps. So the settling runs keep ring_step's 5 ps ceiling. The power run on transistors takes 5 ps with the same tolerance (doc/failures/integer-power-pull-in.md). The repeat at 2 ps in run_settling stays as a fallback and prints when it is used.
