@@ -736,6 +736,11 @@ POWER_LEAD_STEP = "5p"
 POWER_LEAD_NS = 26
 POWER_SETTLE_NS = 8               # from the release to the averaging window
 RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD has reset
+# The ring starts late, so UP is still pending from an earlier reference edge when the divider's first
+# regular edge comes. A reference crossing just after that edge fell in the PFD's reset and was lost, while
+# pfd_pulses, which has no reset time, took it as a new UP and paired every later cycle one edge late.
+# The moved crossing therefore comes ahead of the divider edge, where both absorb it.
+PAIR_LEAD_S = 40e-12
 
 
 def with_charge_tolerance(text):
@@ -768,17 +773,18 @@ def forced_lead_timing(waves, vdd, skip=1):
     return float(anchor), 1 / ring_period(clock), float(np.mean(waves["vtune"][span]))
 
 
-def release_plan(anchor, delay, edge=EDGE_S):
+def release_plan(anchor, delay, edge=EDGE_S, lead=PAIR_LEAD_S):
     """Reference step and release time that pair a reference crossing with the divider edge `anchor`.
 
     The reference keeps the lead-in's delay up to half a cycle before the pair, so the run proper follows
-    the lead-in up to there. Returns the step time, the advance of the reference edges from it, the edge
-    that the first moved reference crossing pairs with, and the release time.
+    the lead-in up to there, and its moved crossing comes `lead` ahead of the divider edge. Returns the
+    step time, the advance of the reference edges from it, the edge that the first moved reference
+    crossing pairs with, and the release time.
     """
-    cycle = round((anchor - delay - edge / 2) / TREF)
+    cycle = round((anchor - lead - delay - edge / 2) / TREF)
     if cycle < 1:
         raise SimulationError(f"divider edge {1e9 * anchor:.3f} ns comes before the reference's second cycle")
-    advance = delay + edge / 2 + cycle * TREF - anchor
+    advance = delay + edge / 2 + cycle * TREF - (anchor - lead)
     # an advance near half a cycle would put a rising edge on the end of the falling one, so the moved
     # edge is taken a cycle later and pairs with the next divider edge instead
     if advance > TREF / 2 - 2 * edge:

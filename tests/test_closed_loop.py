@@ -370,15 +370,17 @@ def test_release_plan_pairs_a_moved_crossing_with_the_divider():
         # reference crossings are 10 ps after each source edge, delay + k TREF before the step
         start = 2e-9 + TREF * np.arange(12)
         crossings = np.where(start >= step_at, start - advance, start) + 10e-12
-        assert np.min(np.abs(crossings - paired)) < 1e-15
+        assert np.min(np.abs(crossings - (paired - 40e-12))) < 1e-15
         assert paired - anchor in (0.0, pytest.approx(TREF))
         assert release == pytest.approx(paired + 0.5e-9)
         assert paired - TREF < step_at < paired
         assert abs(advance) <= TREF / 2
-    # a divider edge 1.99 ns ahead of a crossing would need a rising edge on the end of the falling one
-    step_at, advance, paired, _ = release_plan(20.02e-9, 2e-9)
+    # a crossing moved 1.99 ns earlier would put a rising edge on the end of the falling one
+    step_at, advance, paired, _ = release_plan(20.06e-9, 2e-9)
     assert advance == pytest.approx(-2.01e-9, abs=1e-15)
-    assert paired == pytest.approx(24.02e-9, abs=1e-15)
+    assert paired == pytest.approx(24.06e-9, abs=1e-15)
+    # the moved crossing leads the divider edge by the pairing lead, so a later divider edge gets a later step
+    assert release_plan(20.9e-9, 2e-9, lead=0.0)[1] - release_plan(20.9e-9, 2e-9)[1] == pytest.approx(-40e-12)
 
 
 def test_release_plan_refuses_an_early_edge():

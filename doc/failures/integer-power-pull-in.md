@@ -5,8 +5,30 @@ the oscillator table) counted every division right, but the PFD pulses over its 
 window fell from 2253 ps to 30 ps, so the loop was still pulling in and the bench took no power figure.
 The decrements shrink by about 0.85 a cycle, so the phase error would overshoot to several hundred ps
 before the type-II loop brings it back, well past any run length CI can afford on transistors.
-
-The cause is the preset: the table is taken with an ideal 0.5 V vreg and the table deck's loading, and
-in the loop deck the ring runs off that frequency at the same vtune. Not fixed yet. The run should start
-from a vtune corrected by the lead-in's measured drift, or the table should be taken on the regulator.
 The earlier 3.11 mW was averaged during start-up and is no figure in lock.
+
+## Cause
+
+We first took the cause to be the preset, with the ring on the loop deck running off the oscillator
+table. A 24 ns lead-in of the same deck at tt (schematic, 2 ps, reference from 2 ns) showed otherwise:
+- the ring gives its first edge at 8.5 ns, once its start-up hold is released, and the divider's first
+  two divisions run from its state at the operating point (the second counts 31);
+- so the reference's first edge at 2 ns holds UP on for 7.5 ns, vctrl jumps by the pump current times
+  R2, and vtune reaches 0.42 V with the ring at 4.5 GHz. The lead-in's later edges, on which the run's
+  reference was aligned, fall inside that swing;
+- once started, the ring runs at the table's frequency for the vtune it sees: 3.984 GHz at 0.2969 V
+  against 3.986 GHz from the table in a lead-in with vctrl forced.
+
+## Fix
+
+The run now starts the way the sequencer closes the loop. force[1:0] = 10 holds vctrl at vc_mid while
+the ring and divider start, so the pump's start-up pulses go to the dummy branch and the buffer. A
+forced lead-in (26 ns, 5 ps, charge tolerance 1e-15) gives the first divider edge that closes a regular
+division and the ring's frequency at the forced vtune. The run proper follows the lead-in with the same
+reference up to half a cycle before that edge, then moves the reference onto it, and releases the
+force 0.5 ns after the pair, with C2 preset to the vtune that the table's local slope gives for
+4.0 GHz from the lead-in's measured frequency. Its averaging window starts 8 ns after the release.
+The run proper is at 2 ps, since at 5 ps it collapsed at 28.9 ns ("trouble with node ref_clk") even
+with the tighter charge tolerance.
+
+RESULT

@@ -13,3 +13,17 @@ The run near 0.44 V had not settled by 600 ns, so the bench printed no integer.s
 The same run made 1000 ns long (outside signoff, same deck and seed) collapsed at 5 ps at 208.7 ns, and its 2 ps repeat could not finish in the time we had, so it was stopped. Whether 1000 ns settles near 0.44 V is not known yet. The bench now prints no figure for an unsettled run and exits 0, so static_phase_error fails as unmeasured with the reason printed, while the power row, which was locked, keeps its figure (in the run above the bench exited 1 and signoff took neither row).
 
 At ff the run near 0.30 V missed in the same way. Made outside signoff from the ff oscillator table of bands 5 and 6 (ratio 15, band 5, table vtune 0.299 V, seed 2, settling form at 2 ps because the 5 ps runs at ff collapse, 1160 CPU seconds), it ended with vtune 0.299 V steady within 0.17 mV but a phase error of -19.4 ps still moving 32.7 ps a window. The phase settles through the filter's integrating path, whose time constant is over 100 ns, from a start two divisions of 16 away from lock, so 600 ns leaves some tens of picoseconds. Either a longer run or a settling-form start whose reference is placed on the behavioural divider's third edge (which can be computed from its fixed first moduli, with no lead-in) should fix it; neither is tried yet.
+
+## Runs started in lock
+
+The unsettled runs came from the start, not from the loop. The settling form's divider began with two divisions of 16 whatever the ratio, and its reference sat at a fixed 0.6 ns, so every run began up to a reference cycle from lock and spent its 600 ns pulling in through the filter's slow integrating path. The behavioural divider now starts on the integer word, and each settling run is preceded by a 24 ns lead-in in which the PFD's reference input is fed from div_clk, so both inputs see the same edge and vtune holds its preset. The lead-in gives the ring's frequency (a least-squares fit to the divider's input clock) and the phase of the divider's edges, and the run proper takes a PWL reference on those edges from the divider's first one. Where the ring runs more than 300 ppm off target, vtune is corrected through the table and a second lead-in is made.
+
+With the same judgement (two 32-cycle windows), the integer bench at tt (`signoff sim signoff/pumice-tile.toml integer --corner tt`, schematic, commit bc80648) ran 300 ns a run:
+
+| Target vtune | Ratio | Band | Seed | Phase error | Moving a window | vtune drift | CPU, run and lead-in |
+|---|---|---|---|---|---|---|---|
+| 0.16 V | 8 | 1 | 1 | -2.98 ps | 0.16 ps | 0.005 mV | RUN016 |
+| 0.30 V | 16 | 5 | 2 | 1.83 ps | 0.39 ps | 0.003 mV | RUN030 |
+| 0.44 V | 10 | 0 | 3 | -4.79 ps | 0.19 ps | 0.010 mV | RUN044 |
+
+The phase error reaches its final value within about 60 ns, so 300 ns is set by the judgement's 68 paired cycles rather than by settling.
