@@ -677,8 +677,8 @@ def reference_delay(first, phase, edge=EDGE_S):
 def corrected_vtune(vtunes, row, vtune, measured_hz, target_hz):
     """vtune that brings the ring to target_hz, from its frequency measured_hz at vtune.
 
-    The ring on the loop deck is taken to run off the oscillator table (row, GHz) by a fixed ratio, since
-    its regulator and loads differ from the table bench's, and the table's local slope carries it from there.
+    The ring is taken to run off the oscillator table (row, GHz) by a fixed ratio, and the table's local
+    slope carries it from there.
     """
     vtunes, row = np.asarray(vtunes, dtype=float), np.asarray(row, dtype=float)
     if not np.all(np.diff(row) > 0) or not np.isfinite(measured_hz) or measured_hz <= 0:
@@ -999,6 +999,21 @@ def judge_agreement(runs, corner, band, verdicts):
     return agree
 
 
+def merge_settling(runs, failures):
+    """The loop bench's runs and failures with its settling chain (model blocks, then the settling and
+    phase-step pair) taken apart into blocks, settle and step."""
+    runs, failures = dict(runs), list(failures)
+    if "settling" in runs:
+        found, (pair_runs, pair_failures) = runs.pop("settling")
+        if isinstance(found, Exception):
+            failures.append(f"blocks: {found}")
+        else:
+            runs["blocks"] = found
+        runs.update(pair_runs)
+        failures += pair_failures
+    return runs, failures
+
+
 def bench_loop(corner):
     runner = Runner(corner, jobs=3)
     n_int, frac = LOOP_CHANNEL
@@ -1057,16 +1072,8 @@ def bench_loop(corner):
             found = error
         return found, settling_pair()
 
-    runs, failures = run_side_by_side({"check": check, "settling": blocks_then_settling}, workers=2)
-    if "settling" in runs:
-        found, (pair_runs, pair_failures) = runs.pop("settling")
-        if isinstance(found, Exception):
-            failures.append(f"blocks: {found}")
-        else:
-            runs["blocks"] = found
-        pair_runs, pair_failures = runs.pop("settling")
-        runs.update(pair_runs)
-        failures += pair_failures
+    runs, failures = merge_settling(*run_side_by_side({"check": check, "settling": blocks_then_settling},
+                                                      workers=2))
 
     # The model comparison gives loop.agree_pct alone; where it cannot be made, the figure is missing and its
     # row fails, but the lock figures of the transistor runs still stand

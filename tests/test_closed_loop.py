@@ -388,3 +388,16 @@ def test_release_plan_refuses_an_early_edge():
 
     with pytest.raises(SimulationError):
         release_plan(3.0e-9, 2e-9)
+
+
+def test_merge_settling_takes_the_chain_apart():
+    from pumice.bench import merge_settling
+
+    runs = {"check": "c", "settling": ("found", ({"settle": "s", "step": "p"}, ["step: collapsed"]))}
+    merged, failures = merge_settling(runs, ["check: no edges"])
+    assert merged == {"check": "c", "blocks": "found", "settle": "s", "step": "p"}
+    assert failures == ["check: no edges", "step: collapsed"]
+    broken = {"settling": (SimulationError("pump table"), ({"settle": "s"}, []))}
+    merged, failures = merge_settling(broken, [])
+    assert merged == {"settle": "s"} and failures == ["blocks: pump table"]
+    assert merge_settling({"check": "c"}, ["settling: lead-in"]) == ({"check": "c"}, ["settling: lead-in"])

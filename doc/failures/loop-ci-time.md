@@ -19,3 +19,14 @@ A longer step would halve the transistor runs' cost, but at 5 and 6 ps those run
 - main() in pumice/bench.py prints `NAME_cpu_s` (its own and its ngspice runs' CPU time) and `NAME_wall_s` in a finally clause, so a failed bench prints them too.
 
 The loop bench at tt (`signoff sim signoff/pumice-tile.toml loop --corner tt`, commit 31f6d37, schematic, on a machine shared with other runs) then took 2803 CPU seconds and 1901 s of wall time, with a 5 ps attempt of both transistor runs that collapsed and was repeated at 2 ps: check chain 1024 s, settling run 558 s, phase-step run 559 s, oscillator bands about 392 s.
+
+## Runs started in lock (integer and loop benches at tt)
+
+Most of the settling runs' 600 ns went on pulling in from a start up to a reference cycle off lock, and the 5 ps runs that collapsed were paid for twice. The settling and phase-step runs now start in lock from a 24 ns lead-in (note "Integer run near vtune 0.44 V not settled in 600 ns") and run 300 ns (integer) and 304 ns (loop, phase step at 100 ns), the settling form's charge tolerance removes the collapses (note "Loop runs collapse at a longer step limit"), and the power run is released into lock from a forced lead-in (note "Power run at 4.0 GHz still pulling in"). Measured under `signoff sim` on a machine shared with other runs (schematic):
+
+| Bench at tt | CPU in the CI run of 885a2a2 | CPU now | Wall now | Commit |
+|---|---|---|---|---|
+| integer | 4656 s | INTCPU | INTWALL | bc80648 |
+| loop | LOOPCI | LOOPCPU | LOOPWALL | bc80648 |
+
+INTDETAIL
