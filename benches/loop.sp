@@ -9,8 +9,6 @@ pumice-tile closed loop from preset codes
 .param ctrim=2
 .param vtune0=0.30
 .param tref=0
-.param force=0
-.param release=1
 
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
 
@@ -40,10 +38,8 @@ rt0 t0s trim0 1k
 rt1 t1s trim1 1k
 rt2 t2s trim2 1k
 rt3 t3s trim3 1k
-vf0 f0s 0 pwl(0 {vdd*bit(force,0)} {release} {vdd*bit(force,0)} {release+20p} 0)
-vf1 f1s 0 pwl(0 {vdd*bit(force,1)} {release} {vdd*bit(force,1)} {release+20p} 0)
-rf0 f0s force0 1k
-rf1 f1s force1 1k
+vf0 force0 0 0
+vf1 force1 0 0
 vc0 c0s 0 {vdd*bit(ctrim,0)}
 vc1 c1s 0 {vdd*bit(ctrim,1)}
 vc2 c2s 0 {vdd*bit(ctrim,2)}

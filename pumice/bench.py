@@ -793,10 +793,19 @@ def release_plan(anchor, delay, edge=EDGE_S, lead=PAIR_LEAD_S):
     return delay + (cycle - 0.5) * TREF, advance, anchor, anchor + RELEASE_AFTER_S
 
 
+def with_force(text, code, release_s):
+    """The deck with force[1:0] held at `code` from the logic's 1 kohm outputs until release_s, then 0."""
+    lines = "".join(f"vf{k} f{k}s 0 pwl(0 {{vdd*{(code >> k) & 1}}} {release_s * 1e9:.4f}n {{vdd*{(code >> k) & 1}}} "
+                    f"{release_s * 1e9 + 0.02:.4f}n 0)\nrf{k} f{k}s force{k} 1k\n" for k in range(2))
+    plain = "vf0 force0 0 0\nvf1 force1 0 0\n"
+    if text.count(plain) != 1:
+        raise SimulationError("deck needs exactly the two lines vf0 force0 0 0 and vf1 force1 0 0")
+    return text.replace(plain, lines)
+
+
 def power_deck_at(band, trim, ctrim, vtune, run_ns, step, release_s, step_at=None, advance=0.0):
     """The transistor loop deck at 4.0 GHz, forced to vc_mid until release_s, its reference stepped at step_at."""
-    text = with_params(loop_deck(band, trim, ctrim, vtune, run_ns, step), force=POWER_FORCE,
-                       release=f"{release_s * 1e9:.4f}n")
+    text = with_force(loop_deck(band, trim, ctrim, vtune, run_ns, step), POWER_FORCE, release_s)
     text = with_charge_tolerance(text)
     return with_reference(text, reference_pwl(REFERENCE_DELAY, run_ns * 1e-9, step_at, advance))
 

@@ -401,3 +401,16 @@ def test_merge_settling_takes_the_chain_apart():
     merged, failures = merge_settling(broken, [])
     assert merged == {"settle": "s"} and failures == ["blocks: pump table"]
     assert merge_settling({"check": "c"}, ["settling: lead-in"]) == ({"check": "c"}, ["settling: lead-in"])
+
+
+def test_with_force_holds_the_code_until_release():
+    from pumice.bench import with_force
+
+    deck = "title\nvf0 force0 0 0\nvf1 force1 0 0\n"
+    lines = with_force(deck, 2, 18.04e-9).splitlines()
+    assert lines[1] == "vf0 f0s 0 pwl(0 {vdd*0} 18.0400n {vdd*0} 18.0600n 0)"
+    assert lines[3] == "vf1 f1s 0 pwl(0 {vdd*1} 18.0400n {vdd*1} 18.0600n 0)"
+    assert lines[2] == "rf0 f0s force0 1k" and lines[4] == "rf1 f1s force1 1k"
+    assert "{vdd*1} 5.0000n {vdd*1}" in with_force(deck, 1, 5e-9).splitlines()[1]
+    with pytest.raises(SimulationError):
+        with_force("title\nvf0 force0 0 0\n", 2, 18e-9)
