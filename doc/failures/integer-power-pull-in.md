@@ -31,4 +31,21 @@ force 0.5 ns after the pair, with C2 preset to the vtune that the table's local 
 The run proper is at 2 ps, since at 5 ps it collapsed at 28.9 ns ("trouble with node ref_clk") even
 with the tighter charge tolerance.
 
-RESULT
+## Result
+
+The integer bench at tt (`signoff sim signoff/pumice-tile.toml integer --corner tt`, schematic, commit
+bc80648) made the forced lead-in: ring 3.98397 GHz at vtune 0.2969 V (192 CPU seconds), release at
+18.04 ns at vtune 0.3004 V. Its run proper first collapsed at 5 ps and was repeated at 2 ps, and the
+pulses it printed were 3.8 to 4.0 ns in the window, so it took no figure. The waveforms showed the
+PFD's real phase error within 153 ps over the window. The moved reference crossing had come 6.7 ps
+after the divider's first regular edge, inside the PFD's reset, where the PFD lost it but pfd_pulses,
+which has no reset time, took it as a new UP and paired every later cycle one edge late. The moved
+crossing now leads that divider edge by 40 ps, where both absorb it.
+
+The run proper made again from the same lead-in with that lead (outside signoff, the bench's own
+power_in_lock steps on the tt corner of the limits file, commit 81ad78c, schematic, 2 ps, 898 CPU
+seconds) counted all ten divisions right and took the figure. Its PFD pulses were -54 -120 -130 -113
+-84 -51 -20 9 33 54 ps, those in the window -130 to 54 ps against the 200 ps limit, and the supply
+current over the window gives 0.8825 mW. The window's pulses still move by about 30 ps a cycle, since
+the reference's step at 16 ns shortens one cycle of the oscillator's switched-capacitor reference and
+the ring runs about 0.4% slow for some tens of nanoseconds after it.

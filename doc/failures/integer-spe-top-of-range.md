@@ -22,8 +22,8 @@ With the same judgement (two 32-cycle windows), the integer bench at tt (`signof
 
 | Target vtune | Ratio | Band | Seed | Phase error | Moving a window | vtune drift | CPU, run and lead-in |
 |---|---|---|---|---|---|---|---|
-| 0.16 V | 8 | 1 | 1 | -2.98 ps | 0.16 ps | 0.005 mV | RUN016 |
-| 0.30 V | 16 | 5 | 2 | 1.83 ps | 0.39 ps | 0.003 mV | RUN030 |
-| 0.44 V | 10 | 0 | 3 | -4.79 ps | 0.19 ps | 0.010 mV | RUN044 |
+| 0.16 V | 8 | 1 | 1 | -2.98 ps | 0.16 ps | 0.005 mV | 350 s and 25 s |
+| 0.30 V | 16 | 5 | 2 | 1.83 ps | 0.39 ps | 0.003 mV | 409 s and 27 s |
+| 0.44 V | 10 | 0 | 3 | -4.79 ps | 0.19 ps | 0.010 mV | 341 s and 21 s |
 
 The phase error reaches its final value within about 60 ns, so 300 ns is set by the judgement's 68 paired cycles rather than by settling.

@@ -24,9 +24,9 @@ The loop bench at tt (`signoff sim signoff/pumice-tile.toml loop --corner tt`, c
 
 Most of the settling runs' 600 ns went on pulling in from a start up to a reference cycle off lock, and the 5 ps runs that collapsed were paid for twice. The settling and phase-step runs now start in lock from a 24 ns lead-in (note "Integer run near vtune 0.44 V not settled in 600 ns") and run 300 ns (integer) and 304 ns (loop, phase step at 100 ns), the settling form's charge tolerance removes the collapses (note "Loop runs collapse at a longer step limit"), and the power run is released into lock from a forced lead-in (note "Power run at 4.0 GHz still pulling in"). Measured under `signoff sim` on a machine shared with other runs (schematic):
 
-| Bench at tt | CPU in the CI run of 885a2a2 | CPU now | Wall now | Commit |
-|---|---|---|---|---|
-| integer | 4656 s | INTCPU | INTWALL | bc80648 |
-| loop | LOOPCI | LOOPCPU | LOOPWALL | bc80648 |
+| Bench | CPU a corner in the CI run of 885a2a2 | CPU now at tt | Wall now at tt |
+|---|---|---|---|
+| integer | 2373 (ss) to 4656 s (tt) | 3149 s | 2119 s |
+| loop | 2928 to 4617 s | 2629 s | 1850 s |
 
-INTDETAIL
+Both runs were at commit bc80648. The integer bench's CPU includes a 5 ps attempt of the power run proper that collapsed (about 165 s) before its 2 ps repeat, which the power run now skips. Of the rest, the four oscillator bands took 724 s, the three static-phase-error runs 350, 409 and 341 s with 21 to 27 s of lead-in each, and the power chain 1087 s (lead-in 192 s at 5 ps, run proper at 2 ps). The loop bench's check chain on transistors is unchanged and is now its longest part. That loop run stopped after all its simulations on a line left over from an edit (fixed in d2d419f), so its verdicts were taken afterwards from its run folders with the bench's own judge functions.
