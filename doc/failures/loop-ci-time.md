@@ -29,4 +29,4 @@ Most of the settling runs' 600 ns went on pulling in from a start up to a refere
 | integer | 2373 (ss) to 4656 s (tt) | 3149 s | 2119 s |
 | loop | 2928 to 4617 s | 2629 s | 1850 s |
 
-Both runs were at commit bc80648. The integer bench's CPU includes a 5 ps attempt of the power run proper that collapsed (about 165 s) before its 2 ps repeat, which the power run now skips. Of the rest, the four oscillator bands took 724 s, the three static-phase-error runs 350, 409 and 341 s with 21 to 27 s of lead-in each, and the power chain 1087 s (lead-in 192 s at 5 ps, run proper at 2 ps). The loop bench's check chain on transistors is unchanged and is now its longest part. That loop run stopped after all its simulations on a line left over from an edit (fixed in d2d419f), so its verdicts were taken afterwards from its run folders with the bench's own judge functions.
+Both runs were at commit bc80648. The integer bench's CPU includes a 5 ps attempt of the power run proper that collapsed (about 165 s) before its 2 ps repeat, which the power run now skips. Of the rest, the four oscillator bands took 724 s, the three static-phase-error runs 350, 409 and 341 s with 21 to 27 s of lead-in each, and the power chain 1087 s (lead-in 192 s at 5 ps, run proper at 2 ps). The loop bench's check chain on transistors is unchanged and is now its longest part. That loop run stopped after all its simulations on a line left over from an edit (fixed in 2b2ec9b), so its verdicts were taken afterwards from its run folders with the bench's own judge functions.
