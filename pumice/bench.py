@@ -347,9 +347,10 @@ def integer_plan(vtunes, table, bands=INTEGER_BANDS, targets=INTEGER_TARGETS, ra
                 raise SimulationError(f"band {band} does not rise with vtune")
             for ratio in ratios:
                 frequency = FREF * ratio / 1e9
-                if row[0] <= frequency <= row[-1]:
-                    choices.append((abs(float(np.interp(frequency, row, vtunes)) - target), ratio, band,
-                                    float(np.interp(frequency, row, vtunes))))
+                vtune = float(np.interp(frequency, row, vtunes))
+                # the lock judgement holds the settled vtune to the control range, so the plan does too
+                if row[0] <= frequency <= row[-1] and CONTROL_RANGE[0] <= vtune <= CONTROL_RANGE[1]:
+                    choices.append((abs(vtune - target), ratio, band, vtune))
         if not choices:
             raise SimulationError(f"no integer ratio of {FREF / 1e6:.0f} MHz falls in bands {list(bands)}")
         _, ratio, band, vtune = min(choices)

@@ -190,10 +190,20 @@ def test_integer_plan_picks_the_nearest_vtune():
     assert plan[0][4] == pytest.approx(0.175)
     assert plan[1][1:4] == (2, 12, 5) and plan[1][4] == pytest.approx(0.30)
     assert plan[2][1:4] == (3, 13, 5) and plan[2][4] == pytest.approx(0.425)
+    # 3.25 GHz at 0.125 V in band 6 lies below the control range, so 0.12 V takes 2.75 GHz in band 5
     low = integer_plan(VTUNES, rows, bands=(5, 6), targets=((0.12, 4),))
-    assert low[0][1:4] == (4, 13, 6)
+    assert low[0][1:4] == (4, 11, 5) and low[0][4] == pytest.approx(0.175)
     swapped = integer_plan(VTUNES, rows[::-1], bands=(6, 5), targets=((0.16, 1), (0.30, 2), (0.44, 3)))
     assert [entry[2:4] for entry in swapped] == [entry[2:4] for entry in plan]
+
+
+def test_integer_plan_stays_inside_the_control_range():
+    # 2.75 GHz sits at 0.130 V and 3.75 GHz at 0.463 V, both outside the range, so the ends of the range
+    # take 3.0 GHz at 0.213 V and 3.5 GHz at 0.380 V
+    rows = np.array([2.66 + 3.0 * (VTUNES - 0.10)])
+    plan = integer_plan(VTUNES, rows, bands=(5,), targets=((0.16, 1), (0.44, 3)))
+    assert plan[0][2:4] == (12, 5) and plan[0][4] == pytest.approx(0.2133, abs=1e-3)
+    assert plan[1][2:4] == (14, 5) and plan[1][4] == pytest.approx(0.380, abs=1e-3)
 
 
 def test_integer_plan_refuses_a_bad_table():
