@@ -9,3 +9,7 @@ Two changes start the check run nearer lock:
 The check now counts UP and DN pulses wider than 25 ps (the static phase error limit, below which the pump's own offset may set the sign) and fails when either sign has fewer than two pulses, or fewer than three quarters of one sign's pulses moved the charge on C2 their way (correction_by_sign and sign_failures, tests/test_closed_loop.py).
 
 Result (loop bench at tt, schematic, `signoff sim signoff/pumice-tile.toml loop --corner tt` at commit 31f6d37, with the 2 ps repeat of both transistor runs): reference delay 3.80 ns, all ten divisions counted their words, and the PFD pulses were -1942, -1012, then 1248, 1810, 1852, 2325, 1555, 1639, 1399, 1143 ps (UP 9 of 9 and DN 2 of 2 moved the charge their way). Both signs are now exercised, but not yet from lock. The first two divisions still run 4.6 ring cycles longer than two of 13.2, so with the reference on the later edges the first two edges come early, their DN pulses slow the ring, and the divider then runs 1.1 to 2.3 ns late. Holding a smaller word at the operating point, so that the first division and the reset word's division together last about 26.4 ring cycles, should remove that offset; it is not tried yet.
+
+## tt at commit bc80648
+
+The loop bench at tt (`signoff sim signoff/pumice-tile.toml loop --corner tt`, commit bc80648, schematic; the check deck and the cells are those of 885a2a2) gave a check run that counted all ten divisions right but showed 9 UP pulses and one DN pulse wider than 25 ps: 7746 3763 3875 3172 2472 2331 -792 -11 362 364 817 9 ps. It needs two of each, so loop.locked is 0 at tt. A lead-in made again with the loop deck of the earlier commit gave the same divider edges to 0.1 ps. The first pulses are the start-up kick found in the power run (note "Power run at 4.0 GHz still pulling in"): the ring starts at 8.5 ns and the reference holds UP on until the divider's first edge, so the loop is still pulling in when the reference is held back, and the hold-back gives one clear DN pulse. Not fixed yet. The power run's forced start, with the reference advanced and then held back after the release, would give both signs from lock.
