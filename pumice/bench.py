@@ -308,13 +308,14 @@ def ring_step(frequency_hz):
 def preset_codes(runner, target_hz):
     """Band and vtune as band search would leave them, from this corner's oscillator runs.
 
-    The search starts at the band the band plan puts the target in and walks towards the target until
-    a band holds it inside the control range; of those it keeps the one whose vtune is nearest 0.30 V.
+    The search starts at the band the band plan puts the target in and its two neighbours, and walks
+    towards the target until a band holds it inside the control range; of those it keeps the one whose
+    vtune is nearest 0.30 V, once the neighbour on the side of 0.30 V has been measured too.
     """
     target = target_hz / 1e9
     guess = int(np.clip(round(np.log(target / BAND0_GHZ) / np.log(BAND_STEP)), 0, 7))
     measured, settled = {}, {}
-    candidates = {guess, min(guess + 1, 7)}
+    candidates = {max(guess - 1, 0), guess, min(guess + 1, 7)}
     while candidates:
         vtunes, table = vco_table(runner, sorted(candidates), settled)
         measured.update(zip(sorted(candidates), table))
@@ -322,6 +323,11 @@ def preset_codes(runner, target_hz):
                   if np.interp(CONTROL_RANGE[0], vtunes, row) <= target <= np.interp(CONTROL_RANGE[1], vtunes, row)}
         if inside:
             band = min(inside, key=lambda b: abs(inside[b] - 0.30))
+            # a lower band holds the target at a higher vtune
+            side = band - 1 if inside[band] < 0.30 else band + 1
+            if 0 <= side <= 7 and side not in measured:
+                candidates = {side}
+                continue
             return band, inside[band], measured, reference_preset(settled)
         centres = {band: float(np.interp(0.30, vtunes, row)) for band, row in measured.items()}
         nearest = min(centres, key=lambda b: abs(np.log(centres[b] / target)))
