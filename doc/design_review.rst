@@ -27,7 +27,7 @@ case whose run still misses, is on ``signoff/pending``.
        3-bit capacitor trim set at start-up from the replica RC timer, holding R·C within ±10%
      - model ``pm_min_deg`` and ``settle_us`` at every ratio with R·C at both ends before trim; loop filter
        AC bench (benches/loop_filter_ac.sp)
-     - yes: filter bench, and the model bench's ``pm_min_deg`` and ``settle_us`` at every corner (CI run of 885a2a2; phase margin misses at ff)
+     - yes: filter bench, and the model bench's ``pm_min_deg`` and ``settle_us`` at every corner (57.8 degrees or more at tt, ss and ff with the wider pump trim, signoff sim of the model bench at c492a3a)
    * - R2
      - With the MASH running, 1 to 3.5 ps rms of filtered quantisation moves the 64-cycle average
        frequency by 6 to 20 ppm rms, so a fractional channel never stays within 20 ppm
@@ -40,10 +40,11 @@ case whose run still misses, is on ``signoff/pending``.
      - Gain trim from 256-cycle counts at ratio 8 sees only 17 to 22 counts between 0.2 and 0.4 V, and an
        in-place retune kept the old trim, so the bandwidth landed at 3.3 or 6.8 MHz
      - blocks bandwidth
-     - Counts over 1024 cycles, trim recomputed from the stored Kvco and the new N on every retune, pump
-       trim 2.5:1, V-to-I local gain within ±7%
+     - Counts over 1024 cycles, trim recomputed from the stored counts and the new N on every retune at
+       the ring's slope where the loop will sit (a parabola through the lo, mid and hi counts), pump trim
+       (10 + 3 × code) × iref/18, a 5.5:1 range, V-to-I local gain within ±7%
      - model bandwidth after band search and after retunes; logic bench on the trim code
-     - yes: model bench bandwidth after start-up and retunes (misses at ff); logic bench retune_inside_band
+     - yes: model bench bandwidth after start-up and retunes, 4.03 to 5.74 MHz at tt, ss and ff (signoff sim at c492a3a); logic bench retune_inside_band; tests/test_gain_trim_rtl.py
    * - R4
      - A binary band search at vc_mid stops on one side of the target, and a third of the channels between
        adjacent band centres then need vtune of 0.09 or 0.55 V
@@ -51,7 +52,7 @@ case whose run still misses, is on ``signoff/pending``.
      - Count the neighbouring band after the binary search and keep the nearer centre in ratio;
        CAL_ERROR when the target lies outside f(0.15) to f(0.45) extrapolated from the gain counts
      - logic bench at every band edge on ss and ff tables
-     - logic bench yes; its ss band-edge case fails for want of the repaired ring's ss table
+     - yes: logic bench on the repaired ring's tables at tt, ss and ff (model/tables from the cells of 79f5db9)
    * - R5
      - Ring current from iref (1/rspread) into bank capacitors (cspread) moves a band by 0.74 at ss and
        1.43 at ff from passives alone, more than a 3-bit bank can cover with 25% overlap
@@ -76,7 +77,7 @@ case whose run still misses, is on ``signoff/pending``.
      - Replica servo through the dummy-branch amplifier for σ(ΔI/I) of 3% or less; reset pulse 60 to 80 ps
        at ss; budget held at 3σ
      - pump tables with 8 named seeds (``model.cp_mismatch_worst_pct``); integer loop runs with named seeds
-     - tables yes (seeds now drawn in Python); integer runs with named seeds yes, five of nine unsettled in 600 ns in the CI run of 885a2a2
+     - tables yes (seeds drawn in Python); integer runs with named seeds yes, started in lock from a quiet lead-in (4.79 ps at tt, signoff sim at bc80648)
    * - R8
      - One loop bench with five transistor runs needs 60 to 70 CPU minutes a corner, and lock judged by the
        detector adds 1 µs a run, past CI's time
@@ -136,8 +137,10 @@ case whose run still misses, is on ``signoff/pending``.
      - blocks supply ripple
      - Every vdd-side source in the bias block is cascoded, the copies' mirror gates are filtered, and the
        copies of vref_ldo and vc_mid that feed the regulator and the oscillator (vc_mid_vco) are RC-filtered
-       (200 kΩ, 8 pF); band search's taps stay unfiltered. The oscillator's own vdd-side sources are not
-       cascoded yet
+       (200 kΩ, 8 pF); band search's taps stay unfiltered. In the oscillator the ripple reaches the ring
+       through the reference copy NPF, whose gate follows the servo output g (12% of the vdd ripple).
+       Cascoding the oscillator's vdd-side sources moved the supply figure only from 2.104 to 2.089% at tt
+       and slowed the reference past the ss table's check, so the cascodes were withdrawn
      - bias ripple run in the supply bench (``bias_vref_ldo_ripple_mv``, ``bias_vc_mid_vco_ripple_mv``, at
        most 0.2 mV); ``make supply-paths`` (split-pin run, outside CI)
      - bias and regulator yes, oscillator path still misses
@@ -167,7 +170,8 @@ case whose run still misses, is on ``signoff/pending``.
        release, a faster servo (16-fin pair, 4 pF). Loop decks preset the reference by .ic on the nodes
        that do not over-constrain it; power is averaged in lock over the last eight reference cycles
      - every oscillator deck checks the reference moved less than 1 mV between two 10 ns windows before
-       a figure (``osc_ref_settle_ns``); integer bench ``power_mw``; the loop's check run at ff
+       a figure (``osc_ref_settle_ns``); integer bench ``power_mw`` from a run released into lock after a
+       lead-in with vctrl forced to vc_mid, every PFD pulse of its window printed; the loop's check run at ff
      - yes; the check run still finds no operating point at ff
    * - E6
      - The leaf cells were drawn by Python scripts, so the xschem files were outputs and the reasons for
@@ -183,7 +187,9 @@ case whose run still misses, is on ``signoff/pending``.
      - blocks CI
      - Independent runs of each bench side by side, step limits from the ring's period where the ring is
        behavioural (transistor rings keep 2 ps, since longer steps collapsed), every command bench prints
-       its CPU and wall time in a ``finally`` clause
+       its CPU and wall time in a ``finally`` clause. Settling and phase-step runs start in lock from a
+       24 ns lead-in whose PFD reference is the divider's own output, and run 300 ns (integer) and 304 ns
+       (loop); the settling form's charge tolerance removes the collapses at 5 ps
      - each bench's CPU and wall time in the CI log
      - yes
    * - E8
@@ -203,8 +209,15 @@ These changed the plan while the blocks were drawn. They have not had a review o
 - The pump's servo acts on the pump's own UP and DN devices between pulses rather than on a separate replica.
   With a 15 mV offset per device, a separate replica and the main pair form four independent groups, and a
   replica servo then does no better than plain mirrors.
-- Sixteen trim codes cannot span 2.5:1 in steps of 5% or less (1.05^15 = 2.08). The pump keeps the 2.5:1
-  range with binary weighting, so the steps run from 10% at the lowest code to 4% at the highest.
+- Sixteen trim codes cannot span 2.5:1 in steps of 5% or less (1.05^15 = 2.08). The pump first kept the 2.5:1
+  range with binary weighting. At ff the ring's span of 1.85 to 1.91 then left a retune to the bottom of band
+  4 (N 9.669, vtune 0.155 V) asking for code −4, and the loop ran at 9.55 MHz with 49.3 degrees. The trim is
+  now (10 + 3 × code) × iref/18, a 5.5:1 range in steps of 30% at code 0 to 6% at code 15, and the gain trim
+  takes the ring's slope at the target from the three tap counts.
+- The random jitter estimate at ss on the repaired ring is 38.4 ps against 15 ps. Nearly all of it is the
+  ring's tail current noise, mostly the thermal noise of the three 50 kΩ resistors that filter the reference
+  copy's gate, multiplied by the 1:10 tail mirror. Smaller resistors load the servo's output and leave the
+  reference unsettled, so the copy filter needs a buffer and the V-to-I a lower-noise design.
 - The V-to-I runs from vdd, not vreg. A gate input at vtune = 0.45 V and a PMOS source-gate voltage do not fit
   under 0.5 V.
 - With the fixed ring current following C and the tuning current following 1/R, the span S − 1 scales as

@@ -4,7 +4,7 @@ pumice-tile is a fractional-N charge-pump PLL for one tile of a many-core accele
 
 ## Operation
 
-The reference and the divided clock meet in a NAND-reset tri-state PFD. Its UP and DN pulses steer a 20 µA pump current either into the loop filter or into a dummy node, and the pump never switches its sources off. Between pulses both currents flow into the dummy node, where an amplifier with complementary input pairs compares the dummy node with vctrl and sets the DN sink's gate through a sample switch. The servo equalises DN against UP on the pump's own devices, so threshold mismatch in the sources does not appear as a static phase error. A 2 pF hold capacitor keeps the DN gate still while a pulse is on.
+The reference and the divided clock meet in a NAND-reset tri-state PFD. Its UP and DN pulses steer a pump current of 19 µA at trim code 8 either into the loop filter or into a dummy node, and the pump never switches its sources off. Between pulses both currents flow into the dummy node, where an amplifier with complementary input pairs compares the dummy node with vctrl and sets the DN sink's gate through a sample switch. The servo equalises DN against UP on the pump's own devices, so threshold mismatch in the sources does not appear as a static phase error. A 2 pF hold capacitor keeps the DN gate still while a pulse is on.
 
 The third-order passive filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF) drives a V-to-I whose fixed part comes from a switched-capacitor reference of the bank's capacitor type, so a band's centre follows the capacitor spread. The tuning part is (vtune − vc_mid)/18.6 kΩ. The four-stage pseudo-differential ring feeds an output buffer that restores the swing to vdd, gates clk_out glitch-free with en, and always drives the divider.
 
@@ -24,7 +24,7 @@ The divider has four TSPC 2/3 cells with an OR extension and divides by 4 to 31.
 | en_clk | in | glitch-free gate of clk_out; clk_mmd always runs |
 | rc_start, rc_done | in, out | replica RC timer: start (held discharged while high) and done |
 | band0 to band2 | in | oscillator band, decoded to seven thermometer capacitors |
-| trim0 to trim3 | in | pump current trim, 10 + code units of 1.11 µA, 20 µA at code 8 |
+| trim0 to trim3 | in | pump current trim, (10 + 3 × code) × iref/18, 19.1 µA at code 8 and tt (pump design run on the cells of c492a3a, schematic) |
 | force0, force1 | in | band search: 01, 10, 11 force vctrl to vc_lo, vc_mid, vc_hi |
 | ctrim0 to ctrim2 | in | filter capacitor trim, C = Cnom × (0.72 + 0.15 × code), code 2 nominal |
 | p0 to p4 | in | divider modulus, 4 to 31, loaded on modout |
@@ -97,24 +97,23 @@ Each lock-from-reset case of the logic bench (`make logic` at commit be3b67b) re
 | POWER_UP (en_bias, en_ldo) | 3500, six time constants of the filtered vref_ldo at ss |
 | RC_TRIM | 16 to discharge, the timer's count, 2 to synchronise and 8 to pick the code (92 at tt) |
 | BAND_SEARCH | 7 windows of 64 to settle and 1024 to count, and 34 for the neighbour's products (7650; 6530 when it ends in band 7) |
-| GAIN_TRIM, vctrl at vc_mid | at most 26 |
+| GAIN_TRIM, vctrl at vc_mid | at most 34 |
 | CLOSE, vc_mid held while C2 charges | 256 |
 | LOCKING, loop closed and clk_out gated | 1026 to 1229 |
 | LOCKED, clk_out open | |
 | RETUNE, then RELOCK | at least 16, then up to 4096 before a fall back to LOCKING |
 | CAL_ERROR, vctrl at vc_mid and clk_out gated | until a new FREQ or recalibrate |
 
-en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 4211 cells, 624 of them flip-flops (`make synth-logic`).
+en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 8519 cells, 953 of them flip-flops (`make synth-logic` at commit fd3e06c). Gain trim forms its three products with one shift-and-add multiplier that takes four bits a cycle.
 
 ## Limits not met yet
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
-- The loop's bandwidth and phase margin miss at ff after a retune in place to the bottom of a band. The ring's span at ff is 1.85 to 1.91 (schematic, model bench in the CI run of 885a2a2) against the planned 1.25 to 1.45, because the fixed ring current follows cspread while the tuning current follows 1/rspread. The pump trim is then at code 0 and cannot lower the current further.
 - The power row has no figure in lock: the transistor loop at 4.0 GHz is still pulling in over its averaging window (1.33 mA, 0.93 mW over that window in the CI run of 885a2a2, not in lock).
-- The supply ripple figure misses at tt (2.10%) and ss (1.49%) (schematic, supply bench in the CI run of 885a2a2) because the oscillator's vdd-side sources are not cascoded yet. The bias and regulator paths each meet their 0.1% share.
-- The jitter estimate has no figure on the repaired ring. Before the repair it read 23.3 ps at ss (model estimate, noise bench at commit c93f4a7), mostly the regulator's reference noise and the ring's 1:10 tail mirror.
+- The supply ripple figure misses at tt (2.10%) and ss (1.49%) (schematic, supply bench in the CI run of 885a2a2). The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple; cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7) and was withdrawn because it slowed the reference past the ss table's check.
+- The jitter estimate reads 38.4 ps at ss (model estimate, `python3 -m model.noise_bench ss model` at commit c9a8783, schematic blocks), 37.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each.
 - The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of 885a2a2).
-- The pump's trim steps run from 10% at the lowest code to 4% at the highest, because 16 codes cannot cover 2.5:1 in 5% steps (arithmetic on the trim law, not a simulation).
+- The pump's trim steps run from 30% at code 0 to 6% at code 15 over a 5.5:1 range. Gain trim rounds to the nearest code, so only ff's retunes to the bottom of a band use the coarse low codes (arithmetic on the trim law, not a simulation).
 - The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
 - Mismatch runs of the PFD and the divider, the corner crossings, the wire-load doubling, the logic's flow and the planted faults are not run yet.
