@@ -1,5 +1,4 @@
 import random
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,21 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import calibration as cal  # noqa: E402
+from tests.icarus import build  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def testbench(tmp_path_factory):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("iverilog and vvp (Icarus Verilog) must be on PATH to check rtl/gain_trim.sv")
-    image = tmp_path_factory.mktemp("gain_trim") / "tb_gain_trim.vvp"
-    subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_gain_trim", "-o", str(image),
-         str(ROOT / "rtl/calibration_pkg.sv"), str(ROOT / "tests/cases/tb_gain_trim.sv"),
-         str(ROOT / "rtl/gain_trim.sv")],
-        check=True, capture_output=True, text=True)
-    return vvp, image
+    return build(tmp_path_factory.mktemp("gain_trim"), "tb_gain_trim",
+                 [ROOT / "rtl/calibration_pkg.sv", ROOT / "tests/cases/tb_gain_trim.sv", ROOT / "rtl/gain_trim.sv"],
+                 "rtl/gain_trim.sv")
 
 
 def run_rtl(testbench, folder, vectors):

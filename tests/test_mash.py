@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pumice.mash import MODULUS, P_RESET, frac_code, mash111  # noqa: E402
+from tests.icarus import build  # noqa: E402
 
 CYCLES = 4096
 
@@ -24,16 +25,8 @@ CHANNELS = [
 
 @pytest.fixture(scope="module")
 def testbench(tmp_path_factory):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("iverilog and vvp (Icarus Verilog) must be on PATH to check rtl/mash111.sv")
-    image = tmp_path_factory.mktemp("mash") / "tb_mash111.vvp"
-    subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_mash111", "-o", str(image),
-         str(ROOT / "tests/cases/tb_mash111.sv"), str(ROOT / "rtl/mash111.sv")],
-        check=True, capture_output=True, text=True)
-    return vvp, image
+    return build(tmp_path_factory.mktemp("mash"), "tb_mash111",
+                 [ROOT / "tests/cases/tb_mash111.sv", ROOT / "rtl/mash111.sv"], "rtl/mash111.sv")
 
 
 def run_rtl(testbench, n_int, frac, cycles):
