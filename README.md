@@ -16,32 +16,32 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 885a2a2 on 2026-12-21, on 8 cores, which took 5679 s of wall time and ended SIGNOFF FAIL on two rows: lock_typical, whose tt check run is judged again below, and power, which that run measured for the first time in lock and found no lock over its window (signoff/pending now lists it, and the closing paragraph of this section says why). Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. After that run the check run's charge was judged on all of the filter's capacitors instead of C2 alone (doc/failures, "Check run judged DN pulses by C2 alone"); the tt and ss check runs of the CI run, judged again the new way on their own waveforms, pass both signs, so loop.locked at tt is given as 1 where the CI run printed 0.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit f6be50c on 2026-12-21, on 8 cores, which took 5319 s of wall time and ended SIGNOFF OPEN. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. signoff held the power figure for a unit error in that run, since it lies 36 times under its limit; the analog blocks do draw about 1.26 mA at 0.7 V, so the integer bench now declares power_mw as printed, and the row is met on that same figure.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.762 | 1.547 | 1.496 | met |
 | range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 5.908 | 5.047 | 6.093 | met |
 | band_overlap (model.osc_overlap_pct) | ≥ 25% | 69.0 | 50.2 | 86.0 | met |
-| bandwidth_low (model.bw_min_mhz) | ≥ 3.5 MHz | 4.238 | 3.739 | 4.313 | met |
-| bandwidth_high (model.bw_max_mhz) | ≤ 6.5 MHz | 5.684 | 5.054 | 9.549 | open at ff |
-| phase_margin (model.pm_min_deg) | ≥ 50° | 57.85 | 58.67 | 49.28 | open at ff |
-| settling (model.settle_us) | ≤ 1.0 µs | 0.84 | 0.98 | 0.936 | met |
-| spur (model.spur_dbc) | ≤ −35 dBc | −97.7 | −90.7 | −93.3 | met, and the −45 dBc stretch too |
-| jitter (model.jitter_ps) | ≤ 15 ps at ss | | no figure | | open: the pump's noise deck had the bias block's old ports |
+| bandwidth_low (model.bw_min_mhz) | ≥ 3.5 MHz | 4.762 | 4.029 | 4.747 | met |
+| bandwidth_high (model.bw_max_mhz) | ≤ 6.5 MHz | 5.514 | 5.220 | 5.740 | met |
+| phase_margin (model.pm_min_deg) | ≥ 50° | 58.03 | 58.43 | 57.76 | met |
+| settling (model.settle_us) | ≤ 1.0 µs | 0.840 | 0.988 | 0.924 | met |
+| spur (model.spur_dbc) | ≤ −35 dBc | −95.2 | −90.6 | −99.8 | met, and the −45 dBc stretch too |
+| jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.97 (model estimate) | | open |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no operating point in the bottom band | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
-| lock_corners (loop.locked) | 1 | 1 | 0: settling run moved 20.2 ps a window | check run's lead-in stopped | open |
-| model_agreement (loop.agree_pct) | ≤ 20% | 7.93 | 12.92 | 15.64, bench failed | open at ff |
-| static_phase_error (integer.spe_ps) | ≤ 25 ps | 0.16 and 0.44 V not settled (0.30 V: 8.93) | 0.16 and 0.44 V not settled (0.30 V: 0.63) | 0.16 V not settled (0.30 V: 6.38, 0.44 V: 4.56) | open |
-| power (integer.power_mw) | ≤ 32 mW at tt | no figure: still pulling in over the window (1.33 mA, 0.93 mW, not in lock) | | | open |
-| logic_bench (logic.failures) | 0 | 1 | | | open: no ss table of the repaired ring |
+| lock_corners (loop.locked) | 1 | 1 | 1 | bench failed: the check run's lead-in has no operating point | open at ff |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.26 | 11.61 | 15.74, bench failed | open at ff |
+| static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.48 | 2.38 | 1.11 | met |
+| power (integer.power_mw) | ≤ 32 mW at tt | 0.881 (largest PFD pulse in the window 127 ps) | | | met |
+| logic_bench (logic.failures) | 0 | 0 | | | met |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | | | met |
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff, and the wide ff span is what drives the loop's bandwidth to 9.5 MHz after a retune to the bottom of a band, where the pump trim is already at code 0. The supply figure is the fitted 50 MHz tone with a control run that read 0.003% at tt and 0.0004% at ss; the bias block's filtered copies carry 1.7 to 5.8 µV of ripple, so what remains enters through the oscillator's own vdd pin. The power row was met before on a figure averaged during start-up, which the review of the first loop showed is no figure in lock; the transistor loop at 4.0 GHz is still pulling in over its averaging window, so the row stands open until the run starts nearer lock. CPU and wall time of each bench are in the CI log; the longest were the loop bench (3886 s wall at tt) and the integer bench, and the model bench took 2788 to 3368 s of wall time a corner.
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log; the integer and loop benches took 2469 to 3964 and 2435 to 3516 CPU seconds a corner against 2373 to 4656 and 2928 to 4617 in the run before, and CI as a whole stayed above its 80-minute aim because the supply bench (about 4300 CPU s a corner), the model bench and the transistor check and power runs share 8 cores with every corner at once.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
@@ -49,7 +49,7 @@ The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 
 
 ![Model settling at ss](doc/img/settle_model_ss.png)
 
-The tuning curves, the lock transient (the settling run at tt) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from a noise bench run on the ring before its repair (commit c93f4a7, with the noise bench's own reference loop), and waits for a run on the repaired ring.
+The tuning curves, the lock transient (the settling run at tt) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` at commit c9a8783 on the repaired ring.
 
 ## How the loop is verified
 
