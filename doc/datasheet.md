@@ -106,11 +106,14 @@ Each lock-from-reset case of the logic bench (`make logic` at commit be3b67b) re
 
 en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 8519 cells, 953 of them flip-flops (`make synth-logic` at commit fd3e06c). Gain trim forms its three products with one shift-and-add multiplier that takes four bits a cycle.
 
+## Supply power
+
+Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA from 0.70 V, 0.881 mW, averaged over the last eight reference cycles of a transistor run whose PFD pulses stayed within 127 ps over that window (schematic, integer bench in the CI run of f6be50c).
+
 ## Limits not met yet
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
-- The power row has no figure in lock: the transistor loop at 4.0 GHz is still pulling in over its averaging window (1.33 mA, 0.93 mW over that window in the CI run of 885a2a2, not in lock).
 - The supply ripple figure misses at tt (2.10%) and ss (1.49%) (schematic, supply bench in the CI run of 885a2a2). The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple; cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7) and was withdrawn because it slowed the reference past the ss table's check.
 - The jitter estimate reads 38.4 ps at ss (model estimate, `python3 -m model.noise_bench ss model` at commit c9a8783, schematic blocks), 37.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each.
 - The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of 885a2a2).
