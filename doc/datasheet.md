@@ -114,9 +114,9 @@ Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA fro
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
-- The supply ripple figure misses at tt (2.10%) and ss (1.49%) (schematic, supply bench in the CI run of 885a2a2). The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple; cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7) and was withdrawn because it slowed the reference past the ss table's check.
+- The supply ripple figure misses at tt (2.104%) and ss (1.485%) (schematic, supply bench in the CI run of f6be50c). The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple; cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7) and was withdrawn because it slowed the reference past the ss table's check.
 - The jitter estimate reads 38.4 ps at ss (model estimate, `python3 -m model.noise_bench ss model` at commit c9a8783, schematic blocks), 37.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each.
-- The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of 885a2a2).
+- The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of f6be50c).
 - The pump's trim steps run from 30% at code 0 to 6% at code 15 over a 5.5:1 range. Gain trim rounds to the nearest code, so only ff's retunes to the bottom of a band use the coarse low codes (arithmetic on the trim law, not a simulation).
 - The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
 - Mismatch runs of the PFD and the divider, the corner crossings, the wire-load doubling, the logic's flow and the planted faults are not run yet.
