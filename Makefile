@@ -43,10 +43,10 @@ synth-logic:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Twelve jobs, so that the integer bench starts with the other long benches instead of after them;
-# every ngspice run is one thread, and the machine's cores are shared by all of them
+# Every bench starts at once, while the run slots in pumice/spice.py hold the command benches'
+# ngspice runs to one a core
 signoff: all
-	signoff run -j 12 $(CONFIG)
+	signoff run -j 16 $(CONFIG)
 
 check: test signoff
 

@@ -1,8 +1,11 @@
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +30,37 @@ FAILURE_MARKERS = (
 
 class SimulationError(RuntimeError):
     pass
+
+
+# MACHINE-WIDE RUN SLOTS
+# Every bench of a sign-off run starts its simulations through these slots, one ngspice process a core.
+# Several benches side by side once held about 36 processes on 8 cores, and each run then took about a
+# third more CPU time than with one process a core.
+SLOTS = int(os.environ.get("PUMICE_SLOTS", os.cpu_count() or 1))
+SLOT_FOLDER = ROOT / "build" / "slots"
+SLOT_POLL_S = 0.5
+
+
+@contextmanager
+def run_slot(folder=SLOT_FOLDER, slots=SLOTS, poll=SLOT_POLL_S):
+    """Holds one of `slots` lock files in `folder` while the block runs; the lock goes with the process."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(slots):
+            handle = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
 
 
 class Corner:
@@ -127,7 +161,7 @@ class Runner:
                 (folder / file_name).write_text(content)
         (folder / "deck.sp").write_text(deck)
         log_path = folder / "run.log"
-        with open(log_path, "w") as log:
+        with open(log_path, "w") as log, run_slot():
             # signoff's own time limit on the bench stops a run that hangs
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
