@@ -1,6 +1,4 @@
 * bias_off: output currents and vc_hi with the bias block disabled
-.include corner.spice
-.include cells.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
