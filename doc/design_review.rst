@@ -189,8 +189,10 @@ case whose run still misses, is on ``signoff/pending``.
        behavioural (transistor rings keep 2 ps, since longer steps collapsed), every command bench prints
        its CPU and wall time in a ``finally`` clause. Settling and phase-step runs start in lock from a
        24 ns lead-in whose PFD reference is the divider's own output, and run 300 ns (integer) and 304 ns
-       (loop); the settling form's charge tolerance removes the collapses at 5 ps
-     - each bench's CPU and wall time in the CI log
+       (loop); the settling form's charge tolerance removes the collapses at 5 ps. Every bench and
+       corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide
+       run slots, since about 36 processes on 8 cores had each run take about a third more CPU time
+     - each bench's CPU and wall time in the CI log; tests/test_run_slots.py
      - yes
    * - E8
      - The tt check run saw only UP pulses, so DN had never run on transistors in the loop
