@@ -191,7 +191,8 @@ case whose run still misses, is on ``signoff/pending``.
        24 ns lead-in whose PFD reference is the divider's own output, and run 300 ns (integer) and 304 ns
        (loop); the settling form's charge tolerance removes the collapses at 5 ps. Every bench and
        corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide
-       run slots, since about 36 processes on 8 cores had each run take about a third more CPU time
+       run slots, since a 20 ns divider run at tt took 90.5 CPU seconds among 17 processes on 8 cores
+       against 68.7 among 7
      - each bench's CPU and wall time in the CI log; tests/test_run_slots.py
      - yes
    * - E8

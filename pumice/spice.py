@@ -34,8 +34,8 @@ class SimulationError(RuntimeError):
 
 # MACHINE-WIDE RUN SLOTS
 # Every bench of a sign-off run starts its simulations through these slots, one ngspice process a core.
-# Several benches side by side once held about 36 processes on 8 cores, and each run then took about a
-# third more CPU time than with one process a core.
+# Twelve benches of up to three runs each once shared the 8 cores, and a 20 ns divider run at tt took
+# 90.5 CPU seconds among 17 processes against 68.7 among 7.
 SLOTS = int(os.environ.get("PUMICE_SLOTS", os.cpu_count() or 1))
 SLOT_FOLDER = ROOT / "build" / "slots"
 SLOT_POLL_S = 0.5
