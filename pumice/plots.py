@@ -49,6 +49,7 @@ def lock_transient(runs, corner="tt", vdd=0.7):
                     "bias and regulator; ring and divider behavioural, fitted to the tables", fontsize=8)
     figure.tight_layout()
     figure.savefig(IMAGES / f"lock_{corner}.png")
+    plt.close(figure)
 
 
 def model_settling(runs, corner):
@@ -84,7 +85,11 @@ def main(argv):
     if "tuning" in which:
         tuning_curves(runs)
     if "lock" in which:
-        lock_transient(runs)
+        for corner, vdd in (("tt", 0.70), ("ss", 0.665), ("ff", 0.735)):
+            if (runs / "loop" / corner / "runs").exists():
+                lock_transient(runs, corner, vdd)
+            else:
+                print(f"no loop bench run at {corner} in {runs}")
     if "model" in which:
         for corner in ("tt", "ss", "ff"):
             if (runs / "model" / corner / "model_settling.csv").exists():
