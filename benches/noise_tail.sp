@@ -14,7 +14,6 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vtn vtune 0 {vtune}
 Vhold hold 0 {hold}
-Vbyp byp 0 0                    $ the reference copy's filter bypass is open once the reference has settled
 Iref vdd iref {10u/rspread}
 Ven ena 0 {vdd}
 Ren ena en 1k

@@ -45,8 +45,8 @@ GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns 
 # OSCILLATOR NODES OF THE TAIL SECTION
 TAIL_NODES = {"vdd", "vss", "vtune", "vc_mid", "ibias", "pbias", "vb", "xs", "g", "tail", "da", "f1", "f2", "f3",
               "ft", "xt", "yt", "zt", "wt", "fm", "xm", "ym", "zm", "wm", "pt", "dn", "dm", "gc", "ls1", "ls2",
-              "vrsf", "tn", "e1", "vrs", "hs", "xr", "hold", "byp"}
-RING_SIDE = re.compile(r"^(ph\d|phb\d|bp\w+|t\d|xphb?\d|d\d\w*|clkb?|sclb?|g[ab]|k[12]|pps?|cnts?|run|vreg|ref_clk|band\d)$")
+              "vrsf", "tn", "e1", "vrs", "hs", "xr", "hold"}
+RING_SIDE = re.compile(r"^(ph\d|phb\d|bp\w+|t\d|xphb?\d|d\d\w*|clkb?|sclb?|g[ab]|k[12]|pp|cnt|run|vreg|ref_clk|band\d)$")
 SWITCHED = {"k1", "k2"}           # the reference's switched capacitors
 
 FINFET = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+((?:n|p)mos_lvt)\b(.*)$", re.IGNORECASE)
