@@ -80,7 +80,10 @@ bias ramp's 1% start in some sizings and at the forced common mode in others. Si
 DC paths (RF 0.5, 1 or 2 Mohm, NBY at nfin 2, 4 or 8, NX2 and NPY at nfin 8 or 32) moved the failure from
 one case to another, and a 2-fin dummy switch with drain and source on f3 gave a singular matrix on its
 thermal node. Solver options (itl1, gminsteps, srcsteps, rshunt) and a nodeset on f1 to f3 did not help.
-The cell before this attempt also needed source stepping for the ramp start at ff. Earlier sizings also
+On the operating point of the failing case alone, the cell before this attempt and fcf9af4 without NPX
+both converge by dynamic gmin stepping, and so does fcf9af4 with NX2 and NPY at nfin 8, while fcf9af4
+without NBY or with NBY's drain and source swapped still fails. So the copy chain's DC path is what
+tips it, not the switch. The cell before this attempt also needed source stepping for the ramp start at ff. Earlier sizings also
 showed the limits of the bypass itself.
 
 - With 3 pF on a diode of NPR's own size, f2 settled with a time constant near 10 ns at ss, so the bypass
