@@ -8,8 +8,8 @@ at 50 MHz, which the 130 MHz filter passes on.
 
 ## What was built
 
-NPF's gate is now filtered far below the loop bandwidth, with the filter capacitor to vdd, and the filter
-is never seen by g.
+In fcf9af4 NPF's gate was filtered far below the loop bandwidth, with the filter capacitor to vdd, and
+the filter was never seen by g.
 
 | Device | Size | Job |
 |---|---|---|
@@ -22,8 +22,8 @@ is never seen by g.
 | NPQ1, NPQ2, CPS, CCS | 8 fF into 96 fF | second switched-capacitor count (cnts), cleared by hold through NQR |
 | NQ1, NPQ3 | 42 nm, nfin 2 | byp, the bypass gate, falls once cnts passes vdd/2 |
 
-The bypass opens 8 to 9 reference edges after hold falls (32 to 39 ns after enable in the start-up bench).
-Until then f3 follows g within a few ns, so the reference settles as fast as it did.
+The bypass opens 8 to 9 reference edges after hold falls, about 39 ns after enable in the start-up bench
+at ss, tt and ff. Until then f3 follows g within a few ns.
 
 ## Figures
 
@@ -36,11 +36,11 @@ Until then f3 follows g within a few ns, so the reference settles as fast as it 
 The noise bench ran on an uncommitted earlier sizing of this cell: RF 2 Mohm and
 CFP 0.5 pF (160 kHz), NPY at nfin 8 without CY, and a 2-fin dummy beside NBY. Its tail current noise
 at 10 MHz is 65.0 pA/rtHz against 160 on the cell before, and 88.7 at 1 MHz against 143 from RF1 to RF3
-alone. The committed noise_tail.sp deck on the final cell, at the bias point of that run, gives 65.0
+alone. The committed noise_tail.sp deck on fcf9af4, at the bias point of that run, gives 65.0
 pA/rtHz at 10 MHz and 88.4 at 1 MHz. Scaled onto that run's tail share this gives 16.15 ps for the tail and
-17.33 ps in all (arithmetic on spectra, not a run of the final cell's noise bench).
+17.33 ps in all (arithmetic on spectra, not a noise bench run of fcf9af4).
 
-Tail current noise by group at the same bias point (power sums, pA/rtHz at the tail, final cell):
+Tail current noise by group at the same bias point (power sums, pA/rtHz at the tail, fcf9af4):
 
 | Group | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|
@@ -90,7 +90,7 @@ showed the limits of the bypass itself.
   opened with f3 5.5 mV from its end value and the reference check failed (1.046 mV).
 - NBY's charge as it opens moves f3 by up to 1.3 mV on 0.5 pF at tt, and the ripple of the 250 MHz
   charge packets on g shifts the diode's mean voltage by 1.4 mV between a loaded and an open f2, which CY
-  removed in the final sizing. At ff the final cell still ends 3.4 mV between f3 and f2 after the bypass opens, which RF
+  removed in the final sizing. At ff fcf9af4 still ends 3.4 mV between f3 and f2 after the bypass opens, which RF
   and CFP then take out with their 0.5 us time constant, about 5% of the fixed current.
 
 Since both rows are still missed and the ff start broke, the cell change was withdrawn (commits b84d71d and
