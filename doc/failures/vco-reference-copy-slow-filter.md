@@ -73,7 +73,7 @@ The start-up runs (pumice.bench.vco_start on the schematic, four runs a corner) 
 |---|---|---|
 | ss | fcf9af4 with RF at 1 Mohm | all four oscillate (658 to 678 mV at 16 to 20 ns), reference moved 0.144 mV by 60 ns, settled at 32.5 to 39 ns |
 | tt | fcf9af4 with RF at 1 Mohm | all four oscillate (689 to 707 mV), 0.289 mV, settled at 52 ns |
-| ff | fcf9af4 | ramp starts and band 0 common-mode start oscillate (677 to 695 mV), 0.19 mV; band 7 common-mode start has no operating point |
+| ff | fcf9af4 | ramp starts and band 0 common-mode start oscillate (678 to 695 mV), 0.19 mV; band 7 common-mode start has no operating point |
 
 At ff the operating point failed after gmin and source stepping with every node voltage NaN, at the
 bias ramp's 1% start in some sizings and at the forced common mode in others. Sizes that differ only in
