@@ -11,7 +11,7 @@ from pumice import mismatch
 from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
 from pumice.measure import edges, fm_deviation, response_difference_pct, ripple_tone, settled
-from pumice.spice import ROOT, Corner, Runner, SimulationError, set_param
+from pumice.spice import ROOT, Corner, Runner, SimulationError, read_first_point, set_param
 
 FREF = 250e6
 # The oscillator's switched-capacitor reference node and its RC filter, preset from the corner's oscillator
@@ -426,6 +426,10 @@ def without_subcircuits(netlist, names):
 
 OP_FAILURES = ("Transient op failed", "could not be simulated", "initial timepoint")
 RAMP_NS = 8
+RAMP_SUPPLY = "vdd vdd 0 {vdd}"
+RAMP_REFERENCE_CURRENT = "iref vdd iref {10u/rspread}"
+# A dc source whose value is an expression in vdd: the logic's words, enables and the modulator's inputs
+SUPPLY_LEVEL = re.compile(r"^(v\w*\s+\S+\s+\S+)\s+(\{vdd[^}]*\})[ \t]*$", re.MULTILINE | re.IGNORECASE)
 
 
 def op_failed(runner, name):
@@ -433,39 +437,138 @@ def op_failed(runner, name):
     return log.exists() and any(marker in log.read_text(errors="replace") for marker in OP_FAILURES)
 
 
+def with_levels_ramped(text):
+    """Every dc source set from vdd ramped from zero over 1 ns, with the supply."""
+    return SUPPLY_LEVEL.sub(r"\1 pwl(0 0 1n \2)", text)
+
+
 def ramped(text):
-    """The same run with vdd ramped up over 1 ns from zero, whose operating point is trivial, and RAMP_NS longer."""
-    if "vdd vdd 0 {vdd}" not in text:
-        raise SimulationError("deck has no plain vdd source to ramp")
-    text = text.replace("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 1n {vdd})")
+    """The same run powered up over 1 ns from zero, whose operating point is trivial, and RAMP_NS longer.
+
+    The logic's words and enables and the reference current rise with vdd. Held at their full values while
+    vdd is 0 they drove the whole deck's operating point to NaN at ff, also with no .ic at all.
+    """
+    for line in (RAMP_SUPPLY, RAMP_REFERENCE_CURRENT):
+        if text.count(line) != 1:
+            raise SimulationError(f"deck needs exactly one line {line} to ramp")
+    text = text.replace(RAMP_REFERENCE_CURRENT, "iref vdd iref pwl(0 0 1n {10u/rspread})")
+    text = with_levels_ramped(text)
     stop = float(text_stop(text).rstrip("n"))
     return with_tran(text, re.search(r"^tran\s+(\S+)", text, re.MULTILINE).group(1), f"{stop + RAMP_NS:g}n")
 
 
-def run_loop(runner, name, text, files, netlist_edit=None):
-    """A loop run, from the operating point or, where that does not converge, from a supply ramp.
+def ramped_files(files):
+    """The run's extra files with their supply-level sources ramped as in ramped()."""
+    return {name: with_levels_ramped(content) if isinstance(content, str) else content
+            for name, content in files.items()}
 
-    Returns the result and the time from which its waveforms are judged. Each fallback is fixed, so a
-    deck always takes the same path.
+
+# Instances that the settling form replaces, and the nodes that they drive
+SWAPPED_BLOCKS = ("xdut.xvco.", "xdut.xout.", "xdut.xmmd.")
+SWAPPED_OUTPUTS = {f"xdut.{side}{stage}" for side in ("ph", "phb") for stage in range(4)} | {
+    "clk_out", "xdut.clk_mmd", "div_clk", "modout"} | {f"p{bit}" for bit in range(5)}
+HELD_NODE = re.compile(r"\bv\(([^)]+)\)\s*=")
+
+
+def held_nodes(texts):
+    """Nodes that the .ic lines of these deck texts already set."""
+    found = set()
+    for text in texts:
+        for line in text.splitlines():
+            if line.lower().startswith(".ic"):
+                found.update(node.lower() for node in HELD_NODE.findall(line))
+    return found
+
+
+def start_deck(text):
+    """The deck cut down to its transient operating point, written with every node to start.raw."""
+    pattern = re.compile(r"^\.save .*$", re.MULTILINE)
+    control = re.compile(r"^\.control$.*^\.endc$", re.MULTILINE | re.DOTALL)
+    if len(pattern.findall(text)) != 1 or len(control.findall(text)) != 1:
+        raise SimulationError("deck needs exactly one .save line and one control block")
+    text = pattern.sub(".save all", text)
+    return control.sub(".control\ntran 1p 2p\nset filetype=ascii\nwrite start.raw all\n"
+                       "echo pumice run finished\n.endc", text)
+
+
+def start_conditions(values, held, swapped=SWAPPED_BLOCKS, driven=SWAPPED_OUTPUTS):
+    """.ic lines for the nodes of a behavioural form's solution that the transistor deck shares with it.
+
+    The nodes inside the swapped instances, the nodes that they drive and the nodes that the deck already
+    holds are left out, so the transistor blocks start with every node at 0.
+    """
+    lines = []
+    for node, value in sorted(values.items()):
+        if node.startswith(swapped) or node in driven or node.lower() in held or "#" in node:
+            continue
+        if not np.isfinite(value):
+            raise SimulationError(f"the behavioural form's operating point has {value} at {node}")
+        lines.append(f".ic v({node})={value:.6g}")
+    if not lines:
+        raise SimulationError("the behavioural form's operating point shares no node with the deck")
+    return "\n".join(lines) + "\n"
+
+
+def with_start(text, conditions_file="start.spice"):
+    """The deck with a transient from its .ic values (uic), the behavioural form's solution included."""
+    control = "\n.control\n"
+    tran = re.compile(r"^(tran\s+\S+.*?)[ \t]*$", re.MULTILINE)
+    if text.count(control) != 1 or len(tran.findall(text)) != 1:
+        raise SimulationError("deck needs exactly one control block and one tran line")
+    if re.search(r"^tran\s.*\buic\b", text, re.MULTILINE):
+        raise SimulationError("deck already runs its transient with uic")
+    text = text.replace(control, f"\n.include {conditions_file}\n{control}", 1)
+    return tran.sub(r"\1 uic", text)
+
+
+def behavioural_start(runner, name, text, files, behavioural):
+    """Start conditions for a transistor loop deck from the operating point of its settling form.
+
+    The settling form (the ring, output buffer and divider behavioural) converges where the whole
+    transistor deck does not, and holds the same bias, regulator, pump and filter nodes. Returns the
+    .ic text and the operating point's CPU seconds.
+    """
+    result = runner.run(f"{name}_start", start_deck(text), behavioural)
+    values = read_first_point(result.folder / "start.raw", result.name)
+    held = held_nodes([text] + [content for content in files.values() if isinstance(content, str)])
+    return start_conditions(values, held), result.cpu_s
+
+
+def run_loop(runner, name, text, files, netlist_edit=None, behavioural=None):
+    """A loop run, from the operating point or, where that does not converge, from a fixed fallback.
+
+    With behavioural (the settling form's files) the fallback starts the transient (uic) from the
+    settling form's operating point, with the ring, output buffer and divider at 0; without it, from a
+    supply ramp. Returns the result and the time from which its waveforms are judged. Each fallback is
+    fixed, so a deck always takes the same path.
     """
     try:
         return runner.run(name, text, files, netlist_edit), 0.0
     except SimulationError:
         if not op_failed(runner, name):
             raise
+    if behavioural is None:
         print(f"{name}: the operating point did not converge, so the run starts from a supply ramp")
-        return runner.run(name, ramped(text), files, netlist_edit), RAMP_NS * 1e-9
+        return runner.run(name, ramped(text), ramped_files(files), netlist_edit), RAMP_NS * 1e-9
+    conditions, cpu = behavioural_start(runner, name, text, files, behavioural)
+    print(f"{name}: the operating point did not converge, so the run starts from the settling form's "
+          f"operating point with the ring, output buffer and divider at 0 ({len(conditions.splitlines())} "
+          f"nodes, CPU {cpu:.0f} s)")
+    result = runner.run(name, with_start(text), {**files, "start.spice": conditions}, netlist_edit)
+    result.cpu_s += cpu
+    return result, 0.0
 
 
-def run_settling(runner, name, text, files, netlist_edit=None):
+def run_settling(runner, name, text, files, netlist_edit=None, behavioural=None):
     """A loop run, repeated once at a 2 ps step where its own step collapses at a bridge's edge."""
     try:
-        return run_loop(runner, name, text, files, netlist_edit)
+        return run_loop(runner, name, text, files, netlist_edit, behavioural)
     except SimulationError as error:
         if "Timestep too small" not in str(error) or op_failed(runner, name):
             raise
         print(f"{name}: time step collapsed, repeated at 2 ps as {name}_2ps")
-        return run_loop(runner, f"{name}_2ps", with_tran(text, "2p", text_stop(text)), files, netlist_edit)
+        return run_loop(runner, f"{name}_2ps", with_tran(text, "2p", text_stop(text)), files, netlist_edit,
+                        behavioural)
 
 
 def text_stop(text):
@@ -609,7 +712,7 @@ def aligned_delay(waves, vdd, delay, skip=2):
     return (delay + shift - 0.2e-9) % TREF + 0.2e-9
 
 
-def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None):
+def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None, behavioural=None):
     """A transistor run started in lock: a lead-in finds where the divider's edges fall against a reference
     delayed by REFERENCE_DELAY, and the run proper has its reference moved onto them.
 
@@ -617,9 +720,10 @@ def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None):
     reference delay.
     """
     lead, start = run_settling(runner, f"{name}_lead", make_deck(LEAD_IN_NS, f"{REFERENCE_DELAY * 1e9:.4f}n"),
-                               files, netlist_edit)
+                               files, netlist_edit, behavioural)
     delay = aligned_delay(waveforms(lead, start), vdd, REFERENCE_DELAY)
-    result, start = run_settling(runner, name, make_deck(run_ns, f"{delay * 1e9:.4f}n"), files, netlist_edit)
+    result, start = run_settling(runner, name, make_deck(run_ns, f"{delay * 1e9:.4f}n"), files, netlist_edit,
+                                 behavioural)
     return result, start, delay, lead.cpu_s
 
 
@@ -1051,7 +1155,7 @@ def bench_loop(corner):
                                                   advance=-CHECK_STEP_S))
 
     def check():
-        return aligned_run(runner, "check", check_deck, CHECK_NS, files, corner.vdd)
+        return aligned_run(runner, "check", check_deck, CHECK_NS, files, corner.vdd, behavioural=cells)
 
     # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
     # and the same start from one lead-in
@@ -1215,6 +1319,60 @@ def supply_deck(band, vtune, ripple=True, pins=SUPPLY_PINS):
     return pattern.sub(f"tran 1p {stop:g}n {save:g}n", text)
 
 
+SUPPLY_SWAPPED = ("xvco.", "xout.")
+SUPPLY_DRIVEN = {f"{side}{stage}" for side in ("ph", "phb") for stage in range(4)} | {"clk_out", "clk_mmd"}
+# The operating point alone is taken from the behavioural oscillator, so its table needs only to rise
+START_TABLE_GHZ = [2.0 + 0.25 * k for k in range(len(VTUNE_STEPS))]
+
+
+def subcircuits(text, names):
+    """The named subcircuits of a netlist, as text."""
+    kept, keeping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            keeping = True
+        if keeping:
+            kept.append(line)
+        if keeping and words and words[0].lower() == ".ends":
+            keeping = False
+    found = {line.split()[1].lower() for line in kept if line.lower().startswith(".subckt")}
+    if found != set(names):
+        raise SimulationError(f"netlist lacks subcircuits {', '.join(sorted(set(names) - found))}")
+    return "\n".join(kept) + "\n"
+
+
+def behavioural_oscillator(netlist):
+    """The netlist with the oscillator and output buffer of the settling form in place of the transistor ones."""
+    text = (ROOT / "benches" / "behavioural" / "settling.sp").read_text()
+    text = text.replace("@CONTROL@", " ".join(f"{v:.3f}" for v in VTUNE_STEPS))
+    text = text.replace("@FREQUENCY@", " ".join(f"{1e9 * f:.6e}" for f in START_TABLE_GHZ))
+    return without_subcircuits(netlist, {"vco", "outbuf"}) + subcircuits(text, {"vco", "outbuf"})
+
+
+def run_supply(runner, name, text):
+    """A supply run from the operating point or, where that does not converge, from the operating point
+    of the same deck with the oscillator and output buffer behavioural, the transistor ones at 0.
+
+    A supply ramp is no start for this deck: the bias block's 200 kohm gate filters and vref_ldo's 1.6 us
+    filter then hold the bias and the regulator down for well over the run.
+    """
+    try:
+        return runner.run(name, text)
+    except SimulationError:
+        if not op_failed(runner, name):
+            raise
+    start = runner.run(f"{name}_start", start_deck(text), None, behavioural_oscillator)
+    values = read_first_point(start.folder / "start.raw", start.name)
+    conditions = start_conditions(values, held_nodes([text]), SUPPLY_SWAPPED, SUPPLY_DRIVEN)
+    print(f"{name}: the operating point did not converge, so the run starts from the operating point with the "
+          f"oscillator and output buffer behavioural, the transistor ones at 0 ({len(conditions.splitlines())} "
+          f"nodes, CPU {start.cpu_s:.0f} s)")
+    result = runner.run(name, with_start(text), {"start.spice": conditions})
+    result.cpu_s += start.cpu_s
+    return result
+
+
 def top_band_vtune(runner, band=7):
     """vtune for SUPPLY_TOP_HZ in the top band from this corner's oscillator run, held inside the control range."""
     vtunes, table = vco_table(runner, [band])
@@ -1284,7 +1442,7 @@ def supply_runs(runner, cases, bias=False):
     table_runner = Runner(runner.corner, jobs=1)
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
         table = pool.submit(top_band_vtune, table_runner, waiting[0][1]) if waiting else None
-        fixed = [(case, pool.submit(runner.run, case[0], supply_deck(*case[1:])))
+        fixed = [(case, pool.submit(run_supply, runner, case[0], supply_deck(*case[1:])))
                  for case in cases if case[2] is not None]
         extra = pool.submit(runner.run, "bias_ripple", deck("bias_ripple.sp")) if bias else None
         tuned = []
@@ -1292,7 +1450,7 @@ def supply_runs(runner, cases, bias=False):
             if table is not None:
                 vtune = table.result()
                 tuned = [((name, band, vtune, ripple, pins),
-                          pool.submit(runner.run, name, supply_deck(band, vtune, ripple, pins)))
+                          pool.submit(run_supply, runner, name, supply_deck(band, vtune, ripple, pins)))
                          for name, band, _, ripple, pins in waiting]
             results = [(case, future.result()) for case, future in fixed + tuned]
             return results, (extra.result() if extra else None)

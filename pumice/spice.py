@@ -185,3 +185,40 @@ def read_table(path, name=None):
     if np.any(step < 0):
         raise SimulationError(f"{name}: time runs backwards in {path.name}")
     return data[np.append(step > 0, True)]
+
+
+def read_first_point(path, name=None):
+    """Node voltages at the first point of an ASCII raw file (ngspice's write with filetype=ascii)."""
+    path = Path(path)
+    name = name or str(path.parent)
+    if not path.exists():
+        raise SimulationError(f"{name}: {path.name} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    for line in lines:
+        key, _, value = line.partition(":")
+        if key in ("Flags", "No. Variables", "No. Points") and key not in header:
+            header[key] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        variables = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (KeyError, ValueError):
+        raise SimulationError(f"{name}: {path.name} is not an ASCII raw file") from None
+    if header.get("Flags") != "real":
+        raise SimulationError(f"{name}: {path.name} holds {header.get('Flags')} data, not real")
+    listed = [line.split() for line in lines[variables + 1:values]]
+    if len(listed) != count or any(len(words) < 3 for words in listed):
+        raise SimulationError(f"{name}: {path.name} lists {len(listed)} variables, expected {count}")
+    words = " ".join(lines[values + 1:]).split()
+    if len(words) < count + 1 or words[0] != "0":
+        raise SimulationError(f"{name}: {path.name} has no complete first point")
+    try:
+        numbers = [float(word) for word in words[1:count + 1]]
+    except ValueError:
+        raise SimulationError(f"{name}: {path.name} has a garbled first point") from None
+    voltages = {}
+    for (_, label, kind, *_), number in zip(listed, numbers):
+        if kind == "voltage" and label.startswith("v(") and label.endswith(")"):
+            voltages[label[2:-1]] = number
+    return voltages
