@@ -17,6 +17,33 @@ The ten-cycle check run at ff (0.735 V, -40 °C) finds no operating point: dynam
 
 So neither the TSPC divider nor the ring with its output buffer has a DC solution that ngspice finds at -40 °C, each on its own, and the presets are not the cause. The divider count bench met the same at ff and starts from a supply ramp (note "Divider count bench found no operating point at ff"). The loop's supply-ramp fallback also fails now: with the .ic presets held while vdd is 0 its operating point fails too, and a ramp with uic (no operating point) runs at a 2 ps step but the ring had not started 8 ns later, while at 6 ps it collapsed at the first reference edge.
 
-lock_corners stays open at ff for the check run. The settling run (behavioural ring and divider) is not affected. The fix belongs in the cells: a defined start state for the divider's dynamic nodes and the ring (the oscillator's start-up kick and its reference node's DC path in the design review's E1 and E5).
+The settling run (behavioural ring and divider) is not affected. The lasting fix belongs in the cells: a defined start state for the divider's dynamic nodes and the ring (the oscillator's start-up kick and its reference node's DC path in the design review's E1 and E5).
 
 The settling half of the two-run form does lock at ff. Made outside signoff with the loop bench's settling deck (band 5 at vtune 0.226 V from the ff oscillator table, 3.3 GHz fractional channel, 2 ps step because the 5 ps run at ff collapses, schematic), it ended locked with a mean phase error of -7.95 ps moving 11.4 ps a window and vtune 0.2258 V moving 0.07 mV, for 1118 CPU seconds.
+
+## Start from the settling form's operating point
+
+A supply ramp is no start for the whole deck (note "Supply-ramp start of the whole deck at ff"): the
+bias block's gate filters hold its outputs off for over 100 ns. The settling form of the same deck,
+with the ring, output buffer and divider behavioural, does converge at ff (dynamic gmin stepping, with
+the deck's own .ic presets), and it holds every node of the bias block, regulator, PFD, pump and filter.
+Where the check run's lead-in or run proper has no operating point, the bench now:
+
+- runs the settling form's transient operating point alone and writes every node (`start_deck`);
+- keeps the nodes that the transistor deck shares with it, less those inside the ring, the output
+  buffer and the divider, the nodes that they drive and the nodes the deck already presets
+  (`start_conditions`, 161 nodes at ff);
+- runs the transistor deck from those values with uic (`with_start`), so the ring, the buffer and the
+  divider start with every node at 0 under a full supply, and the oscillator's hold keeps the ring
+  still until the second or third reference edge, as from the operating point.
+
+The time axis is that of the operating-point start, so the lead-in's timing and the reference's
+hold-back are unchanged. The path is printed in the log, and tt and ss, whose operating points
+converge, do not take it.
+
+At ff (schematic, outside signoff at commit db8c387, band 5, vtune 0.2278 V from the ff oscillator
+runs) the lead-in ran and put the reference at 3.443 ns, and the check run counted all 8 divisions
+right. Its PFD pulses were 6983 5777 1755 1161 662 −1104 169 1085 1071 892 ps, so UP 8 of 8 moved the
+charge their way but only one DN pulse was wider than 25 ps, and the check fails on "1 DN pulses, at
+least 2 needed" (969 CPU s for both runs). The loop is still pulling in when the reference is held
+back (note "Check run's start-up kick at ff").
