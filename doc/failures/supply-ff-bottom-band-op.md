@@ -35,3 +35,29 @@ dc values in place it still failed with the regulator replaced by an ideal sourc
 buffer taken out, with the oscillator's bias from ideal sources, and with any two of those three at once.
 Only the oscillator alone converged, and then by source stepping. The oscillator's own operating point
 at ff needs a state that gmin stepping finds, which is still open, and supply_ff_op stays pending.
+
+## Second attempt, a supply ramp
+
+Each sin supply on a ramp from −vdd to 0 over 1 ns, with the reference current, the enables, the band
+code and vtune ramped beside it, gives a trivial operating point that converges. The bias block then
+stayed off for the whole run (vref_ldo below 0.1 mV and vreg at 173 mV at 139 ns), because its 200 kΩ
+gate and output filters hold it down for 0.1 to 1 µs after a ramp, and the run failed its settling
+check (xs moved 26.7 mV between the two windows before the ripple). Note "Supply-ramp start of the
+whole deck at ff" has the details.
+
+## Third attempt, the operating point of the behavioural oscillator
+
+The same deck with the oscillator and output buffer of the settling form (benches/behavioural/settling.sp)
+in place of the transistor ones converges at ff. Where the transistor deck has no operating point,
+run_supply in pumice/bench.py now takes that solution for every node outside the oscillator and the
+buffer (57 nodes at band 0), and runs the transistor deck from it with uic, the oscillator and buffer
+starting with every node at 0 under a full supply. The oscillator starts from its hold as after a
+power-up of the oscillator alone, whose reference settles within 35 to 40 ns, ahead of the bench's
+windows at 40 to 60 ns. tt, ss and band 7 at ff converge from the operating point and do not take
+this path.
+
+Result at ff, band 0, vtune 0.30 V (schematic, the run ripple_b0 alone outside signoff at commit
+db8c387, 1052 CPU s): the reference passed its settling check and the ring ran at 2.1003 GHz with a
+fitted peak deviation of 2.5215% (2.4817% at 50 MHz, vreg tone 0.240 mV) against the 0.5% limit. So
+the bottom band at ff now has a figure, and it misses like tt and ss through the oscillator's own
+supply path (note "supply: 0.79% of frequency deviation at tt after the bias repair, 0.70% at ss and 1.61% at ff").
