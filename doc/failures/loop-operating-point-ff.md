@@ -41,9 +41,12 @@ The time axis is that of the operating-point start, so the lead-in's timing and 
 hold-back are unchanged. The path is printed in the log, and tt and ss, whose operating points
 converge, do not take it.
 
-At ff (schematic, outside signoff at commit db8c387, band 5, vtune 0.2278 V from the ff oscillator
-runs) the lead-in ran and put the reference at 3.443 ns, and the check run counted all 8 divisions
-right. Its PFD pulses were 6983 5777 1755 1161 662 −1104 169 1085 1071 892 ps, so UP 8 of 8 moved the
-charge their way but only one DN pulse was wider than 25 ps, and the check fails on "1 DN pulses, at
-least 2 needed" (969 CPU s for both runs). The loop is still pulling in when the reference is held
-back (note "Check run's start-up kick at ff").
+The loop bench at ff (`signoff sim signoff/pumice-tile.toml loop --corner ff`, schematic, commit
+fdd18d6, preset band 4 at vtune 0.276 V) took this path for the lead-in and the check run (1 CPU s each
+for the settling form's operating point). The lead-in put the reference at 3.876 ns, and the check run
+counted all 8 divisions right, with PFD pulses of 7013 6111 2180 1611 1115 −654 139 876 850 702 ps. UP 8
+of 8 moved the filter's charge their way, but only one DN pulse was wider than 25 ps, so the check fails
+on "1 DN pulses, at least 2 needed" and loop.locked is 0 at ff (check runs 893 CPU s). The loop is still
+pulling in from the start-up kick when the reference is held back (note "Check run's start-up kick at
+ff"). The settling run locked at −10.1 ps and the model agreement read 15.74% (2651 CPU s, 1346 s wall
+for the bench).
