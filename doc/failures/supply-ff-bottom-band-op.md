@@ -61,3 +61,18 @@ db8c387, 1052 CPU s): the reference passed its settling check and the ring ran a
 fitted peak deviation of 2.5215% (2.4817% at 50 MHz, vreg tone 0.240 mV) against the 0.5% limit. So
 the bottom band at ff now has a figure, and it misses like tt and ss through the oscillator's own
 supply path (note "supply: 0.79% of frequency deviation at tt after the bias repair, 0.70% at ss and 1.61% at ff").
+
+The supply bench at ff (`signoff sim signoff/pumice-tile.toml supply --corner ff`, schematic, commit
+3e8b727, 3397 CPU s) took the same path for all three runs, since band 7 at vtune 0.222 V has no
+operating point at ff either in this version. Every run passed its settling check. Band 0 read 2.5215%
+(2.1003 GHz), band 7 2.9363% (3.7767 GHz), and the bias ripple run gave vref_ldo 0.0021 mV and
+vc_mid_vco 0.0092 mV. The control run without ripple read 0.0526%, just above its 0.05% bound, so the
+bench stopped without a supply figure.
+
+The control run's ring drifted from 3.7751 to 3.7724 GHz between 40 and 160 ns while vc_mid_vco fell
+from 299.20 to 298.87 mV and vreg from 499.37 to 498.80 mV. Both follow their 200 kΩ filters with a time
+constant near 1 µs. vc_mid_vco drives only the gates of NPBB and NPM1 in the oscillator, whose leakage
+the behavioural oscillator does not draw, so the start leaves these nodes a fraction of a millivolt off
+their loaded values. A start that also takes the oscillator's own operating point at the behavioural
+form's bias (the oscillator alone converges at ff by source stepping) should remove the drift; it is
+not tried yet, and supply_ff_op stays open on the control run.
