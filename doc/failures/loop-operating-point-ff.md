@@ -50,3 +50,13 @@ on "1 DN pulses, at least 2 needed" and loop.locked is 0 at ff (check runs 893 C
 pulling in from the start-up kick when the reference is held back (note "Check run's start-up kick at
 ff"). The settling run locked at −10.1 ps and the model agreement read 15.74% (2651 CPU s, 1346 s wall
 for the bench).
+
+The settling form's start is not the same state as the operating point. At tt, where the operating
+point converges, we ran the check run's lead-in both ways (schematic, outside signoff at commit
+3e8b727, band 3 at vtune 0.347 V). From the operating point the ring started at 8.82 ns and the
+divider's edges fell at 9.77, 14.07, 18.53 and 22.23 ns (aligned reference delay 2.380 ns). From the
+settling form's operating point the ring started at 8.46 ns, the divider's output rose at 0.03 ns from
+its start at 0, and its later edges fell at 9.36, 18.01 and 22.42 ns (2.212 ns). So the fallback moves
+the first divisions, and its edge at 0.03 ns takes one of the two divisions that the lead-in leaves
+out. It is taken only where the operating point fails, and at ff the lead-in showed no edge before
+9 ns.
