@@ -411,17 +411,21 @@ def settling_files(netlist, vtunes, frequencies_ghz, n_int, frac, mode="fraction
     return {"cells.spice": netlist + text, "settling_cosim.vvp": vvp, "mash.spice": "", "preset.spice": ""}
 
 
-def without_subcircuits(netlist, names):
-    kept, skipping = [], False
+def split_subcircuits(netlist, names):
+    """The netlist's lines outside and inside the named subcircuits."""
+    outside, inside, within = [], [], False
     for line in netlist.splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(kept) + "\n"
+            within = True
+        (inside if within else outside).append(line)
+        if within and words and words[0].lower() == ".ends":
+            within = False
+    return outside, inside
+
+
+def without_subcircuits(netlist, names):
+    return "\n".join(split_subcircuits(netlist, names)[0]) + "\n"
 
 
 OP_FAILURES = ("Transient op failed", "could not be simulated", "initial timepoint")
@@ -1327,15 +1331,7 @@ START_TABLE_GHZ = [2.0 + 0.25 * k for k in range(len(VTUNE_STEPS))]
 
 def subcircuits(text, names):
     """The named subcircuits of a netlist, as text."""
-    kept, keeping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
-            keeping = True
-        if keeping:
-            kept.append(line)
-        if keeping and words and words[0].lower() == ".ends":
-            keeping = False
+    kept = split_subcircuits(text, names)[1]
     found = {line.split()[1].lower() for line in kept if line.lower().startswith(".subckt")}
     if found != set(names):
         raise SimulationError(f"netlist lacks subcircuits {', '.join(sorted(set(names) - found))}")
