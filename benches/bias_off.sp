@@ -35,6 +35,7 @@ X1 iref ref_clk en rc_start rc_done ib_cp ib_ldo ib_vco vref_ldo vc_lo vc_mid vc
 .control
 alter ven dc=0
 op
+rusage time
 let ib_cp_off_na = 1e9*i(vscp)
 let ib_ldo_off_na = 1e9*i(vsldo)
 let ib_vco_off_na = 1e9*i(vsvco)
