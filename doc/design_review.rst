@@ -172,7 +172,9 @@ case whose run still misses, is on ``signoff/pending``.
      - every oscillator deck checks the reference moved less than 1 mV between two 10 ns windows before
        a figure (``osc_ref_settle_ns``); integer bench ``power_mw`` from a run released into lock after a
        lead-in with vctrl forced to vc_mid, every PFD pulse of its window printed; the loop's check run at ff
-     - yes; the check run still finds no operating point at ff
+     - yes; the whole transistor deck still has no operating point at ff, so the check run and the supply
+       bench start there from the operating point of the deck with the ring, buffer and divider
+       behavioural. The check run at ff then counts every division but gives one DN pulse against two
    * - E6
      - The leaf cells were drawn by Python scripts, so the xschem files were outputs and the reasons for
        the sizes lived in the scripts

@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit f6be50c on 2026-12-21, on 8 cores, which took 5319 s of wall time and ended SIGNOFF OPEN. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. signoff held the power figure for a unit error in that run, since it lies 36 times under its limit; the analog blocks do draw about 1.26 mA at 0.7 V, so the integer bench now declares power_mw as printed, and the row is met on that same figure.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 639fbbb on 2026-12-21, on 8 cores, with the shared folder beside it. signoff ended SIGNOFF OPEN after 4432 s, and the whole run took about 75 minutes (17:12 to 18:27 UTC). The script itself then stopped with exit status 1 in its CPU-time report, because the new bias-off deck printed no analysis time and grep's status under pipefail ended the script; commit 6e7bc5e fixes both, and its report section was run again on that run's folder, not the whole CI. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. Every figure at tt and ss equals that of the run of f6be50c before it, since no cell changed.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -29,27 +29,30 @@ Every figure below is from the CI run of `bash .ci/run` on a fresh clone of comm
 | settling (model.settle_us) | ≤ 1.0 µs | 0.840 | 0.988 | 0.924 | met |
 | spur (model.spur_dbc) | ≤ −35 dBc | −95.2 | −90.6 | −99.8 | met, and the −45 dBc stretch too |
 | jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.97 (model estimate) | | open |
-| supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no operating point in the bottom band | open |
+| supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
-| lock_corners (loop.locked) | 1 | 1 | 1 | bench failed: the check run's lead-in has no operating point | open at ff |
-| model_agreement (loop.agree_pct) | ≤ 20% | 4.26 | 11.61 | 15.74, bench failed | open at ff |
+| lock_corners (loop.locked) | 1 | 1 | 1 | 0: the check run gave 8 UP and one DN pulse | open at ff |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.26 | 11.61 | 15.74 | met |
 | static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.48 | 2.38 | 1.11 | met |
 | power (integer.power_mw) | ≤ 32 mW at tt | 0.881 (largest PFD pulse in the window 127 ps) | | | met |
 | logic_bench (logic.failures) | 0 | 0 | | | met |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | | | met |
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| bias_off_cp, bias_off_ldo, bias_off_vco (the project's own rows, bias block disabled) | ≤ 100 nA | 0.60 | 16.76 | 0.010 | met |
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log; the integer and loop benches took 2469 to 3964 and 2435 to 3516 CPU seconds a corner against 2373 to 4656 and 2928 to 4617 in the run before, and CI as a whole stayed above its 80-minute aim because the supply bench (about 4300 CPU s a corner), the model bench and the transistor check and power runs share 8 cores with every corner at once.
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner now starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The same runs then cost less CPU time than in the run of f6be50c, which ran twelve benches at once with up to three runs each: the check run 621 to 1049 CPU s a corner against 1256 to 1262, the oscillator tables 1227 to 1447 against 1773 to 1912, the supply bench 3235 and 3514 at tt and ss against 4337 and 4283. The whole run stayed under 80 minutes although the ff supply and check runs, which stopped early before, now run to their end.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
+![Lock transient at ff](doc/img/lock_ff.png)
+
 ![Model settling at ss](doc/img/settle_model_ss.png)
 
-The tuning curves, the lock transient (the settling run at tt) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` at commit c9a8783 on the repaired ring.
+The tuning curves, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` at commit c9a8783 on the repaired ring.
 
 ## How the loop is verified
 
@@ -57,6 +60,7 @@ A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond 
 
 - The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four. The charge is that on all three of the filter's capacitors, with vctrl rebuilt from the current through R2 into C2, since C2's voltage alone keeps rising after a long UP pulse while C1 hands its charge on, and then shows a short DN pulse the wrong way.
 - The settling run keeps the PFD, pump, filter, bias and regulator on transistors and replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table. A 24 ns lead-in, whose PFD takes the divider's own output as its reference so that vtune holds its preset, times the ring and the divider; the run proper then starts with its reference edges on the divider's and runs 304 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
+- At ff the whole transistor deck has no operating point. There the check run's lead-in and run proper start from the operating point of the settling form of the same deck, with every node of the bias block, regulator, PFD, pump and filter taken from it and the ring, output buffer and divider at 0 under a full supply; the oscillator's hold then keeps the ring still until the second or third reference edge, as from an operating point. The supply bench's runs at ff start the same way from the deck with its oscillator and output buffer behavioural. tt and ss converge and do not take these paths, and the log names the path each run took.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 100 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
 - The integer bench runs the settling form in integer mode, started in lock in the same way for 300 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.

@@ -43,6 +43,7 @@ Each figure was made by the named bench, run on its own outside CI during design
 | cp | I_up / I_dn at vctrl 0.30 V, code 8 (µA) | 20.01 / 20.20 | 16.53 / 16.35 | 25.23 / 25.05 | benches/cp_pulse.sp |
 | cp | UP switching delay, UP current edge 10-90% (ps) | 7.1, 1.8 | 9.8, 3.4 | 5.2, 1.7 | benches/cp_pulse.sp |
 | bias | vref_ldo / vc_lo / vc_mid / vc_hi (mV) | 248.9 / 199.1 / 298.6 / 398.2 | 247.9 / 198.3 / 297.5 / 396.7 | 249.5 / 199.6 / 299.4 / 399.2 | benches/bias_taps.sp, cells of 87d6432 |
+| bias | ib_cp, ib_ldo, ib_vco with en low (nA), in the CI run of 639fbbb | 0.60 | 16.76 | 0.010 | benches/bias_off.sp |
 | bias | replica RC timer (ns) | 279.9 | 403.9 | 179.6 | benches/bias_rctimer.sp, cells of 87d6432 |
 | bias | 50 MHz ripple on vref_ldo / vc_mid_vco (filtered copies, µV) for 20 mV on vdd | 1.65 / 5.80 | 1.76 / 4.20 | 2.05 / 9.20 | benches/bias_ripple.sp, cells of 87d6432 |
 | bias | 50 MHz ripple on vc_mid (band search's tap, unfiltered, mV) | 0.31 | 0.91 | 0.17 | benches/bias_ripple.sp, cells of 87d6432 |
@@ -108,14 +109,15 @@ en_clk falls a reference cycle before any forced control voltage reaches the pum
 
 ## Supply power
 
-Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA from 0.70 V, 0.881 mW, averaged over the last eight reference cycles of a transistor run whose PFD pulses stayed within 127 ps over that window (schematic, integer bench in the CI run of f6be50c).
+Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA from 0.70 V, 0.881 mW, averaged over the last eight reference cycles of a transistor run whose PFD pulses stayed within 127 ps over that window (schematic, integer bench in the CI runs of f6be50c and 639fbbb, which agree).
 
 ## Limits not met yet
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
 
-- The supply ripple figure misses at tt (2.104%) and ss (1.485%) (schematic, supply bench in the CI run of f6be50c). The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple; cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7) and was withdrawn because it slowed the reference past the ss table's check.
-- The jitter estimate reads 38.4 ps at ss (model estimate, `python3 -m model.noise_bench ss model` at commit c9a8783, schematic blocks), 37.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each.
+- The supply ripple figure misses at tt (2.104%) and ss (1.485%) (schematic, supply bench in the CI run of 639fbbb). At ff the runs read 2.52% in band 0 and 2.94% in band 7, but the control run without ripple drifted to 0.0526%, over its 0.05% bound, so the bench gives no figure there. The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple. Three attempts are recorded. Cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7). The best, a buffered copy of NPR behind a 320 kHz filter to vdd, gave 0.911% at tt (supply bench at fcf9af4). Both were withdrawn, the first because it slowed the reference past the ss table's check and the second because one of the ff start-up cases lost its operating point.
+- The jitter estimate reads 37.97 ps at ss (model estimate, model bench in the CI run of 639fbbb, schematic blocks), 37.4 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each. The best of three recorded attempts, the same buffered copy behind a slow filter, read 17.37 ps (`python3 -m model.noise_bench ss model` on a sizing of that cell) and was withdrawn with it. What is left is five branches of 25 to 32 pA/√Hz each that the 1:10 mirror multiplies.
+- At ff the loop's check run gives 8 UP pulses and one DN pulse against the two needed, so lock_corners misses there (loop bench in the CI run of 639fbbb). The check run starts from the settling form's operating point, since the whole transistor deck has none at ff. While the ring is held, the PFD's UP pulse raises vtune from 0.276 to 0.386 V, and the loop is still pulling in when the reference is held back. The settling run at ff locks, at −10.1 ps.
 - The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of f6be50c).
 - The pump's trim steps run from 30% at code 0 to 6% at code 15 over a 5.5:1 range. Gain trim rounds to the nearest code, so only ff's retunes to the bottom of a band use the coarse low codes (arithmetic on the trim law, not a simulation).
 - The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
