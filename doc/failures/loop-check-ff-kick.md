@@ -34,7 +34,24 @@ UP pulses that shrink while C1 and C3 hand their charge on to C2, and the refere
 
 The division across the hold-back ran at 2.30 GHz on average, although vtune stood near 0.30 V, where
 the ff table of band 4 gives well over 3 GHz. The oscillator's switched-capacitor reference runs on
-ref_clk, and the one 6 ns reference cycle may disturb it; we have not looked into it yet.
+ref_clk, and the one 6 ns reference cycle disturbs it.
+
+We ran the oscillator alone on the oscillator table's deck (schematic cells of 9f5a203, band 4, vtune
+held, 100 ns at the table's step) with one reference cycle stretched from 4 to 6 ns at 60.5 ns, as the
+check run's hold-back does:
+
+| Corner, vtune | Ring before | Lowest 2 ns average | Tail current, before and lowest | g, before and highest |
+|---|---|---|---|---|
+| ff, 0.276 V | 3.296 GHz | 1.859 GHz at 64 to 66 ns | 270 and 138 uA | 361 and 438 mV |
+| tt, 0.300 V | 3.548 GHz | 2.779 GHz at 64 to 66 ns | 346 and 250 uA | 303 and 368 mV |
+
+While the packets stop, NPR's current charges xs (up 7 mV), the servo raises g by 58 to 76 mV, and the
+130 MHz filter passes that to NPF's gate, so the fixed part of the tail current falls for a few ns and
+the ring recovers over about 20 ns. So the check run's hold-back steps the ring's own reference as well
+as the PFD's input, and at ff the ring loses 0.6 of a cycle a nanosecond for several nanoseconds. The
+divider then falls behind again and the UP pulses return after the single DN pulse. The same path
+carries the reference clock's own jitter into the ring's frequency, which the noise budget does not
+include yet.
 
 The start is not the cause: the same kick gave 9 UP and one DN pulse at tt before the pump trim change
 (note "Check run saw UP pulses only").
