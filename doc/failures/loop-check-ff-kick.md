@@ -48,7 +48,7 @@ check run's hold-back does:
 While the packets stop, NPR's current charges xs (up 7 mV), the servo raises g by 58 to 76 mV, and the
 130 MHz filter passes that to NPF's gate, so the fixed part of the tail current falls for a few ns and
 the ring recovers over about 20 ns. So the check run's hold-back steps the ring's own reference as well
-as the PFD's input, and at ff the ring loses 0.6 of a cycle a nanosecond for several nanoseconds. The
+as the PFD's input, and at ff the ring loses up to 1.4 cycles a nanosecond for several nanoseconds. The
 divider then falls behind again and the UP pulses return after the single DN pulse. The same path
 carries the reference clock's own jitter into the ring's frequency, which the noise budget does not
 include yet.
