@@ -525,17 +525,18 @@ def with_start(text, conditions_file="start.spice"):
     return tran.sub(r"\1 uic", text)
 
 
-def behavioural_start(runner, name, text, files, behavioural):
-    """Start conditions for a transistor loop deck from the operating point of its settling form.
+def behavioural_start(runner, name, text, files, behavioural, netlist_edit=None, swapped=SWAPPED_BLOCKS,
+                      driven=SWAPPED_OUTPUTS):
+    """Start conditions for a transistor deck from the operating point of its behavioural form.
 
-    The settling form (the ring, output buffer and divider behavioural) converges where the whole
-    transistor deck does not, and holds the same bias, regulator, pump and filter nodes. Returns the
-    .ic text and the operating point's CPU seconds.
+    The behavioural form (behavioural files, or a netlist edit, in place of the swapped blocks) converges
+    where the whole transistor deck does not, and holds the same bias, regulator, pump and filter nodes.
+    Returns the .ic text and the operating point's CPU seconds.
     """
-    result = runner.run(f"{name}_start", start_deck(text), behavioural)
+    result = runner.run(f"{name}_start", start_deck(text), behavioural, netlist_edit)
     values = read_first_point(result.folder / "start.raw", result.name)
     held = held_nodes([text] + [content for content in files.values() if isinstance(content, str)])
-    return start_conditions(values, held), result.cpu_s
+    return start_conditions(values, held, swapped, driven), result.cpu_s
 
 
 def run_loop(runner, name, text, files, netlist_edit=None, behavioural=None):
@@ -1358,14 +1359,13 @@ def run_supply(runner, name, text):
     except SimulationError:
         if not op_failed(runner, name):
             raise
-    start = runner.run(f"{name}_start", start_deck(text), None, behavioural_oscillator)
-    values = read_first_point(start.folder / "start.raw", start.name)
-    conditions = start_conditions(values, held_nodes([text]), SUPPLY_SWAPPED, SUPPLY_DRIVEN)
+    conditions, cpu = behavioural_start(runner, name, text, {}, None, behavioural_oscillator, SUPPLY_SWAPPED,
+                                        SUPPLY_DRIVEN)
     print(f"{name}: the operating point did not converge, so the run starts from the operating point with the "
           f"oscillator and output buffer behavioural, the transistor ones at 0 ({len(conditions.splitlines())} "
-          f"nodes, CPU {start.cpu_s:.0f} s)")
+          f"nodes, CPU {cpu:.0f} s)")
     result = runner.run(name, with_start(text), {"start.spice": conditions})
-    result.cpu_s += start.cpu_s
+    result.cpu_s += cpu
     return result
 
 
