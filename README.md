@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 639fbbb on 2026-12-21, on 8 cores, with the shared folder beside it. signoff ended SIGNOFF OPEN after 4432 s, and the whole run took about 75 minutes (17:12 to 18:27 UTC). The script itself then stopped with exit status 1 in its CPU-time report, because the new bias-off deck printed no analysis time and grep's status under pipefail ended the script; commit 6e7bc5e fixes both, and its report section was run again on that run's folder, not the whole CI. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. Every figure at tt and ss equals that of the run of f6be50c before it, since no cell changed.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 639fbbb on 2026-12-21, on 8 cores, with the shared folder beside it. signoff ended SIGNOFF OPEN after 4432 s, and the whole run took about 75 minutes (17:12 to 18:27 UTC). The script itself then stopped with exit status 1 in its CPU-time report, because the new bias-off deck printed no analysis time and grep's status under pipefail ended the script; commit 6e7bc5e fixes both. A second CI run on a fresh clone of 86d1231, with the shared folder beside it, then passed with exit status 0 in 4381 s of wall time (SIGNOFF OPEN, signoff 4317 s), every bench printing its CPU and wall time, and gave every figure of the table below again. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. Every figure at tt and ss equals that of the run of f6be50c before it, since no cell changed.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

@@ -10,3 +10,5 @@ Both are fixed in 6e7bc5e. The report's two greps now tolerate an empty match, a
 calls `rusage time` after its operating point. The report section of the new script was run again on
 the folder of that CI run and listed every bench, with "none printed" for the three bias-off runs of
 the old deck.
+
+The CI run of 86d1231 on a fresh clone, with the shared folder beside it, then ended with exit status 0 in 4381 s and printed the bias-off runs' CPU time.
