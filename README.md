@@ -40,7 +40,7 @@ Every figure below is from the CI run of `bash .ci/run` on a fresh clone of comm
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (the project's own rows, bias block disabled) | ≤ 100 nA | 0.60 | 16.76 | 0.010 | met |
 
-The flow rows (flow_violations, setup_slack, hold_slack) are not built. signoff/pending gives every open row's reason.
+The flow rows (flow_violations, setup_slack, hold_slack) are not built. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
 The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner now starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The same runs then cost less CPU time than in the run of f6be50c, which ran twelve benches at once with up to three runs each: the check run 621 to 1049 CPU s a corner against 1256 to 1262, the oscillator tables 1227 to 1447 against 1773 to 1912, the supply bench 3235 and 3514 at tt and ss against 4337 and 4283. The whole run stayed under 80 minutes although the ff supply and check runs, which stopped early before, now run to their end.
 
