@@ -3,10 +3,14 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from functools import partial
 
 import numpy as np
 
+from model.blocks import with_finish
+from model.calibration import rc_trim
+from model.startup import timer_count
 from pumice import mismatch
 from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
@@ -364,10 +368,63 @@ def integer_plan(vtunes, table, bands=INTEGER_BANDS, targets=INTEGER_TARGETS, ra
     return plan
 
 
-def ctrim_code(corner):
-    """The code the RC timer settles on at this corner's passives."""
-    product = corner.rspread * corner.cspread
-    return int(np.argmin([abs(product * (0.72 + 0.15 * code) - 1) for code in range(8)]))
+# FILTER CODE FROM THE REPLICA RC TIMER
+
+TIMER_RUN = "ctrim_timer"         # apart from the model's own rc_timer run, which may share the folder
+TIMER_COUNT_STOP = 255            # the logic's 8-bit count stops the timer here
+
+
+@dataclass
+class FilterCode:
+    code: int
+    rc_cycles: float              # timer delay in reference cycles, as the deck measured it
+    count: int                    # whole cycles the logic counts
+    cpu_s: float
+
+
+def timer_code(rc_cycles):
+    """Whole-cycle count and ctrim that the logic reaches from the replica timer's delay in reference cycles."""
+    try:
+        count = timer_count(float(rc_cycles))
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"RC timer: {error}, so no filter code") from None
+    if count < 1:
+        raise SimulationError(f"RC timer ran {rc_cycles!r} cycles, less than one count, so no filter code")
+    # the logic reads a count at its stop as a timer that never finished
+    if count >= TIMER_COUNT_STOP:
+        raise SimulationError(f"RC timer count {count} reaches the logic's stop at {TIMER_COUNT_STOP}, "
+                              "so no filter code")
+    return count, rc_trim(count)
+
+
+def rc_timer(runner, cells=None):
+    """The RC timer deck (benches/bias_rctimer.sp) and the filter code the logic takes from its count.
+
+    cells replaces the corner's netlist for this run, where the bench's own netlist has no transistor bias.
+    """
+    extra = None if cells is None else {"cells.spice": cells}
+    result = runner.run(TIMER_RUN, with_finish(deck("bias_rctimer.sp")), extra)
+    rc_cycles = result.value("rc_cycles")
+    count, code = timer_code(rc_cycles)
+    return FilterCode(code, rc_cycles, count, result.cpu_s)
+
+
+def with_filter_code(corner, name, first):
+    """first() and the RC timer run side by side, the timer on a runner of its own; returns both results."""
+    timer = Runner(corner, jobs=1)
+    runs, failures = run_side_by_side({name: first, "rc timer": partial(rc_timer, timer)}, workers=2)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    report_filter_code(runs["rc timer"])
+    return runs[name], runs["rc timer"]
+
+
+def report_filter_code(found):
+    print(f"filter code: RC timer {found.rc_cycles:.3f} reference cycles, counted {found.count}, "
+          f"ctrim {found.code}, CPU {found.cpu_s:.1f} s")
+    figure("ctrim", found.code)
+    figure("rc_timer_cycles", found.rc_cycles)
+    figure("rc_timer_cpu_s", found.cpu_s)
 
 
 def mash_files(n_int, frac, mode):
@@ -1051,7 +1108,7 @@ def judge_check(runs, corner, band, verdicts):
     wrong = [(when, count, word) for when, count, word in counts if count != word]
     for when, count, word in wrong:
         print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-    charge = filter_charge(waves, corner.rspread, corner.cspread, ctrim_code(corner))
+    charge = filter_charge(waves, corner.rspread, corner.cspread, runs["ctrim"])
     signs, widths = correction_by_sign(waves, corner.vdd, charge=charge)
     problems = sign_failures(signs)
     print(f"check run: reference delay {delay * 1e9:.3f} ns; {len(counts)} divisions checked, "
@@ -1108,11 +1165,15 @@ def judge_agreement(runs, corner, band, verdicts):
 
     if "step" not in verdicts:
         raise SimulationError("no transistor phase-step response to compare the model with")
-    found = runs["blocks"]
+    found, ctrim = runs["blocks"], runs["ctrim"]
+    # the model's blocks make their own timer run, which must reach the code the transistor runs took
+    own = timer_code(found.rc_cycles)[1]
+    if own != ctrim:
+        raise SimulationError(f"the model's RC timer run gives ctrim {own}, the loop runs {ctrim}")
     n_int, frac = LOOP_CHANNEL
     times, response = verdicts["step"]
     vtune = verdicts["settle"][0].vtune_v
-    model_times, model_response = phase_step(found, 0, 8, ctrim_code(corner), vtune, n_int, frac,
+    model_times, model_response = phase_step(found, 0, 8, ctrim, vtune, n_int, frac,
                                              STEP_PS * 1e-12, STEP_SPAN_NS * 1e-9, with_mash=False)
     agree = response_difference_pct(times, response, model_times, model_response, STEP_SPAN_NS * 1e-9)
     np.savetxt(corner.folder / "phase_step_model.csv", np.column_stack([model_times * 1e9, model_response * 1e12]),
@@ -1143,8 +1204,10 @@ def bench_loop(corner):
     runner = Runner(corner, jobs=3)
     n_int, frac = LOOP_CHANNEL
     target = FREF * (n_int + frac / 65536)
-    band, vtune, presets, preset_ic = preset_codes(runner, target)
-    trim, ctrim = 8, ctrim_code(corner)
+    # the timer goes beside the band presets' oscillator runs, a fourth process for a few seconds
+    presets_run = partial(preset_codes, runner, target)
+    (band, vtune, presets, preset_ic), found_code = with_filter_code(corner, "band presets", presets_run)
+    trim, ctrim = 8, found_code.code
     print(f"preset: band {band}, vtune {vtune:.3f} V, trim {trim}, ctrim {ctrim}")
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
     cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
@@ -1199,6 +1262,7 @@ def bench_loop(corner):
 
     runs, failures = merge_settling(*run_side_by_side({"check": check, "settling": blocks_then_settling},
                                                       workers=2))
+    runs["ctrim"] = ctrim
 
     # The model comparison gives loop.agree_pct alone; where it cannot be made, the figure is missing and its
     # row fails, but the lock figures of the transistor runs still stand
@@ -1225,9 +1289,10 @@ def bench_loop(corner):
 def bench_integer(corner):
     runner = Runner(corner, jobs=3)
     settled = {}
-    vtunes, table = vco_table(runner, INTEGER_BANDS, settled)
+    table_run = partial(vco_table, runner, INTEGER_BANDS, settled)
+    (vtunes, table), found_code = with_filter_code(corner, "oscillator table", table_run)
     plan = integer_plan(vtunes, table)
-    trim, ctrim = 8, ctrim_code(corner)
+    trim, ctrim = 8, found_code.code
     jobs = {}
     for target, seed, ratio, band, vtune in plan:
         print(f"integer run near vtune {target:.2f} V: ratio {ratio}, band {band}, table vtune {vtune:.3f} V, "

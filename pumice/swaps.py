@@ -45,7 +45,7 @@ def stage_netlist(swapped):
     return "\n".join(parts) + "\n"
 
 
-def run_stage(runner, index, swapped):
+def run_stage(runner, index, swapped, ctrim):
     """Settle on the stage's blocks; once the ring is on transistors, ten cycles from lock instead."""
     corner = runner.corner
     fractional = "mmd" in swapped
@@ -63,7 +63,7 @@ def run_stage(runner, index, swapped):
              **bench.mash_files(n_int, frac, "fractional" if fractional else "integer")}
     ratio = f"{n_int + frac / 65536:.4f}"
     if "vco" not in swapped:
-        text = bench.loop_deck(band, 8, bench.ctrim_code(corner), vtune, RUN_NS, step="5p")
+        text = bench.loop_deck(band, 8, ctrim, vtune, RUN_NS, step="5p")
         result, start = bench.run_settling(runner, f"stage{index}", text, files)
         waves = bench.waveforms(result, start)
         verdict = bench.judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
@@ -71,7 +71,7 @@ def run_stage(runner, index, swapped):
                 f"{verdict.phase_s * 1e12:.1f}", f"{verdict.vtune_v:.3f}", f"{result.cpu_s:.0f}")
     check_ns = bench.CHECK_CYCLES * 4 + 8
     result, start = bench.run_loop(runner, f"stage{index}",
-                                   bench.loop_deck(band, 8, bench.ctrim_code(corner), vtune, check_ns), files)
+                                   bench.loop_deck(band, 8, ctrim, vtune, check_ns), files)
     waves = bench.waveforms(result, start)
     counts = bench.division_counts(waves, corner.vdd)
     wrong = sum(1 for _, count, word in counts if count != word)
@@ -100,10 +100,17 @@ def main(argv):
     corner.netlist.write_text("")
     runner = Runner(corner, jobs=2)
 
+    # every stage takes the code of the transistor bias block's timer, as the chip does
+    bias = ROOT / "build" / "netlist" / "bias.spice"
+    if not bias.exists():
+        raise SimulationError(f"{bias} is missing: run make netlists")
+    found = bench.rc_timer(runner, bias.read_text())
+    bench.report_filter_code(found)
+
     def attempt(index):
         swapped = STAGES[index]
         try:
-            return (index, ", ".join(swapped) or "none", *run_stage(runner, index, swapped))
+            return (index, ", ".join(swapped) or "none", *run_stage(runner, index, swapped, found.code))
         except (SimulationError, ValueError) as error:
             return (index, ", ".join(swapped) or "none", "", "", "no", str(error).splitlines()[0], "", "", "")
 
