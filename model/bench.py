@@ -175,12 +175,14 @@ def spur(runner, blocks):
 
 
 def jitter(runner, corner, blocks):
-    from model.noise_bench import CHANNEL, jitter_figures
+    from model.noise_bench import CHANNEL, jitter_figures, pump_setting
 
     ratio = CHANNEL[0] + CHANNEL[1] / 65536
     calibration = figures.channel(blocks, ratio)
     gain, vtune = figures.loop_gain(blocks, ratio, calibration)
+    pump = pump_setting(blocks, calibration)
     print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, "
-          f"vtune {vtune:.3f} V, bandwidth {gain.bandwidth_hz() / 1e6:.2f} MHz")
-    jitter_figures(runner, corner, gain, calibration.band, vtune)
+          f"ctrim {calibration.ctrim}, vtune {vtune:.3f} V, bandwidth {gain.bandwidth_hz() / 1e6:.2f} MHz, "
+          f"PFD reset pulse {pump.reset * 1e12:.1f} ps")
+    jitter_figures(runner, corner, gain, calibration.band, vtune, pump)
 

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 import time
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import noise
-from pumice.bench import REFERENCE_NODES, ctrim_code, deck, with_params
+from pumice.bench import REFERENCE_NODES, deck, with_params
 from pumice.mash import mash111
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError
@@ -32,9 +33,8 @@ ISF_STEP = "1.5p"
 BIAS_POINTS = 16
 RING_NODE = "ph0"
 RING_NODES = 8                    # four pseudo-differential stages
-PUMP_TRIM = 8
 PUMP_DRAINS = ("pup", "ndn", "tsum", "tb0", "tb1", "tb2", "tb3", "tb4")
-RESET_PULSE = 80e-12              # PFD reset pulse at ss, the top of its 60 to 80 ps range
+REFERENCE_LOOP_TRIM = 8           # the pump code nearest charge_pump_loop's 20 uA
 MASH_CYCLES = 1 << 14
 
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
@@ -276,6 +276,35 @@ def bias_points(data, columns, period, start, count=BIAS_POINTS):
 
 # MASH AND PUMP DUTY
 
+@dataclass
+class PumpSetting:
+    reset: float                  # PFD reset pulse in seconds, measured in the same run
+    trim: int
+    ctrim: int
+
+
+def pump_setting(blocks, calibration):
+    """The jitter channel's pump and filter codes from its calibration, and the PFD reset pulse that the
+    model's own block runs measured (blocks.switching.reset)."""
+    reset = blocks.switching.reset
+    if not math.isfinite(reset) or reset <= 0:
+        raise SimulationError(f"the PFD reset pulse reads {reset!r} s, so the pump's share has no on-time")
+    return PumpSetting(reset, calibration.trim, calibration.ctrim)
+
+
+def pump_duty(reset, mash_mean, f_channel, fref=FREF):
+    """Share of a reference cycle in which both pump sources conduct: the reset pulse, and one of them
+    through the MASH's mean phase error (mash_mean in ring periods)."""
+    if not math.isfinite(reset) or reset <= 0:
+        raise SimulationError(f"the PFD reset pulse reads {reset!r} s, so the pump's share has no on-time")
+    return reset * fref + 0.5 * mash_mean / f_channel * fref
+
+
+def pump_share(spectra, icp, ratio, duty):
+    """The pump's noise source: both sides' current noise through the on-time, referred by Icp at the trim code."""
+    return noise.pump_source(lambda f: sum(spectrum(f) for spectrum in spectra), icp, ratio, duty)
+
+
 def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
     """Mean |divider edge error| in ring periods, from the bit-exact modulator sequence."""
     words = np.array(mash111(frac, cycles), dtype=float)
@@ -285,10 +314,11 @@ def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
 
 # ENTRY POINT
 
-def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, verbose=True):
+def jitter_figures(runner, corner, open_loop, band, vtune, pump, settle=GAIN_SETTLE, verbose=True):
     """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
 
-    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel. settle
+    open_loop(f) is the loop's complex open-loop gain; band and vtune put the ring on the channel, and pump
+    (PumpSetting) gives the pump's trim code, the filter's ctrim and the measured PFD reset pulse. settle
     is the time the oscillator bench waits before its first window, and the bench fails when the
     reference has not settled by then.
     Returns the figures as a dict; every figure is a model estimate from simulated sensitivities and
@@ -302,15 +332,14 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     netlist = runner.inputs["cells.spice"]
     vco_body = subcircuit_body(netlist, "vco")
     cp_body = subcircuit_body(netlist, "cp")
-    ctrim = ctrim_code(corner)
     cpu = {}
 
     # SENSITIVITIES AND SMALL-SIGNAL NOISE
     first = runner.run_many([
         ("noise_gain", with_params(deck("noise_gain.sp"), band=band, vtune=f"{vtune:.4f}", tstep=GAIN_STEP,
                                   settle=f"{settle * 1e9:.1f}n")),
-        ("noise_cp", with_params(deck("noise_cp.sp"), trim=PUMP_TRIM, vctrl=f"{vtune:.4f}")),
-        ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=ctrim, vctrl=f"{vtune:.4f}")),
+        ("noise_cp", with_params(deck("noise_cp.sp"), trim=pump.trim, vctrl=f"{vtune:.4f}")),
+        ("noise_filter", with_params(deck("noise_filter.sp"), ctrim=pump.ctrim, vctrl=f"{vtune:.4f}")),
     ])
     gain, pump_op, filter_run = first
     for result in first:
@@ -417,17 +446,15 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     if abs(tail_run.value("v_dn") - mean_bias["dn"]) > TAIL_DN_V:
         raise SimulationError(f"noise_tail: the mirror gate sits at {tail_run.value('v_dn'):.4f} V against "
                               f"{mean_bias['dn']:.4f} V in the running ring, so its bias is not the ring's")
-    pump = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
+    pump_spectra = [noise_density(result, "frozen_noise.txt") for result in pump_runs]
     icp = 0.5 * (abs(pump_runs[0].value("i_sense")) + abs(pump_runs[1].value("i_sense")))
-    # Both sources conduct through the reset pulse, and one of them through the MASH's phase error
-    mash_mean = mash_error_mean(n_int, frac)
-    duty = RESET_PULSE * FREF + 0.5 * mash_mean / f_channel * FREF
+    duty = pump_duty(pump.reset, mash_error_mean(n_int, frac), f_channel)
     filter_noise = noise_density(filter_run, "filter_noise.txt")
     ldo_noise = noise_density(ldo_run, "ldo_noise.txt")
     sources = [
         noise.phase_source(ring.phase, "ring"),
         noise.frequency_source(lambda f: tail(f) * ktail ** 2, "tail"),
-        noise.pump_source(lambda f: pump[0](f) + pump[1](f), icp, ratio, duty),
+        pump_share(pump_spectra, icp, ratio, duty),
         noise.voltage_source(filter_noise, kvco, "filter"),
         noise.mash_source(FREF),
         noise.voltage_source(ldo_noise, kvreg, "regulator"),
@@ -441,7 +468,8 @@ def jitter_figures(runner, corner, open_loop, band, vtune, settle=GAIN_SETTLE, v
     figures.update({"ring_l_1mhz_dbc": ring_1mhz, "gamma_rms": gamma_rms, "gamma_dc": gamma_dc,
                     "ring_ghz": f_base / 1e9, "kvco_ghz_per_v": kvco / 1e9, "kvreg_ghz_per_v": kvreg / 1e9,
                     "ktail_ghz_per_ma": ktail / 1e9 * 1e-3, "tail_ma": tail_current * 1e3,
-                    "icp_ua": icp * 1e6, "pump_duty": duty, "node_ff": kicks.capacitance * 1e15,
+                    "icp_ua": icp * 1e6, "pump_trim": pump.trim, "pump_reset_ps": pump.reset * 1e12,
+                    "pump_duty": duty, "filter_ctrim": pump.ctrim, "node_ff": kicks.capacitance * 1e15,
                     "noise_cpu_s": runner.cpu_s - cpu_before, "noise_wall_s": time.time() - started})
     figures.update({f"{name}_cpu_s": value for name, value in cpu.items()})
     if verbose:
@@ -499,10 +527,25 @@ def model_loop(runner, corner, ratio):
     calibration = model_figures.channel(blocks, ratio)
     block_benches.measure_pumps(runner, blocks, [calibration.trim])
     gain, vtune = model_figures.loop_gain(blocks, ratio, calibration)
+    pump = pump_setting(blocks, calibration)
     print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, ctrim {calibration.ctrim}, "
           f"vtune {vtune:.4f} V, bandwidth {gain.bandwidth_hz() / 1e6:.3f} MHz, "
-          f"phase margin {gain.phase_margin_deg():.1f} deg")
-    return gain, calibration.band, vtune
+          f"phase margin {gain.phase_margin_deg():.1f} deg, PFD reset pulse {pump.reset * 1e12:.1f} ps")
+    return gain, calibration.band, vtune, pump
+
+
+def reference_loop_pump(runner):
+    """charge_pump_loop's pump code, with this corner's PFD reset pulse and the filter code from its RC timer."""
+    from pumice import bench
+
+    runs, failures = bench.run_side_by_side({"pfd": lambda: runner.run("pfd", deck("pfd_delay.sp")),
+                                             "rc timer": lambda: bench.rc_timer(runner)}, workers=2)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    bench.report_filter_code(runs["rc timer"])
+    reset = runs["pfd"].value("reset_ps") * 1e-12
+    print(f"reference loop: pump trim {REFERENCE_LOOP_TRIM}, PFD reset pulse {reset * 1e12:.1f} ps")
+    return PumpSetting(reset, REFERENCE_LOOP_TRIM, runs["rc timer"].code)
 
 
 def main(argv):
@@ -534,10 +577,11 @@ def main(argv):
     figures = {}
     try:
         if use_model:
-            open_loop, band, vtune = model_loop(runner, corner, CHANNEL[0] + CHANNEL[1] / 65536)
+            open_loop, band, vtune, pump = model_loop(runner, corner, CHANNEL[0] + CHANNEL[1] / 65536)
         else:
             open_loop = noise.charge_pump_loop()
-        figures = jitter_figures(runner, corner, open_loop, band, vtune)
+            pump = reference_loop_pump(runner)
+        figures = jitter_figures(runner, corner, open_loop, band, vtune, pump)
     finally:
         print(f"noise bench CPU {runner.cpu_s + time.process_time() - started:.1f} s, "
               f"wall {time.time() - wall:.1f} s")
