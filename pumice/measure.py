@@ -331,6 +331,25 @@ def ripple_tone(t, v, f_ripple, start, periods=4, harmonics=3, points_per_period
     return Tone(_periodic_peak(tones), complex(tones[0]), float(offset))
 
 
+def _period_record(crossings, start, stop):
+    """Midpoint and frequency of every period between successive crossings, which must cover start to stop."""
+    durations = np.diff(crossings)
+
+    # A lost or extra edge gives a period far from its neighbours, and would be fitted as a tone
+    median = np.median(durations)
+    odd = np.flatnonzero(np.abs(durations / median - 1) > 0.25)
+    if len(odd):
+        bad = int(odd[0])
+        raise ValueError(f"clock period {bad} ({durations[bad]:.4g} s) is more than 25% from the median "
+                         f"{median:.4g} s: a missing or extra edge")
+
+    # Edges must reach both ends of the window, or a gap at either end goes unfitted
+    if crossings[0] - start > 2 * median or stop - crossings[-1] > 2 * median:
+        raise ValueError("the clock's edges do not cover the ripple window")
+
+    return 0.5 * (crossings[1:] + crossings[:-1]), 1 / durations
+
+
 def fm_deviation(t, v, threshold, f_ripple, start, periods=4, harmonics=3, rising=True):
     """Peak periodic frequency deviation of a clock at f_ripple and its harmonics, as a fraction.
 
@@ -349,25 +368,98 @@ def fm_deviation(t, v, threshold, f_ripple, start, periods=4, harmonics=3, risin
     if per_ripple < 4 * harmonics:
         raise ValueError(f"{len(crossings)} clock edges in {periods} ripple periods are too few to fit "
                          f"{harmonics} harmonics")
-    durations = np.diff(crossings)
-
-    # A lost or extra edge gives a period far from its neighbours, and would be fitted as a tone
-    median = np.median(durations)
-    odd = np.flatnonzero(np.abs(durations / median - 1) > 0.25)
-    if len(odd):
-        bad = int(odd[0])
-        raise ValueError(f"clock period {bad} ({durations[bad]:.4g} s) is more than 25% from the median "
-                         f"{median:.4g} s: a missing or extra edge")
-
-    # Edges must reach both ends of the window, or a gap at either end goes unfitted
-    if crossings[0] - start > 2 * median or stop - crossings[-1] > 2 * median:
-        raise ValueError("the clock's edges do not cover the ripple window")
-
-    midpoints = 0.5 * (crossings[1:] + crossings[:-1])
-    offset, _, tones = _periodic_fit(midpoints, 1 / durations, f_ripple, harmonics, start)
+    midpoints, frequencies = _period_record(crossings, start, stop)
+    offset, _, tones = _periodic_fit(midpoints, frequencies, f_ripple, harmonics, start)
     if offset <= 0:
         raise ValueError("fitted mean frequency is not positive")
     return Tone(_periodic_peak(tones) / offset, complex(tones[0]) / offset, float(offset))
+
+
+class Sidebands(NamedTuple):
+    index: tuple          # FM modulation index at each harmonic of the modulating frequency, from the first
+    mean: float           # Hz
+
+    def level_dbc(self, harmonic):
+        """Narrow-band FM sideband 20 log10(beta / 2) at this harmonic, in dBc."""
+        if not 1 <= harmonic <= len(self.index):
+            raise ValueError(f"no harmonic {harmonic} in a fit of {len(self.index)}")
+        beta = self.index[harmonic - 1]
+        return 20 * math.log10(beta / 2) if beta > 0 else -math.inf
+
+    def worst(self):
+        """Harmonic with the highest sideband, and its level in dBc."""
+        levels = {harmonic: self.level_dbc(harmonic) for harmonic in range(1, len(self.index) + 1)}
+        harmonic = max(levels, key=lambda h: (levels[h], -h))
+        return harmonic, levels[harmonic]
+
+
+def sideband_fit(midpoints, frequencies, f_mod, start, periods, harmonics=2):
+    """Modulation index at f_mod and its harmonics from a per-period frequency record.
+
+    Each sample is one clock period's mean frequency at the period's midpoint. Offset, slope and the
+    harmonics are fitted by least squares over `periods` whole periods of f_mod from `start`.
+    """
+    midpoints = _vector("midpoints", midpoints, minimum=2)
+    frequencies = _vector("frequencies", frequencies, minimum=2)
+    if len(midpoints) != len(frequencies):
+        raise ValueError(f"midpoints and frequencies differ in length ({len(midpoints)} and {len(frequencies)})")
+    _increasing("midpoints", midpoints)
+    harmonics = _harmonics(harmonics)
+    f_mod = _positive("f_mod", f_mod)
+    if not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"periods must be a positive integer, got {periods!r}")
+    start = float(start)
+    stop = start + periods / f_mod
+    if np.any(frequencies <= 0):
+        raise ValueError("a period's frequency is not positive")
+
+    inside = (midpoints >= start) & (midpoints <= stop)
+    times, values = midpoints[inside], frequencies[inside]
+    if len(times) < 2:
+        raise ValueError(f"{len(times)} periods in the fit window")
+
+    # A lost or extra edge shows as one period far from the rest
+    median = np.median(values)
+    odd = np.flatnonzero(np.abs(values / median - 1) > 0.25)
+    if len(odd):
+        bad = int(odd[0])
+        raise ValueError(f"period at {times[bad]:.4g} s reads {values[bad]:.4g} Hz, more than 25% from the "
+                         f"median {median:.4g} Hz: a missing or extra edge")
+
+    # The record must reach both ends of the window and hold no gap, or part of it goes unfitted
+    if times[0] - start > 2 / median or stop - times[-1] > 2 / median:
+        raise ValueError(f"the record ({midpoints[0]:.4g} to {midpoints[-1]:.4g} s) does not cover {periods} "
+                         f"whole modulation periods from {start:.4g} s")
+    gaps = np.diff(times)
+    if np.max(gaps) > 3 / median:
+        raise ValueError(f"the record has a gap of {np.max(gaps):.4g} s in the fit window")
+    if len(times) < (2 * harmonics + 1) * periods:
+        raise ValueError(f"{len(times)} periods in {periods} modulation periods are too few to fit "
+                         f"{harmonics} harmonics")
+
+    offset, _, tones = _periodic_fit(times, values, f_mod, harmonics, start)
+    if offset <= 0:
+        raise ValueError("fitted mean frequency is not positive")
+
+    # A period's frequency is the tone averaged over that period, which scales the tone by
+    # sinc(h f_mod / f), so the fitted amplitude is divided by it (-1.4 dB at 500 MHz on 1.6 GHz).
+    index = []
+    for h, tone in enumerate(tones, start=1):
+        deviation = abs(tone) / np.sinc(h * f_mod / offset)
+        index.append(float(deviation / (h * f_mod)))
+    return Sidebands(tuple(index), float(offset))
+
+
+def fm_sidebands(t, v, threshold, f_mod, start, periods, harmonics=2, rising=True):
+    """Modulation index of a clock at f_mod and its harmonics, fitted on its per-period frequency."""
+    t, v = _waveform(t, v)
+    f_mod, start, stop = _ripple_window(t, f_mod, start, periods)
+    crossings = edges(t, v, threshold, rising=rising)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) < 2:
+        raise ValueError(f"{len(crossings)} clock edges in the fit window")
+    midpoints, frequencies = _period_record(crossings, start, stop)
+    return sideband_fit(midpoints, frequencies, f_mod, start, periods, harmonics)
 
 
 def settled(t, v, end, window=10e-9, limit=1e-3):
