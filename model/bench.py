@@ -5,6 +5,7 @@ from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
+from pumice import oscillator
 from pumice.bench import figure
 from pumice.mash import frac_code
 from pumice.spice import SimulationError
@@ -159,19 +160,36 @@ def settling(blocks, corner):
 def spur(runner, blocks):
     ratio, levels = figures.worst_spur_ratio(blocks)
     for n, level in levels.items():
-        print(f"spur, nominal pump, N = {n}: {level:.1f} dBc")
-    code = figures.channel(blocks, float(ratio)).trim
+        print(f"vtune sideband, nominal pump, N = {n}: {level:.1f} dBc")
+    calibration, vtune = figures.spur_channel(blocks, float(ratio))
+    code = calibration.trim
+
+    # RING'S OWN SIDEBANDS AT THE SPUR CHANNEL
+    # The reference's duty is not held to 50%, so the ring's part is the worse of the two duties.
+    try:
+        found = oscillator.sideband_runs(runner, calibration.band, vtune)
+    except SimulationError as error:
+        raise ValueError(f"sideband runs: {error}") from None
+    blocks.ring_fm = oscillator.worse_duty(found)
+
+    # PUMP MISMATCH SEEDS
     print(f"mismatch seeds at N = {ratio}, trim code {code}")
     seeded = block_benches.measure_seeds(runner, blocks, code, MISMATCH_SEEDS)
     from pumice.bench import mismatch_figures
     figure("cp_mismatch_worst_pct", mismatch_figures(seeded))
-    spurs = {seed: figures.spur(blocks, float(ratio), seed)[0] for seed in MISMATCH_SEEDS}
-    for seed, level in spurs.items():
-        print(f"spur, mismatch seed {seed}: {level:.1f} dBc")
-    seed = worst(spurs)
+    spurs = {seed: figures.spur(blocks, float(ratio), seed) for seed in MISMATCH_SEEDS}
+    for seed, sideband in spurs.items():
+        print(f"spur, mismatch seed {seed}: {sideband.dbc:.1f} dBc at {sideband.harmonic} fref "
+              f"(vtune {sideband.vtune_dbc:.1f}, ring {sideband.ring_dbc:.1f} dBc)")
+    seed = worst({seed: sideband.dbc for seed, sideband in spurs.items()})
     print(f"worst spur from mismatch seed {seed}")
-    figure("spur_dbc", spurs[seed])
+    figure("spur_dbc", spurs[seed].dbc)
+    figure("spur_vtune_dbc", spurs[seed].vtune_dbc)
+    figure("spur_ring_dbc", spurs[seed].ring_dbc)
+    figure("spur_harmonic", spurs[seed].harmonic)
     figure("spur_ratio", ratio)
+    figure("spur_band", calibration.band)
+    figure("spur_vtune_v", vtune)
 
 
 def jitter(runner, corner, blocks):

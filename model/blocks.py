@@ -24,6 +24,7 @@ class Blocks:
     seeded: dict = field(default_factory=dict)      # mismatch seed to PumpCurves at seed_trim
     seed_trim: int = None
     values: dict = field(default_factory=dict)      # raw bench values by bench name
+    ring_fm: dict = field(default_factory=dict)     # reference harmonic to the ring's own FM index
 
     def pump(self, trim, seed=None):
         if seed is None:

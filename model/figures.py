@@ -5,7 +5,8 @@ import numpy as np
 from model import calibration as cal
 from model.linear import LoopGain
 from model.loop import FREF, TREF, ExactDivider, Loop, MashDivider
-from model.measure import first_within, ripple_fundamental, settling_time, spur_dbc, wander_ppm, worst
+from model.measure import (first_within, fm_index, level_dbc, ripple_harmonic, settling_time, sideband_sum,
+                           wander_ppm, worst)
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice.mash import frac_code
 
@@ -16,6 +17,7 @@ PRE_STEP_CYCLES = 100
 SETTLE_CYCLES = 600               # 2.4 us after the step
 SPUR_RATIOS = range(8, 17)
 SPUR_CYCLES = 500
+SPUR_HARMONICS = (1, 2)          # of the reference
 RIPPLE_CYCLES = 64
 WANDER_CHANNEL = 13.2
 WANDER_CYCLES = 1500
@@ -157,20 +159,38 @@ def settling(blocks, with_mash=False):
     return results
 
 
-def spur(blocks, ratio, seed=None):
-    """Reference spur in integer mode from the locked loop's vtune ripple."""
+def spur_channel(blocks, ratio):
+    """Calibration, band and locked vtune of an integer channel."""
+    calibration = channel(blocks, ratio)
+    band = blocks.oscillator.band(calibration.band)
+    return calibration, band.vtune_for(exact_ratio(ratio) * FREF)
+
+
+def vtune_sidebands(blocks, ratio, seed=None):
+    """Modulation index of vtune's tone at each of SPUR_HARMONICS in integer mode, from the locked loop.
+
+    The loop records vtune SUBSTEPS times a reference cycle, so the harmonics are taken from those samples.
+    """
     calibration = channel(blocks, ratio)
     loop = locked_loop(blocks, ratio, calibration, ExactDivider(ratio), seed)
     loop.run(SPUR_CYCLES)
-    ripple = ripple_fundamental(np.array(loop.record.vtune[-RIPPLE_CYCLES:]))
+    samples = np.array(loop.record.vtune[-RIPPLE_CYCLES:])
     band = blocks.oscillator.band(calibration.band)
-    vtune = float(np.mean(loop.record.vtune[-RIPPLE_CYCLES:]))
-    return spur_dbc(band.gain(vtune), ripple, FREF), calibration
+    kvco = band.gain(float(np.mean(samples)))
+    return {h: fm_index(kvco, ripple_harmonic(samples, h), h * FREF) for h in SPUR_HARMONICS}
+
+
+def spur(blocks, ratio, seed=None):
+    """Worst reference sideband of vtune's tone and the ring's own FM (blocks.ring_fm) together."""
+    if not blocks.ring_fm:
+        raise ValueError("the ring's own sidebands have not been measured")
+    return sideband_sum(vtune_sidebands(blocks, ratio, seed), blocks.ring_fm)
 
 
 def worst_spur_ratio(blocks):
-    """The integer ratio whose nominal spur is highest."""
-    levels = {ratio: spur(blocks, float(ratio))[0] for ratio in SPUR_RATIOS}
+    """The integer ratio whose nominal vtune sideband is highest, with each ratio's level in dBc."""
+    levels = {ratio: max(level_dbc(index) for index in vtune_sidebands(blocks, float(ratio)).values())
+              for ratio in SPUR_RATIOS}
     return worst(levels), levels
 
 

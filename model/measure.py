@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -67,8 +68,9 @@ def wander_ppm(times, ring_phase, target_hz, window=WINDOW):
     return float(np.max(np.abs(error))), float(np.sqrt(np.mean(error ** 2)))
 
 
-def ripple_fundamental(samples):
-    """Peak amplitude of the reference-frequency tone in vtune, from equally spaced samples of whole cycles.
+def ripple_harmonic(samples, harmonic=1):
+    """Peak amplitude of vtune's tone at this harmonic of the reference, from equally spaced samples of whole
+    cycles.
 
     samples has one row a reference cycle. A straight line through the record is removed first, so a
     residual drift of the locked loop does not leak into the tone.
@@ -79,11 +81,18 @@ def ripple_fundamental(samples):
     if not np.all(np.isfinite(samples)):
         raise ValueError("ripple samples hold a value that is not a number")
     per_cycle = samples.shape[1]
+    if not isinstance(harmonic, (int, np.integer)) or not 1 <= harmonic < per_cycle / 2:
+        raise ValueError(f"harmonic {harmonic!r} is not resolved by {per_cycle} samples a cycle")
     flat = samples.reshape(-1)
     index = np.arange(len(flat))
     flat = flat - np.polyval(np.polyfit(index, flat, 1), index)
-    phase = np.exp(-2j * np.pi * np.arange(len(flat)) / per_cycle)
+    phase = np.exp(-2j * np.pi * harmonic * np.arange(len(flat)) / per_cycle)
     return float(2 * abs(np.sum(flat * phase)) / len(flat))
+
+
+def ripple_fundamental(samples):
+    """Peak amplitude of the reference-frequency tone in vtune."""
+    return ripple_harmonic(samples, 1)
 
 
 def spur_dbc(kvco_hz_per_v, ripple_v, fref):
@@ -93,6 +102,46 @@ def spur_dbc(kvco_hz_per_v, ripple_v, fref):
     if ripple_v == 0:
         return -math.inf
     return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * fref))
+
+
+def fm_index(kvco_hz_per_v, ripple_v, f_mod):
+    """Modulation index of the ring under a vtune tone of peak ripple_v at f_mod."""
+    if not kvco_hz_per_v > 0 or not f_mod > 0 or not ripple_v >= 0:
+        raise ValueError("an FM index needs a positive gain and frequency and a non-negative ripple")
+    return kvco_hz_per_v * ripple_v / f_mod
+
+
+def level_dbc(index):
+    return 20 * math.log10(index / 2) if index > 0 else -math.inf
+
+
+class Sideband(NamedTuple):
+    harmonic: int         # of the reference
+    dbc: float
+    vtune_dbc: float      # vtune's tone alone
+    ring_dbc: float       # the ring's own FM alone
+
+
+def sideband_sum(vtune_index, ring_index):
+    """Worst reference sideband when vtune's FM and the ring's own FM add in magnitude at each harmonic.
+
+    Both arguments map a harmonic of the reference to a modulation index, and must name the same harmonics.
+    """
+    if not vtune_index or not ring_index:
+        raise ValueError("a sideband sum needs both parts")
+    if set(vtune_index) != set(ring_index):
+        raise ValueError(f"vtune's harmonics {sorted(vtune_index)} and the ring's {sorted(ring_index)} differ")
+    sidebands = []
+    for harmonic in sorted(vtune_index):
+        parts = (vtune_index[harmonic], ring_index[harmonic])
+        for part in parts:
+            if part is None or not isinstance(part, (int, float, np.floating)) or not math.isfinite(part) \
+                    or part < 0:
+                raise ValueError(f"modulation index {part!r} at harmonic {harmonic} is not a finite "
+                                 "non-negative number")
+        # The phases of the two parts are not known, so their magnitudes are added
+        sidebands.append(Sideband(harmonic, level_dbc(sum(parts)), level_dbc(parts[0]), level_dbc(parts[1])))
+    return max(sidebands, key=lambda sideband: (sideband.dbc, -sideband.harmonic))
 
 
 def worst(results, lowest=False):

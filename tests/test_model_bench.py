@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import bench as model_bench  # noqa: E402
 from model import blocks as block_benches  # noqa: E402
 from model.pump import PumpCurves  # noqa: E402
+from pumice import oscillator  # noqa: E402
+from pumice.measure import Sidebands  # noqa: E402
 from tests.model_cases import blocks  # noqa: E402
 
 
@@ -38,6 +40,13 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
         found.seed_trim = trim
         return [PumpRun(curves) for curves in found.seeded.values()]
 
+    ring_runs = []
+
+    def sideband_runs(runner, band, vtune):
+        ring_runs.append((band, vtune))
+        return {0.50: Sidebands((0.002, 0.0326), 3.3e9), 0.45: Sidebands((0.11, 0.030), 3.3e9)}
+
+    monkeypatch.setattr(oscillator, "sideband_runs", sideband_runs)
     monkeypatch.setattr(block_benches, "measure", measure)
     monkeypatch.setattr(block_benches, "measure_pumps", measure_pumps)
     monkeypatch.setattr(block_benches, "measure_seeds", measure_seeds)
@@ -51,6 +60,12 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
         assert name in printed, name
     assert 3.5 < float(printed["bw_min_mhz"]) < float(printed["bw_max_mhz"]) < 6.5
     assert float(printed["settle_us"]) == pytest.approx(0.98, abs=0.05)
+    # the ring's part is the 45% duty's fref tone, 20 log10(0.11 / 2)
+    assert float(printed["spur_ring_dbc"]) == pytest.approx(-25.19, abs=0.01)
+    assert float(printed["spur_harmonic"]) == 1
+    assert float(printed["spur_dbc"]) >= float(printed["spur_ring_dbc"])
+    assert float(printed["spur_vtune_dbc"]) < -60
+    assert len(ring_runs) == 1 and 0.15 <= ring_runs[0][1] <= 0.45
     # seed 8 has the most mismatch of the eight
     assert "worst spur from mismatch seed 8" in output
     assert (tmp_path / "model_settling.csv").read_text().startswith("# model settling run")
