@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from model import noise
-from pumice.bench import REFERENCE_NODES, deck, with_params
+from pumice.decks import deck, with_params
+from pumice.oscillator import REFERENCE_NODES, vco_table
 from pumice.mash import mash111
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError
@@ -520,9 +521,8 @@ def model_loop(runner, corner, ratio):
     from this corner's oscillator table, timing benches and the pump table at the trim code it picks."""
     from model import blocks as block_benches
     from model import figures as model_figures
-    from pumice import bench
 
-    vtunes, table = bench.vco_table(runner)
+    vtunes, table = vco_table(runner)
     blocks = block_benches.measure(runner, corner, vtunes, table)
     calibration = model_figures.channel(blocks, ratio)
     block_benches.measure_pumps(runner, blocks, [calibration.trim])

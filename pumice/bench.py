@@ -11,24 +11,17 @@ import numpy as np
 from model.blocks import with_finish
 from model.calibration import rc_trim
 from model.startup import timer_count
-from pumice import mismatch
+from pumice import mismatch, oscillator
+from pumice.decks import FREF, TREF, deck, figure, with_params, with_tran
 from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
+from pumice.oscillator import CONTROL_RANGE, REFERENCE_NODES, VTUNE_STEPS, vco_table
 from pumice.measure import edges, fm_deviation, response_difference_pct, ripple_tone, settled
-from pumice.spice import ROOT, Corner, Runner, SimulationError, read_first_point, set_param
+from pumice.spice import ROOT, Corner, Runner, SimulationError, read_first_point
 
-FREF = 250e6
-# The oscillator's switched-capacitor reference node and its RC filter, preset from the corner's oscillator
-# run. The amplifier's output g between them is left to the operating point: forcing both the input and
-# the output of a high-gain loop over-constrains it, and the operating point then failed to converge.
-REFERENCE_NODES = ["xs", "f1", "f2", "f3"]
 BAND0_GHZ = 1.7                   # band plan: centre of band 0 and ratio between band centres
 BAND_STEP = 1.13
-TREF = 1 / FREF
-VTUNE_STEPS = [round(0.10 + 0.05 * k, 2) for k in range(9)]
 VCTRL_STEPS = [round(0.05 * k, 2) for k in range(15)]
-CONTROL_RANGE = (0.15, 0.45)
-BANDS = range(8)
 TRIMS = range(16)
 MISMATCH_SEEDS = range(1, 9)
 LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
@@ -36,207 +29,6 @@ LOOP_RUN_NS = 304
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
 INTEGER_RUN_NS = 300
-
-
-def deck(name):
-    return (ROOT / "benches" / name).read_text()
-
-
-def with_params(text, **params):
-    for key, value in params.items():
-        text = set_param(text, key, value)
-    return text
-
-
-def with_tran(text, step, stop):
-    pattern = re.compile(r"^tran\s+\S+\s+\S+.*$", re.MULTILINE)
-    if len(pattern.findall(text)) != 1:
-        raise SimulationError("deck needs exactly one tran line")
-    return pattern.sub(f"tran {step} {stop}", text)
-
-
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}")
-
-
-# OSCILLATOR TABLE
-
-TABLE_CHECK_S = 45e-9             # end of the second reference window, then one vtune level every 10 ns
-TABLE_LEVEL_S = 10e-9
-TABLE_CYCLES = 8
-REFERENCE_LIMIT_MV = 1.0
-START_SWING_V = 0.3
-START_RUNS = [(0, 0.10, "ramp"), (7, 0.10, "ramp"), (0, 0.10, "common"), (7, 0.10, "common")]
-# The common-mode state the ring latched in at ss before it had a start-up hold
-COMMON_MODE_IC = {"0": 0.464, "1": 0.201, "2": 0.464, "3": 0.201}
-OSC_JOBS = 3
-
-
-def reference_move_mv(values):
-    """Largest move of a reference node between the deck's two 10 ns windows, in mV."""
-    moves = []
-    for node in REFERENCE_NODES:
-        first, second = values.get(f"ref_{node}_a"), values.get(f"ref_{node}_b")
-        if first is None or second is None:
-            raise SimulationError(f"no reference window measure for {node}")
-        moves.append(abs(second - first))
-    return 1e3 * max(moves)
-
-
-def settle_time(t, columns, window=10e-9, tolerance=1e-3, step=0.5e-9):
-    """Earliest end time from which every column's mean over the last window stays within tolerance of
-    its mean over the window before, to the end of the record; None if the record never settles."""
-    t = np.asarray(t, dtype=float)
-    columns = np.atleast_2d(np.asarray(columns, dtype=float))
-    if t.ndim != 1 or columns.shape[1] != t.size:
-        raise ValueError("settle_time needs one column of samples for each time point")
-    if t.size < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(columns)):
-        raise ValueError("settle_time needs an increasing time axis and finite samples")
-    if t[-1] - t[0] < 2 * window:
-        raise ValueError("record shorter than two windows")
-    settled = None
-    for end in np.arange(t[0] + 2 * window, t[-1] + step / 2, step):
-        means = []
-        for low, high in ((end - 2 * window, end - window), (end - window, end)):
-            grid = np.linspace(low, high, 401)
-            means.append([np.mean(np.interp(grid, t, column)) for column in columns])
-        quiet = np.max(np.abs(np.subtract(*means))) < tolerance
-        if quiet and settled is None:
-            settled = end
-        elif not quiet:
-            settled = None
-    return settled
-
-
-def gain_spread_pct(vtunes, row, span=CONTROL_RANGE):
-    """Largest departure of a local slope (between grid points inside span) from the band's average slope
-    over span, in percent."""
-    vtunes = np.asarray(vtunes, dtype=float)
-    row = np.asarray(row, dtype=float)
-    if vtunes.shape != row.shape:
-        raise ValueError("gain spread needs one value for each vtune")
-    inside = (vtunes >= span[0] - 1e-9) & (vtunes <= span[1] + 1e-9)
-    v, y = vtunes[inside], row[inside]
-    if v.size < 3 or not np.all(np.isfinite(y)):
-        raise ValueError("gain spread needs at least three finite points in the control range")
-    average = (y[-1] - y[0]) / (v[-1] - v[0])
-    if average == 0:
-        raise ValueError("gain spread of a flat band")
-    local = np.diff(y) / np.diff(v)
-    return float(100 * np.max(np.abs(local / average - 1)))
-
-
-def band_row(name, values):
-    """Frequencies (GHz) and tail currents (A) of one table run, after its checks."""
-    move = reference_move_mv(values)
-    print(f"{name}: reference moved {move:.3f} mV between 25-35 ns and 35-45 ns")
-    if move >= REFERENCE_LIMIT_MV:
-        raise SimulationError(f"{name}: reference not settled before the first level ({move:.3f} mV)")
-    swing = values.get("swing_max", 0.0) - values.get("swing_min", 0.0)
-    if swing < START_SWING_V:
-        print(f"{name}: latched, ph0 - phb0 {1e3 * swing:.0f} mV peak to peak")
-        raise SimulationError(f"{name}: the ring is latched")
-    frequencies, currents = [], []
-    for k in range(len(VTUNE_STEPS)):
-        if any(key not in values for key in (f"ta{k}", f"tb{k}", f"i_ring_{k}")):
-            raise SimulationError(f"{name}: level {k} has no measure")
-        first, last = values[f"ta{k}"], values[f"tb{k}"]
-        if not first < last <= TABLE_CHECK_S + k * TABLE_LEVEL_S:
-            raise SimulationError(f"{name}: level {k} has fewer than {TABLE_CYCLES} cycles in its window")
-        frequencies.append(TABLE_CYCLES / (last - first) / 1e9)
-        currents.append(abs(values[f"i_ring_{k}"]))
-    return np.array(frequencies), np.array(currents)
-
-
-def vco_table(runner, bands=BANDS, settled=None, details=None):
-    """Ring frequency against vtune (VTUNE_STEPS) in each band, one staircase run a band.
-
-    settled, a dict, receives the oscillator reference's settled node voltages of the last band run.
-    details, a dict, receives the tail currents, the tail drain at 0.45 V and the reference settle times.
-    """
-    template = deck("vco_table.sp")
-    results = runner.run_many([(f"vco_band{band}", with_params(template, band=band)) for band in bands])
-    rows, currents = zip(*(band_row(result.name, result.values) for result in results))
-    table = np.array(rows)
-    # A ring that does not oscillate cleanly gives crossings of noise, so every band must rise step by step
-    for band, row in zip(bands, table):
-        if not np.all(np.diff(row) > 0):
-            listed = " ".join(f"{f:.3f}" for f in row)
-            raise SimulationError(f"band {band} does not rise with vtune ({listed} GHz): the ring is not "
-                                  "oscillating cleanly, so no table is taken")
-    if settled is not None:
-        settled.update({node: results[-1].value(f"preset_{node}") for node in REFERENCE_NODES})
-    if details is not None:
-        details["currents"] = np.array(currents)
-        details["tail_drain_v"] = np.array([result.value("vrs_top") for result in results])
-        details["settle_s"] = [settle_time(*reference_record(result)) for result in results]
-        details["cpu_s"] = [result.cpu_s for result in results]
-    return np.array(VTUNE_STEPS), table
-
-
-def reference_record(result):
-    data = result.table("reference.txt")
-    if data.shape[1] != 2 * len(REFERENCE_NODES):
-        raise SimulationError(f"{result.name}: reference.txt has {data.shape[1]} columns")
-    return data[:, 0], data[:, 1::2].T
-
-
-def common_mode_start(text):
-    """The start-up deck with the ring forced into its common-mode state and the bias already up."""
-    ramp = "Iib vdd ibias pwl(0 {0.1u/rspread} 0.2n {0.1u/rspread} 2.2n {10u/rspread})"
-    if ramp not in text or "\n.control\n" not in text:
-        raise SimulationError("start-up deck has no bias ramp or control block to edit")
-    ic = " ".join(f"v({side}{stage})={value}" for stage, value in COMMON_MODE_IC.items()
-                  for side in ("ph", "phb"))
-    text = text.replace(ramp, "Iib vdd ibias {10u/rspread}")
-    return text.replace("\n.control\n", f"\n.ic {ic}\n\n.control\n", 1)
-
-
-def vco_start(runner):
-    """Start-up runs from a ramped bias and from the forced common-mode state; worst swing by 20 ns."""
-    template = deck("vco_start.sp")
-    jobs = []
-    for band, vtune, mode in START_RUNS:
-        text = with_params(template, band=band, vtune=vtune)
-        jobs.append((f"vco_start_{mode}_b{band}", common_mode_start(text) if mode == "common" else text))
-    worst, latched = None, []
-    for result in runner.run_many(jobs):
-        values = result.values
-        start = values.get("start_max", 0.0) - values.get("start_min", 0.0)
-        late = values.get("swing_max", 0.0) - values.get("swing_min", 0.0)
-        release = values.get("t_release")
-        move = reference_move_mv(values)
-        settle = settle_time(*reference_record(result))
-        state = "oscillating" if min(start, late) >= START_SWING_V and release is not None else "latched"
-        print(f"{result.name}: {state}, ph0 - phb0 {1e3 * start:.0f} mV peak to peak at 16-20 ns and "
-              f"{1e3 * late:.0f} mV at 56-60 ns, hold released at "
-              + ("none" if release is None else f"{1e9 * release:.2f} ns")
-              + f", reference moved {move:.3f} mV by 60 ns, settled "
-              + ("never" if settle is None else f"at {1e9 * settle:.1f} ns")
-              + f", CPU {result.cpu_s:.0f} s")
-        if state == "latched":
-            latched.append(result.name)
-        if move >= REFERENCE_LIMIT_MV:
-            raise SimulationError(f"{result.name}: reference not settled by 60 ns ({move:.3f} mV)")
-        worst = start if worst is None else min(worst, start)
-    if latched:
-        raise SimulationError("latched: " + ", ".join(latched))
-    return worst
-
-
-def range_figures(vtunes, table):
-    low = np.array([np.interp(CONTROL_RANGE[0], vtunes, row) for row in table])
-    high = np.array([np.interp(CONTROL_RANGE[1], vtunes, row) for row in table])
-    if np.any(high <= low):
-        raise SimulationError("a band does not rise with vtune over the control range")
-    order = np.argsort(low)
-    overlaps = []
-    for a, b in zip(order[:-1], order[1:]):
-        shared = min(high[a], high[b]) - max(low[a], low[b])
-        narrower = min(high[a] - low[a], high[b] - low[b])
-        overlaps.append(100 * shared / narrower)
-    span = high / low
-    return low.min(), high.max(), min(overlaps), span.min(), span.max()
 
 
 # CHARGE PUMP TABLES
@@ -1062,32 +854,7 @@ def power_deck(text, run_ns, tref):
 
 def bench_model(corner):
     runner = Runner(corner, jobs=2)
-    oscillator = Runner(corner, jobs=OSC_JOBS)
-    try:
-        figure("osc_start_swing_mv", 1e3 * vco_start(oscillator))
-        details = {}
-        vtunes, table = vco_table(oscillator, details=details)
-    finally:
-        figure("osc_cpu_s", oscillator.cpu_s)
-    fmin, fmax, overlap, span_min, span_max = range_figures(vtunes, table)
-    np.savetxt(corner.folder / "vco_table.csv", np.column_stack([vtunes, table.T]), delimiter=",",
-               header="vtune_v," + ",".join(f"band{b}_ghz" for b in BANDS))
-    for band, row, current in zip(BANDS, table, details["currents"]):
-        print(f"band {band}: " + " ".join(f"{f:.3f}" for f in row) + " GHz, tail "
-              + " ".join(f"{1e6 * i:.0f}" for i in current) + " uA")
-    figure("osc_fmin_ghz", fmin)
-    figure("osc_fmax_ghz", fmax)
-    figure("osc_overlap_pct", overlap)
-    figure("osc_span_min", span_min)
-    figure("osc_span_max", span_max)
-    figure("osc_gain_spread_pct", max(gain_spread_pct(vtunes, row) for row in table))
-    figure("osc_current_gain_spread_pct", max(gain_spread_pct(vtunes, row) for row in details["currents"]))
-    figure("osc_tail_drain_min_v", min(details["tail_drain_v"]))
-    unsettled = [band for band, settle in zip(BANDS, details["settle_s"]) if settle is None]
-    if unsettled:
-        raise SimulationError(f"reference never settled in band runs {unsettled}")
-    figure("osc_ref_settle_ns", 1e9 * max(details["settle_s"]))
-    figure("osc_table_cpu_s", sum(details["cpu_s"]))
+    vtunes, table = oscillator.oscillator_figures(corner)
 
     # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES
     # Pump tables are run only at the trim codes the model's calibrations choose, and the mismatch seeds

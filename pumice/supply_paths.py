@@ -2,7 +2,8 @@ import argparse
 import sys
 import time
 
-from pumice.bench import CONTROL_LIMIT, SUPPLY_PINS, figure, supply_fit, supply_runs
+from pumice.bench import CONTROL_LIMIT, SUPPLY_PINS, supply_fit, supply_runs
+from pumice.decks import figure
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS, "control": ()}

@@ -6,6 +6,7 @@ import numpy as np
 from pathlib import Path
 
 from pumice import bench
+from pumice.decks import FREF
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 # Each stage swaps one more block from its behavioural stand-in to its transistors
@@ -57,7 +58,7 @@ def run_stage(runner, index, swapped, ctrim):
         parts.base = runner.base / f"stage{index}_presets"
         parts.base.mkdir(parents=True, exist_ok=True)
         parts.inputs["cells.spice"] = netlist
-        band, vtune, _, preset = bench.preset_codes(parts, bench.FREF * (n_int + frac / 65536))
+        band, vtune, _, preset = bench.preset_codes(parts, FREF * (n_int + frac / 65536))
         runner.cpu_s += parts.cpu_s
     files = {"cells.spice": netlist, "preset.spice": preset,
              **bench.mash_files(n_int, frac, "fractional" if fractional else "integer")}

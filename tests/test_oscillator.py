@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.bench import (VTUNE_STEPS, band_row, common_mode_start, deck, gain_spread_pct,  # noqa: E402
-                          reference_move_mv, settle_time)
+from pumice.decks import deck  # noqa: E402
+from pumice.oscillator import (VTUNE_STEPS, band_row, common_mode_start, gain_spread_pct,  # noqa: E402
+                               reference_move_mv, settle_time)
 from pumice.spice import SimulationError  # noqa: E402
 from test_tables import table_values  # noqa: E402
 

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.bench import VTUNE_STEPS, range_figures, vco_table  # noqa: E402
+from pumice.oscillator import VTUNE_STEPS, range_figures, vco_table  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 
 VTUNES = np.array(VTUNE_STEPS)

@@ -1,0 +1,27 @@
+import re
+
+from pumice.spice import ROOT, SimulationError, set_param
+
+FREF = 250e6
+TREF = 1 / FREF
+
+
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def with_params(text, **params):
+    for key, value in params.items():
+        text = set_param(text, key, value)
+    return text
+
+
+def with_tran(text, step, stop):
+    pattern = re.compile(r"^tran\s+\S+\s+\S+.*$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise SimulationError("deck needs exactly one tran line")
+    return pattern.sub(f"tran {step} {stop}", text)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
