@@ -64,6 +64,10 @@ def run(runner, corner, vtunes, table_ghz):
     figure("rc_timer_cycles", blocks.rc_cycles)
     for name, volts in blocks.taps.items():
         figure(f"tap_{name}_mv", 1e3 * volts)
+    # the filter from the netlist and the V-to-I pole; a filter that misses its AC run ends the model here
+    from pumice.filter_bench import report
+    report(blocks)
+    blocks.check_filter()
     codes = codes_in_use(blocks)
     print("pump tables at trim codes " + " ".join(str(code) for code in codes))
     block_benches.measure_pumps(runner, blocks, codes)

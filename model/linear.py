@@ -4,7 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.loop_filter import LoopFilter
-from model.oscillator import VTOI_POLE_HZ
 
 FREF = 250e6
 
@@ -13,7 +12,9 @@ FREF = 250e6
 class LoopGain:
     """Open-loop gain L(f) of the locked loop, with the half-cycle sampling delay and the V-to-I pole.
 
-    icp is the pump current (A), kvco the local gain (Hz/V) at the locked vtune, ratio the division N.
+    icp is the pump current (A), kvco the local gain (Hz/V) at the locked vtune, ratio the division N and
+    vtoi_pole_hz the V-to-I's pole as its bench measures it at the corner (by default the one that the
+    filter from Blocks carries).
     Calling it with frequencies in Hz returns complex L; noise budgets take it as the loop's transfer.
     """
 
@@ -21,10 +22,14 @@ class LoopGain:
     loop_filter: LoopFilter
     kvco: float
     ratio: float
-    vtoi_pole_hz: float = VTOI_POLE_HZ
+    vtoi_pole_hz: float = None
     fref: float = FREF
 
     def __post_init__(self):
+        if self.vtoi_pole_hz is None:
+            self.vtoi_pole_hz = self.loop_filter.vtoi_pole_hz
+        if self.vtoi_pole_hz is None:
+            raise ValueError("no V-to-I pole: the filter carries none and none was given")
         for name in ("icp", "kvco", "ratio", "vtoi_pole_hz", "fref"):
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:

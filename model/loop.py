@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.loop_filter import LoopFilter
-from model.oscillator import VTOI_POLE_HZ, Band
+from model.loop_filter import VCTRL, VTUNE, LoopFilter
+from model.oscillator import Band
 from model.pump import PumpCurves, Switching
 from model.statespace import LinearSystem
 from pumice.lock import phase_errors
@@ -13,7 +13,6 @@ from pumice.mash import Mash111
 FREF = 250e6
 TREF = 1 / FREF
 SUBSTEPS = 32                     # vtune samples a reference cycle
-VCTRL, Z, VTUNE, VTOI = range(4)
 
 
 class ExactDivider:
@@ -58,18 +57,26 @@ class Loop:
 
     Between events the filter and the V-to-I are linear with a piecewise-linear pump current, so their
     state is advanced exactly; the ring phase integrates the table's frequency at the V-to-I's output.
+    The V-to-I is a single pole at vtoi_pole_hz, the pole that the V-to-I bench measures at the corner
+    (by default the one that the filter from Blocks carries).
     """
 
     def __init__(self, band: Band, pump: PumpCurves, switching: Switching, loop_filter: LoopFilter,
-                 divider, vtune, vtoi_pole_hz=VTOI_POLE_HZ, divider_lag_s=0.0):
+                 divider, vtune, vtoi_pole_hz=None, divider_lag_s=0.0):
+        if vtoi_pole_hz is None:
+            vtoi_pole_hz = loop_filter.vtoi_pole_hz
+        if vtoi_pole_hz is None or not math.isfinite(vtoi_pole_hz) or vtoi_pole_hz <= 0:
+            raise ValueError(f"the V-to-I pole must be positive, got {vtoi_pole_hz!r}")
         self.band, self.pump, self.switching, self.divider = band, pump, switching, divider
         a_filter, b_filter = loop_filter.matrices()
+        # the V-to-I's output is the last state, after the filter's
+        self.vtoi = len(a_filter)
         pole = 2 * math.pi * vtoi_pole_hz
-        a = np.zeros((4, 4))
-        a[:3, :3] = a_filter
-        a[VTOI, VTUNE], a[VTOI, VTOI] = pole, -pole
+        a = np.zeros((self.vtoi + 1, self.vtoi + 1))
+        a[:self.vtoi, :self.vtoi] = a_filter
+        a[self.vtoi, VTUNE], a[self.vtoi, self.vtoi] = pole, -pole
         self.system = LinearSystem(a, np.append(b_filter, 0.0))
-        self.state = np.full(4, float(vtune))
+        self.state = np.full(self.vtoi + 1, float(vtune))
 
         # the divider's edge falls divider_lag_s after the reference edge at t = 0
         self.cycle = 0
@@ -165,8 +172,8 @@ class Loop:
             current, slope = self._current(self.t)
             interval = t_next - self.t
             state = self.system.advance(self.state, interval, current, slope)
-            f_start = self.band.frequency(self.state[VTOI])
-            f_end = self.band.frequency(state[VTOI])
+            f_start = self.band.frequency(self.state[self.vtoi])
+            f_end = self.band.frequency(state[self.vtoi])
             gained = 0.5 * (f_start + f_end) * interval
             if self.phase + gained >= self.next_edge:
                 needed = self.next_edge - self.phase

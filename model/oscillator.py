@@ -3,8 +3,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-VTOI_POLE_HZ = 100e6              # the V-to-I's budget floor, so the loop is judged at its slowest
-
 
 def pchip_slopes(x, y):
     """Node slopes of the monotone piecewise-cubic interpolant (Fritsch and Carlson)."""

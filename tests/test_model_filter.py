@@ -7,8 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.loop_filter import LoopFilter, ctrim_factor  # noqa: E402
+from model.loop_filter import VTUNE, LoopFilter, Slice  # noqa: E402
 from model.statespace import LinearSystem, expm  # noqa: E402
+from tests.model_cases import loop_filter as case_filter  # noqa: E402
 
 R, C = 10e3, 2e-12                # 20 ns
 
@@ -50,30 +51,42 @@ def test_negative_interval_fails():
 
 
 def test_filter_keeps_the_charge_of_a_pulse():
-    loop_filter = LoopFilter.at()
+    loop_filter = case_filter()
     system = LinearSystem(*loop_filter.matrices())
-    state = system.advance(np.zeros(3), 100e-12, 20e-6)
-    state = system.advance(state, 20e-6, 0.0)
-    total = loop_filter.c1 + loop_filter.c2 + loop_filter.c3
-    assert state == pytest.approx(np.full(3, 20e-6 * 100e-12 / total), rel=1e-6)
+    state = system.advance(np.zeros(system.size), 100e-12, 20e-6)
+    state = system.advance(state, 20e-3, 0.0)
+    # every capacitor ends at the same voltage, the open slices' too once their switches' leakage has settled
+    total = loop_filter.c1 + loop_filter.c2 + loop_filter.c3 + sum(part.c for part in loop_filter.slices)
+    assert state == pytest.approx(np.full(system.size, 20e-6 * 100e-12 / total), rel=1e-6)
 
 
 def test_filter_impedance_matches_its_state_equations():
-    loop_filter = LoopFilter.at(1.2, 1.2, 0)
-    system = LinearSystem(*loop_filter.matrices())
-    for f in (1e5, 1.1e6, 5e6, 46e6, 300e6):
-        assert system.response([0, 0, 1], f) == pytest.approx(loop_filter.impedance(f), rel=1e-9)
+    ss = {"vdd": 0.665, "rspread": 1.2, "cspread": 1.2, "wireload": 1.0}
+    for code in (0, 5):
+        loop_filter = case_filter(code, ss)
+        system = LinearSystem(*loop_filter.matrices())
+        output = np.zeros(system.size)
+        output[VTUNE] = 1
+        for f in (1e4, 1e5, 1.1e6, 5e6, 46e6, 300e6):
+            assert system.response(output, f) == pytest.approx(loop_filter.impedance(f), rel=1e-9)
 
 
 def test_filter_zero_and_impedance_in_band():
-    loop_filter = LoopFilter.at()
+    loop_filter = case_filter()
     # between the zero and the poles vtune follows the current through R2 alone
     assert abs(loop_filter.impedance(5e6)) == pytest.approx(7e3, rel=0.12)
-    assert loop_filter.c2 == pytest.approx(20e-12 * 1.02)
 
 
-def test_ctrim_code_range():
-    assert ctrim_factor(0) == pytest.approx(0.72)
-    assert ctrim_factor(7) == pytest.approx(1.77)
+def test_closed_slices_add_to_their_node_and_open_ones_drop_out():
+    ideal = LoopFilter(0.51e-12, 7e3, 20.4e-12, 10e3, 0.204e-12)
+    sliced = case_filter(2)
+    for f in (2e5, 1e7, 5e7):
+        # the closed switches' 1 kohm moves the transimpedance by well under 2%, the open ones' 100 Mohm less
+        assert abs(sliced.impedance(f) / ideal.impedance(f) - 1) < 0.02
+
+
+def test_a_slice_needs_a_positive_resistance_and_a_filter_node():
     with pytest.raises(ValueError):
-        ctrim_factor(8)
+        LoopFilter(0.36e-12, 7e3, 14.4e-12, 10e3, 0.144e-12, (Slice(0, 0.15e-12, 0.0),))
+    with pytest.raises(ValueError):
+        LoopFilter(0.36e-12, 7e3, 14.4e-12, 10e3, 0.144e-12, (Slice(3, 0.15e-12, 1e3),))

@@ -10,14 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import figures  # noqa: E402
 from model.linear import LoopGain  # noqa: E402
 from model.loop import TREF, ExactDivider, Loop, MashDivider  # noqa: E402
-from model.loop_filter import LoopFilter  # noqa: E402
 from model.phase_step import phase_step  # noqa: E402
 from pumice.mash import Mash111, mash111  # noqa: E402
-from tests.model_cases import SWITCHING, blocks, oscillator, pumps  # noqa: E402
+from tests.model_cases import SWITCHING, blocks, loop_filter, oscillator, pumps  # noqa: E402
 
 
-def nominal_gain(icp=20e-6, kvco=2.9e9, ratio=12.0):
-    return LoopGain(icp, LoopFilter.at(), kvco, ratio)
+def nominal_gain(icp=20e-6, kvco=2.9e9, ratio=12.0, pole_hz=100e6):
+    return LoopGain(icp, loop_filter(), kvco, ratio, pole_hz)
 
 
 # LINEAR MODEL
@@ -40,17 +39,42 @@ def test_phase_margin_of_the_plan():
     assert nominal_gain(icp=5e-6).phase_margin_deg() != pytest.approx(margin, abs=1)
 
 
+def test_a_slower_v_to_i_pole_lowers_the_margin():
+    fast, slow = nominal_gain(pole_hz=360e6), nominal_gain(pole_hz=30e6)
+    # at about 5 MHz a pole costs atan(f / pole): 0.8 degrees at 360 MHz, 9.5 at 30 MHz
+    assert slow.phase_margin_deg() < fast.phase_margin_deg() - 7
+    assert fast.phase_margin_deg() - slow.phase_margin_deg() == pytest.approx(
+        np.degrees(np.arctan(fast.bandwidth_hz() / 30e6) - np.arctan(fast.bandwidth_hz() / 360e6)), abs=1.5)
+
+
+def test_loop_gain_takes_the_pole_that_the_filter_carries():
+    carried = LoopGain(20e-6, loop_filter(pole_hz=30e6), 2.9e9, 12.0)
+    assert carried.vtoi_pole_hz == 30e6
+    assert carried.phase_margin_deg() == pytest.approx(nominal_gain(pole_hz=30e6).phase_margin_deg())
+    with pytest.raises(ValueError):
+        LoopGain(20e-6, loop_filter(pole_hz=None), 2.9e9, 12.0)
+
+
+def test_blocks_carry_the_pole_into_the_loop_gain():
+    found = blocks()
+    found.vtoi_pole_hz = 30e6
+    slow = LoopGain(20e-6, found.loop_filter(2), 2.9e9, 12.0)
+    found.vtoi_pole_hz = 360e6
+    fast = LoopGain(20e-6, found.loop_filter(2), 2.9e9, 12.0)
+    assert slow.phase_margin_deg() < fast.phase_margin_deg() - 7
+
+
 def test_sampling_delay_costs_phase():
     gain = nominal_gain()
-    slow = LoopGain(gain.icp, gain.loop_filter, gain.kvco, gain.ratio, fref=125e6)
+    slow = LoopGain(gain.icp, gain.loop_filter, gain.kvco, gain.ratio, gain.vtoi_pole_hz, fref=125e6)
     assert slow.phase_margin_deg() < gain.phase_margin_deg() - 2
 
 
 def test_loop_gain_refuses_a_missing_gain():
     with pytest.raises(ValueError):
-        LoopGain(20e-6, LoopFilter.at(), float("nan"), 12.0)
+        LoopGain(20e-6, loop_filter(), float("nan"), 12.0)
     with pytest.raises(ValueError):
-        LoopGain(0.0, LoopFilter.at(), 2.9e9, 12.0)
+        LoopGain(0.0, loop_filter(), 2.9e9, 12.0)
 
 
 # TIME-DOMAIN LOOP
@@ -58,7 +82,7 @@ def test_loop_gain_refuses_a_missing_gain():
 def locked(ratio=12.0, mismatch=0.0, trim=8):
     band = oscillator().band(4)
     vtune = band.vtune_for(ratio / TREF)
-    return Loop(band, pumps(mismatch)[trim], SWITCHING, LoopFilter.at(), ExactDivider(ratio), vtune)
+    return Loop(band, pumps(mismatch)[trim], SWITCHING, loop_filter(), ExactDivider(ratio), vtune)
 
 
 def test_locked_loop_holds_its_phase():

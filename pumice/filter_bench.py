@@ -1,0 +1,594 @@
+"""The loop filter's elements read from the corner's netlist, its AC confirmation and the V-to-I pole run.
+
+The model never reads a netlist: this module reads the loop_filter subcircuit at the corner's parameters and a
+ctrim code and hands the model plain element values. The elements are found by their nodes, never by their
+names: R2 joins vctrl and z, R3 joins vctrl and vtune, a capacitor from vctrl, z or vtune to vss is fixed, and
+one to another node is a slice whose bottom plate an NMOS switch with a ctrim gate takes to vss. Anything the
+reader does not understand is a FilterNetlistError.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+FILTER_CELL = "loop_filter"
+FILTER_NODES = ("vctrl", "z", "vtune")            # the nodes of C1, C2 and C3
+GROUND = "vss"
+TRIM_PORT = re.compile(r"^ctrim(\d+)$")
+MATCH_FREQUENCIES_HZ = (0.2e6, 10e6, 50e6)
+MATCH_LIMIT_PCT = 2.0
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
+NAME = re.compile(r"[a-z_]\w*", re.IGNORECASE)
+
+
+class FilterNetlistError(ValueError):
+    pass
+
+
+# VALUES AND EXPRESSIONS
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix (7k, 0.36p, 2meg, 1e-12); anything else fails."""
+    match = NUMBER.fullmatch(word.strip())
+    if not match:
+        raise FilterNetlistError(f"{word!r} is not a number")
+    suffix = match.group(1)
+    digits = word.strip()[:len(word.strip()) - len(suffix)] if suffix else word.strip()
+    return float(digits) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
+def evaluate(text, params):
+    """The value of a SPICE value or {expression} (numbers, parameters, + - * / and brackets)."""
+    body = text.strip()
+    if body.startswith("{") and body.endswith("}"):
+        body = body[1:-1]
+    elif not body or "{" in body or "}" in body:
+        raise FilterNetlistError(f"garbled value {text!r}")
+    else:
+        return spice_number(body)
+    tokens = _tokens(body, text)
+    value, rest = _sum(tokens, params, text)
+    if rest:
+        raise FilterNetlistError(f"garbled value {text!r}: {' '.join(str(t) for t in rest)} left over")
+    return value
+
+
+def _tokens(body, text):
+    tokens, k = [], 0
+    while k < len(body):
+        char = body[k]
+        if char.isspace():
+            k += 1
+        elif char in "+-*/()":
+            tokens.append(char)
+            k += 1
+        else:
+            number = NUMBER.match(body, k)
+            name = NAME.match(body, k)
+            if number and number.end() > k and not (name and char.isalpha()):
+                if number.end() < len(body) and (body[number.end()].isalnum() or body[number.end()] == "_"):
+                    raise FilterNetlistError(f"garbled value {text!r} at {body[k:]!r}")
+                tokens.append(spice_number(body[k:number.end()]))
+                k = number.end()
+            elif name:
+                tokens.append(("name", name.group(0)))
+                k = name.end()
+            else:
+                raise FilterNetlistError(f"garbled value {text!r} at {body[k:]!r}")
+    return tokens
+
+
+def _sum(tokens, params, text):
+    value, tokens = _product(tokens, params, text)
+    while tokens and tokens[0] in ("+", "-"):
+        operator, (other, tokens) = tokens[0], _product(tokens[1:], params, text)
+        value = value + other if operator == "+" else value - other
+    return value, tokens
+
+
+def _product(tokens, params, text):
+    value, tokens = _factor(tokens, params, text)
+    while tokens and tokens[0] in ("*", "/"):
+        operator, (other, tokens) = tokens[0], _factor(tokens[1:], params, text)
+        value = value * other if operator == "*" else value / other
+    return value, tokens
+
+
+def _factor(tokens, params, text):
+    if not tokens:
+        raise FilterNetlistError(f"garbled value {text!r}: it ends early")
+    first, rest = tokens[0], tokens[1:]
+    if first == "-":
+        value, rest = _factor(rest, params, text)
+        return -value, rest
+    if first == "(":
+        value, rest = _sum(rest, params, text)
+        if not rest or rest[0] != ")":
+            raise FilterNetlistError(f"garbled value {text!r}: unbalanced brackets")
+        return value, rest[1:]
+    if isinstance(first, float):
+        return first, rest
+    if isinstance(first, tuple):
+        key = first[1].lower()
+        if key not in params:
+            raise FilterNetlistError(f"value {text!r} uses {first[1]}, which the corner does not set")
+        return params[key], rest
+    raise FilterNetlistError(f"garbled value {text!r} at {first!r}")
+
+
+def header_params(header_text):
+    """The corner's .param lines (vdd, rspread, cspread, wireload), each evaluated in order."""
+    params = {}
+    for line in header_text.splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", words[1]):
+                params[name.lower()] = evaluate(value, params)
+    return params
+
+
+# NETLIST
+
+def subcircuit(netlist, name=FILTER_CELL):
+    """Ports and element lines (continuations joined, comments dropped) of the one subcircuit `name`."""
+    lines, ports, body, found = [], None, None, 0
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if body is not None:
+                raise FilterNetlistError(f"a .subckt {name} inside .subckt {name}")
+            found += 1
+            ports, body = [word.lower() for word in words[2:]], []
+        elif keyword == ".ends" and body is not None:
+            elements, body = body, None
+        elif body is not None:
+            body.append(line)
+    if found != 1:
+        raise FilterNetlistError(f"the netlist holds {found} subcircuits {name}, expected one")
+    if body is not None:
+        raise FilterNetlistError(f"subcircuit {name} has no .ends")
+    return ports, elements
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    kind: str                         # "R", "C" or "N" (an NMOS switch)
+    nodes: tuple
+    value: float = None               # ohm or farad
+    model: str = None
+
+
+def element(line, params):
+    """One element of the filter; anything but a two-terminal R or C or a four-terminal NMOS fails."""
+    words = line.split()
+    name, first = words[0], words[0][0].upper()
+    if first in "RC":
+        if len(words) < 4:
+            raise FilterNetlistError(f"{name}: expected {first} node node value, got {line!r}")
+        value = evaluate(words[3], params)
+        multiplier = 1.0
+        for word in words[4:]:
+            key, equals, setting = word.partition("=")
+            if not equals or key.lower() != "m":
+                raise FilterNetlistError(f"{name}: the reader does not understand {word!r}")
+            multiplier = evaluate(setting, params)
+        if not math.isfinite(value) or value <= 0 or multiplier <= 0:
+            raise FilterNetlistError(f"{name}: value {value!r} times m={multiplier!r} is not a positive element")
+        value = value / multiplier if first == "R" else value * multiplier
+        return Element(name, first, (words[1].lower(), words[2].lower()), value)
+    if first in "NM":
+        if len(words) < 6:
+            raise FilterNetlistError(f"{name}: expected a transistor d g s b model, got {line!r}")
+        model = words[5].lower()
+        if not model.startswith("nmos"):
+            raise FilterNetlistError(f"{name}: a {model} switch is not one the reader understands")
+        return Element(name, "N", tuple(word.lower() for word in words[1:5]), model=model)
+    raise FilterNetlistError(f"{name}: the reader does not understand a {first} element ({line!r})")
+
+
+@dataclass(frozen=True)
+class Slice:
+    """A trimmed capacitor: its top node, its value, and the NMOS switch that takes its bottom plate to vss."""
+
+    node: str                         # vctrl, z or vtune
+    capacitor: str
+    capacitance: float
+    plate: str
+    switch: str
+    bit: int                          # the ctrim bit on the switch's gate
+    closed: bool
+    resistance: float = None          # the switch's resistance at its operating point, once an op gives it
+
+
+@dataclass(frozen=True)
+class FilterElements:
+    """The filter at one ctrim code, as the netlist and the corner's parameters give it."""
+
+    code: int
+    r2: float
+    r3: float
+    fixed: dict                       # node to its capacitance to vss
+    slices: tuple
+
+    def capacitance(self, node):
+        """The node's capacitance to vss: fixed parts plus the slices that the code closes."""
+        return self.fixed[node] + sum(s.capacitance for s in self.slices if s.node == node and s.closed)
+
+    @property
+    def c1(self):
+        return self.capacitance("vctrl")
+
+    @property
+    def c2(self):
+        return self.capacitance("z")
+
+    @property
+    def c3(self):
+        return self.capacitance("vtune")
+
+    def with_switches(self, resistances):
+        """The same filter with each slice's switch resistance, from {switch: {closed: ohm}}."""
+        parts = []
+        for part in self.slices:
+            found = resistances.get(part.switch, {}).get(part.closed)
+            if found is None or not math.isfinite(found) or found <= 0:
+                state = "closed" if part.closed else "open"
+                raise FilterNetlistError(f"no resistance of switch {part.switch} {state} at ctrim {self.code}")
+            parts.append(Slice(part.node, part.capacitor, part.capacitance, part.plate, part.switch, part.bit,
+                               part.closed, found))
+        return FilterElements(self.code, self.r2, self.r3, dict(self.fixed), tuple(parts))
+
+    def model_values(self):
+        """Plain element values for the model's LoopFilter: the fixed capacitors, R2, R3 and every slice as
+        (node, capacitance, switch resistance), closed or open."""
+        if any(part.resistance is None for part in self.slices):
+            raise FilterNetlistError(f"ctrim {self.code}: the switches' resistances are not known yet")
+        return {"c1": self.fixed["vctrl"], "r2": self.r2, "c2": self.fixed["z"], "r3": self.r3,
+                "c3": self.fixed["vtune"],
+                "slices": [(FILTER_NODES.index(part.node), part.capacitance, part.resistance) for part in self.slices]}
+
+    def describe(self):
+        """One line of the elements, C1 to C3 as the fixed parts plus the closed slices."""
+        closed = [part for part in self.slices if part.closed]
+        switches = ", ".join(f"{part.switch} {1e-3 * part.resistance:.3g}" for part in closed
+                             if part.resistance is not None)
+        open_parts = [part.resistance for part in self.slices if not part.closed and part.resistance is not None]
+        text = (f"ctrim {self.code}: C1 {1e12 * self.c1:.4f} pF, R2 {1e-3 * self.r2:.4f} kohm, "
+                f"C2 {1e12 * self.c2:.4f} pF, R3 {1e-3 * self.r3:.4f} kohm, C3 {1e12 * self.c3:.4f} pF; "
+                f"closed slices {' '.join(part.capacitor for part in closed) or 'none'}")
+        if switches:
+            text += f", their switches (kohm) {switches}"
+        if open_parts:
+            text += f"; least open switch {1e-6 * min(open_parts):.3g} Mohm"
+        return text
+
+
+def read_filter(netlist, params, code, name=FILTER_CELL):
+    """The filter's elements at ctrim `code`, from the subcircuit `name` of the netlist text."""
+    ports, lines = subcircuit(netlist, name)
+    bits = {}
+    for port in ports:
+        match = TRIM_PORT.match(port)
+        if match:
+            bits[port] = int(match.group(1))
+    for needed in ("vctrl", "vtune", GROUND):
+        if needed not in ports:
+            raise FilterNetlistError(f"subcircuit {name} has no port {needed}")
+    if not bits:
+        raise FilterNetlistError(f"subcircuit {name} has no ctrim ports")
+    if not 0 <= code < 2 ** len(bits):
+        raise FilterNetlistError(f"ctrim code {code} is outside the {len(bits)} bits of {name}")
+    elements = [element(line, params) for line in lines]
+
+    resistors = {}
+    fixed = {node: 0.0 for node in FILTER_NODES}
+    tops, plates_to_ground, switches = [], {}, {}
+    used = set()
+    for item in elements:
+        if item.kind == "R":
+            pair = frozenset(item.nodes)
+            if pair == {"vctrl", "z"}:
+                resistors.setdefault("r2", []).append(item)
+            elif pair == {"vctrl", "vtune"}:
+                resistors.setdefault("r3", []).append(item)
+            else:
+                raise FilterNetlistError(f"{item.name}: a resistor between {' and '.join(item.nodes)} is not "
+                                         "R2 (vctrl to z) or R3 (vctrl to vtune)")
+        elif item.kind == "C":
+            a, b = item.nodes
+            if GROUND in (a, b) and a != b:
+                other = b if a == GROUND else a
+                if other in FILTER_NODES:
+                    fixed[other] += item.value
+                else:
+                    plates_to_ground.setdefault(other, []).append(item)
+            elif a in FILTER_NODES or b in FILTER_NODES:
+                top, plate = (a, b) if a in FILTER_NODES else (b, a)
+                if plate in FILTER_NODES or plate in ports:
+                    raise FilterNetlistError(f"{item.name}: a capacitor between {a} and {b} is not one the "
+                                             "reader understands")
+                tops.append((top, plate, item))
+            else:
+                raise FilterNetlistError(f"{item.name}: a capacitor between {a} and {b} touches no filter node")
+        else:
+            drain, gate, source, bulk = item.nodes
+            if bulk != GROUND or GROUND not in (drain, source) or drain == source:
+                raise FilterNetlistError(f"{item.name}: a switch must run from a bottom plate to vss with its "
+                                         f"bulk on vss, not {' '.join(item.nodes)}")
+            if gate not in bits:
+                raise FilterNetlistError(f"{item.name}: its gate {gate} is not a ctrim port")
+            plate = source if drain == GROUND else drain
+            switches.setdefault(plate, []).append(item)
+
+    for key, label in (("r2", "R2 (vctrl to z)"), ("r3", "R3 (vctrl to vtune)")):
+        found = resistors.get(key, [])
+        if len(found) != 1:
+            raise FilterNetlistError(f"subcircuit {name} has {len(found)} resistors {label}, expected one")
+    if fixed["vctrl"] <= 0 or fixed["z"] <= 0 or fixed["vtune"] <= 0:
+        missing = [node for node in FILTER_NODES if fixed[node] <= 0]
+        raise FilterNetlistError(f"subcircuit {name} has no fixed capacitor to vss on {', '.join(missing)}")
+
+    slices = []
+    for top, plate, item in tops:
+        on_plate = switches.get(plate, [])
+        if len(on_plate) != 1:
+            raise FilterNetlistError(f"{item.name}: its bottom plate {plate} has {len(on_plate)} switches to "
+                                     "vss, expected one")
+        if sum(1 for other_top, other_plate, _ in tops if other_plate == plate) != 1:
+            raise FilterNetlistError(f"{item.name}: its bottom plate {plate} is shared with another capacitor")
+        switch = on_plate[0]
+        bit = bits[switch.nodes[1]]
+        slices.append(Slice(top, item.name, item.value, plate, switch.name, bit, bool((code >> bit) & 1)))
+        used.add(plate)
+    stray = sorted(set(switches) - used)
+    if stray:
+        raise FilterNetlistError(f"switches on {', '.join(stray)} hold no capacitor")
+    loose = sorted(set(plates_to_ground) - used)
+    if loose:
+        raise FilterNetlistError(f"capacitors to vss on {', '.join(loose)} belong to no slice")
+    return FilterElements(code, resistors["r2"][0].value, resistors["r3"][0].value, fixed, tuple(slices))
+
+
+# AC CONFIRMATION
+
+AC_DECK = "loop_filter_ac.sp"
+SWITCH_LIST = re.compile(r"^foreach sw .*$", re.MULTILINE)
+FREQUENCY_KEYS = {0.2e6: "2e5", 10e6: "1e7", 50e6: "5e7"}
+
+
+def ac_deck(template, code, switches):
+    """The AC deck at one ctrim code, printing the conductance of the named switches at its operating point."""
+    if len(SWITCH_LIST.findall(template)) != 1:
+        raise FilterNetlistError(f"{AC_DECK} needs exactly one line foreach sw ...")
+    text = SWITCH_LIST.sub("foreach sw " + " ".join(name.lower() for name in switches), template)
+    pattern = re.compile(r"^\.param\s+ctrim\s*=.*$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise FilterNetlistError(f"{AC_DECK} needs exactly one line .param ctrim=")
+    return pattern.sub(f".param ctrim={code}", text)
+
+
+def transimpedance(values, frequencies=MATCH_FREQUENCIES_HZ):
+    """vtune per ampere at each frequency, from the AC run's real and imaginary parts."""
+    found = {}
+    for frequency in frequencies:
+        key = FREQUENCY_KEYS[frequency]
+        if f"zr_{key}" not in values or f"zi_{key}" not in values:
+            raise FilterNetlistError(f"the AC run printed no transimpedance at {frequency / 1e6:g} MHz")
+        found[frequency] = complex(values[f"zr_{key}"], values[f"zi_{key}"])
+    return found
+
+
+def conductances(values, switches):
+    """Each switch's channel conductance at the AC run's operating point (siemens)."""
+    found = {}
+    for name in switches:
+        key = f"gds_{name.lower()}"
+        if key not in values or not values[key] > 0:
+            raise FilterNetlistError(f"the AC run printed no conductance for switch {name}")
+        found[name] = values[key]
+    return found
+
+
+def match_pct(measured, impedance):
+    """Worst |Zc - Zm| / |Zc| in percent over the measured frequencies, with each frequency's share."""
+    shares = {}
+    for frequency, circuit in measured.items():
+        model = complex(impedance(frequency))
+        shares[frequency] = 100 * abs(circuit - model) / abs(circuit)
+    return max(shares.values()), shares
+
+
+@dataclass
+class FilterRuns:
+    """The filter at every ctrim code from the netlist, with switch resistances from the AC runs' operating
+    points, and the transimpedance of each code that was run."""
+
+    elements: dict                    # code to FilterElements, switch resistances in
+    measured: dict                    # code run to {frequency: complex transimpedance}
+    cpu_s: float
+
+
+def run_filter(runner, codes, name=FILTER_CELL):
+    """AC runs at the codes in use and at their complements, so that every switch is seen closed and open.
+
+    The netlist and the corner's parameters are the runner's own (the corner's header and netlist).
+    """
+    from pumice.bench import deck
+
+    netlist, params = runner.inputs["cells.spice"], header_params(runner.inputs["corner.spice"])
+    bits = sum(1 for port in subcircuit(netlist, name)[0] if TRIM_PORT.match(port))
+    full = 2 ** bits - 1
+    ideal = {code: read_filter(netlist, params, code, name) for code in range(full + 1)}
+    run_codes = sorted(set(codes) | {full - code for code in codes})
+    switches = [part.switch for part in ideal[0].slices]
+    template = deck(AC_DECK)
+    results = runner.run_many([(f"filter_ac_code{code}", ac_deck(template, code, switches)) for code in run_codes])
+    resistances = {}
+    for code, result in zip(run_codes, results):
+        conductance = conductances(result.values, switches)
+        for part in ideal[code].slices:
+            resistances.setdefault(part.switch, {})[part.closed] = 1 / conductance[part.switch]
+    elements = {code: ideal[code].with_switches(resistances) for code in ideal}
+    measured = {code: transimpedance(result.values) for code, result in zip(run_codes, results)}
+    return FilterRuns(elements, measured, sum(result.cpu_s for result in results))
+
+
+# V-TO-I POLE
+
+VTOI_DECK = "vco_vtoi.sp"
+VTOI_STEP = (0.30, 0.35)
+REFERENCE_PERIOD_S = 4e-9
+SETTLED_PCT = 1.0                 # largest change of the ring current between the last two reference cycles
+REFERENCE_LIMIT_MV = 1.0
+
+
+@dataclass
+class VtoiPole:
+    pole_hz: float
+    delay_s: float                    # the current's mean delay after the step, 1 / (2 pi pole)
+    t63_s: float                      # 63% time of the cycle-averaged current, for comparison
+    dn_t63_s: float                   # the same of the mirror gate xvco.dn
+    current_before: float
+    current_after: float
+    cpu_s: float
+
+
+def ring_edges(t, ph, phb):
+    """Times at which ph - phb rises through zero, interpolated."""
+    difference = ph - phb
+    k = np.where((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    return t[k] - difference[k] * (t[k + 1] - t[k]) / (difference[k + 1] - difference[k])
+
+
+def _crossing(times, values, level, start, rising):
+    """First time after start at which the series reaches level, interpolated between its samples."""
+    for k in range(1, len(times)):
+        if times[k] <= start:
+            continue
+        if (values[k] >= level) if rising else (values[k] <= level):
+            a, b = values[k - 1], values[k]
+            return times[k - 1] + (level - a) * (times[k] - times[k - 1]) / (b - a) if b != a else times[k]
+    return None
+
+
+def vtoi_pole(result, step_at_s=None):
+    """The V-to-I pole that the ring's tail current sees, from the vco_vtoi run.
+
+    The current i(Vreg) is integrated between the ring's own edges, so its GHz ripple drops out, and the levels
+    before and after the step are the averages over two whole reference cycles, so the 250 MHz ripple of the
+    switched-capacitor reference drops out as well. The pole is 1 / (2 pi tau), tau the current's mean delay
+    after the step, the area between its final level and its rise over the step: a single pole with the same
+    tau has the same phase lag at the loop's bandwidth. The run fails unless its reference was settled and
+    the current held within SETTLED_PCT of the step over the reference cycle before the step and the last one.
+    """
+    move = result.value("ref_move_mv")
+    if not move < REFERENCE_LIMIT_MV:
+        raise FilterNetlistError(f"{result.name}: reference moved {move:.3f} mV before the step, not settled")
+    step_at = 1e-9 * result.value("step_at_ns") if step_at_s is None else step_at_s
+    data = result.table("vtoi.txt")
+    if data.shape[1] != 10:
+        raise FilterNetlistError(f"{result.name}: vtoi.txt has {data.shape[1]} columns, expected 10")
+    t, current, ph, phb, vtune, dn = data[:, 0], -data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    edges = ring_edges(t, ph, phb)
+    stop = t[-1]
+    if len(edges) < 20 or edges[0] > step_at - 2 * REFERENCE_PERIOD_S or stop - step_at < 3 * REFERENCE_PERIOD_S:
+        raise FilterNetlistError(f"{result.name}: the record holds too few ring cycles around the step")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    flux = np.concatenate([[0.0], np.cumsum(0.5 * (dn[1:] + dn[:-1]) * np.diff(t))])
+
+    def edge_near(when):
+        return edges[np.argmin(np.abs(edges - when))]
+
+    def mean(integral, start, end):
+        a, b = edge_near(start), edge_near(end)
+        return (np.interp(b, t, integral) - np.interp(a, t, integral)) / (b - a)
+
+    middle = 0.5 * sum(VTOI_STEP)
+    step = _crossing(t, vtune, middle, step_at - 1e-9, rising=True)
+    if step is None:
+        raise FilterNetlistError(f"{result.name}: vtune never crossed {middle:.3f} V")
+    before = mean(charge, step - 2 * REFERENCE_PERIOD_S, step)
+    after = mean(charge, stop - 2 * REFERENCE_PERIOD_S, stop)
+    previous = mean(charge, stop - 2 * REFERENCE_PERIOD_S, stop - REFERENCE_PERIOD_S)
+    last = mean(charge, stop - REFERENCE_PERIOD_S, stop)
+    rise = after - before
+    if not rise > 0:
+        raise FilterNetlistError(f"{result.name}: the ring current did not rise with vtune")
+    early = mean(charge, step - 2 * REFERENCE_PERIOD_S, step - REFERENCE_PERIOD_S)
+    late = mean(charge, step - REFERENCE_PERIOD_S, step)
+    if abs(late - early) > SETTLED_PCT / 100 * rise:
+        moved = 100 * abs(late - early) / rise
+        raise FilterNetlistError(f"{result.name}: the ring current moved {moved:.2f}% of the step over the last "
+                                 "reference cycle before it; lengthen tsettle")
+    if abs(last - previous) > SETTLED_PCT / 100 * rise:
+        moved = 100 * abs(last - previous) / rise
+        raise FilterNetlistError(f"{result.name}: the ring current still moved {moved:.2f}% of its step over the "
+                                 "last reference cycle; lengthen thold")
+    # the area between the final level and the current, from the step to the last whole ring cycle
+    first = edges[edges <= step][-1]
+    end = edge_near(stop)
+    delivered = np.interp(end, t, charge) - np.interp(first, t, charge) - before * (step - first)
+    delay = (after * (end - step) - delivered) / rise
+    if not delay > 0:
+        raise FilterNetlistError(f"{result.name}: the ring current's mean delay {delay!r} is not positive")
+
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    averaged = np.diff(np.interp(edges, t, charge)) / np.diff(edges)
+    gate = np.diff(np.interp(edges, t, flux)) / np.diff(edges)
+    t63 = _crossing(centres, averaged, before + 0.632 * rise, step, rising=True)
+    gate_before = mean(flux, step - 2 * REFERENCE_PERIOD_S, step)
+    gate_after = mean(flux, stop - 2 * REFERENCE_PERIOD_S, stop)
+    dn63 = _crossing(centres, gate, gate_before + 0.632 * (gate_after - gate_before), step,
+                     rising=gate_after > gate_before)
+    return VtoiPole(1 / (2 * np.pi * delay), delay, None if t63 is None else t63 - step,
+                    None if dn63 is None else dn63 - step, before, after, result.cpu_s)
+
+
+# FIGURES OF THE MODEL BENCH
+
+def report(blocks):
+    """The V-to-I pole, the filter's elements at each code in use and their AC match, and the runs' CPU."""
+    from pumice.bench import figure
+
+    pole, runs = blocks.values.get("vtoi"), blocks.values.get("filter")
+    figure("vtoi_pole_mhz", 1e-6 * blocks.vtoi_pole_hz)
+    if pole is not None:
+        notes = [f"mean delay {1e9 * pole.delay_s:.3f} ns",
+                 f"ring current {1e6 * pole.current_before:.1f} to {1e6 * pole.current_after:.1f} uA"]
+        if pole.t63_s is not None:
+            notes.append(f"63% of the cycle-averaged current after {1e9 * pole.t63_s:.3f} ns")
+        if pole.dn_t63_s is not None:
+            notes.append(f"of xvco.dn after {1e9 * pole.dn_t63_s:.3f} ns")
+        print("V-to-I step 0.30 to 0.35 V: " + ", ".join(notes))
+        figure("vtoi_cpu_s", pole.cpu_s)
+    if runs is not None:
+        for code in sorted(runs.measured):
+            elements = runs.elements[code]
+            use = "in use" if code in blocks.ctrims else "run for its switches' other state"
+            _, shares = match_pct(runs.measured[code], blocks.filters[code].impedance)
+            print(f"{elements.describe()} ({use}); AC difference "
+                  + ", ".join(f"{share:.2f}% at {f / 1e6:g} MHz" for f, share in shares.items()))
+        for code in blocks.ctrims:
+            elements = runs.elements[code]
+            for name, value in (("c1", elements.c1), ("c2", elements.c2), ("c3", elements.c3)):
+                figure(f"filter_{name}_pf_code{code}", 1e12 * value)
+            figure(f"filter_r2_kohm_code{code}", 1e-3 * elements.r2)
+            figure(f"filter_r3_kohm_code{code}", 1e-3 * elements.r3)
+            for part in elements.slices:
+                if part.closed:
+                    figure(f"filter_{part.switch.lower()}_kohm_code{code}", 1e-3 * part.resistance)
+        figure("filter_cpu_s", runs.cpu_s)
+    figure("filter_match_pct", max(blocks.filter_match_pct[code] for code in blocks.ctrims))
