@@ -3,8 +3,10 @@
 The model never reads a netlist: this module reads the loop_filter subcircuit at the corner's parameters and a
 ctrim code and hands the model plain element values. The elements are found by their nodes, never by their
 names: R2 joins vctrl and z, R3 joins vctrl and vtune, a capacitor from vctrl, z or vtune to vss is fixed, and
-one to another node is a slice whose bottom plate an NMOS switch with a ctrim gate takes to vss. Anything the
-reader does not understand is a FilterNetlistError.
+one to another node is a slice whose bottom plate an NMOS switch with a ctrim gate takes to vss. A capacitor
+from a bottom plate to vss (its wire load) belongs to that slice and is left out of the model's elements, since
+the switch shorts it when closed and it lies in series with the slice when open. Anything the reader does not
+understand is a FilterNetlistError.
 """
 
 import math
@@ -18,7 +20,6 @@ FILTER_NODES = ("vctrl", "z", "vtune")            # the nodes of C1, C2 and C3
 GROUND = "vss"
 TRIM_PORT = re.compile(r"^ctrim(\d+)$")
 MATCH_FREQUENCIES_HZ = (0.2e6, 10e6, 50e6)
-MATCH_LIMIT_PCT = 2.0
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.blocks import FilterMismatch  # noqa: E402
+from model.blocks import FILTER_MATCH_LIMIT_PCT, FilterMismatch  # noqa: E402
 from pumice import filter_bench as fb  # noqa: E402
 from pumice.spice import Result  # noqa: E402
 from tests.model_cases import FILTER_NETLIST, blocks, loop_filter  # noqa: E402
@@ -167,11 +167,11 @@ def test_a_factor_of_two_is_caught_and_one_percent_passes():
     doubled = {f: 2 * complex(model.impedance(f)) for f in fb.MATCH_FREQUENCIES_HZ}
     worst, _ = fb.match_pct(doubled, model.impedance)
     assert worst == pytest.approx(50.0)
-    assert worst > fb.MATCH_LIMIT_PCT
+    assert worst > FILTER_MATCH_LIMIT_PCT
     near = {f: 1.01 * complex(model.impedance(f)) for f in fb.MATCH_FREQUENCIES_HZ}
     worst, shares = fb.match_pct(near, model.impedance)
     assert worst == pytest.approx(100 * 0.01 / 1.01)
-    assert worst < fb.MATCH_LIMIT_PCT and set(shares) == set(fb.MATCH_FREQUENCIES_HZ)
+    assert worst < FILTER_MATCH_LIMIT_PCT and set(shares) == set(fb.MATCH_FREQUENCIES_HZ)
 
 
 def test_a_mismatched_filter_gives_no_loop_figures():

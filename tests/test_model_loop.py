@@ -172,3 +172,19 @@ def test_phase_step_on_a_band_of_its_own_with_the_reset_word_first():
     # 2.8 ring periods (about 0.85 ns) before the loop pulls it back
     assert error[1] == pytest.approx(2.8 / band.frequency(vtune), rel=0.05)
     assert len(when) == 51 and when[-1] == pytest.approx(200e-9)
+
+
+def test_the_time_domain_loop_takes_the_pole():
+    band = oscillator().band(4)
+    vtune = band.vtune_for(12.0 / TREF)
+    with pytest.raises(ValueError):
+        Loop(band, pumps(0.0)[8], SWITCHING, loop_filter(pole_hz=None), ExactDivider(12.0), vtune)
+    peaks = {}
+    for pole_hz in (360e6, 30e6):
+        loop = Loop(band, pumps(0.0)[8], SWITCHING, loop_filter(pole_hz=pole_hz), ExactDivider(12.0), vtune)
+        loop.advance_reference(100e-12)
+        loop.run(40)
+        _, error = loop.phase_errors()
+        peaks[pole_hz] = -np.min(error)
+    # less phase margin, more overshoot of the phase step
+    assert peaks[30e6] > 1.1 * peaks[360e6]
