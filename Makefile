@@ -65,7 +65,7 @@ supply-paths: all
 
 # oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
 tables: netlists
-	$(PYTHON) -m model.tables $(TABLE_CORNERS)
+	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
 
 clean:
 	rm -rf build

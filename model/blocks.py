@@ -1,14 +1,10 @@
 from dataclasses import dataclass, field, replace
 
-import numpy as np
-
 from model import calibration as cal
-from model.loop_filter import LoopFilter, Slice
 from model.oscillator import Oscillator
-from model.pump import PumpCurves, Switching
+from model.pump import Switching
 from model.startup import timer_count
 
-FINISH = "echo pumice run finished"
 FILTER_MATCH_LIMIT_PCT = 2.0
 
 
@@ -73,29 +69,6 @@ def ctrims_in_use(rc_cycles):
     return [cal.rc_trim(timer_count(rc_cycles))]
 
 
-def loop_filters(runs):
-    """The model's filter at every code, from the netlist's plain element values, and each run code's worst
-    difference from its AC run at 0.2, 10 and 50 MHz."""
-    from pumice.filter_bench import match_pct
-
-    filters = {}
-    for code, elements in runs.elements.items():
-        values = elements.model_values()
-        filters[code] = LoopFilter(values["c1"], values["r2"], values["c2"], values["r3"], values["c3"],
-                                   tuple(Slice(*part) for part in values["slices"]))
-    match = {code: match_pct(measured, filters[code].impedance)[0] for code, measured in runs.measured.items()}
-    return filters, match
-
-
-def with_finish(text):
-    """A bench deck whose control block ends with the line the runner waits for."""
-    if FINISH in text:
-        return text
-    if text.count(".endc") != 1:
-        raise ValueError("deck needs exactly one .endc")
-    return text.replace(".endc", f"{FINISH}\n.endc")
-
-
 def switching_from(pfd_values, pulse_values):
     """PFD and pump timing from the pfd_delay and cp_pulse benches' values (ps)."""
     def take(values, key):
@@ -107,57 +80,3 @@ def switching_from(pfd_values, pulse_values):
                      pfd_skew=take(pfd_values, "updn_mismatch_ps"),
                      up_delay=take(pulse_values, "up_delay_ps"), up_edge=take(pulse_values, "up_rise_ps"),
                      down_delay=take(pulse_values, "dn_delay_ps"), down_edge=take(pulse_values, "dn_rise_ps"))
-
-
-def measure(runner, corner, vtunes, table_ghz):
-    """PFD and pump timing, RC timer, taps and the V-to-I pole at this corner, beside the oscillator table, then
-    the loop filter from the netlist with its AC runs at the ctrim codes in use; no pump tables yet."""
-    from pumice import bench, filter_bench
-
-    pfd, pulse, timer, taps, vtoi = runner.run_many([
-        ("pfd", bench.deck("pfd_delay.sp")),
-        ("cp_pulse", bench.deck("cp_pulse.sp")),
-        ("rc_timer", with_finish(bench.deck("bias_rctimer.sp"))),
-        ("bias_taps", with_finish(bench.deck("bias_taps.sp"))),
-        ("vco_vtoi", bench.deck(filter_bench.VTOI_DECK)),
-    ])
-    pole = filter_bench.vtoi_pole(vtoi)
-    rc_cycles = timer.value("rc_cycles")
-    ctrims = ctrims_in_use(rc_cycles)
-    runs = filter_bench.run_filter(runner, ctrims)
-    filters, match = loop_filters(runs)
-    return Blocks(
-        corner=corner.name, rspread=corner.rspread, cspread=corner.cspread,
-        oscillator=Oscillator(vtunes, 1e9 * np.asarray(table_ghz)),
-        pumps={}, switching=switching_from(pfd.values, pulse.values),
-        rc_cycles=rc_cycles,
-        taps={name: 1e-3 * taps.value(f"vc_{name}_mv") for name in ("lo", "mid", "hi")},
-        filters=filters, vtoi_pole_hz=pole.pole_hz, filter_match_pct=match, ctrims=ctrims,
-        values={"pfd": pfd.values, "cp": pulse.values, "vtoi": pole, "filter": runs})
-
-
-def measure_pumps(runner, blocks, trims):
-    """Nominal pump tables at these trim codes, added to blocks."""
-    from pumice import bench
-
-    runs = bench.cp_table(runner, trims=trims)
-    blocks.pumps.update({trim: PumpCurves(*bench.pump_currents(result)) for trim, result in zip(trims, runs)})
-    return runs
-
-
-def drawn_offsets(seed, sigma=None):
-    """A netlist edit that gives every FinFET a threshold offset drawn from the named seed."""
-    from pumice import mismatch
-
-    return mismatch.editor(seed, mismatch.SIGMA_V if sigma is None else sigma)
-
-
-def measure_seeds(runner, blocks, trim, seeds):
-    """Pump tables of the named mismatch seeds at one trim code, added to blocks."""
-    from pumice import bench
-
-    template = bench.with_params(bench.deck("cp_table.sp"), trim=trim)
-    runs = runner.run_many([(f"cp_t{trim}_s{seed}", template, None, drawn_offsets(seed)) for seed in seeds])
-    blocks.seeded = {seed: PumpCurves(*bench.pump_currents(result)) for seed, result in zip(seeds, runs)}
-    blocks.seed_trim = trim
-    return runs

@@ -4,9 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from model.noise import ssb_dbc
-from pumice.spice import ROOT
-
-IMAGES = ROOT / "doc" / "img"
+IMAGES = Path(__file__).resolve().parents[1] / "doc" / "img"
 LABELS = {"ring": "ring devices", "tail": "ring tail, V-to-I and reference", "pump": "pump",
           "filter": "filter R2, R3", "mash": "MASH 1-1-1", "regulator": "regulator", "bias": "bias block"}
 
@@ -40,7 +38,7 @@ def phase_noise(archive, corner, title, image):
 
 def main(argv):
     """python3 -m model.plots [archive] [run]: closed-loop phase noise by source from a noise bench run."""
-    archive = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "noise" / "ss" / "phase_noise.npz"
+    archive = Path(argv[1]) if len(argv) > 1 else IMAGES.parents[1] / "build" / "noise" / "ss" / "phase_noise.npz"
     run = argv[2] if len(argv) > 2 else "noise bench run not named"
     title = ("Closed-loop phase noise by source, ss, 3.3 GHz channel\n"
              f"model estimate from schematic sensitivities and device noise\n{run}")

@@ -1,5 +1,4 @@
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +7,9 @@ from model.oscillator import Oscillator
 from model.pump import PumpCurves
 
 FOLDER = Path(__file__).resolve().parent / "tables"
-GENERATOR = "python3 -m model.tables"
+GENERATOR = "python3 -m pumice.tables"
+# tables written before the generator moved name it so, until they are next written
+FORMER_GENERATOR = "python3 -m model.tables"
 BANDS = 8
 TRIMS = 16
 VTUNE_STEPS = [round(0.10 + 0.05 * k, 2) for k in range(9)]
@@ -35,7 +36,7 @@ def _read(path, header, grid):
     if not path.exists():
         raise TableError(f"{path} is missing: run make tables")
     lines = path.read_text().splitlines()
-    if len(lines) < 2 or not lines[0].startswith(f"# {GENERATOR}"):
+    if len(lines) < 2 or not lines[0].startswith((f"# {GENERATOR}", f"# {FORMER_GENERATOR}")):
         raise TableError(f"{path}: the first line must name the generator ({GENERATOR})")
     if lines[1].strip() != header:
         raise TableError(f"{path}: header is not {header}")
@@ -99,52 +100,3 @@ def write_pump(path, corner, commit, vctrl, pumps):
             values += [f"{1e6 * pumps[trim].up[k]:.5f}", f"{1e6 * pumps[trim].down[k]:.5f}"]
         rows.append(",".join(values) + "\n")
     Path(path).write_text(first_line(corner, commit) + pump_header() + "\n" + "".join(rows))
-
-
-# GENERATION
-
-def generate(name, root):
-    from pumice import bench
-    from pumice.spice import Corner, Runner, SimulationError
-
-    netlists = [root / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in netlists if not path.exists()]
-    if missing:
-        raise TableError(f"netlists missing ({', '.join(missing)}): run make netlists")
-    corner = Corner.from_limits(name, root / "build" / "tables" / name)
-    corner.netlist.write_text("".join(path.read_text() for path in netlists))
-    runner = Runner(corner, jobs=2)
-    commit = cells_commit(root)
-    FOLDER.mkdir(exist_ok=True)
-    refused = []
-
-    try:
-        vtunes, table = bench.vco_table(runner)
-        write_oscillator(FOLDER / f"oscillator_{name}.csv", name, commit, vtunes, table)
-    except SimulationError as error:
-        refused.append(f"oscillator table at {name}: {error}")
-
-    try:
-        runs = bench.cp_table(runner)
-        pumps = {trim: PumpCurves(*bench.pump_currents(result)) for trim, result in zip(range(TRIMS), runs)}
-        write_pump(FOLDER / f"pump_{name}.csv", name, commit, VCTRL_STEPS, pumps)
-    except SimulationError as error:
-        refused.append(f"pump table at {name}: {error}")
-    print(f"tables at {name}: ngspice CPU {runner.cpu_s:.0f} s")
-    return refused
-
-
-def main(argv):
-    from pumice.spice import ROOT
-
-    corners = argv[1:] or ["tt", "ss", "ff"]
-    refused = []
-    for name in corners:
-        refused += generate(name, ROOT)
-    for line in refused:
-        print(f"refused: {line}", file=sys.stderr)
-    return 1 if refused else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -8,11 +8,10 @@ from functools import partial
 
 import numpy as np
 
-from model.blocks import with_finish
 from model.calibration import rc_trim
 from model.startup import timer_count
 from pumice import mismatch, oscillator
-from pumice.decks import FREF, TREF, deck, figure, with_params, with_tran
+from pumice.decks import FREF, TREF, deck, figure, with_finish, with_params, with_tran
 from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
 from pumice.oscillator import CONTROL_RANGE, REFERENCE_NODES, VTUNE_STEPS, vco_table
@@ -859,7 +858,7 @@ def bench_model(corner):
     # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES
     # Pump tables are run only at the trim codes the model's calibrations choose, and the mismatch seeds
     # only at the spur channel's code, since the pump runs are most of the bench's CPU after the oscillator.
-    from model import bench as model_bench
+    from pumice import model_bench
     started = time.monotonic()
     try:
         model_bench.run(runner, corner, vtunes, table)
@@ -1010,7 +1009,7 @@ def bench_loop(corner):
         return run_side_by_side(pair, workers=2)
 
     def model_blocks():
-        from model import blocks
+        from pumice import blocks
 
         found = blocks.measure(block_runner, corner, VTUNE_STEPS, presets[band][None, :])
         blocks.measure_pumps(block_runner, found, [trim])

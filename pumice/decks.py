@@ -3,6 +3,7 @@ import re
 from pumice.spice import ROOT, SimulationError, set_param
 
 FREF = 250e6
+FINISH = "echo pumice run finished"
 TREF = 1 / FREF
 
 
@@ -25,3 +26,12 @@ def with_tran(text, step, stop):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
+
+
+def with_finish(text):
+    """A bench deck whose control block ends with the line the runner waits for."""
+    if FINISH in text:
+        return text
+    if text.count(".endc") != 1:
+        raise ValueError("deck needs exactly one .endc")
+    return text.replace(".endc", f"{FINISH}\n.endc")

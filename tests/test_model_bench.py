@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import bench as model_bench  # noqa: E402
-from model import blocks as block_benches  # noqa: E402
+from pumice import model_bench  # noqa: E402
+from pumice import blocks as block_benches  # noqa: E402
 from model.pump import PumpCurves  # noqa: E402
 from pumice import oscillator  # noqa: E402
 from pumice.measure import Sidebands  # noqa: E402

@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import tables  # noqa: E402
-from model.blocks import switching_from, with_finish  # noqa: E402
+from model.blocks import switching_from  # noqa: E402
+from pumice.decks import with_finish  # noqa: E402
 from model.pump import PumpCurves  # noqa: E402
 from model.tables import TableError, read_oscillator, read_pump, write_oscillator, write_pump  # noqa: E402
 
@@ -33,7 +34,7 @@ def pump_file(folder):
 def test_oscillator_table_round_trip(tmp_path):
     path, table = oscillator_file(tmp_path)
     lines = path.read_text().splitlines()
-    assert lines[0].startswith("# python3 -m model.tables") and "abc1234" in lines[0]
+    assert lines[0].startswith("# python3 -m pumice.tables") and "abc1234" in lines[0]
     assert lines[1] == "vtune_v,band0_ghz,band1_ghz,band2_ghz,band3_ghz,band4_ghz,band5_ghz,band6_ghz,band7_ghz"
     oscillator = read_oscillator(path)
     assert oscillator.band(3).frequency(0.25) == pytest.approx(1e9 * table[3][3], rel=1e-6)
@@ -128,7 +129,7 @@ def test_committed_tables_read():
 
 
 def test_drawn_offsets_differ_by_seed_and_repeat():
-    from model.blocks import drawn_offsets
+    from pumice.blocks import drawn_offsets
 
     netlist = ".subckt cp a b\nNm1 a b 0 0 nmos_lvt l=21n nfin=2\nNm2 b a 0 0 pmos_lvt l=21n nfin=2\n.ends\n"
     first, again, other = drawn_offsets(1)(netlist), drawn_offsets(1)(netlist), drawn_offsets(2)(netlist)

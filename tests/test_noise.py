@@ -273,7 +273,7 @@ def kick_records(kick_times, steps, charge, period=0.3e-9, dt=1e-12, drop_edge=F
 
 
 def test_kick_response_recovers_each_sensitivity():
-    from model.noise_bench import kick_response
+    from pumice.noise_bench import kick_response
 
     period, count = 0.3e-9, 12
     kick_times = 2e-9 + (5 * period + period / count) * np.arange(count)
@@ -291,7 +291,7 @@ def test_kick_response_recovers_each_sensitivity():
 
 
 def test_kick_response_refuses_a_lost_edge():
-    from model.noise_bench import kick_response
+    from pumice.noise_bench import kick_response
     from pumice.spice import SimulationError
 
     period, count = 0.3e-9, 6
@@ -303,7 +303,7 @@ def test_kick_response_refuses_a_lost_edge():
 
 
 def test_kick_response_refuses_a_truncated_record():
-    from model.noise_bench import kick_response
+    from pumice.noise_bench import kick_response
     from pumice.spice import SimulationError
 
     period, count = 0.3e-9, 6
@@ -326,7 +326,7 @@ class FakeResult:
 
 
 def test_noise_density_squares_the_simulator_column(tmp_path):
-    from model.noise_bench import noise_density
+    from pumice.noise_bench import noise_density
 
     (tmp_path / "n.txt").write_text("1e3 2e-9\n1e6 1e-9\n1e9 1e-9\n")
     spectrum = noise_density(FakeResult(tmp_path), "n.txt")
@@ -335,7 +335,7 @@ def test_noise_density_squares_the_simulator_column(tmp_path):
 
 @pytest.mark.parametrize("text", ["", "1e3 2e-9\n1e6 nan\n", "1e3\n1e6\n", "1e3 2e-9\n1e6 x\n", "1e6 1e-9\n1e3 1e-9\n"])
 def test_noise_density_refuses_garbled_output(tmp_path, text):
-    from model.noise_bench import noise_density
+    from pumice.noise_bench import noise_density
     from pumice.spice import SimulationError
 
     (tmp_path / "n.txt").write_text(text)
@@ -344,7 +344,7 @@ def test_noise_density_refuses_garbled_output(tmp_path, text):
 
 
 def test_noise_density_refuses_a_missing_file(tmp_path):
-    from model.noise_bench import noise_density
+    from pumice.noise_bench import noise_density
     from pumice.spice import SimulationError
 
     with pytest.raises(SimulationError):
@@ -360,7 +360,7 @@ CW1 ph0 vss {0.15f*wireload} m=1""".splitlines()
 
 
 def test_frozen_devices_keep_the_node_drivers_only():
-    from model.noise_bench import frozen_devices
+    from pumice.noise_bench import frozen_devices
 
     voltages = {"ph0": 0.2, "phb3": 0.3, "vrs": 0.1, "vss": 0.0, "vreg": 0.5}
     text = frozen_devices(STAGE, {"ph0"}, voltages, "ph0")
@@ -371,7 +371,7 @@ def test_frozen_devices_keep_the_node_drivers_only():
 
 
 def test_frozen_devices_refuse_a_missing_bias():
-    from model.noise_bench import frozen_devices
+    from pumice.noise_bench import frozen_devices
     from pumice.spice import SimulationError
 
     with pytest.raises(SimulationError):
@@ -395,7 +395,7 @@ CW90 vrs vss {0.15f*wireload} m=1""".splitlines()
 
 
 def test_tail_section_keeps_the_mirror_and_drops_the_ring():
-    from model.noise_bench import tail_section
+    from pumice.noise_bench import tail_section
 
     text = tail_section(OSCILLATOR)
     names = [line.split()[0] for line in text.splitlines()]
@@ -405,7 +405,7 @@ def test_tail_section_keeps_the_mirror_and_drops_the_ring():
 
 
 def test_tail_section_replaces_the_switched_capacitors_by_their_resistance():
-    from model.noise_bench import tail_section
+    from pumice.noise_bench import tail_section
 
     line = tail_section(OSCILLATOR, fref=250e6).splitlines()[-1]
     assert line == "Rsc xs vss {1/(2.5e+08*(0.243p*cspread + 0.243p*cspread))}"
@@ -414,7 +414,7 @@ def test_tail_section_replaces_the_switched_capacitors_by_their_resistance():
 
 
 def test_tail_section_refuses_an_unplaced_node():
-    from model.noise_bench import tail_section
+    from pumice.noise_bench import tail_section
     from pumice.spice import SimulationError
 
     with pytest.raises(SimulationError):
@@ -438,7 +438,7 @@ RF1 a b {1k*rspread} m=1
 
 
 def test_changed_netlist_sets_a_value_in_its_own_cell_only():
-    from model.noise_bench import changed_netlist
+    from pumice.noise_bench import changed_netlist
 
     text = changed_netlist(NETLIST, ["vco.RF1=5k*rspread", "vco.ND.l=168n"])
     assert "RF1 g f1 {5k*rspread} m=1" in text
@@ -448,7 +448,7 @@ def test_changed_netlist_sets_a_value_in_its_own_cell_only():
 
 @pytest.mark.parametrize("change", ["vco.RX=1k", "cp.RF1=1k", "vco.ND=1k", "vco.ND.w=1u", "RF1=1k", "vco.RF1="])
 def test_changed_netlist_refuses_what_it_cannot_place(change):
-    from model.noise_bench import changed_netlist
+    from pumice.noise_bench import changed_netlist
     from pumice.spice import SimulationError
 
     with pytest.raises(SimulationError):
@@ -476,7 +476,7 @@ def raw_text(points=3, shares=(("rf1", 3.0), ("n.xbias.npo3", 4.0)), total=5.0, 
 
 
 def test_noise_shares_squares_each_element(tmp_path):
-    from model.noise_bench import noise_shares
+    from pumice.noise_bench import noise_shares
 
     (tmp_path / "n.raw").write_text(raw_text())
     frequency, total, shares = noise_shares(tmp_path / "n.raw")
@@ -496,7 +496,7 @@ def test_noise_shares_squares_each_element(tmp_path):
     "",
 ])
 def test_noise_shares_refuses_bad_files(tmp_path, text):
-    from model.noise_bench import noise_shares
+    from pumice.noise_bench import noise_shares
     from pumice.spice import SimulationError
 
     (tmp_path / "n.raw").write_text(text)
@@ -505,7 +505,7 @@ def test_noise_shares_refuses_bad_files(tmp_path, text):
 
 
 def test_noise_shares_refuses_a_missing_file(tmp_path):
-    from model.noise_bench import noise_shares
+    from pumice.noise_bench import noise_shares
     from pumice.spice import SimulationError
 
     with pytest.raises(SimulationError):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.blocks import switching_from  # noqa: E402
 from model.calibration import Calibration  # noqa: E402
-from model.noise_bench import FREF, PumpSetting, pump_duty, pump_setting, pump_share  # noqa: E402
+from pumice.noise_bench import FREF, PumpSetting, pump_duty, pump_setting, pump_share  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 
 PFD = {"reset_ps": 63.0, "up_delay_ps": 21.0, "updn_mismatch_ps": 1.5}
@@ -93,8 +93,8 @@ def test_share_scales_with_the_trim_code_current():
 # MODEL BENCH HANDS THE SETTING ON
 
 def test_model_bench_jitter_takes_the_blocks_reset_and_channel_codes(monkeypatch):
-    from model import bench as model_bench
-    from model import figures, noise_bench
+    from model import figures
+    from pumice import model_bench, noise_bench
 
     gain = SimpleNamespace(bandwidth_hz=lambda: 4.9e6)
     taken = {}

@@ -519,7 +519,7 @@ def changed_netlist(netlist, changes):
 def model_loop(runner, corner, ratio):
     """The phase-domain model's open-loop gain of the jitter channel at this corner, with its band and vtune,
     from this corner's oscillator table, timing benches and the pump table at the trim code it picks."""
-    from model import blocks as block_benches
+    from pumice import blocks as block_benches
     from model import figures as model_figures
 
     vtunes, table = vco_table(runner)
@@ -551,8 +551,8 @@ def reference_loop_pump(runner):
 def main(argv):
     """Design run outside signoff.
 
-    python3 -m model.noise_bench CORNER BAND VTUNE [CHANGE ...] runs the budget on the reference loop of
-    charge_pump_loop; python3 -m model.noise_bench CORNER model [CHANGE ...] first measures the oscillator
+    python3 -m pumice.noise_bench CORNER BAND VTUNE [CHANGE ...] runs the budget on the reference loop of
+    charge_pump_loop; python3 -m pumice.noise_bench CORNER model [CHANGE ...] first measures the oscillator
     table, timing and pump at that corner and runs it on the phase-domain model's own loop gain, at the band
     and vtune that the model's calibration picks, as the model bench does. A CHANGE (see changed_netlist)
     applies to this run alone, to cost a proposed change of a cell before it is drawn, and such a run works

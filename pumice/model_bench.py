@@ -1,6 +1,6 @@
 import numpy as np
 
-from model import blocks as block_benches
+from pumice import blocks as block_benches
 from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
@@ -50,7 +50,7 @@ def write_settling(path, loop, step_time, target_hz, label):
     times = np.array(record.cycle_start) - step_time
     rows = np.column_stack([1e9 * times, vtune, ppm])
     with open(path, "w") as handle:
-        handle.write(f"# model settling run (model/bench.py), {label}, commit {commit()}\n")
+        handle.write(f"# model settling run (pumice/model_bench.py), {label}, commit {commit()}\n")
         handle.write("time_ns,vtune_v,average_error_ppm\n")
         np.savetxt(handle, rows, delimiter=",", fmt="%.6g")
 
@@ -197,7 +197,7 @@ def spur(runner, blocks):
 
 
 def jitter(runner, corner, blocks):
-    from model.noise_bench import CHANNEL, jitter_figures, pump_setting
+    from pumice.noise_bench import CHANNEL, jitter_figures, pump_setting
 
     ratio = CHANNEL[0] + CHANNEL[1] / 65536
     calibration = figures.channel(blocks, ratio)

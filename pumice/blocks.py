@@ -1,0 +1,67 @@
+import numpy as np
+
+from model.blocks import Blocks, ctrims_in_use, switching_from
+from model.loop_filter import LoopFilter, Slice
+from model.oscillator import Oscillator
+from model.pump import PumpCurves
+from pumice import bench, filter_bench, mismatch
+from pumice.decks import deck, with_finish, with_params
+from pumice.filter_bench import match_pct
+
+
+def loop_filters(runs):
+    """The model's filter at every code, from the netlist's plain element values, and each run code's worst
+    difference from its AC run at 0.2, 10 and 50 MHz."""
+    filters = {}
+    for code, elements in runs.elements.items():
+        values = elements.model_values()
+        filters[code] = LoopFilter(values["c1"], values["r2"], values["c2"], values["r3"], values["c3"],
+                                   tuple(Slice(*part) for part in values["slices"]))
+    match = {code: match_pct(measured, filters[code].impedance)[0] for code, measured in runs.measured.items()}
+    return filters, match
+
+
+def measure(runner, corner, vtunes, table_ghz):
+    """PFD and pump timing, RC timer, taps and the V-to-I pole at this corner, beside the oscillator table, then
+    the loop filter from the netlist with its AC runs at the ctrim codes in use; no pump tables yet."""
+    pfd, pulse, timer, taps, vtoi = runner.run_many([
+        ("pfd", deck("pfd_delay.sp")),
+        ("cp_pulse", deck("cp_pulse.sp")),
+        ("rc_timer", with_finish(deck("bias_rctimer.sp"))),
+        ("bias_taps", with_finish(deck("bias_taps.sp"))),
+        ("vco_vtoi", deck(filter_bench.VTOI_DECK)),
+    ])
+    pole = filter_bench.vtoi_pole(vtoi)
+    rc_cycles = timer.value("rc_cycles")
+    ctrims = ctrims_in_use(rc_cycles)
+    runs = filter_bench.run_filter(runner, ctrims)
+    filters, match = loop_filters(runs)
+    return Blocks(
+        corner=corner.name, rspread=corner.rspread, cspread=corner.cspread,
+        oscillator=Oscillator(vtunes, 1e9 * np.asarray(table_ghz)),
+        pumps={}, switching=switching_from(pfd.values, pulse.values),
+        rc_cycles=rc_cycles,
+        taps={name: 1e-3 * taps.value(f"vc_{name}_mv") for name in ("lo", "mid", "hi")},
+        filters=filters, vtoi_pole_hz=pole.pole_hz, filter_match_pct=match, ctrims=ctrims,
+        values={"pfd": pfd.values, "cp": pulse.values, "vtoi": pole, "filter": runs})
+
+
+def measure_pumps(runner, blocks, trims):
+    """Nominal pump tables at these trim codes, added to blocks."""
+    runs = bench.cp_table(runner, trims=trims)
+    blocks.pumps.update({trim: PumpCurves(*bench.pump_currents(result)) for trim, result in zip(trims, runs)})
+    return runs
+
+
+def drawn_offsets(seed, sigma=None):
+    """A netlist edit that gives every FinFET a threshold offset drawn from the named seed."""
+    return mismatch.editor(seed, mismatch.SIGMA_V if sigma is None else sigma)
+
+
+def measure_seeds(runner, blocks, trim, seeds):
+    """Pump tables of the named mismatch seeds at one trim code, added to blocks."""
+    template = with_params(deck("cp_table.sp"), trim=trim)
+    runs = runner.run_many([(f"cp_t{trim}_s{seed}", template, None, drawn_offsets(seed)) for seed in seeds])
+    blocks.seeded = {seed: PumpCurves(*bench.pump_currents(result)) for seed, result in zip(seeds, runs)}
+    blocks.seed_trim = trim
+    return runs
