@@ -59,7 +59,7 @@ def reference_settled(t, v, end, period=1 / FREF):
     return settled(grid, running, end, SETTLE_WINDOW_S, SETTLE_LIMIT_V)
 
 
-def sideband_fit(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
+def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     """Reference settling and swing checks, then the ring's FM index at fref and 2 fref."""
     data = result.table("sidebands.txt")
     if data.shape[1] != 2 * len(SIDEBAND_COLUMNS):
@@ -100,7 +100,7 @@ def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefi
     results = runner.run_many(jobs)
     found = {}
     for duty, result in zip(duties, results):
-        sidebands, move_mv = sideband_fit(result, periods)
+        sidebands, move_mv = fit_sidebands(result, periods)
         label = duty_label(duty)
         print(f"{result.name}: band {band}, vtune {vtune:.3f} V, ref_clk duty {100 * duty:.0f}%, "
               f"{sidebands.mean / 1e9:.4f} GHz, reference moved {move_mv:.3f} mV, CPU {result.cpu_s:.0f} s")

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pumice.measure import Sidebands, fm_sidebands, settled, sideband_fit  # noqa: E402
-from pumice.oscillator import reference_settled  # noqa: E402
+from pumice.oscillator import FIT_START_NS, fit_sidebands, reference_settled  # noqa: E402
+from pumice.spice import SimulationError  # noqa: E402
 
 FREF = 250e6
 F_RING = 3.3e9
@@ -199,3 +200,45 @@ def test_reference_record_too_short_fails():
     t, v = reference_node()
     with pytest.raises(ValueError, match="does not hold"):
         reference_settled(t[t > 20e-9], v[t > 20e-9], 40e-9)
+
+
+# A WHOLE RUN'S RECORD
+
+class Record:
+    """A sideband run's wrdata table, as the runner's result gives it."""
+
+    def __init__(self, columns):
+        self.name = "sidebands_test"
+        self.columns = columns
+
+    def table(self, file_name):
+        assert file_name == "sidebands.txt"
+        return self.columns
+
+
+def run_record(index=(0.02, 0.01), drift_v=0.0, swing=1.0, nodes=4):
+    start = FIT_START_NS * 1e-9
+    times = ring_edges(list(index), stop=75e-9)
+    t = np.linspace(12e-9, 72e-9, 60001)
+    cycle = np.interp(t, times, np.arange(len(times)))
+    columns = [t, swing * np.sin(2 * np.pi * cycle)]
+    for _ in range(nodes):
+        columns += [t, 0.4 - drift_v * np.exp(-(t - start) / 10e-9)]
+    return Record(np.column_stack(columns))
+
+
+def test_run_record_gives_the_known_index():
+    found, move_mv = fit_sidebands(run_record())
+    assert found.index == pytest.approx((0.02, 0.01), rel=0.03)
+    assert move_mv < 1e-6
+
+
+@pytest.mark.parametrize("record, message", [
+    (run_record(drift_v=0.01), "has not settled"),
+    (run_record(swing=0.1), "latched"),
+    (run_record(nodes=3), "columns"),
+    (Record(run_record().columns[:40000]), "does not hold"),
+])
+def test_run_record_that_cannot_be_trusted_fails(record, message):
+    with pytest.raises(SimulationError, match=message):
+        fit_sidebands(record)
