@@ -10,7 +10,7 @@ from pumice.bench import FREF, REFERENCE_NODES, deck, figure, with_params
 from pumice.measure import fm_sidebands, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
-FIT_START_NS = 38                 # the reference settles by 38 ns at tt and ff in band 5
+FIT_START_NS = 45                 # the reference settles by 38 ns at tt and ff and by 42 ns at ss in band 5
 FIT_PERIODS = 8                   # whole reference periods, never fewer
 MIN_FIT_PERIODS = 8
 HARMONICS = 2

@@ -218,8 +218,8 @@ class Record:
 
 def run_record(index=(0.02, 0.01), drift_v=0.0, swing=1.0, nodes=4):
     start = FIT_START_NS * 1e-9
-    times = ring_edges(list(index), stop=75e-9)
-    t = np.linspace(12e-9, 72e-9, 60001)
+    times = ring_edges(list(index), stop=start + 40e-9)
+    t = np.linspace(start - 26e-9, start + 34e-9, 60001)
     cycle = np.interp(t, times, np.arange(len(times)))
     columns = [t, swing * np.sin(2 * np.pi * cycle)]
     for _ in range(nodes):
