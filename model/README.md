@@ -1,6 +1,8 @@
 # Phase-domain model
 
-The model steps the loop once per reference cycle on the block tables of one corner. It is run by the model bench (`python3 -m pumice.bench model`, under signoff), which measures the tables at that corner first, so every figure it prints comes from the model fed by schematic block runs of the same corner.
+The model steps the loop once per reference cycle on the block tables of one corner. It is run by the model bench (`python3 -m pumice.bench model`, under signoff, with its model half in pumice/model_bench.py), which measures the tables at that corner first, so every figure it prints comes from the model fed by schematic block runs of the same corner.
+
+The model runs no simulation. It imports no bench script and not the runner pumice/spice.py, only the shared reference and measurement code (pumice/mash.py, pumice/lock.py, pumice/measure.py), and tests/test_layering.py holds it to that. The oscillator table comes from pumice/oscillator.py and the other block tables from pumice/blocks.py. They reach the model as a `Blocks` (model/blocks.py).
 
 ## Loop
 
@@ -17,14 +19,15 @@ The model steps the loop once per reference cycle on the block tables of one cor
 | bw_min_mhz, bw_max_mhz, pm_min_deg | L(f) from the pump current at the locked vtune, the filter impedance, the local Kvco, the V-to-I pole, 1/N and half a cycle of delay, for every ratio 8.0 to 16.0 in 0.25 steps after start-up on the corner's tables, with three sets of count phases, and after retunes to both ends of the band |
 | settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window |
 | settle_mash_us, settle_mash_first_us, mash_wander_ppm | the same steps with the MASH running. settle_mash_us is printed only when every step stays within 20 ppm, and settle_mash_first_us gives the worst first entry. mash_wander_ppm is the peak wander of the 64-cycle average in lock at N = 13.2 |
-| spur_dbc | integer mode, worst of mismatch seeds 1 to 8 at the integer ratio whose nominal spur is highest and the trim code start-up chose there, 20 log(Kvco V1 / 2 fref) from the reference tone of vtune in lock |
+| spur_dbc | integer mode, at the integer ratio whose nominal vtune sideband is highest and the trim code start-up chose there, worst of mismatch seeds 1 to 8: at fref and at 2 fref, the modulation index of vtune's tone in lock (Kvco Vk / (k fref), from vtune's 32 samples a cycle) and that of the ring's own FM, added in magnitude since their phases are not known, and printed as 20 log(beta / 2) with both parts (spur_vtune_dbc, spur_ring_dbc) and the harmonic. The ring's part is measured by pumice/oscillator.py at the spur channel's band and locked vtune with ref_clk at 50% and 45% duty, and the worse duty is taken |
 
-Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C (RC_TARGET = 6288), because the settling tail follows C2's zero; the control logic must carry the same GAIN_K and RC_TARGET.
+Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C (RC_TARGET = 6288), because the settling tail follows C2's zero; the control logic must carry the same GAIN_K and RC_TARGET. The replica timer now counts 69.97 cycles at tt against the 65.5 that RC_TARGET was set from, so tt takes code 1 (R C at about 0.87 of nominal) where code 2 was planned; the logic, the model and every transistor bench take that same code, and the aim has not been reset yet (doc/failures, filter code from the spreads against the RC timer's count).
 
 ## Use from other benches
 
 ```python
-from model import blocks, figures
+from model import figures
+from pumice import blocks
 from model.linear import LoopGain
 from model.phase_step import phase_step
 
@@ -38,4 +41,4 @@ times, errors = phase_step(found, band, trim, ctrim, vtune, n_int, frac, ref_adv
 
 ## Tables for the logic's bench
 
-`make tables` runs `python3 -m model.tables` at tt, ss and ff (`TABLE_CORNERS=tt` for one) and writes model/tables/oscillator_CORNER.csv (vtune_v, band0_ghz to band7_ghz, vtune 0.10 to 0.50 V) and pump_CORNER.csv (vctrl_v, then up and dn in µA for trim codes 0 to 15). The first line of each names the generator and the commit of the cells. A corner whose table the bench refuses is reported and left out.
+`make tables` runs `python3 -m pumice.tables` at tt, ss and ff (`TABLE_CORNERS=tt` for one) and writes model/tables/oscillator_CORNER.csv (vtune_v, band0_ghz to band7_ghz, vtune 0.10 to 0.50 V) and pump_CORNER.csv (vctrl_v, then up and dn in µA for trim codes 0 to 15). The first line of each names the generator and the commit of the cells. The reader also accepts the generator's former name, python3 -m model.tables, which the committed tables carry until they are next written. A corner whose table the bench refuses is reported and left out.
