@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had only the requirements and the plan.
 Each case below was shown with numbers, and the plan was changed before design. A second review of the
-plan added cases D1 to D3, and the review of the first closed loop added E1 to E8. The last column says
+plan added cases D1 to D3, the review of the first closed loop added E1 to E8, and the review of
+the model's inputs added H1 to H5. The last column says
 whether the test or run that covers a case exists in the project yet; every case without one, and every
 case whose run still misses, is on ``signoff/pending``.
 
@@ -205,6 +206,52 @@ case whose run still misses, is on ``signoff/pending``.
        least two of each, three quarters the right way) on the charge of all the filter's capacitors
      - tests/test_closed_loop.py; loop bench ``up_pulses``, ``dn_pulses`` at every corner
      - yes
+   * - H1
+     - The model's loop filter was typed in Python (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF, trim
+       0.72 + 0.15 × code), so a change of R2 or of a capacitor slice in the schematic moved no model row,
+       and no CI run called the filter's AC bench
+     - model rows blind to the filter
+     - The model bench reads the filter's elements from the corner's netlist of the loop_filter cell at the
+       codes in use, each slice in series with its switch's resistance from the AC deck's operating point,
+       and the AC bench (benches/loop_filter_ac.sp) confirms the transimpedance within 2% at 0.2, 10 and 50
+       MHz at every code in use, or the model gives no loop figures
+     - model bench ``filter_match_pct`` at every corner; tests/test_filter_bench.py; R2 at 5 kΩ in a copy
+       moved the least bandwidth at tt from 4.77 to 3.70 MHz and the least margin from 60.2 to 54.3 degrees
+     - yes
+   * - H2
+     - The V-to-I pole was a typed 100 MHz floor, so a tuning branch slowed to a 30 MHz pole moved neither
+       the margin nor the settling
+     - margin and settling blind to the V-to-I
+     - benches/vco_vtoi.sp measures the pole that the ring's tail current sees at the corner, and LoopGain
+       and Loop take it
+     - model bench ``vtoi_pole_mhz`` at every corner; 3 pF on the V-to-I's dn node in a copy (pole 30.1 MHz)
+       moved the least margin at tt from 60.2 to 51.0 degrees
+     - yes
+   * - H3
+     - The transistor benches took the filter code from the corner's spreads, while the logic takes it from
+       the RC timer's count, so at ff the loop ran code 6 where the chip picks 5
+     - loop benches off the chip's code
+     - One rule: the RC timer deck's count through the Python rc_trim that the logic bench checks against
+       the RTL. The replica counts 69.97 cycles at tt, so tt takes code 1 where code 2 was planned; that
+       aim is not yet reset
+     - loop and integer benches print ``ctrim`` and ``rc_timer_cycles``; tests/test_filter_code.py
+     - yes
+   * - H4
+     - The jitter's pump share used a typed 80 ps reset pulse and pump code 8, though reset_ps is measured
+       in the same run
+     - jitter estimate off the circuit
+     - The pump share takes the measured reset pulse and the jitter channel's own pump and filter codes
+     - model bench at ss prints ``pump_reset_ps``, ``pump_trim`` and ``filter_ctrim``;
+       tests/test_noise_pump.py
+     - yes
+   * - H5
+     - A fault on a model row reruns the model bench at three corners, 15 to 25 minutes of wall time on
+       top of CI's
+     - CI time once faults are added
+     - Aim the model fault at a row whose bench is short, and the other faults at bias_off, the logic bench
+       and the flow
+     - the CI log's wall time with the faults in; the faults are not built yet
+     - no
 
 Changes found during the first design
 -------------------------------------
