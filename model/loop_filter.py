@@ -7,11 +7,11 @@ VCTRL, Z, VTUNE = range(3)        # the filter's nodes, and its first three stat
 
 @dataclass(frozen=True)
 class Slice:
-    """A trim capacitor from one of the filter's nodes to ground through its switch's resistance."""
+    """A trim capacitor from one of the filter's nodes to ground through its switch chain's resistance."""
 
     node: int                     # VCTRL, Z or VTUNE
     c: float
-    r: float                      # the switch's resistance at its operating point, closed or open
+    r: float                      # the switch chain's resistance at its operating point, closed or open
 
 
 @dataclass(frozen=True)
@@ -19,7 +19,7 @@ class LoopFilter:
     """Third-order passive filter with its trim slices, as the corner's netlist gives it.
 
     C1 on vctrl, C2 on z behind R2 and C3 on vtune behind R3 are the fixed capacitors to ground; each slice
-    hangs a capacitor on one of those nodes through its switch. States: vctrl, z, vtune, then each slice's
+    hangs a capacitor on one of those nodes through its switch chain. States: vctrl, z, vtune, then each slice's
     capacitor; input: the pump current into vctrl. vtoi_pole_hz is the pole of the V-to-I that vtune drives,
     as its bench measures it at the corner; the loop's gain and time-domain model take it from here unless
     they are given it.

@@ -3,21 +3,23 @@
 The model never reads a netlist: this module reads the loop_filter subcircuit at the corner's parameters and a
 ctrim code and hands the model plain element values. The elements are found by their nodes, never by their
 names: R2 joins vctrl and z, R3 joins vctrl and vtune, a capacitor from vctrl, z or vtune to vss is fixed, and
-one to another node is a slice whose bottom plate an NMOS switch with a ctrim gate takes to vss. A capacitor
-from a bottom plate to vss (its wire load) belongs to that slice and is left out of the model's elements, since
-the switch shorts it when closed and it lies in series with the slice when open. Anything the reader does not
-understand is a FilterNetlistError.
+one to another node is a slice whose bottom plate reaches vss through a chain of NMOS switches in series, all
+gated by one ctrim bit. A node inside the chain may be held by a PMOS to vdd on the same bit (a T-switch). A
+capacitor from a bottom plate or a chain node to vss (its wire load) belongs to that slice and is left out of the
+model's elements, since the chain shorts it when closed and it lies in series with the slice when open.
+Anything the reader does not understand is a FilterNetlistError.
 """
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 FILTER_CELL = "loop_filter"
 FILTER_NODES = ("vctrl", "z", "vtune")            # the nodes of C1, C2 and C3
 GROUND = "vss"
+SUPPLY = "vdd"
 TRIM_PORT = re.compile(r"^ctrim(\d+)$")
 MATCH_FREQUENCIES_HZ = (0.2e6, 10e6, 50e6)
 
@@ -166,14 +168,14 @@ def subcircuit(netlist, name=FILTER_CELL):
 @dataclass(frozen=True)
 class Element:
     name: str
-    kind: str                         # "R", "C" or "N" (an NMOS switch)
+    kind: str                         # "R", "C", "N" (an NMOS switch) or "P" (a PMOS pull-up)
     nodes: tuple
     value: float = None               # ohm or farad
     model: str = None
 
 
 def element(line, params):
-    """One element of the filter; anything but a two-terminal R or C or a four-terminal NMOS fails."""
+    """One element of the filter; anything but a two-terminal R or C or a four-terminal transistor fails."""
     words = line.split()
     name, first = words[0], words[0][0].upper()
     if first in "RC":
@@ -194,24 +196,39 @@ def element(line, params):
         if len(words) < 6:
             raise FilterNetlistError(f"{name}: expected a transistor d g s b model, got {line!r}")
         model = words[5].lower()
-        if not model.startswith("nmos"):
-            raise FilterNetlistError(f"{name}: a {model} switch is not one the reader understands")
-        return Element(name, "N", tuple(word.lower() for word in words[1:5]), model=model)
+        if not model.startswith(("nmos", "pmos")):
+            raise FilterNetlistError(f"{name}: a {model} device is not one the reader understands")
+        return Element(name, model[0].upper(), tuple(word.lower() for word in words[1:5]), model=model)
     raise FilterNetlistError(f"{name}: the reader does not understand a {first} element ({line!r})")
 
 
 @dataclass(frozen=True)
 class Slice:
-    """A trimmed capacitor: its top node, its value, and the NMOS switch that takes its bottom plate to vss."""
+    """A trimmed capacitor: its top node, its value, and the switch chain that takes its bottom plate to vss."""
 
     node: str                         # vctrl, z or vtune
     capacitor: str
     capacitance: float
     plate: str
-    switch: str
-    bit: int                          # the ctrim bit on the switch's gate
+    switch: str                       # the chain's device on the plate, which names the chain
+    bit: int                          # the ctrim bit on the chain's gates
     closed: bool
-    resistance: float = None          # the switch's resistance at its operating point, once an op gives it
+    resistance: float = None          # the chain's resistance at its operating point, once an op gives it
+    chain: tuple = ()                 # (series NMOS, PMOS pull-ups on its lower node) from the plate down
+
+    @property
+    def devices(self):
+        return tuple(name for device, pulls in self.chain for name in (device,) + pulls)
+
+    def chain_resistance(self, conductance):
+        """The chain's small-signal resistance from the plate, vdd and vss both AC ground, from {device: S}."""
+        below = 0.0
+        for device, pulls in reversed(self.chain):
+            if below > 0 or pulls:
+                shunt = sum(conductance[name] for name in pulls) + (1 / below if below > 0 else math.inf)
+                below = 1 / shunt
+            below += 1 / conductance[device]
+        return below
 
 
 @dataclass(frozen=True)
@@ -248,8 +265,7 @@ class FilterElements:
             if found is None or not math.isfinite(found) or found <= 0:
                 state = "closed" if part.closed else "open"
                 raise FilterNetlistError(f"no resistance of switch {part.switch} {state} at ctrim {self.code}")
-            parts.append(Slice(part.node, part.capacitor, part.capacitance, part.plate, part.switch, part.bit,
-                               part.closed, found))
+            parts.append(replace(part, resistance=found))
         return FilterElements(self.code, self.r2, self.r3, dict(self.fixed), tuple(parts))
 
     def model_values(self):
@@ -271,15 +287,16 @@ class FilterElements:
                 f"C2 {1e12 * self.c2:.4f} pF, R3 {1e-3 * self.r3:.4f} kohm, C3 {1e12 * self.c3:.4f} pF; "
                 f"closed slices {' '.join(part.capacitor for part in closed) or 'none'}")
         if switches:
-            text += f", their switches (kohm) {switches}"
+            text += f", their switch chains (kohm) {switches}"
         if open_parts:
-            text += f"; least open switch {1e-6 * min(open_parts):.3g} Mohm"
+            text += f"; least open chain {1e-6 * min(open_parts):.3g} Mohm"
         return text
 
 
 def read_filter(netlist, params, code, name=FILTER_CELL):
     """The filter's elements at ctrim `code`, from the subcircuit `name` of the netlist text."""
     ports, lines = subcircuit(netlist, name)
+    elements = [element(line, params) for line in lines]
     bits = {}
     for port in ports:
         match = TRIM_PORT.match(port)
@@ -292,11 +309,10 @@ def read_filter(netlist, params, code, name=FILTER_CELL):
         raise FilterNetlistError(f"subcircuit {name} has no ctrim ports")
     if not 0 <= code < 2 ** len(bits):
         raise FilterNetlistError(f"ctrim code {code} is outside the {len(bits)} bits of {name}")
-    elements = [element(line, params) for line in lines]
 
     resistors = {}
     fixed = {node: 0.0 for node in FILTER_NODES}
-    tops, plates_to_ground, switches = [], {}, {}
+    tops, plates_to_ground, channels, pulls = [], {}, {}, {}
     used = set()
     for item in elements:
         if item.kind == "R":
@@ -324,15 +340,26 @@ def read_filter(netlist, params, code, name=FILTER_CELL):
                 tops.append((top, plate, item))
             else:
                 raise FilterNetlistError(f"{item.name}: a capacitor between {a} and {b} touches no filter node")
-        else:
+        elif item.kind == "N":
             drain, gate, source, bulk = item.nodes
-            if bulk != GROUND or GROUND not in (drain, source) or drain == source:
-                raise FilterNetlistError(f"{item.name}: a switch must run from a bottom plate to vss with its "
+            if bulk != GROUND or drain == source or SUPPLY in (drain, source) or drain in FILTER_NODES \
+                    or source in FILTER_NODES or drain in ports and drain != GROUND \
+                    or source in ports and source != GROUND:
+                raise FilterNetlistError(f"{item.name}: a switch must run between chain nodes or to vss with its "
                                          f"bulk on vss, not {' '.join(item.nodes)}")
             if gate not in bits:
                 raise FilterNetlistError(f"{item.name}: its gate {gate} is not a ctrim port")
-            plate = source if drain == GROUND else drain
-            switches.setdefault(plate, []).append(item)
+            for node in (drain, source):
+                if node != GROUND:
+                    channels.setdefault(node, []).append(item)
+        else:
+            drain, gate, source, bulk = item.nodes
+            if SUPPLY not in ports or source != SUPPLY or bulk != SUPPLY or drain in ports or drain in FILTER_NODES:
+                raise FilterNetlistError(f"{item.name}: a pull-up must run from vdd (its source and bulk) to a chain "
+                                         f"node, not {' '.join(item.nodes)}")
+            if gate not in bits:
+                raise FilterNetlistError(f"{item.name}: its gate {gate} is not a ctrim port")
+            pulls.setdefault(drain, []).append(item)
 
     for key, label in (("r2", "R2 (vctrl to z)"), ("r3", "R3 (vctrl to vtune)")):
         found = resistors.get(key, [])
@@ -344,17 +371,35 @@ def read_filter(netlist, params, code, name=FILTER_CELL):
 
     slices = []
     for top, plate, item in tops:
-        on_plate = switches.get(plate, [])
-        if len(on_plate) != 1:
-            raise FilterNetlistError(f"{item.name}: its bottom plate {plate} has {len(on_plate)} switches to "
-                                     "vss, expected one")
         if sum(1 for other_top, other_plate, _ in tops if other_plate == plate) != 1:
             raise FilterNetlistError(f"{item.name}: its bottom plate {plate} is shared with another capacitor")
-        switch = on_plate[0]
-        bit = bits[switch.nodes[1]]
-        slices.append(Slice(top, item.name, item.value, plate, switch.name, bit, bool((code >> bit) & 1)))
-        used.add(plate)
-    stray = sorted(set(switches) - used)
+        if plate in pulls:
+            raise FilterNetlistError(f"{item.name}: a pull-up on its bottom plate {plate} would hold it when open")
+        chain, node, previous = [], plate, None
+        while node != GROUND:
+            onward = [device for device in channels.get(node, []) if device is not previous]
+            if len(onward) != 1 or len(channels.get(node, [])) != (1 if previous is None else 2):
+                raise FilterNetlistError(f"{item.name}: node {node} of its switch chain has "
+                                         f"{len(channels.get(node, []))} switches, expected a single series chain "
+                                         "to vss")
+            device = onward[0]
+            drain, gate, source, _ = device.nodes
+            following = source if drain == node else drain
+            held = tuple(pull.name for pull in pulls.get(following, []))
+            gates = {gate} | {pull.nodes[1] for pull in pulls.get(following, [])}
+            if chain and gates != {chain_gate} or len(gates) != 1:
+                raise FilterNetlistError(f"{item.name}: its switch chain is gated by {', '.join(sorted(gates))}, "
+                                         "expected one ctrim bit")
+            chain_gate = gate
+            if following in used or following == plate:
+                raise FilterNetlistError(f"{item.name}: its switch chain meets itself or another at {following}")
+            chain.append((device.name, held))
+            used.add(node)
+            node, previous = following, device
+        bit = bits[chain_gate]
+        slices.append(Slice(top, item.name, item.value, plate, chain[0][0], bit, bool((code >> bit) & 1),
+                            chain=tuple(chain)))
+    stray = sorted((set(channels) | set(pulls)) - used)
     if stray:
         raise FilterNetlistError(f"switches on {', '.join(stray)} hold no capacitor")
     loose = sorted(set(plates_to_ground) - used)
@@ -371,7 +416,7 @@ FREQUENCY_KEYS = {0.2e6: "2e5", 10e6: "1e7", 50e6: "5e7"}
 
 
 def ac_deck(template, code, switches):
-    """The AC deck at one ctrim code, printing the conductance of the named switches at its operating point."""
+    """The AC deck at one ctrim code, printing gds, gm and gmbs of the named devices at its operating point."""
     if len(SWITCH_LIST.findall(template)) != 1:
         raise FilterNetlistError(f"{AC_DECK} needs exactly one line foreach sw ...")
     text = SWITCH_LIST.sub("foreach sw " + " ".join(name.lower() for name in switches), template)
@@ -392,14 +437,24 @@ def transimpedance(values, frequencies=MATCH_FREQUENCIES_HZ):
     return found
 
 
-def conductances(values, switches):
-    """Each switch's channel conductance at the AC run's operating point (siemens)."""
+def conductances(values, switches, floating=()):
+    """Each device's channel conductance at the AC run's operating point (siemens).
+
+    A device in `floating` has neither channel terminal on a rail, so the terminal that acts as its source moves
+    with the signal and gm and gmbs add to gds. They are nearly zero in a closed chain, where vds is zero, and
+    count in an open one, whose top device is held in weak inversion below its middle node.
+    """
     found = {}
     for name in switches:
-        key = f"gds_{name.lower()}"
-        if key not in values or not values[key] > 0:
+        key = name.lower()
+        if f"gds_{key}" not in values or not values[f"gds_{key}"] > 0:
             raise FilterNetlistError(f"the AC run printed no conductance for switch {name}")
-        found[name] = values[key]
+        found[name] = values[f"gds_{key}"]
+        if name in floating:
+            for term in ("gm", "gmbs"):
+                if f"{term}_{key}" not in values or not math.isfinite(values[f"{term}_{key}"]):
+                    raise FilterNetlistError(f"the AC run printed no {term} for switch {name}")
+                found[name] += abs(values[f"{term}_{key}"])
     return found
 
 
@@ -434,14 +489,15 @@ def run_filter(runner, codes, name=FILTER_CELL):
     full = 2 ** bits - 1
     ideal = {code: read_filter(netlist, params, code, name) for code in range(full + 1)}
     run_codes = sorted(set(codes) | {full - code for code in codes})
-    switches = [part.switch for part in ideal[0].slices]
+    switches = [name for part in ideal[0].slices for name in part.devices]
+    floating = {device for part in ideal[0].slices for device, _ in part.chain[:-1]}
     template = deck(AC_DECK)
     results = runner.run_many([(f"filter_ac_code{code}", ac_deck(template, code, switches)) for code in run_codes])
     resistances = {}
     for code, result in zip(run_codes, results):
-        conductance = conductances(result.values, switches)
+        conductance = conductances(result.values, switches, floating)
         for part in ideal[code].slices:
-            resistances.setdefault(part.switch, {})[part.closed] = 1 / conductance[part.switch]
+            resistances.setdefault(part.switch, {})[part.closed] = part.chain_resistance(conductance)
     elements = {code: ideal[code].with_switches(resistances) for code in ideal}
     measured = {code: transimpedance(result.values) for code, result in zip(run_codes, results)}
     return FilterRuns(elements, measured, sum(result.cpu_s for result in results))
@@ -591,5 +647,7 @@ def report(blocks):
             for part in elements.slices:
                 if part.closed:
                     figure(f"filter_{part.switch.lower()}_kohm_code{code}", 1e-3 * part.resistance)
+                else:
+                    figure(f"filter_{part.switch.lower()}_open_gohm_code{code}", 1e-9 * part.resistance)
         figure("filter_cpu_s", runs.cpu_s)
     figure("filter_match_pct", max(blocks.filter_match_pct[code] for code in blocks.ctrims))

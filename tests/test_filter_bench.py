@@ -60,9 +60,33 @@ def test_reader_finds_the_known_elements_at_ss():
     assert elements.c2 == pytest.approx((14.4 + 3 + 12) * 1.2e-12 + 0.15e-15)
     assert elements.c3 == pytest.approx((0.144 + 0.03 + 0.12) * 1.2e-12)
     closed = {part.capacitor: part.switch for part in elements.slices if part.closed}
-    assert closed == {"C1S0": "NC1S0", "C1S2": "NC1S2", "C2S0": "NC2S0", "C2S2": "NC2S2", "C3S0": "NC3S0",
-                      "C3S2": "NC3S2"}
+    assert closed == {"C1S0": "NC1S0T", "C1S2": "NC1S2T", "C2S0": "NC2S0T", "C2S2": "NC2S2T", "C3S0": "NC3S0T",
+                      "C3S2": "NC3S2T"}
     assert len(elements.slices) == 9
+    first = elements.slices[0]
+    assert first.chain == (("NC1S0T", ("NC1S0P",)), ("NC1S0B", ()))
+    assert first.devices == ("NC1S0T", "NC1S0P", "NC1S0B") and first.bit == 0
+
+
+def test_a_plain_switch_and_a_longer_stack_are_chains_too():
+    plain = edited("NC1S0T c1_b0 ctrim0 c1_m0 vss nmos_lvt l=21n nfin=8\nNC1S0B c1_m0 ctrim0 vss vss nmos_lvt l=21n "
+                   "nfin=8\nNC1S0P c1_m0 ctrim0 vdd vdd pmos_lvt l=21n nfin=2\n",
+                   "NC1S0 vss ctrim0 c1_b0 vss nmos_lvt l=21n nfin=4\n")
+    assert fb.read_filter(plain, SS, 1).slices[0].chain == (("NC1S0", ()),)
+    stack = edited("NC1S0B c1_m0 ctrim0 vss vss", "NC1S0B c1_m0 ctrim0 c1_n0 vss nmos_lvt l=21n nfin=8\n"
+                   "NC1S0C c1_n0 ctrim0 vss vss")
+    assert fb.read_filter(stack, SS, 1).slices[0].chain == (("NC1S0T", ("NC1S0P",)), ("NC1S0B", ()), ("NC1S0C", ()))
+
+
+def test_the_chain_resistance_of_known_conductances():
+    part = fb.read_filter(netlist(), SS, 1).slices[0]
+    closed = {"NC1S0T": 1e-3, "NC1S0B": 2e-3, "NC1S0P": 1e-8}
+    assert part.chain_resistance(closed) == pytest.approx(1000 + 1 / (2e-3 + 1e-8))
+    swapped = {"NC1S0T": 2e-3, "NC1S0B": 1e-3, "NC1S0P": 1e-8}
+    assert part.chain_resistance(swapped) == pytest.approx(500 + 1 / (1e-3 + 1e-8))
+    # open: the pull-up holds the middle, so the top device sets the chain
+    held = {"NC1S0T": 1e-11, "NC1S0B": 1e-8, "NC1S0P": 1e-4}
+    assert part.chain_resistance(held) == pytest.approx(1e11 + 1 / (1e-4 + 1e-8))
 
 
 def test_every_code_adds_its_slices():
@@ -84,7 +108,8 @@ def test_elements_follow_the_netlist():
 @pytest.mark.parametrize("old, new", [
     ("R2 vctrl z {7k*rspread} m=1\n", ""),                           # no R2
     ("C1F vctrl vss {0.36p*cspread} m=1\n", ""),                     # no fixed C1
-    ("NC2S1 c2_b1 ctrim1 vss vss nmos_lvt l=21n nfin=16\n", ""),     # a slice without its switch
+    ("NC2S1T c2_b1 ctrim1 c2_m1 vss nmos_lvt l=21n nfin=32\n", ""),  # a slice without its top switch
+    ("NC2S1B c2_m1 ctrim1 vss vss nmos_lvt l=21n nfin=32\n", ""),    # a chain that stops at its middle
     ("C3S2 vtune c3_b2 {0.12p*cspread} m=1\n", ""),                  # a switch without its slice
 ])
 def test_a_missing_element_fails(old, new):
@@ -96,8 +121,18 @@ def test_a_missing_element_fails(old, new):
     ("CW1 z vss", "L1 z vss"),                                       # an inductor
     ("CW1 z vss {0.15f*wireload} m=1", "RX z vtune 1k"),             # a resistor R2 and R3 are not
     ("CW1 z vss {0.15f*wireload} m=1", "CX vctrl vtune 1f"),         # a capacitor between filter nodes
-    ("NC1S1 c1_b1 ctrim1 vss vss nmos_lvt", "NC1S1 c1_b1 ctrim1 vss vdd pmos_lvt"),
-    ("NC1S1 c1_b1 ctrim1 vss", "NC1S1 c1_b1 vtune vss"),             # a switch gate that is no ctrim bit
+    ("NC1S1B c1_m1 ctrim1 vss vss nmos_lvt", "NC1S1B c1_m1 ctrim1 vss vdd pmos_lvt"),
+    ("NC1S1T c1_b1 ctrim1", "NC1S1T c1_b1 vtune"),                   # a switch gate that is no ctrim bit
+    ("NC1S1B c1_m1 ctrim1", "NC1S1B c1_m1 ctrim2"),                  # a chain on two bits
+    ("NC1S1P c1_m1 ctrim1", "NC1S1P c1_m1 ctrim0"),                  # a pull-up on another bit
+    ("NC1S1P c1_m1 ctrim1 vdd vdd", "NC1S1P c1_b1 ctrim1 vdd vdd"),  # a pull-up on the bottom plate
+    ("NC1S1P c1_m1 ctrim1 vdd vdd", "NC1S1P c1_m1 ctrim1 vss vdd"),  # a pull-up from vss
+    ("NC1S1P c1_m1 ctrim1 vdd vdd", "NC1S1P c9_m9 ctrim1 vdd vdd"),  # a pull-up on no chain
+    ("NC1S1B c1_m1 ctrim1 vss vss nmos_lvt l=21n nfin=16",
+     "NC1S1B c1_m1 ctrim1 vss vss nmos_lvt l=21n nfin=16\nNC1S1X c1_m1 ctrim1 vss vss nmos_lvt l=21n nfin=16"),
+    ("NC1S1B c1_m1 ctrim1 vss", "NC1S1B c1_m1 ctrim1 c1_m0"),        # two chains that meet
+    ("NC1S1T c1_b1 ctrim1 c1_m1 vss", "NC1S1T c1_b1 ctrim1 vdd vss"),
+    ("NC1S1P c1_m1 ctrim1 vdd vdd pmos_lvt", "NC1S1P c1_m1 ctrim1 vdd vdd jfet_lvt"),
     ("R3 vctrl vtune {10k*rspread} m=1", "R3 vctrl vtune {10k*rspread} tc1=0.01"),
     ("CW5 c2_b0 vss", "CW5 c9_b9 vss"),                              # a capacitor on no slice
     ("CW1 z vss {0.15f*wireload} m=1", "XA z vss buffer"),
@@ -118,6 +153,11 @@ def test_a_garbled_value_fails(old, new):
         fb.read_filter(edited(old, new), SS, 2)
 
 
+def test_a_pull_up_needs_the_vdd_port():
+    with pytest.raises(fb.FilterNetlistError, match="pull-up"):
+        fb.read_filter(edited("ctrim2 vdd vss\n", "ctrim2 vss\n"), SS, 2)
+
+
 def test_the_subcircuit_must_be_there_once():
     with pytest.raises(fb.FilterNetlistError):
         fb.read_filter(netlist().replace(".subckt loop_filter", ".subckt loop_filter_old"), SS, 2)
@@ -135,7 +175,7 @@ def test_switch_resistances_go_with_the_switch_state():
     by_capacitance = {round(c * 1e15, 3): r for _, c, r in values["slices"]}
     assert by_capacitance[180.0] == 500.0                  # C1S1 closed at code 2
     assert by_capacitance[90.0] == 2e6                     # C1S0 open
-    del resistances["NC2S1"][True]
+    del resistances["NC2S1T"][True]
     with pytest.raises(fb.FilterNetlistError):
         elements.with_switches(resistances)
 
@@ -144,19 +184,25 @@ def test_switch_resistances_go_with_the_switch_state():
 
 def test_ac_deck_sets_the_code_and_the_switches():
     template = (Path(__file__).resolve().parents[1] / "benches" / fb.AC_DECK).read_text()
-    text = fb.ac_deck(template, 5, ["NC1S0", "NC2S0"])
+    text = fb.ac_deck(template, 5, ["NC1S0T", "NC1S0P", "NC1S0B"])
     assert ".param ctrim=5" in text
-    assert "foreach sw nc1s0 nc2s0" in text
+    assert "foreach sw nc1s0t nc1s0p nc1s0b\n" in text
+    assert "Xf vctrl vtune t0 t1 t2 vdd 0 loop_filter" in text
 
 
 def test_transimpedance_and_conductances_from_the_printed_values():
     values = {"zr_2e5": 100.0, "zi_2e5": -5e4, "zr_1e7": 6e3, "zi_1e7": -3e3, "zr_5e7": -4e2, "zi_5e7": -2e3,
-              "gds_nc1s0": 1e-3}
+              "gds_nc1s0t": 1e-11, "gm_nc1s0t": 4e-10, "gmbs_nc1s0t": -1e-16, "gds_nc1s0b": 1e-8}
     measured = fb.transimpedance(values)
     assert measured[10e6] == complex(6e3, -3e3)
-    assert fb.conductances(values, ["NC1S0"]) == {"NC1S0": 1e-3}
+    assert fb.conductances(values, ["NC1S0B"]) == {"NC1S0B": 1e-8}
+    floating = fb.conductances(values, ["NC1S0T", "NC1S0B"], floating={"NC1S0T"})
+    assert floating["NC1S0T"] == pytest.approx(1e-11 + 4e-10 + 1e-16)
+    assert floating["NC1S0B"] == 1e-8
     with pytest.raises(fb.FilterNetlistError):
-        fb.conductances(values, ["NC1S1"])
+        fb.conductances(values, ["NC1S1T"])
+    with pytest.raises(fb.FilterNetlistError, match="gm"):
+        fb.conductances(values, ["NC1S0B"], floating={"NC1S0B"})
     del values["zi_5e7"]
     with pytest.raises(fb.FilterNetlistError):
         fb.transimpedance(values)
