@@ -505,20 +505,24 @@ def correction_sign(waves, vdd):
     return float(np.mean(agree)), pulses[:, 2]
 
 
-def filter_charge(waves, rspread, cspread, ctrim):
+def filter_charge(waves, corner, ctrim):
     """Charge on the loop filter's capacitors, C1 vctrl + C2 z + C3 vtune, for each sample of a run.
 
-    vctrl is not recorded, so it is rebuilt from the current through R2 into C2 (vctrl = z + R2 C2 dz/dt).
-    The pump's charge is the change of this sum; C2's voltage alone also moves with the charge that C1
-    hands on to it through R2 after a long pulse, which made short pulses of the other sign look wrong.
+    The capacitors and R2 are those of the corner's netlist at its parameters and the run's ctrim code, read by
+    pumice/filter_bench.py as the model reads them. An open slice floats on its bottom plate and holds its
+    charge, so only the closed slices count. vctrl is not recorded, so it is rebuilt from the current through R2
+    into C2 (vctrl = z + R2 C2 dz/dt). The pump's charge is the change of this sum; C2's voltage alone also moves
+    with the charge that C1 hands on to it through R2 after a long pulse, which made short pulses of the other
+    sign look wrong.
     """
+    from pumice.filter_bench import header_params, read_filter
+
     t, z = waves["t"], waves["z"]
     if len(t) < 3 or np.any(np.diff(t) <= 0):
         raise SimulationError("the filter charge needs three or more samples on a rising time axis")
-    trimmed = cspread * (0.72 + 0.15 * ctrim)
-    c1, c2, c3, r2 = 0.5e-12 * trimmed, 20e-12 * trimmed, 0.2e-12 * cspread, 7e3 * rspread
-    vctrl = z + r2 * c2 * np.gradient(z, t)
-    return c1 * vctrl + c2 * z + c3 * waves["vtune"]
+    elements = read_filter(corner.netlist.read_text(), header_params(corner.header.read_text()), ctrim)
+    vctrl = z + elements.r2 * elements.c2 * np.gradient(z, t)
+    return elements.c1 * vctrl + elements.c2 * z + elements.c3 * waves["vtune"]
 
 
 def correction_by_sign(waves, vdd, clear=CLEAR_PULSE_S, charge=None):
@@ -875,7 +879,7 @@ def judge_check(runs, corner, band, verdicts):
     wrong = [(when, count, word) for when, count, word in counts if count != word]
     for when, count, word in wrong:
         print(f"division at {when * 1e9:.2f} ns counted {count}, word {word}")
-    charge = filter_charge(waves, corner.rspread, corner.cspread, runs["ctrim"])
+    charge = filter_charge(waves, corner, runs["ctrim"])
     signs, widths = correction_by_sign(waves, corner.vdd, charge=charge)
     problems = sign_failures(signs)
     print(f"check run: reference delay {delay * 1e9:.3f} ns; {len(counts)} divisions checked, "

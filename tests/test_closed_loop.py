@@ -1,6 +1,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from pumice.bench import (POWER_CYCLES, aligned_delay, correction_by_sign, integ
 from pumice.closed_loop import reference_pwl, step_response, with_reference  # noqa: E402
 from pumice.measure import edges  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
+from tests.model_cases import FILTER_NETLIST  # noqa: E402
 
 VDD = 0.7
 TREF = 4e-9
@@ -228,27 +230,68 @@ def test_power_window_is_whole_cycles_before_the_end():
         power_deck("print idd\n", 56, "1.3n")
 
 
-def test_filter_charge_holds_while_c1_hands_on_to_c2():
+def filter_corner(folder, rspread=1.0, cspread=1.0):
+    """A corner with the case netlist's filter and a header that sets its spreads."""
+    header = folder / "header.spice"
+    header.write_text(f"* case\n.param vdd=0.7\n.param rspread={rspread}\n.param cspread={cspread}\n"
+                      ".param wireload=1\n")
+    return SimpleNamespace(netlist=FILTER_NETLIST, header=header)
+
+
+def test_filter_charge_holds_while_c1_hands_on_to_c2(tmp_path):
     from pumice.bench import filter_charge
 
     # no pump current: C1 discharges into C2 through R2, so the filter's charge stays put while z rises
     c1, c2, r2 = 0.5e-12 * 1.02, 20e-12 * 1.02, 7e3
     tau = r2 * c1 * c2 / (c1 + c2)
-    t = np.linspace(0, 5 * tau, 400)
+    t = np.linspace(0, 10 * tau, 2001)
     final = (c1 * 0.40 + c2 * 0.30) / (c1 + c2)
     vctrl = final + (0.40 - final) * np.exp(-t / tau)
     z = final + (0.30 - final) * np.exp(-t / tau)
-    charge = filter_charge({"t": t, "z": z, "vtune": np.full_like(t, final)}, 1.0, 1.0, 2)
+    charge = filter_charge({"t": t, "z": z, "vtune": np.full_like(t, final)}, filter_corner(tmp_path), 2)
     assert np.ptp(charge) < 0.01 * c1 * (0.40 - 0.30)
     assert np.ptp(z) > 0.5 * (final - 0.30)
     assert np.allclose(vctrl[5:-5], z[5:-5] + r2 * c2 * np.gradient(z, t)[5:-5], atol=1e-3)
 
 
-def test_filter_charge_refuses_a_short_record():
+def test_filter_charge_takes_the_netlist_elements(tmp_path):
+    from pumice.bench import filter_charge
+
+    # z and vtune held: the charge is that of the fixed parts and the closed slices at the corner's spread
+    t = np.linspace(0, 10e-9, 101)
+    waves = {"t": t, "z": np.full_like(t, 0.3), "vtune": np.full_like(t, 0.1)}
+    charge = filter_charge(waves, filter_corner(tmp_path, 1.2, 1.2), 0)
+    c1, c2, c3 = 0.36e-12 * 1.2, 14.4e-12 * 1.2 + 0.15e-15, 0.144e-12 * 1.2
+    assert charge[0] == pytest.approx(0.3 * (c1 + c2) + 0.1 * c3)
+    seven = filter_charge(waves, filter_corner(tmp_path, 1.2, 1.2), 7)
+    assert seven[0] / charge[0] == pytest.approx((0.3 * (0.885 * 1.2e-12 + 35.4e-12 * 1.2 + 0.15e-15)
+                                                  + 0.1 * 0.354e-12 * 1.2) / charge[0])
+
+
+def test_filter_charge_refuses_a_short_record(tmp_path):
     from pumice.bench import filter_charge
 
     with pytest.raises(SimulationError):
-        filter_charge({"t": np.array([0.0, 1e-12]), "z": np.zeros(2), "vtune": np.zeros(2)}, 1.0, 1.0, 2)
+        filter_charge({"t": np.array([0.0, 1e-12]), "z": np.zeros(2), "vtune": np.zeros(2)},
+                      filter_corner(tmp_path), 2)
+
+
+def test_filter_charge_refuses_a_garbled_netlist_or_header(tmp_path):
+    from pumice.bench import filter_charge
+    from pumice.filter_bench import FilterNetlistError
+
+    t = np.linspace(0, 10e-9, 101)
+    waves = {"t": t, "z": np.full_like(t, 0.3), "vtune": np.zeros_like(t)}
+    corner = filter_corner(tmp_path)
+    corner.header.write_text("* case\n.param vdd=0.7\n.param rspread=1\n")
+    with pytest.raises(FilterNetlistError, match="cspread"):
+        filter_charge(waves, corner, 2)
+    broken = tmp_path / "cells.spice"
+    broken.write_text(FILTER_NETLIST.read_text().split("C2F")[0])
+    with pytest.raises(FilterNetlistError):
+        filter_charge(waves, SimpleNamespace(netlist=broken, header=filter_corner(tmp_path).header), 2)
+    with pytest.raises(FilterNetlistError):
+        filter_charge(waves, filter_corner(tmp_path), 8)
 
 
 # RUNS STARTED IN LOCK

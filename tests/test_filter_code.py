@@ -11,6 +11,7 @@ from model import calibration as cal  # noqa: E402
 from pumice import bench  # noqa: E402
 from pumice.bench import FilterCode, rc_timer, timer_code  # noqa: E402
 from pumice.spice import Result, SimulationError  # noqa: E402
+from tests.model_cases import FILTER_NETLIST  # noqa: E402
 
 
 class LogRunner:
@@ -105,10 +106,14 @@ def test_model_comparison_refuses_another_code():
         bench.judge_agreement(runs, SimpleNamespace(name="ff", folder=Path(".")), 5, verdicts)
 
 
-def test_filter_charge_follows_the_code():
+def test_filter_charge_follows_the_code(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.param vdd=0.735\n.param rspread=0.8\n.param cspread=0.8\n.param wireload=1\n")
+    corner = SimpleNamespace(netlist=FILTER_NETLIST, header=header)
     t = np.linspace(0, 10e-9, 101)
     waves = {"t": t, "z": np.full_like(t, 0.3), "vtune": np.zeros_like(t)}
-    code5 = bench.filter_charge(waves, 0.8, 0.8, 5)
-    code6 = bench.filter_charge(waves, 0.8, 0.8, 6)
-    assert code5[0] == pytest.approx(0.3 * 20.5e-12 * 0.8 * 1.47)
-    assert code6[0] / code5[0] == pytest.approx(1.62 / 1.47)
+    code5 = bench.filter_charge(waves, corner, 5)
+    code6 = bench.filter_charge(waves, corner, 6)
+    # C1 and C2 follow 0.72 + 0.15 x code; the wire load on z is the 0.15 fF beside them
+    assert code5[0] == pytest.approx(0.3 * (20.5e-12 * 0.8 * 1.47 + 0.15e-15))
+    assert code6[0] / code5[0] == pytest.approx(1.62 / 1.47, rel=1e-4)
