@@ -20,8 +20,9 @@ Rdc dc vctrl 1T noisy=0
 Cwv vctrl 0 {1f*wireload}
 Cwt vtune 0 {1f*wireload}
 Vss vss 0 0
+Vdd vdd 0 {vdd}
 
-X1 vctrl vtune ctrim0 ctrim1 ctrim2 vss loop_filter
+X1 vctrl vtune ctrim0 ctrim1 ctrim2 vdd vss loop_filter
 
 * ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
 * here although it is this build's default

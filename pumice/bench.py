@@ -239,9 +239,21 @@ def mash_files(n_int, frac, mode):
     return {"mash.spice": "\n".join(lines) + "\n", "mash111_cosim.vvp": vvp}
 
 
-def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n"):
+def loop_deck(band, trim, ctrim, vtune, run_ns, step="2p", tref="0.6n", plates=""):
+    """The loop deck at these codes; plates holds the open filter slices' start values (open_plates_ic)."""
     text = with_params(deck("loop.sp"), band=band, trim=trim, ctrim=ctrim, vtune0=f"{vtune:.4f}", tref=tref)
+    if plates:
+        if text.count("\n.control\n") != 1:
+            raise SimulationError("loop deck needs exactly one control block")
+        text = text.replace("\n.control\n", f"\n{plates}\n.control\n", 1)
     return with_tran(text, step, f"{run_ns:g}n")
+
+
+def filter_plates(runner, ctrim):
+    """open_plates_ic for the runner's corner netlist at this code."""
+    from pumice.filter_bench import header_params, open_plates_ic
+
+    return open_plates_ic(runner.inputs["cells.spice"], header_params(runner.inputs["corner.spice"]), ctrim)
 
 
 def settling_files(netlist, vtunes, frequencies_ghz, n_int, frac, mode="fractional"):
@@ -771,9 +783,9 @@ def with_force(text, code, release_s):
     return text.replace(plain, lines)
 
 
-def power_deck_at(band, trim, ctrim, vtune, run_ns, step, release_s, step_at=None, advance=0.0):
+def power_deck_at(band, trim, ctrim, vtune, run_ns, step, release_s, step_at=None, advance=0.0, plates=""):
     """The transistor loop deck at 4.0 GHz, forced to vc_mid until release_s, its reference stepped at step_at."""
-    text = with_force(loop_deck(band, trim, ctrim, vtune, run_ns, step), POWER_FORCE, release_s)
+    text = with_force(loop_deck(band, trim, ctrim, vtune, run_ns, step, plates=plates), POWER_FORCE, release_s)
     text = with_charge_tolerance(text)
     return with_reference(text, reference_pwl(REFERENCE_DELAY, run_ns * 1e-9, step_at, advance))
 
@@ -786,8 +798,10 @@ def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     the result, the time it is judged from, the reference delay after the step, the lead-in's CPU seconds
     and the run's length in ns.
     """
+    plates = filter_plates(runner, ctrim)
     lead, start = run_settling(runner, "power_4g0_lead",
-                               power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, POWER_LEAD_STEP, 1.0), files)
+                               power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, POWER_LEAD_STEP, 1.0,
+                                             plates=plates), files)
     anchor, frequency, forced = forced_lead_timing(waveforms(lead, start), corner.vdd)
     locked = corrected_vtune(vtunes, row, forced, frequency, 4.0e9)
     step_at, advance, anchor, release = release_plan(anchor, REFERENCE_DELAY)
@@ -796,7 +810,8 @@ def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     print(f"power run: forced lead-in ring {frequency / 1e9:.5f} GHz at vtune {forced:.4f} V, CPU {lead.cpu_s:.0f} s; "
           f"released at {1e9 * release:.3f} ns at vtune {locked:.4f} V, reference advanced {1e12 * advance:.0f} ps "
           f"from {1e9 * step_at:.3f} ns onto the divider edge at {1e9 * anchor:.3f} ns, {run_ns} ns")
-    text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, TRANSISTOR_STEP, release, step_at, advance),
+    text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, TRANSISTOR_STEP, release, step_at, advance,
+                                    plates),
                       run_ns, f"{delay * 1e9:.4f}n")
     result, start = run_settling(runner, "power_4g0", text, files)
     return result, start, delay, lead.cpu_s, run_ns
@@ -978,12 +993,13 @@ def bench_loop(corner):
     presets_run = partial(preset_codes, runner, target)
     (band, vtune, presets, preset_ic), found_code = with_filter_code(corner, "band presets", presets_run)
     trim, ctrim = 8, found_code.code
+    plates = filter_plates(runner, ctrim)
     print(f"preset: band {band}, vtune {vtune:.3f} V, trim {trim}, ctrim {ctrim}")
     files = {**mash_files(n_int, frac, "fractional"), "preset.spice": preset_ic}
     cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
 
     def check_deck(ns, tref):
-        text = loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref)
+        text = loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref, plates)
         if ns != CHECK_NS:
             return text
         # The reference is held back half-way through the run proper, so the divider leads and DN pulses
@@ -998,7 +1014,7 @@ def bench_loop(corner):
     # The settling run is also the baseline of the phase-step run, so both take the same PWL reference
     # and the same start from one lead-in
     def settling_deck(vtune, run_ns):
-        return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(target))
+        return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(target), plates=plates)
 
     def settling_pair():
         start_vtune, delay, lead_cpu = locked_start(runner, "settle", settling_deck, target, VTUNE_STEPS,
@@ -1063,6 +1079,7 @@ def bench_integer(corner):
     (vtunes, table), found_code = with_filter_code(corner, "oscillator table", table_run)
     plan = integer_plan(vtunes, table)
     trim, ctrim = 8, found_code.code
+    plates = filter_plates(runner, ctrim)
     jobs = {}
     for target, seed, ratio, band, vtune in plan:
         print(f"integer run near vtune {target:.2f} V: ratio {ratio}, band {band}, table vtune {vtune:.3f} V, "
@@ -1072,7 +1089,7 @@ def bench_integer(corner):
                  **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, row, ratio, 0, mode="integer")}
 
         def make_deck(vtune, run_ns, band=band, ratio=ratio):
-            return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(FREF * ratio))
+            return loop_deck(band, trim, ctrim, vtune, run_ns, step=ring_step(FREF * ratio), plates=plates)
 
         name = f"spe_{target:.2f}"
         jobs[name] = partial(locked_run, runner, name, make_deck, INTEGER_RUN_NS, FREF * ratio, vtunes, row,

@@ -415,6 +415,20 @@ SWITCH_LIST = re.compile(r"^foreach sw .*$", re.MULTILINE)
 FREQUENCY_KEYS = {0.2e6: "2e5", 10e6: "1e7", 50e6: "5e7"}
 
 
+# The loop decks' instance of the filter, inside the top level's xdut
+LOOP_FILTER_INSTANCE = "xdut.xlf"
+
+
+def open_plates_ic(netlist, params, code, instance=LOOP_FILTER_INSTANCE):
+    """.ic lines that start every open slice's bottom plate at vdd, where its pull-up chain leaves it.
+
+    An open plate is held only by the off device at its top, and the loop decks' operating point fails on
+    it at every corner (tt and ss for the whole deck, ff for the settling form) without a start value.
+    """
+    elements = read_filter(netlist, params, code)
+    return "".join(f".ic v({instance}.{part.plate})={{vdd}}\n" for part in elements.slices if not part.closed)
+
+
 def ac_deck(template, code, switches):
     """The AC deck at one ctrim code, printing gds, gm and gmbs of the named devices at its operating point."""
     if len(SWITCH_LIST.findall(template)) != 1:

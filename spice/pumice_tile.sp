@@ -16,7 +16,7 @@ xout ph0 phb0 en_clk clk_out clk_mmd vreg vdd vss outbuf
 xmmd clk_mmd p0 p1 p2 p3 p4 div_clk modout vdd vss mmd
 xpfd ref_clk div_clk up upb dn dnb vdd vss pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 force0 force1 vc_lo vc_mid vc_hi ib_cp vctrl vdd vss cp
-xlf vctrl vtune ctrim0 ctrim1 ctrim2 vss loop_filter
+xlf vctrl vtune ctrim0 ctrim1 ctrim2 vdd vss loop_filter
 
 * WIRE LOAD BETWEEN BLOCKS
 cw_ib_cp ib_cp vss {1f*wireload}

@@ -89,7 +89,7 @@ bcp vss vctrl i=11.11u*(1+0.1*(v(trim0)+2*v(trim1)+4*v(trim2)+8*v(trim3))/0.7)*(
 .ends cp
 
 * LOOP FILTER: nominal values, no trim
-.subckt loop_filter vctrl vtune ctrim0 ctrim1 ctrim2 vss
+.subckt loop_filter vctrl vtune ctrim0 ctrim1 ctrim2 vdd vss
 c1 vctrl vss 0.5p
 r2 vctrl z 7k
 c2 z vss 20p
