@@ -61,6 +61,7 @@ A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond 
 - The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four. The charge is that on all three of the filter's capacitors, with vctrl rebuilt from the current through R2 into C2, since C2's voltage alone keeps rising after a long UP pulse while C1 hands its charge on, and then shows a short DN pulse the wrong way.
 - The settling run keeps the PFD, pump, filter, bias and regulator on transistors and replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table. A 24 ns lead-in, whose PFD takes the divider's own output as its reference so that vtune holds its preset, times the ring and the divider; the run proper then starts with its reference edges on the divider's and runs 304 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
 - At ff the whole transistor deck has no operating point. There the check run's lead-in and run proper start from the operating point of the settling form of the same deck, with every node of the bias block, regulator, PFD, pump and filter taken from it and the ring, output buffer and divider at 0 under a full supply; the oscillator's hold then keeps the ring still until the second or third reference edge, as from an operating point. The supply bench's runs at ff start the same way from the deck with its oscillator and output buffer behavioural. tt and ss converge and do not take these paths, and the log names the path each run took.
+- Every loop run takes the filter code that the logic would take, the RC timer deck's count through model/calibration.py's rc_trim, and prints it (loop.ctrim, loop.rc_timer_cycles). The open filter slices' bottom plates start at vdd, where their T-switches' pull-ups leave them, since a plate held only by an off device gives the deck no operating point.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 100 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
 - The integer bench runs the settling form in integer mode, started in lock in the same way for 300 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
@@ -77,7 +78,7 @@ The logic bench (benches/logic) is cocotb on Icarus, closed around a plant that 
 
 ## Phase-domain model
 
-model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The noise budget (model/noise.py, model/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports no bench script. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Running it
 
