@@ -110,7 +110,7 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | rtl/ | SystemVerilog control logic and the MASH modulator |
 | benches/ | ngspice benches of each block and of the loop; behavioural stand-ins in benches/behavioural, the d_cosim wrapper in benches/cosim, the logic bench in benches/logic |
 | model/ | the phase-domain model, its noise budget, the calibration reference and the committed tables |
-| pumice/ | bench scripts that signoff runs, lock judgement, measurement code, the MASH reference |
+| pumice/ | bench scripts that signoff runs (the oscillator's in pumice/oscillator.py, the model bench's model half in pumice/model_bench.py, the block runs that feed the model in pumice/blocks.py and pumice/filter_bench.py), the noise bench, the table generator, lock judgement, measurement code, the MASH reference |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases; inputs the project writes are in tests/cases |
 | doc/ | datasheet, design review, swap record, failure notes, plots |

@@ -50,7 +50,9 @@ Each figure was made by the named bench, run on its own outside CI during design
 | ldo | vreg at 0.1 / 6 mA (V) | 0.5024 / 0.4943 | 0.5065 / 0.4890 | 0.5010 / 0.4960 | benches/ldo_load.sp |
 | ldo | phase margin at 0.1 / 6 mA (deg) | 82.6 / 71.9 | 95.2 / 92.1 | 63.1 / 58.6 | benches/ldo_ac.sp |
 | ldo | supply rejection at 50 MHz, worst load (dB), 20 mV below vdd | 29.9 | 22.9 | 33.3 | benches/ldo_ac.sp |
-| loop_filter | zero, code 2 (MHz) | 1.11 | 0.76 | 1.74 | benches/loop_filter_ac.sp |
+| loop_filter | code the RC timer picks, and the model's transimpedance against the AC run, worst of 0.2, 10 and 50 MHz (%) | 1, 0.327 | 0, 0.446 | 5, 0.103 | benches/loop_filter_ac.sp through pumice/filter_bench.py on the T-switch cell of 7224c8a, outside signoff |
+| loop_filter | open T-switch chain at the code in use (Gohm) | 0.87 to 1.37 | 0.59 to 0.91 | 1.5 to 3.0 | the same runs; the single switch of before read 11.6 to 124 Mohm at tt and 1.1 to 12 Mohm at ss |
+| vco | V-to-I pole that the ring's tail current sees (MHz) | 326.5 | 170.8 | 880.2 | benches/vco_vtoi.sp through pumice/filter_bench.py, outside signoff |
 | vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.762, 5.908 | 1.546, 5.047 | 1.496, 6.093 | benches/vco_table.sp on the repaired ring of commits 6ff3bb8 to 69a3371 (ss by the model bench under signoff sim, tt and ff by design runs of the same deck) |
 | vco | least band overlap (%) and span S over 0.15 to 0.45 V | 69.0, 1.41 to 1.43 | 50.3, 1.28 to 1.30 | 86.0, 1.85 to 1.91 | benches/vco_table.sp, the same runs |
 | vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 676 | 617 | 663 | benches/vco_start.sp, the same commits |
