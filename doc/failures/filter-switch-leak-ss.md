@@ -43,3 +43,7 @@ Closing a slice pulls its plate from where it had charged down to vss, and the n
 | ff | 0.735 V (vdd) | 0.005 V |
 
 z and vtune end within 3 mV of vctrl. This happens only during RC_TRIM, before the band search forces vctrl to vc_mid, so the loop is never closed across it. A write of the override's ctrim while the loop is locked will kick the loop in the same way.
+
+## Loop decks without an operating point
+
+The T-switch left the loop decks with no operating point: an open plate is held only by the off device at its top. With the filter cell of 7224c8a, a 1 ns run of the whole transistor deck (band 4, vtune 0.28 V) failed its operating point at tt (code 1) and ss (code 0), where the single switch had converged, and the settling form failed at ff (code 5), where it had converged too. `.options rshunt=1e10` brought back ss but not tt, and a .nodeset of the plates did not help at ff. An .ic of every open plate at vdd, the value its pull-up chain leaves it at, brought back all five cases (whole deck at tt and ss, settling form at tt, ss and ff, outside signoff at 29db930). The loop and integer benches now read the open plates from the corner's netlist at the run's code (`open_plates_ic` in pumice/filter_bench.py) and start them so; the filter's noise deck converged at ss without it.
