@@ -331,17 +331,23 @@ def ripple_tone(t, v, f_ripple, start, periods=4, harmonics=3, points_per_period
     return Tone(_periodic_peak(tones), complex(tones[0]), float(offset))
 
 
+def _median_of_even(values, describe):
+    """The median of values that must all lie within 25% of it; describe(index, median) names the first that
+    does not."""
+    median = np.median(values)
+    odd = np.flatnonzero(np.abs(values / median - 1) > 0.25)
+    if len(odd):
+        raise ValueError(f"{describe(int(odd[0]), median)}: a missing or extra edge")
+    return median
+
+
 def _period_record(crossings, start, stop):
     """Midpoint and frequency of every period between successive crossings, which must cover start to stop."""
     durations = np.diff(crossings)
 
     # A lost or extra edge gives a period far from its neighbours, and would be fitted as a tone
-    median = np.median(durations)
-    odd = np.flatnonzero(np.abs(durations / median - 1) > 0.25)
-    if len(odd):
-        bad = int(odd[0])
-        raise ValueError(f"clock period {bad} ({durations[bad]:.4g} s) is more than 25% from the median "
-                         f"{median:.4g} s: a missing or extra edge")
+    median = _median_of_even(durations, lambda bad, median: f"clock period {bad} ({durations[bad]:.4g} s) is "
+                             f"more than 25% from the median {median:.4g} s")
 
     # Edges must reach both ends of the window, or a gap at either end goes unfitted
     if crossings[0] - start > 2 * median or stop - crossings[-1] > 2 * median:
@@ -419,12 +425,8 @@ def sideband_fit(midpoints, frequencies, f_mod, start, periods, harmonics=2):
         raise ValueError(f"{len(times)} periods in the fit window")
 
     # A lost or extra edge shows as one period far from the rest
-    median = np.median(values)
-    odd = np.flatnonzero(np.abs(values / median - 1) > 0.25)
-    if len(odd):
-        bad = int(odd[0])
-        raise ValueError(f"period at {times[bad]:.4g} s reads {values[bad]:.4g} Hz, more than 25% from the "
-                         f"median {median:.4g} Hz: a missing or extra edge")
+    median = _median_of_even(values, lambda bad, median: f"period at {times[bad]:.4g} s reads {values[bad]:.4g} Hz, "
+                             f"more than 25% from the median {median:.4g} Hz")
 
     # The record must reach both ends of the window and hold no gap, or part of it goes unfitted
     if times[0] - start > 2 / median or stop - times[-1] > 2 / median:

@@ -315,6 +315,17 @@ def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
 
 # ENTRY POINT
 
+def check_running(result, label, window):
+    """The oscillator reference's nodes xs and f3 still and the ring swinging, or the run fails."""
+    for node in ("xs", "f3"):
+        drift = abs(result.value(f"{node}_second") - result.value(f"{node}_first"))
+        if drift > SETTLED_V:
+            raise SimulationError(f"{label}: the oscillator reference node {node} moved {1e3 * drift:.2f} mV "
+                                  f"{window}")
+    if result.value("swing_pp") < 0.3:
+        raise SimulationError(f"{label}: ph0 swings less than 300 mV, so the ring is latched")
+
+
 def jitter_figures(runner, corner, open_loop, band, vtune, pump, settle=GAIN_SETTLE, verbose=True):
     """Random jitter estimate of the fractional 3.3 GHz channel, 10 kHz to 100 MHz, by source.
 
@@ -345,13 +356,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, pump, settle=GAIN_SET
     gain, pump_op, filter_run = first
     for result in first:
         cpu[result.name] = result.cpu_s
-    for node in ("xs", "f3"):
-        drift = abs(gain.value(f"{node}_second") - gain.value(f"{node}_first"))
-        if drift > SETTLED_V:
-            raise SimulationError(f"noise_gain: the oscillator reference node {node} moved {1e3 * drift:.2f} mV "
-                                  "between two 10 ns windows, so it has not settled")
-    if gain.value("swing_pp") < 0.3:
-        raise SimulationError("noise_gain: ph0 swings less than 300 mV, so the ring is latched")
+    check_running(gain, "noise_gain", "between two 10 ns windows, so it has not settled")
     f_base = gain.value("f_base")
     if abs(f_base / f_channel - 1) > CHANNEL_TOLERANCE:
         raise SimulationError(f"the ring runs at {f_base / 1e9:.3f} GHz in band {band} at vtune {vtune:.3f} V, "
@@ -379,12 +384,7 @@ def jitter_figures(runner, corner, open_loop, band, vtune, pump, settle=GAIN_SET
     ldo_run, kicked_run, reference_run = second
     for result in second:
         cpu[result.name] = result.cpu_s
-    for node in ("xs", "f3"):
-        drift = abs(reference_run.value(f"{node}_second") - reference_run.value(f"{node}_first"))
-        if drift > SETTLED_V:
-            raise SimulationError(f"noise_isf: reference node {node} moved {1e3 * drift:.2f} mV over the kicks")
-    if reference_run.value("swing_pp") < 0.3:
-        raise SimulationError("noise_isf: ph0 swings less than 300 mV, so the ring is latched")
+    check_running(reference_run, "noise_isf", "over the kicks")
     reference = reference_run.table("isf.txt")
     kicked = kicked_run.table("isf.txt")
     kick_times = KICK_START + spacing * np.arange(KICK_COUNT)
