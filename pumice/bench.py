@@ -11,7 +11,7 @@ import numpy as np
 from model.calibration import rc_trim
 from model.startup import timer_count
 from pumice import mismatch, oscillator
-from pumice.decks import FREF, TREF, deck, figure, with_finish, with_params, with_tran
+from pumice.decks import FREF, TREF, deck, figure, named_waves, with_finish, with_params, with_tran
 from pumice.closed_loop import EDGE_S, reference_pwl, step_response, with_reference
 from pumice.lock import judge_lock
 from pumice.oscillator import CONTROL_RANGE, REFERENCE_NODES, VTUNE_STEPS, vco_table
@@ -1235,12 +1235,7 @@ def top_band_vtune(runner, band=7):
 
 def supply_fit(result, vdd):
     """Settling check of the oscillator's reference, then the fitted FM tone of the ring and the vreg tone."""
-    data = result.table("supply.txt")
-    if data.shape[1] != 2 * len(SUPPLY_COLUMNS):
-        raise SimulationError(f"{result.name}: supply.txt has {data.shape[1]} columns, "
-                              f"expected {2 * len(SUPPLY_COLUMNS)}")
-    t = data[:, 0]
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(SUPPLY_COLUMNS)}
+    t, waves = named_waves(result, "supply.txt", SUPPLY_COLUMNS)
     ripple_start = RIPPLE_START_NS * 1e-9
 
     # The reference must have settled before the ripple starts

@@ -35,3 +35,11 @@ def with_finish(text):
     if text.count(".endc") != 1:
         raise ValueError("deck needs exactly one .endc")
     return text.replace(".endc", f"{FINISH}\n.endc")
+
+
+def named_waves(result, filename, columns):
+    """The time axis and each named column of a wrdata file that holds one (time, value) pair a column."""
+    data = result.table(filename)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{result.name}: {filename} has {data.shape[1]} columns, expected {2 * len(columns)}")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}

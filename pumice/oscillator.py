@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from model.measure import level_dbc
-from pumice.decks import FREF, deck, figure, with_params
+from pumice.decks import FREF, deck, figure, named_waves, with_params
 from pumice.measure import fm_sidebands, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
@@ -283,12 +283,7 @@ def reference_settled(t, v, end, period=1 / FREF):
 
 def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     """Reference settling and swing checks, then the ring's FM index at fref and 2 fref."""
-    data = result.table("sidebands.txt")
-    if data.shape[1] != 2 * len(SIDEBAND_COLUMNS):
-        raise SimulationError(f"{result.name}: sidebands.txt has {data.shape[1]} columns, "
-                              f"expected {2 * len(SIDEBAND_COLUMNS)}")
-    t = data[:, 0]
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(SIDEBAND_COLUMNS)}
+    t, waves = named_waves(result, "sidebands.txt", SIDEBAND_COLUMNS)
     start = start_ns * 1e-9
 
     # REFERENCE SETTLED BEFORE THE FIT
