@@ -16,33 +16,39 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 639fbbb on 2026-12-21, on 8 cores, with the shared folder beside it. signoff ended SIGNOFF OPEN after 4432 s, and the whole run took about 75 minutes (17:12 to 18:27 UTC). The script itself then stopped with exit status 1 in its CPU-time report, because the new bias-off deck printed no analysis time and grep's status under pipefail ended the script; commit 6e7bc5e fixes both. A second CI run on a fresh clone of 86d1231, with the shared folder beside it, then passed with exit status 0 in 4381 s of wall time (SIGNOFF OPEN, signoff 4317 s), every bench printing its CPU and wall time, and gave every figure of the table below again. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted. Every figure at tt and ss equals that of the run of f6be50c before it, since no cell changed.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 8c73607 on 2026-12-23, on 8 cores, with the shared folder beside it, started at 01:26 UTC. It passed with exit status 0 in 3236 s of wall time, and signoff ended SIGNOFF OPEN after 3184 s with every open item on signoff/pending. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted.
+
+Against the last landed run (86d1231, the figures of 639fbbb), the model now takes its filter from the netlist, with the trim slices' T-switches, and its V-to-I pole from its own run, and the loop benches take the filter code from the RC timer as the logic does (code 1 at tt, 0 at ss, 5 at ff, where 2, 0 and 6 were run before). Bandwidth, margin and agreement moved by a few percent, settling at ss stays at 0.988 µs, and the spur figure now counts the ring's own FM, which the earlier −90.6 to −99.8 dBc left out.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | range_low (model.osc_fmin_ghz) | ≤ 2.0 GHz | 1.762 | 1.547 | 1.496 | met |
 | range_high (model.osc_fmax_ghz) | ≥ 4.0 GHz | 5.908 | 5.047 | 6.093 | met |
 | band_overlap (model.osc_overlap_pct) | ≥ 25% | 69.0 | 50.2 | 86.0 | met |
-| bandwidth_low (model.bw_min_mhz) | ≥ 3.5 MHz | 4.762 | 4.029 | 4.747 | met |
-| bandwidth_high (model.bw_max_mhz) | ≤ 6.5 MHz | 5.514 | 5.220 | 5.740 | met |
-| phase_margin (model.pm_min_deg) | ≥ 50° | 58.03 | 58.43 | 57.76 | met |
-| settling (model.settle_us) | ≤ 1.0 µs | 0.840 | 0.988 | 0.924 | met |
-| spur (model.spur_dbc) | ≤ −35 dBc | −95.2 | −90.6 | −99.8 | met, and the −45 dBc stretch too |
-| jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.97 (model estimate) | | open |
+| bandwidth_low (model.bw_min_mhz) | ≥ 3.5 MHz | 4.777 | 4.030 | 4.770 | met |
+| bandwidth_high (model.bw_max_mhz) | ≤ 6.5 MHz | 5.533 | 5.223 | 5.771 | met |
+| phase_margin (model.pm_min_deg) | ≥ 50° | 60.21 | 59.67 | 60.65 | met |
+| settling (model.settle_us) | ≤ 1.0 µs | 0.844 | 0.988 | 0.928 | met |
+| spur (model.spur_dbc, vtune's tone and the ring's own FM) | ≤ −35 dBc | −25.2 | −41.8 | −10.9 | open at tt and ff; the ring's part at fref with ref_clk at 45% duty |
+| ring's own sideband at fref / 2 fref, ref_clk 50% (model.ring_*_d50, printed) | −60 dBc budget | −53.9 / −35.7 | −67.5 / −50.0 | −42.1 / −21.3 | printed, gates nothing |
+| ring's own sideband at fref / 2 fref, ref_clk 45% (model.ring_*_d45, printed) | −60 dBc budget | −25.2 / −36.2 | −41.8 / −50.4 | −10.9 / −21.9 | printed, gates nothing |
+| jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.49 (model estimate) | | open |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
 | lock_corners (loop.locked) | 1 | 1 | 1 | 0: the check run gave 8 UP and one DN pulse | open at ff |
-| model_agreement (loop.agree_pct) | ≤ 20% | 4.26 | 11.61 | 15.74 | met |
-| static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.48 | 2.38 | 1.11 | met |
-| power (integer.power_mw) | ≤ 32 mW at tt | 0.881 (largest PFD pulse in the window 127 ps) | | | met |
+| model_agreement (loop.agree_pct) | ≤ 20% | 5.01 | 13.11 | 15.86 | met |
+| static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.53 | 2.81 | 1.00 | met |
+| power (integer.power_mw) | ≤ 32 mW at tt | 0.881 | | | met |
 | logic_bench (logic.failures) | 0 | 0 | | | met |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | | | met |
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (the project's own rows, bias block disabled) | ≤ 100 nA | 0.60 | 16.76 | 0.010 | met |
 
-The flow rows (flow_violations, setup_slack, hold_slack) are not built. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
+The model's inputs in that run: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 473, 463 and 520 CPU s at tt, ss and ff.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner now starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The same runs then cost less CPU time than in the run of f6be50c, which ran twelve benches at once with up to three runs each: the check run 621 to 1049 CPU s a corner against 1256 to 1262, the oscillator tables 1227 to 1447 against 1773 to 1912, the supply bench 3235 and 3514 at tt and ss against 4337 and 4283. The whole run stayed under 80 minutes although the ff supply and check runs, which stopped early before, now run to their end.
+The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
+
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. In the run of 8c73607 the longest bench was the integer bench at tt, 3183 s of wall time.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
@@ -52,7 +58,7 @@ The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 
 
 ![Model settling at ss](doc/img/settle_model_ss.png)
 
-The tuning curves, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from that CI run's folder. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` at commit c9a8783 on the repaired ring.
+The tuning curves, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from the folder of the CI run of 639fbbb, before the filter's T-switches and the filter code from the RC timer, and have not been redrawn. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` (now pumice.noise_bench) at commit c9a8783 on the repaired ring.
 
 ## How the loop is verified
 
