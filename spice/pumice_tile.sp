@@ -41,4 +41,29 @@ cw_dn dn vss {1f*wireload}
 cw_dnb dnb vss {1f*wireload}
 cw_ref_clk ref_clk vss {1f*wireload}
 cw_clk_out clk_out vss {1f*wireload}
+
+* WIRE LOAD OF THE LOGIC'S CODES, ENABLES AND THE REFERENCE CURRENT
+cw_iref iref vss {1f*wireload}
+cw_en_bias en_bias vss {1f*wireload}
+cw_en_ldo en_ldo vss {1f*wireload}
+cw_en_clk en_clk vss {1f*wireload}
+cw_rc_start rc_start vss {1f*wireload}
+cw_rc_done rc_done vss {1f*wireload}
+cw_band0 band0 vss {1f*wireload}
+cw_band1 band1 vss {1f*wireload}
+cw_band2 band2 vss {1f*wireload}
+cw_trim0 trim0 vss {1f*wireload}
+cw_trim1 trim1 vss {1f*wireload}
+cw_trim2 trim2 vss {1f*wireload}
+cw_trim3 trim3 vss {1f*wireload}
+cw_force0 force0 vss {1f*wireload}
+cw_force1 force1 vss {1f*wireload}
+cw_ctrim0 ctrim0 vss {1f*wireload}
+cw_ctrim1 ctrim1 vss {1f*wireload}
+cw_ctrim2 ctrim2 vss {1f*wireload}
+cw_p0 p0 vss {1f*wireload}
+cw_p1 p1 vss {1f*wireload}
+cw_p2 p2 vss {1f*wireload}
+cw_p3 p3 vss {1f*wireload}
+cw_p4 p4 vss {1f*wireload}
 .ends pumice_tile
