@@ -219,7 +219,7 @@ case whose run still misses, is on ``signoff/pending``.
        moved the least bandwidth at tt from 4.77 to 3.70 MHz and the least margin from 60.2 to 54.3 degrees
        (the model on the committed tables with the filter's and the V-to-I's runs at tt, outside signoff, on
        the filter cell before its T-switches); ``filter_match_pct`` 0.327, 0.446 and 0.103% in the CI run of
-       8c73607
+       74f9fc2
      - yes
    * - H2
      - The V-to-I pole was a typed 100 MHz floor, so a tuning branch slowed to a 30 MHz pole moved neither
@@ -229,7 +229,7 @@ case whose run still misses, is on ``signoff/pending``.
        and Loop take it
      - model bench ``vtoi_pole_mhz`` at every corner; 3 pF on the V-to-I's dn node in a copy (pole 30.1 MHz)
        moved the least margin at tt from 60.2 to 51.0 degrees (the same way); ``vtoi_pole_mhz`` 326.5, 170.8
-       and 880.2 in the CI run of 8c73607
+       and 880.2 in the CI run of 74f9fc2
      - yes
    * - H3
      - The transistor benches took the filter code from the corner's spreads, while the logic takes it from

@@ -16,9 +16,9 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 8c73607 on 2026-12-23, on 8 cores, with the shared folder beside it, started at 01:26 UTC. It passed with exit status 0 in 3236 s of wall time, and signoff ended SIGNOFF OPEN after 3184 s with every open item on signoff/pending. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted.
+Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 74f9fc2 on 2026-12-23, on 8 cores, with the shared folder beside it, started at 02:32 UTC. It passed with exit status 0 in 3179 s of wall time, and signoff ended SIGNOFF OPEN after 3144 s with every open item on signoff/pending. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted.
 
-Against the last landed run (86d1231, the figures of 639fbbb), the model now takes its filter from the netlist, with the trim slices' T-switches, and its V-to-I pole from its own run, and the loop benches take the filter code from the RC timer as the logic does (code 1 at tt, 0 at ss, 5 at ff, where 2, 0 and 6 were run before). Bandwidth, margin and agreement moved by a few percent, settling at ss stays at 0.988 µs, and the spur figure now counts the ring's own FM, which the earlier −90.6 to −99.8 dBc left out.
+Against the last landed run (86d1231, the figures of 639fbbb), the model now takes its filter from the netlist, with the trim slices' T-switches, and its V-to-I pole from its own run, and the loop benches take the filter code from the RC timer as the logic does (code 1 at tt, 0 at ss, 5 at ff, where 2, 0 and 6 were run before), and the top level loads the logic's codes and enables with their wire load. Bandwidth, margin and agreement moved by a few percent, settling at ss stays at 0.988 µs, and the spur figure now counts the ring's own FM, which the earlier −90.6 to −99.8 dBc left out.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -36,19 +36,19 @@ Against the last landed run (86d1231, the figures of 639fbbb), the model now tak
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
 | lock_corners (loop.locked) | 1 | 1 | 1 | 0: the check run gave 8 UP and one DN pulse | open at ff |
-| model_agreement (loop.agree_pct) | ≤ 20% | 5.01 | 13.11 | 15.86 | met |
-| static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.53 | 2.81 | 1.00 | met |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.00 | 10.92 | 17.17 | met |
+| static_phase_error (integer.spe_ps) | ≤ 25 ps | 1.53 | 2.79 | 1.07 | met |
 | power (integer.power_mw) | ≤ 32 mW at tt | 0.881 | | | met |
 | logic_bench (logic.failures) | 0 | 0 | | | met |
 | logic_reset (logic.reset_unknowns) | 0 | 0 | | | met |
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (the project's own rows, bias block disabled) | ≤ 100 nA | 0.60 | 16.76 | 0.010 | met |
 
-The model's inputs in that run: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 473, 463 and 520 CPU s at tt, ss and ff.
+The model's inputs in that run: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. In the run of 8c73607 the longest bench was the integer bench at tt, 3183 s of wall time.
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The whole run took 3179 s of wall time.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 

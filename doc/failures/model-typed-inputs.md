@@ -8,4 +8,4 @@ Built from the corner's netlist with ideal elements, the model missed the filter
 
 ## V-to-I pole
 
-benches/vco_vtoi.sp took the pole from the 63% crossing of the mirror gate xvco.dn after a 0.30 to 0.35 V step of vtune. The crossing fired on the ring's ripple on that node and read 2097 MHz at tt, its i(Vreg) included the output buffer's load, and its 8 ns hold left no room for a slow pole. The deck now settles 48 ns, holds 28 ns after the step and feeds the buffer's load from its own supply. The pole is taken from the mean delay of the ring's tail current, averaged over each ring cycle with its levels taken over whole reference cycles, and the run fails unless the reference had settled before the step and the current has settled by the end (pumice/filter_bench.py). It reads 326.5, 170.8 and 880.2 MHz at tt, ss and ff (CI run of 8c73607, schematic), against a no-step control about 10% high.
+benches/vco_vtoi.sp took the pole from the 63% crossing of the mirror gate xvco.dn after a 0.30 to 0.35 V step of vtune. The crossing fired on the ring's ripple on that node and read 2097 MHz at tt, its i(Vreg) included the output buffer's load, and its 8 ns hold left no room for a slow pole. The deck now settles 48 ns, holds 28 ns after the step and feeds the buffer's load from its own supply. The pole is taken from the mean delay of the ring's tail current, averaged over each ring cycle with its levels taken over whole reference cycles, and the run fails unless the reference had settled before the step and the current has settled by the end (pumice/filter_bench.py). It reads 326.5, 170.8 and 880.2 MHz at tt, ss and ff (CI run of 74f9fc2, schematic), against a no-step control about 10% high.
