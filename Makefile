@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload clean
 
 all: netlists rtl
 
@@ -66,6 +66,18 @@ supply-paths: all
 # oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
 tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
+
+# Every bench at every corner with each stated wire load doubled, then the datasheet's table against the
+# sign-off run whose values.csv is REFERENCE, named in the table by REFERENCE_RUN. A bench that fails
+# leaves its rows without a figure at wireload 2, which the table states, so the table is written anyway.
+WIRELOAD_OUT := build/wireload
+REFERENCE ?= build/signoff/pumice-tile/spec/values.csv
+REFERENCE_RUN ?= the sign-off run of this checkout
+wireload: all
+	@mkdir -p build
+	$(PYTHON) -m pumice.wireload stamp build/wireload.stamp
+	-signoff sim -j 16 --out $(WIRELOAD_OUT) --at wireload=2 $(CONFIG) $$($(PYTHON) -m pumice.wireload benches) 2>&1 | tee build/wireload.log
+	$(PYTHON) -m pumice.wireload table $(WIRELOAD_OUT) build/wireload.stamp $(REFERENCE) "$(REFERENCE_RUN)"
 
 clean:
 	rm -rf build

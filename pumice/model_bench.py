@@ -11,7 +11,7 @@ from pumice.mash import frac_code
 from pumice.spice import SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
-JITTER_CORNERS = ("ss",)
+JITTER_CORNERS = ("tt", "ss", "ff")
 
 
 
@@ -77,9 +77,9 @@ def run(runner, corner, vtunes, table_ghz):
     sections = [("bandwidth and phase margin", dynamics, (blocks,), (ValueError,)),
                 ("settling", settling, (blocks, corner), (ValueError,)),
                 ("reference spur", spur, (runner, blocks), (ValueError,))]
-    # The specification states jitter at the slow corner, so the noise runs are made there alone. The
-    # jitter estimate's own decks are new at every change of the ring, so a failure of theirs leaves
-    # model.jitter_ps unmeasured rather than voiding the oscillator and loop figures before it.
+    # The jitter row is judged at ss alone, and tt and ff give the datasheet's noise budget and the stretch
+    # row. The jitter estimate's own decks are new at every change of the ring, so a failure of theirs
+    # leaves model.jitter_ps unmeasured rather than voiding the oscillator and loop figures before it.
     if corner.name in JITTER_CORNERS:
         sections.append(("random jitter", jitter, (runner, corner, blocks), (ValueError, SimulationError)))
     for name, section, arguments, expected in sections:

@@ -1,0 +1,171 @@
+import csv
+import datetime
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from pumice.spice import ROOT
+
+CONFIG = ROOT / "signoff" / "pumice-tile.toml"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CORNERS = ("tt", "ss", "ff")
+DOUBLED = "wireload=2.0"
+SECTION = "wireload"
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str
+    low: float | None
+    high: float | None
+    corners: tuple
+    stretch: bool
+
+    def margin(self, value):
+        """Distance inside the limit, negative when missed; a row with both bounds takes the nearer."""
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins)
+
+    def limit_text(self):
+        parts = []
+        if self.low is not None:
+            parts.append(f"≥ {number(self.low)}")
+        if self.high is not None:
+            parts.append(f"≤ {number(self.high)}")
+        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+
+
+def load_config(path=CONFIG):
+    """The configuration with its included files, as (benches, rows)."""
+    path = Path(path)
+    config = tomllib.loads(path.read_text())
+    specs = list(config.get("spec", []))
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    include = config.get("include")
+    for name in [include] if isinstance(include, str) else include or []:
+        included = tomllib.loads((ROOT / name).read_text())
+        specs = list(included.get("spec", [])) + specs
+        benches.update({bench["name"]: bench for bench in included.get("bench", [])})
+    corners = tuple(entry["name"] for entry in tomllib.loads((ROOT / include).read_text()).get("corner", [])) \
+        if isinstance(include, str) else CORNERS
+    rows = [Row(spec["name"], spec["figure"], spec.get("unit", ""), spec.get("min"), spec.get("max"),
+                tuple(spec.get("corners", corners)), bool(spec.get("stretch", False))) for spec in specs]
+    return benches, rows
+
+
+def read_values(path, suffix=""):
+    """{(row, corner): value} from a signoff values.csv, for the runs whose place is CORNER plus suffix."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no values file {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} has no row, where and value columns")
+        for record in reader:
+            words = record["where"].split()
+            if not words:
+                raise ValueError(f"{path}: a line for {record['row']} names no corner")
+            if " ".join(words[1:]) != suffix:
+                continue
+            try:
+                values[record["row"], words[0]] = float(record["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: {record['row']} at {record['where']} has no number") from None
+    if not values:
+        raise ValueError(f"{path} holds no figure at {suffix or 'the plain corners'}")
+    return values
+
+
+def number(value):
+    return f"{value:.4g}".replace("-", "−")
+
+
+def table(rows, benches, single, doubled):
+    """Markdown lines: each row at each of its corners, at wireload 1 and 2, with margins and the move."""
+    lines = ["| Row | Corner | Limit | Wireload 1 | Wireload 2 | Margin at 1 | Margin at 2 | Move | At 2 |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bench = row.figure.split(".")[0]
+        label = f"{row.name} (stretch)" if row.stretch else row.name
+        for corner in row.corners:
+            if bench not in benches:
+                lines.append(f"| {label} | {corner} | {row.limit_text()} | | | | | | no bench yet |")
+                continue
+            first, second = single.get((row.name, corner)), doubled.get((row.name, corner))
+            cells = [number(first) if first is not None else "no figure",
+                     number(second) if second is not None else "no figure"]
+            if first is not None and second is not None:
+                before, after = row.margin(first), row.margin(second)
+                cells += [number(before), number(after), number(after - before)]
+            else:
+                cells += [number(row.margin(first)) if first is not None else "",
+                          number(row.margin(second)) if second is not None else "", ""]
+            state = "no figure" if second is None else "met" if row.margin(second) >= 0 else "missed"
+            lines.append(f"| {label} | {corner} | {row.limit_text()} | " + " | ".join(cells) + f" | {state} |")
+    return lines
+
+
+def replace_section(text, name, lines):
+    """text with the lines between its BEGIN and END markers of this name replaced."""
+    begin, end = f"<!-- BEGIN {name} -->", f"<!-- END {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"the file needs one {begin} line before one {end} line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def stamp(path):
+    """Commit and date of the checkout that starts the run, written before the run."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                             text=True, cwd=ROOT)
+    if commit.returncode != 0:
+        raise RuntimeError("git gives no commit for the run")
+    name = commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+    Path(path).write_text(f"{name}\n{datetime.date.today().isoformat()}\n")
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[1] == "benches":
+        print(" ".join(load_config()[0]))
+        return 0
+    if len(argv) == 3 and argv[1] == "stamp":
+        stamp(argv[2])
+        return 0
+    if len(argv) != 6 or argv[1] != "table":
+        print("usage: python3 -m pumice.wireload benches | stamp FILE | table RUN STAMP REFERENCE REFERENCE_RUN")
+        return 2
+    run, stamp_file, reference, reference_run = (Path(argv[2]), Path(argv[3]), Path(argv[4]), argv[5])
+    commit, date = Path(stamp_file).read_text().split("\n")[:2]
+    benches, rows = load_config()
+    single = read_values(reference)
+    doubled = read_values(run / "spec" / "values.csv", DOUBLED)
+    lines = [f"<!-- generated by make wireload (python3 -m pumice.wireload) from the run of {commit} on {date}; "
+             "edit the generator, not these lines -->",
+             "",
+             f"Wireload 1 is {reference_run}, wireload 2 the run of `make wireload` at {commit} on {date}, both on "
+             "the schematic. A margin is the distance inside the limit in the row's unit, negative when the row "
+             "misses, and the move is the margin at 2 less the margin at 1.",
+             ""] + table(rows, benches, single, doubled)
+    DATASHEET.write_text(replace_section(DATASHEET.read_text(), SECTION, lines))
+    missed = [line for line in lines if line.endswith("| missed |") or line.endswith("| no figure |")]
+    print(f"wire-load table written to {DATASHEET.relative_to(ROOT)}: {len(missed)} row and corner pairs "
+          "missed or without a figure at wireload 2")
+    for line in missed:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
