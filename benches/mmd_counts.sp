@@ -78,6 +78,14 @@ Rb4 b4 p4 1k
 Xmmd clk_in p0 p1 p2 p3 p4 div_clk modout vdd 0 mmd
 Cdiv div_clk 0 2f
 Cmod modout 0 1f
+Cwin clk_in 0 {1f*wireload}
+Cwdiv div_clk 0 {1f*wireload}
+Cwmod modout 0 {1f*wireload}
+Cwp0 p0 0 {1f*wireload}
+Cwp1 p1 0 {1f*wireload}
+Cwp2 p2 0 {1f*wireload}
+Cwp3 p3 0 {1f*wireload}
+Cwp4 p4 0 {1f*wireload}
 
 * A 2 ps step, because 5 ps steps stopped on a collapsed time step at 0.55 ns.
 .options method=trap
