@@ -76,11 +76,24 @@ def model_settling(runs, corner):
     plt.close(figure)
 
 
+def phase_noise(runs, corner, run):
+    from model.plots import phase_noise as draw
+
+    archive = runs / "model" / corner / "phase_noise.npz"
+    title = (f"Closed-loop phase noise by source, {corner}, 3.3 GHz channel\n"
+             f"model estimate from schematic sensitivities and device noise\nmodel bench in {run}")
+    draw(archive, corner, title, IMAGES / f"phase_noise_{corner}.png")
+
+
 def main(argv):
     """Redraw the plots from a sign-off run's folder (default: this tree's last signoff run);
-    further arguments pick the plots, tuning, lock or model."""
-    runs = Path(argv[1]) if len(argv) > 1 else RUNS
-    which = argv[2:] or ["tuning", "lock", "model"]
+    further arguments pick the plots, tuning, lock, model or noise, and run=NAME names the run in
+    the phase-noise titles."""
+    words = [word for word in argv[1:] if not word.startswith("run=")]
+    named = [word[4:] for word in argv[1:] if word.startswith("run=")]
+    run = named[0] if named else "the sign-off run of this checkout"
+    runs = Path(words[0]) if words else RUNS
+    which = words[1:] or ["tuning", "lock", "model", "noise"]
     IMAGES.mkdir(parents=True, exist_ok=True)
     if "tuning" in which:
         tuning_curves(runs)
@@ -96,6 +109,12 @@ def main(argv):
                 model_settling(runs, corner)
             else:
                 print(f"no model settling run at {corner} in {runs}")
+    if "noise" in which:
+        for corner in ("tt", "ss", "ff"):
+            if (runs / "model" / corner / "phase_noise.npz").exists():
+                phase_noise(runs, corner, run)
+            else:
+                print(f"no phase noise by source at {corner} in {runs}")
     return 0
 
 

@@ -1,15 +1,13 @@
 import csv
-import datetime
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from pumice.datasheet import DATASHEET, replace_section, stamp
 from pumice.spice import ROOT
 
 CONFIG = ROOT / "signoff" / "pumice-tile.toml"
-DATASHEET = ROOT / "doc" / "datasheet.md"
 CORNERS = ("tt", "ss", "ff")
 DOUBLED = "wireload=2.0"
 SECTION = "wireload"
@@ -113,27 +111,6 @@ def table(rows, benches, single, doubled):
             state = "no figure" if second is None else "met" if row.margin(second) >= 0 else "missed"
             lines.append(f"| {label} | {corner} | {row.limit_text()} | " + " | ".join(cells) + f" | {state} |")
     return lines
-
-
-def replace_section(text, name, lines):
-    """text with the lines between its BEGIN and END markers of this name replaced."""
-    begin, end = f"<!-- BEGIN {name} -->", f"<!-- END {name} -->"
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise ValueError(f"the file needs one {begin} line before one {end} line")
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
-
-
-def stamp(path):
-    """Commit and date of the checkout that starts the run, written before the run."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                             text=True, cwd=ROOT)
-    if commit.returncode != 0:
-        raise RuntimeError("git gives no commit for the run")
-    name = commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
-    Path(path).write_text(f"{name}\n{datetime.date.today().isoformat()}\n")
 
 
 def main(argv):

@@ -1,6 +1,7 @@
 import pytest
 
-from pumice.wireload import Row, read_values, replace_section, table
+from pumice.datasheet import replace_section
+from pumice.wireload import Row, read_values, table
 
 HEADER = "row,where,value,unit,netlist\n"
 
