@@ -67,24 +67,43 @@ class Corner:
     """The corner that signoff hands to a command bench, read from its environment."""
 
     @classmethod
-    def from_limits(cls, name, folder, limits=ROOT / "signoff" / "pumice-tile.limits.toml"):
-        """A corner of the locked limits file, for runs made outside signoff (make targets)."""
+    def from_limits(cls, name, folder, limits=ROOT / "signoff" / "pumice-tile.limits.toml", label=None,
+                    vdd=None, temp=None, **params):
+        """A corner of the locked limits file, for runs made outside signoff (make targets).
+
+        vdd, temp and any of the corner's own params (rspread, cspread, wireload) may be overridden to
+        reach a crossing of the corners; such a corner needs a label, which becomes its name.
+        """
         import tomllib
 
-        corners = {entry["name"]: entry for entry in tomllib.loads(limits.read_text())["corner"]}
+        corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
         if name not in corners:
             raise SimulationError(f"no corner {name} in {limits}")
-        entry = corners[name]
+        entry = dict(corners[name])
+        params = {key: value for key, value in params.items() if value is not None}
+        unknown = sorted(set(params) - set(entry["params"]))
+        if unknown:
+            raise SimulationError(f"corner {name} has no parameter {', '.join(unknown)} to override")
+        changes = {key: value for key, value in (("vdd", vdd), ("temp", temp), *params.items()) if value is not None}
+        if changes and not label:
+            raise SimulationError(f"corner {name} with {changes} needs a label of its own")
+        if label and not changes:
+            raise SimulationError(f"label {label} names corner {name} unchanged")
+        entry.update({key: value for key, value in (("vdd", vdd), ("temp", temp)) if value is not None})
+        entry["params"] = {**entry["params"], **params}
+        label = label or name
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
-        params = "".join(f".param {key}={value}\n" for key, value in entry["params"].items())
+        values = "".join(f".param {key}={value}\n" for key, value in entry["params"].items())
+        origin = "" if label == name else f" (corner {name} with " + ", ".join(
+            f"{key}={value}" for key, value in changes.items()) + ")"
         header = folder / "header.spice"
-        header.write_text(f"* {name}\n.include {models}/7nm_{entry['process'].upper()}.pm\n"
-                          f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n{params}")
+        header.write_text(f"* {label}{origin}\n.include {models}/7nm_{entry['process'].upper()}.pm\n"
+                          f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n{values}")
         netlist = folder / "cells.spice"
         environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name,
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": label,
                    "SIGNOFF_VDD": str(entry["vdd"]), "SIGNOFF_TEMP": str(entry["temp"])}
         environ.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in entry["params"].items()})
         return cls(environ)
