@@ -6,11 +6,13 @@
 .param fstop_ghz=10
 .param tsweep=30n
 
-Vdd vdd 0 {vdd}
+* The supply ramps up over 1 ns from zero, because the operating point failed on the clock buffer's
+* ckb at tt; the divisions checked start near 10 ns.
+Vdd vdd 0 pwl(0 0 1n {vdd})
 
 * CHIRPED INPUT CLOCK
 * ph is the ideal input phase in cycles and fr its frequency in GHz. They are bench
-* references only and read back at each div_clk edge.
+* references only, which pumice/crossings.py reads at each div_clk edge to check every count of 16.
 Bph ph 0 V = fstart_ghz*1e9*time + 0.5*(fstop_ghz-fstart_ghz)*1e9/tsweep*time*time
 Bfr fr 0 V = fstart_ghz + (fstop_ghz-fstart_ghz)*time/tsweep
 Bck ck0 0 V = 0.5*vdd*(1+tanh(6*sin(2*pi*v(ph))))
@@ -37,29 +39,7 @@ Cmod modout 0 1f
 
 .control
 tran 2p $&stop 0 2p
-let half = 0.5*v(vdd)[0]
-let phprev = -1
-let fmax = 0
-let failed = 0
-let cycles = 0
-foreach k 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
-  let phk = -1
-  meas tran phk find v(ph) when v(div_clk)=$&half rise=$k
-  meas tran frk find v(fr) when v(div_clk)=$&half rise=$k
-  if phk > phprev
-    if phprev > 0
-      let cycles = cycles + 1
-      if abs(phk - phprev - 16) > 0.5
-        let failed = 1
-      end
-      if failed = 0
-        let fmax = frk
-      end
-    end
-    let phprev = phk
-  end
-end
-echo "cycles_checked = $&cycles"
-echo "fmax_ghz = $&fmax"
+wrdata mmd_fmax.txt v(div_clk) v(ph) v(fr)
+echo pumice run finished
 .endc
 .end
