@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables crossings clean
 
 all: netlists rtl
 
@@ -66,6 +66,10 @@ supply-paths: all
 # oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
 tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
+
+# Each block's shortest bench at the corner crossings, two ngspice runs at a time, into doc/datasheet.md
+crossings: netlists
+	$(PYTHON) -m pumice.crossings --compare --write doc/datasheet.md
 
 clean:
 	rm -rf build
