@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from pumice.datasheet import DATASHEET, replace_section, stamp
+from pumice.datasheet import DATASHEET, stamp, write_section
 from pumice.spice import ROOT
 
 CONFIG = ROOT / "signoff" / "pumice-tile.toml"
@@ -135,7 +135,7 @@ def main(argv):
              "the schematic. A margin is the distance inside the limit in the row's unit, negative when the row "
              "misses, and the move is the margin at 2 less the margin at 1.",
              ""] + table(rows, benches, single, doubled)
-    DATASHEET.write_text(replace_section(DATASHEET.read_text(), SECTION, lines))
+    write_section(DATASHEET, SECTION, "\n".join(lines))
     missed = [line for line in lines if line.endswith("| missed |") or line.endswith("| no figure |")]
     print(f"wire-load table written to {DATASHEET.relative_to(ROOT)}: {len(missed)} row and corner pairs "
           "missed or without a figure at wireload 2")

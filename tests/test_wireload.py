@@ -1,6 +1,5 @@
 import pytest
 
-from pumice.datasheet import replace_section
 from pumice.wireload import Row, read_values, table
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -53,13 +52,3 @@ def test_table_moves_and_states():
     assert lines[4].endswith("| no bench yet |")
     missed = table(rows[:1], {"model": {}}, {("spur", "tt"): -40.0}, {("spur", "tt"): -30.0})
     assert missed[2].endswith("| −5 | −10 | missed |")
-
-
-def test_section_replaced_alone():
-    text = "head\n<!-- BEGIN wireload -->\nold\n<!-- END wireload -->\ntail\n"
-    assert replace_section(text, "wireload", ["new", "lines"]) == \
-        "head\n<!-- BEGIN wireload -->\nnew\nlines\n<!-- END wireload -->\ntail\n"
-    with pytest.raises(ValueError):
-        replace_section("head\ntail\n", "wireload", ["x"])
-    with pytest.raises(ValueError):
-        replace_section("<!-- END wireload -->\n<!-- BEGIN wireload -->\n", "wireload", ["x"])
