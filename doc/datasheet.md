@@ -40,8 +40,8 @@ Each figure was made by the named bench, run on its own outside CI during design
 |---|---|---|---|---|---|
 | pfd | reset pulse at zero phase error (ps) | 59.7 | 78.9 | 46.8 | benches/pfd_delay.sp |
 | pfd | UP against DN delay (ps) | −0.08 | −0.07 | −0.10 | benches/pfd_delay.sp |
-| cp | I_up / I_dn at vctrl 0.30 V, code 8 (µA) | 20.01 / 20.20 | 16.53 / 16.35 | 25.23 / 25.05 | benches/cp_pulse.sp |
-| cp | UP switching delay, UP current edge 10-90% (ps) | 7.1, 1.8 | 9.8, 3.4 | 5.2, 1.7 | benches/cp_pulse.sp |
+| cp | I_up / I_dn at vctrl 0.30 V, code 8 (µA) | 19.11 / 19.29 | 15.85 / 15.67 | 24.05 / 23.87 | benches/cp_pulse.sp, sign-off columns of `make crossings` at b261e19 |
+| cp | UP switching delay, UP current edge 10-90% (ps) | 7.0, 1.7 | 9.7, 3.3 | 5.2, 1.7 | benches/cp_pulse.sp, the same runs |
 | bias | vref_ldo / vc_lo / vc_mid / vc_hi (mV) | 248.9 / 199.1 / 298.6 / 398.2 | 247.9 / 198.3 / 297.5 / 396.7 | 249.5 / 199.6 / 299.4 / 399.2 | benches/bias_taps.sp, cells of 87d6432 |
 | bias | ib_cp, ib_ldo, ib_vco with en low (nA), in the CI run of 639fbbb | 0.60 | 16.76 | 0.010 | benches/bias_off.sp |
 | bias | replica RC timer (ns) | 279.9 | 403.9 | 179.6 | benches/bias_rctimer.sp, cells of 87d6432 |
@@ -62,7 +62,7 @@ Each figure was made by the named bench, run on its own outside CI during design
 | vco | ring df/dvtune, spread about the band's average (%) | 9.51 | 8.65 | 11.8 | oscillator table runs above |
 | outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
 | mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
-| mmd | highest input frequency at modulus 16 (GHz) | | ≥ 9.72 (end of the sweep) | | benches/mmd_fmax.sp |
+| mmd | highest input frequency at modulus 16 (GHz) | ≥ 9.68 (end of the sweep) | | | benches/mmd_fmax.sp with its supply ramp and a check of every division, design run at b261e19 |
 
 ## Control logic
 
