@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings noise-budget clean
 
 all: netlists rtl
 
@@ -78,6 +78,11 @@ wireload: all
 	$(PYTHON) -m pumice.wireload stamp build/wireload.stamp
 	-signoff sim -j 16 --out $(WIRELOAD_OUT) --at wireload=2 $(CONFIG) $$($(PYTHON) -m pumice.wireload benches) 2>&1 | tee build/wireload.log
 	$(PYTHON) -m pumice.wireload table $(WIRELOAD_OUT) build/wireload.stamp $(REFERENCE) "$(REFERENCE_RUN)"
+
+# The datasheet's noise budget from the last sign-off run's model bench, named by RUN_NAME
+RUN_NAME ?= the sign-off run of this checkout
+noise-budget:
+	$(PYTHON) -m pumice.noise_table "$(RUN_NAME)"
 
 # Each block's shortest bench at the corner crossings, two ngspice runs at a time, into doc/datasheet.md
 crossings: netlists

@@ -109,6 +109,11 @@ Each lock-from-reset case of the logic bench (`make logic` at commit be3b67b) re
 
 en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 8519 cells, 953 of them flip-flops (`make synth-logic` at commit fd3e06c). Gain trim forms its three products with one shift-and-add multiplier that takes four bits a cycle.
 
+## Noise
+
+<!-- BEGIN noise -->
+<!-- END noise -->
+
 ## Wire loads doubled
 
 Every stated wire load (0.15 fF on a local net, 1 fF on an inter-block net) is doubled by the corner parameter wireload = 2, since nothing analog is drawn on this kit. `make wireload` runs every bench of the sign-off configuration at every corner that way and writes the table below.
