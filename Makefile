@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables mismatch clean
 
 all: netlists rtl
 
@@ -66,6 +66,10 @@ supply-paths: all
 # oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
 tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
+
+# PFD and divider under mismatch seeds 1 to 8 at tt, ss and ff, written to doc/datasheet.md
+mismatch: netlists
+	$(PYTHON) -m pumice.mismatch_tables --datasheet $(MISMATCH_ARGS)
 
 clean:
 	rm -rf build

@@ -104,6 +104,7 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make synth-logic` | Yosys synthesis of the logic, for a cell count |
 | `make tables` | oscillator and pump tables at tt, ss and ff into model/tables |
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner, as a diagnostic outside CI |
+| `make mismatch` | PFD timing and divider counts of mismatch seeds 1 to 8 at tt, ss and ff, into the datasheet's mismatch tables (`MISMATCH_ARGS="--jobs 3"` for three runs at a time) |
 | `make swaps` | the behavioural-to-transistor swap sequence at tt, rewriting doc/swaps.md |
 | `make plots` | the PNG files in doc/img from the last sign-off run |
 
