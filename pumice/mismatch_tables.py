@@ -12,9 +12,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from statistics import fmean, stdev
 
+import numpy as np
+
 from pumice import mismatch
 from pumice.decks import deck, with_finish, with_params
-from pumice.measure import worst
+from pumice.measure import edges, worst
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 CORNERS = ("tt", "ss", "ff")
@@ -188,7 +190,7 @@ class DividerCount:
     checked: int
     errors: int
     changes: tuple                # word changes checked, (from, to)
-    wrong: list                   # (time in ns, modulus, count) of each miscount
+    wrong: list                   # (time in ns, modulus, count, p0 to p4 in V at the loading edge) a miscount
 
 
 def pfd_figures(values):
@@ -238,7 +240,7 @@ def divider_count(text, status):
     missing = [key for key in ("cycles_checked", "count_errors", "changes_missing") if key not in summary]
     if missing or changes is None:
         raise SimulationError("the count check printed no " + ", ".join(missing or ["word changes"]))
-    wrong = [(when, modulus, count) for when, modulus, count, verdict in cycles if verdict == "WRONG"]
+    wrong = [(when, modulus, count, None) for when, modulus, count, verdict in cycles if verdict == "WRONG"]
     if summary["cycles_checked"] != len(cycles) or summary["count_errors"] != len(wrong):
         raise SimulationError(f"the count check listed {len(cycles)} cycles and {len(wrong)} wrong, against "
                               f"{summary['cycles_checked']} and {summary['count_errors']} in its summary")
@@ -250,6 +252,30 @@ def divider_count(text, status):
     if status not in (0, 1) or status != int(failed):
         raise SimulationError(f"the count check ended with status {status} against its own summary")
     return DividerCount(summary["cycles_checked"], summary["count_errors"], tuple(changes), wrong)
+
+
+def loading_levels(table, start_ns):
+    """p0 to p4 in volts at the modout edge that loaded the division from start_ns.
+
+    benches/mmd_counts.py takes that edge as the second last modout rising edge before the division starts and
+    reads the word there at half of clk_in's swing, so these are the levels it read.
+    """
+    if table.ndim != 2 or table.shape[1] != 16:
+        raise SimulationError(f"the divider table has shape {table.shape}, expected 16 columns")
+    time_s, clock, modout = table[:, 0], table[:, 1], table[:, 5]
+    try:
+        loads = edges(time_s, modout, 0.5 * clock.max())
+    except ValueError as error:
+        raise SimulationError(f"the divider table has no modout edge: {error}") from None
+    before = loads[loads < start_ns * 1e-9]
+    if len(before) < 2:
+        raise SimulationError(f"no loading modout edge before the division from {start_ns} ns")
+    return tuple(float(np.interp(before[-2], time_s, table[:, 7 + 2 * bit])) for bit in range(5))
+
+
+def between_rails(levels, vdd, margin=0.2):
+    """Indices of the bits that stand between margin * vdd and (1 - margin) * vdd."""
+    return [bit for bit, level in enumerate(levels) if margin * vdd < level < (1 - margin) * vdd]
 
 
 # RUNS
@@ -264,6 +290,7 @@ class Run:
     figures: object = None
     error: str = ""
     notes: list = field(default_factory=list)
+    vdd: float = 0.0
 
     @property
     def failed(self):
@@ -291,7 +318,7 @@ def check_counts(folder):
 
 
 def run_one(corner, block, seed):
-    run = Run(block, corner.name, seed)
+    run = Run(block, corner.name, seed, vdd=corner.vdd)
     runner = Runner(corner, jobs=1)
     started = time.time()
     try:
@@ -303,6 +330,10 @@ def run_one(corner, block, seed):
             text, status, check_cpu = check_counts(result.folder)
             runner.cpu_s += check_cpu
             run.figures = divider_count(text, status)
+            if run.figures.wrong:
+                table = result.table("mmd_counts.txt")
+                run.figures.wrong = [(when, modulus, count, loading_levels(table, when))
+                                     for when, modulus, count, _ in run.figures.wrong]
             missed = [change for change in CROSSINGS if change not in run.figures.changes]
             if missed:
                 run.notes.append("crossings not checked: " + arrows(missed))
@@ -440,9 +471,16 @@ def findings(runs):
             lines.append(f"- {run.corner} seed {run.seed}, {block}: the run failed ({run.error})")
             continue
         if run.block == "mmd":
-            for when, modulus, count in run.figures.wrong:
-                lines.append(f"- {run.corner} seed {run.seed}, divider: modulus {modulus} counted {count} "
-                             f"in the division from {when:.3f} ns")
+            for when, modulus, count, levels in run.figures.wrong:
+                line = (f"- {run.corner} seed {run.seed}, divider: modulus {modulus} counted {count} in the "
+                        f"division from {when:.3f} ns")
+                if levels is not None:
+                    line += (", p0 to p4 at the modout edge that loaded it "
+                             + ", ".join(f"{level:.3f}" for level in levels) + " V")
+                    middle = between_rails(levels, run.vdd)
+                    if middle:
+                        line += ", " + ", ".join(f"p{bit}" for bit in middle) + " between the rails"
+                lines.append(line)
         lines += [f"- {run.corner} seed {run.seed}, {block}: {note}" for note in run.notes]
     return lines
 

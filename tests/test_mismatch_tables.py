@@ -9,11 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pumice import mismatch  # noqa: E402
-from pumice.mismatch_tables import (BEGIN, END, MINUS, DividerCount, PfdFigures, Run, check_counts,  # noqa: E402
-                                    divider_count, divider_deck, findings, flatten, number, pfd_figures,
-                                    replace_marked, spread, tables)
+from pumice.mismatch_tables import (BEGIN, END, MINUS, DividerCount, PfdFigures, Run,  # noqa: E402
+                                    between_rails, check_counts, divider_count, divider_deck, findings, flatten,
+                                    loading_levels, number, pfd_figures, replace_marked, spread, tables)
 from pumice.spice import SimulationError  # noqa: E402
-from test_mmd_counts import WORDS, divider_table, right_counts  # noqa: E402
+from test_mmd_counts import TCK, VDD, WORDS, divider_table, right_counts  # noqa: E402
 
 # FLATTENING
 
@@ -132,7 +132,7 @@ def test_divider_count_reads_cycles_errors_and_changes():
     count = divider_count(CHECK_OUTPUT, 1)
     assert count.checked == 4 and count.errors == 1
     assert count.changes == ((10, 7), (7, 8), (8, 7))
-    assert count.wrong == [(19.795, 8, 9)]
+    assert count.wrong == [(19.795, 8, 9, None)]
 
 
 def test_divider_count_takes_an_early_stop_without_errors():
@@ -172,7 +172,7 @@ def test_check_script_miscount_reads_back(tmp_path):
     counts[counts.index(16)] = 17
     np.savetxt(tmp_path / "mmd_counts.txt", divider_table(WORDS, counts))
     count = divider_count(*check_counts(tmp_path)[:2])
-    assert count.errors == 1 and count.wrong[0][1:] == (16, 17)
+    assert count.errors == 1 and count.wrong[0][1:3] == (16, 17)
 
 
 def test_check_script_on_a_missing_or_cut_table_fails(tmp_path):
@@ -183,6 +183,52 @@ def test_check_script_on_a_missing_or_cut_table_fails(tmp_path):
     (tmp_path / "mmd_counts.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n" + lines[-1][:30] + "\n")
     with pytest.raises(SimulationError):
         divider_count(*check_counts(tmp_path)[:2])
+
+
+# WORD LEVELS AT THE LOADING EDGE
+
+def division_starts(table):
+    div = table[:, 3]
+    rising = np.flatnonzero((div[:-1] < VDD / 2) & (div[1:] >= VDD / 2))
+    return table[rising + 1, 0]
+
+
+def test_loading_levels_read_the_word_of_the_division():
+    table = divider_table(WORDS, right_counts(WORDS))
+    starts = division_starts(table)
+    # the division from div_clk edge k + 1 is counted on the word loaded at modout edge k, as in the check script
+    for k in (2, 3, 8, 15, 16):
+        levels = loading_levels(table, starts[k + 1] * 1e9)
+        word = sum(int(level > VDD / 2) << bit for bit, level in enumerate(levels))
+        assert word == WORDS[k]
+        assert between_rails(levels, VDD) == []
+
+
+def test_loading_levels_show_a_half_switched_word():
+    table = divider_table(WORDS, right_counts(WORDS))
+    starts = division_starts(table)
+    edge = starts[5] - TCK                       # modout edge 5, which loads the division from edge 6
+    held = (table[:, 0] > edge - TCK / 2) & (table[:, 0] < edge + TCK / 2)
+    table[held, 7] = 0.415
+    table[held, 13] = 0.319
+    levels = loading_levels(table, starts[6] * 1e9)
+    assert levels[0] == pytest.approx(0.415) and levels[3] == pytest.approx(0.319)
+    assert between_rails(levels, VDD) == [0, 3]
+
+
+def test_between_rails_keeps_levels_near_either_rail():
+    assert between_rails((0.0, 0.13, 0.15, 0.55, 0.57, 0.7), 0.7) == [2, 3]
+
+
+@pytest.mark.parametrize("start_ns", [0.5, 1e-3])
+def test_loading_levels_refuse_a_division_without_two_edges_before(start_ns):
+    with pytest.raises(SimulationError):
+        loading_levels(divider_table(WORDS, right_counts(WORDS)), start_ns)
+
+
+def test_loading_levels_refuse_a_table_of_the_wrong_shape():
+    with pytest.raises(SimulationError):
+        loading_levels(divider_table(WORDS, right_counts(WORDS))[:, :14], 20.0)
 
 
 # STATISTICS
@@ -247,14 +293,16 @@ def test_tables_give_each_seed_and_the_spread():
 def test_tables_keep_a_failed_seed_and_a_miscount():
     runs = sample_runs()
     runs[2] = Run("pfd", "tt", 2, 12.0, 12.5, None, "seed2: ngspice failed (Timestep too small)")
-    runs[5] = Run("mmd", "tt", 3, 230.0, 231.0, DividerCount(19, 1, CHANGES, [(30.5, 8, 9)]))
+    runs[5] = Run("mmd", "tt", 3, 230.0, 231.0, DividerCount(19, 1, CHANGES, [(30.5, 8, 9, (0.7, 0.0, 0.0, 0.4, 0.0))]),
+                  vdd=0.7)
     text = tables(runs, ["tt"], [1, 2, 3], "abc1234", "2026-12-24")
     updn = next(line for line in text.splitlines() if "UP against DN" in line)
     assert updn == ("| tt | UP against DN delay (ps) | 0.50 | failed | 1.00 | 0.75 (2 of 3) | 0.35 (2 of 3) "
                     "| seed 2 failed; 1.00 (seed 3) |")
     assert "| tt | count errors | 0 | 0 | 1 |" in text
     assert "- tt seed 2, PFD: the run failed (seed2: ngspice failed (Timestep too small))" in text
-    assert "- tt seed 3, divider: modulus 8 counted 9 in the division from 30.500 ns" in text
+    assert ("- tt seed 3, divider: modulus 8 counted 9 in the division from 30.500 ns, p0 to p4 at the modout edge "
+            "that loaded it 0.700, 0.000, 0.000, 0.400, 0.000 V, p3 between the rails") in text
     assert len(findings(runs)) == 2
 
 
