@@ -3,7 +3,7 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings noise-budget clean
+.PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings noise-budget mismatch clean
 
 all: netlists rtl
 
@@ -87,6 +87,10 @@ noise-budget:
 # Each block's shortest bench at the corner crossings, two ngspice runs at a time, into doc/datasheet.md
 crossings: netlists
 	$(PYTHON) -m pumice.crossings --compare --write doc/datasheet.md
+
+# PFD and divider under mismatch seeds 1 to 8 at tt, ss and ff, written to doc/datasheet.md
+mismatch: netlists
+	$(PYTHON) -m pumice.mismatch_tables --datasheet $(MISMATCH_ARGS)
 
 clean:
 	rm -rf build
