@@ -46,7 +46,13 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
         ring_runs.append((band, vtune))
         return {0.50: Sidebands((0.002, 0.0326), 3.3e9), 0.45: Sidebands((0.11, 0.030), 3.3e9)}
 
+    noise_corners = []
+
+    def jitter(runner, corner, found):
+        noise_corners.append(corner.name)
+
     monkeypatch.setattr(oscillator, "sideband_runs", sideband_runs)
+    monkeypatch.setattr(model_bench, "jitter", jitter)
     monkeypatch.setattr(block_benches, "measure", measure)
     monkeypatch.setattr(block_benches, "measure_pumps", measure_pumps)
     monkeypatch.setattr(block_benches, "measure_seeds", measure_seeds)
@@ -69,3 +75,5 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     # seed 8 has the most mismatch of the eight
     assert "worst spur from mismatch seed 8" in output
     assert (tmp_path / "model_settling.csv").read_text().startswith("# model settling run")
+    # the noise budget is estimated at every corner, though its row is judged at ss alone
+    assert noise_corners == ["tt"]
