@@ -70,14 +70,18 @@ tables: netlists
 # Every bench at every corner with each stated wire load doubled, then the datasheet's table against the
 # sign-off run whose values.csv is REFERENCE, named in the table by REFERENCE_RUN. A bench that fails
 # leaves its rows without a figure at wireload 2, which the table states, so the table is written anyway.
-WIRELOAD_OUT := build/wireload
+# A rerun of some benches or corners goes to its own WIRELOAD_OUT, and WIRELOAD_RUNS lists the runs in
+# order, a later one standing over an earlier one.
+WIRELOAD_OUT ?= build/wireload
+WIRELOAD_RUNS ?= $(WIRELOAD_OUT)
+WIRELOAD_BENCHES ?= $$($(PYTHON) -m pumice.wireload benches)
+WIRELOAD_CORNERS ?=
 REFERENCE ?= build/signoff/pumice-tile/spec/values.csv
 REFERENCE_RUN ?= the sign-off run of this checkout
 wireload: all
-	@mkdir -p build
-	$(PYTHON) -m pumice.wireload stamp build/wireload.stamp
-	-signoff sim -j 16 --out $(WIRELOAD_OUT) --at wireload=2 $(CONFIG) $$($(PYTHON) -m pumice.wireload benches) 2>&1 | tee build/wireload.log
-	$(PYTHON) -m pumice.wireload table $(WIRELOAD_OUT) build/wireload.stamp $(REFERENCE) "$(REFERENCE_RUN)"
+	$(PYTHON) -m pumice.wireload stamp $(WIRELOAD_OUT).stamp
+	-signoff sim -j 16 --out $(WIRELOAD_OUT) --at wireload=2 $(if $(WIRELOAD_CORNERS),--corner $(WIRELOAD_CORNERS)) $(CONFIG) $(WIRELOAD_BENCHES) 2>&1 | tee $(WIRELOAD_OUT).log
+	$(PYTHON) -m pumice.wireload table $(REFERENCE) "$(REFERENCE_RUN)" $(WIRELOAD_RUNS)
 
 # The datasheet's noise budget from the last sign-off run's model bench, named by RUN_NAME
 RUN_NAME ?= the sign-off run of this checkout

@@ -69,6 +69,7 @@ def mismatch_figures(results):
 # CLOSED LOOP
 
 LEAD_IN_NS = 24
+LONG_LEAD_IN_NS = 32              # when the first divisions were long and left too few edges to align on
 REFERENCE_DELAY = 2e-9            # lead-in reference delay; the aligned run moves it onto the divider
 CHECK_NS = 52
 CHECK_STEP_CYCLES = 6             # reference cycles of the check run before its reference is held back
@@ -590,10 +591,20 @@ def aligned_run(runner, name, make_deck, run_ns, files, vdd, netlist_edit=None, 
     """
     lead, start = run_settling(runner, f"{name}_lead", make_deck(LEAD_IN_NS, f"{REFERENCE_DELAY * 1e9:.4f}n"),
                                files, netlist_edit, behavioural)
-    delay = aligned_delay(waveforms(lead, start), vdd, REFERENCE_DELAY)
+    waves, lead_cpu = waveforms(lead, start), lead.cpu_s
+    # The divider's first divisions run from its operating-point state and the modulator's reset word, and
+    # can be long enough to leave one edge to align on; the lead-in is then run again, longer.
+    if len(edges(waves["t"], waves["div"], vdd / 2)) < 4:
+        print(f"{name}_lead: fewer than four divider edges in {LEAD_IN_NS} ns, so the lead-in runs "
+              f"{LONG_LEAD_IN_NS} ns")
+        lead, start = run_settling(runner, f"{name}_lead_long",
+                                   make_deck(LONG_LEAD_IN_NS, f"{REFERENCE_DELAY * 1e9:.4f}n"),
+                                   files, netlist_edit, behavioural)
+        waves, lead_cpu = waveforms(lead, start), lead_cpu + lead.cpu_s
+    delay = aligned_delay(waves, vdd, REFERENCE_DELAY)
     result, start = run_settling(runner, name, make_deck(run_ns, f"{delay * 1e9:.4f}n"), files, netlist_edit,
                                  behavioural)
-    return result, start, delay, lead.cpu_s
+    return result, start, delay, lead_cpu
 
 
 # RUNS STARTED IN LOCK
