@@ -18,7 +18,7 @@ NPb clk_in ckb vdd vdd pmos_lvt l=21n nfin=8
 NNb clk_in ckb 0 0 nmos_lvt l=21n nfin=6
 
 * MODULUS SEQUENCE
-* Words change on a fixed time grid and are retimed to div_clk below, as the modulator's
+* Words change on a fixed time grid and are registered on div_clk below, as the modulator's
 * output would be. Each word lasts two cycles of the longest modulus in flight plus two clock
 * periods, so every word is loaded at least twice and each change is a checked pair.
 *   from (tck)   0  30  52  70  88 120 154 188 220 284 348 382 416 480
@@ -44,30 +44,22 @@ Vs4 s4 0 pwl(0 0 {120*tck} 0 {120*tck+20p} {vdd} {154*tck} {vdd} {154*tck+20p} 0
 + {382*tck} {vdd} {382*tck+20p} 0 {416*tck} 0 {416*tck+20p} {vdd} {480*tck} {vdd} {480*tck+20p} 0)
 
 * RETIMING TO DIV_CLK
-* Each bit is sampled by a pass gate while div_clk is high, so the word settles one clk_in period after
-* modout and holds across the next modout edge.
-NPi divb div_clk vdd vdd pmos_lvt l=21n nfin=1
-NNi divb div_clk 0 0 nmos_lvt l=21n nfin=1
-NNs0 s0 div_clk h0 0 nmos_lvt l=21n nfin=2
-NPs0 s0 divb h0 vdd pmos_lvt l=21n nfin=2
-NNs1 s1 div_clk h1 0 nmos_lvt l=21n nfin=2
-NPs1 s1 divb h1 vdd pmos_lvt l=21n nfin=2
-NNs2 s2 div_clk h2 0 nmos_lvt l=21n nfin=2
-NPs2 s2 divb h2 vdd pmos_lvt l=21n nfin=2
-NNs3 s3 div_clk h3 0 nmos_lvt l=21n nfin=2
-NPs3 s3 divb h3 vdd pmos_lvt l=21n nfin=2
-NNs4 s4 div_clk h4 0 nmos_lvt l=21n nfin=2
-NPs4 s4 divb h4 vdd pmos_lvt l=21n nfin=2
-Ch0 h0 0 10f
-Ch1 h1 0 10f
-Ch2 h2 0 10f
-Ch3 h3 0 10f
-Ch4 h4 0 10f
-Eb0 b0 0 h0 0 1
-Eb1 b1 0 h1 0 1
-Eb2 b2 0 h2 0 1
-Eb3 b3 0 h3 0 1
-Eb4 b4 0 h4 0 1
+* The word is registered on div_clk's rising edge, as the MASH's output is. An analog sample
+* that closed while a grid change was still ramping held a half-switched word for a whole division,
+* so the word changes only one clk_in period after modout, clear of the edge that loads it.
+* Before div_clk first rises the word is 0, which the check leaves out.
+ain [s0 s1 s2 s3 s4 div_clk] [d_s0 d_s1 d_s2 d_s3 d_s4 d_div] wordthreshold
+.model wordthreshold adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+azero zero wordzero
+.model wordzero d_pulldown(load=0)
+aw0 d_s0 d_div zero zero d_w0 d_w0b wordflop
+aw1 d_s1 d_div zero zero d_w1 d_w1b wordflop
+aw2 d_s2 d_div zero zero d_w2 d_w2b wordflop
+aw3 d_s3 d_div zero zero d_w3 d_w3b wordflop
+aw4 d_s4 d_div zero zero d_w4 d_w4b wordflop
+.model wordflop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
+aout [d_w0 d_w1 d_w2 d_w3 d_w4] [b0 b1 b2 b3 b4] wordlevels
+.model wordlevels dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 Rb0 b0 p0 1k
 Rb1 b1 p1 1k
 Rb2 b2 p2 1k
