@@ -23,14 +23,19 @@ Cupb upb 0 2f
 Cdn dn 0 2f
 Cdnb dnb 0 2f
 
-.options method=trap
+* 10 Gohm from every node to ground (67 to 74 pA), because at ff and -40 C one mismatch draw gave NaN
+* at every node and no operating point, and gmin and source stepping both failed.
+.options method=trap rshunt=1e10
 
 .control
 set maxerr = 0
 foreach off 0 -20 -10 -5 -2 2 5 10 20
   alterparam offset_ps = $off
   reset
-  tran 2p 5.6n 0 2p
+  * The stop lies half a picosecond off the 2 ps grid. After the last edge the steps run at the 2 ps
+  * limit from a whole-picosecond breakpoint, and a grid point that summed to a few ULP short of a stop
+  * on that grid left a last step below the smallest allowed one, which ngspice aborts.
+  tran 2p 5.6005n 0 2p
   let half = 0.5*v(vdd)[0]
   meas tran tur when v(up)=$&half rise=2
   meas tran tuf when v(up)=$&half fall=2
