@@ -20,11 +20,19 @@ REQUIRED = ((7, 8), (8, 7), (15, 16), (16, 15), (4, 31), (31, 4))
 # The word on p4..p0 at a modout rising edge sets the count between the next two div_clk
 # rising edges, because div_clk follows modout by one clk_in period.
 
+# A bit read between these shares of the rails at its loading edge is a half-switched word,
+# which the divider's flops may take either way, so the division counts as an error.
+RAIL_MARGIN = 0.2
+
 
 def rising(t, v, level):
     above = v > level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def between_rails(word, rail, margin=RAIL_MARGIN):
+    return [k for k, v in enumerate(word) if margin * rail < v < (1 - margin) * rail]
 
 
 def read(path):
@@ -46,12 +54,14 @@ def main(path):
     t = data[:, 0]
     clk, div, mod = data[:, 1], data[:, 3], data[:, 5]
     bits = [data[:, 7 + 2 * k] for k in range(5)]
-    level = 0.5 * clk.max()
+    rail = clk.max()
+    level = 0.5 * rail
 
     clk_edges = rising(t, clk, level)
     div_edges = rising(t, div, level)
     mod_edges = rising(t, mod, level)
-    words = [sum(int(np.interp(tm, t, b) > level) << k for k, b in enumerate(bits)) for tm in mod_edges]
+    levels = [[float(np.interp(tm, t, b)) for b in bits] for tm in mod_edges]
+    words = [sum(int(v > level) << k for k, v in enumerate(word)) for word in levels]
 
     checked = errors = 0
     seen = []
@@ -60,14 +70,20 @@ def main(path):
         if len(before) < 2:
             continue
         loaded = words[before[-2]]
-        if loaded < 4:
+        middle = between_rails(levels[before[-2]], rail)
+        if loaded < 4 and not middle:
             continue
         count = int(np.count_nonzero((clk_edges > start) & (clk_edges <= stop)))
         checked += 1
-        ok = count == loaded
+        ok = count == loaded and not middle
         errors += not ok
-        seen.append(loaded)
+        if not middle:
+            seen.append(loaded)
         print(f'{start * 1e9:9.3f} ns  modulus {loaded:2d}  count {count:2d}  {"ok" if ok else "WRONG"}')
+        if middle:
+            print('             word between the rails at its loading modout edge: p0 to p4 '
+                  + ', '.join(f'{v:.3f}' for v in levels[before[-2]]) + ' V, '
+                  + ', '.join(f'p{k}' for k in middle) + ' between the rails')
 
     changes = sorted({(a, b) for a, b in zip(seen[:-1], seen[1:]) if a != b})
     crossings = sum(1 for a, b in zip(seen[:-1], seen[1:]) if (a < 8) != (b < 8) or (a < 16) != (b < 16))

@@ -22,11 +22,12 @@ def pulses(t, starts, width):
     return v
 
 
-def divider_table(words, counts):
+def divider_table(words, counts, held=None):
     """A wrdata table of a divider that counted `counts` while `words` were loaded at modout.
 
     div_clk rises one clock period after modout, and the word loaded at modout edge j sets the
-    count between div_clk edges j + 1 and j + 2, as in the transistor divider.
+    count between div_clk edges j + 1 and j + 2, as in the transistor divider. `held` maps
+    (j, bit) to a level that the bit keeps from its change until just after modout edge j.
     """
     div_edges = [4 * TCK]
     for count in counts:
@@ -42,6 +43,8 @@ def divider_table(words, counts):
     for word, since in zip(words, changes):
         for k in range(5):
             bits[k, t >= since] = VDD * ((word >> k) & 1)
+    for (j, k), level in (held or {}).items():
+        bits[k, (t >= changes[j]) & (t < mod_edges[j] + TCK / 4)] = level
     columns = [clk, div, mod, *bits]
     return np.column_stack([c for v in columns for c in (t, v)])
 
@@ -122,3 +125,41 @@ def test_empty_table_fails(tmp_path):
     path.write_text("")
     with pytest.raises(SystemExit):
         mmd_counts.main(str(path))
+
+
+def held_word(share):
+    # word 7 after 8 (modout edge 6): p0 to p2 rise late and p3 falls late, as the pass-gate holds left them
+    return {(6, 0): share * VDD, (6, 1): share * VDD, (6, 2): share * VDD, (6, 3): (1 - share) * VDD}
+
+
+def test_word_between_the_rails_fails(tmp_path, capsys):
+    table = divider_table(WORDS, right_counts(WORDS), held_word(0.6))
+    path = tmp_path / "mmd_counts.txt"
+    np.savetxt(path, table)
+    status = mmd_counts.main(str(path))
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "count_errors = 1" in out
+    assert "p0 to p4 0.420, 0.420, 0.420, 0.280, 0.000 V, p0, p1, p2, p3 between the rails" in out
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+def test_bit_just_inside_the_band_fails(tmp_path, capsys, share):
+    status, values = run(tmp_path, divider_table(WORDS, right_counts(WORDS), {(6, 3): share * VDD}), capsys)
+    assert status == 1
+    assert values["count_errors"] == 1
+
+
+@pytest.mark.parametrize("held", [{(6, 3): 0.15 * VDD}, {(6, 0): 0.85 * VDD}])
+def test_bit_near_its_rail_passes(tmp_path, capsys, held):
+    status, values = run(tmp_path, divider_table(WORDS, right_counts(WORDS), held), capsys)
+    assert status == 0
+    assert values["count_errors"] == 0
+
+
+def test_half_switched_word_read_below_four_fails(tmp_path, capsys):
+    # word 4 after 15 read as 0 through p2 at mid-rail is an error, never a skipped division
+    held = {(WORDS.index(4), 2): 0.3 * VDD}
+    status, values = run(tmp_path, divider_table(WORDS, right_counts(WORDS), held), capsys)
+    assert status == 1
+    assert values["count_errors"] == 1
