@@ -4,4 +4,8 @@ In the mismatch runs at tt (`make mismatch` at commit 8d7b852, the divider deck 
 
 The divider comes out of its supply ramp in a state that differs by seed, so its divisions fall at a different phase of the word's time grid. In these four seeds the grid changed the word 48 ps before div_clk fell, while the retiming pass gates were still open. The gates closed during the 20 ps source ramp and left p0 to p2 at 0.41 to 0.42 V and p3 at 0.31 to 0.32 V on their 10 fF holds for a whole division. At the next modout edge the divider's word flops took all four bits as high and loaded 15, while the check reads the word at half of clk_in's swing and took 7. A run of seed 4 that also wrote the divider's inner nodes showed w3 still high and byp2 low after that edge, so cell 2 stayed in for the division, and w3 fell only at the following modout edge. Seed 1, whose word changed 1.05 ns before div_clk fell, loaded 7 and counted 7.
 
-The divider counted the word it was given, so the errors belong to the bench's stimulus. The cells are unchanged. The grid must not change the word in the last clock period of div_clk's high phase, for example by retiming the word on div_clk's falling edge or by moving the grid away from the edge at every start phase, and the check should refuse a word that stands between the rails at its loading edge. The mismatch tables print the word's levels at the loading edge of every miscounted division.
+The divider counted the word it was given, so the errors belonged to the bench's stimulus, and the cells are unchanged. The deck now registers the word as the MASH does, on div_clk's rising edge. Each grid word and div_clk go through an adc_bridge at half the supply to a d_dff per bit, and a dac_bridge drives p0 to p4 back through the 1 kΩ and the wire loads, with 20 ps edges at vdd. The word therefore changes about 35 ps after div_clk rises, one clk_in period after the modout edge that loaded the previous word and at least three periods before the next one, at every start phase. A grid change that meets div_clk's edge is taken whole, at that edge or at the next. The grid, the words and the stop are as before.
+
+benches/mmd_counts.py also refuses a division whose word has a bit between 20% and 80% of the rails at its loading modout edge. It counts such a division as an error and prints the five levels, whether the word reads as a modulus or as less than 4.
+
+The sign-off bench at tt (`signoff sim signoff/pumice-tile.toml mmd_counts --corner tt`, commit 994ad8f) checked 33 divisions with count_errors = 0 and changes_missing = 0 in 615 CPU s, and the new check on its table found no word between the rails.
