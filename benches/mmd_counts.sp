@@ -47,16 +47,19 @@ Vs4 s4 0 pwl(0 0 {120*tck} 0 {120*tck+20p} {vdd} {154*tck} {vdd} {154*tck+20p} 0
 * The word is registered on div_clk's rising edge, as the MASH's output is. An analog sample
 * that closed while a grid change was still ramping held a half-switched word for a whole division,
 * so the word changes only one clk_in period after modout, clear of the edge that loads it.
-* Before div_clk first rises the word is 0, which the check leaves out.
-ain [s0 s1 s2 s3 s4 div_clk] [d_s0 d_s1 d_s2 d_s3 d_s4 d_div] wordthreshold
+* The flops are held reset until the supply ramp ends, as the modulator would be, so every word
+* loaded during the ramp is 0, which the check leaves out. A full word from the flops at a modout
+* edge inside the ramp made the check judge a start-up division at ss.
+Vwr wordrst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+ain [s0 s1 s2 s3 s4 div_clk wordrst] [d_s0 d_s1 d_s2 d_s3 d_s4 d_div d_rst] wordthreshold
 .model wordthreshold adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 azero zero wordzero
 .model wordzero d_pulldown(load=0)
-aw0 d_s0 d_div zero zero d_w0 d_w0b wordflop
-aw1 d_s1 d_div zero zero d_w1 d_w1b wordflop
-aw2 d_s2 d_div zero zero d_w2 d_w2b wordflop
-aw3 d_s3 d_div zero zero d_w3 d_w3b wordflop
-aw4 d_s4 d_div zero zero d_w4 d_w4b wordflop
+aw0 d_s0 d_div zero d_rst d_w0 d_w0b wordflop
+aw1 d_s1 d_div zero d_rst d_w1 d_w1b wordflop
+aw2 d_s2 d_div zero d_rst d_w2 d_w2b wordflop
+aw3 d_s3 d_div zero d_rst d_w3 d_w3b wordflop
+aw4 d_s4 d_div zero d_rst d_w4 d_w4b wordflop
 .model wordflop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
 aout [d_w0 d_w1 d_w2 d_w3 d_w4] [b0 b1 b2 b3 b4] wordlevels
 .model wordlevels dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
