@@ -8,6 +8,6 @@ The divider counted the word it was given, so the errors belonged to the bench's
 
 benches/mmd_counts.py also refuses a division whose word has a bit between 20% and 80% of the rails at its loading modout edge. It counts such a division as an error and prints the five levels, whether the word reads as a modulus or as less than 4.
 
-The sign-off bench at tt (`signoff sim signoff/pumice-tile.toml mmd_counts --corner tt`, commit 994ad8f) checked 33 divisions with count_errors = 0 and changes_missing = 0 in 615 CPU s, and the new check on its table found no word between the rails.
+The sign-off bench at tt (`signoff sim signoff/pumice-tile.toml mmd_counts --corner tt`, commit 994ad8f) checked 33 divisions with count_errors = 0 and changes_missing = 0 in 615 CPU s, and the new check on its table found no word between the rails. The same bench on the deck with the start-up reset (commit 17a6452) again checked 33 divisions with count_errors = 0 and changes_missing = 0, in 442 CPU s, and its check found no word between the rails.
 
 In `make mismatch` at commit f0926f8 seeds 4, 5, 6 and 8 at tt counted every checked division right, as did every other seed at tt and ff. Seed 2 at ss showed a start-up error of another kind (failure note "Divider count deck judged a division loaded during its supply ramp").
