@@ -104,6 +104,8 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make synth-logic` | Yosys synthesis of the logic, for a cell count |
 | `make tables` | oscillator and pump tables at tt, ss and ff into model/tables |
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner, as a diagnostic outside CI |
+| `make wireload` | every bench at every corner with each wire load doubled (`signoff sim --at wireload=2`), side by side, into the datasheet's wire-load table against the sign-off run named by REFERENCE and REFERENCE_RUN |
+| `make noise-budget` | the datasheet's jitter by source at every corner from the last sign-off run's model bench |
 | `make crossings` | each block's shortest bench at the four crossings of the corners, and the cheap ones again at tt, ss and ff, into the datasheet's crossings table |
 | `make mismatch` | PFD timing and divider counts of mismatch seeds 1 to 8 at tt, ss and ff, into the datasheet's mismatch tables (`MISMATCH_ARGS="--jobs 3"` for three runs at a time) |
 | `make swaps` | the behavioural-to-transistor swap sequence at tt, rewriting doc/swaps.md |
