@@ -68,7 +68,7 @@ tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
 
 # Every bench at every corner with each stated wire load doubled, then the datasheet's table against the
-# sign-off run whose values.csv is REFERENCE, named in the table by REFERENCE_RUN. A bench that fails
+# sign-off run whose spec folder is REFERENCE, named in the table by REFERENCE_RUN. A bench that fails
 # leaves its rows without a figure at wireload 2, which the table states, so the table is written anyway.
 # A rerun of some benches or corners goes to its own WIRELOAD_OUT, and WIRELOAD_RUNS lists the runs in
 # order, a later one standing over an earlier one.
@@ -76,7 +76,7 @@ WIRELOAD_OUT ?= build/wireload
 WIRELOAD_RUNS ?= $(WIRELOAD_OUT)
 WIRELOAD_BENCHES ?= $$($(PYTHON) -m pumice.wireload benches)
 WIRELOAD_CORNERS ?=
-REFERENCE ?= build/signoff/pumice-tile/spec/values.csv
+REFERENCE ?= build/signoff/pumice-tile/spec
 REFERENCE_RUN ?= the sign-off run of this checkout
 wireload: all
 	$(PYTHON) -m pumice.wireload stamp $(WIRELOAD_OUT).stamp

@@ -1,15 +1,17 @@
-import csv
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from pumice.datasheet import DATASHEET, stamp, write_section
-from pumice.spice import ROOT
+from pumice.spice import FAILURE_MARKERS, ROOT
+from pumice.spice import read_values as spice_values
 
 CONFIG = ROOT / "signoff" / "pumice-tile.toml"
 CORNERS = ("tt", "ss", "ff")
-DOUBLED = "wireload=2.0"
+DOUBLED = "_wireload_2.0"                # a run folder's suffix under signoff sim --at wireload=2
+LOGS = ("run.log", "post.log", "command.log")
 SECTION = "wireload"
 
 
@@ -59,28 +61,43 @@ def load_config(path=CONFIG):
     return benches, rows
 
 
-def read_values(path, suffix=""):
-    """{(row, corner): value} from a signoff values.csv, for the runs whose place is CORNER plus suffix."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no values file {path}")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path} has no row, where and value columns")
-        for record in reader:
-            words = record["where"].split()
-            if not words:
-                raise ValueError(f"{path}: a line for {record['row']} names no corner")
-            if " ".join(words[1:]) != suffix:
+def place_figures(folder):
+    """The figures a bench printed in one run folder, or None for a run that signoff voids: a command that
+    reported its failure or raised, or an ngspice error in a deck's log."""
+    folder = Path(folder)
+    texts = {name: (folder / name).read_text(errors="replace") for name in LOGS if (folder / name).is_file()}
+    if not texts:
+        raise FileNotFoundError(f"no bench log in {folder}")
+    command = texts.get("command.log", "")
+    if re.search(r"^bench \S+ failed at ", command, re.MULTILINE) or "Traceback (most recent call last)" in command:
+        return None
+    if any(marker in texts.get("run.log", "") for marker in FAILURE_MARKERS):
+        return None
+    figures = {}
+    for text in texts.values():
+        figures.update(spice_values(text))
+    return figures
+
+
+def read_run(spec, rows, suffix=""):
+    """{(row, corner): value} from the bench folders of a signoff run's spec folder, for the places named
+    CORNER plus suffix; a place the run did not reach or that it voided gives no figure."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise FileNotFoundError(f"no run folder {spec}")
+    values, seen = {}, 0
+    for row in rows:
+        bench, name = row.figure.split(".", 1)
+        for corner in row.corners:
+            place = spec / bench / f"{corner}{suffix}"
+            if not place.is_dir():
                 continue
-            try:
-                values[record["row"], words[0]] = float(record["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}: {record['row']} at {record['where']} has no number") from None
-    if not values:
-        raise ValueError(f"{path} holds no figure at {suffix or 'the plain corners'}")
+            seen += 1
+            figures = place_figures(place)
+            if figures is not None and name in figures:
+                values[row.name, corner] = figures[name]
+    if seen == 0:
+        raise ValueError(f"{spec} holds no bench run at {suffix.lstrip('_') or 'the plain corners'}")
     return values
 
 
@@ -116,7 +133,7 @@ def table(rows, benches, single, doubled, runs=None):
     return lines
 
 
-def merged_runs(folders):
+def merged_runs(folders, rows):
     """Figures at wireload 2 from each run folder in turn, a later run's figure standing over an earlier
     one's; returns the figures, the key of the run behind each and the runs' descriptions."""
     doubled, keys, described = {}, {}, []
@@ -124,7 +141,7 @@ def merged_runs(folders):
         folder = Path(folder)
         key = chr(ord("A") + number_)
         commit, date = Path(f"{folder}.stamp").read_text().split("\n")[:2]
-        found = read_values(folder / "spec" / "values.csv", DOUBLED)
+        found = read_run(folder / "spec", rows, DOUBLED)
         doubled.update(found)
         keys.update({pair: key for pair in found})
         corners = sorted({corner for _, corner in found}, key=CORNERS.index)
@@ -141,12 +158,12 @@ def main(argv):
         stamp(argv[2])
         return 0
     if len(argv) < 5 or argv[1] != "table":
-        print("usage: python3 -m pumice.wireload benches | stamp FILE | table REFERENCE REFERENCE_RUN RUN [RUN ...]")
+        print("usage: python3 -m pumice.wireload benches | stamp FILE | table REFERENCE_SPEC REFERENCE_RUN RUN [RUN ...]")
         return 2
     reference, reference_run, folders = Path(argv[2]), argv[3], argv[4:]
     benches, rows = load_config()
-    single = read_values(reference)
-    doubled, keys, described = merged_runs(folders)
+    single = read_run(reference, rows)
+    doubled, keys, described = merged_runs(folders, rows)
     lines = ["<!-- generated by make wireload (python3 -m pumice.wireload) from the runs named below; edit the "
              "generator, not these lines -->",
              "",

@@ -1,14 +1,16 @@
 import pytest
 
-from pumice.wireload import Row, merged_runs, read_values, table
+from pumice.wireload import Row, merged_runs, place_figures, read_run, table
 
-HEADER = "row,where,value,unit,netlist\n"
+ROWS = [Row("range_low", "model.osc_fmin_ghz", "GHz", None, 2.0, ("tt", "ss"), False),
+        Row("mmd_count_errors", "mmd_counts.count_errors", "", None, 0.0, ("tt",), False)]
 
 
-def write(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + text)
-    return path
+def place(spec, bench, where, name, text):
+    folder = spec / bench / where
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+    return folder
 
 
 def test_margin_signs():
@@ -23,23 +25,35 @@ def test_margin_signs():
     assert both.margin(1.2) == pytest.approx(0.2)
 
 
-def test_values_split_by_place(tmp_path):
-    path = write(tmp_path, "a,tt,1.5,GHz,schematic\na,tt wireload=2.0,1.25,GHz,schematic\nb,ss,-3,dB,schematic\n")
-    assert read_values(path) == {("a", "tt"): 1.5, ("b", "ss"): -3.0}
-    assert read_values(path, "wireload=2.0") == {("a", "tt"): 1.25}
+def test_run_figures_by_place(tmp_path):
+    spec = tmp_path / "spec"
+    place(spec, "model", "tt", "command.log", "osc_fmin_ghz = 1.8\nosc_fmin_ghz = 1.762\nmodel_cpu_s = 3\n")
+    place(spec, "model", "tt_wireload_2.0", "command.log", "osc_fmin_ghz = 1.755\n")
+    place(spec, "mmd_counts", "tt", "post.log", "count_errors = 0\n")
+    (spec / "mmd_counts" / "tt" / "run.log").write_text("Total analysis time (seconds) = 600\n")
+    assert read_run(spec, ROWS) == {("range_low", "tt"): 1.762, ("mmd_count_errors", "tt"): 0.0}
+    assert read_run(spec, ROWS, "_wireload_2.0") == {("range_low", "tt"): 1.755}
 
 
-def test_values_refused(tmp_path):
+def test_voided_runs_give_no_figure(tmp_path):
+    spec = tmp_path / "spec"
+    place(spec, "model", "tt", "command.log", "osc_fmin_ghz = 1.76\nbench model failed at tt: pfd: ngspice failed\n")
+    place(spec, "model", "ss", "command.log", "osc_fmin_ghz = 1.5\nTraceback (most recent call last):\n")
+    place(spec, "mmd_counts", "tt", "run.log", "count_errors = 0\nError: no such vector v(x)\n")
+    assert read_run(spec, ROWS) == {}
+    assert place_figures(spec / "model" / "tt") is None
+
+
+def test_run_refused(tmp_path):
     with pytest.raises(FileNotFoundError):
-        read_values(tmp_path / "none.csv")
+        read_run(tmp_path / "none", ROWS)
+    spec = tmp_path / "spec"
+    place(spec, "model", "tt", "command.log", "osc_fmin_ghz = 1.76\n")
     with pytest.raises(ValueError):
-        read_values(write(tmp_path, "a,tt,fast,GHz,schematic\n"))
-    with pytest.raises(ValueError):
-        read_values(write(tmp_path, "a,tt,1.0,GHz,schematic\n"), "wireload=2.0")
-    garbled = tmp_path / "garbled.csv"
-    garbled.write_text("name;value\na;1\n")
-    with pytest.raises(ValueError):
-        read_values(garbled)
+        read_run(spec, ROWS, "_wireload_2.0")
+    (spec / "model" / "ss").mkdir()
+    with pytest.raises(FileNotFoundError):
+        read_run(spec, ROWS)
 
 
 def test_table_moves_and_states():
@@ -56,16 +70,15 @@ def test_table_moves_and_states():
 
 def test_later_run_stands_over_earlier(tmp_path):
     first, second = tmp_path / "wireload", tmp_path / "wireload_ss"
-    for folder, text, commit in ((first, "a,tt wireload=2.0,1.0,GHz,schematic\na,ss wireload=2.0,2.0,GHz,schematic\n",
-                                  "abc1234"),
-                                 (second, "a,ss wireload=2.0,3.0,GHz,schematic\n", "def5678")):
-        (folder / "spec").mkdir(parents=True)
-        (folder / "spec" / "values.csv").write_text(HEADER + text)
-        (tmp_path / f"{folder.name}.stamp").write_text(f"{commit}\n2026-12-23\n")
-    doubled, keys, described = merged_runs([first, second])
-    assert doubled == {("a", "tt"): 1.0, ("a", "ss"): 3.0}
-    assert keys == {("a", "tt"): "A", ("a", "ss"): "B"}
+    place(first / "spec", "model", "tt_wireload_2.0", "command.log", "osc_fmin_ghz = 1.0\n")
+    place(first / "spec", "model", "ss_wireload_2.0", "command.log", "osc_fmin_ghz = 2.0\n")
+    place(second / "spec", "model", "ss_wireload_2.0", "command.log", "osc_fmin_ghz = 3.0\n")
+    (tmp_path / "wireload.stamp").write_text("abc1234\n2026-12-23\n")
+    (tmp_path / "wireload_ss.stamp").write_text("def5678\n2026-12-23\n")
+    doubled, keys, described = merged_runs([first, second], ROWS[:1])
+    assert doubled == {("range_low", "tt"): 1.0, ("range_low", "ss"): 3.0}
+    assert keys == {("range_low", "tt"): "A", ("range_low", "ss"): "B"}
     assert described[1] == "B, the run of `make wireload` at def5678 on 2026-12-23 (ss)"
     (tmp_path / "wireload_ss.stamp").unlink()
     with pytest.raises(FileNotFoundError):
-        merged_runs([first, second])
+        merged_runs([first, second], ROWS[:1])
