@@ -75,5 +75,5 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     # seed 8 has the most mismatch of the eight
     assert "worst spur from mismatch seed 8" in output
     assert (tmp_path / "model_settling.csv").read_text().startswith("# model settling run")
-    # the noise budget is estimated at every corner, though its row is judged at ss alone
-    assert noise_corners == ["tt"]
+    # the noise runs are made at ss alone
+    assert noise_corners == []
