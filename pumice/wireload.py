@@ -63,7 +63,7 @@ def load_config(path=CONFIG):
 
 def place_figures(folder):
     """The figures a bench printed in one run folder, or None for a run that signoff voids: a command that
-    reported its failure or raised, or an ngspice error in a deck's log."""
+    reported its failure, raised or printed an ngspice failure, or an ngspice error in a deck's log."""
     folder = Path(folder)
     texts = {name: (folder / name).read_text(errors="replace") for name in LOGS if (folder / name).is_file()}
     if not texts:
@@ -71,7 +71,7 @@ def place_figures(folder):
     command = texts.get("command.log", "")
     if re.search(r"^bench \S+ failed at ", command, re.MULTILINE) or "Traceback (most recent call last)" in command:
         return None
-    if any(marker in texts.get("run.log", "") for marker in FAILURE_MARKERS):
+    if any(marker in texts.get(name, "") for marker in FAILURE_MARKERS for name in ("run.log", "command.log")):
         return None
     figures = {}
     for text in texts.values():

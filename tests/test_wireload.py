@@ -41,6 +41,9 @@ def test_voided_runs_give_no_figure(tmp_path):
     place(spec, "model", "ss", "command.log", "osc_fmin_ghz = 1.5\nTraceback (most recent call last):\n")
     place(spec, "mmd_counts", "tt", "run.log", "count_errors = 0\nError: no such vector v(x)\n")
     assert read_run(spec, ROWS) == {}
+    printed = place(tmp_path / "other", "model", "tt", "command.log",
+                    "osc_fmin_ghz = 1.76\nrandom jitter: no figure, noise_gain: ngspice failed (Timestep too small)\n")
+    assert place_figures(printed) is None
     assert place_figures(spec / "model" / "tt") is None
 
 
