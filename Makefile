@@ -68,7 +68,8 @@ tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
 
 # Every bench at every corner with each stated wire load doubled, then the datasheet's table against the
-# sign-off run whose spec folder is REFERENCE, named in the table by REFERENCE_RUN. A bench that fails
+# sign-off run whose spec folder is REFERENCE (several, comma-separated, a later one standing over an
+# earlier one), named in the table by REFERENCE_RUN. A bench that fails
 # leaves its rows without a figure at wireload 2, which the table states, so the table is written anyway.
 # A rerun of some benches or corners goes to its own WIRELOAD_OUT, and WIRELOAD_RUNS lists the runs in
 # order, a later one standing over an earlier one.

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -30,7 +31,7 @@ def corner_figures(runs, corner):
     values = read_values(text)
     if "jitter_ps" in values:
         return values, None
-    stated = [line.split("no figure,", 1)[1].strip() for line in text.splitlines()
+    stated = [re.sub(r" in /\S+$", "", line.split("no figure,", 1)[1].strip()) for line in text.splitlines()
               if line.startswith("random jitter: no figure,")]
     return None, stated[0] if stated else "the model bench made no noise estimate at this corner"
 
