@@ -16,9 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a fresh clone of commit 74f9fc2 on 2026-12-23, on 8 cores, with the shared folder beside it, started at 02:32 UTC. It passed with exit status 0 in 3179 s of wall time, and signoff ended SIGNOFF OPEN after 3144 s with every open item on signoff/pending. Oscillator, supply, loop and integer figures come from schematic netlists; bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement come from the phase-domain model fed by schematic block runs of the same corner. Nothing is extracted.
-
-Against the last landed run (86d1231, the figures of 639fbbb), the model now takes its filter from the netlist, with the trim slices' T-switches, and its V-to-I pole from its own run, and the loop benches take the filter code from the RC timer as the logic does (code 1 at tt, 0 at ss, 5 at ff, where 2, 0 and 6 were run before), and the top level loads the logic's codes and enables with their wire load. Bandwidth, margin and agreement moved by a few percent, settling at ss stays at 0.988 µs, and the spur figure now counts the ring's own FM, which the earlier −90.6 to −99.8 dBc left out.
+The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of commit 1326eae on 2026-12-23 (8 cores, shared folder beside it, started 07:19 UTC), ended SIGNOFF FAIL after 4121 s of wall time, with pytest 610 passed. The model bench at tt and ff had also run its noise estimate there, both new noise decks failed, and signoff voided those two runs for the ngspice failures they printed, so every model row failed at tt and ff. Every figure that the runs printed equals that of the CI run of 74f9fc2 (the last whole run that passed, 3179 s, SIGNOFF OPEN), to the last digit, and every other bench judged the same rows met. The noise runs are back at ss alone in e6a991f (failure note "Noise estimate at tt and ff voided the model bench"), and a `signoff sim` of the model bench at tt and ff on that commit is the check that its rows give figures there again. The figures below are those of both runs, schematic for the oscillator, supply, loop and integer benches and the phase-domain model, fed by schematic block runs of the same corner, for bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement. Nothing is extracted.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -33,6 +31,8 @@ Against the last landed run (86d1231, the figures of 639fbbb), the model now tak
 | ring's own sideband at fref / 2 fref, ref_clk 50% (model.ring_*_d50, printed) | −60 dBc budget | −53.9 / −35.7 | −67.5 / −50.0 | −42.1 / −21.3 | printed, gates nothing |
 | ring's own sideband at fref / 2 fref, ref_clk 45% (model.ring_*_d45, printed) | −60 dBc budget | −25.2 / −36.2 | −41.8 / −50.4 | −10.9 / −21.9 | printed, gates nothing |
 | jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.49 (model estimate) | | open |
+| jitter_stretch (model.jitter_ps, stretch) | ≤ 10 ps | no estimate | 37.49 | no estimate | printed, gates nothing |
+| spur_stretch (model.spur_dbc, stretch) | ≤ −45 dBc | −25.2 | −41.8 | −10.9 | printed, gates nothing |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
 | lock_corners (loop.locked) | 1 | 1 | 1 | 0: the check run gave 8 UP and one DN pulse | open at ff |
@@ -44,11 +44,13 @@ Against the last landed run (86d1231, the figures of 639fbbb), the model now tak
 | mmd_count_errors, mmd_count_coverage (the project's own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (the project's own rows, bias block disabled) | ≤ 100 nA | 0.60 | 16.76 | 0.010 | met |
 
-The model's inputs in that run: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
+The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The whole run took 3179 s of wall time.
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time. That of 1326eae took 4121 s, the model bench at ff ending last after noise runs that the bench no longer makes there.
+
+With every wire load doubled (`make wireload`, schematic), every row met with normal loads stays met except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse, and the power run at tt and the jitter estimate at ff give no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps and the divider counts every checked division right on its repaired deck. doc/datasheet.md gives the tables and the runs behind them.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
