@@ -60,7 +60,7 @@ With every wire load doubled (`make wireload`, schematic), every row met with no
 
 ![Model settling at ss](doc/img/settle_model_ss.png)
 
-The tuning curves, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png) and the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by pumice/plots.py from the folder of the CI run of 639fbbb, before the filter's T-switches and the filter code from the RC timer, and have not been redrawn. doc/img/phase_noise_ss.png, the closed-loop phase noise by source at ss, is a model estimate drawn by model/plots.py from `python3 -m model.noise_bench ss model` (now pumice.noise_bench) at commit c9a8783 on the repaired ring.
+The tuning curves at tt, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png), the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) and the closed-loop phase noise by source at ss (doc/img/phase_noise_ss.png, a model estimate) are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of 1326eae. The tt and ff model runs of that folder were voided by signoff for their noise decks, but their oscillator tables and settling records are those of the landed run.
 
 ## How the loop is verified
 
