@@ -50,7 +50,7 @@ The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur
 
 The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time. That of 1326eae took 4121 s, the model bench at ff ending last after noise runs that the bench no longer makes there.
 
-With every wire load doubled (`make wireload`, schematic), every row met with normal loads stays met except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse, and the power run at tt and the jitter estimate at ff give no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps. The divider counted every checked division right on its repaired deck but one at ss, a division loaded during the deck's supply ramp, which a later reset of the deck's word flops removes (that seed alone was run again on it). doc/datasheet.md gives the tables and the runs behind them.
+With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure, and the model bench at ff is voided by its failed filter noise deck. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps. The divider counted every checked division right on its repaired deck but one at ss, a division loaded during the deck's supply ramp, which a later reset of the deck's word flops removes (that seed alone was run again on it). doc/datasheet.md gives the tables and the runs behind them.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
