@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of commit 1326eae on 2026-12-23 (8 cores, shared folder beside it, started 07:19 UTC), ended SIGNOFF FAIL after 4121 s of wall time, with pytest 610 passed. The model bench at tt and ff had also run its noise estimate there, both new noise decks failed, and signoff voided those two runs for the ngspice failures they printed, so every model row failed at tt and ff. Every figure that the runs printed equals that of the CI run of 74f9fc2 (the last whole run that passed, 3179 s, SIGNOFF OPEN), to the last digit, and every other bench judged the same rows met. The noise runs are back at ss alone in e6a991f (failure note "Noise estimate at tt and ff voided the model bench"), and a `signoff sim` of the model bench at tt and ff on that commit is the check that its rows give figures there again. The figures below are those of both runs, schematic for the oscillator, supply, loop and integer benches and the phase-domain model, fed by schematic block runs of the same corner, for bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement. Nothing is extracted.
+The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of commit 1326eae on 2026-12-23 (8 cores, shared folder beside it, started 07:19 UTC), ended SIGNOFF FAIL after 4121 s of wall time, with pytest 610 passed. The model bench at tt and ff had also run its noise estimate there, both new noise decks failed, and signoff voided those two runs for the ngspice failures they printed, so every model row failed at tt and ff. Every figure that the runs printed equals that of the CI run of 74f9fc2 (the last whole run that passed, 3179 s, SIGNOFF OPEN), to the last digit, and every other bench judged the same rows met. The noise runs are back at ss alone in e6a991f (failure note "Noise estimate at tt and ff voided the model bench"), and `signoff sim signoff/pumice-tile.toml model --corner tt,ff` on that commit gave every model row its figure there again, equal to the landed run's (range 1.762 and 6.093 GHz at the ends, bandwidth 4.770 to 5.771 MHz, margin from 60.21°, settling 0.844 and 0.928 µs, spur −25.2 and −10.9 dBc). That commit has not been through a whole CI run. The figures below are those of both runs, schematic for the oscillator, supply, loop and integer benches and the phase-domain model, fed by schematic block runs of the same corner, for bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement. Nothing is extracted.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
