@@ -138,8 +138,8 @@ Integrated random jitter from 10 kHz to 100 MHz on the fractional 3.3 GHz channe
 | PFD reset pulse (ps) | no estimate | 78.9 | no estimate |
 | filter code | no estimate | 0 | no estimate |
 
-No estimate at tt: noise_gain: ngspice failed (simulation(s) aborted, Timestep too small, doAnalyses: , Error:) in /tmp/clean/build/signoff/pumice-tile/spec/model/tt/runs/noise_gain.
-No estimate at ff: noise_filter: ngspice failed (simulation(s) aborted, Timestep too small, doAnalyses: , Error:, no such vector) in /tmp/clean/build/signoff/pumice-tile/spec/model/ff/runs/noise_filter.
+No estimate at tt: noise_gain: ngspice failed (simulation(s) aborted, Timestep too small, doAnalyses: , Error:).
+No estimate at ff: noise_filter: ngspice failed (simulation(s) aborted, Timestep too small, doAnalyses: , Error:, no such vector).
 <!-- END noise -->
 
 ## Wire loads doubled
