@@ -62,7 +62,8 @@ case whose run still misses, is on ``signoff/pending``.
        so passives move a band centre by ±5% at most; seven thermometer capacitors for near-geometric steps
      - model bench oscillator table at ss and ff (``osc_*`` figures); passives-against-transistors crossings
        outside CI
-     - table yes at every corner (CI run of 885a2a2), crossings no
+     - table yes at every corner (CI run of 885a2a2); crossings yes outside CI (``make crossings`` at b261e19,
+       datasheet), passing at three crossings and finding no operating point at ss and -40 °C
    * - R6
      - The ring needs about 5.4 mA against a 3 mA regulator rating, and vreg 0.55 V left 78 to 95 mV of
        headroom at the ss ripple trough, so PSRR at 50 MHz fell to 12 to 16 dB

@@ -144,7 +144,7 @@ No estimate at ff: noise_filter: ngspice failed (simulation(s) aborted, Timestep
 
 ## Wire loads doubled
 
-Every stated wire load (0.15 fF on a local net, 1 fF on an inter-block net) is doubled by the corner parameter wireload = 2, since nothing analog is drawn on this kit. `make wireload` runs every bench of the sign-off configuration at every corner that way and writes the table below, which also gives every row at every corner with its margin at normal loads.
+Every stated wire load (0.15 fF on a local net, 1 fF on an inter-block net) is doubled by the corner parameter wireload = 2, since nothing analog is drawn on this kit. `make wireload` runs every bench of the sign-off configuration at every corner that way and writes the table below, which also gives every row at every corner with its margin at normal loads. The figures below come from its runs A to C (schematic).
 
 - Of the rows that have a figure at both loads, every row met with normal loads stays met with doubled loads except lock at tt. There the transistor check run's first two divisions, from the divider's operating-point state and the modulator's reset word, run 9.8 and 7.9 ns, the run opens with UP pulses of 7.7 ns, and no DN pulse comes after the reference is held back. The settling run locks at −15.6 ps. This is the check run's failure at ff with normal loads, and it stays with the lock_corners row.
 - The top of the range falls most, by 5 to 6% (band 7 at 0.45 V reads 5.594 GHz at tt and 4.793 GHz at ss, and the voided run at ff printed 5.755 GHz), because the ring's outputs and the cell's local nets carry twice the load. range_high keeps 0.79 GHz of margin at ss. The bottom of the range moves by under 1%.
