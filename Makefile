@@ -84,10 +84,10 @@ wireload: all
 	-signoff sim -j 16 --out $(WIRELOAD_OUT) --at wireload=2 $(if $(WIRELOAD_CORNERS),--corner $(WIRELOAD_CORNERS)) $(CONFIG) $(WIRELOAD_BENCHES) 2>&1 | tee $(WIRELOAD_OUT).log
 	$(PYTHON) -m pumice.wireload table $(REFERENCE) "$(REFERENCE_RUN)" $(WIRELOAD_RUNS)
 
-# The datasheet's noise budget from the last sign-off run's model bench, named by RUN_NAME
-RUN_NAME ?= the sign-off run of this checkout
-noise-budget:
-	$(PYTHON) -m pumice.noise_table "$(RUN_NAME)"
+# The datasheet's noise budget: the model bench's jitter section run alone at each corner, side by side
+NOISE_CORNERS ?= tt ss ff
+noise-budget: netlists
+	$(PYTHON) -m pumice.noise_table run $(NOISE_CORNERS)
 
 # Each block's shortest bench at the corner crossings, two ngspice runs at a time, into doc/datasheet.md
 crossings: netlists

@@ -24,6 +24,20 @@ Vdd vdd 0 {vdd}
 
 X1 vctrl vtune ctrim0 ctrim1 ctrim2 vdd vss loop_filter
 
+* An open trim slice's plates are held only by its off switches' leakage, which gives the operating point no
+* path to solve at ff and -40 C. A noiseless 1 Tohm from each slice's plate to vdd gives it one. Across an
+* on slice it draws 0.7 pA. At ss with every slice open (code 0) it moves the spectrum by 0.05% at 10 kHz, the
+* jitter band's lower end, and by 1.2% at 1 kHz; with every slice on (code 7) it moves nothing
+Rp10 x1.c1_b0 vdd 1T noisy=0
+Rp11 x1.c1_b1 vdd 1T noisy=0
+Rp12 x1.c1_b2 vdd 1T noisy=0
+Rp20 x1.c2_b0 vdd 1T noisy=0
+Rp21 x1.c2_b1 vdd 1T noisy=0
+Rp22 x1.c2_b2 vdd 1T noisy=0
+Rp30 x1.c3_b0 vdd 1T noisy=0
+Rp31 x1.c3_b1 vdd 1T noisy=0
+Rp32 x1.c3_b2 vdd 1T noisy=0
+
 * ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
 * here although it is this build's default
 .options sparse

@@ -27,14 +27,12 @@ SECTION = "mismatch"
 COMMAND = "python3 -m pumice.mismatch_tables"
 CHECK_SCRIPT = ROOT / "benches" / "mmd_counts.py"
 
-# The divider deck stops after 219 of its 560 clock periods, so 24 runs cost about 5000 CPU s. The divider
+# The divider deck stops after 360 of its 560 clock periods, so 24 runs cost about 8000 CPU s. The divider
 # comes out of its supply ramp in a state that differs by seed, so its divisions fall at any phase of the
-# word's grid. A word is registered at a div_clk rising edge, at most one division of 16 after its change,
-# loaded at the next modout edge and counted in the division after that, so the first division at 15 after
-# 16 (word changed at 154 periods) closes by 217.1 periods at the latest. The first divisions at 4 and at 31 close only near 245 and 276 periods, which
-# would take the 48 runs past 6000 CPU s.
-STOP_PERIODS = 219
-CROSSINGS = ((7, 8), (8, 7), (15, 16), (16, 15))
+# word's grid. A word is registered at a div_clk rising edge, at most one division after its change, loaded
+# at the next modout edge and counted in the division after that. The last required change, 31 to 4 (word
+# changed at 284 periods), is therefore counted by 284 + 31 + 31 + 4 = 350 periods at the latest.
+STOP_PERIODS = 360
 MINUS = "\u2212"
 
 
@@ -46,6 +44,7 @@ def _check_module():
 
 
 REQUIRED = _check_module().REQUIRED
+CROSSINGS = REQUIRED                       # each is counted before STOP_PERIODS
 
 
 # FLAT NETLISTS

@@ -40,7 +40,7 @@ MASH_CYCLES = 1 << 14
 
 # SENSITIVITY STEPS, as in benches/noise_gain.sp
 STEPS = {"vtune": 10e-3, "vreg": 10e-3, "tail": 5e-6}
-GAIN_STEP = "6p"                  # 50 steps a cycle at 3.3 GHz
+GAIN_STEP = "5p"                  # 60 steps a cycle at 3.3 GHz; at 6p the tt run stopped on a collapsed step
 GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns at ss from the operating point
 
 # OSCILLATOR NODES OF THE TAIL SECTION

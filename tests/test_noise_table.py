@@ -1,6 +1,6 @@
 import pytest
 
-from pumice.noise_table import SOURCES, corner_figures, table
+from pumice.noise_table import SOURCES, bench_figures, corner_figures, table
 
 
 def write_log(folder, corner, text):
@@ -48,3 +48,21 @@ def test_table_refuses_a_missing_source(tmp_path):
     with pytest.raises(ValueError):
         table({"ss": corner_figures(tmp_path, "ss")[0]})
     assert "no estimate" in table({"ss": None})[2]
+
+
+def test_bench_log_figures_and_reason(tmp_path):
+    good = tmp_path / "ss.log"
+    good.write_text("jitter channel N = 13.2000: band 5\n" + full_log(37.49, 36.92) + "noise bench CPU 2400.0 s\n")
+    figures, reason = bench_figures(good)
+    assert figures["jitter_tail_ps"] == pytest.approx(36.92) and reason is None
+    failed = tmp_path / "tt.log"
+    failed.write_text("Error: measure  ta0  when(WHEN) : out of interval\nnoise bench CPU 40.0 s\n"
+                      "Traceback (most recent call last):\n  File \"x\", line 1\n"
+                      "pumice.spice.SimulationError: noise_gain: ngspice failed (Timestep too small) in /tmp/a/b\n")
+    assert bench_figures(failed) == (None, "pumice.spice.SimulationError: noise_gain: ngspice failed "
+                                           "(Timestep too small)")
+    silent = tmp_path / "ff.log"
+    silent.write_text("osc_fmin_ghz = 1.5\n")
+    assert bench_figures(silent) == (None, "the noise bench printed no jitter")
+    with pytest.raises(FileNotFoundError):
+        bench_figures(tmp_path / "none.log")
