@@ -27,12 +27,13 @@ SECTION = "mismatch"
 COMMAND = "python3 -m pumice.mismatch_tables"
 CHECK_SCRIPT = ROOT / "benches" / "mmd_counts.py"
 
-# The divider deck stops after 360 of its 560 clock periods, so 24 runs cost about 8000 CPU s. The divider
+# The divider deck stops after 400 of its 560 clock periods, so 24 runs cost about 6500 CPU s. The divider
 # comes out of its supply ramp in a state that differs by seed, so its divisions fall at any phase of the
-# word's grid. A word is registered at a div_clk rising edge, at most one division after its change, loaded
-# at the next modout edge and counted in the division after that. The last required change, 31 to 4 (word
-# changed at 284 periods), is therefore counted by 284 + 31 + 31 + 4 = 350 periods at the latest.
-STOP_PERIODS = 360
+# word's grid. A word is registered at a div_clk rising edge, at most one division after its change; the
+# next modout edge loads it, and it sets the count of the division after the one that edge starts. The last
+# required change, 31 to 4 (word changed at 284 periods), is therefore counted in a division that closes by
+# 284 + 31 + 31 + 31 + 4 = 381 periods at the latest (at tt seed 7 of a 360-period run it closed at 367).
+STOP_PERIODS = 400
 MINUS = "\u2212"
 
 
