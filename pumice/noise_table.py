@@ -72,6 +72,16 @@ def run_benches(corners, folder=BENCH_RUNS):
     return {corner: log for corner, log, _, _ in running}
 
 
+def draw_phase_noise(read, run, folder=BENCH_RUNS):
+    """doc/img/phase_noise_CORNER.png from each noise bench run that made its estimate."""
+    from pumice import plots
+
+    plots.IMAGES.mkdir(parents=True, exist_ok=True)
+    for corner, (figures, _) in read.items():
+        if figures is not None:
+            plots.phase_noise(None, corner, run, archive=folder / corner / "phase_noise.npz")
+
+
 def table(found):
     """Markdown lines, jitter by source and the setting of each corner's estimate."""
     corners = [corner for corner in CORNERS if corner in found]
@@ -123,6 +133,7 @@ def main(argv):
         read = {corner: bench_figures(log) for corner, log in logs.items()}
         source = (f"the noise bench on the model's loop (python3 -m pumice.noise_bench CORNER model, the jitter "
                   f"section of the model bench run alone) at commit {commit} on {date}")
+        draw_phase_noise(read, f"make noise-budget at {commit} on {date}")
     elif len(argv) in (2, 3):
         runs = Path(argv[2]) if len(argv) == 3 else RUNS
         read = {corner: corner_figures(runs, corner) for corner in CORNERS

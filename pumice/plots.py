@@ -76,12 +76,15 @@ def model_settling(runs, corner):
     plt.close(figure)
 
 
-def phase_noise(runs, corner, run):
+def phase_noise(runs, corner, run, archive=None):
+    """The closed-loop phase noise by source at this corner, from the model bench's archive in runs, or from
+    the archive given (the noise bench's own run, named by run)."""
     from model.plots import phase_noise as draw
 
-    archive = runs / "model" / corner / "phase_noise.npz"
+    source = run if archive else f"model bench in {run}"
+    archive = archive or runs / "model" / corner / "phase_noise.npz"
     title = (f"Closed-loop phase noise by source, {corner}, 3.3 GHz channel\n"
-             f"model estimate from schematic sensitivities and device noise\nmodel bench in {run}")
+             f"model estimate from schematic sensitivities and device noise\n{source}")
     draw(archive, corner, title, IMAGES / f"phase_noise_{corner}.png")
 
 
