@@ -31,7 +31,7 @@ The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of comm
 | ring's own sideband at fref / 2 fref, ref_clk 50% (model.ring_*_d50, printed) | −60 dBc budget | −53.9 / −35.7 | −67.5 / −50.0 | −42.1 / −21.3 | printed, gates nothing |
 | ring's own sideband at fref / 2 fref, ref_clk 45% (model.ring_*_d45, printed) | −60 dBc budget | −25.2 / −36.2 | −41.8 / −50.4 | −10.9 / −21.9 | printed, gates nothing |
 | jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.49 (model estimate) | | open |
-| jitter_stretch (model.jitter_ps, stretch) | ≤ 10 ps | no estimate | 37.49 | no estimate | printed, gates nothing |
+| jitter_stretch (model.jitter_ps, stretch) | ≤ 10 ps | 37.53 (make noise-budget) | 37.49 | 54.80 (make noise-budget) | printed, gates nothing |
 | spur_stretch (model.spur_dbc, stretch) | ≤ −45 dBc | −25.2 | −41.8 | −10.9 | printed, gates nothing |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
@@ -50,7 +50,7 @@ The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur
 
 The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time. That of 1326eae took 4121 s, the model bench at ff ending last after noise runs that the bench no longer makes there.
 
-With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure, and the model bench at ff is voided by its failed filter noise deck. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps. The divider counted every checked division right on its repaired deck but one at ss, a division loaded during the deck's supply ramp, which a later reset of the deck's word flops removes (that seed alone was run again on it). doc/datasheet.md gives the tables and the runs behind them.
+With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps, and the divider counts every checked division right, 25 to 29 a run over 400 clock periods, through every required word change, 4 to 31 and back included (`make mismatch` at d81d032). doc/datasheet.md gives the tables and the runs behind them.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
@@ -60,7 +60,9 @@ With every wire load doubled (`make wireload`, schematic), every row that has a 
 
 ![Model settling at ss](doc/img/settle_model_ss.png)
 
-The tuning curves at tt, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png), the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) and the closed-loop phase noise by source at ss (doc/img/phase_noise_ss.png, a model estimate) are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of 1326eae. The tt and ff model runs of that folder were voided by signoff for their noise decks, but their oscillator tables and settling records are those of the landed run.
+![Phase noise by source at ss](doc/img/phase_noise_ss.png)
+
+The tuning curves at tt, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png), the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of 1326eae. The closed-loop phase noise by source at tt, ss and ff (doc/img/phase_noise_*.png, model estimates) is drawn by `make noise-budget` at 8dcc53d. The tt and ff model runs of that folder were voided by signoff for their noise decks, but their oscillator tables and settling records are those of the landed run.
 
 ## How the loop is verified
 
@@ -107,7 +109,7 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make tables` | oscillator and pump tables at tt, ss and ff into model/tables |
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner, as a diagnostic outside CI |
 | `make wireload` | every bench at every corner with each wire load doubled (`signoff sim --at wireload=2`), side by side, into the datasheet's wire-load table against the sign-off run named by REFERENCE and REFERENCE_RUN |
-| `make noise-budget` | the datasheet's jitter by source at every corner from the last sign-off run's model bench |
+| `make noise-budget` | the model bench's noise section alone at tt, ss and ff, side by side, into the datasheet's jitter by source and doc/img/phase_noise_*.png |
 | `make crossings` | each block's shortest bench at the four crossings of the corners, and the cheap ones again at tt, ss and ff, into the datasheet's crossings table |
 | `make mismatch` | PFD timing and divider counts of mismatch seeds 1 to 8 at tt, ss and ff, into the datasheet's mismatch tables (`MISMATCH_ARGS="--jobs 3"` for three runs at a time) |
 | `make swaps` | the behavioural-to-transistor swap sequence at tt, rewriting doc/swaps.md |
