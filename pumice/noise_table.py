@@ -25,32 +25,35 @@ SETTING = (("ring_ghz", "ring frequency in the noise runs, channel 3.300 GHz (GH
            ("filter_ctrim", "filter code", "{:.0f}"))
 
 
-def corner_figures(runs, corner):
-    """(figures, reason): the noise figures that the model bench printed at this corner, or None and the
-    reason it printed no jitter."""
-    log = Path(runs) / "model" / corner / "command.log"
+def logged_figures(log, kind, reasons, fallback):
+    """(figures, reason) from a log: its printed figures when it printed the jitter, else None and the last
+    line that reasons(lines) picks, or fallback."""
+    log = Path(log)
     if not log.is_file():
-        raise FileNotFoundError(f"no model bench log {log}")
+        raise FileNotFoundError(f"no {kind} log {log}")
     text = log.read_text()
     values = read_values(text)
     if "jitter_ps" in values:
         return values, None
-    stated = [re.sub(r" in /\S+$", "", line.split("no figure,", 1)[1].strip()) for line in text.splitlines()
-              if line.startswith("random jitter: no figure,")]
-    return None, stated[0] if stated else "the model bench made no noise estimate at this corner"
+    stated = reasons(text.splitlines())
+    return None, re.sub(r" in /\S+$", "", stated[-1]) if stated else fallback
+
+
+def corner_figures(runs, corner):
+    """(figures, reason): the noise figures that the model bench printed at this corner, or None and the
+    reason it printed no jitter."""
+    return logged_figures(Path(runs) / "model" / corner / "command.log", "model bench",
+                          lambda lines: [line.split("no figure,", 1)[1].strip() for line in lines
+                                         if line.startswith("random jitter: no figure,")],
+                          "the model bench made no noise estimate at this corner")
 
 
 def bench_figures(log):
     """(figures, reason) from the log of one `python3 -m pumice.noise_bench CORNER model` run."""
-    log = Path(log)
-    if not log.is_file():
-        raise FileNotFoundError(f"no noise bench log {log}")
-    text = log.read_text()
-    values = read_values(text)
-    if "jitter_ps" in values:
-        return values, None
-    errors = [line.strip() for line in text.splitlines() if re.match(r"([\w.]*\.)?\w*(Error|Exception): ", line)]
-    return None, re.sub(r" in /\S+$", "", errors[-1]) if errors else "the noise bench printed no jitter"
+    return logged_figures(log, "noise bench",
+                          lambda lines: [line.strip() for line in lines
+                                         if re.match(r"([\w.]*\.)?\w*(Error|Exception): ", line)],
+                          "the noise bench printed no jitter")
 
 
 def run_benches(corners, folder=BENCH_RUNS):
