@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of commit 1326eae on 2026-12-23 (8 cores, shared folder beside it, started 07:19 UTC), ended SIGNOFF FAIL after 4121 s of wall time, with pytest 610 passed. The model bench at tt and ff had also run its noise estimate there, both new noise decks failed, and signoff voided those two runs for the ngspice failures they printed, so every model row failed at tt and ff. Every figure that the runs printed equals that of the CI run of 74f9fc2 (the last whole run that passed, 3179 s, SIGNOFF OPEN), to the last digit, and every other bench judged the same rows met. The noise runs are back at ss alone in e6a991f (failure note "Noise estimate at tt and ff voided the model bench"), and `signoff sim signoff/pumice-tile.toml model --corner tt,ff` on that commit gave every model row its figure there again, equal to the landed run's (range 1.762 and 6.093 GHz at the ends, bandwidth 4.770 to 5.771 MHz, margin from 60.21°, settling 0.844 and 0.928 µs, spur −25.2 and −10.9 dBc). That commit has not been through a whole CI run. The figures below are those of both runs, schematic for the oscillator, supply, loop and integer benches and the phase-domain model, fed by schematic block runs of the same corner, for bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement. Nothing is extracted.
+The whole CI of this tree, `bash .ci/run` on a fresh clone of commit 0828641 on 2026-12-23 (8 cores, shared folder beside it, empty HOME, started 12:45 UTC), passed with SIGNOFF OPEN after 3652 s of wall time, with pytest 612 passed. Every row has the same figure as in the CI run of 74f9fc2 but jitter, whose estimate at ss moved from 37.49 to 37.55 ps when the sensitivity run's largest step went from 6 to 5 ps (failure note "Noise estimate at tt and ff voided the model bench"). The figures below are those of that run, schematic for the oscillator, supply, loop and integer benches and the phase-domain model, fed by schematic block runs of the same corner, for bandwidth, phase margin, settling, spur, jitter and the model's half of the agreement. Nothing is extracted. The jitter estimates at tt and ff come from `make noise-budget` at 8dcc53d, outside CI.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -30,8 +30,8 @@ The whole CI of this tree's latest work, `bash .ci/run` on a fresh clone of comm
 | spur (model.spur_dbc, vtune's tone and the ring's own FM) | ≤ −35 dBc | −25.2 | −41.8 | −10.9 | open at tt and ff; the ring's part at fref with ref_clk at 45% duty |
 | ring's own sideband at fref / 2 fref, ref_clk 50% (model.ring_*_d50, printed) | −60 dBc budget | −53.9 / −35.7 | −67.5 / −50.0 | −42.1 / −21.3 | printed, gates nothing |
 | ring's own sideband at fref / 2 fref, ref_clk 45% (model.ring_*_d45, printed) | −60 dBc budget | −25.2 / −36.2 | −41.8 / −50.4 | −10.9 / −21.9 | printed, gates nothing |
-| jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.49 (model estimate) | | open |
-| jitter_stretch (model.jitter_ps, stretch) | ≤ 10 ps | 37.53 (make noise-budget) | 37.49 | 54.80 (make noise-budget) | printed, gates nothing |
+| jitter (model.jitter_ps) | ≤ 15 ps at ss | | 37.55 (model estimate) | | open |
+| jitter_stretch (model.jitter_ps, stretch) | ≤ 10 ps | 37.53 (make noise-budget) | 37.55 | 54.80 (make noise-budget) | printed, gates nothing |
 | spur_stretch (model.spur_dbc, stretch) | ≤ −45 dBc | −25.2 | −41.8 | −10.9 | printed, gates nothing |
 | supply_ripple (supply.fdev_pct) | ≤ 0.5% | 2.104 | 1.485 | no figure: runs read 2.52 and 2.94, control run 0.0526% over its 0.05% bound | open |
 | lock_typical (loop.locked) | 1 at tt | 1 | | | met |
@@ -48,7 +48,7 @@ The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time. That of 1326eae took 4121 s, the model bench at ff ending last after noise runs that the bench no longer makes there.
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time, that of 1326eae 4121 s (the model bench at ff ending last after noise runs that the bench no longer makes there), and that of 0828641 3652 s, the model bench at ss ending last (3608 s).
 
 With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps, and the divider counts every checked division right, 25 to 29 a run over 400 clock periods, through every required word change, 4 to 31 and back included (`make mismatch` at d81d032). doc/datasheet.md gives the tables and the runs behind them.
 

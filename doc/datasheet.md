@@ -324,11 +324,11 @@ These are the open rows as the design stands; the README's table gives the figur
 - The reference spur misses at tt (−25.2 dBc) and ff (−10.9 dBc) against −35 and is met at ss (−41.8 dBc) (model bench in the CI run of 74f9fc2, schematic blocks). The figure now adds the ring's own FM at fref and 2 fref, measured with vtune held at the spur channel and ref_clk at 50% and 45% duty, to vtune's tone; the ring's part is all of it (vtune's tone alone reads −90.6 to −100.3 dBc). The oscillator's switched-capacitor reference delivers one charge packet a clock phase into the ring's tail, and at 45% duty the packets fall unevenly, so the fref sideband reads −25.2, −41.8 and −10.9 dBc at tt, ss and ff against −53.9, −67.5 and −42.1 dBc at 50%. The earlier −90.6 to −99.8 dBc counted vtune's tone alone and did not describe the circuit.
 
 - The supply ripple figure misses at tt (2.104%) and ss (1.485%) (schematic, supply bench in the CI run of 639fbbb). At ff the runs read 2.52% in band 0 and 2.94% in band 7, but the control run without ripple drifted to 0.0526%, over its 0.05% bound, so the bench gives no figure there. The bias and regulator paths each meet their 0.1% share. The ripple reaches the ring through the oscillator's reference copy NPF, whose gate follows the servo output that keeps 12% of the vdd ripple. Three attempts are recorded. Cascoding the oscillator's vdd-side sources gave 2.089% at tt (supply bench at ca6beb7). The best, a buffered copy of NPR behind a 320 kHz filter to vdd, gave 0.911% at tt (supply bench at fcf9af4). Both were withdrawn, the first because it slowed the reference past the ss table's check and the second because one of the ff start-up cases lost its operating point.
-- The jitter estimate reads 37.49 ps at ss (model estimate, model bench in the CI run of 74f9fc2, schematic blocks; 37.97 ps in the CI run of 639fbbb, whose pump share took a typed 80 ps reset pulse and code 8 where the channel runs 78.9 ps and code 9), 36.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each. The best of three recorded attempts, the same buffered copy behind a slow filter, read 17.37 ps (`python3 -m model.noise_bench ss model` on a sizing of that cell) and was withdrawn with it. What is left is five branches of 25 to 32 pA/√Hz each that the 1:10 mirror multiplies.
+- The jitter estimate reads 37.55 ps at ss (model estimate, model bench in the CI run of 0828641, schematic blocks; 37.49 ps in the CI run of 74f9fc2 with the sensitivity run's 6 ps step; 37.97 ps in the CI run of 639fbbb, whose pump share took a typed 80 ps reset pulse and code 8 where the channel runs 78.9 ps and code 9), 36.9 ps of it the ring's tail current. The three 50 kΩ resistors that filter the reference copy's gate and the V-to-I's branches make 160 pA/√Hz at 10 MHz, which the 1:10 tail mirror carries into the ring. The regulator and bias shares are below 1 ps each. The best of three recorded attempts, the same buffered copy behind a slow filter, read 17.37 ps (`python3 -m model.noise_bench ss model` on a sizing of that cell) and was withdrawn with it. What is left is five branches of 25 to 32 pA/√Hz each that the 1:10 mirror multiplies.
 - At ff the loop's check run gives 8 UP pulses and one DN pulse against the two needed, so lock_corners misses there (loop bench in the CI run of 639fbbb). The check run starts from the settling form's operating point, since the whole transistor deck has none at ff. While the ring is held, the PFD's UP pulse raises vtune from 0.276 to 0.386 V, and the loop is still pulling in when the reference is held back. The settling run at ff locks, at −10.1 ps.
 - The ring's df/dvtune spreads 9.5 to 11.8% against 7%, and its tail drain reaches only 0.114 V against 0.15 V (schematic, model bench in the CI run of f6be50c).
 - The pump's trim steps run from 30% at code 0 to 6% at code 15 over a 5.5:1 range. Gain trim rounds to the nearest code, so only ff's retunes to the bottom of a band use the coarse low codes (arithmetic on the trim law, not a simulation).
 - The regulator's own current of about 0.48 mA and the passives' effect on a band (−8.5% at rspread = cspread = 1.2 on the ring before its repair) come from design runs whose decks were not recorded, and are to be measured again by a committed bench.
-- With every wire load doubled, lock at tt reads 0 and the power and ff jitter runs give no figure (see the wire-load section).
+- With every wire load doubled, lock at tt reads 0 and the power run at tt gives no figure (see the wire-load section).
 - At the slow and cold crossing the oscillator and output buffer decks find no operating point (see the crossings section).
 - The logic's flow, its area and the planted faults are not built yet.
