@@ -34,8 +34,6 @@ Cw4 vref_ldo vss {1f*wireload}
 Vsense vrs 0 dc {vrs} ac 1
 Hsense sense 0 Vsense 1
 
-* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
-* here although it is this build's default
 * The bias block's self-biased core starts at its working point, not at its zero-current state: at ff
 * one step of the search below lost its operating point (a singular matrix at the core's mirror NMRC). The
 * values lie within 30 mV of the core's operating point at tt, ss and ff, and the spectrum at tt and ss is the
@@ -43,6 +41,8 @@ Hsense sense 0 Vsense 1
 .nodeset v(xbias.nb)=0.34 v(xbias.nc)=0.11 v(xbias.nm)=0.11 v(xbias.xr)=0.28 v(xbias.pb)=0.41
 + v(xbias.pd)={vdd-0.1} v(xbias.vcp)=0.31
 
+* ngspice 45 stops .noise under option KLU ("not (yet) supported"), so the Sparse solver is named
+* here although it is this build's default
 .options sparse
 .csparam f3_target={f3}
 .control

@@ -281,3 +281,6 @@ These changed the plan while the blocks were drawn. They have not had a review o
   1/(rspread × cspread), that is ×0.69 at ss and ×1.56 at ff, so S cannot stay within 1.25 to 1.45 at both.
 - The ring runs at 0.25 to 0.37 mA against the 5 mA the plan budgeted, which leaves the ring's phase noise
   unestimated and at risk until the noise budget exists.
+  The noise budget exists now (``make noise-budget`` at 8dcc53d, model estimates on schematic block runs):
+  the ring's own devices give 4.4, 4.7 and 6.9 ps of jitter at tt, ss and ff, and the tail current 36.9,
+  37.0 and 54.1 ps of the 37.5, 37.6 and 54.8 ps in all.
