@@ -1,0 +1,53 @@
+# Verification
+
+Every analog block of pumice-tile is a transistor schematic simulated in ngspice at the corners of the locked limits, the control logic is SystemVerilog simulated in Icarus, and the loop's dynamics, spur and jitter come from a phase-domain model fed by block benches at the same corner. `signoff run signoff/pumice-tile.toml` runs every bench at tt, ss and ff and holds each figure to its row.
+
+## Closed loop on transistors
+
+A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond at tt at a 2 ps step (schematic, measured on the loop deck while the benches were split; 13.8 in the loop bench's own check run under load), and longer steps collapse on the ring's edges, so the 600 ns that the loop needs to settle would take close to two hours a corner. The loop and integer benches therefore use the specification's two-run form, with the runs of a bench side by side. The loop bench presets band and vtune as band search would leave them: of the planned band and its neighbours, the band that holds 3.3 GHz at the vtune nearest 0.30 V.
+
+- The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four. The charge is that on all three of the filter's capacitors, with vctrl rebuilt from the current through R2 into C2, since C2's voltage alone keeps rising after a long UP pulse while C1 hands its charge on, and then shows a short DN pulse the wrong way.
+- The settling run keeps the PFD, pump, filter, bias and regulator on transistors and replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table. A 24 ns lead-in, whose PFD takes the divider's own output as its reference so that vtune holds its preset, times the ring and the divider; the run proper then starts with its reference edges on the divider's and runs 304 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
+- At ff the whole transistor deck has no operating point. There the check run's lead-in and run proper start from the operating point of the settling form of the same deck, with every node of the bias block, regulator, PFD, pump and filter taken from it and the ring, output buffer and divider at 0 under a full supply; the oscillator's hold then keeps the ring still until the second or third reference edge, as from an operating point. The supply bench's runs at ff start the same way from the deck with its oscillator and output buffer behavioural. tt and ss converge and do not take these paths, and the log names the path each run took.
+- Every loop run takes the filter code that the logic would take, the RC timer deck's count through model/calibration.py's rc_trim, and prints it (loop.ctrim, loop.rc_timer_cycles). The open filter slices' bottom plates start at vdd, where their T-switches' pull-ups leave them, since a plate held only by an off device gives the deck no operating point.
+- loop.locked is 1 only when both runs pass.
+- The phase-step run is the settling run with the reference advanced 100 ps at 100 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
+- The integer bench runs the settling form in integer mode, started in lock in the same way for 300 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
+
+Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
+
+## Control logic
+
+The logic in rtl/ is synthesisable SystemVerilog, one module a file, on ref_clk with a div_clk domain for the MASH and the count. The sequencer enables the bias and the regulator, waits 2 µs, trims the filter capacitors from the replica RC timer, searches the band with vctrl forced to vc_mid, counts at vc_lo and vc_hi for the gain, sets the pump trim, closes the loop and opens clk_out only after the lock detector has seen 1024 reference cycles within one count. A new FREQ inside the band retunes in place with the trim recomputed, and one outside it reruns the search with clk_out gated. A target that no band holds ends in CAL_ERROR with the loop open and clk_out gated. Every crossing between the two clocks goes through a two-flop synchroniser on a Gray count or a toggle. The register map and the sequence's timing are in doc/datasheet.md.
+
+model/calibration.py is the one Python reference of band search, gain trim and RC trim, in the logic's integer arithmetic. The phase-domain model calibrates with it, and the logic bench checks every calibration the RTL makes against it, fed with the counts the RTL measured.
+
+The logic bench (benches/logic) is cocotb on Icarus, closed around a plant that turns band and vtune into a ring frequency by interpolating the committed oscillator tables (model/tables, written by `make tables`) and generates div_clk from the integrated ring phase. Its cases are lock from reset across 8.0 to 16.0, a search that cannot succeed, targets at every band edge of the ss and ff tables, retunes inside and outside the band, the lock detector with the output 1% off and across a retune, the override and bad register writes. A separate Icarus testbench counts the top's outputs that are unknown after reset.
+
+## Phase-domain model
+
+model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports no bench script. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Findings behind the results
+
+The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
+
+The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
+
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time, that of 1326eae 4121 s (the model bench at ff ending last after noise runs that the bench no longer makes there), and that of 0828641 3652 s, the model bench at ss ending last (3608 s).
+
+With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps, and the divider counts every checked division right, 25 to 29 a run over 400 clock periods, through every required word change, 4 to 31 and back included (`make mismatch` at d81d032). doc/datasheet.md gives the tables and the runs behind them.
+
+## Plots
+
+![Oscillator bands at tt](img/tuning_tt.png)
+
+![Lock transient at tt](img/lock_tt.png)
+
+![Lock transient at ff](img/lock_ff.png)
+
+![Model settling at ss](img/settle_model_ss.png)
+
+![Phase noise by source at ss](img/phase_noise_ss.png)
+
+The tuning curves at tt, the lock transients (the settling runs at tt, ss and ff, doc/img/lock_*.png), the model's settling plots at tt, ss and ff (doc/img/settle_model_*.png, the worst 200 MHz step of each corner) are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of 1326eae. The closed-loop phase noise by source at tt, ss and ff (doc/img/phase_noise_*.png, model estimates) is drawn by `make noise-budget` at 8dcc53d. The tt and ff model runs of that folder were voided by signoff for their noise decks, but their oscillator tables and settling records are those of the landed run.
