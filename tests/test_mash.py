@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pumice.mash import MODULUS, P_RESET, frac_code, mash111  # noqa: E402
+from pumice.mash import LATENCY, MODULUS, P_RESET, SEED, Mash111, frac_code, mash111  # noqa: E402
 from tests.icarus import build  # noqa: E402
 
 CYCLES = 4096
@@ -29,11 +29,13 @@ def testbench(tmp_path_factory):
                  [ROOT / "tests/cases/tb_mash111.sv", ROOT / "rtl/mash111.sv"], "rtl/mash111.sv")
 
 
-def run_rtl(testbench, n_int, frac, cycles):
+def run_rtl(testbench, n_int, frac, cycles, change=None):
     vvp, image = testbench
-    result = subprocess.run(
-        [vvp, "-n", str(image), f"+frac={frac}", f"+n_int={n_int}", f"+cycles={cycles}"],
-        check=True, capture_output=True, text=True)
+    arguments = [f"+frac={frac}", f"+n_int={n_int}", f"+cycles={cycles}"]
+    if change is not None:
+        cycle, (n_int_next, frac_next) = change
+        arguments += [f"+change={cycle}", f"+frac_next={frac_next}", f"+n_int_next={n_int_next}"]
+    result = subprocess.run([vvp, "-n", str(image), *arguments], check=True, capture_output=True, text=True)
     reset, values = None, []
     for line in result.stdout.splitlines():
         word = line.split()
@@ -56,6 +58,18 @@ def test_rtl_matches_reference(testbench, n_int, frac):
     assert not mismatch, f"first mismatch at cycle {mismatch[0]}: rtl {rtl[mismatch[0]]}, python {reference[mismatch[0]]}"
 
 
+# A FREQ write inside the fill, and one in steady running
+@pytest.mark.parametrize("cycle, word", [(2, (14, 0x8000)), (40, (9, 0xFFFF))])
+def test_rtl_follows_a_word_change(testbench, cycle, word):
+    reset, rtl = run_rtl(testbench, 13, 13107, 400, change=(cycle, word))
+    assert reset == P_RESET
+    modulator = Mash111()
+    reference = [modulator.step(frac, n_int) for n_int, frac in [(13, 13107)] * cycle + [word] * (400 - cycle)]
+    mismatch = [k for k, (a, b) in enumerate(zip(rtl, reference)) if a != b]
+    assert len(rtl) == 400 and not mismatch, \
+        f"first mismatch at cycle {mismatch[0]}: rtl {rtl[mismatch[0]]}, python {reference[mismatch[0]]}"
+
+
 def test_reference_p_is_n_int_plus_y():
     y = mash111(13107, 500)
     p = mash111(13107, 500, n_int=13)
@@ -67,14 +81,40 @@ def test_reference_p_is_n_int_plus_y():
 
 @pytest.mark.parametrize("n_int, frac", CHANNELS)
 def test_range_and_mean(n_int, frac):
-    y = np.array(mash111(frac, 4 * MODULUS))
+    y = np.array(mash111(frac, 4 * MODULUS + LATENCY))
     assert y.min() >= -3 and y.max() <= 4
+    assert not y[:LATENCY].any()
 
-    # The running sum of y - frac/65536 is the first accumulator's residue plus
-    # the carry terms left over at the end of the record, so it stays in (-2, 3)
-    # after every cycle, not only on average.
+    # From the first word out of the pipeline, the running sum of y - frac/65536
+    # is the first accumulator's residue plus the carry terms left over at the
+    # end of the record, so it stays in (-2, 3) after every cycle, not only on average.
+    y = y[LATENCY:]
     drift = np.cumsum(y) - frac / MODULUS * np.arange(1, len(y) + 1)
     assert drift.min() > -2 and drift.max() < 3
+
+
+def test_pipeline_delays_the_plain_sequence():
+    # The same modulator without pipeline registers, from the same reset state
+    def plain(fracs):
+        acc1, acc2, acc3, carry2_d, carry3_d, carry3_dd = SEED, 0, 0, 0, 0, 0
+        for frac in fracs:
+            carry1, acc1 = divmod(acc1 + frac, MODULUS)
+            carry2, acc2 = divmod(acc2 + acc1, MODULUS)
+            carry3, acc3 = divmod(acc3 + acc2, MODULUS)
+            yield carry1 + carry2 - carry2_d + carry3 - 2 * carry3_d + carry3_dd
+            carry2_d, carry3_dd, carry3_d = carry2, carry3_d, carry3
+
+    fracs = [(13107 + 4099 * (k // 97)) % MODULUS for k in range(CYCLES)]
+    modulator = Mash111()
+    assert [modulator.step(frac) for frac in fracs] == [0] * LATENCY + list(plain(fracs))[:-LATENCY]
+
+    # p takes n_int until the first word is through, then the whole word moves together
+    words = [(13, 13107)] * 50 + [(14, 0x8000)] * 50
+    modulator = Mash111()
+    p = [modulator.step(frac, n_int) for n_int, frac in words]
+    y = list(plain([frac for _, frac in words]))
+    assert p[:LATENCY] == [13] * LATENCY
+    assert p[LATENCY:] == [n_int + value for (n_int, _), value in zip(words, y)][:-LATENCY]
 
 
 def test_full_swing_is_reached():
