@@ -26,7 +26,8 @@ class ExactDivider:
 
 
 class MashDivider:
-    """Integer moduli n_int + y from the bit-exact MASH 1-1-1; a new word keeps the modulator's state."""
+    """Integer moduli p from the bit-exact MASH 1-1-1; a new word keeps the modulator's state and reaches p
+    through its pipeline, as in the RTL."""
 
     def __init__(self, n_int, frac, modulator=None, first_moduli=()):
         self.n_int, self.frac = n_int, frac
@@ -39,7 +40,7 @@ class MashDivider:
     def next_modulus(self):
         if self.queued:
             return self.queued.pop(0)
-        return self.n_int + self.modulator.step(self.frac)
+        return self.modulator.step(self.frac, self.n_int)
 
 
 @dataclass

@@ -10,7 +10,7 @@ import numpy as np
 from model import noise
 from pumice.decks import deck, with_params
 from pumice.oscillator import REFERENCE_NODES, vco_table
-from pumice.mash import mash111
+from pumice.mash import LATENCY, mash111
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
@@ -307,8 +307,8 @@ def pump_share(spectra, icp, ratio, duty):
 
 
 def mash_error_mean(n_int, frac, cycles=MASH_CYCLES):
-    """Mean |divider edge error| in ring periods, from the bit-exact modulator sequence."""
-    words = np.array(mash111(frac, cycles), dtype=float)
+    """Mean |divider edge error| in ring periods, from the bit-exact modulator sequence once its pipeline is full."""
+    words = np.array(mash111(frac, cycles + LATENCY)[LATENCY:], dtype=float)
     error = np.cumsum(words - frac / 65536.0)
     return float(np.mean(np.abs(error - error.mean())))
 

@@ -11,7 +11,7 @@ from model import figures  # noqa: E402
 from model.linear import LoopGain  # noqa: E402
 from model.loop import TREF, ExactDivider, Loop, MashDivider  # noqa: E402
 from model.phase_step import phase_step  # noqa: E402
-from pumice.mash import Mash111, mash111  # noqa: E402
+from pumice.mash import LATENCY, Mash111, mash111  # noqa: E402
 from tests.model_cases import SWITCHING, blocks, loop_filter, oscillator, pumps  # noqa: E402
 
 
@@ -142,12 +142,15 @@ def test_mash_divider_matches_the_reference_sequence():
 
 def test_mash_retune_keeps_the_modulator_state():
     modulator = Mash111()
-    first = [modulator.step(13107) for _ in range(5)]
+    first = [modulator.step(13107, 13) for _ in range(5)]
     divider = MashDivider(13, 13107)
-    assert [divider.next_modulus() - 13 for _ in range(5)] == first
+    assert [divider.next_modulus() for _ in range(5)] == first
     moved = divider.retuned(14, 0x8000)
     assert moved.modulator is divider.modulator
-    assert moved.next_modulus() == 14 + modulator.step(0x8000)
+    # the new n_int reaches p with the new frac's first carries, LATENCY clocks on
+    after = [moved.next_modulus() for _ in range(LATENCY + 5)]
+    assert after == [modulator.step(0x8000, 14) for _ in range(LATENCY + 5)]
+    assert after[0] == 13 + mash111(13107, 6)[5]
 
 
 # FIGURES ON KNOWN TABLES
