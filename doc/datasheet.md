@@ -107,7 +107,9 @@ Each lock-from-reset case of the logic bench (`make logic` at commit be3b67b) re
 | RETUNE, then RELOCK | at least 16, then up to 4096 before a fall back to LOCKING |
 | CAL_ERROR, vctrl at vc_mid and clk_out gated | until a new FREQ or recalibrate |
 
-en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 8519 cells, 953 of them flip-flops (`make synth-logic` at commit fd3e06c). Gain trim forms its three products with one shift-and-add multiplier that takes four bits a cycle.
+en_clk falls a reference cycle before any forced control voltage reaches the pump and rises two cycles after the force is released, once lock is set. A retune inside the band keeps clk_out open while the loop relocks, since the tile keeps its clock through a 200 MHz step. Yosys synthesises the logic to 8586 cells, 977 of them flip-flops (`make synth-logic` at commit 992e89b). Gain trim forms its three products with one shift-and-add multiplier that takes four bits a cycle.
+
+The MASH is pipelined so that no div_clk path crosses more than one of its 16-bit adders. Each accumulator adds the sum that the stage before it registered a cycle earlier, and the carries and n_int are delayed to line up before the error cancellation and the registered p. A word therefore reaches p three div_clk cycles later than in a MASH 1-1-1 without pipeline registers, whose sequence p carries exactly. p is 16 while the MASH is held in reset and n_int for the first three cycles after it. The stock ASAP7 flow's synthesis of the logic at commit 992e89b (slow-corner RVT cells, 9505 cells and 1202 µm²), timed in OpenSTA with div_clk at 1.6 ns, ref_clk at 4.0 ns, ideal clocks and 5% derate, leaves 572 ps of setup slack on div_clk, on the adder of the second accumulator. Placed and routed timing has not been rerun since the pipeline was added.
 
 ## Noise
 
