@@ -5,10 +5,10 @@ import numpy as np
 from model import calibration as cal
 from model.linear import LoopGain
 from model.loop import FREF, TREF, ExactDivider, Loop, MashDivider
+from model.mash import frac_code
 from model.measure import (first_within, fm_index, level_dbc, ripple_harmonic, settling_time, sideband_sum,
                            wander_ppm, worst)
 from model.startup import COUNT_PHASES, retune, start_up
-from pumice.mash import frac_code
 
 RATIOS = [8.0 + 0.25 * k for k in range(33)]
 CONTROL_RANGE = (0.15, 0.45)

@@ -4,11 +4,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.loop_filter import VCTRL, VTUNE, LoopFilter
+from model.mash import Mash111
 from model.oscillator import Band
+from model.phase import phase_errors
 from model.pump import PumpCurves, Switching
 from model.statespace import LinearSystem
-from pumice.lock import phase_errors
-from pumice.mash import Mash111
 
 FREF = 250e6
 TREF = 1 / FREF

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from pumice.lock import phase_errors
+from model.phase import phase_errors
 from pumice.measure import edges
 from pumice.spice import SimulationError
 

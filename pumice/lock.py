@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.phase import phase_errors
 from pumice.measure import edges
 
 
@@ -23,19 +24,6 @@ class LockVerdict:
     vtune_v: float
     vtune_drift_v: float
     cycles: int
-
-
-def phase_errors(ref_edges, div_edges, period):
-    """Div edge minus its reference edge, with the reference cycle of each; a gap in the cycles is a slip."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if len(ref_edges) < 2 or len(div_edges) < 2:
-        raise ValueError("too few edges to pair reference and divider")
-    index = np.rint((div_edges - ref_edges[0]) / period).astype(int)
-    keep = (index >= 0) & (index < len(ref_edges))
-    index, div_edges = index[keep], div_edges[keep]
-    error = div_edges - ref_edges[index]
-    return ref_edges[index], error, index
 
 
 def judge_lock(t, v_ref, v_div, vtune, vdd, period=4e-9, limits=LockLimits()):

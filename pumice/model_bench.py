@@ -7,7 +7,6 @@ from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice import oscillator
 from pumice.bench import figure
-from pumice.mash import frac_code
 from pumice.spice import SimulationError
 
 MISMATCH_SEEDS = range(1, 9)

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from model import noise
+from model.mash import mash111
 from pumice.decks import deck, with_params
 from pumice.oscillator import REFERENCE_NODES, vco_table
-from pumice.mash import mash111
 from pumice.measure import edges
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 

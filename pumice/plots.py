@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pumice.lock import phase_errors
+from model.phase import phase_errors
 from pumice.measure import edges
 from pumice.spice import ROOT, read_table
 

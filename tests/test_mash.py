@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pumice.mash import MODULUS, P_RESET, frac_code, mash111  # noqa: E402
+from model.mash import MODULUS, P_RESET, frac_code, mash111  # noqa: E402
 from tests.icarus import build  # noqa: E402
 
 CYCLES = 4096

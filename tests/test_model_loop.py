@@ -11,7 +11,7 @@ from model import figures  # noqa: E402
 from model.linear import LoopGain  # noqa: E402
 from model.loop import TREF, ExactDivider, Loop, MashDivider  # noqa: E402
 from model.phase_step import phase_step  # noqa: E402
-from pumice.mash import Mash111, mash111  # noqa: E402
+from model.mash import Mash111, mash111  # noqa: E402
 from tests.model_cases import SWITCHING, blocks, loop_filter, oscillator, pumps  # noqa: E402
 
 
