@@ -4,9 +4,10 @@ from model.blocks import Blocks, ctrims_in_use, switching_from
 from model.loop_filter import LoopFilter, Slice
 from model.oscillator import Oscillator
 from model.pump import PumpCurves
-from pumice import bench, filter_bench, mismatch
+from pumice import filter_bench, mismatch
 from pumice.decks import deck, with_finish, with_params
 from pumice.filter_bench import match_pct
+from pumice.pump_tables import cp_table, pump_currents
 
 
 def loop_filters(runs):
@@ -48,8 +49,8 @@ def measure(runner, corner, vtunes, table_ghz):
 
 def measure_pumps(runner, blocks, trims):
     """Nominal pump tables at these trim codes, added to blocks."""
-    runs = bench.cp_table(runner, trims=trims)
-    blocks.pumps.update({trim: PumpCurves(*bench.pump_currents(result)) for trim, result in zip(trims, runs)})
+    runs = cp_table(runner, trims=trims)
+    blocks.pumps.update({trim: PumpCurves(*pump_currents(result)) for trim, result in zip(trims, runs)})
     return runs
 
 
@@ -62,6 +63,6 @@ def measure_seeds(runner, blocks, trim, seeds):
     """Pump tables of the named mismatch seeds at one trim code, added to blocks."""
     template = with_params(deck("cp_table.sp"), trim=trim)
     runs = runner.run_many([(f"cp_t{trim}_s{seed}", template, None, drawn_offsets(seed)) for seed in seeds])
-    blocks.seeded = {seed: PumpCurves(*bench.pump_currents(result)) for seed, result in zip(seeds, runs)}
+    blocks.seeded = {seed: PumpCurves(*pump_currents(result)) for seed, result in zip(seeds, runs)}
     blocks.seed_trim = trim
     return runs

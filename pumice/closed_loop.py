@@ -1,8 +1,11 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model.phase import phase_errors
+from pumice.decks import text_stop
+from pumice.loop_runs import run_settling, waveforms
 from pumice.measure import edges
 from pumice.spice import SimulationError
 
@@ -81,8 +84,6 @@ def phase_step_response(runner, corner, deck, files, step_ps=100, at_ns=400, spa
     it unless `baseline`, the waveforms of such a run, is given. Returns times from the step (s) and the
     phase error difference (s).
     """
-    from pumice.bench import run_settling, text_stop, waveforms
-
     stop = float(text_stop(deck).rstrip("n")) * 1e-9
     at, span = at_ns * 1e-9, span_ns * 1e-9
     if stop < at + span + TREF:
@@ -91,8 +92,6 @@ def phase_step_response(runner, corner, deck, files, step_ps=100, at_ns=400, spa
     jobs = [("step_response", stepped_deck)]
     if baseline is None:
         jobs.append(("step_baseline", with_reference(deck, reference_pwl(delay_ns * 1e-9, stop))))
-    from concurrent.futures import ThreadPoolExecutor
-
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(run_settling, runner, name, text, files, netlist_edit) for name, text in jobs]
         runs = [future.result() for future in futures]

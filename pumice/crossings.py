@@ -10,13 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from pumice import bench, filter_bench
-from pumice.bench import OP_FAILURES
+from pumice import filter_bench
 from pumice.datasheet import head_commit, write_section
 from pumice.blocks import loop_filters
 from pumice.decks import deck, figure, with_finish, with_params
 from pumice.filter_bench import FilterNetlistError
+from pumice.filter_code import rc_timer
+from pumice.lead_in import ring_period
 from pumice.measure import edges
+from pumice.operating_point import OP_FAILURES
 from pumice.oscillator import START_SWING_V, reference_move_mv, reference_record, settle_time
 from pumice.spice import FINISHED, ROOT, Corner, Runner, SimulationError
 
@@ -116,7 +118,7 @@ def bias_figures(values):
 
 def bias_block(runner, found):
     found.update(bias_figures(runner.run("bias_taps", with_finish(deck("bias_taps.sp"))).values))
-    timer = bench.rc_timer(runner)
+    timer = rc_timer(runner)
     found.update(rc_ns=4 * timer.rc_cycles, rc_count=timer.count, ctrim=timer.code)
 
 
@@ -193,7 +195,7 @@ def ring_frequency(t, difference, window=RING_WINDOW_S, swing=START_SWING_V, cyc
     crossings = edges(t[inside], difference[inside], 0.0)
     if len(crossings) < cycles + 1:
         raise SimulationError(f"{len(crossings)} ring edges in the window, at least {cycles + 1} needed")
-    return 1 / bench.ring_period(crossings)
+    return 1 / ring_period(crossings)
 
 
 def start_figures(values):

@@ -43,3 +43,24 @@ def named_waves(result, filename, columns):
     if data.shape[1] != 2 * len(columns):
         raise SimulationError(f"{result.name}: {filename} has {data.shape[1]} columns, expected {2 * len(columns)}")
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def text_stop(text):
+    return re.search(r"^tran\s+\S+\s+(\S+)", text, re.MULTILINE).group(1)
+
+
+def split_subcircuits(netlist, names):
+    """The netlist's lines outside and inside the named subcircuits."""
+    outside, inside, within = [], [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            within = True
+        (inside if within else outside).append(line)
+        if within and words and words[0].lower() == ".ends":
+            within = False
+    return outside, inside
+
+
+def without_subcircuits(netlist, names):
+    return "\n".join(split_subcircuits(netlist, names)[0]) + "\n"

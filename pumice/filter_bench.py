@@ -16,6 +16,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from pumice.decks import deck, figure
+
 FILTER_CELL = "loop_filter"
 FILTER_NODES = ("vctrl", "z", "vtune")            # the nodes of C1, C2 and C3
 GROUND = "vss"
@@ -496,8 +498,6 @@ def run_filter(runner, codes, name=FILTER_CELL):
 
     The netlist and the corner's parameters are the runner's own (the corner's header and netlist).
     """
-    from pumice.bench import deck
-
     netlist, params = runner.inputs["cells.spice"], header_params(runner.inputs["corner.spice"])
     bits = sum(1 for port in subcircuit(netlist, name)[0] if TRIM_PORT.match(port))
     full = 2 ** bits - 1
@@ -632,8 +632,6 @@ def vtoi_pole(result, step_at_s=None):
 
 def report(blocks):
     """The V-to-I pole, the filter's elements at each code in use and their AC match, and the runs' CPU."""
-    from pumice.bench import figure
-
     pole, runs = blocks.values.get("vtoi"), blocks.values.get("filter")
     figure("vtoi_pole_mhz", 1e-6 * blocks.vtoi_pole_hz)
     if pole is not None:

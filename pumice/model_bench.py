@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 
 from pumice import blocks as block_benches
@@ -5,9 +7,11 @@ from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
-from pumice import oscillator
-from pumice.bench import figure
-from pumice.spice import SimulationError
+from pumice import noise_bench, oscillator
+from pumice.decks import figure
+from pumice.filter_bench import report
+from pumice.pump_tables import mismatch_figures
+from pumice.spice import Runner, SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
 JITTER_CORNERS = ("ss",)
@@ -65,7 +69,6 @@ def run(runner, corner, vtunes, table_ghz):
     for name, volts in blocks.taps.items():
         figure(f"tap_{name}_mv", 1e3 * volts)
     # the filter from the netlist and the V-to-I pole; a filter that misses its AC run ends the model here
-    from pumice.filter_bench import report
     report(blocks)
     blocks.check_filter()
     codes = codes_in_use(blocks)
@@ -178,7 +181,6 @@ def spur(runner, blocks):
     # PUMP MISMATCH SEEDS
     print(f"mismatch seeds at N = {ratio}, trim code {code}")
     seeded = block_benches.measure_seeds(runner, blocks, code, MISMATCH_SEEDS)
-    from pumice.bench import mismatch_figures
     figure("cp_mismatch_worst_pct", mismatch_figures(seeded))
     spurs = {seed: figures.spur(blocks, float(ratio), seed) for seed in MISMATCH_SEEDS}
     for seed, sideband in spurs.items():
@@ -196,14 +198,25 @@ def spur(runner, blocks):
 
 
 def jitter(runner, corner, blocks):
-    from pumice.noise_bench import CHANNEL, jitter_figures, pump_setting
-
-    ratio = CHANNEL[0] + CHANNEL[1] / 65536
+    ratio = noise_bench.CHANNEL[0] + noise_bench.CHANNEL[1] / 65536
     calibration = figures.channel(blocks, ratio)
     gain, vtune = figures.loop_gain(blocks, ratio, calibration)
-    pump = pump_setting(blocks, calibration)
+    pump = noise_bench.pump_setting(blocks, calibration)
     print(f"jitter channel N = {ratio:.4f}: band {calibration.band}, trim {calibration.trim}, "
           f"ctrim {calibration.ctrim}, vtune {vtune:.3f} V, bandwidth {gain.bandwidth_hz() / 1e6:.2f} MHz, "
           f"PFD reset pulse {pump.reset * 1e12:.1f} ps")
-    jitter_figures(runner, corner, gain, calibration.band, vtune, pump)
+    noise_bench.jitter_figures(runner, corner, gain, calibration.band, vtune, pump)
 
+
+def bench_model(corner):
+    runner = Runner(corner, jobs=2)
+    vtunes, table = oscillator.oscillator_figures(corner)
+
+    # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES
+    # Pump tables are run only at the trim codes the model's calibrations choose, and the mismatch seeds
+    # only at the spur channel's code, since the pump runs are most of the bench's CPU after the oscillator.
+    started = time.monotonic()
+    try:
+        run(runner, corner, vtunes, table)
+    finally:
+        figure("model_part_wall_s", time.monotonic() - started)

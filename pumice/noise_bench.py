@@ -7,11 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from model import figures as model_figures
 from model import noise
 from model.mash import mash111
+from pumice import blocks as block_benches
 from pumice.decks import deck, with_params
-from pumice.oscillator import REFERENCE_NODES, vco_table
+from pumice.filter_code import rc_timer, report_filter_code
 from pumice.measure import edges
+from pumice.oscillator import REFERENCE_NODES, vco_table
+from pumice.parallel import run_side_by_side
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 FREF = 250e6
@@ -519,9 +523,6 @@ def changed_netlist(netlist, changes):
 def model_loop(runner, corner, ratio):
     """The phase-domain model's open-loop gain of the jitter channel at this corner, with its band and vtune,
     from this corner's oscillator table, timing benches and the pump table at the trim code it picks."""
-    from pumice import blocks as block_benches
-    from model import figures as model_figures
-
     vtunes, table = vco_table(runner)
     blocks = block_benches.measure(runner, corner, vtunes, table)
     calibration = model_figures.channel(blocks, ratio)
@@ -536,13 +537,11 @@ def model_loop(runner, corner, ratio):
 
 def reference_loop_pump(runner):
     """charge_pump_loop's pump code, with this corner's PFD reset pulse and the filter code from its RC timer."""
-    from pumice import bench
-
-    runs, failures = bench.run_side_by_side({"pfd": lambda: runner.run("pfd", deck("pfd_delay.sp")),
-                                             "rc timer": lambda: bench.rc_timer(runner)}, workers=2)
+    runs, failures = run_side_by_side({"pfd": lambda: runner.run("pfd", deck("pfd_delay.sp")),
+                                       "rc timer": lambda: rc_timer(runner)}, workers=2)
     if failures:
         raise SimulationError("; ".join(failures))
-    bench.report_filter_code(runs["rc timer"])
+    report_filter_code(runs["rc timer"])
     reset = runs["pfd"].value("reset_ps") * 1e-12
     print(f"reference loop: pump trim {REFERENCE_LOOP_TRIM}, PFD reset pulse {reset * 1e12:.1f} ps")
     return PumpSetting(reset, REFERENCE_LOOP_TRIM, runs["rc timer"].code)

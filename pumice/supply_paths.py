@@ -2,9 +2,9 @@ import argparse
 import sys
 import time
 
-from pumice.bench import CONTROL_LIMIT, SUPPLY_PINS, supply_fit, supply_runs
 from pumice.decks import figure
 from pumice.spice import ROOT, Corner, Runner, SimulationError
+from pumice.supply_bench import CONTROL_LIMIT, SUPPLY_PINS, supply_fit, supply_runs
 
 PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS, "control": ()}
 PATH_TARGET_PCT = 0.1

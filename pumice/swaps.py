@@ -5,8 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from pathlib import Path
 
-from pumice import bench
 from pumice.decks import FREF
+from pumice.filter_code import rc_timer, report_filter_code
+from pumice.lock import judge_lock
+from pumice.loop_bench import CHECK_CYCLES, LOOP_CHANNEL
+from pumice.loop_runs import loop_deck, mash_files, preset_codes, run_loop, run_settling, waveforms
+from pumice.pulses import correction_sign, division_counts
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 # Each stage swaps one more block from its behavioural stand-in to its transistors
@@ -50,7 +54,7 @@ def run_stage(runner, index, swapped, ctrim):
     """Settle on the stage's blocks; once the ring is on transistors, ten cycles from lock instead."""
     corner = runner.corner
     fractional = "mmd" in swapped
-    n_int, frac = bench.LOOP_CHANNEL if fractional else (BEHAVIOURAL_N, 0)
+    n_int, frac = LOOP_CHANNEL if fractional else (BEHAVIOURAL_N, 0)
     netlist = stage_netlist(swapped)
     band, vtune, preset = 3, 0.30, ""
     if "vco" in swapped:
@@ -58,25 +62,24 @@ def run_stage(runner, index, swapped, ctrim):
         parts.base = runner.base / f"stage{index}_presets"
         parts.base.mkdir(parents=True, exist_ok=True)
         parts.inputs["cells.spice"] = netlist
-        band, vtune, _, preset = bench.preset_codes(parts, FREF * (n_int + frac / 65536))
+        band, vtune, _, preset = preset_codes(parts, FREF * (n_int + frac / 65536))
         runner.cpu_s += parts.cpu_s
     files = {"cells.spice": netlist, "preset.spice": preset,
-             **bench.mash_files(n_int, frac, "fractional" if fractional else "integer")}
+             **mash_files(n_int, frac, "fractional" if fractional else "integer")}
     ratio = f"{n_int + frac / 65536:.4f}"
     if "vco" not in swapped:
-        text = bench.loop_deck(band, 8, ctrim, vtune, RUN_NS, step="5p")
-        result, start = bench.run_settling(runner, f"stage{index}", text, files)
-        waves = bench.waveforms(result, start)
-        verdict = bench.judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
+        text = loop_deck(band, 8, ctrim, vtune, RUN_NS, step="5p")
+        result, start = run_settling(runner, f"stage{index}", text, files)
+        waves = waveforms(result, start)
+        verdict = judge_lock(waves["t"], waves["ref"], waves["div"], waves["vtune"], corner.vdd)
         return (ratio, f"{RUN_NS} ns settling", "yes" if verdict.locked else "no", verdict.reason,
                 f"{verdict.phase_s * 1e12:.1f}", f"{verdict.vtune_v:.3f}", f"{result.cpu_s:.0f}")
-    check_ns = bench.CHECK_CYCLES * 4 + 8
-    result, start = bench.run_loop(runner, f"stage{index}",
-                                   bench.loop_deck(band, 8, ctrim, vtune, check_ns), files)
-    waves = bench.waveforms(result, start)
-    counts = bench.division_counts(waves, corner.vdd)
+    check_ns = CHECK_CYCLES * 4 + 8
+    result, start = run_loop(runner, f"stage{index}", loop_deck(band, 8, ctrim, vtune, check_ns), files)
+    waves = waveforms(result, start)
+    counts = division_counts(waves, corner.vdd)
     wrong = sum(1 for _, count, word in counts if count != word)
-    agree, error = bench.correction_sign(waves, corner.vdd)
+    agree, error = correction_sign(waves, corner.vdd)
     good = wrong == 0 and agree >= 0.75
     reason = f"{len(counts)} divisions, {wrong} miscounted; {100 * agree:.0f}% of cycles corrected the right way"
     return (ratio, f"{check_ns:g} ns from lock", "yes" if good else "no", reason,
@@ -105,8 +108,8 @@ def main(argv):
     bias = ROOT / "build" / "netlist" / "bias.spice"
     if not bias.exists():
         raise SimulationError(f"{bias} is missing: run make netlists")
-    found = bench.rc_timer(runner, bias.read_text())
-    bench.report_filter_code(found)
+    found = rc_timer(runner, bias.read_text())
+    report_filter_code(found)
 
     def attempt(index):
         swapped = STAGES[index]

@@ -3,8 +3,8 @@ import sys
 from model.pump import PumpCurves
 from model.tables import (CELLS, FOLDER, TRIMS, VCTRL_STEPS, TableError, cells_commit, write_oscillator,
                           write_pump)
-from pumice import bench
 from pumice.oscillator import vco_table
+from pumice.pump_tables import cp_table, pump_currents
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 
@@ -27,8 +27,8 @@ def generate(name, root):
         refused.append(f"oscillator table at {name}: {error}")
 
     try:
-        runs = bench.cp_table(runner)
-        pumps = {trim: PumpCurves(*bench.pump_currents(result)) for trim, result in zip(range(TRIMS), runs)}
+        runs = cp_table(runner)
+        pumps = {trim: PumpCurves(*pump_currents(result)) for trim, result in zip(range(TRIMS), runs)}
         write_pump(FOLDER / f"pump_{name}.csv", name, commit, VCTRL_STEPS, pumps)
     except SimulationError as error:
         refused.append(f"pump table at {name}: {error}")

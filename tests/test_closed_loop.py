@@ -8,10 +8,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.bench import (POWER_CYCLES, aligned_delay, correction_by_sign, integer_plan,  # noqa: E402
-                          power_deck, power_window, sign_failures)
 from pumice.closed_loop import reference_pwl, step_response, with_reference  # noqa: E402
+from pumice.integer_bench import POWER_CYCLES, integer_plan, power_deck, power_window  # noqa: E402
+from pumice.lead_in import aligned_delay  # noqa: E402
 from pumice.measure import edges  # noqa: E402
+from pumice.pulses import correction_by_sign, sign_failures  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 from tests.model_cases import FILTER_NETLIST  # noqa: E402
 
@@ -239,7 +240,7 @@ def filter_corner(folder, rspread=1.0, cspread=1.0):
 
 
 def test_filter_charge_holds_while_c1_hands_on_to_c2(tmp_path):
-    from pumice.bench import filter_charge
+    from pumice.pulses import filter_charge
 
     # no pump current: C1 discharges into C2 through R2, so the filter's charge stays put while z rises
     c1, c2, r2 = 0.5e-12 * 1.02, 20e-12 * 1.02, 7e3
@@ -255,7 +256,7 @@ def test_filter_charge_holds_while_c1_hands_on_to_c2(tmp_path):
 
 
 def test_filter_charge_takes_the_netlist_elements(tmp_path):
-    from pumice.bench import filter_charge
+    from pumice.pulses import filter_charge
 
     # z and vtune held: the charge is that of the fixed parts and the closed slices at the corner's spread
     t = np.linspace(0, 10e-9, 101)
@@ -269,7 +270,7 @@ def test_filter_charge_takes_the_netlist_elements(tmp_path):
 
 
 def test_filter_charge_refuses_a_short_record(tmp_path):
-    from pumice.bench import filter_charge
+    from pumice.pulses import filter_charge
 
     with pytest.raises(SimulationError):
         filter_charge({"t": np.array([0.0, 1e-12]), "z": np.zeros(2), "vtune": np.zeros(2)},
@@ -277,7 +278,7 @@ def test_filter_charge_refuses_a_short_record(tmp_path):
 
 
 def test_filter_charge_refuses_a_garbled_netlist_or_header(tmp_path):
-    from pumice.bench import filter_charge
+    from pumice.pulses import filter_charge
     from pumice.filter_bench import FilterNetlistError
 
     t = np.linspace(0, 10e-9, 101)
@@ -303,7 +304,7 @@ def lead_record(divider_times, ring_hz, stop=30e-9):
 
 
 def test_quiet_lead_in_feeds_the_reference_from_the_divider():
-    from pumice.bench import quiet_lead_in
+    from pumice.lead_in import quiet_lead_in
 
     deck = "title\nvref refsrc 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)\nrref refsrc ref_clk 200\n"
     lines = quiet_lead_in(deck).splitlines()
@@ -314,7 +315,7 @@ def test_quiet_lead_in_feeds_the_reference_from_the_divider():
 
 
 def test_lead_timing_reads_phase_and_ring_frequency():
-    from pumice.bench import lead_timing
+    from pumice.lead_in import lead_timing
 
     divider = [2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9, 18.7e-9, 22.7e-9]
     first, phase, frequency = lead_timing(lead_record(divider, 3.25e9), VDD)
@@ -326,7 +327,7 @@ def test_lead_timing_reads_phase_and_ring_frequency():
 
 
 def test_lead_timing_averages_across_a_reference_edge():
-    from pumice.bench import lead_timing
+    from pumice.lead_in import lead_timing
 
     divider = [1.0e-9, 4.0e-9, 7.95e-9, 12.05e-9, 15.95e-9, 20.05e-9]
     phase = lead_timing(lead_record(divider, 4e9), VDD)[1]
@@ -334,7 +335,7 @@ def test_lead_timing_averages_across_a_reference_edge():
 
 
 def test_lead_timing_needs_edges():
-    from pumice.bench import lead_timing
+    from pumice.lead_in import lead_timing
 
     with pytest.raises(SimulationError, match="divider edges"):
         lead_timing(lead_record([2.9e-9, 6.7e-9, 10.7e-9, 14.7e-9], 3.25e9), VDD)
@@ -347,7 +348,7 @@ def test_lead_timing_needs_edges():
 
 
 def test_reference_delay_pairs_the_first_edges():
-    from pumice.bench import reference_delay
+    from pumice.lead_in import reference_delay
 
     # crossings 10 ps after the source's edge starts, the first one nearest the divider's first edge
     assert reference_delay(4.9e-9, 0.8e-9) == pytest.approx(4.79e-9, abs=1e-15)
@@ -359,7 +360,7 @@ def test_reference_delay_pairs_the_first_edges():
 
 
 def test_corrected_vtune_follows_the_ring_both_ways():
-    from pumice.bench import corrected_vtune
+    from pumice.lead_in import corrected_vtune
 
     row = 3.0 + 2.0 * (VTUNES - 0.10)
     # the ring runs 2% fast at 0.30 V (3.4 GHz on the table), so it needs 3.6 / 1.02 GHz of table
@@ -372,7 +373,7 @@ def test_corrected_vtune_follows_the_ring_both_ways():
 
 
 def test_corrected_vtune_refuses_what_the_table_cannot_reach():
-    from pumice.bench import corrected_vtune
+    from pumice.lead_in import corrected_vtune
 
     row = 3.0 + 2.0 * (VTUNES - 0.10)
     with pytest.raises(SimulationError, match="outside"):
@@ -386,7 +387,7 @@ def test_corrected_vtune_refuses_what_the_table_cannot_reach():
 # POWER RUN RELEASED IN LOCK
 
 def test_forced_lead_timing_skips_the_start_up_divisions():
-    from pumice.bench import forced_lead_timing
+    from pumice.integer_bench import forced_lead_timing
 
     # a ring that starts late and runs 1% slow, a long first division, then divisions of 16
     period = 16 / 3.96e9
@@ -407,7 +408,7 @@ def test_forced_lead_timing_skips_the_start_up_divisions():
 
 
 def test_charge_tolerance_goes_on_the_one_options_line():
-    from pumice.bench import with_charge_tolerance
+    from pumice.integer_bench import with_charge_tolerance
 
     deck = "title\n.options method=trap\ntran 5p 10n\n"
     assert "\n.options method=trap chgtol=1e-15\n" in with_charge_tolerance(deck)
@@ -416,7 +417,7 @@ def test_charge_tolerance_goes_on_the_one_options_line():
 
 
 def test_release_plan_pairs_a_moved_crossing_with_the_divider():
-    from pumice.bench import release_plan
+    from pumice.integer_bench import release_plan
 
     for anchor in (20.9e-9, 19.3e-9, 22.0e-9):
         step_at, advance, paired, release = release_plan(anchor, 2e-9)
@@ -437,14 +438,14 @@ def test_release_plan_pairs_a_moved_crossing_with_the_divider():
 
 
 def test_release_plan_refuses_an_early_edge():
-    from pumice.bench import release_plan
+    from pumice.integer_bench import release_plan
 
     with pytest.raises(SimulationError):
         release_plan(3.0e-9, 2e-9)
 
 
 def test_merge_settling_takes_the_chain_apart():
-    from pumice.bench import merge_settling
+    from pumice.loop_bench import merge_settling
 
     runs = {"check": "c", "settling": ("found", ({"settle": "s", "step": "p"}, ["step: collapsed"]))}
     merged, failures = merge_settling(runs, ["check: no edges"])
@@ -457,7 +458,7 @@ def test_merge_settling_takes_the_chain_apart():
 
 
 def test_with_force_holds_the_code_until_release():
-    from pumice.bench import with_force
+    from pumice.integer_bench import with_force
 
     deck = "title\nvf0 force0 0 0\nvf1 force1 0 0\n"
     lines = with_force(deck, 2, 18.04e-9).splitlines()

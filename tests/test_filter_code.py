@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import calibration as cal  # noqa: E402
-from pumice import bench  # noqa: E402
-from pumice.bench import FilterCode, rc_timer, timer_code  # noqa: E402
+from pumice import filter_code, loop_bench, pulses  # noqa: E402
+from pumice.filter_code import FilterCode, rc_timer, timer_code  # noqa: E402
 from pumice.spice import Result, SimulationError  # noqa: E402
 from tests.model_cases import FILTER_NETLIST  # noqa: E402
 
@@ -64,7 +64,7 @@ def test_timer_run_gives_count_and_code():
     found = rc_timer(runner)
     assert found == FilterCode(5, 44.891, 44, 8.5)
     name, deck, extra = runner.calls[0]
-    assert name == bench.TIMER_RUN and "echo pumice run finished" in deck and extra is None
+    assert name == filter_code.TIMER_RUN and "echo pumice run finished" in deck and extra is None
 
 
 def test_timer_run_takes_the_bias_netlist_it_is_given():
@@ -81,9 +81,9 @@ def test_timer_run_without_a_count_fails(log):
 
 
 def test_first_run_and_timer_side_by_side(monkeypatch):
-    monkeypatch.setattr(bench, "Runner", lambda corner, jobs: "timer runner")
-    monkeypatch.setattr(bench, "rc_timer", lambda runner: FilterCode(5, 44.891, 44, 9.2))
-    first, found = bench.with_filter_code(None, "band presets", lambda: (5, 0.31))
+    monkeypatch.setattr(filter_code, "Runner", lambda corner, jobs: "timer runner")
+    monkeypatch.setattr(filter_code, "rc_timer", lambda runner: FilterCode(5, 44.891, 44, 9.2))
+    first, found = filter_code.with_filter_code(None, "band presets", lambda: (5, 0.31))
     assert first == (5, 0.31) and found.code == 5
 
 
@@ -91,10 +91,10 @@ def test_failed_timer_stops_the_bench(monkeypatch):
     def broken(runner):
         raise SimulationError("ctrim_timer: ngspice failed")
 
-    monkeypatch.setattr(bench, "Runner", lambda corner, jobs: "timer runner")
-    monkeypatch.setattr(bench, "rc_timer", broken)
+    monkeypatch.setattr(filter_code, "Runner", lambda corner, jobs: "timer runner")
+    monkeypatch.setattr(filter_code, "rc_timer", broken)
     with pytest.raises(SimulationError, match="ctrim_timer"):
-        bench.with_filter_code(None, "band presets", lambda: (5, 0.31))
+        filter_code.with_filter_code(None, "band presets", lambda: (5, 0.31))
 
 
 # ONE CODE FOR EVERY USE
@@ -103,7 +103,7 @@ def test_model_comparison_refuses_another_code():
     runs = {"blocks": SimpleNamespace(rc_cycles=44.891), "ctrim": 6}
     verdicts = {"step": (None, None), "settle": (SimpleNamespace(vtune_v=0.3), None)}
     with pytest.raises(SimulationError, match="ctrim 5"):
-        bench.judge_agreement(runs, SimpleNamespace(name="ff", folder=Path(".")), 5, verdicts)
+        loop_bench.judge_agreement(runs, SimpleNamespace(name="ff", folder=Path(".")), 5, verdicts)
 
 
 def test_filter_charge_follows_the_code(tmp_path):
@@ -112,8 +112,8 @@ def test_filter_charge_follows_the_code(tmp_path):
     corner = SimpleNamespace(netlist=FILTER_NETLIST, header=header)
     t = np.linspace(0, 10e-9, 101)
     waves = {"t": t, "z": np.full_like(t, 0.3), "vtune": np.zeros_like(t)}
-    code5 = bench.filter_charge(waves, corner, 5)
-    code6 = bench.filter_charge(waves, corner, 6)
+    code5 = pulses.filter_charge(waves, corner, 5)
+    code6 = pulses.filter_charge(waves, corner, 6)
     # C1 and C2 follow 0.72 + 0.15 x code; the wire load on z is the 0.15 fF beside them
     assert code5[0] == pytest.approx(0.3 * (20.5e-12 * 0.8 * 1.47 + 0.15e-15))
     assert code6[0] / code5[0] == pytest.approx(1.62 / 1.47, rel=1e-4)

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.phase import phase_errors  # noqa: E402
-from pumice.bench import correction_sign, division_counts, pfd_pulses  # noqa: E402
 from pumice.lock import judge_lock  # noqa: E402
+from pumice.pulses import correction_sign, division_counts, pfd_pulses  # noqa: E402
 
 VDD = 0.7
 TREF = 4e-9

@@ -6,10 +6,13 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pumice.bench import (RAMP_NS, SUPPLY_DRIVEN, SUPPLY_SWAPPED, behavioural_oscillator,  # noqa: E402
-                          held_nodes, loop_deck, ramped, ramped_files, start_conditions, start_deck,
-                          subcircuits, supply_deck, text_stop, with_start)
+from pumice.decks import text_stop  # noqa: E402
+from pumice.loop_runs import loop_deck  # noqa: E402
+from pumice.operating_point import (RAMP_NS, held_nodes, ramped, ramped_files, start_conditions,  # noqa: E402
+                                    start_deck, with_start)
 from pumice.spice import SimulationError, read_first_point  # noqa: E402
+from pumice.supply_bench import (SUPPLY_DRIVEN, SUPPLY_SWAPPED, behavioural_oscillator,  # noqa: E402
+                                 subcircuits, supply_deck)
 
 MASH = ("vrst rst_src 0 pwl(0 0 1n 0 1.02n {vdd})\nvn_int0 n_int0 0 {vdd*1}\nvfrac1 frac1 0 {vdd*0}\n"
         ".ic v(p0)={vdd*1} v(p1)={vdd*0}\n")
