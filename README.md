@@ -88,7 +88,7 @@ The logic bench (benches/logic) is cocotb on Icarus, closed around a plant that 
 
 ## Phase-domain model
 
-model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports no bench script. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports nothing from pumice/. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Running it
 
@@ -123,8 +123,8 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | spice/ | the analog top level, pumice_tile |
 | rtl/ | SystemVerilog control logic and the MASH modulator |
 | benches/ | ngspice benches of each block and of the loop; behavioural stand-ins in benches/behavioural, the d_cosim wrapper in benches/cosim, the logic bench in benches/logic |
-| model/ | the phase-domain model, its noise budget, the calibration reference and the committed tables |
-| pumice/ | bench scripts that signoff runs (the oscillator's in pumice/oscillator.py, the model bench's model half in pumice/model_bench.py, the block runs that feed the model in pumice/blocks.py and pumice/filter_bench.py), the noise bench, the table generator, lock judgement, measurement code, the MASH reference |
+| model/ | the phase-domain model, its noise budget, the calibration and MASH references and the committed tables |
+| pumice/ | bench scripts that signoff runs through pumice/bench.py, one module a bench (model_bench.py, loop_bench.py, integer_bench.py, supply_bench.py, the oscillator's runs in oscillator.py), the block runs that feed the model (blocks.py, filter_bench.py), the code the benches share (deck text, loop runs and lead-ins, PFD pulse checks, the RC timer's filter code), the noise bench, the table generator, lock judgement, measurement code |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases; inputs the project writes are in tests/cases |
 | doc/ | datasheet, design review, swap record, failure notes, plots |

@@ -1,13 +1,13 @@
 # Phase-domain model
 
-The model steps the loop once per reference cycle on the block tables of one corner. It is run by the model bench (`python3 -m pumice.bench model`, under signoff, with its model half in pumice/model_bench.py), which measures the tables at that corner first, so every figure it prints comes from the model fed by schematic block runs of the same corner.
+The model steps the loop once per reference cycle on the block tables of one corner. It is run by the model bench (`python3 -m pumice.bench model`, under signoff, from pumice/model_bench.py), which measures the tables at that corner first, so every figure it prints comes from the model fed by schematic block runs of the same corner.
 
-The model runs no simulation. It imports no bench script and not the runner pumice/spice.py, only the shared reference and measurement code (pumice/mash.py, pumice/lock.py, pumice/measure.py), and tests/test_layering.py holds it to that. The oscillator table comes from pumice/oscillator.py and the other block tables from pumice/blocks.py. They reach the model as a `Blocks` (model/blocks.py).
+The model runs no simulation. It imports nothing from pumice/, neither the benches nor the runner, and tests/test_layering.py holds it to that. The bit-exact MASH reference (model/mash.py) and the phase-error reader (model/phase.py) live here, and the benches import them from the model. The oscillator table comes from pumice/oscillator.py and the other block tables from pumice/blocks.py. They reach the model as a `Blocks` (model/blocks.py).
 
 ## Loop
 
 - The ring phase integrates the frequency that the oscillator table gives at the V-to-I's output. The table is interpolated through every point by a monotone cubic, never fitted, and the V-to-I follows vtune with a single pole that benches/vco_vtoi.sp measures at the corner: the ring's tail current i(Vreg) after a 0.30 to 0.35 V step of vtune, averaged over each ring cycle, gives the mean delay tau of its rise (the levels taken over whole reference cycles), and the pole is 1 / (2 pi tau), which has the same phase lag at the loop's bandwidth (pumice/filter_bench.py). The run fails unless the oscillator's reference had settled before the step and the current has settled by its end.
-- The divider fires when the ring phase reaches the next modulus, from the bit-exact MASH 1-1-1 (pumice/mash.py) or from an exact fractional ratio.
+- The divider fires when the ring phase reaches the next modulus, from the bit-exact MASH 1-1-1 (model/mash.py) or from an exact fractional ratio.
 - The PFD's flops are carried across cycles, so a slip shows as a missing pairing and a long UP or DN pulse. Its outputs follow the edges by the measured delay and skew and clear after the measured reset pulse. An edge that arrives before the clear is lost.
 - The pump current is I_up(vctrl) or I_dn(vctrl) from the tables at the vctrl of the pulse's start, switched after the measured delay with linear edges of the measured 10 to 90% time.
 - The filter is read from the corner's netlist of the loop_filter subcircuit (pumice/filter_bench.py), its expressions evaluated with the corner's parameters: R2 (vctrl to z), R3 (vctrl to vtune), the fixed capacitors from vctrl, z and vtune to vss, and each trim slice, a capacitor whose bottom plate a T-switch (two NMOS in series on one ctrim bit, with a PMOS holding their middle node at vdd while the bit is low) takes to vss. Each slice is a capacitor in series with its switch's resistance at the operating point, closed or open, from the filter's AC runs at the ctrim codes in use and their complements (so every switch is seen in both states). The AC runs print vtune per ampere at 0.2, 10 and 50 MHz, and a code whose model impedance differs by more than 2% stops the model bench before any loop figure. The filter and the V-to-I are advanced exactly by the matrix exponential over every interval in which the pump current is linear in time. vtune is sampled 32 times a cycle.

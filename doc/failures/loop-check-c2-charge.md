@@ -11,5 +11,5 @@ followed. The pump did take charge off the filter: C1 vctrl + C2 z + C3 vtune, w
 the current through R2 (vctrl = z + R2 C2 dz/dt), falls across both DN pulses at tt and across all four
 at ss, judged again on the same waveforms.
 
-The check now judges each pulse by that sum (filter_charge in pumice/bench.py), and a test holds it
+The check now judges each pulse by that sum (filter_charge in pumice/pulses.py), and a test holds it
 still while C1 discharges into C2 with no pump current.

@@ -4,4 +4,4 @@ Once the operating point converged again, the loop bench's ten-cycle transistor 
 
 Two ways of starting the check run at the divider's own first edges were tried and dropped. A lone reference edge ahead of the first divider edge, made by a second pulse source in series with the reference's, broke the operating point again, also with that source held at 0 V. A single PWL source fixed that, but the periodic reference then started only after the divider's long first division, and for those 10 ns the oscillator's switched-capacitor reference, which runs on ref_clk, was not clocked: the ring fell from 3.3 to 1.6 GHz at a constant vtune (block swap stage 7).
 
-The check now keeps the reference running from 0.6 ns and judges each cycle against the pulse that an ideal tri-state PFD makes from the same reference and divider edges (pumice/bench.py, pfd_pulses and correction_sign): an UP pulse must raise the charge on C2 and a DN pulse lower it. Within half a cycle of lock this is the old test; beyond it, it follows the PFD's own pairing, so a divider that has lost a cycle must still be pulled back by UP pulses. tests/test_lock.py holds a lost-cycle record in which the nearest-edge pairing reads several edges as early and the PFD pulses are all UP.
+The check now keeps the reference running from 0.6 ns and judges each cycle against the pulse that an ideal tri-state PFD makes from the same reference and divider edges (pumice/pulses.py, pfd_pulses and correction_sign): an UP pulse must raise the charge on C2 and a DN pulse lower it. Within half a cycle of lock this is the old test; beyond it, it follows the PFD's own pairing, so a divider that has lost a cycle must still be pulled back by UP pulses. tests/test_lock.py holds a lost-cycle record in which the nearest-edge pairing reads several edges as early and the PFD pulses are all UP.

@@ -18,7 +18,7 @@ runs, 3 ns runs at 2 ps):
 
 So the ramp itself was sound, but the logic's levels and the reference current stayed at their full
 values while vdd was 0. With every level in vdd raised with the supply the operating point is trivial
-and converges, and `ramped` in pumice/bench.py now ramps them all (tests/test_power_up.py).
+and converges, and `ramped` in pumice/operating_point.py now ramps them all (tests/test_power_up.py).
 
 ## Why the ramp is still no start
 

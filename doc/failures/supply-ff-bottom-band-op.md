@@ -49,7 +49,7 @@ whole deck at ff" has the details.
 
 The same deck with the oscillator and output buffer of the settling form (benches/behavioural/settling.sp)
 in place of the transistor ones converges at ff. Where the transistor deck has no operating point,
-run_supply in pumice/bench.py now takes that solution for every node outside the oscillator and the
+run_supply in pumice/supply_bench.py now takes that solution for every node outside the oscillator and the
 buffer (57 nodes at band 0), and runs the transistor deck from it with uic, the oscillator and buffer
 starting with every node at 0 under a full supply. The oscillator starts from its hold as after a
 power-up of the oscillator alone, whose reference settles within 35 to 40 ns, ahead of the bench's
