@@ -82,12 +82,14 @@ Cwp2 p2 0 {1f*wireload}
 Cwp3 p3 0 {1f*wireload}
 Cwp4 p4 0 {1f*wireload}
 
-* A 2 ps step, because 5 ps steps stopped on a collapsed time step at 0.55 ns.
+* A 3 ps step, because the run at ff collapsed at 4 and 5 ps (tt and ss ran through at 5 ps)
+* (failure note "Divider count deck collapses at ff with a 4 or 5 ps step").
 .options method=trap
+.save v(clk_in) v(div_clk) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4)
 .csparam stop={tstop}
 
 .control
-tran 2p $&stop 0 2p
+tran 3p $&stop 0 3p
 rusage time
 wrdata mmd_counts.txt v(clk_in) v(div_clk) v(modout) v(p0) v(p1) v(p2) v(p3) v(p4)
 .endc
