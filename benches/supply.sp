@@ -64,11 +64,14 @@ cw10 ib_vco 0 {1f*wireload}
 cw11 ib_ldo 0 {1f*wireload}
 cw12 ib_cp 0 {1f*wireload}
 
+* A 3 ps step, finer than 50 steps of the 4 GHz ring, because at 4 and 5 ps the fitted deviation moved by
+* more than the control run's floor (failure note "Supply bench's fitted deviation moves at a 4 or 5 ps step").
+* supply_deck in pumice/bench.py writes this tran line again, the 3 ps step included.
 .options method=trap
 .save v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 
 .control
-tran 1p 240n 115n
+tran 3p 160n 35n
 wrdata supply.txt v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 echo pumice run finished
 .endc

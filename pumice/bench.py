@@ -1184,7 +1184,7 @@ def supply_deck(band, vtune, ripple=True, pins=SUPPLY_PINS):
     pattern = re.compile(r"^tran\s+\S+\s+\S+\s+\S+$", re.MULTILINE)
     if len(pattern.findall(text)) != 1:
         raise SimulationError("supply deck needs exactly one line tran STEP STOP START")
-    return pattern.sub(f"tran 1p {stop:g}n {save:g}n", text)
+    return pattern.sub(f"tran 3p {stop:g}n {save:g}n", text)
 
 
 SUPPLY_SWAPPED = ("xvco.", "xout.")

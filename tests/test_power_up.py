@@ -161,7 +161,7 @@ def test_start_deck_writes_every_node_at_the_operating_point():
 def test_with_start_runs_from_the_conditions():
     plain = supply_deck(0, 0.30)
     text = with_start(plain)
-    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 1p 160n 35n uic"]
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 3p 160n 35n uic"]
     assert text.index(".include start.spice") < text.index(".control")
     assert with_start(loop_deck(5, 8, 2, 0.2278, 24)).count(" uic") == 1
     with pytest.raises(SimulationError):
