@@ -19,4 +19,4 @@ Runs of the first 20 ns at ff stopped as follows (schematic, trap unless noted):
 
 Every stop fell 45 to 96 ps after a rising edge of the ideal clock source, and ckb is the first inverter of the deck's own input buffer, the node that also failed the operating point at −40 °C.
 
-The deck now runs at 3 ps. The whole run at ff counted the same 35 divisions right as at 2 ps, each starting within 1 ps of its 2 ps time, in 228 CPU s against 315 s (53,797 time points against 76,207). Under `signoff sim` tt and ss again checked 33 divisions and ff 35, with no error and no required change missing, in 256, 257 and 272 CPU s on a machine shared with other runs.
+The deck now runs at 3 ps. The whole run at ff counted the same 35 divisions right as at 2 ps, each starting within 1 ps of its 2 ps time, in 228 CPU s against 315 s (53,797 time points against 76,207). Under `signoff sim` tt and ss again checked 33 divisions and ff 35, with no error and no required change missing, in 256, 257 and 272 CPU s on a machine shared with other runs. Started side by side at tt on that machine, the 2 ps and 3 ps decks took 446 and 352 CPU s and printed the same table.
