@@ -882,7 +882,7 @@ def power_deck(text, run_ns, tref):
 
 
 def bench_model(corner):
-    runner = Runner(corner, jobs=2)
+    runner = Runner(corner, jobs=8)
     vtunes, table = oscillator.oscillator_figures(corner)
 
     # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES

@@ -1,3 +1,5 @@
+from functools import partial
+
 import numpy as np
 
 from pumice import blocks as block_benches
@@ -7,8 +9,9 @@ from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
 from pumice import oscillator
 from pumice.bench import figure
+from pumice.held import side_by_side
 from pumice.mash import frac_code
-from pumice.spice import SimulationError
+from pumice.spice import Runner, SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
 JITTER_CORNERS = ("ss",)
@@ -81,12 +84,18 @@ def run(runner, corner, vtunes, table_ghz):
     # ngspice error, which voids the whole run under signoff, and at tt and ff they failed in the CI run
     # of 1326eae (doc/failures, Noise estimate at tt and ff voided the model bench).
     if corner.name in JITTER_CORNERS:
-        sections.append(("random jitter", jitter, (runner, corner, blocks), (ValueError, SimulationError)))
-    for name, section, arguments, expected in sections:
+        noise_runner = Runner(corner, jobs=runner.jobs)
+        sections.append(("random jitter", jitter, (noise_runner, corner, blocks), (ValueError, SimulationError)))
+
+    # The sections share no runs, so they go side by side. The noise runs keep a runner of their own, whose
+    # CPU time is the noise section's alone.
+    def attempt(name, section, arguments, expected):
         try:
             section(*arguments)
         except expected as error:
             print(f"{name}: no figure, {error}")
+
+    side_by_side([partial(attempt, *entry) for entry in sections])
     return blocks
 
 

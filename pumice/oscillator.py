@@ -2,11 +2,13 @@ import argparse
 import math
 import sys
 import time
+from functools import partial
 
 import numpy as np
 
 from model.measure import level_dbc
 from pumice.decks import FREF, deck, figure, named_waves, with_params
+from pumice.held import side_by_side
 from pumice.measure import fm_sidebands, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
@@ -29,7 +31,7 @@ START_SWING_V = 0.3
 START_RUNS = [(0, 0.10, "ramp"), (7, 0.10, "ramp"), (0, 0.10, "common"), (7, 0.10, "common")]
 # The common-mode state the ring latched in at ss before it had a start-up hold
 COMMON_MODE_IC = {"0": 0.464, "1": 0.201, "2": 0.464, "3": 0.201}
-OSC_JOBS = 3
+OSC_JOBS = 8
 
 
 def reference_move_mv(values):
@@ -202,10 +204,12 @@ def range_figures(vtunes, table):
 def oscillator_figures(corner):
     """Start-up runs and the table at this corner, with the range figures; returns the table."""
     oscillator = Runner(corner, jobs=OSC_JOBS)
+    details = {}
     try:
-        figure("osc_start_swing_mv", 1e3 * vco_start(oscillator))
-        details = {}
-        vtunes, table = vco_table(oscillator, details=details)
+        # the table needs nothing from the start-up runs, so both go at once
+        swing, (vtunes, table) = side_by_side([partial(vco_start, oscillator),
+                                               partial(vco_table, oscillator, details=details)])
+        figure("osc_start_swing_mv", 1e3 * swing)
     finally:
         figure("osc_cpu_s", oscillator.cpu_s)
     fmin, fmax, overlap, span_min, span_max = range_figures(vtunes, table)
