@@ -17,6 +17,8 @@ We measured where the time goes (`signoff sim` on the schematic, commit 0f8b6a9,
 
 The table and the start-up runs now go side by side, the oscillator and the model's runners take up to eight runs at once, and the model's sections (bandwidth, settling, spur and, at ss, jitter) run side by side, the noise runs on a runner of their own so that noise_cpu_s stays the noise section's CPU. The machine-wide slots still hold the whole CI to eight ngspice processes.
 
+Every figure at tt and ss then came out as before, CPU and wall times aside (3 slots, commit 5e50d12). With three slots the bench's wall time is set by the slots. With eight free, the longest chain at ss is band 7 of the table, the V-to-I run, a pump table and then the noise runs beside the sideband pair, about 430 s where the batches one after another took about 960 s.
+
 ## Cut lines of output
 
 In the first run with the sections side by side, at ss, the log read `cal_failures = 0jitter channel N = 13.2000: ...`, so the figure cal_failures was lost. print() writes the text and the line end in two calls, and the jitter section printed between them. pumice/held.py now holds what each job prints and writes it whole, in the jobs' order, after all have ended. The log then reads as before, except that osc_start_swing_mv follows the table's lines.
@@ -27,3 +29,5 @@ In the first run with the sections side by side, at ss, the log read `cal_failur
 - The noise gain run's settle cut from 140 to 80 ns at ss saved 27 of 129 CPU s, and the reference presets did not move. The ring still ran 65 ppm slower over 66 to 75 ns than over 126 to 135 ns, so kvreg_ghz_per_v moved 3.9% against 0.7% when the settle moved by one reference period (140 to 144 ns). In the bench the jitter moved from 37.5505 to 37.553 ps, but kvreg by 3.4%, so the settle stays at 140 ns.
 - A save list on the table deck cut ngspice's memory from 216 to 20 MB but not its CPU (106.9 against 106.2 s for band 7 at tt), so the deck keeps every node.
 - The table's levels take 10 ns for band 0 at ff, where eight cycles take 6.4 ns. Shorter levels for the fast bands would shorten the current windows and move the window starts against the ring's phase, so the table values would move. The 45 ns before the first level is the reference's settled check, which passes at ss with 5 ns to spare.
+- The pump table deck (benches/cp_table.sp) at 3 and 5 ps took 19 and 14 CPU s against 27 s at 2 ps (tt, code 8 and code 6 with mismatch seed 1). Against a 1 ps run, the 2 ps currents are within 0.0003 uA, those at 3 ps within 0.0013 uA and those at 5 ps within 0.005 uA, and the worst mismatch in the control range moved from 4.372% to 4.349% at 5 ps. The step's error then shows in the mismatch figure and in the committed pump tables, so the deck stays at 2 ps.
+- KLU in place of the default solver gave the same table values for band 7 at tt, at 113 against 106 CPU s.
