@@ -1,4 +1,5 @@
 import time
+from functools import partial
 
 import numpy as np
 
@@ -11,6 +12,7 @@ from pumice import noise_bench, oscillator
 from pumice.decks import figure
 from pumice.filter_bench import report
 from pumice.pump_tables import mismatch_figures
+from pumice.parallel import side_by_side
 from pumice.spice import Runner, SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
@@ -83,12 +85,18 @@ def run(runner, corner, vtunes, table_ghz):
     # ngspice error, which voids the whole run under signoff, and at tt and ff they failed in the CI run
     # of 1326eae (doc/failures, Noise estimate at tt and ff voided the model bench).
     if corner.name in JITTER_CORNERS:
-        sections.append(("random jitter", jitter, (runner, corner, blocks), (ValueError, SimulationError)))
-    for name, section, arguments, expected in sections:
+        noise_runner = Runner(corner, jobs=runner.jobs)
+        sections.append(("random jitter", jitter, (noise_runner, corner, blocks), (ValueError, SimulationError)))
+
+    # The sections share no runs, so they go side by side. The noise runs keep a runner of their own, whose
+    # CPU time is the noise section's alone.
+    def attempt(name, section, arguments, expected):
         try:
             section(*arguments)
         except expected as error:
             print(f"{name}: no figure, {error}")
+
+    side_by_side([partial(attempt, *entry) for entry in sections])
     return blocks
 
 
@@ -209,7 +217,7 @@ def jitter(runner, corner, blocks):
 
 
 def bench_model(corner):
-    runner = Runner(corner, jobs=2)
+    runner = Runner(corner, jobs=8)
     vtunes, table = oscillator.oscillator_figures(corner)
 
     # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES
