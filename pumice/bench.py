@@ -77,8 +77,13 @@ CHECK_STEP_S = 2e-9               # how far it is held back, half a reference cy
 # Pulses narrower than the static phase error limit may take their sign from the pump's own offset
 CLEAR_PULSE_S = 25e-12
 MIN_PULSES = 2                    # of each sign in the check run
-# Runs with the transistor ring collapsed at 5 and 6 ps once their divider started from the held word
-TRANSISTOR_STEP = "2p"
+# Runs with the transistor ring collapsed at 5 and 6 ps once their divider started from the held word, and
+# the power run at 5 ps also under the settling form's charge tolerance. At 4 ps with that tolerance the check
+# chain at tt and ss and the power run at tt ran through, with the same counts and pulse signs as at 2 ps
+TRANSISTOR_STEP = "4p"
+# Started from the settling form's operating point at ff, the check chain collapsed at 4 ps on div_clk (lead-in
+# at 14.1 ns, run proper at 16.0 ns), so runs started that way keep 2 ps
+SETTLING_START_STEP = "2p"
 AGREE_MIN = 0.75
 STEP_PS = 100                     # reference advance of the phase-step run
 STEP_AT_NS = 100
@@ -420,7 +425,8 @@ def run_loop(runner, name, text, files, netlist_edit=None, behavioural=None):
     print(f"{name}: the operating point did not converge, so the run starts from the settling form's "
           f"operating point with the ring, output buffer and divider at 0 ({len(conditions.splitlines())} "
           f"nodes, CPU {cpu:.0f} s)")
-    result = runner.run(name, with_start(text), {**files, "start.spice": conditions}, netlist_edit)
+    started = with_start(with_tran(text, SETTLING_START_STEP, text_stop(text)))
+    result = runner.run(name, started, {**files, "start.spice": conditions}, netlist_edit)
     result.cpu_s += cpu
     return result, 0.0
 
@@ -1010,7 +1016,7 @@ def bench_loop(corner):
     cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
 
     def check_deck(ns, tref):
-        text = loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref, plates)
+        text = with_charge_tolerance(loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref, plates))
         if ns != CHECK_NS:
             return text
         # The reference is held back half-way through the run proper, so the divider leads and DN pulses
