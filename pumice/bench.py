@@ -18,7 +18,7 @@ from pumice.oscillator import CONTROL_RANGE, REFERENCE_NODES, VTUNE_STEPS, vco_t
 from pumice.measure import edges, fm_deviation, response_difference_pct, ripple_tone, settled
 from pumice.spice import ROOT, Corner, Runner, SimulationError, read_first_point
 
-BAND0_GHZ = 1.7                   # band plan: centre of band 0 and ratio between band centres
+BAND0_GHZ = 2.16                  # band plan: band 0 at vtune 0.30 V and ratio between bands, at tt
 BAND_STEP = 1.13
 VCTRL_STEPS = [round(0.05 * k, 2) for k in range(15)]
 TRIMS = range(16)
@@ -109,14 +109,16 @@ def ring_step(frequency_hz):
 def preset_codes(runner, target_hz):
     """Band and vtune as band search would leave them, from this corner's oscillator runs.
 
-    The search starts at the band the band plan puts the target in and its two neighbours, and walks
-    towards the target until a band holds it inside the control range; of those it keeps the one whose
-    vtune is nearest 0.30 V, once the neighbour on the side of 0.30 V has been measured too.
+    The search starts at the two bands that the band plan puts either side of the target at 0.30 V, and
+    walks towards the target until a band holds it inside the control range; of those it keeps the one
+    whose vtune is nearest 0.30 V, once the neighbour on the side of 0.30 V has been measured too. A
+    higher band holds the target at a lower vtune, so that neighbour decides, and a third band is run only
+    where the plan is off (at ss, whose bands are slower).
     """
     target = target_hz / 1e9
-    guess = int(np.clip(round(np.log(target / BAND0_GHZ) / np.log(BAND_STEP)), 0, 7))
+    position = float(np.clip(np.log(target / BAND0_GHZ) / np.log(BAND_STEP), 0, 7))
     measured, settled = {}, {}
-    candidates = {max(guess - 1, 0), guess, min(guess + 1, 7)}
+    candidates = {int(np.floor(position)), int(np.ceil(position))}
     while candidates:
         vtunes, table = vco_table(runner, sorted(candidates), settled)
         measured.update(zip(sorted(candidates), table))
