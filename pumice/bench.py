@@ -27,7 +27,7 @@ LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
 LOOP_RUN_NS = 304
 MASH_CLOCK = "div_clk"
 CHECK_CYCLES = 10
-INTEGER_RUN_NS = 300
+INTEGER_RUN_NS = 284              # 70 paired cycles from a first divider edge near 4 ns; judge_lock needs 68
 
 
 # CHARGE PUMP TABLES
