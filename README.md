@@ -48,7 +48,7 @@ The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0
 
 The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
-The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 300 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time, that of 1326eae 4121 s (the model bench at ff ending last after noise runs that the bench no longer makes there), and that of 0828641 3652 s, the model bench at ss ending last (3608 s).
+The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 284 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time, that of 1326eae 4121 s (the model bench at ff ending last after noise runs that the bench no longer makes there), and that of 0828641 3652 s, the model bench at ss ending last (3608 s).
 
 With every wire load doubled (`make wireload`, schematic), every row that has a figure at both loads and is met with normal loads stays met, except lock at tt, where the transistor check run starts from two long divisions and sees no DN pulse. The power run at tt gives no figure. The top of the range falls by 5 to 6% (band 7 at 0.45 V reads 4.793 GHz at ss), and settling at ss reads 0.968 µs. The datasheet's wire-load table gives every row at every corner with its margin at both loads. At the crossings of the corners (`make crossings`) every block works except the oscillator and output buffer decks at ss and −40 °C, which find no operating point, and under 8 mismatch seeds at every corner (`make mismatch`) the PFD's UP against DN delay stays within 4.3 ps, and the divider counts every checked division right, 25 to 29 a run over 400 clock periods, through every required word change, 4 to 31 and back included (`make mismatch` at d81d032). doc/datasheet.md gives the tables and the runs behind them.
 
@@ -66,7 +66,7 @@ The tuning curves at tt, the lock transients (the settling runs at tt, ss and ff
 
 ## How the loop is verified
 
-A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond at tt at a 2 ps step (schematic, measured on the loop deck while the benches were split; 13.8 in the loop bench's own check run under load), and longer steps collapse on the ring's edges, so the 600 ns that the loop needs to settle would take close to two hours a corner. The loop and integer benches therefore use the specification's two-run form, with the runs of a bench side by side. The loop bench presets band and vtune as band search would leave them: of the planned band and its neighbours, the band that holds 3.3 GHz at the vtune nearest 0.30 V.
+A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond at tt at a 2 ps step (schematic, measured on the loop deck while the benches were split; 13.8 in the loop bench's own check run under load), and steps of 5 ps and more collapse on the ring's edges, so the 600 ns that the loop needs to settle would take close to two hours a corner. The loop and integer benches therefore use the specification's two-run form, with the runs of a bench side by side. Their transistor runs take a 4 ps step with a charge tolerance of 1e-15, about half the time points of 2 ps, except the check runs at ff that start from the settling form's operating point (below), which collapse at 4 ps and keep 2 ps. The loop bench presets band and vtune as band search would leave them: the band that holds 3.3 GHz at the vtune nearest 0.30 V, found from the two bands that the band plan puts either side of it and, where needed, their neighbours.
 
 - The check run puts every block on transistors, with the MASH in d_cosim, and starts from the preset band, vtune and oscillator reference. A 24 ns lead-in finds the divider's first edges, and the run proper starts with the reference moved onto them. Six reference cycles in, the reference is held back by 2 ns, half a cycle, so the divider leads and DN pulses must pull the loop back after the UP pulses of the first half. The run passes when every division counts the word that the divider loaded for it, and when UP and DN pulses wider than 25 ps each appear at least twice and each go the right way at least three times in four. The charge is that on all three of the filter's capacitors, with vctrl rebuilt from the current through R2 into C2, since C2's voltage alone keeps rising after a long UP pulse while C1 hands its charge on, and then shows a short DN pulse the wrong way.
 - The settling run keeps the PFD, pump, filter, bias and regulator on transistors and replaces the oscillator and divider with behavioural blocks fitted to this corner's oscillator table. A 24 ns lead-in, whose PFD takes the divider's own output as its reference so that vtune holds its preset, times the ring and the divider; the run proper then starts with its reference edges on the divider's and runs 304 ns. It passes when the last two 32-cycle windows show no slip, a mean phase error within 100 ps that moves less than 20 ps, and vtune inside 0.15 to 0.45 V moving less than 2 mV.
@@ -74,7 +74,7 @@ A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond 
 - Every loop run takes the filter code that the logic would take, the RC timer deck's count through model/calibration.py's rc_trim, and prints it (loop.ctrim, loop.rc_timer_cycles). The open filter slices' bottom plates start at vdd, where their T-switches' pull-ups leave them, since a plate held only by an off device gives the deck no operating point.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 100 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
-- The integer bench runs the settling form in integer mode, started in lock in the same way for 300 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
+- The integer bench runs the settling form in integer mode, started in lock in the same way for 284 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
 
 Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
 

@@ -29,7 +29,8 @@ reference up to half a cycle before that edge, then moves the reference onto it,
 force 0.5 ns after the pair, with C2 preset to the vtune that the table's local slope gives for
 4.0 GHz from the lead-in's measured frequency. Its averaging window starts 8 ns after the release.
 The run proper is at 2 ps, since at 5 ps it collapsed at 28.9 ns ("trouble with node ref_clk") even
-with the tighter charge tolerance.
+with the tighter charge tolerance. It now takes 4 ps, which runs through (note "Loop and integer
+benches too slow for CI").
 
 ## Result
 

@@ -26,6 +26,6 @@ With the same judgement (two 32-cycle windows), the integer bench at tt (`signof
 | 0.30 V | 16 | 5 | 2 | 1.83 ps | 0.39 ps | 0.003 mV | 409 s and 27 s |
 | 0.44 V | 10 | 0 | 3 | -4.79 ps | 0.19 ps | 0.010 mV | 341 s and 21 s |
 
-The phase error reaches its final value within about 60 ns, so 300 ns is set by the judgement's 68 paired cycles rather than by settling.
+The phase error reaches its final value within about 60 ns, so 300 ns is set by the judgement's 68 paired cycles rather than by settling. The runs now stop at 284 ns, which leaves 70.
 
 At ss the same steps ran outside signoff (the bench's own bench_integer on the ss corner of the limits file, two simulations at a time, commit d2d419f, schematic, 1791 CPU seconds in all). Near 0.30 V (ratio 14, band 5) the run locked at 3.32 ps, moving 0.17 ps a window, and near 0.44 V (ratio 8, band 0) at -8.22 ps, moving 0.61 ps. Near 0.16 V the plan had taken ratio 12 in band 5 at a table vtune of 0.1476 V. That run settled at -6.86 ps, moving 0.74 ps a window, but the lock judgement holds vtune to 0.15 to 0.45 V and failed it, so the row took no figure. The plan now takes only channels whose table vtune lies inside the control range. At ss that moves the low run to ratio 13 in band 5 at 0.229 V, the lowest integer channel that bands 0, 1, 2 and 5 hold inside the range there. This has not been run yet.

@@ -20,4 +20,4 @@ We reproduced the collapse in 10 ns runs of the settling form at tt (integer, ra
 | method=gear maxord=1 | ran through |
 | chgtol=1e-15 (a tenth of the default) | ran through |
 
-benches/behavioural/settling.sp now sets chgtol=1e-15 for every settling-form run. Over a 24 ns lead-in at 5 ps it cost 28.6 CPU seconds against 30.6 s without it. A longer step limit does not pay, since the ring's events set most of the time points: 24 ns took 28.7 s at 10 ps and 25.3 s at 20 ps, while d_osc's edges, which it places on the analog steps, scattered by 1.8 ps rms at 10 ps against 0.04 ps at 5 ps. So the settling runs keep ring_step's 5 ps ceiling. The power run's forced lead-in on transistors takes 5 ps with the same tolerance, while its run proper, which collapsed at 5 ps, stays at 2 ps (note "Power run at 4.0 GHz still pulling in"). The repeat at 2 ps in run_settling stays as a fallback and prints when it is used.
+benches/behavioural/settling.sp now sets chgtol=1e-15 for every settling-form run. Over a 24 ns lead-in at 5 ps it cost 28.6 CPU seconds against 30.6 s without it. A longer step limit does not pay, since the ring's events set most of the time points: 24 ns took 28.7 s at 10 ps and 25.3 s at 20 ps, while d_osc's edges, which it places on the analog steps, scattered by 1.8 ps rms at 10 ps against 0.04 ps at 5 ps. So the settling runs keep ring_step's 5 ps ceiling. The power run's forced lead-in on transistors takes 5 ps with the same tolerance, while its run proper, which collapsed at 5 ps, takes 4 ps, as do the check run and its lead-in where their operating point converges (notes "Power run at 4.0 GHz still pulling in" and "Loop and integer benches too slow for CI"). The repeat at 2 ps in run_settling stays as a fallback and prints when it is used.
