@@ -9,15 +9,15 @@ from pumice.decks import FREF, TREF, figure
 from pumice.filter_code import with_filter_code
 from pumice.lead_in import REFERENCE_DELAY, corrected_vtune, locked_run, ring_period
 from pumice.lock import judge_lock
-from pumice.loop_runs import (TRANSISTOR_STEP, filter_plates, loop_deck, mash_files, reference_preset, ring_step,
-                              run_settling, settling_files, waveforms)
+from pumice.loop_runs import (TRANSISTOR_STEP, filter_plates, loop_deck, mash_files, reference_preset,
+                              ring_step, run_settling, settling_files, waveforms, with_charge_tolerance)
 from pumice.measure import edges
 from pumice.oscillator import CONTROL_RANGE, VTUNE_STEPS, vco_table
 from pumice.parallel import run_side_by_side
 from pumice.pulses import division_counts, pfd_pulses
 from pumice.spice import Runner, SimulationError
 
-INTEGER_RUN_NS = 300
+INTEGER_RUN_NS = 284              # 70 paired cycles from a first divider edge near 4 ns; judge_lock needs 68
 INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
 INTEGER_RATIOS = range(8, 17)
 INTEGER_BANDS = (0, 1, 2, 5)   # low bands spread the integer channels over the control range; 5 holds 4.0 GHz
@@ -63,15 +63,6 @@ RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD
 # pfd_pulses, which has no reset time, took it as a new UP and paired every later cycle one edge late.
 # The moved crossing therefore comes ahead of the divider edge, where both absorb it.
 PAIR_LEAD_S = 40e-12
-
-
-def with_charge_tolerance(text):
-    """The deck with the settling form's charge tolerance, under which a 5 ps run on transistors also
-    got through the PFD's reset after the start-up pulses."""
-    line = "\n.options method=trap\n"
-    if text.count(line) != 1:
-        raise SimulationError("deck needs exactly one line .options method=trap")
-    return text.replace(line, "\n.options method=trap chgtol=1e-15\n")
 
 
 def forced_lead_timing(waves, vdd, skip=1):

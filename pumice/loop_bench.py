@@ -10,7 +10,7 @@ from pumice.filter_code import timer_code, with_filter_code
 from pumice.lead_in import aligned_run, locked_start
 from pumice.lock import judge_lock
 from pumice.loop_runs import (TRANSISTOR_STEP, filter_plates, loop_deck, mash_files, preset_codes, ring_step,
-                              run_settling, settling_files, waveforms)
+                              run_settling, settling_files, waveforms, with_charge_tolerance)
 from pumice.measure import response_difference_pct
 from pumice.oscillator import VTUNE_STEPS
 from pumice.parallel import run_side_by_side
@@ -140,7 +140,7 @@ def bench_loop(corner):
     cells = {**files, **settling_files(runner.inputs["cells.spice"], VTUNE_STEPS, presets[band], n_int, frac)}
 
     def check_deck(ns, tref):
-        text = loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref, plates)
+        text = with_charge_tolerance(loop_deck(band, trim, ctrim, vtune, ns, TRANSISTOR_STEP, tref, plates))
         if ns != CHECK_NS:
             return text
         # The reference is held back half-way through the run proper, so the divider leads and DN pulses

@@ -6,11 +6,25 @@ from pumice.operating_point import RAMP_NS, behavioural_start, op_failed, ramped
 from pumice.oscillator import CONTROL_RANGE, vco_table
 from pumice.spice import ROOT, SimulationError
 
-BAND0_GHZ = 1.7                   # band plan: centre of band 0 and ratio between band centres
+BAND0_GHZ = 2.16                  # band plan: band 0 at vtune 0.30 V and ratio between bands, at tt
 BAND_STEP = 1.13
 MASH_CLOCK = "div_clk"
-# Runs with the transistor ring collapsed at 5 and 6 ps once their divider started from the held word
-TRANSISTOR_STEP = "2p"
+# Runs with the transistor ring collapsed at 5 and 6 ps once their divider started from the held word, and
+# the power run at 5 ps also under the settling form's charge tolerance. At 4 ps with that tolerance the check
+# chain at tt and ss and the power run at tt ran through, with the same counts and pulse signs as at 2 ps
+TRANSISTOR_STEP = "4p"
+# Started from the settling form's operating point at ff, the check chain collapsed at 4 ps on div_clk (lead-in
+# at 14.1 ns, run proper at 16.0 ns), so runs started that way keep 2 ps
+SETTLING_START_STEP = "2p"
+
+
+def with_charge_tolerance(text):
+    """The deck with the settling form's charge tolerance, under which a 5 ps run on transistors also
+    got through the PFD's reset after the start-up pulses."""
+    line = "\n.options method=trap\n"
+    if text.count(line) != 1:
+        raise SimulationError("deck needs exactly one line .options method=trap")
+    return text.replace(line, "\n.options method=trap chgtol=1e-15\n")
 
 
 # BAND PRESETS
@@ -18,14 +32,16 @@ TRANSISTOR_STEP = "2p"
 def preset_codes(runner, target_hz):
     """Band and vtune as band search would leave them, from this corner's oscillator runs.
 
-    The search starts at the band the band plan puts the target in and its two neighbours, and walks
-    towards the target until a band holds it inside the control range; of those it keeps the one whose
-    vtune is nearest 0.30 V, once the neighbour on the side of 0.30 V has been measured too.
+    The search starts at the two bands that the band plan puts either side of the target at 0.30 V, and
+    walks towards the target until a band holds it inside the control range; of those it keeps the one
+    whose vtune is nearest 0.30 V, once the neighbour on the side of 0.30 V has been measured too. A
+    higher band holds the target at a lower vtune, so that neighbour decides, and a third band is run only
+    where the plan is off (at ss, whose bands are slower).
     """
     target = target_hz / 1e9
-    guess = int(np.clip(round(np.log(target / BAND0_GHZ) / np.log(BAND_STEP)), 0, 7))
+    position = float(np.clip(np.log(target / BAND0_GHZ) / np.log(BAND_STEP), 0, 7))
     measured, settled = {}, {}
-    candidates = {max(guess - 1, 0), guess, min(guess + 1, 7)}
+    candidates = {int(np.floor(position)), int(np.ceil(position))}
     while candidates:
         vtunes, table = vco_table(runner, sorted(candidates), settled)
         measured.update(zip(sorted(candidates), table))
@@ -136,7 +152,8 @@ def run_loop(runner, name, text, files, netlist_edit=None, behavioural=None):
     print(f"{name}: the operating point did not converge, so the run starts from the settling form's "
           f"operating point with the ring, output buffer and divider at 0 ({len(conditions.splitlines())} "
           f"nodes, CPU {cpu:.0f} s)")
-    result = runner.run(name, with_start(text), {**files, "start.spice": conditions}, netlist_edit)
+    started = with_start(with_tran(text, SETTLING_START_STEP, text_stop(text)))
+    result = runner.run(name, started, {**files, "start.spice": conditions}, netlist_edit)
     result.cpu_s += cpu
     return result, 0.0
 

@@ -408,7 +408,7 @@ def test_forced_lead_timing_skips_the_start_up_divisions():
 
 
 def test_charge_tolerance_goes_on_the_one_options_line():
-    from pumice.integer_bench import with_charge_tolerance
+    from pumice.loop_runs import with_charge_tolerance
 
     deck = "title\n.options method=trap\ntran 5p 10n\n"
     assert "\n.options method=trap chgtol=1e-15\n" in with_charge_tolerance(deck)
