@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the requirements and the plan.
 Each case below was shown with numbers, and the plan was changed before design. A second review of the
 plan added cases D1 to D3, the review of the first closed loop added E1 to E8, and the review of
-the model's inputs added H1 to H5. The last column says
+the model's inputs added H1 to H5, and the review of the layout step added I4 to I6. The last column says
 whether the test or run that covers a case exists in the project yet; every case without one, and every
 case whose run still misses, is on ``signoff/pending``.
 
@@ -257,6 +257,40 @@ case whose run still misses, is on ``signoff/pending``.
        and the flow
      - the CI log's wall time with the faults in; the faults are not built yet
      - no
+   * - I4
+     - With ref_clk at 4.0 ns, div_clk at 1.6 ns and 5% derate, the stock asap7 flow routes the logic with
+       no violation, but with the kit's RVT cells div_clk misses setup at the slow corner by 254 ps, on the
+       path from the MASH's word crossing through its three chained 16-bit adders to p[4]
+     - blocks the flow's setup row
+     - The MASH is pipelined: each accumulator adds the registered sum of the stage before it, the carries
+       and n_int are delayed to line up, and p carries the old sequence three div_clk cycles later, which the
+       divider's retiming absorbs. The Python reference, the logic bench and the d_cosim decks follow it
+     - the flow bench's ``setup_slack`` and ``hold_slack`` at both corners, not built yet. The stock flow's
+       synthesis with the WC RVT Liberty and OpenSTA at 1.6 ns with 5% derate, outside CI (no placement,
+       ideal clocks): div_clk setup slack −145.8 ps before the pipeline (0f8b6a9) and +572.1 ps after it
+       (992e89b), the worst path now inside acc2's own adder; tests/test_mash.py holds the RTL to the
+       reference and to the old sequence three cycles late
+     - partly: synthesis timing only
+   * - I5
+     - Removing the crossing exceptions from the SDC shows only as hold slack on the reset synchroniser
+       after the flow's repair, a looser clock passes every slack, and a div_clk period written in ns in
+       the ps SDC reads −1401 ps at slow
+     - a flow fault that slack does not catch firmly
+     - The flow fault is a slip that a named slack figure catches, and the flow bench prints the periods
+       that the SDC declares and fails unless they are 4.0 and 1.6 ns
+     - the flow fault caught with a named slack figure, and the printed periods; the flow bench is not
+       built yet
+     - no
+   * - I6
+     - CI read 25,850 CPU s and 3968 s of wall time on 8 cores, the model bench at ss last. The flow adds
+       about 1,900 CPU s and a fault on a model row reruns the model bench at three corners, so the flow
+       and the four faults take CI past 80 minutes
+     - CI time once the flow and faults are added
+     - Cut CPU where the rules allow (steps at 50 a cycle for frequency, settled checks in place of fixed
+       settles, fewer saved nodes), start the flow first, and aim the circuit faults at short benches
+     - the CI log's total bench CPU and wall time, printed by .ci/run; the flow and the faults are not
+       built yet
+     - partly: without the flow and the faults
 
 Changes found during the first design
 -------------------------------------
