@@ -288,8 +288,9 @@ case whose run still misses, is on ``signoff/pending``.
      - CI time once the flow and faults are added
      - Cut CPU where the rules allow (steps at 50 a cycle for frequency, settled checks in place of fixed
        settles, fewer saved nodes), start the flow first, and aim the circuit faults at short benches
-     - the CI log's total bench CPU and wall time, printed by .ci/run; the flow and the faults are not
-       built yet
+     - the CI log's total bench CPU and wall time, printed by .ci/run: the CI run of d7df4a5 took 1993 s
+       and 15,686 CPU s of benches, every row met before still met; the flow and the faults are not built
+       yet
      - partly: without the flow and the faults
 
 Changes found during the first design

@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 0828641 (`bash .ci/run` on a fresh clone, 8 cores, 2026-12-23, 3652 s of wall time, SIGNOFF OPEN), schematic for the transistor benches and the phase-domain model on schematic block runs of the same corner for the model rows. Nothing is extracted. Jitter is a model estimate from simulated sensitivities and device noise.
+Figures of the CI run of d7df4a5 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-23, SIGNOFF OPEN in 1993 s of wall time, the benches' CPU time 15,686 s), schematic for the transistor benches and the phase-domain model on schematic block runs of the same corner for the model rows. Nothing is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0828641, model_agreement moved from 4.00, 10.92 and 17.17% with the pipelined MASH, whose words reach the divider three cycles later, static phase error at ss and ff moved by 0.11 and 0.08 ps after the same change and the shorter 284 ns runs, and the supply figure moved by 0.002% with its 3 ps step.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -29,18 +29,18 @@ Figures of the CI run of 0828641 (`bash .ci/run` on a fresh clone, 8 cores, 2026
 | settling (µs) | ≤ 1.0 | 0.844 | 0.988 | 0.928 | met |
 | spur (dBc) | ≤ −35 | −25.2 | −41.8 | −10.9 | open at tt and ff |
 | jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.55 | | open |
-| supply_ripple (%) | ≤ 0.5 | 2.104 | 1.485 | no figure | open |
+| supply_ripple (%) | ≤ 0.5 | 2.102 | 1.483 | no figure | open |
 | lock_typical | 1 at tt | 1 | | | met |
 | lock_corners | 1 | 1 | 1 | 0 | open at ff |
-| model_agreement (%) | ≤ 20 | 4.00 | 10.92 | 17.17 | met |
-| static_phase_error (ps) | ≤ 25 | 1.53 | 2.79 | 1.07 | met |
-| power (mW) | ≤ 32 at tt | 0.881 | | | met |
+| model_agreement (%) | ≤ 20 | 5.41 | 10.44 | 10.31 | met |
+| static_phase_error (ps) | ≤ 25 | 1.53 | 2.90 | 1.15 | met |
+| power (mW) | ≤ 32 at tt | 0.882 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_violations, setup_slack, hold_slack | | | | | not built |
 | jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.55 | | stretch, printed |
 | spur_stretch (dBc) | ≤ −45 | −25.2 | −41.8 | −10.9 | stretch, printed |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, worst) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
+| bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 
