@@ -21,6 +21,7 @@ INTEGER_RUN_NS = 284              # 70 paired cycles from a first divider edge n
 INTEGER_TARGETS = ((0.16, 1), (0.30, 2), (0.44, 3))   # vtune and mismatch seed of each integer run
 INTEGER_RATIOS = range(8, 17)
 INTEGER_BANDS = (0, 1, 2, 5)   # low bands spread the integer channels over the control range; 5 holds 4.0 GHz
+INTEGER_TRIM = 8                  # pump trim of every integer run, the logic's reset code
 POWER_CYCLES = 8
 POWER_PHASE_MAX_S = 200e-12       # largest PFD pulse in the power window that still counts as lock
 
@@ -150,8 +151,12 @@ def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     return result, start, delay, lead.cpu_s, run_ns
 
 
-def judge_power(run, corner):
-    """Division counts and PFD pulses over the power window, then the power figure if the loop held lock."""
+def power_window_check(run, corner):
+    """Division counts and PFD pulses over the power window of a power run.
+
+    Returns the wrong division counts, the PFD pulses that start inside the window, and whether the loop
+    held lock over it.
+    """
     result, start, delay, lead_cpu, run_ns = run
     waves = waveforms(result, start)
     counts = division_counts(waves, corner.vdd)
@@ -163,10 +168,18 @@ def judge_power(run, corner):
     print(f"power run: reference delay {delay * 1e9:.3f} ns, {len(counts)} divisions checked, {len(wrong)} "
           f"wrong, PFD pulses (ps) " + " ".join(f"{1e12 * w:.0f}" for w in pulses[:, 2])
           + "; in the window " + " ".join(f"{1e12 * w:.0f}" for w in inside))
+    locked = not wrong and len(inside) > 0 and np.max(np.abs(inside)) <= POWER_PHASE_MAX_S
+    return wrong, inside, locked
+
+
+def judge_power(run, corner):
+    """Division counts and PFD pulses over the power window, then the power figure if the loop held lock."""
+    result, _, _, lead_cpu, _ = run
+    wrong, inside, locked = power_window_check(run, corner)
     figure("count_errors", len(wrong))
     figure("power_cpu_s", result.cpu_s + lead_cpu)
     # a run that is not locked over its window gives no power figure, so the row fails as unmeasured
-    if wrong or not len(inside) or np.max(np.abs(inside)) > POWER_PHASE_MAX_S:
+    if not locked:
         print("power run: the loop was not locked over the averaging window, so no power figure is taken")
         return None
     figure("power_phase_max_ps", 1e12 * np.max(np.abs(inside)))
@@ -190,6 +203,21 @@ def power_deck(text, run_ns, tref):
     return pattern.sub(f"meas tran idd avg i(vdd) from={begin * 1e9:.4f}n to={end * 1e9:.4f}n", text)
 
 
+def power_job(runner, corner, vtunes, table, settled, trim, ctrim):
+    """The power run at 4.0 GHz, ready to start, in the band of INTEGER_BANDS that holds 4.0 GHz inside the
+    control range at the vtune nearest 0.30 V."""
+    inside = [(abs(float(np.interp(4.0, row, vtunes)) - 0.30), band, float(np.interp(4.0, row, vtunes)))
+              for band, row in zip(INTEGER_BANDS, table)
+              if np.interp(CONTROL_RANGE[0], vtunes, row) <= 4.0 <= np.interp(CONTROL_RANGE[1], vtunes, row)]
+    if not inside:
+        raise SimulationError("no band holds 4.0 GHz inside the control range")
+    _, band, vtune = min(inside)
+    print(f"power run: band {band}, vtune {vtune:.3f} V at 4.0 GHz")
+    files = {**mash_files(16, 0, "integer"), "preset.spice": reference_preset(settled)}
+    return partial(power_in_lock, runner, corner, band, vtune, vtunes, table[INTEGER_BANDS.index(band)], trim,
+                   ctrim, files)
+
+
 # INTEGER BENCH
 
 def bench_integer(corner):
@@ -198,7 +226,7 @@ def bench_integer(corner):
     table_run = partial(vco_table, runner, INTEGER_BANDS, settled)
     (vtunes, table), found_code = with_filter_code(corner, "oscillator table", table_run)
     plan = integer_plan(vtunes, table)
-    trim, ctrim = 8, found_code.code
+    trim, ctrim = INTEGER_TRIM, found_code.code
     plates = filter_plates(runner, ctrim)
     jobs = {}
     for target, seed, ratio, band, vtune in plan:
@@ -218,16 +246,7 @@ def bench_integer(corner):
     # POWER: TRANSISTOR LOOP LOCKED AT 4.0 GHZ
     # The power row holds at tt alone, so the other corners spend their CPU on the settling runs
     if corner.name == "tt":
-        inside = [(abs(float(np.interp(4.0, row, vtunes)) - 0.30), band, float(np.interp(4.0, row, vtunes)))
-                  for band, row in zip(INTEGER_BANDS, table)
-                  if np.interp(CONTROL_RANGE[0], vtunes, row) <= 4.0 <= np.interp(CONTROL_RANGE[1], vtunes, row)]
-        if not inside:
-            raise SimulationError("no band holds 4.0 GHz inside the control range")
-        _, power_band, power_vtune = min(inside)
-        print(f"power run: band {power_band}, vtune {power_vtune:.3f} V at 4.0 GHz")
-        power_files = {**mash_files(16, 0, "integer"), "preset.spice": reference_preset(settled)}
-        power = partial(power_in_lock, runner, corner, power_band, power_vtune, vtunes,
-                        table[INTEGER_BANDS.index(power_band)], trim, ctrim, power_files)
+        power = power_job(runner, corner, vtunes, table, settled, trim, ctrim)
 
         # the power run is the longest chain, so it starts first
         jobs = {"power": power, **jobs}

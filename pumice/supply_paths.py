@@ -12,12 +12,20 @@ TOP_BAND = 7
 BLOCKS = ("bias", "ldo", "vco", "outbuf")
 
 
+def block_corner(name, folder, blocks=BLOCKS):
+    """A corner of the limits file for a run outside signoff, its netlist the named blocks' cells."""
+    corner = Corner.from_limits(name, folder)
+    missing = [block for block in blocks if not (ROOT / "build" / "netlist" / f"{block}.spice").exists()]
+    if missing:
+        raise SimulationError(f"no netlist of {', '.join(missing)}: run make netlists")
+    corner.netlist.write_text("".join((ROOT / "build" / "netlist" / f"{block}.spice").read_text()
+                                      for block in blocks))
+    return corner
+
+
 def corner_paths(name, paths=tuple(PATHS)):
     """Fitted FM tone of the top band at 4.0 GHz with ripple on each block's vdd pin alone, on all, and none."""
-    folder = ROOT / "build" / "supply_paths" / name
-    corner = Corner.from_limits(name, folder)
-    corner.netlist.write_text("".join((ROOT / "build" / "netlist" / f"{block}.spice").read_text()
-                                      for block in BLOCKS))
+    corner = block_corner(name, ROOT / "build" / "supply_paths" / name)
     runner = Runner(corner, jobs=2)
     cases = [(f"path_{path}" if pins else path, TOP_BAND, None, bool(pins), pins or SUPPLY_PINS)
              for path, pins in PATHS.items() if path in paths]
