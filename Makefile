@@ -4,6 +4,7 @@ CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
 .PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings noise-budget mismatch clean
+.PHONY: area power-blocks
 
 all: netlists rtl
 
@@ -96,6 +97,11 @@ crossings: netlists
 # PFD and divider under mismatch seeds 1 to 8 at tt, ss and ff, written to doc/datasheet.md
 mismatch: netlists
 	$(PYTHON) -m pumice.mismatch_tables --datasheet $(MISMATCH_ARGS)
+
+# The integer bench's power run at tt once more, with each block's vdd pin on a source of its own,
+# written to doc/datasheet.md
+power-blocks: netlists
+	$(PYTHON) -m pumice.power_blocks --write doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -319,6 +319,9 @@ The divider runs stop after 400 clock periods at 4 GHz (100 ns) of the deck's 56
 
 Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA from 0.70 V, 0.881 mW, averaged over the last eight reference cycles of a transistor run whose PFD pulses stayed within 127 ps over that window (schematic, integer bench in the CI runs of f6be50c and 639fbbb, which agree). With the power run at a 4 ps step the CI run of d7df4a5 reads 0.882 mW, its window's pulses within 118 ps.
 
+<!-- BEGIN power -->
+<!-- END power -->
+
 ## Limits not met yet
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
