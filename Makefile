@@ -98,6 +98,11 @@ crossings: netlists
 mismatch: netlists
 	$(PYTHON) -m pumice.mismatch_tables --datasheet $(MISMATCH_ARGS)
 
+# The analog blocks' area estimated from their netlists, into doc/datasheet.md. LOGIC_UM2 adds the logic's
+# placed area from the flow bench, and LOGIC_RUN names the run that gave it.
+area: netlists
+	$(PYTHON) -m pumice.area $(if $(LOGIC_UM2),--logic-um2 $(LOGIC_UM2)) $(if $(LOGIC_RUN),--logic-run "$(LOGIC_RUN)")
+
 # The integer bench's power run at tt once more, with each block's vdd pin on a source of its own,
 # written to doc/datasheet.md
 power-blocks: netlists

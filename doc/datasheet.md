@@ -322,6 +322,11 @@ Locked at 4.0 GHz at tt, the analog blocks (regulator included) draw 1.26 mA fro
 <!-- BEGIN power -->
 <!-- END power -->
 
+## Area
+
+<!-- BEGIN area -->
+<!-- END area -->
+
 ## Limits not met yet
 
 These are the open rows as the design stands; the README's table gives the figures of the sign-off run, and signoff/pending gives each reason.
