@@ -277,7 +277,7 @@ def area_table(blocks, own, commit, date, logic_um2=None, logic_run=None):
     for name, tally in rows:
         lines.append(f"| {name} | {tally.devices} ({tally.transistors}, {tally.capacitors}, {tally.resistors}) "
                      f"| {tally.fin_um2:.1f} | {tally.capacitor_um2:.1f} | {tally.resistor_um2:.1f} "
-                     f"| {tally.estimate_um2:.0f} |")
+                     f"| {tally.estimate_um2:.1f} |")
     logic = "not given" if logic_um2 is None else f"{logic_um2:.0f}"
     source = f", {logic_run}" if logic_run else ""
     lines.append(f"| logic, from the flow bench{source} | | | | | {logic} |")
@@ -295,13 +295,13 @@ def area_table(blocks, own, commit, date, logic_um2=None, logic_run=None):
               f"- The fin area is multiplied by a routing factor of {ROUTING_FACTOR:g}. A 7.5-track row of the "
               f"kit's cells holds six fins in 270 nm ({ROW_FACTOR:.2f}), and analog devices add dummies, guard "
               "rings and wider wiring.",
-              "- The kit's layers include no capacitor or resistor device (ASAP7 PDK design rule manual, "
-              "section 2). Capacitors are taken as finger capacitors on M1 to M5 at "
+              "- The kit's layer tables include no capacitor or resistor layer (ASAP7 PDK design rule manual, "
+              "section 2, layer information). Capacitors are taken as finger capacitors on M1 to M5 at "
               f"{FINGER_FF_PER_UM2:g} fF/µm², from the lateral field of minimum-pitch fingers at an assumed "
               "aspect ratio of 2 and k of 3.0 (6.7 fF/µm²) less a quarter for ends, vias and wiring.",
-              f"- The regulator's output capacitor (COUT), which holds vreg to vss, is a MOS capacitor at "
-              f"{1e18 * MOS_CAP_F_PER_FIN:.1f} aF a fin and gate pitch (oxide and overlap terms of the kit's TT "
-              f"model card, fringe left out), times the row factor, which gives "
+              f"- The regulator's output capacitor (COUT), which holds vreg to vss, is a MOS capacitor of "
+              f"{1e18 * MOS_CAP_F_PER_FIN:.1f} aF a fin and gate (oxide and overlap terms of the kit's TT model "
+              f"card, fringe left out) on a fin pitch by a gate pitch, times the row factor, which gives "
               f"{1e15 * MOS_CAP_F_PER_FIN / (FIN_PITCH_UM * GATE_PITCH_UM * ROW_FACTOR):.1f} fF/µm².",
               f"- Resistors are minimum-width M1 meanders at 70.4 Ω/µm on a 36 nm pitch with a quarter more "
               f"for turns and contacts ({RESISTOR_OHM_PER_UM2 / 1e3:.2f} kΩ/µm²), from the M1 resistance that "
