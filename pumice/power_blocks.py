@@ -20,18 +20,22 @@ SINGLE_SOURCE_RUN = "the CI run of d7df4a5"
 AGREEMENT_PCT = 1.0
 TOP_INSTANCE = "xdut"             # the loop deck's instance of pumice_tile
 MEASURE_LINE = "meas tran idd avg i(vdd) "
+REGULATOR = "ldo"
+REGULATED = "vreg"
 
 
 # SPLIT TOP LEVEL
 
 def split_top(text):
-    """The top level with each block instance's vdd pin on a 0 V source of its own from vdd.
+    """The top level with each block instance's vdd pin on a 0 V source of its own from vdd, and each vreg
+    pin but the regulator's on a 0 V source from vreg.
 
     A 0 V source leaves the rail where it was, so the split run differs from the single-source run only in
-    the currents it records. Returns the new text and the blocks' cell names in instance order.
+    the currents it records. Returns the new text, the blocks' cell names in instance order and the cells
+    that the regulator feeds.
     """
     lines = text.splitlines()
-    within, cells, out = False, [], []
+    within, cells, loads, out = False, [], [], []
     for number, line in enumerate(lines, 1):
         words = line.split()
         first = words[0].lower() if words else ""
@@ -39,6 +43,7 @@ def split_top(text):
             within = True
         elif within and first == ".ends":
             out += [f"vsupply_{cell} vdd vdd_{cell} 0" for cell in cells]
+            out += [f"vload_{cell} {REGULATED} {REGULATED}_{cell} 0" for cell in loads]
             within = False
         elif within and first.startswith("x"):
             if number < len(lines) and lines[number].lstrip().startswith("+"):
@@ -51,20 +56,29 @@ def split_top(text):
             if cell in cells:
                 raise SimulationError(f"top level line {number}: cell {cell} is placed twice")
             cells.append(cell)
-            line = " ".join([words[0]] + [f"vdd_{cell}" if node == "vdd" else node for node in nodes] + [cell])
-        elif within and first and first[0] not in "*+." and "vdd" in words[1:]:
-            raise SimulationError(f"top level line {number}: {words[0]} is on vdd outside every block, so its "
-                                  "current would go unrecorded")
+            split = {"vdd": f"vdd_{cell}"}
+            if cell != REGULATOR and REGULATED in nodes:
+                if nodes.count(REGULATED) != 1:
+                    raise SimulationError(f"top level line {number}: instance {words[0]} has more than one "
+                                          f"{REGULATED} pin")
+                loads.append(cell)
+                split[REGULATED] = f"{REGULATED}_{cell}"
+            line = " ".join([words[0]] + [split.get(node, node) for node in nodes] + [cell])
+        elif within and first and first[0] not in "*+.c" and ({"vdd", REGULATED} & set(words[1:])):
+            raise SimulationError(f"top level line {number}: {words[0]} draws from vdd or {REGULATED} outside "
+                                  "every block, so its current would go unrecorded")
         out.append(line)
     if not cells:
         raise SimulationError("the top level has no subcircuit pumice_tile with block instances")
     if within:
         raise SimulationError("the top level's pumice_tile has no .ends")
-    return "\n".join(out) + "\n", cells
+    if REGULATOR not in cells or not loads:
+        raise SimulationError(f"the top level has no {REGULATOR} instance or nothing on {REGULATED}")
+    return "\n".join(out) + "\n", cells, loads
 
 
-def with_block_measures(deck, cells):
-    """The deck with each block's supply current averaged over the same span as its idd line.
+def with_block_measures(deck, cells, loads):
+    """The deck with each block's supply currents and vreg averaged over the same span as its idd line.
 
     A deck without the idd line (an operating-point deck of a fallback start) is returned unchanged.
     """
@@ -77,11 +91,15 @@ def with_block_measures(deck, cells):
     if f"\n{TOP_INSTANCE} " not in deck or deck.count("\n.control\n") != 1:
         raise SimulationError(f"deck needs an instance {TOP_INSTANCE} and exactly one control block")
     span = lines[found[0]][len(MEASURE_LINE):]
+    sources = [(f"idd_{cell}", f"vsupply_{cell}") for cell in cells] + [(f"iload_{cell}", f"vload_{cell}")
+                                                                         for cell in loads]
     measures = []
-    for cell in cells:
-        measures += [f"meas tran idd_{cell} avg i(v.{TOP_INSTANCE}.vsupply_{cell}) {span}", f"print idd_{cell}"]
+    for name, source in sources:
+        measures += [f"meas tran {name} avg i(v.{TOP_INSTANCE}.{source}) {span}", f"print {name}"]
+    measures += [f"meas tran {REGULATED}_avg avg v({TOP_INSTANCE}.{REGULATED}) {span}", f"print {REGULATED}_avg"]
     lines[found[0] + 1:found[0] + 1] = measures
-    saved = ".save " + " ".join(f"i(v.{TOP_INSTANCE}.vsupply_{cell})" for cell in cells)
+    saved = ".save " + " ".join(f"i(v.{TOP_INSTANCE}.{source})" for _, source in sources)
+    saved += f" v({TOP_INSTANCE}.{REGULATED})"
     return "\n".join(lines).replace("\n.control\n", f"\n{saved}\n\n.control\n") + "\n"
 
 
@@ -90,19 +108,21 @@ class SplitRunner(Runner):
 
     def __init__(self, corner, jobs=1):
         super().__init__(corner, jobs)
-        self.inputs["top.spice"], self.cells = split_top(self.inputs["top.spice"])
+        self.inputs["top.spice"], self.cells, self.loads = split_top(self.inputs["top.spice"])
 
     def run(self, name, deck, extra_files=None, netlist_edit=None):
-        return super().run(name, with_block_measures(deck, self.cells), extra_files, netlist_edit)
+        return super().run(name, with_block_measures(deck, self.cells, self.loads), extra_files, netlist_edit)
 
 
 # POWER RUN WITH SPLIT PINS
 
 @dataclass
 class BlockPower:
-    currents: dict                # block to supply current (A)
+    currents: dict                # block to its vdd pin's current (A)
+    loads: dict                   # block to its vreg pin's current (A)
     total: float                  # the bench's vdd source (A)
     vdd: float
+    vreg: float                   # mean over the window (V)
     window: tuple                 # averaging window (s)
     pulses: np.ndarray            # PFD pulses inside the window (s)
     wrong: int                    # division counts that differ from the word
@@ -113,7 +133,7 @@ class BlockPower:
 def block_power():
     """The integer bench's power run at 4.0 GHz with every block's vdd pin on its own source."""
     folder = ROOT / "build" / "power_blocks" / CORNER
-    _, cells = split_top((ROOT / "spice" / "pumice_tile.sp").read_text())
+    _, cells, _ = split_top((ROOT / "spice" / "pumice_tile.sp").read_text())
     corner = block_corner(CORNER, folder, cells)
     runner = Runner(corner, jobs=2)
     settled = {}
@@ -125,8 +145,10 @@ def block_power():
     wrong, inside, locked = power_window_check(run, corner)
     result, _, delay, lead_cpu, run_ns = run
     currents = {cell: result.value(f"idd_{cell}") for cell in split.cells}
-    return BlockPower(currents, -result.value("idd"), corner.vdd, power_window(run_ns, delay), inside, len(wrong),
-                      locked, runner.cpu_s + split.cpu_s + found_code.cpu_s)
+    loads = {cell: result.value(f"iload_{cell}") for cell in split.loads}
+    return BlockPower(currents, loads, -result.value("idd"), corner.vdd, result.value(f"{REGULATED}_avg"),
+                      power_window(run_ns, delay), inside, len(wrong), locked,
+                      runner.cpu_s + split.cpu_s + found_code.cpu_s)
 
 
 # TABLE
@@ -135,29 +157,48 @@ def difference_pct(power, reference_mw=SINGLE_SOURCE_MW):
     return 100 * (1e3 * power.total * power.vdd - reference_mw) / reference_mw
 
 
+def block_watts(power):
+    """Each block's power. A block on vreg is charged its vreg current at the mean vreg, and the regulator
+    keeps its own current and the dropout of what it delivers."""
+    delivered = sum(power.loads.values())
+    watts = {}
+    for cell, current in power.currents.items():
+        watts[cell] = current * power.vdd + power.loads.get(cell, 0.0) * power.vreg
+        if cell == REGULATOR:
+            watts[cell] -= delivered * power.vreg
+    return watts
+
+
 def power_table(power, commit, date, reference_mw=SINGLE_SOURCE_MW, reference_run=SINGLE_SOURCE_RUN):
     if not power.currents:
         raise ValueError("no block currents to tabulate")
-    blocks = sum(power.currents.values())
-    rest = power.total - blocks
-    total_mw = 1e3 * power.total * power.vdd
+    rest = power.total - sum(power.currents.values())
+    total_w = power.total * power.vdd
     difference = difference_pct(power, reference_mw)
     begin, end = power.window
     lines = [f"Generated by `make power-blocks` (python3 -m pumice.power_blocks) at commit {commit} on {date}, "
              f"from one transistor run (schematic) of the integer bench's power run, locked at 4.0 GHz at tt, "
-             f"with each block's vdd pin on a 0 V source of its own. Currents are averaged over "
-             f"{1e9 * begin:.3f} to {1e9 * end:.3f} ns, the power row's window of the last eight reference cycles.",
+             f"with each block's vdd pin on a 0 V source of its own and each {REGULATED} pin but the "
+             f"regulator's on one from {REGULATED}. Currents are averaged over {1e9 * begin:.3f} to "
+             f"{1e9 * end:.3f} ns, the power row's window of the last eight reference cycles.",
              "",
-             "| Block | Current (µA) | Power (µW) | Share (%) |",
-             "|---|---|---|---|"]
-    for cell, current in power.currents.items():
-        lines.append(f"| {cell} | {1e6 * current:.2f} | {1e6 * current * power.vdd:.2f} | "
-                     f"{100 * current / power.total:.1f} |")
+             f"| Block | vdd pin (µA) | {REGULATED} pin (µA) | Power (µW) | Share (%) |",
+             "|---|---|---|---|---|"]
+    delivered = sum(power.loads.values())
+    for cell, watts in block_watts(power).items():
+        if cell == REGULATOR:
+            regulated = f"{-1e6 * delivered:.2f} (delivered)"
+        else:
+            regulated = f"{1e6 * power.loads[cell]:.2f}" if cell in power.loads else ""
+        lines.append(f"| {cell} | {1e6 * power.currents[cell]:.2f} | {regulated} | {1e6 * watts:.2f} | "
+                     f"{100 * watts / total_w:.1f} |")
     lines += [f"| iref, the testbench's 10 µA reference from vdd (the rail's total less the blocks) | "
-              f"{1e6 * rest:.2f} | {1e6 * rest * power.vdd:.2f} | {100 * rest / power.total:.1f} |",
-              f"| **sum, split-pin run** | **{1e6 * power.total:.2f}** | **{1e3 * total_mw:.2f}** | 100 |",
-              f"| single-source run, {reference_run} | | {1e3 * reference_mw:.2f} | |",
+              f"{1e6 * rest:.2f} | | {1e6 * rest * power.vdd:.2f} | {100 * rest / power.total:.1f} |",
+              f"| **sum, split-pin run** | **{1e6 * power.total:.2f}** | | **{1e6 * total_w:.2f}** | 100 |",
+              f"| single-source run, {reference_run} | | | {1e3 * reference_mw:.2f} | |",
               "",
+              f"A block on {REGULATED} is charged its {REGULATED} current at the window's mean {REGULATED} of "
+              f"{power.vreg:.4f} V, and the regulator keeps its own current and the dropout of what it delivers. "
               f"The split-pin sum differs from the single-source run by {difference:+.2f}% "
               f"(bound {AGREEMENT_PCT:g}%)."]
     if power.locked:
