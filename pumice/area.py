@@ -29,14 +29,20 @@ ROUTING_FACTOR = 3.0
 
 # CAPACITORS
 # The kit's layer tables hold no MIM or other capacitor layer, so a capacitor is built from metal fingers
-# or from FinFETs. Fingers of minimum width and space on M1 to M5 (18 nm on M1 to M3, 24 nm on M4 and M5)
-# give 6.7 fF/um2 from the lateral field alone at an assumed aspect ratio of 2 and k of 3.0. A quarter of
-# that is left for finger ends, vias and the plates' wiring.
-FINGER_FF_PER_UM2 = 5.0
+# or from FinFETs. Fingers run at each layer's minimum width and equal space (M1.W.1 and M1.S.1 for M1 to
+# M3, M4.W.1 and M4.AUX.2 for M4 and M5), and only the lateral field between them is counted, at an
+# assumed aspect ratio and dielectric constant. A quarter is then left for finger ends, vias and wiring.
+FINGER_WIDTHS_UM = (0.018, 0.018, 0.018, 0.024, 0.024)     # M1 to M5
+FINGER_ASPECT = 2.0
+FINGER_K = 3.0
+FINGER_USE = 0.75
+EPSILON_0 = 8.854e-12             # F/m
+FINGER_FF_PER_UM2 = FINGER_USE * sum(FINGER_K * EPSILON_0 * 1e9 * FINGER_ASPECT / (2 * width)
+                                     for width in FINGER_WIDTHS_UM)
 # Gate oxide (TOXP 2.1 nm) over the fin's perimeter (2 HFIN + TFIN) at one gate length, and both overlap
 # terms (CGSO, CGDO), from the TT model card of nmos_lvt. Fringe is left out, so the area errs large.
 FIN_PERIMETER_M = 2 * 32e-9 + 6.5e-9
-MOS_CAP_F_PER_FIN = 3.9 * 8.854e-12 / 2.1e-9 * FIN_PERIMETER_M * GATE_LENGTH_M + 2 * 1.6e-10 * FIN_PERIMETER_M
+MOS_CAP_F_PER_FIN = 3.9 * EPSILON_0 / 2.1e-9 * FIN_PERIMETER_M * GATE_LENGTH_M + 2 * 1.6e-10 * FIN_PERIMETER_M
 # The regulator's output capacitor holds vreg (0.50 V) to vss, so an NMOS in inversion can build it. One
 # large array of two plates needs no signal wiring, so it takes the row factor alone. Every other capacitor
 # carries a signal or a control voltage that crosses the threshold, so it is a finger capacitor.
@@ -297,8 +303,10 @@ def area_table(blocks, own, commit, date, logic_um2=None, logic_run=None):
               "rings and wider wiring.",
               "- The kit's layer tables include no capacitor or resistor layer (ASAP7 PDK design rule manual, "
               "section 2, layer information). Capacitors are taken as finger capacitors on M1 to M5 at "
-              f"{FINGER_FF_PER_UM2:g} fF/µm², from the lateral field of minimum-pitch fingers at an assumed "
-              "aspect ratio of 2 and k of 3.0 (6.7 fF/µm²) less a quarter for ends, vias and wiring.",
+              f"{FINGER_FF_PER_UM2:.2f} fF/µm². This is the lateral field between fingers at each layer's "
+              f"minimum width and space (18 nm on M1 to M3, 24 nm on M4 and M5), at an assumed aspect ratio of "
+              f"{FINGER_ASPECT:g} and k of {FINGER_K:g} ({FINGER_FF_PER_UM2 / FINGER_USE:.2f} fF/µm²), less a "
+              f"quarter for ends, vias and wiring.",
               f"- The regulator's output capacitor (COUT), which holds vreg to vss, is a MOS capacitor of "
               f"{1e18 * MOS_CAP_F_PER_FIN:.1f} aF a fin and gate (oxide and overlap terms of the kit's TT model "
               f"card, fringe left out) on a fin pitch by a gate pitch, times the row factor, which gives "
