@@ -143,7 +143,7 @@ def block_power():
     split = SplitRunner(corner)
     run = power_job(split, corner, vtunes, table, settled, INTEGER_TRIM, found_code.code)()
     wrong, inside, locked = power_window_check(run, corner)
-    result, _, delay, lead_cpu, run_ns = run
+    result, _, delay, _, run_ns = run
     currents = {cell: result.value(f"idd_{cell}") for cell in split.cells}
     loads = {cell: result.value(f"iload_{cell}") for cell in split.loads}
     return BlockPower(currents, loads, -result.value("idd"), corner.vdd, result.value(f"{REGULATED}_avg"),
