@@ -343,20 +343,20 @@ The loop held lock over the window, with every division counted right and PFD pu
 ## Area
 
 <!-- BEGIN area -->
-Estimate from the schematic netlists at commit f3a987c on 2026-12-23, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
+Estimate from the schematic netlists at commit 180ef87 on 2026-12-23, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
 
 | Block | Devices (transistors, capacitors, resistors) | Fin area (µm²) | Capacitor area (µm²) | Resistor area (µm²) | Estimate (µm²) |
 |---|---|---|---|---|---|
-| bias | 50 (35, 5, 10) | 1.0 | 4320.0 | 549.7 | 4872.7 |
-| ldo | 16 (11, 2, 3) | 5.9 | 41846.3 | 0.8 | 41864.9 |
-| vco | 298 (215, 74, 9) | 13.0 | 1021.2 | 778.4 | 1838.5 |
+| bias | 50 (35, 5, 10) | 1.0 | 4337.0 | 549.7 | 4889.7 |
+| ldo | 16 (11, 2, 3) | 5.9 | 41847.9 | 0.8 | 41866.5 |
+| vco | 298 (215, 74, 9) | 13.0 | 1025.2 | 778.4 | 1842.5 |
 | outbuf | 34 (34, 0, 0) | 0.6 | 0.0 | 0.0 | 1.8 |
 | mmd | 407 (407, 0, 0) | 2.7 | 0.0 | 0.0 | 8.1 |
 | pfd | 88 (88, 0, 0) | 0.7 | 0.0 | 0.0 | 2.1 |
-| cp | 95 (91, 3, 1) | 1.4 | 450.0 | 12.8 | 466.9 |
-| loop_filter | 41 (27, 12, 2) | 1.9 | 7327.8 | 10.9 | 7344.4 |
+| cp | 95 (91, 3, 1) | 1.4 | 451.8 | 12.8 | 468.6 |
+| loop_filter | 41 (27, 12, 2) | 1.9 | 7356.7 | 10.9 | 7373.3 |
 | logic, from the flow bench | | | | | not given |
-| **analog blocks** | | | | | **56399** |
+| **analog blocks** | | | | | **56453** |
 | **sum** | | | | | not given, since the logic is not given |
 
 The estimate rests on these figures of the kit and assumptions.
@@ -364,7 +364,7 @@ The estimate rests on these figures of the kit and assumptions.
 - Fin pitch 27 nm and gate pitch 54 nm (ASAP7 PDK design rule manual, FIN.S.1 and GATE.S.1). A channel of k times 21 nm is k gates in series, since the drawn gate length is fixed (GATE.W.1).
 - Each transistor is charged 2 more gate pitches for a diffusion break, because diffusions on different nets must be 92 nm apart (ACTIVE.S.2A).
 - The fin area is multiplied by a routing factor of 3. A 7.5-track row of the kit's cells holds six fins in 270 nm (1.67), and analog devices add dummies, guard rings and wider wiring.
-- The kit's layer tables include no capacitor or resistor layer (ASAP7 PDK design rule manual, section 2, layer information). Capacitors are taken as finger capacitors on M1 to M5 at 5 fF/µm², from the lateral field of minimum-pitch fingers at an assumed aspect ratio of 2 and k of 3.0 (6.7 fF/µm²) less a quarter for ends, vias and wiring.
+- The kit's layer tables include no capacitor or resistor layer (ASAP7 PDK design rule manual, section 2, layer information). Capacitors are taken as finger capacitors on M1 to M5 at 4.98 fF/µm². This is the lateral field between fingers at each layer's minimum width and space (18 nm on M1 to M3, 24 nm on M4 and M5), at an assumed aspect ratio of 2 and k of 3 (6.64 fF/µm²), less a quarter for ends, vias and wiring.
 - The regulator's output capacitor (COUT), which holds vreg to vss, is a MOS capacitor of 46.9 aF a fin and gate (oxide and overlap terms of the kit's TT model card, fringe left out) on a fin pitch by a gate pitch, times the row factor, which gives 19.3 fF/µm².
 - Resistors are minimum-width M1 meanders at 70.4 Ω/µm on a 36 nm pitch with a quarter more for turns and contacts (1.56 kΩ/µm²), from the M1 resistance that the OpenROAD flow scripts set for ASAP7.
 - The 528 wire-load capacitors of the netlists stand for wiring and have no area of their own.
