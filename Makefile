@@ -97,5 +97,17 @@ crossings: netlists
 mismatch: netlists
 	$(PYTHON) -m pumice.mismatch_tables --datasheet $(MISMATCH_ARGS)
 
+.PHONY: flow flow-picture
+
+# The logic through the kit's stock OpenROAD flow and its two corners' timing, as the flow bench runs it
+FLOW_WORK ?= build/flow
+flow:
+	$(PYTHON) -m pumice.flow $(FLOW_WORK)
+
+# doc/img/logic_layout.png is generated: the routing picture that the flow draws (final_routing.webp.png),
+# scaled down by flow/picture.py with Pillow
+flow-picture:
+	$(PYTHON) flow/picture.py $(FLOW_WORK)/reports/asap7/pumice_logic/base/final_routing.webp.png doc/img/logic_layout.png
+
 clean:
 	rm -rf build
