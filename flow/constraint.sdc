@@ -14,6 +14,8 @@ set ref_outputs [get_ports {prdata[*] pready band[*] trim[*] ctrim[*] force_tap[
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $ref_inputs [get_ports modout]]
 set_load 2.0 [all_outputs]
 
+# rc_done enters through rc_done_synchroniser, yet it keeps the ref_clk budget of the other inputs and
+# its hold check, which bound its path more tightly than the synchroniser needs
 set_input_delay 800 -clock ref_clk $ref_inputs
 set_input_delay 320 -clock div_clk [get_ports modout]
 set_output_delay 800 -clock ref_clk $ref_outputs
