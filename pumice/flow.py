@@ -15,7 +15,7 @@ from pumice.spice import NUMBER, ROOT, SLOTS, run_slot
 
 DESIGN = "pumice_logic"
 PLATFORM = "asap7"
-CORES = 2
+CORES = 4
 CORNERS = ("slow", "fast")
 CLOCKS = ("ref_clk", "div_clk")
 TIMING_MINUTES = 5
