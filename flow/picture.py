@@ -1,22 +1,26 @@
+import io
 import sys
 from pathlib import Path
 
 from PIL import Image
 
-WIDTH = 900
+WIDTH = 640
+COLOURS = 32
 LIMIT_BYTES = 200_000
 
 
 def main(source, target):
     image = Image.open(source).convert("RGB")
     image.thumbnail((WIDTH, WIDTH), Image.LANCZOS)
-    # a palette of 64 colours keeps the layers apart and the file small
-    image = image.quantize(colors=64, method=Image.Quantize.MEDIANCUT)
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    image.save(target, optimize=True)
-    size = Path(target).stat().st_size
+    # a small palette keeps the layers apart and the file under its limit
+    image = image.quantize(colors=COLOURS, method=Image.Quantize.MEDIANCUT)
+    encoded = io.BytesIO()
+    image.save(encoded, "PNG", optimize=True)
+    size = len(encoded.getvalue())
     if size > LIMIT_BYTES:
-        raise SystemExit(f"{target} is {size} bytes, over {LIMIT_BYTES}")
+        raise SystemExit(f"{target} would be {size} bytes, over {LIMIT_BYTES}")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_bytes(encoded.getvalue())
     print(f"{target}: {image.width} x {image.height}, {size} bytes")
 
 

@@ -24,6 +24,17 @@ model/calibration.py is the one Python reference of band search, gain trim and R
 
 The logic bench (benches/logic) is cocotb on Icarus, closed around a plant that turns band and vtune into a ring frequency by interpolating the committed oscillator tables (model/tables, written by `make tables`) and generates div_clk from the integrated ring phase. Its cases are lock from reset across 8.0 to 16.0, a search that cannot succeed, targets at every band edge of the ss and ff tables, retunes inside and outside the band, the lock detector with the output 1% off and across a retune, the override and bad register writes. A separate Icarus testbench counts the top's outputs that are unknown after reset.
 
+### Layout flow
+
+The logic is placed and routed by the kit's stock OpenROAD flow with the default RVT cells (flow/config.mk, flow/run.sh, `make flow`). Synthesis maps at the slow corner, and the flow repairs setup and hold at the slow and fast corners together. The bench `flow` then times each corner in its own openroad session, which reads that corner's Liberty alone with the final database, SDC and SPEF and propagated clocks, since the flow's own reports give only the worse corner. The SDC (flow/constraint.sdc) sets ref_clk at 4000 ps, div_clk at 1600 ps and derates of 1.05 and 0.95. Each crossing between the clocks, the reset synchroniser's release by rst_n included, is held to one div_clk period with its clock latency ignored and has no hold check. The bench prints the periods that the timing session reads back, so that a clock written in the wrong unit fails its own rows as well as the slack.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | +0.507 ns | +0.772 ns |
+| Hold slack | +0.050 ns | +0.020 ns |
+
+Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4 (flow bench of b6e17b3). doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+
 ## Phase-domain model
 
 model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports nothing from pumice/. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
