@@ -33,7 +33,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow with the default
 | Setup slack | +0.507 ns | +0.772 ns |
 | Hold slack | +0.050 ns | +0.020 ns |
 
-Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4 (flow bench of b6e17b3). doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3), so the bench runs at 4 and holds four of the machine's run slots meanwhile. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
 
 ## Phase-domain model
 
