@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -37,7 +38,9 @@ class SimulationError(RuntimeError):
 # Twelve benches of up to three runs each once shared the 8 cores, and a 20 ns divider run at tt took
 # 90.5 CPU seconds among 17 processes against 68.7 among 7.
 SLOTS = int(os.environ.get("PUMICE_SLOTS", os.cpu_count() or 1))
-SLOT_FOLDER = ROOT / "build" / "slots"
+# The folder lies outside the checkout, since signoff runs each planted fault in a copy of the project
+# and the copies' runs must share the cores with the clean run's.
+SLOT_FOLDER = Path(os.environ.get("PUMICE_SLOT_FOLDER", Path(tempfile.gettempdir()) / "pumice-slots"))
 SLOT_POLL_S = 0.5
 
 
