@@ -411,7 +411,7 @@ The loop held lock over the window, with every division counted right and PFD pu
 ## Area
 
 <!-- BEGIN area -->
-Estimate from the schematic netlists at commit 180ef87 on 2026-12-23, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
+Estimate from the schematic netlists at commit 0b9dfd3 on 2026-12-24, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
 
 | Block | Devices (transistors, capacitors, resistors) | Fin area (µm²) | Capacitor area (µm²) | Resistor area (µm²) | Estimate (µm²) |
 |---|---|---|---|---|---|
@@ -423,9 +423,9 @@ Estimate from the schematic netlists at commit 180ef87 on 2026-12-23, by `make a
 | pfd | 88 (88, 0, 0) | 0.7 | 0.0 | 0.0 | 2.1 |
 | cp | 95 (91, 3, 1) | 1.4 | 451.8 | 12.8 | 468.6 |
 | loop_filter | 41 (27, 12, 2) | 1.9 | 7356.7 | 10.9 | 7373.3 |
-| logic, from the flow bench | | | | | not given |
+| logic, from the flow bench, flow bench at b6e17b3 (signoff run --only spec,faults of the flow's rows) | | | | | 1294 |
 | **analog blocks** | | | | | **56453** |
-| **sum** | | | | | not given, since the logic is not given |
+| **sum** | | | | | **57747** |
 
 The estimate rests on these figures of the kit and assumptions.
 
