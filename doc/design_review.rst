@@ -255,8 +255,12 @@ case whose run still misses, is on ``signoff/pending``.
      - CI time once faults are added
      - Aim the model fault at a row whose bench is short, and the other faults at bias_off, the logic bench
        and the flow
-     - the CI log's wall time with the faults in; the faults are not built yet
-     - no
+     - the CI run of 0b48fea: the logic and bias faults rerun their short benches (29 s and under 1 s a
+       corner), the pump fault reruns the model bench at three corners (5,354 CPU s, 1,035 s of wall time at
+       its longest) and the flow fault the flow (1,603 CPU s, 586 s); the faults took 1037 s after the
+       benches' 2289 s, and CI 3357 s in all
+     - partly: every model row comes from the model bench, which is not short, so the model fault costs
+       17 minutes; CI stays inside 80 minutes with it
    * - I4
      - With ref_clk at 4.0 ns, div_clk at 1.6 ns and 5% derate, the stock asap7 flow routes the logic with
        no violation, but with the kit's RVT cells div_clk misses setup at the slow corner by 254 ps, on the
@@ -265,12 +269,14 @@ case whose run still misses, is on ``signoff/pending``.
      - The MASH is pipelined: each accumulator adds the registered sum of the stage before it, the carries
        and n_int are delayed to line up, and p carries the old sequence three div_clk cycles later, which the
        divider's retiming absorbs. The Python reference, the logic bench and the d_cosim decks follow it
-     - the flow bench's ``setup_slack`` and ``hold_slack`` at both corners, not built yet. The stock flow's
+     - the flow bench's ``setup_slack`` and ``hold_slack`` at both corners: +0.507 and +0.772 ns of setup
+       slack and +0.050 and +0.020 ns of hold slack at slow and fast, RVT cells, in the CI run of 0b48fea.
+       Before it, the stock flow's
        synthesis with the WC RVT Liberty and OpenSTA at 1.6 ns with 5% derate, outside CI (no placement,
        ideal clocks): div_clk setup slack −145.8 ps before the pipeline (0f8b6a9) and +572.1 ps after it
        (992e89b), the worst path now inside acc2's own adder; tests/test_mash.py holds the RTL to the
        reference and to the old sequence three cycles late
-     - partly: synthesis timing only
+     - yes
    * - I5
      - Removing the crossing exceptions from the SDC shows only as hold slack on the reset synchroniser
        after the flow's repair, a looser clock passes every slack, and a div_clk period written in ns in
@@ -278,9 +284,10 @@ case whose run still misses, is on ``signoff/pending``.
      - a flow fault that slack does not catch firmly
      - The flow fault is a slip that a named slack figure catches, and the flow bench prints the periods
        that the SDC declares and fails unless they are 4.0 and 1.6 ns
-     - the flow fault caught with a named slack figure, and the printed periods; the flow bench is not
-       built yet
-     - no
+     - the fault flow_div_clk_period_unit, caught by ``setup_slack`` at −1.083 ns, and the flow bench's
+       rows flow_ref_clk_period and flow_div_clk_period, which hold the periods read back from the timing
+       session to 4.0 and 1.6 ns (CI run of 0b48fea)
+     - yes
    * - I6
      - CI read 25,850 CPU s and 3968 s of wall time on 8 cores, the model bench at ss last. The flow adds
        about 1,900 CPU s and a fault on a model row reruns the model bench at three corners, so the flow
@@ -289,9 +296,10 @@ case whose run still misses, is on ``signoff/pending``.
      - Cut CPU where the rules allow (steps at 50 a cycle for frequency, settled checks in place of fixed
        settles, fewer saved nodes), start the flow first, and aim the circuit faults at short benches
      - the CI log's total bench CPU and wall time, printed by .ci/run: the CI run of d7df4a5 took 1993 s
-       and 15,686 CPU s of benches, every row met before still met; the flow and the faults are not built
-       yet
-     - partly: without the flow and the faults
+       and 15,686 CPU s of benches without the flow and faults. With the flow started first and the four
+       faults, the CI run of 0b48fea took 3357 s, 17,059 CPU s of benches and 6,986 CPU s under the faults,
+       every row met before still met
+     - yes
 
 Changes found during the first design
 -------------------------------------

@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of d7df4a5 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-23, SIGNOFF OPEN in 1993 s of wall time, the benches' CPU time 15,686 s), schematic for the transistor benches and the phase-domain model on schematic block runs of the same corner for the model rows. Nothing is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0828641, model_agreement moved from 4.00, 10.92 and 17.17% with the pipelined MASH, whose words reach the divider three cycles later, static phase error at ss and ff moved by 0.11 and 0.08 ps after the same change and the shorter 284 ns runs, and the supply figure moved by 0.002% with its 3 ps step.
+Figures of the CI run of 0b48fea (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN in 3357 s of wall time, the benches' CPU time 17,059 s and 6,986 s more under the planted faults), schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Every row has the same figure as in the CI run of d7df4a5, and the flow's rows are new.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -36,11 +36,15 @@ Figures of the CI run of d7df4a5 (`bash .ci/run` on a fresh clone with the share
 | static_phase_error (ps) | ≤ 25 | 1.53 | 2.90 | 1.15 | met |
 | power (mW) | ≤ 32 at tt | 0.882 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| flow_violations, setup_slack, hold_slack | | | | | not built |
+| flow_violations (routed logic) | 0 | 0 | | | met |
+| setup_slack, hold_slack (ns, routed logic, worst of slow and fast) | ≥ 0 | +0.507, +0.020 | | | met |
+| flow_ref_clk_period, flow_div_clk_period (ns, project's own) | 4.0, 1.6 | 4.0, 1.6 | | | met |
 | jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.55 | | stretch, printed |
 | spur_stretch (dBc) | ≤ −45 | −25.2 | −41.8 | −10.9 | stretch, printed |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
+
+Four planted faults, one in the logic, two in the analog blocks (one of them moving a model row) and one in the logic's flow, are each caught by the row they aim at in the same run. The logic takes 1294.5 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 
@@ -48,7 +52,7 @@ Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), with ngspice 45, xschem, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`. cocotb and the other Python packages come from PyPI. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), with ngspice 45, xschem, Icarus Verilog, Yosys, OpenROAD and its stock flow scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. cocotb and the other Python packages come from PyPI. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
 ```
 make setup     # Python packages, block netlists from the schematics, the MASH and settling images
@@ -60,6 +64,10 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make lock-typical` | the closed loop alone at tt |
 | `make logic` | the logic bench and the reset test |
 | `make synth-logic` | Yosys synthesis of the logic, for a cell count |
+| `make flow` | the logic through the stock OpenROAD flow and each corner's timing, as the flow bench runs it |
+| `make flow-picture` | doc/img/logic_layout.png from the flow's routing picture |
+| `make area` | the analog blocks' area estimated from their netlists, into the datasheet |
+| `make power-blocks` | the power run at tt with each block's vdd pin on its own source, into the datasheet |
 | `make tables` | oscillator and pump tables at tt, ss and ff into model/tables |
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner |
 | `make wireload` | every bench at every corner with each wire load doubled, into the datasheet |
@@ -76,9 +84,10 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | cells/ | xschem leaf cells, one block a file, with the project's FinFET symbols in cells/sym |
 | spice/ | the analog top level, pumice_tile |
 | rtl/ | SystemVerilog control logic and the MASH modulator |
+| flow/ | the stock OpenROAD flow's configuration, SDC and run script for the logic |
 | benches/ | ngspice decks of each block and of the loop, behavioural stand-ins, the d_cosim wrapper and the logic bench |
 | model/ | the phase-domain model, its noise budget, the calibration and MASH references and the committed tables |
 | pumice/ | the benches that signoff runs, one module a bench under the dispatcher pumice/bench.py, and the make targets' generators |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases, with the inputs the project writes in tests/cases |
+| tests/ | pytest cases, with the inputs the project writes in tests/cases and the planted faults' patches in tests/faults |
 | doc/ | datasheet, verification, design review, swap record, failure notes and plots |

@@ -33,7 +33,20 @@ The logic is placed and routed by the kit's stock OpenROAD flow with the default
 | Setup slack | +0.507 ns | +0.772 ns |
 | Hold slack | +0.050 ns | +0.020 ns |
 
-Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3), so the bench runs at 4 and holds four of the machine's run slots meanwhile. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3; the CI run of 0b48fea gave the same figures in 928 s and 1492 CPU s among the other benches), so the bench runs at 4 and holds four of the machine's run slots meanwhile. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+
+## Planted faults
+
+Four slips a designer could make are kept as patches in tests/faults/, and signoff applies each to a copy of the project, rebuilds what it touches and reruns the row named in its [[fault]] entry at every corner. A fault counts only when that row turns from met to missed, so a crash or a run without a figure would not count. No patch is a switch in the product.
+
+| Fault | Slip | Row that catches it | Clean | Under the fault |
+|---|---|---|---|---|
+| logic_lock_detector_reference_every_cycle | the lock detector takes a new reference difference every ref_clk cycle, so a steady error under a count a cycle never leaves its tolerance | logic_bench (the case lock_detector_one_percent_off) | 0 failures | 1 failure |
+| bias_cp_off_switch_on_output | the drain of NPZ1, the switch that ties the pump branch's cascode node to vdd while en is low, is labelled ib_cp, so vdd drives the pump's bias output with the block disabled | bias_off_cp | 0.60 / 16.76 / 0.010 nA | 26,395 / 16,747 / 41,294 nA |
+| cp_trim_bit3_switch_on_trim2 | the gate of NST3, the switch of pump trim bit 3, is labelled trim2 as on the switch it was copied from, so codes 4 to 7 get 24 fins too many and 8 to 11 24 too few against the trim law that gain trim assumes | bandwidth_high (a model row, through the pump table measured at the trim codes) | 5.533 / 5.223 / 5.771 MHz | 10.22 / 7.42 / 10.41 MHz |
+| flow_div_clk_period_unit | the div_clk period written in ns (1.6) in the flow's SDC, which is in ps | setup_slack (and the own row flow_div_clk_period) | +0.507 ns | −1.083 ns |
+
+The figures are the CI run of 0b48fea, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow. Every fault was caught (signoff's faults check, 4 of 4 in 1037 s of wall time and 6,986 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.76 and 1.78 MHz at tt and ss and the phase margin to 48.2° at tt. Before CI, each was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip above.
 
 ## Phase-domain model
 
@@ -43,7 +56,7 @@ model/ steps the loop once per reference cycle on the block tables of one corner
 
 The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
 
-The flow rows (flow_violations, setup_slack, hold_slack) are not built. The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
+The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
 The oscillator starts from its hold at every corner (ph0 − phb0 of 663 to 693 mV at 16 to 20 ns, from a bias ramp and from a forced common mode) and its reference settles by 34.5 to 40 ns. The ring's span is 1.41 to 1.43 at tt, 1.28 to 1.30 at ss and 1.85 to 1.91 at ff. The pump trim's 5.5:1 range and the gain trim at the ring's local slope hold the bandwidth at 4.0 to 5.7 MHz after every start-up and retune at all three corners. Every static phase error run starts in lock from a quiet lead-in and settles within its 284 ns. The power figure is averaged over the last eight reference cycles of a transistor run released into lock at 4.0 GHz. The jitter estimate at ss is dominated by the ring's tail current noise (see the datasheet's limits), and the supply figure by the oscillator's own reference copy. CPU and wall time of each bench are in the CI log. Every bench and corner starts at once, and the command benches' ngspice runs wait for one of eight machine-wide slots (pumice/spice.py), one a core. The CI run of 74f9fc2 took 3179 s of wall time, that of 1326eae 4121 s (the model bench at ff ending last after noise runs that the bench no longer makes there), and that of 0828641 3652 s, the model bench at ss ending last (3608 s). The CI run of d7df4a5 took 1993 s, with the benches' own CPU time adding up to 15,686 s and the shell's count for every process it ran, setup and pytest included, 15,443 s. Its longest benches were the model at ff (1959 s) and the integer bench at ff (1930 s). The cuts behind it are the supply and divider count decks at 3 ps (failure notes "Supply bench's fitted deviation moves at a 4 or 5 ps step" and "Divider count deck collapses at ff with a 4 or 5 ps step"), the loop's transistor runs at 4 ps with two preset bands and the 284 ns static phase error runs ("Loop and integer benches too slow for CI"), and the model bench's runs and sections side by side ("Model bench ended CI last").
 
