@@ -50,6 +50,19 @@ Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
+## Release
+
+`signoff run signoff/pumice-tile.toml --release` was tried once, on the clone of 0b48fea that CI had just run (2026-12-24, 16 jobs). It ended SIGNOFF FAIL: lock and the four faults passed, and the spec check failed on four rows that are open on signoff/pending and carry no out_of_reach record, so they may not stand at a release. These are the release's open items:
+
+| Row | Figure in that run | Limit |
+|---|---|---|
+| jitter | 37.55 ps at ss (model estimate) | ≤ 15 ps |
+| spur | −25.2, −41.8, −10.9 dBc at tt, ss, ff | ≤ −35 dBc |
+| supply_ripple | 2.102 and 1.483% at tt and ss, no figure at ff (the supply bench's control run drifts past its bound) | ≤ 0.5% |
+| lock_corners | 0 at ff | 1 |
+
+Each stalls on the oscillator's current path and waits for its rebuild. The project's own open items (the oscillator's span, gain and supply path, its ring nets' wire loads, the slow and cold crossing, the wire-load findings, and the flow's LVS and KLayout DRC, which do not run as installed) stay on signoff/pending too.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), with ngspice 45, xschem, Icarus Verilog, Yosys, OpenROAD and its stock flow scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. cocotb and the other Python packages come from PyPI. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
