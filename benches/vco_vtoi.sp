@@ -1,21 +1,26 @@
-* vco_vtoi: the V-to-I pole that the ring's tail current sees, after a 0.30 to 0.35 V step of vtune
+* vco_vtoi: the V-to-I pole that the ring's tail current sees, after a 50 mV step of vtune
 .include corner.spice
 .include cells.spice
 
 .param band=4
-.param tsettle=48n
-.param thold=28n
+.param tsettle=96n
+.param thold=60n
 .param tstep=5p
+.param vfrom=0.30
+.param vto=0.35
 
 * The reference is checked over two 10 ns windows before the step, and the run fails unless it moved less
-* than 1 mV between them. vtune then steps from 0.30 to 0.35 V with a 20 ps edge through 100 ohm, so the
+* than 1 mV between them. vtune then steps from vfrom to vto with a 20 ps edge through 100 ohm, so the
 * pole is the V-to-I's own, and is held for thold. The ring's tail current i(Vreg) is what the loop sees
 * (the buffer load runs from its own source), not the mirror gate xvco.dn, whose raw waveform carries the
 * ring's ripple. pumice/filter_bench.py integrates the current between the ring's edges, takes its levels
 * over whole reference cycles, fails the run unless the current held steady over the reference cycle before
 * the step and the last one, and gives the pole from the current's mean delay; v(xvco.dn) is written beside
-* it for comparison. At ss the current still settles by about 1% of the step a reference cycle at 40 ns,
-* hence tsettle 48 ns.
+* it for comparison. The model bench runs the step at the bottom, middle and top of the control range
+* (0.15 to 0.20, 0.30 to 0.35 and 0.40 to 0.45 V). Before the step the current still drifts by 2.7% of the
+* bottom step a reference cycle at 64 ns at ff, hence tsettle 96 ns. After it the current keeps a slow tail
+* that the mean delay counts: at ss the top step's pole reads 139, 124, 119 and 116 MHz for a thold of 28,
+* 40, 60 and 90 ns, so thold is 60 ns.
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -28,7 +33,7 @@ Vmid mid_src 0 0.3
 Rmid mid_src vc_mid 100k
 
 * CONTROL STEP
-Vtn tune_src 0 pwl(0 0.30 {tsettle} 0.30 {tsettle+20p} 0.35)
+Vtn tune_src 0 pwl(0 {vfrom} {tsettle} {vfrom} {tsettle+20p} {vto})
 Rtn tune_src vtune 100
 
 * REFERENCE CLOCK AND BAND CODE

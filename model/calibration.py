@@ -28,10 +28,10 @@ TRIM_STEP = 3
 LOCAL_REACH = 768                 # target held within 0.15 V of vc_mid, the control range's ends
 
 # RC TRIM CONSTANT
-# The replica timer counts 65.5 reference cycles at nominal R and C. The trimmed product rc_cycles (72 + 15 code)
-# aims at 65.5 x 96, an R C 4% below nominal, because settling to 20 ppm follows the tail of C2's zero. With
-# this aim ff takes code 5 (R C 0.94) instead of code 6 (1.04), while tt keeps code 2 (1.02) and ss code 0 (1.04).
-RC_TARGET = 6288
+# The replica timer runs 69.97 reference cycles at tt with nominal R and C (benches/bias_rctimer.sp). The
+# trimmed product count (72 + 15 code) aims at 69.97 x 96, an R C 4% below nominal, because settling to
+# 20 ppm follows the tail of C2's zero. tt then takes code 2 (R C 1.02), ss code 0 (1.04) and ff code 5 (0.94).
+RC_TARGET = 6717
 
 
 def word(ratio):
@@ -119,6 +119,11 @@ def rc_trim(rc_cycles):
     """Filter capacitor code that brings the replica's R C product nearest nominal; ties take the lower code."""
     errors = [abs(rc_cycles * (72 + 15 * code) - RC_TARGET) for code in range(CTRIM_MAX + 1)]
     return errors.index(min(errors))
+
+
+def trimmed_rc(rspread, cspread, code):
+    """The filter's R C after trim as a share of nominal, its C at 0.72 + 0.15 code of Cnom."""
+    return rspread * cspread * (72 + 15 * code) / 100
 
 
 def calibrate(measure, value, rc_cycles):

@@ -22,17 +22,20 @@ def loop_filters(runs):
     return filters, match
 
 
-def measure(runner, corner, vtunes, table_ghz):
+def measure(runner, corner, vtunes, table_ghz, vtoi_steps=filter_bench.VTOI_STEPS):
     """PFD and pump timing, RC timer, taps and the V-to-I pole at this corner, beside the oscillator table, then
-    the loop filter from the netlist with its AC runs at the ctrim codes in use; no pump tables yet."""
-    pfd, pulse, timer, taps, vtoi = runner.run_many([
+    the loop filter from the netlist with its AC runs at the ctrim codes in use; no pump tables yet.
+
+    The V-to-I runs once for each of vtoi_steps, and the model takes the slowest pole."""
+    pfd, pulse, timer, taps, *vtoi = runner.run_many([
         ("pfd", deck("pfd_delay.sp")),
         ("cp_pulse", deck("cp_pulse.sp")),
         ("rc_timer", with_finish(deck("bias_rctimer.sp"))),
         ("bias_taps", with_finish(deck("bias_taps.sp"))),
-        ("vco_vtoi", deck(filter_bench.VTOI_DECK)),
+        *(filter_bench.vtoi_run(levels) for levels in vtoi_steps),
     ])
-    pole = filter_bench.vtoi_pole(vtoi)
+    poles = [filter_bench.vtoi_pole(result, levels) for result, levels in zip(vtoi, vtoi_steps)]
+    pole = min(poles, key=lambda found: found.pole_hz)
     rc_cycles = timer.value("rc_cycles")
     ctrims = ctrims_in_use(rc_cycles)
     runs = filter_bench.run_filter(runner, ctrims)
@@ -44,7 +47,7 @@ def measure(runner, corner, vtunes, table_ghz):
         rc_cycles=rc_cycles,
         taps={name: 1e-3 * taps.value(f"vc_{name}_mv") for name in ("lo", "mid", "hi")},
         filters=filters, vtoi_pole_hz=pole.pole_hz, filter_match_pct=match, ctrims=ctrims,
-        values={"pfd": pfd.values, "cp": pulse.values, "vtoi": pole, "filter": runs})
+        values={"pfd": pfd.values, "cp": pulse.values, "vtoi": poles, "filter": runs})
 
 
 def measure_pumps(runner, blocks, trims):

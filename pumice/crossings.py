@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.calibration import trimmed_rc
 from pumice import filter_bench
 from pumice.datasheet import head_commit, write_section
 from pumice.blocks import loop_filters
@@ -119,7 +120,11 @@ def bias_figures(values):
 def bias_block(runner, found):
     found.update(bias_figures(runner.run("bias_taps", with_finish(deck("bias_taps.sp"))).values))
     timer = rc_timer(runner)
-    found.update(rc_ns=4 * timer.rc_cycles, rc_count=timer.count, ctrim=timer.code)
+    corner = runner.corner
+    after = trimmed_rc(corner.rspread, corner.cspread, timer.code)
+    print(f"{corner.name} bias: RC timer {timer.rc_cycles:.2f} reference cycles, counted {timer.count}, "
+          f"ctrim {timer.code}, filter R C after trim {after:.3f} of nominal", flush=True)
+    found.update(rc_ns=4 * timer.rc_cycles, rc_count=timer.count, ctrim=timer.code, rc_after=after)
 
 
 def open_chain_range(elements):
@@ -395,6 +400,8 @@ ROWS = (
      lambda f: " / ".join(f"{f[f'{name}_ua']:.2f}" for name in BIAS_CURRENTS)),
     ("bias", "replica RC timer (ns) and the cycles the logic counts",
      lambda f: f"{f['rc_ns']:.1f}, {f['rc_count']}"),
+    ("bias", "ctrim from the count, and the filter's R C after trim (share of nominal)",
+     lambda f: f"{f['ctrim']}, {f['rc_after']:.3f}"),
     ("ldo", "vreg at 0.1 / 6 mA (V)", lambda f: both(f["vreg_v_0m1"], f["vreg_v_6m"], 4)),
     ("ldo", "largest vreg error over 0.1 to 6 mA (%)", lambda f: f"{f['vreg_err_pct']:.2f}"),
     ("ldo", "phase margin at 0.1 / 6 mA (deg), 20 mV below vdd", lambda f: both(f["pm_deg_0m1"], f["pm_deg_6m"])),

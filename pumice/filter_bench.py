@@ -16,7 +16,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pumice.decks import deck, figure
+from pumice.decks import deck, figure, with_params
 
 FILTER_CELL = "loop_filter"
 FILTER_NODES = ("vctrl", "z", "vtune")            # the nodes of C1, C2 and C3
@@ -520,7 +520,7 @@ def run_filter(runner, codes, name=FILTER_CELL):
 # V-TO-I POLE
 
 VTOI_DECK = "vco_vtoi.sp"
-VTOI_STEP = (0.30, 0.35)
+VTOI_STEPS = ((0.15, 0.20), (0.30, 0.35), (0.40, 0.45))   # bottom, middle and top of the control range
 REFERENCE_PERIOD_S = 4e-9
 SETTLED_PCT = 1.0                 # largest change of the ring current between the last two reference cycles
 REFERENCE_LIMIT_MV = 1.0
@@ -528,6 +528,7 @@ REFERENCE_LIMIT_MV = 1.0
 
 @dataclass
 class VtoiPole:
+    step: tuple                       # vtune before and after the step (V)
     pole_hz: float
     delay_s: float                    # the current's mean delay after the step, 1 / (2 pi pole)
     t63_s: float                      # 63% time of the cycle-averaged current, for comparison
@@ -555,7 +556,14 @@ def _crossing(times, values, level, start, rising):
     return None
 
 
-def vtoi_pole(result, step_at_s=None):
+def vtoi_run(levels):
+    """Name and deck of the V-to-I run for one vtune step."""
+    low, high = levels
+    name = f"vco_vtoi_{round(1e3 * low)}mv"
+    return name, with_params(deck(VTOI_DECK), vfrom=f"{low:g}", vto=f"{high:g}")
+
+
+def vtoi_pole(result, levels=VTOI_STEPS[1], step_at_s=None):
     """The V-to-I pole that the ring's tail current sees, from the vco_vtoi run.
 
     The current i(Vreg) is integrated between the ring's own edges, so its GHz ripple drops out, and the levels
@@ -587,7 +595,7 @@ def vtoi_pole(result, step_at_s=None):
         a, b = edge_near(start), edge_near(end)
         return (np.interp(b, t, integral) - np.interp(a, t, integral)) / (b - a)
 
-    middle = 0.5 * sum(VTOI_STEP)
+    middle = 0.5 * sum(levels)
     step = _crossing(t, vtune, middle, step_at - 1e-9, rising=True)
     if step is None:
         raise FilterNetlistError(f"{result.name}: vtune never crossed {middle:.3f} V")
@@ -624,7 +632,7 @@ def vtoi_pole(result, step_at_s=None):
     gate_after = mean(flux, stop - 2 * REFERENCE_PERIOD_S, stop)
     dn63 = _crossing(centres, gate, gate_before + 0.632 * (gate_after - gate_before), step,
                      rising=gate_after > gate_before)
-    return VtoiPole(1 / (2 * np.pi * delay), delay, None if t63 is None else t63 - step,
+    return VtoiPole(tuple(levels), 1 / (2 * np.pi * delay), delay, None if t63 is None else t63 - step,
                     None if dn63 is None else dn63 - step, before, after, result.cpu_s)
 
 
@@ -632,17 +640,20 @@ def vtoi_pole(result, step_at_s=None):
 
 def report(blocks):
     """The V-to-I pole, the filter's elements at each code in use and their AC match, and the runs' CPU."""
-    pole, runs = blocks.values.get("vtoi"), blocks.values.get("filter")
-    figure("vtoi_pole_mhz", 1e-6 * blocks.vtoi_pole_hz)
-    if pole is not None:
-        notes = [f"mean delay {1e9 * pole.delay_s:.3f} ns",
+    poles, runs = blocks.values.get("vtoi", []), blocks.values.get("filter")
+    for pole in poles:
+        low, high = pole.step
+        notes = [f"pole {1e-6 * pole.pole_hz:.1f} MHz", f"mean delay {1e9 * pole.delay_s:.3f} ns",
                  f"ring current {1e6 * pole.current_before:.1f} to {1e6 * pole.current_after:.1f} uA"]
         if pole.t63_s is not None:
             notes.append(f"63% of the cycle-averaged current after {1e9 * pole.t63_s:.3f} ns")
         if pole.dn_t63_s is not None:
             notes.append(f"of xvco.dn after {1e9 * pole.dn_t63_s:.3f} ns")
-        print("V-to-I step 0.30 to 0.35 V: " + ", ".join(notes))
-        figure("vtoi_cpu_s", pole.cpu_s)
+        print(f"V-to-I step {low:.2f} to {high:.2f} V: " + ", ".join(notes) + f", CPU {pole.cpu_s:.1f} s")
+        figure(f"vtoi_pole_mhz_{round(1e3 * low)}mv", 1e-6 * pole.pole_hz)
+    figure("vtoi_pole_mhz", 1e-6 * blocks.vtoi_pole_hz)
+    if poles:
+        figure("vtoi_cpu_s", sum(pole.cpu_s for pole in poles))
     if runs is not None:
         for code in sorted(runs.measured):
             elements = runs.elements[code]

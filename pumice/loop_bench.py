@@ -6,6 +6,7 @@ from model.phase_step import phase_step
 from pumice import blocks
 from pumice.closed_loop import reference_pwl, step_response, with_reference
 from pumice.decks import FREF, TREF, figure
+from pumice.filter_bench import VTOI_STEPS
 from pumice.filter_code import timer_code, with_filter_code
 from pumice.lead_in import aligned_run, locked_start
 from pumice.lock import judge_lock
@@ -169,8 +170,11 @@ def bench_loop(corner):
         figure("settle_lead_cpu_s", lead_cpu)
         return run_side_by_side(pair, workers=2)
 
+    # The agreement compares the pump, PFD and filter, so its model keeps the middle V-to-I step alone, one run
+    # instead of three ahead of the settling runs
     def model_blocks():
-        found = blocks.measure(block_runner, corner, VTUNE_STEPS, presets[band][None, :])
+        found = blocks.measure(block_runner, corner, VTUNE_STEPS, presets[band][None, :],
+                               vtoi_steps=(VTOI_STEPS[1],))
         blocks.measure_pumps(block_runner, found, [trim])
         return found
 

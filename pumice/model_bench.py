@@ -7,7 +7,8 @@ from pumice import blocks as block_benches
 from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
-from model.startup import COUNT_PHASES, retune, start_up
+from model.calibration import trimmed_rc
+from model.startup import COUNT_PHASES, retune, start_up, timer_count
 from pumice import noise_bench, oscillator
 from pumice.decks import figure
 from pumice.filter_bench import report
@@ -68,6 +69,13 @@ def run(runner, corner, vtunes, table_ghz):
         for key, value in blocks.values[bench_name].items():
             figure(f"{prefix}_{key}", value)
     figure("rc_timer_cycles", blocks.rc_cycles)
+    count, code = timer_count(blocks.rc_cycles), blocks.ctrims[0]
+    after = trimmed_rc(blocks.rspread, blocks.cspread, code)
+    print(f"RC timer {blocks.rc_cycles:.2f} reference cycles, counted {count}, ctrim {code}, "
+          f"filter R C after trim {after:.3f} of nominal")
+    figure("rc_timer_count", count)
+    figure("ctrim", code)
+    figure("rc_after_trim", after)
     for name, volts in blocks.taps.items():
         figure(f"tap_{name}_mv", 1e3 * volts)
     # the filter from the netlist and the V-to-I pole; a filter that misses its AC run ends the model here

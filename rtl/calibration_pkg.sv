@@ -16,7 +16,7 @@ package calibration_pkg;
   localparam int TRIM_BASE   = 10;        // pump bias fins at code 0
   localparam int TRIM_STEP   = 3;         // fins a code
   localparam int LOCAL_REACH = 768;       // target held within 0.15 V of vc_mid
-  localparam int RC_TARGET   = 6288;
+  localparam int RC_TARGET   = 6717;      // replica's 69.97 cycles at tt, aimed at 0.96 of nominal R C
   localparam int TRIM_MAX    = 15;
 
   // FORCE CODES

@@ -87,11 +87,12 @@ def test_out_of_reach():
 
 
 def test_rc_trim():
-    assert cal.rc_trim(65) == 2
-    assert cal.rc_trim(66) == 2
-    assert cal.rc_trim(93) == 0
-    assert cal.rc_trim(42) == 5
-    assert cal.rc_trim(43) == 5
+    # whole counts of the replica timer at tt, ss and ff (69.97, 100.9 and 44.89 cycles)
+    assert cal.rc_trim(69) == 2
+    assert cal.rc_trim(70) == 2
+    assert cal.rc_trim(100) == 0
+    assert cal.rc_trim(44) == 5
+    assert cal.rc_trim(42) == 6
 
 
 def test_calibrate_and_retune():
@@ -114,7 +115,7 @@ def test_timer_count_is_whole_cycles():
     from model.startup import timer_count
     assert timer_count(65.48) == 65
     assert timer_count(93.4) == 93
-    assert cal.rc_trim(timer_count(42.2)) == 5
+    assert cal.rc_trim(timer_count(44.9)) == 5
     with pytest.raises(ValueError):
         timer_count(float("nan"))
 

@@ -28,8 +28,8 @@ class LogRunner:
 
 # CODE FROM A COUNT
 
-@pytest.mark.parametrize("rc_cycles, count, code", [(69.9689, 69, 1), (100.8906, 100, 0), (44.891, 44, 5),
-                                                    (65.5, 65, 2), (38.4, 38, 6)])
+@pytest.mark.parametrize("rc_cycles, count, code", [(69.9689, 69, 2), (100.8906, 100, 0), (44.891, 44, 5),
+                                                    (65.5, 65, 2), (38.4, 38, 7)])
 def test_code_from_the_timer_count(rc_cycles, count, code):
     assert timer_code(rc_cycles) == (count, code)
 
@@ -69,7 +69,7 @@ def test_timer_run_gives_count_and_code():
 
 def test_timer_run_takes_the_bias_netlist_it_is_given():
     runner = LogRunner("rc_cycles = 69.97\n")
-    assert rc_timer(runner, ".subckt bias\n.ends\n").code == 1
+    assert rc_timer(runner, ".subckt bias\n.ends\n").code == 2
     assert runner.calls[0][2] == {"cells.spice": ".subckt bias\n.ends\n"}
 
 

@@ -23,8 +23,9 @@ STATE_NAMES = ["IDLE", "POWER_UP", "RC_TRIM", "BAND_SEARCH", "GAIN_TRIM", "CLOSE
                "RELOCK", "CAL_ERROR"]
 
 TAP_CODES = {"lo": 1, "mid": 2, "hi": 3}
-# Replica RC timer of the bias block's own bench, schematic, at each corner
-RC_TIMER_NS = {"tt": 261.9, "ss": 373.6, "ff": 168.8}
+# Replica RC timer of the bias block's own bench, schematic, at each corner (69.97, 100.9 and 44.89 cycles
+# in the model bench of the CI run of 0b48fea)
+RC_TIMER_NS = {"tt": 279.9, "ss": 403.6, "ff": 179.6}
 PERIOD_NS = 4.0
 CALIBRATION_US = 60                          # start-up to lock, with margin
 LOCK_US = 25                                 # closed loop to lock, with margin
