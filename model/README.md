@@ -6,7 +6,7 @@ The model runs no simulation. It imports nothing from pumice/, neither the bench
 
 ## Loop
 
-- The ring phase integrates the frequency that the oscillator table gives at the V-to-I's output. The table is interpolated through every point by a monotone cubic, never fitted, and the V-to-I follows vtune with a single pole that benches/vco_vtoi.sp measures at the corner: the ring's tail current i(Vreg) after a 0.30 to 0.35 V step of vtune, averaged over each ring cycle, gives the mean delay tau of its rise (the levels taken over whole reference cycles), and the pole is 1 / (2 pi tau), which has the same phase lag at the loop's bandwidth (pumice/filter_bench.py). The run fails unless the oscillator's reference had settled before the step and the current has settled by its end.
+- The ring phase integrates the frequency that the oscillator table gives at the V-to-I's output. The table is interpolated through every point by a monotone cubic, never fitted, and the V-to-I follows vtune with a single pole that benches/vco_vtoi.sp measures at the corner: the ring's tail current i(Vreg) after a 50 mV step of vtune, averaged over each ring cycle, gives the mean delay tau of its rise (the levels taken over whole reference cycles), and the pole is 1 / (2 pi tau), which has the same phase lag at the loop's bandwidth (pumice/filter_bench.py). The step is run at the bottom, middle and top of the control range (0.15 to 0.20, 0.30 to 0.35 and 0.40 to 0.45 V) and the model takes the slowest pole. Each run fails unless the oscillator's reference had settled before the step and the current held within 1% of the step over the reference cycle before it and the last one.
 - The divider fires when the ring phase reaches the next modulus, from the bit-exact MASH 1-1-1 (model/mash.py) or from an exact fractional ratio. As in the RTL, the MASH divides by n_int for its first three divisions, and a retune changes the moduli from the fourth division after it on.
 - The PFD's flops are carried across cycles, so a slip shows as a missing pairing and a long UP or DN pulse. Its outputs follow the edges by the measured delay and skew and clear after the measured reset pulse. An edge that arrives before the clear is lost.
 - The pump current is I_up(vctrl) or I_dn(vctrl) from the tables at the vctrl of the pulse's start, switched after the measured delay with linear edges of the measured 10 to 90% time.
@@ -21,7 +21,7 @@ The model runs no simulation. It imports nothing from pumice/, neither the bench
 | settle_mash_us, settle_mash_first_us, mash_wander_ppm | the same steps with the MASH running. settle_mash_us is printed only when every step stays within 20 ppm, and settle_mash_first_us gives the worst first entry. mash_wander_ppm is the peak wander of the 64-cycle average in lock at N = 13.2 |
 | spur_dbc | integer mode, at the integer ratio whose nominal vtune sideband is highest and the trim code start-up chose there, worst of mismatch seeds 1 to 8: at fref and at 2 fref, the modulation index of vtune's tone in lock (Kvco Vk / (k fref), from vtune's 32 samples a cycle) and that of the ring's own FM, added in magnitude since their phases are not known, and printed as 20 log(beta / 2) with both parts (spur_vtune_dbc, spur_ring_dbc) and the harmonic. The ring's part is measured by pumice/oscillator.py at the spur channel's band and locked vtune with ref_clk at 50% and 45% duty, and the worse duty is taken |
 
-Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C (RC_TARGET = 6288), because the settling tail follows C2's zero; the control logic must carry the same GAIN_K and RC_TARGET. The replica timer now counts 69.97 cycles at tt against the 65.5 that RC_TARGET was set from, so tt takes code 1 (R C at about 0.87 of nominal) where code 2 was planned; the logic, the model and every transistor bench take that same code, and the aim has not been reset yet (doc/failures, loop: filter code from the corner's spreads, not from the RC timer).
+Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C, because the settling tail follows C2's zero. RC_TARGET = 6717 is 96 times the replica timer's 69.97 cycles at tt with nominal R and C, so tt takes code 2 (R C 1.02 of nominal), ss code 0 (1.04) and ff code 5 (0.94). The control logic carries the same GAIN_K and RC_TARGET, and the logic, the model and every transistor bench take the same code. The model bench prints the count, the code and the R C after trim.
 
 ## Use from other benches
 

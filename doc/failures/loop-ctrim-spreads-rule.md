@@ -27,6 +27,8 @@ We ran the settling and phase-step pair and the integer run near 0.30 V at tt an
 
 Every row still meets its limit. The integer runs' mismatch offsets are drawn in the netlist's line order, so a run outside signoff gives the sign-off figure only when its cells file lists the blocks in the configuration's order. With the blocks in alphabetical order the same runs read −3.30 and −3.10 ps at tt and −2.82 and −2.54 ps at ff.
 
-## Open
+## The aim of the code
 
 The timer reads 69.97 cycles at tt (279.9 ns), while RC_TARGET was set from 65.5 cycles at nominal R C. Divided by each corner's R C the count is 69.97 to 70.14 cycles, so the replica runs about 7% long at every corner. At tt the logic then takes code 1, which puts the filter's R C at 0.87 of nominal, outside the ±10% that the filter's phase margin was planned for. ff's code 5 (0.94) and ss's code 0 (1.04) are as planned. Either RC_TARGET must be set from the timer's present count or the replica brought back to 65.5 cycles, in the logic and the model together. The logic bench's plant still times the replica at 261.9, 373.6 and 168.8 ns.
+
+RC_TARGET is now 6717, 96 times the timer's 69.97 cycles at tt, in rtl/calibration_pkg.sv and model/calibration.py together, and the logic bench's plant times the replica at 279.9, 403.6 and 179.6 ns. tt takes code 2 and its R C after trim is 1.020 of nominal, ss keeps code 0 (1.037) and ff code 5 (0.941). The spread crossings count 67 and 66 cycles and take code 2 (0.979). The model bench prints the count, the code and the R C after trim at every corner, and a row of the project's configuration (filter_rc_after_trim) holds it within 0.9 to 1.1. At tt the model's settling rises from 0.844 to 0.984 µs against 1.0 µs, the least bandwidth moves from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° (model bench at tt at 34e561e, outside signoff, with the V-to-I's slowest pole as well).
