@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the requirements and the plan.
 Each case below was shown with numbers, and the plan was changed before design. A second review of the
 plan added cases D1 to D3, the review of the first closed loop added E1 to E8, and the review of
-the model's inputs added H1 to H5, and the review of the layout step added I4 to I6. The last column says
+the model's inputs added H1 to H5, and the review of the layout step and the model's inputs added I1 to I6. The last column says
 whether the test or run that covers a case exists in the project yet; every case without one, and every
 case whose run still misses, is on ``signoff/pending``.
 
@@ -237,8 +237,8 @@ case whose run still misses, is on ``signoff/pending``.
        the RC timer's count, so at ff the loop ran code 6 where the chip picks 5
      - loop benches off the chip's code
      - One rule: the RC timer deck's count through the Python rc_trim that the logic bench checks against
-       the RTL. The replica counts 69.97 cycles at tt, so tt takes code 1 where code 2 was planned; that
-       aim is not yet reset
+       the RTL. The replica counts 69.97 cycles at tt, so tt took code 1 where code 2 was planned, until
+       I1 reset the aim
      - loop and integer benches print ``ctrim`` and ``rc_timer_cycles``; tests/test_filter_code.py
      - yes
    * - H4
@@ -261,6 +261,37 @@ case whose run still misses, is on ``signoff/pending``.
        benches' 2289 s, and CI 3357 s in all
      - partly: every model row comes from the model bench, which is not short, so the model fault costs
        17 minutes; CI stays inside 80 minutes with it
+   * - I1
+     - RC_TARGET (6288) aimed R·C after trim at 0.96 of nominal for a replica count of 65.5 at tt, but the
+       replica counts 69.97, so tt took code 1 and R·C after trim was 0.87 of nominal, where code 2 (1.02) is
+       nearer the aim
+     - filter off its planned R·C at tt
+     - RC_TARGET = 6717, 96 times the replica's 69.97 cycles at tt, in rtl/calibration_pkg.sv and
+       model/calibration.py together; the logic bench's plant times the replica at the timer's present delays
+     - the model bench prints the count, the code and ``rc_after_trim`` at every corner, held to 0.9 to 1.1
+       by the project's row filter_rc_after_trim: 1.020, 1.037 and 0.941 at tt, ss and ff (model bench at tt and ss at 34e561e and the crossings run, outside signoff); `make
+       crossings` prints them at the crossings: 1.037 slow and cold, 0.941 fast and hot, 0.979 at both
+       spread crossings (make crossings at daadf22); the logic bench checks rc_trim against the RTL at the three delays
+     - yes
+   * - I2
+     - benches/vco_vtoi.sp passed its settled check only at its 0.30 to 0.35 V step, and the model took
+       that step's pole (170.8 MHz at ss) where the top of the range gives about 134
+     - margin and settling on a pole faster than the circuit's
+     - The step comes at 96 ns and is held 60 ns, every step passes its check, and the model bench runs
+       the bottom, middle and top of the control range and hands the slowest pole to LoopGain and Loop
+     - the model bench prints the three poles (``vtoi_pole_mhz_150mv``, ``_300mv``, ``_400mv``) and the
+       slowest as ``vtoi_pole_mhz`` at every corner: 439.5, 291.6 and 273.6 MHz at tt and 227.3, 160.7 and 121.3 MHz at ss
+       (model bench at 34e561e, outside signoff), where the middle step alone had given 326.5 and 170.8
+     - yes
+   * - I3
+     - The ring's FM sidebands were measured at one channel, where vtune's tone is worst (N = 16), though
+       the ring's part is 70 dB above vtune's and depends on the band and the tail current
+     - spur row read at a channel that is not the worst
+     - `make ring-sidebands` runs the sideband pair at every integer channel at tt, ss and ff into a
+       committed table, and the model bench's sideband runs and spur row read at each corner's worst channel
+     - the datasheet's table of the ring's sidebands with its commit and date (@SIDEBANDS@); the model
+       bench's ``spur_ratio`` at every corner
+     - yes
    * - I4
      - With ref_clk at 4.0 ns, div_clk at 1.6 ns and 5% derate, the stock asap7 flow routes the logic with
        no violation, but with the kit's RVT cells div_clk misses setup at the slow corner by 254 ps, on the
