@@ -4,7 +4,7 @@ CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
 
 .PHONY: all setup netlists rtl logic synth-logic test check signoff lock-typical swaps plots supply-paths tables wireload crossings noise-budget mismatch clean
-.PHONY: area power-blocks
+.PHONY: area power-blocks ring-sidebands
 
 all: netlists rtl
 
@@ -107,6 +107,12 @@ area: netlists
 # written to doc/datasheet.md
 power-blocks: netlists
 	$(PYTHON) -m pumice.power_blocks --write doc/datasheet.md
+
+# The ring's own FM sidebands at every integer channel of tt, ss and ff, at the band and vtune that start-up
+# calibration picks, into model/tables/ring_sidebands.csv and doc/datasheet.md. RING_SIDEBANDS_ARGS may name
+# fewer corners or channels (--corners tt --channels 8,16), whose table goes to build/ring_sidebands instead.
+ring-sidebands: netlists
+	$(PYTHON) -m pumice.ring_sidebands $(RING_SIDEBANDS_ARGS)
 
 .PHONY: flow flow-picture
 

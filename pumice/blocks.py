@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 
 from model.blocks import Blocks, ctrims_in_use, switching_from
@@ -22,14 +24,37 @@ def loop_filters(runs):
     return filters, match
 
 
+# CALIBRATION INPUTS
+# Start-up calibration reads the oscillator table, the bias taps and the RC timer's count
+
+def timer_job():
+    return ("rc_timer", with_finish(deck("bias_rctimer.sp")))
+
+
+def taps_job():
+    return ("bias_taps", with_finish(deck("bias_taps.sp")))
+
+
+def tap_volts(result):
+    """vc_lo, vc_mid and vc_hi of a bias_taps run, in volts, as lo, mid and hi."""
+    return {name: 1e-3 * result.value(f"vc_{name}_mv") for name in ("lo", "mid", "hi")}
+
+
+def calibration_blocks(corner, vtunes, table_ghz, rc_cycles, taps):
+    """Blocks that hold only what start-up calibration reads, with no pump, timing or filter."""
+    return Blocks(corner=corner.name, rspread=corner.rspread, cspread=corner.cspread,
+                  oscillator=Oscillator(vtunes, 1e9 * np.asarray(table_ghz)), pumps={}, switching=None,
+                  rc_cycles=rc_cycles, taps=taps, filters={}, vtoi_pole_hz=None)
+
+
 def measure(runner, corner, vtunes, table_ghz):
     """PFD and pump timing, RC timer, taps and the V-to-I pole at this corner, beside the oscillator table, then
     the loop filter from the netlist with its AC runs at the ctrim codes in use; no pump tables yet."""
     pfd, pulse, timer, taps, vtoi = runner.run_many([
         ("pfd", deck("pfd_delay.sp")),
         ("cp_pulse", deck("cp_pulse.sp")),
-        ("rc_timer", with_finish(deck("bias_rctimer.sp"))),
-        ("bias_taps", with_finish(deck("bias_taps.sp"))),
+        timer_job(),
+        taps_job(),
         ("vco_vtoi", deck(filter_bench.VTOI_DECK)),
     ])
     pole = filter_bench.vtoi_pole(vtoi)
@@ -37,12 +62,9 @@ def measure(runner, corner, vtunes, table_ghz):
     ctrims = ctrims_in_use(rc_cycles)
     runs = filter_bench.run_filter(runner, ctrims)
     filters, match = loop_filters(runs)
-    return Blocks(
-        corner=corner.name, rspread=corner.rspread, cspread=corner.cspread,
-        oscillator=Oscillator(vtunes, 1e9 * np.asarray(table_ghz)),
-        pumps={}, switching=switching_from(pfd.values, pulse.values),
-        rc_cycles=rc_cycles,
-        taps={name: 1e-3 * taps.value(f"vc_{name}_mv") for name in ("lo", "mid", "hi")},
+    return replace(
+        calibration_blocks(corner, vtunes, table_ghz, rc_cycles, tap_volts(taps)),
+        switching=switching_from(pfd.values, pulse.values),
         filters=filters, vtoi_pole_hz=pole.pole_hz, filter_match_pct=match, ctrims=ctrims,
         values={"pfd": pfd.values, "cp": pulse.values, "vtoi": pole, "filter": runs})
 

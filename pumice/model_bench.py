@@ -8,7 +8,7 @@ from model import figures
 from model.loop import TREF
 from model.measure import average_frequency, worst
 from model.startup import COUNT_PHASES, retune, start_up
-from pumice import noise_bench, oscillator
+from pumice import noise_bench, oscillator, ring_sidebands
 from pumice.decks import figure
 from pumice.filter_bench import report
 from pumice.pump_tables import mismatch_figures
@@ -171,11 +171,24 @@ def settling(blocks, corner):
     figure("mash_wander_rms_ppm", rms)
 
 
+def spur_ratio(corner):
+    """The integer channel whose ring sidebands are worst at this corner, from the committed table."""
+    try:
+        chosen = ring_sidebands.worst_channel(ring_sidebands.read_table(), corner)
+    except ring_sidebands.TableError as error:
+        raise ValueError(f"no spur channel, {error}") from None
+    print(f"spur channel N = {chosen.n} from the ring's sideband table: band {chosen.band}, vtune "
+          f"{chosen.vtune_v:.4f} V, {chosen.worst_dbc():.2f} dBc at {ring_sidebands.tone_name(*chosen.worst_tone())}")
+    return chosen.n
+
+
 def spur(runner, blocks):
-    ratio, levels = figures.worst_spur_ratio(blocks)
+    _, levels = figures.worst_spur_ratio(blocks)
     for n, level in levels.items():
         print(f"vtune sideband, nominal pump, N = {n}: {level:.1f} dBc")
+    ratio = spur_ratio(blocks.corner)
     calibration, vtune = figures.spur_channel(blocks, float(ratio))
+    print(f"spur channel N = {ratio} in this run's calibration: band {calibration.band}, vtune {vtune:.4f} V")
     code = calibration.trim
 
     # RING'S OWN SIDEBANDS AT THE SPUR CHANNEL

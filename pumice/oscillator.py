@@ -315,9 +315,13 @@ def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     return found, 1e3 * worst
 
 
-def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefix="ring"):
-    """Both duties side by side; prints each duty's figures and returns duty to Sidebands."""
-    jobs = [(f"sidebands_b{band}_{duty_label(duty)}", sideband_deck(band, vtune, duty, periods)) for duty in duties]
+def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefix="ring", channel=None):
+    """Both duties side by side; prints each duty's figures and returns duty to Sidebands.
+
+    channel, an integer N, goes into the run names, so that two channels in one band keep their own folders.
+    """
+    run = f"sidebands_b{band}" if channel is None else f"sidebands_n{channel}_b{band}"
+    jobs = [(f"{run}_{duty_label(duty)}", sideband_deck(band, vtune, duty, periods)) for duty in duties]
     results = runner.run_many(jobs)
     found = {}
     for duty, result in zip(duties, results):

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pumice import model_bench  # noqa: E402
 from pumice import blocks as block_benches  # noqa: E402
 from model.pump import PumpCurves  # noqa: E402
-from pumice import oscillator  # noqa: E402
+from pumice import oscillator, ring_sidebands  # noqa: E402
+from model import figures  # noqa: E402
 from pumice.measure import Sidebands  # noqa: E402
 from tests.model_cases import blocks  # noqa: E402
 
@@ -21,6 +22,18 @@ class PumpRun:
         self.name = "cp"
         self.values = {**{f"iup_ua_{k}": 1e6 * curves.up[k] for k in range(len(curves.vctrl))},
                        **{f"idn_ua_{k}": 1e6 * curves.down[k] for k in range(len(curves.vctrl))}}
+
+
+def ring_table(folder, corner, worst):
+    """A sideband table of every channel at the corner, the named channel 6 dB above the rest."""
+    rows = []
+    for n in ring_sidebands.CHANNELS:
+        scale = 1.0 if n == worst else 0.5
+        rows.append(ring_sidebands.Channel(corner, n, band=3, vtune_v=0.3, index={
+            tone: scale * index for tone, index in zip(ring_sidebands.TONES, (0.004, 0.11, 0.033, 0.031))}))
+    path = folder / "ring_sidebands.csv"
+    path.write_text(ring_sidebands.table_text(rows, "abc1234", "2026-12-24"))
+    return path
 
 
 def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
@@ -52,6 +65,7 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
         noise_corners.append(corner.name)
 
     monkeypatch.setattr(oscillator, "sideband_runs", sideband_runs)
+    monkeypatch.setattr(ring_sidebands, "TABLE", ring_table(tmp_path, "tt", worst=13))
     monkeypatch.setattr(model_bench, "jitter", jitter)
     monkeypatch.setattr(block_benches, "measure", measure)
     monkeypatch.setattr(block_benches, "measure_pumps", measure_pumps)
@@ -71,7 +85,12 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert float(printed["spur_harmonic"]) == 1
     assert float(printed["spur_dbc"]) >= float(printed["spur_ring_dbc"])
     assert float(printed["spur_vtune_dbc"]) < -60
-    assert len(ring_runs) == 1 and 0.15 <= ring_runs[0][1] <= 0.45
+    # the ring's runs and the seeds go to the table's worst channel, at the model's own band and vtune there
+    calibration, vtune = figures.spur_channel(blocks(), 13.0)
+    assert ring_runs == [(calibration.band, pytest.approx(vtune))] and 0.15 <= vtune <= 0.45
+    assert float(printed["spur_ratio"]) == 13
+    assert float(printed["spur_band"]) == calibration.band
+    assert all(f"vtune sideband, nominal pump, N = {n}:" in output for n in range(8, 17))
     # seed 8 has the most mismatch of the eight
     assert "worst spur from mismatch seed 8" in output
     assert (tmp_path / "model_settling.csv").read_text().startswith("# model settling run")

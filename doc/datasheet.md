@@ -224,6 +224,11 @@ Integrated random jitter from 10 kHz to 100 MHz on the fractional 3.3 GHz channe
 | filter code | 1 | 0 | 5 |
 <!-- END noise -->
 
+## Ring sidebands at every channel
+
+<!-- BEGIN ring_sidebands -->
+<!-- END ring_sidebands -->
+
 ## Wire loads doubled
 
 Every stated wire load (0.15 fF on a local net, 1 fF on an inter-block net) is doubled by the corner parameter wireload = 2, since nothing analog is drawn on this kit. `make wireload` runs every bench of the sign-off configuration at every corner that way and writes the table below, which also gives every row at every corner with its margin at normal loads. The figures below come from its runs A to C (schematic).
