@@ -122,10 +122,16 @@ def test_deck_gets_its_finish_line_once():
 
 
 def test_committed_tables_read():
+    from pumice.ring_sidebands import read_table
+
     found = sorted(tables.FOLDER.glob("*.csv"))
-    assert {path.name for path in found} >= {"oscillator_tt.csv", "pump_tt.csv", "oscillator_ff.csv", "pump_ff.csv"}
+    assert {path.name for path in found} >= {"oscillator_tt.csv", "pump_tt.csv", "oscillator_ff.csv", "pump_ff.csv",
+                                             "ring_sidebands.csv"}
+    readers = {"oscillator": read_oscillator, "pump": read_pump, "ring": read_table}
     for path in found:
-        (read_oscillator if path.name.startswith("oscillator") else read_pump)(path)
+        kind = path.name.split("_")[0]
+        assert kind in readers, f"no reader for {path.name}"
+        readers[kind](path)
 
 
 def test_drawn_offsets_differ_by_seed_and_repeat():
