@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 
 import numpy as np
@@ -10,6 +11,7 @@ from model.measure import level_dbc
 from pumice.decks import FREF, deck, figure, named_waves, with_params
 from pumice.parallel import side_by_side
 from pumice.measure import fm_sidebands, settled
+from pumice.operating_point import op_failed
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 # The switched-capacitor reference node and its RC filter, preset from the corner's oscillator run. The
@@ -315,6 +317,30 @@ def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     return found, 1e3 * worst
 
 
+def with_shunt(text):
+    """The deck with 10 Gohm from every node to ground, 70 pA at vdd against the ring's 200 uA and more."""
+    line = ".options method=trap\n"
+    if text.count(line) != 1:
+        raise SimulationError("sideband deck needs exactly one line .options method=trap")
+    return text.replace(line, ".options method=trap rshunt=1e10\n")
+
+
+def sideband_run(runner, name, text):
+    """One sideband run, and the same deck with a shunt on every node where it has no operating point.
+
+    At ff ngspice found no operating point on the oscillator's bias input in band 3 at 0.2825 and 0.285 V,
+    though 0.280 and 0.290 V converged, so the solver misses a DC state there. The fallback is fixed, so a
+    deck always takes the same path.
+    """
+    try:
+        return runner.run(name, text)
+    except SimulationError:
+        if not op_failed(runner, name):
+            raise
+    print(f"{name}: no operating point, run again with 10 Gohm from every node to ground")
+    return runner.run(f"{name}_shunt", with_shunt(text))
+
+
 def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefix="ring", channel=None):
     """Both duties side by side; prints each duty's figures and returns duty to Sidebands.
 
@@ -322,7 +348,8 @@ def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefi
     """
     run = f"sidebands_b{band}" if channel is None else f"sidebands_n{channel}_b{band}"
     jobs = [(f"{run}_{duty_label(duty)}", sideband_deck(band, vtune, duty, periods)) for duty in duties]
-    results = runner.run_many(jobs)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: sideband_run(runner, *job), jobs))
     found = {}
     for duty, result in zip(duties, results):
         sidebands, move_mv = fit_sidebands(result, periods)

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pumice.measure import Sidebands, fm_sidebands, settled, sideband_fit  # noqa: E402
+from pumice import oscillator as osc  # noqa: E402
 from pumice.oscillator import FIT_START_NS, fit_sidebands, reference_settled  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 
@@ -242,3 +243,42 @@ def test_run_record_gives_the_known_index():
 def test_run_record_that_cannot_be_trusted_fails(record, message):
     with pytest.raises(SimulationError, match=message):
         fit_sidebands(record)
+
+
+# OPERATING-POINT FALLBACK
+
+class FailingRunner:
+    """Refuses the plain deck with the given log text, and runs any deck with the shunt."""
+
+    def __init__(self, base, log_text):
+        self.base, self.log_text, self.names = base, log_text, []
+
+    def run(self, name, text):
+        self.names.append(name)
+        if "rshunt" in text:
+            return name
+        folder = self.base / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(self.log_text)
+        raise SimulationError(f"{name}: ngspice failed")
+
+
+def test_no_operating_point_reruns_with_the_shunt(tmp_path):
+    runner = FailingRunner(tmp_path, "Error: The operating point could not be simulated successfully.\n")
+    deck = osc.sideband_deck(3, 0.2825, 0.5)
+    assert osc.sideband_run(runner, "sidebands_n12_b3_d50", deck) == "sidebands_n12_b3_d50_shunt"
+    assert runner.names == ["sidebands_n12_b3_d50", "sidebands_n12_b3_d50_shunt"]
+
+
+def test_other_failures_are_not_rerun(tmp_path):
+    runner = FailingRunner(tmp_path, "Error: Timestep too small at 41 ns\n")
+    with pytest.raises(SimulationError):
+        osc.sideband_run(runner, "sidebands_b5_d45", osc.sideband_deck(5, 0.30, 0.45))
+    assert runner.names == ["sidebands_b5_d45"]
+
+
+def test_shunt_goes_on_the_options_line():
+    text = osc.with_shunt(osc.sideband_deck(5, 0.30, 0.5))
+    assert ".options method=trap rshunt=1e10\n" in text
+    with pytest.raises(SimulationError):
+        osc.with_shunt("* no options line\n")
