@@ -289,8 +289,8 @@ case whose run still misses, is on ``signoff/pending``.
      - spur row read at a channel that is not the worst
      - `make ring-sidebands` runs the sideband pair at every integer channel at tt, ss and ff into a
        committed table, and the model bench's sideband runs and spur row read at each corner's worst channel
-     - the datasheet's table of the ring's sidebands with its commit and date (@SIDEBANDS@); the model
-       bench's ``spur_ratio`` at every corner
+     - the datasheet's table of the ring's sidebands with its commit and date (make ring-sidebands at
+       d0181d4, 2026-12-24); the model bench's ``spur_ratio`` at every corner
      - yes
    * - I4
      - With ref_clk at 4.0 ns, div_clk at 1.6 ns and 5% derate, the stock asap7 flow routes the logic with
