@@ -258,9 +258,11 @@ case whose run still misses, is on ``signoff/pending``.
      - the CI run of 0b48fea: the logic and bias faults rerun their short benches (29 s and under 1 s a
        corner), the pump fault reruns the model bench at three corners (5,354 CPU s, 1,035 s of wall time at
        its longest) and the flow fault the flow (1,603 CPU s, 586 s); the faults took 1037 s after the
-       benches' 2289 s, and CI 3357 s in all
+       benches' 2289 s, and CI 3357 s in all. In the CI run of 1d2de8c the pump fault's model runs took
+       6,438 CPU s and 1,226 s of wall time at their longest, the faults 1228 s after the benches' 2469 s,
+       and CI 3743 s in all
      - partly: every model row comes from the model bench, which is not short, so the model fault costs
-       17 minutes; CI stays inside 80 minutes with it
+       about 20 minutes; CI stays inside 80 minutes with it
    * - I1
      - RC_TARGET (6288) aimed R·C after trim at 0.96 of nominal for a replica count of 65.5 at tt, but the
        replica counts 69.97, so tt took code 1 and R·C after trim was 0.87 of nominal, where code 2 (1.02) is
@@ -269,7 +271,8 @@ case whose run still misses, is on ``signoff/pending``.
      - RC_TARGET = 6717, 96 times the replica's 69.97 cycles at tt, in rtl/calibration_pkg.sv and
        model/calibration.py together; the logic bench's plant times the replica at the timer's present delays
      - the model bench prints the count, the code and ``rc_after_trim`` at every corner, held to 0.9 to 1.1
-       by the project's row filter_rc_after_trim: 1.020, 1.037 and 0.941 at tt, ss and ff (model bench at tt and ss at 34e561e and the crossings run, outside signoff); `make
+       by the project's row filter_rc_after_trim: 1.020, 1.037 and 0.941 at tt, ss and ff, codes 2, 0 and 5
+       (model bench in the CI run of 1d2de8c); `make
        crossings` prints them at the crossings: 1.037 slow and cold, 0.941 fast and hot, 0.979 at both
        spread crossings (make crossings at daadf22); the logic bench checks rc_trim against the RTL at the three delays
      - yes
@@ -280,8 +283,9 @@ case whose run still misses, is on ``signoff/pending``.
      - The step comes at 96 ns and is held 60 ns, every step passes its check, and the model bench runs
        the bottom, middle and top of the control range and hands the slowest pole to LoopGain and Loop
      - the model bench prints the three poles (``vtoi_pole_mhz_150mv``, ``_300mv``, ``_400mv``) and the
-       slowest as ``vtoi_pole_mhz`` at every corner: 439.5, 291.6 and 273.6 MHz at tt and 227.3, 160.7 and 121.3 MHz at ss
-       (model bench at 34e561e, outside signoff), where the middle step alone had given 326.5 and 170.8
+       slowest as ``vtoi_pole_mhz`` at every corner: 439.5, 291.6 and 273.6 MHz at tt, 227.3, 160.7 and
+       121.3 MHz at ss and 809.8, 1224 and 654.8 MHz at ff (model bench in the CI run of 1d2de8c), where the
+       middle step alone had given 326.5, 170.8 and 880.2
      - yes
    * - I3
      - The ring's FM sidebands were measured at one channel, where vtune's tone is worst (N = 16), though
@@ -290,7 +294,8 @@ case whose run still misses, is on ``signoff/pending``.
      - `make ring-sidebands` runs the sideband pair at every integer channel at tt, ss and ff into a
        committed table, and the model bench's sideband runs and spur row read at each corner's worst channel
      - the datasheet's table of the ring's sidebands with its commit and date (make ring-sidebands at
-       d0181d4, 2026-12-24); the model bench's ``spur_ratio`` at every corner
+       d0181d4, 2026-12-24); the model bench's ``spur_ratio`` at every corner, read at N = 16 at tt and
+       N = 15 at ss and ff in the CI run of 1d2de8c (spur -25.2, -41.34 and -10.72 dBc)
      - yes
    * - I4
      - With ref_clk at 4.0 ns, div_clk at 1.6 ns and 5% derate, the stock asap7 flow routes the logic with
@@ -301,7 +306,8 @@ case whose run still misses, is on ``signoff/pending``.
        and n_int are delayed to line up, and p carries the old sequence three div_clk cycles later, which the
        divider's retiming absorbs. The Python reference, the logic bench and the d_cosim decks follow it
      - the flow bench's ``setup_slack`` and ``hold_slack`` at both corners: +0.507 and +0.772 ns of setup
-       slack and +0.050 and +0.020 ns of hold slack at slow and fast, RVT cells, in the CI run of 0b48fea.
+       slack and +0.050 and +0.020 ns of hold slack at slow and fast, RVT cells, in the CI run of 0b48fea;
+       +0.501 and +0.788 ns and +0.045 and +0.021 ns in the CI run of 1d2de8c.
        Before it, the stock flow's
        synthesis with the WC RVT Liberty and OpenSTA at 1.6 ns with 5% derate, outside CI (no placement,
        ideal clocks): div_clk setup slack −145.8 ps before the pipeline (0f8b6a9) and +572.1 ps after it
@@ -329,7 +335,9 @@ case whose run still misses, is on ``signoff/pending``.
      - the CI log's total bench CPU and wall time, printed by .ci/run: the CI run of d7df4a5 took 1993 s
        and 15,686 CPU s of benches without the flow and faults. With the flow started first and the four
        faults, the CI run of 0b48fea took 3357 s, 17,059 CPU s of benches and 6,986 CPU s under the faults,
-       every row met before still met
+       every row met before still met. With the V-to-I run at three steps in the model bench, the CI run of
+       1d2de8c took 3743 s (2469 s of benches and 1228 s of faults), 17,653 CPU s of benches and 8,297 CPU s
+       under the faults
      - yes
 
 Changes found during the first design

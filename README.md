@@ -16,35 +16,36 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 0b48fea (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN in 3357 s of wall time, the benches' CPU time 17,059 s and 6,986 s more under the planted faults), schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Every row has the same figure as in the CI run of d7df4a5, and the flow's rows are new.
+Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN in 3743 s of wall time, the benches' CPU time 17,653 s and 8,297 s more under the planted faults), schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are now read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | range_low (GHz) | ≤ 2.0 | 1.762 | 1.547 | 1.496 | met |
 | range_high (GHz) | ≥ 4.0 | 5.908 | 5.047 | 6.093 | met |
 | band_overlap (%) | ≥ 25 | 69.0 | 50.2 | 86.0 | met |
-| bandwidth_low (MHz) | ≥ 3.5 | 4.777 | 4.030 | 4.770 | met |
-| bandwidth_high (MHz) | ≤ 6.5 | 5.533 | 5.223 | 5.771 | met |
-| phase_margin (°) | ≥ 50 | 60.21 | 59.67 | 60.65 | met |
-| settling (µs) | ≤ 1.0 | 0.844 | 0.988 | 0.928 | met |
-| spur (dBc) | ≤ −35 | −25.2 | −41.8 | −10.9 | open at tt and ff |
-| jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.55 | | open |
+| bandwidth_low (MHz) | ≥ 3.5 | 4.722 | 4.029 | 4.770 | met |
+| bandwidth_high (MHz) | ≤ 6.5 | 5.475 | 5.221 | 5.770 | met |
+| phase_margin (°) | ≥ 50 | 60.04 | 58.95 | 60.52 | met |
+| settling (µs) | ≤ 1.0 | 0.984 | 0.988 | 0.928 | met |
+| spur (dBc) | ≤ −35 | −25.2 | −41.3 | −10.7 | open at tt and ff |
+| jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.83 | | open |
 | supply_ripple (%) | ≤ 0.5 | 2.102 | 1.483 | no figure | open |
 | lock_typical | 1 at tt | 1 | | | met |
 | lock_corners | 1 | 1 | 1 | 0 | open at ff |
-| model_agreement (%) | ≤ 20 | 5.41 | 10.44 | 10.31 | met |
+| model_agreement (%) | ≤ 20 | 4.37 | 10.43 | 10.30 | met |
 | static_phase_error (ps) | ≤ 25 | 1.53 | 2.90 | 1.15 | met |
 | power (mW) | ≤ 32 at tt | 0.882 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_violations (routed logic) | 0 | 0 | | | met |
-| setup_slack, hold_slack (ns, routed logic, worst of slow and fast) | ≥ 0 | +0.507, +0.020 | | | met |
+| setup_slack, hold_slack (ns, routed logic, worst of slow and fast) | ≥ 0 | +0.501, +0.021 | | | met |
 | flow_ref_clk_period, flow_div_clk_period (ns, project's own) | 4.0, 1.6 | 4.0, 1.6 | | | met |
-| jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.55 | | stretch, printed |
-| spur_stretch (dBc) | ≤ −45 | −25.2 | −41.8 | −10.9 | stretch, printed |
+| jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.83 | | stretch, printed |
+| spur_stretch (dBc) | ≤ −45 | −25.2 | −41.3 | −10.7 | stretch, printed |
+| filter_rc_after_trim (R·C after trim against nominal, project's own) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
 
-Four planted faults, one in the logic, two in the analog blocks (one of them moving a model row) and one in the logic's flow, are each caught by the row they aim at in the same run. The logic takes 1294.5 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
+Four planted faults, one in the logic, two in the analog blocks (one of them moving a model row) and one in the logic's flow, are each caught by the row they aim at in the same run. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 

@@ -33,7 +33,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow with the default
 | Setup slack | +0.507 ns | +0.772 ns |
 | Hold slack | +0.050 ns | +0.020 ns |
 
-Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,106 cells (608 of them taps and 984 ties, one for each flop's set pin) in 1294.5 µm² on a 56.8 µm square die. The run took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3; the CI run of 0b48fea gave the same figures in 928 s and 1492 CPU s among the other benches), so the bench runs at 4 and holds four of the machine's run slots meanwhile. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,402 cells (614 of them taps and 984 ties, one for each flop's set pin) in 1316.8 µm² on a 57.3 µm square die, with setup slack +0.501 and +0.788 ns and hold slack +0.045 and +0.021 ns at slow and fast (flow bench in the CI run of 1d2de8c, 1293 s of wall time and 1560 CPU s among the other benches; RC_TARGET 6717 in place of 6288 changed the synthesis, and the CI run of 0b48fea had given 11,106 cells in 1294.5 µm²). The flow took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3, alone on the machine), so the bench runs at 4 and holds four of the machine's run slots meanwhile. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
 
 ## Planted faults
 
@@ -43,10 +43,10 @@ Four slips a designer could make are kept as patches in tests/faults/, and signo
 |---|---|---|---|---|
 | logic_lock_detector_reference_every_cycle | the lock detector takes a new reference difference every ref_clk cycle, so a steady error under a count a cycle never leaves its tolerance | logic_bench (the case lock_detector_one_percent_off) | 0 failures | 1 failure |
 | bias_cp_off_switch_on_output | the drain of NPZ1, the switch that ties the pump branch's cascode node to vdd while en is low, is labelled ib_cp, so vdd drives the pump's bias output with the block disabled | bias_off_cp | 0.60 / 16.76 / 0.010 nA | 26,395 / 16,747 / 41,294 nA |
-| cp_trim_bit3_switch_on_trim2 | the gate of NST3, the switch of pump trim bit 3, is labelled trim2 as on the switch it was copied from, so codes 4 to 7 get 24 fins too many and 8 to 11 24 too few against the trim law that gain trim assumes | bandwidth_high (a model row, through the pump table measured at the trim codes) | 5.533 / 5.223 / 5.771 MHz | 10.22 / 7.42 / 10.41 MHz |
-| flow_div_clk_period_unit | the div_clk period written in ns (1.6) in the flow's SDC, which is in ps | setup_slack (and the own row flow_div_clk_period) | +0.507 ns | −1.083 ns |
+| cp_trim_bit3_switch_on_trim2 | the gate of NST3, the switch of pump trim bit 3, is labelled trim2 as on the switch it was copied from, so codes 4 to 7 get 24 fins too many and 8 to 11 24 too few against the trim law that gain trim assumes | bandwidth_high (a model row, through the pump table measured at the trim codes) | 5.475 / 5.221 / 5.770 MHz | 10.05 / 7.41 / 10.41 MHz |
+| flow_div_clk_period_unit | the div_clk period written in ns (1.6) in the flow's SDC, which is in ps | setup_slack (and the own row flow_div_clk_period) | +0.501 ns | −1.083 ns |
 
-The figures are the CI run of 0b48fea, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow. Every fault was caught (signoff's faults check, 4 of 4 in 1037 s of wall time and 6,986 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.76 and 1.78 MHz at tt and ss and the phase margin to 48.2° at tt. Before CI, each was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip above.
+The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow. Every fault was caught (signoff's faults check, 4 of 4 in 1228 s of wall time and 8,297 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.69 and 1.78 MHz at tt and ss and the phase margin to 50.3° at tt (1.76 MHz and 48.2° in the CI run of 0b48fea, before the model took the V-to-I's slowest pole and the filter code 2 at tt). Before CI, each was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip above.
 
 ## Phase-domain model
 
@@ -54,7 +54,7 @@ model/ steps the loop once per reference cycle on the block tables of one corner
 
 ## Findings behind the results
 
-The model's inputs in the CI run of 74f9fc2: filter_match_pct 0.327, 0.446 and 0.103% at tt, ss and ff against 2%, and the V-to-I pole 326.5, 170.8 and 880.2 MHz (it was a typed 100 MHz floor). The new runs of the model bench, the V-to-I and the two sideband runs, cost 486, 513 and 503 CPU s at tt, ss and ff.
+The model's inputs in the CI run of 1d2de8c: filter_match_pct 0.268, 0.446 and 0.103% at tt, ss and ff against 2%; the RC timer's count 69, 100 and 44 picks filter codes 2, 0 and 5 against RC_TARGET 6717, which leaves R·C after trim at 1.020, 1.037 and 0.941 of nominal (the project's row filter_rc_after_trim, 0.9 to 1.1; with RC_TARGET 6288 tt took code 1 and 0.87); and the V-to-I pole, from steps at vtune 0.15, 0.30 and 0.40 V that each pass the deck's 1% settled check, 439.5, 291.6 and 273.6 MHz at tt, 227.3, 160.7 and 121.3 at ss and 809.8, 1224 and 654.8 at ff, of which the model takes the slowest (in the CI run of 74f9fc2 the middle step alone gave 326.5, 170.8 and 880.2). The three V-to-I runs cost 269, 282 and 271 CPU s at tt, ss and ff. The ring's sideband runs and the spur row are read at each corner's worst integer channel in the committed table of `make ring-sidebands` (d0181d4): N = 16 at tt and N = 15 at ss and ff.
 
 The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
