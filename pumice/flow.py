@@ -6,12 +6,11 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import ExitStack
 from pathlib import Path
 
 from pumice.bench import cpu_seconds
 from pumice.decks import figure
-from pumice.spice import NUMBER, ROOT, SLOTS, run_slot
+from pumice.spice import NUMBER, ROOT, SLOTS, run_slots
 
 DESIGN = "pumice_logic"
 PLATFORM = "asap7"
@@ -162,10 +161,8 @@ def time_corner(corner, results, folder):
 # BENCH
 
 def run_flow(work, cores):
-    with ExitStack() as slots:
-        # the flow runs up to NUM_CORES threads, so it takes that many ngspice slots
-        for _ in range(cores):
-            slots.enter_context(run_slot())
+    # the flow runs up to NUM_CORES threads, so it takes that many ngspice slots, gathered under the claim
+    with run_slots(cores):
         done = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work), str(cores)])
         if done.returncode != 0:
             raise FlowError(f"the flow exited {done.returncode}")

@@ -44,26 +44,79 @@ SLOT_FOLDER = Path(os.environ.get("PUMICE_SLOT_FOLDER", Path(tempfile.gettempdir
 SLOT_POLL_S = 0.5
 
 
+def _take_free_slot(folder, slots):
+    """The lock of one free slot and its number, or None when every slot is held."""
+    for k in range(slots):
+        handle = open(folder / f"slot{k}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return k, handle
+    return None
+
+
+def _release(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+# A run that needs several slots (the logic's flow, one a thread) holds the claim file while it gathers
+# them, and no single run takes a slot meanwhile. Without the claim the flow gathered its four slots one
+# at a time against every waiting ngspice run and held those it had while it waited for the rest: in the
+# CI run of 1d2de8c it started 714 s after the sign-off run, with 570 s of work of its own.
+def _claimed(folder):
+    with open(folder / "claim", "a") as claim:
+        try:
+            fcntl.flock(claim, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        fcntl.flock(claim, fcntl.LOCK_UN)
+        return False
+
+
 @contextmanager
 def run_slot(folder=SLOT_FOLDER, slots=SLOTS, poll=SLOT_POLL_S):
     """Holds one of `slots` lock files in `folder` while the block runs; the lock goes with the process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     while True:
-        for k in range(slots):
-            handle = open(folder / f"slot{k}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield k
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+        taken = None if _claimed(folder) else _take_free_slot(folder, slots)
+        if taken is not None:
+            break
         time.sleep(poll)
+    k, handle = taken
+    try:
+        yield k
+    finally:
+        _release(handle)
+
+
+@contextmanager
+def run_slots(count, folder=SLOT_FOLDER, slots=SLOTS, poll=SLOT_POLL_S):
+    """Holds `count` of the slots while the block runs, gathered under the claim file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not 1 <= count <= slots:
+        raise ValueError(f"{count} slots asked of {slots}")
+    handles = []
+    try:
+        with open(folder / "claim", "a") as claim:
+            fcntl.flock(claim, fcntl.LOCK_EX)
+            try:
+                while len(handles) < count:
+                    taken = _take_free_slot(folder, slots)
+                    if taken is None:
+                        time.sleep(poll)
+                    else:
+                        handles.append(taken)
+            finally:
+                fcntl.flock(claim, fcntl.LOCK_UN)
+        yield [k for k, _ in handles]
+    finally:
+        for _, handle in handles:
+            _release(handle)
 
 
 class Corner:

@@ -1,6 +1,9 @@
 import threading
+import time
 
-from pumice.spice import run_slot
+import pytest
+
+from pumice.spice import run_slot, run_slots
 
 
 def hold(folder, slots, entered, release, taken):
@@ -48,3 +51,38 @@ def test_slot_is_free_again_after_a_failed_run(tmp_path):
     assert entered.wait(5)
     release.set()
     thread.join()
+
+
+def test_claim_holds_single_runs_back_until_the_gathering_ends(tmp_path):
+    # one slot of two is busy; a two-slot gathering claims the free one and waits for the other
+    busy, busy_in, busy_release, _ = start(tmp_path, 2)
+    assert busy_in.wait(5)
+    gathered, gather_release = threading.Event(), threading.Event()
+
+    def gather():
+        with run_slots(2, tmp_path, 2, poll=0.01) as taken:
+            assert sorted(taken) == [0, 1]
+            gathered.set()
+            gather_release.wait(10)
+
+    gatherer = threading.Thread(target=gather)
+    gatherer.start()
+    time.sleep(0.2)
+    # a single run asked for now must not take the slot that the gathering holds or waits for
+    late, late_in, late_release, _ = start(tmp_path, 2)
+    assert not late_in.wait(0.3)
+    busy_release.set()
+    busy.join()
+    assert gathered.wait(5)
+    assert not late_in.wait(0.3)
+    gather_release.set()
+    gatherer.join()
+    assert late_in.wait(5)
+    late_release.set()
+    late.join()
+
+
+def test_gathering_more_slots_than_there_are_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        with run_slots(3, tmp_path, 2, poll=0.01):
+            pass
