@@ -260,7 +260,8 @@ case whose run still misses, is on ``signoff/pending``.
        its longest) and the flow fault the flow (1,603 CPU s, 586 s); the faults took 1037 s after the
        benches' 2289 s, and CI 3357 s in all. In the CI run of 1d2de8c the pump fault's model runs took
        6,438 CPU s and 1,226 s of wall time at their longest, the faults 1228 s after the benches' 2469 s,
-       and CI 3743 s in all
+       and CI 3743 s in all; in the CI run of 9b4ba88, 5,952 CPU s and 1,069 s, the faults 1071 s and CI
+       3201 s
      - partly: every model row comes from the model bench, which is not short, so the model fault costs
        about 20 minutes; CI stays inside 80 minutes with it
    * - I1
@@ -337,7 +338,9 @@ case whose run still misses, is on ``signoff/pending``.
        faults, the CI run of 0b48fea took 3357 s, 17,059 CPU s of benches and 6,986 CPU s under the faults,
        every row met before still met. With the V-to-I run at three steps in the model bench, the CI run of
        1d2de8c took 3743 s (2469 s of benches and 1228 s of faults), 17,653 CPU s of benches and 8,297 CPU s
-       under the faults
+       under the faults; the flow had held some of its four run slots idle for 714 s while it gathered the
+       rest. With the flow gathering them under a claim, the CI run of 9b4ba88 took 3201 s (2092 s and
+       1071 s), 16,324 CPU s of benches and 7,296 under the faults, with the same figures
      - yes
 
 Changes found during the first design

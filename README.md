@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN in 3743 s of wall time, the benches' CPU time 17,653 s and 8,297 s more under the planted faults), schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are now read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
+Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN), which the CI run of 9b4ba88 gave again to the last digit, with the flow bench gathering its run slots under a claim, in 3201 s of wall time against 3743 s, the benches' CPU time 16,324 s and 7,296 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are now read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

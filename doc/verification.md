@@ -33,7 +33,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow with the default
 | Setup slack | +0.507 ns | +0.772 ns |
 | Hold slack | +0.050 ns | +0.020 ns |
 
-Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,402 cells (614 of them taps and 984 ties, one for each flop's set pin) in 1316.8 µm² on a 57.3 µm square die, with setup slack +0.501 and +0.788 ns and hold slack +0.045 and +0.021 ns at slow and fast (flow bench in the CI run of 1d2de8c, 1293 s of wall time and 1560 CPU s among the other benches; RC_TARGET 6717 in place of 6288 changed the synthesis, and the CI run of 0b48fea had given 11,106 cells in 1294.5 µm²). The flow took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3, alone on the machine), so the bench runs at 4 and holds four of the machine's run slots meanwhile. It gathers them under a claim that holds single runs back until it has all four (pumice/spice.py, run_slots): in the CI run of 1d2de8c, gathering them one at a time against the waiting ngspice runs, it held those it had for 714 s before its first step, and then worked for 570 s. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
+Detailed routing ends with 0 DRC errors and 0 antenna nets. The block holds 11,402 cells (614 of them taps and 984 ties, one for each flop's set pin) in 1316.8 µm² on a 57.3 µm square die, with setup slack +0.501 and +0.788 ns and hold slack +0.045 and +0.021 ns at slow and fast (flow bench in the CI run of 1d2de8c, 1293 s of wall time and 1560 CPU s among the other benches; RC_TARGET 6717 in place of 6288 changed the synthesis, and the CI run of 0b48fea had given 11,106 cells in 1294.5 µm²). The flow took 532 s of wall time and 1481 CPU s at NUM_CORES = 4, against 852 s and 1511 CPU s at NUM_CORES = 2 with the same results (flow bench of b6e17b3, alone on the machine), so the bench runs at 4 and holds four of the machine's run slots meanwhile. It gathers them under a claim that holds single runs back until it has all four (pumice/spice.py, run_slots): in the CI run of 1d2de8c, gathering them one at a time against the waiting ngspice runs, it held those it had for 714 s before its first step, and then worked for 570 s; in the CI run of 9b4ba88, with the claim, it began 4 s after the sign-off run and took 622 s, and the benches ended in 2092 s against 2469 s. doc/img/logic_layout.png shows the routed block. The flow's KLayout DRC and LVS do not run as installed, so signoff/pending carries both as tool rows.
 
 ## Planted faults
 
