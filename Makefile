@@ -1,4 +1,4 @@
-BLOCKS := bias ldo vco outbuf mmd pfd cp loop_filter
+BLOCKS := bias ldo vco vco_current outbuf mmd pfd cp loop_filter
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIG := signoff/pumice-tile.toml
 PYTHON ?= python3
