@@ -64,9 +64,10 @@ cw10 ib_vco 0 {1f*wireload}
 cw11 ib_ldo 0 {1f*wireload}
 cw12 ib_cp 0 {1f*wireload}
 
-* A 3 ps step, finer than 50 steps of the 4 GHz ring, because at 4 and 5 ps the fitted deviation moved by
-* more than the control run's floor (failure note "Supply bench's fitted deviation moves at a 4 or 5 ps step").
-* supply_deck in pumice/bench.py writes this tran line again, the 3 ps step included.
+* A 3 ps step, finer than 50 steps of the ring's cycle (4.8 ps for band 7 at 4.151 GHz, vtune 0.15 V, at tt),
+* because at 4 and 5 ps the fitted deviation moved by more than the control run's floor (failure note
+* "Supply bench's fitted deviation moves at a 4 or 5 ps step").
+* supply_deck in pumice/supply_bench.py writes the band, vtune and this tran line again, the 3 ps step included.
 .options method=trap
 .save v(ph0) v(phb0) v(vreg) v(vref_ldo) v(vc_mid_vco) v(xvco.xs) v(xvco.f1) v(xvco.f2) v(xvco.f3)
 

@@ -13,7 +13,10 @@ RIPPLE_HZ = 50e6
 RIPPLE_START_NS = 60         # after the oscillator reference's start-up, which the bench checks
 RIPPLE_SETTLE_PERIODS = 1
 RIPPLE_FIT_PERIODS = 4
-SUPPLY_TOP_HZ = 4.0e9
+# Band 7's runs aim at the specification's top, 4.0 GHz, but their vtune is held inside the control range,
+# and at tt band 7 does not reach down to 4.0 GHz there: they run at 0.15 V, 4.151 GHz. Each run prints the
+# band, vtune and frequency it ran (run_label).
+SUPPLY_AIM_HZ = 4.0e9
 SUPPLY_BOTTOM_VTUNE = 0.30
 CONTROL_LIMIT = 0.05e-2
 SETTLE_LIMIT_V = 1e-3
@@ -82,15 +85,29 @@ def run_supply(runner, name, text):
     return result
 
 
-def top_band_vtune(runner, band=7):
-    """vtune for SUPPLY_TOP_HZ in the top band from this corner's oscillator run, held inside the control range."""
+def run_label(name, band, vtune, ghz):
+    """The line that says what a supply run ran: its band, its vtune and the ring's measured frequency."""
+    return f"{name}: band {band}, vtune {vtune:.3f} V, measured {ghz:.4f} GHz"
+
+
+def aimed_vtune(vtunes, row, band, aim_ghz=SUPPLY_AIM_HZ / 1e9):
+    """vtune for aim_ghz on one band's row of the oscillator table, held inside the control range, and a note
+    when the band does not hold aim_ghz there and the runs sit at the range's end nearest it (else None)."""
+    low, high = (float(np.interp(v, vtunes, row)) for v in CONTROL_RANGE)
+    vtune = float(np.clip(np.interp(aim_ghz, row, vtunes), *CONTROL_RANGE))
+    if low <= aim_ghz <= high:
+        return vtune, None
+    return vtune, (f"band {band} spans {low:.3f} to {high:.3f} GHz over the control range, so its runs take "
+                   f"vtune {vtune:.2f} V, the end nearest {aim_ghz:.1f} GHz, and run at "
+                   f"{float(np.interp(vtune, vtunes, row)):.3f} GHz on the table, not at {aim_ghz:.1f} GHz")
+
+
+def band_vtune(runner, band=7):
+    """vtune for SUPPLY_AIM_HZ in the band from this corner's oscillator run, held inside the control range."""
     vtunes, table = vco_table(runner, [band])
-    row = table[0]
-    low, high = (np.interp(v, vtunes, row) for v in CONTROL_RANGE)
-    vtune = float(np.clip(np.interp(SUPPLY_TOP_HZ / 1e9, row, vtunes), *CONTROL_RANGE))
-    if not low <= SUPPLY_TOP_HZ / 1e9 <= high:
-        print(f"band {band} spans {low:.3f} to {high:.3f} GHz over the control range, so the top-band runs "
-              f"use vtune {vtune:.2f} V, the end nearest {SUPPLY_TOP_HZ / 1e9:.1f} GHz")
+    vtune, note = aimed_vtune(vtunes, table[0], band)
+    if note:
+        print(note)
     return vtune
 
 
@@ -135,15 +152,17 @@ def bias_ripple(result):
 
 
 def supply_runs(runner, cases, bias=False):
-    """Runs each case (name, band, vtune or None for the top band at 4.0 GHz, ripple, pins) side by side.
+    """Runs each case (name, band, vtune, ripple, pins) side by side. A vtune of None takes the vtune for
+    SUPPLY_AIM_HZ in the first such case's band, held inside the control range (band_vtune), so such a run
+    need not run at 4.0 GHz: band 7 at tt runs at 0.15 V, 4.151 GHz.
 
-    The top band's oscillator run takes one of the runner's slots alongside the fixed cases, and its own
+    The band's oscillator run takes one of the runner's slots alongside the fixed cases, and its own
     runner has one slot, so no more than runner.jobs simulations run at once.
     """
     waiting = [case for case in cases if case[2] is None]
     table_runner = Runner(runner.corner, jobs=1)
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        table = pool.submit(top_band_vtune, table_runner, waiting[0][1]) if waiting else None
+        table = pool.submit(band_vtune, table_runner, waiting[0][1]) if waiting else None
         fixed = [(case, pool.submit(run_supply, runner, case[0], supply_deck(*case[1:])))
                  for case in cases if case[2] is not None]
         extra = pool.submit(runner.run, "bias_ripple", deck("bias_ripple.sp")) if bias else None
@@ -162,7 +181,8 @@ def supply_runs(runner, cases, bias=False):
 
 def bench_supply(corner):
     runner = Runner(corner, jobs=3)
-    # one control run serves both bands, since the fit's floor does not depend on the band
+    # Band 7 at the vtune for 4.0 GHz held inside the control range (0.15 V, 4.151 GHz at tt) and band 0 at
+    # 0.30 V; one control run serves both bands, since the fit's floor does not depend on the band
     cases = [("ripple_b7", 7, None, True, SUPPLY_PINS), ("control_b7", 7, None, False, SUPPLY_PINS),
              ("ripple_b0", 0, SUPPLY_BOTTOM_VTUNE, True, SUPPLY_PINS)]
     results, bias = supply_runs(runner, cases, bias=True)
@@ -174,9 +194,10 @@ def bench_supply(corner):
     worst, control = 0.0, 0.0
     for (name, band, vtune, ripple, _), result in results:
         fm, vreg = supply_fit(result, corner.vdd)
-        print(f"{name}: band {band}, vtune {vtune:.3f} V, {fm.mean / 1e9:.4f} GHz, peak deviation "
-              f"{100 * fm.peak:.4f}%, at 50 MHz {100 * fm.amplitude:.4f}% ({'rising' if fm.in_phase > 0 else 'falling'}"
-              f" with vdd), vreg tone {1e3 * vreg.amplitude:.3f} mV")
+        print(run_label(name, band, vtune, fm.mean / 1e9))
+        sense = "rising" if fm.in_phase > 0 else "falling"
+        print(f"{name}: peak deviation {100 * fm.peak:.4f}%, at 50 MHz {100 * fm.amplitude:.4f}% ({sense} "
+              f"with vdd), vreg tone {1e3 * vreg.amplitude:.3f} mV")
         if ripple:
             worst = max(worst, 100 * fm.peak)
         else:

@@ -4,7 +4,7 @@ import time
 
 from pumice.decks import figure
 from pumice.spice import ROOT, Corner, Runner, SimulationError
-from pumice.supply_bench import CONTROL_LIMIT, SUPPLY_PINS, supply_fit, supply_runs
+from pumice.supply_bench import CONTROL_LIMIT, SUPPLY_PINS, run_label, supply_fit, supply_runs
 
 PATHS = {"ldo": ("ldo",), "vco": ("vco",), "bias": ("bias",), "all": SUPPLY_PINS, "control": ()}
 PATH_TARGET_PCT = 0.1
@@ -24,7 +24,9 @@ def block_corner(name, folder, blocks=BLOCKS):
 
 
 def corner_paths(name, paths=tuple(PATHS)):
-    """Fitted FM tone of the top band at 4.0 GHz with ripple on each block's vdd pin alone, on all, and none."""
+    """Fitted FM tone of band 7 with ripple on each block's vdd pin alone, on all, and none, at the vtune for
+    4.0 GHz held inside the control range (band_vtune): at tt 0.15 V, 4.151 GHz, since band 7 does not reach
+    down to 4.0 GHz there."""
     corner = block_corner(name, ROOT / "build" / "supply_paths" / name)
     runner = Runner(corner, jobs=2)
     cases = [(f"path_{path}" if pins else path, TOP_BAND, None, bool(pins), pins or SUPPLY_PINS)
@@ -34,8 +36,8 @@ def corner_paths(name, paths=tuple(PATHS)):
         results, _ = supply_runs(runner, cases)
         for (case, band, vtune, _, _), result in results:
             fm, vreg = supply_fit(result, corner.vdd)
-            print(f"{name} {case}: band {band}, vtune {vtune:.3f} V, {fm.mean / 1e9:.4f} GHz, "
-                  f"vreg tone {1e3 * vreg.amplitude:.3f} mV")
+            print(run_label(f"{name} {case}", band, vtune, fm.mean / 1e9))
+            print(f"{name} {case}: vreg tone {1e3 * vreg.amplitude:.3f} mV")
             figure(f"{name}_{case}_fdev_pct", 100 * fm.peak)
             if case == "control" and fm.peak >= CONTROL_LIMIT:
                 raise SimulationError(f"{name}: the control run reads {100 * fm.peak:.4f}%, so the fit cannot "

@@ -541,7 +541,7 @@ Every row that is not met yet, and every part of the specification not built yet
 | wireload_findings | with every wire load doubled (make wireload: run A at a45b2ae, reruns B at ss and C at tt at 2a29594, D at ff at 8dcc53d, schematic) lock_typical and lock_corners read 0 at tt, since the check run's first divisions from the divider's operating-point state run 9.8 and 7.9 ns and the loop is still pulling in when the reference is held back (9 UP pulses, no DN; the settling run locks at -15.6 ps), the same failure as lock_corners at ff with normal loads, whose cause goes with the oscillator's current rebuilt off the reference clock; the power run at tt gives no figure (PFD pulses of 311 to 383 ps in its window); every other row met with normal loads and measured at both stays met; the datasheet's wire-load table and doc/failures (Doubled wire loads: runs that gave no figure) give each cause |
 | crossing_ss_cold_op | at the slow and cold crossing (ss models, 0.665 V, -40 C, spreads 1.2) the oscillator start-up and output buffer decks find no operating point, ngspice stopping on the oscillator's bias input ibias (make crossings at b261e19); the same decks with a 10 Gohm shunt on every node converged with the ring running at 1.501 GHz in band 0 at 0.15 V and 5.119 GHz in band 7 at 0.45 V, so the runs show a DC state the solver does not find rather than a ring that fails; the rebuilt oscillator is to be run at this crossing (doc/failures, vco and outbuf: no operating point at ss and -40 C) |
 | flow_lvs | tool: the flow's make lvs fails as installed: make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=<the flow bench's run folder> NUM_CORES=1 lvs, on the routed block of b6e17b3, stopped in its CDL step with 'Error: cdl.tcl, 5 can't read "::env(CDL_FILE)": no such variable' (make exit 2), since the asap7 platform sets no CDL_FILE, and the platform names no KLayout LVS deck either, so the step after it only writes 'LVS not supported on this platform'; the logic's netlist is checked by the flow's own steps only (synthesis, placement legality, detailed routing's 0 DRC errors and 0 antenna nets) |
-| flow_drc | tool: the flow's KLayout DRC (make drc) cannot run in CI as installed: its deck asks for 8 threads, and on this machine with 2 it had done 27 of 272 rules after 12 minutes at 6.7 GB, stuck on GATE.ACTIVE.S.4 (Notes on the tools and the kit, Flow and logic); the routed block's violations come from the detailed router in its place (flow.violations, 0 in the flow bench's run of b6e17b3) |
+| flow_drc | tool: the flow's KLayout DRC (make drc) cannot run in CI as installed: its deck asks for 8 threads, and on a machine with 2 cores it had done 27 of 272 rules after 12 minutes at 6.7 GB, stuck on GATE.ACTIVE.S.4 (Notes on the tools and the kit, Flow and logic); on 8 cores, on the CI's routed block (6_final.gds of the CI run of 3ad10be), it was still on rule GATE.ACTIVE.S.4 (deck line 187, 223 operations logged) when stopped at 30 minutes, at 11.4 GB; the routed block's violations come from the detailed router in its place (flow.violations, 0 in the flow bench's run of b6e17b3) |
 <!-- END pending -->
 
 Figures of the design known only from arithmetic or from runs whose decks were not kept:
