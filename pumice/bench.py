@@ -3,6 +3,7 @@ import sys
 import time
 
 from pumice.decks import figure
+from pumice.filter_trim import bench_filter_trim
 from pumice.integer_bench import bench_integer
 from pumice.loop_bench import bench_loop
 from pumice.model_bench import bench_model
@@ -10,7 +11,8 @@ from pumice.spice import Corner, SimulationError
 from pumice.supply_bench import bench_supply
 
 
-BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply}
+BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply,
+           "filter_trim": bench_filter_trim}
 
 
 def cpu_seconds():
