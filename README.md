@@ -41,11 +41,11 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | flow_ref_clk_period, flow_div_clk_period (ns, project's own) | 4.0, 1.6 | 4.0, 1.6 | | | met |
 | jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.83 | | stretch, printed |
 | spur_stretch (dBc) | ≤ −45 | −25.2 | −41.3 | −10.7 | stretch, printed |
-| filter_rc_after_trim (R·C after trim against nominal, project's own) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
+| filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
 
-Four planted faults, one in the logic, two in the analog blocks (one of them moving a model row) and one in the logic's flow, are each caught by the row they aim at in the same run. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
+Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), 8 to 9 CPU s a corner (signoff sim at edde385 with the patch applied, schematic); it has not yet run under CI. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 

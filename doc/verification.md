@@ -43,10 +43,10 @@ Four slips a designer could make are kept as patches in tests/faults/, and signo
 |---|---|---|---|---|
 | logic_lock_detector_reference_every_cycle | the lock detector takes a new reference difference every ref_clk cycle, so a steady error under a count a cycle never leaves its tolerance | logic_bench (the case lock_detector_one_percent_off) | 0 failures | 1 failure |
 | bias_cp_off_switch_on_output | the drain of NPZ1, the switch that ties the pump branch's cascode node to vdd while en is low, is labelled ib_cp, so vdd drives the pump's bias output with the block disabled | bias_off_cp | 0.60 / 16.76 / 0.010 nA | 26,395 / 16,747 / 41,294 nA |
-| cp_trim_bit3_switch_on_trim2 | the gate of NST3, the switch of pump trim bit 3, is labelled trim2 as on the switch it was copied from, so codes 4 to 7 get 24 fins too many and 8 to 11 24 too few against the trim law that gain trim assumes | bandwidth_high (a model row, through the pump table measured at the trim codes) | 5.475 / 5.221 / 5.770 MHz | 10.05 / 7.41 / 10.41 MHz |
+| loop_filter_c2_bit1_switch_on_ctrim0 | the three gates of the switch chain of C2S1, C2's 6 pF slice on ctrim bit 1, are labelled ctrim0 as on the bit 0 slice's chain it was copied from, so bit 0 closes both slices and bit 1 none of C2 | filter_rc_after_trim (the project's own row, through the short filter_trim bench) | 1.020 / 1.037 / 0.941 | 0.720 / 1.037 / 1.133 |
 | flow_div_clk_period_unit | the div_clk period written in ns (1.6) in the flow's SDC, which is in ps | setup_slack (and the own row flow_div_clk_period) | +0.501 ns | −1.083 ns |
 
-The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow. Every fault was caught (signoff's faults check, 4 of 4 in 1228 s of wall time and 8,297 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.69 and 1.78 MHz at tt and ss and the phase margin to 50.3° at tt (1.76 MHz and 48.2° in the CI run of 0b48fea, before the model took the V-to-I's slowest pole and the filter code 2 at tt). Before CI, each was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip above.
+The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow, except the loop filter fault's, which are `signoff sim` of the filter_trim bench at edde385 (schematic) on the clean tree and on a copy with the patch applied and `make netlists`; that fault misses at tt and ff and leaves ss, whose code 0 closes no slice, unchanged. It replaced cp_trim_bit3_switch_on_trim2 (pump trim bit 3's switch on trim2, caught by bandwidth_high: 5.475 / 5.221 / 5.770 MHz clean, 10.05 / 7.41 / 10.41 MHz under the fault in the CI run of 1d2de8c), which reran the whole model bench at three corners; the filter_trim bench took 9.3, 8.0 and 8.1 CPU s at tt, ss and ff clean and 8.3, 9.2 and 8.2 CPU s under its fault. In the CI run of 1d2de8c every fault then planted was caught (signoff's faults check, 4 of 4 in 1228 s of wall time and 8,297 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.69 and 1.78 MHz at tt and ss and the phase margin to 50.3° at tt (1.76 MHz and 48.2° in the CI run of 0b48fea, before the model took the V-to-I's slowest pole and the filter code 2 at tt). Before CI, each of the four of 1d2de8c was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip of cp_trim_bit3_switch_on_trim2.
 
 ## Phase-domain model
 
@@ -54,7 +54,7 @@ model/ steps the loop once per reference cycle on the block tables of one corner
 
 ## Findings behind the results
 
-The model's inputs in the CI run of 1d2de8c: filter_match_pct 0.268, 0.446 and 0.103% at tt, ss and ff against 2%; the RC timer's count 69, 100 and 44 picks filter codes 2, 0 and 5 against RC_TARGET 6717, which leaves R·C after trim at 1.020, 1.037 and 0.941 of nominal (the project's row filter_rc_after_trim, 0.9 to 1.1; with RC_TARGET 6288 tt took code 1 and 0.87); and the V-to-I pole, from steps at vtune 0.15, 0.30 and 0.40 V that each pass the deck's 1% settled check, 439.5, 291.6 and 273.6 MHz at tt, 227.3, 160.7 and 121.3 at ss and 809.8, 1224 and 654.8 at ff, of which the model takes the slowest (in the CI run of 74f9fc2 the middle step alone gave 326.5, 170.8 and 880.2). The three V-to-I runs cost 269, 282 and 271 CPU s at tt, ss and ff. The ring's sideband runs and the spur row are read at each corner's worst integer channel in the committed table of `make ring-sidebands` (d0181d4): N = 16 at tt and N = 15 at ss and ff.
+The model's inputs in the CI run of 1d2de8c: filter_match_pct 0.268, 0.446 and 0.103% at tt, ss and ff against 2%; the RC timer's count 69, 100 and 44 picks filter codes 2, 0 and 5 against RC_TARGET 6717, which leaves R·C after trim at 1.020, 1.037 and 0.941 of nominal (the project's row filter_rc_after_trim, 0.9 to 1.1, which now reads the filter_trim bench's figure from the filter's AC-confirmed elements, the same three at edde385; with RC_TARGET 6288 tt took code 1 and 0.87); and the V-to-I pole, from steps at vtune 0.15, 0.30 and 0.40 V that each pass the deck's 1% settled check, 439.5, 291.6 and 273.6 MHz at tt, 227.3, 160.7 and 121.3 at ss and 809.8, 1224 and 654.8 at ff, of which the model takes the slowest (in the CI run of 74f9fc2 the middle step alone gave 326.5, 170.8 and 880.2). The three V-to-I runs cost 269, 282 and 271 CPU s at tt, ss and ff. The ring's sideband runs and the spur row are read at each corner's worst integer channel in the committed table of `make ring-sidebands` (d0181d4): N = 16 at tt and N = 15 at ss and ff.
 
 The spur misses at tt and ff for the ring's own FM, whose fix is the same rebuild of the oscillator's current. Jitter, supply ripple and lock at ff are each missed after three recorded attempts, every one of which stalled on the oscillator's current path: the 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and reference-edge steps into the ring. They stay pending with their best figures until the oscillator's current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason.
 
