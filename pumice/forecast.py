@@ -1,21 +1,3 @@
-"""Forecast of the jitter and supply rows with the oscillator current's leaf cell in place of today's tail.
-
-The bench of vco_current, the leaf cell that will carry the ring's tail (architecture, "Oscillator current"),
-measures that block alone: the tail current's noise density, its DC current and its ripple for 20 mV at
-50 MHz on vdd. This module turns those into the two rows they bear on, on the ring and loop as they stand
-today, without a simulation of its own: the jitter at ss with the block's noise in place of today's tail
-share and every other source kept, and the supply figure with the block's ripple through the ring's present
-d ln f / d ln I plus the regulator's and bias block's own paths. Both are forecasts, never rows, and the
-printed lines say so and carry no "name = number" figure.
-
-The jitter forecast was checked on today's tail at 3ad10be: the noise bench's runs at ss that give the tail
-(noise_gain, which read 3.387 GHz and 7.44 GHz/mA, the unkicked ISF run for the ring's mean bias, and
-noise_tail, built as jitter_figures builds them) gave a spectrum whose tail share here reads 36.98 ps on the
-model's loop as it stood at 8dcc53d (V-to-I pole 170.8 MHz), against the 36.98 ps of make noise-budget there,
-and 37.27 ps on today's loop (121.3 MHz), against the 37.28 ps of the CI run of 1d2de8c; its bias block part
-read 0.83 ps. The filter's open slices, left out here, moved the share by less than 0.01% against the
-model's filter with the AC run's switch resistances.
-"""
 import math
 import tomllib
 from dataclasses import dataclass
@@ -33,6 +15,11 @@ LIMITS = ROOT / "signoff" / "pumice-tile.limits.toml"
 FILTER_NETLIST = ROOT / "build" / "netlist" / "loop_filter.spice"
 JITTER_CORNER = "ss"              # the jitter row's only corner
 CORNERS = ("tt", "ss", "ff")
+
+# The jitter forecast was checked on today's tail at 3ad10be: the noise bench's runs at ss that give the tail
+# (noise_gain, the unkicked ISF run and noise_tail, built as jitter_figures builds them) gave a spectrum whose
+# tail share here reads 36.98 ps on the model's loop at 8dcc53d (V-to-I pole 170.8 MHz), against 36.98 ps from
+# make noise-budget there, and 37.27 ps on today's loop (121.3 MHz) against 37.28 ps in the CI run of 1d2de8c.
 
 # Today's ring on the jitter channel, by corner: tail gain (Hz/A), tail current (A) and ring frequency (Hz)
 # in the noise runs (make noise-budget at 8dcc53d)
