@@ -8,9 +8,11 @@ from pumice.loop_bench import bench_loop
 from pumice.model_bench import bench_model
 from pumice.spice import Corner, SimulationError
 from pumice.supply_bench import bench_supply
+from pumice.vco_current_bench import bench_vco_current, bench_vco_current_cold
 
 
-BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply}
+BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply,
+           "vco_current": bench_vco_current, "vco_current_cold": bench_vco_current_cold}
 
 
 def cpu_seconds():
