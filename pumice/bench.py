@@ -9,10 +9,12 @@ from pumice.loop_bench import bench_loop
 from pumice.model_bench import bench_model
 from pumice.spice import Corner, SimulationError
 from pumice.supply_bench import bench_supply
+from pumice.vco_current_bench import bench_vco_current, bench_vco_current_cold
 
 
 BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply,
-           "filter_trim": bench_filter_trim}
+           "filter_trim": bench_filter_trim,
+           "vco_current": bench_vco_current, "vco_current_cold": bench_vco_current_cold}
 
 
 def cpu_seconds():
