@@ -391,15 +391,24 @@ def bench_vco_current(corner):
 
 # SLOW AND COLD CROSSING
 
+# The V-to-I's nodes nearest vdd at the top of the range: the pass device's drain xa, which the amplifier
+# forces to vtune, and the NMOS input pair's folding nodes a1 and a2, whose sources need room to stay current
+# sources once the PMOS pair has run out of headroom cold
+HEADROOM_NODES = ("xa", "a1", "a2")
+
+
 def with_headroom(text):
-    """The sweep deck with vdd less the V-to-I input device's source node xa written beside the currents."""
+    """The sweep deck with the least of vdd less each of HEADROOM_NODES written beside the currents."""
     if text.count(DC_WRITE) != 1:
         raise SimulationError(f"sweep deck needs exactly one line {DC_WRITE!r}")
-    return text.replace(DC_WRITE, f"let headroom = v(vdd) - v(xdut.xa)\n{DC_WRITE} headroom")
+    first, *rest = HEADROOM_NODES
+    lines = [f"let headroom = v(vdd) - v(xdut.{first})"]
+    lines += [f"let headroom = min(headroom, v(vdd) - v(xdut.{node}))" for node in rest]
+    return text.replace(DC_WRITE, "\n".join(lines) + f"\n{DC_WRITE} headroom")
 
 
 def headroom_mv(vtunes, headroom, vtune=SHARE_VTUNE):
-    """vdd less the input device's source node at `vtune`, in mV, from a column of that difference in V."""
+    """The V-to-I's least room under vdd at `vtune`, in mV, from a column of that room in V."""
     value = at_vtune(vtunes, headroom, vtune)
     if not math.isfinite(value):
         raise ValueError(f"the headroom at {vtune} V is {value!r}")

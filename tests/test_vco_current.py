@@ -340,12 +340,14 @@ def test_share_spread_is_the_largest_departure_either_way():
 def test_with_headroom_writes_the_difference_beside_the_currents():
     text = with_headroom(deck("vco_current_dc.sp"))
     assert "let headroom = v(vdd) - v(xdut.xa)" in text
+    assert "let headroom = min(headroom, v(vdd) - v(xdut.a1))" in text
+    assert "let headroom = min(headroom, v(vdd) - v(xdut.a2))" in text
     assert f"{DC_WRITE} headroom" in text
     with pytest.raises(SimulationError):
         with_headroom(deck("vco_current_dc.sp").replace(DC_WRITE, "wrdata other.txt i_fixed"))
 
 
-def test_headroom_is_vdd_less_the_source_at_the_top():
+def test_headroom_is_the_least_room_at_the_top():
     headroom = np.array([0.30, 0.25, 0.20, 0.15, 0.10, 0.07, 0.042])
     assert headroom_mv(VTUNES, headroom) == pytest.approx(42.0)
     assert headroom_mv(VTUNES, -headroom) == pytest.approx(-42.0)
@@ -374,7 +376,7 @@ def test_decks_drive_the_rings_tail_copy(name):
     assert text.count("echo pumice run finished") == 1
     assert re.search(r"^Xdut vtune rc0 rc1 rc2 hold ibias gfix gtune vddc vss vco_current$", text, re.MULTILINE)
     fixed = re.findall(r"^Nf\d dfix gfix vss vss nmos_lvt l=84n nfin=18$", text, re.MULTILINE)
-    tuning = re.findall(r"^Nt\d dtun gtune vss vss nmos_lvt l=84n nfin=12$", text, re.MULTILINE)
+    tuning = re.findall(r"^Nt\d dtun gtune vss vss nmos_lvt l=84n nfin=24$", text, re.MULTILINE)
     assert (len(fixed), len(tuning)) == (10, 4)
     assert re.search(r"^Vtail tail 0 .*\{vtail\}", text, re.MULTILINE)
     assert "Vsfix tail dfix 0" in text and "Vstun tail dtun 0" in text
