@@ -104,6 +104,15 @@ foreach f 300e3 1e6 3e6 10e6
   echo "noise_tuning_$f = $&density"
   destroy all
 end
+
+* The whole tail's spectrum over the jitter row's band, for the bench's forecast
+noise v(n_total) Vtail dec 20 10e3 100e6
+* the spectrum is the plot before the integrated noise
+setplot previous
+if abs(frequency[length(frequency) - 1]/100e6 - 1) > 1e-6
+  echo "ERROR: the tail's spectrum did not end at 100 MHz"
+end
+wrdata tail_noise.txt onoise_spectrum
 echo pumice run finished
 .endc
 .end

@@ -4,8 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from model import noise
 from model.calibration import rc_trim
 from pumice.decks import deck, figure, named_waves, with_params
+from pumice.forecast import ForecastError, print_forecast
 from pumice.measure import ripple_tone, settled
 from pumice.oscillator import gain_spread_pct
 from pumice.spice import Corner, Runner, SimulationError, set_param
@@ -93,6 +95,29 @@ def tail_currents(values, run="noise"):
     return found
 
 
+def tail_spectrum(result):
+    """The whole tail's noise over the jitter row's band as a model spectrum in A^2/Hz."""
+    data = result.table("tail_noise.txt")
+    if data.shape[1] != 2:
+        raise SimulationError(f"{result.name}: tail_noise.txt has {data.shape[1]} columns, not 2")
+    frequency, density = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise SimulationError(f"{result.name}: the tail's spectrum holds a density that is not positive")
+    return noise.Spectrum(frequency, density ** 2)
+
+
+def forecast_report(corner, results, ripple):
+    """The forecast of the jitter (at ss) and supply rows with this block in place of today's tail, from the
+    worse ripple in %. The spectrum carries the bias block's devices, since the noise deck feeds ibias from it."""
+    if ripple is None:
+        raise SimulationError("no forecast: the ripple runs gave no figure")
+    spectrum = tail_spectrum(results["noise"]) if corner.name == "ss" else None
+    try:
+        print_forecast(corner.name, ripple / 100, spectrum, bias_in_spectrum=True)
+    except ForecastError as error:
+        raise SimulationError(f"no forecast: {error}") from None
+
+
 def noise_report(values):
     currents = tail_currents(values)
     for (group, label), density in noise_figures(values).items():
@@ -177,6 +202,7 @@ def ripple_report(results):
     for name, reading in readings.items():
         figure(name, reading)
     figure("ripple_pct", worse(readings))
+    return worse(readings)
 
 
 # GATE RELEASE
@@ -371,12 +397,15 @@ def bench_vco_current(corner):
     runner = Runner(corner, jobs=JOBS)
     results, failures = run_all(runner, jobs)
 
+    readings = {}
     reports = (
         (["noise"], lambda: noise_report(results["noise"].values)),
-        (list(ripples), lambda: ripple_report({name: (*ripples[name], results[name]) for name in ripples})),
+        (list(ripples), lambda: readings.update(ripple=ripple_report(
+            {name: (*ripples[name], results[name]) for name in ripples}))),
         (["release"], lambda: gate_report(results["release"])),
         (["sweep"], lambda: sweep_report(results["sweep"])),
         (list(shares), lambda: share_report(corner, {name: (shares[name][0], results[name]) for name in shares})),
+        (["noise", *ripples], lambda: forecast_report(corner, results, readings.get("ripple"))),
     )
     for names, report in reports:
         if all(name in results for name in names):
