@@ -111,6 +111,9 @@ power-blocks: netlists
 # The ring's own FM sidebands at every integer channel of tt, ss and ff, at the band and vtune that start-up
 # calibration picks, into model/tables/ring_sidebands.csv and doc/datasheet.md. RING_SIDEBANDS_ARGS may name
 # fewer corners or channels (--corners tt --channels 8,16), whose table goes to build/ring_sidebands instead.
+# The table carries a sha256 of the netlist (the subcircuits the sideband deck uses) and deck it measured, which
+# the model bench checks. RING_SIDEBANDS_ARGS=--stamp writes that digest into a table measured before it had one,
+# and refuses unless the commit that measured it has this checkout's netlist and deck; it runs nothing.
 ring-sidebands: netlists
 	$(PYTHON) -m pumice.ring_sidebands $(RING_SIDEBANDS_ARGS)
 

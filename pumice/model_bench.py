@@ -179,24 +179,35 @@ def settling(blocks, corner):
     figure("mash_wander_rms_ppm", rms)
 
 
-def spur_ratio(corner):
-    """The integer channel whose ring sidebands are worst at this corner, from the committed table."""
+def spur_ratio(corner, netlist):
+    """The integer channel whose ring sidebands are worst at this corner, from the committed table, and the
+    table's row there.
+
+    The table must have been measured on this run's netlist (the subcircuits the sideband deck uses) and deck:
+    its input digest is recomputed from them, and a table that differs gives no channel.
+    """
     try:
-        chosen = ring_sidebands.worst_channel(ring_sidebands.read_table(), corner)
+        table = ring_sidebands.read_table()
+        own = ring_sidebands.check_inputs(table, netlist)
+        chosen = ring_sidebands.worst_channel(table, corner)
     except ring_sidebands.TableError as error:
         raise ValueError(f"no spur channel, {error}") from None
+    print(f"ring sideband table's input digest sha256:{own.digest[:16]} is this run's (subcircuits "
+          f"{', '.join(own.cells)}, deck benches/{ring_sidebands.DECK})")
     print(f"spur channel N = {chosen.n} from the ring's sideband table: band {chosen.band}, vtune "
           f"{chosen.vtune_v:.4f} V, {chosen.worst_dbc():.2f} dBc at {ring_sidebands.tone_name(*chosen.worst_tone())}")
-    return chosen.n
+    return chosen.n, chosen
 
 
 def spur(runner, blocks):
     _, levels = figures.worst_spur_ratio(blocks)
     for n, level in levels.items():
         print(f"vtune sideband, nominal pump, N = {n}: {level:.1f} dBc")
-    ratio = spur_ratio(blocks.corner)
+    # the run's own netlist, $SIGNOFF_NETLIST as the runner read it
+    ratio, row = spur_ratio(blocks.corner, runner.inputs["cells.spice"])
     calibration, vtune = figures.spur_channel(blocks, float(ratio))
-    print(f"spur channel N = {ratio} in this run's calibration: band {calibration.band}, vtune {vtune:.4f} V")
+    print(f"spur channel N = {ratio} in this run's calibration: band {calibration.band}, vtune {vtune:.4f} V "
+          f"(table: band {row.band}, vtune {row.vtune_v:.4f} V)")
     code = calibration.trim
 
     # RING'S OWN SIDEBANDS AT THE SPUR CHANNEL
@@ -205,6 +216,14 @@ def spur(runner, blocks):
         found = oscillator.sideband_runs(runner, calibration.band, vtune)
     except SimulationError as error:
         raise ValueError(f"sideband runs: {error}") from None
+    # The table chose the channel by its highest level there, which must be this run's within CHECK_DB
+    compared, off = ring_sidebands.level_check(row, found)
+    for line in compared:
+        print(line)
+    if off:
+        raise ValueError(f"the ring's sidebands at N = {ratio} are off the ring's sideband table by more than "
+                         f"{ring_sidebands.CHECK_DB:g} dB ({'; '.join(off)}), so the table's worst channel may not "
+                         "be this circuit's; run make ring-sidebands")
     blocks.ring_fm = oscillator.worse_duty(found)
 
     # PUMP MISMATCH SEEDS

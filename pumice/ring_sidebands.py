@@ -1,9 +1,13 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import io
 import math
+import re
+import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -33,10 +37,21 @@ INDEX_COLUMNS = tuple(f"{HARMONIC_NAMES[h]}_index_{duty_label(d)}" for h, d in T
 HEADER = ("corner", "n", "band", "vtune_v") + LEVEL_COLUMNS + INDEX_COLUMNS + ("failure",)
 TONE_LABELS = {1: "fref", 2: "2 fref"}
 LEVEL_TOLERANCE_DB = 0.01         # a level written to 0.01 dB against its index written to six digits
+CHECK_DB = 1.0                    # the model bench's own levels at its spur channel against the table's
+DECK = "vco_sidebands.sp"
+DIGEST_SCHEME = "pumice ring sidebands inputs 1"
+# Each run sets these lines of the deck; the table holds them in its band and vtune columns and its duty labels
+RUN_PARAMS = ("band", "vtune", "duty")
+DIGEST_LINE = re.compile(r"^# inputs sha256:([0-9a-f]{64}) of subcircuits ([\w, ]+) and deck benches/(\S+) ")
+STAMP = "python3 -m pumice.ring_sidebands --stamp"
 
 
 class TableError(ValueError):
     pass
+
+
+class InputError(ValueError):
+    """The netlist or deck gives no input digest."""
 
 
 @dataclass
@@ -66,6 +81,174 @@ class Channel:
 
 def tone_name(harmonic, duty):
     return f"{TONE_LABELS[harmonic]}, {100 * duty:.0f}% duty"
+
+
+# INPUT DIGEST
+# The table is tied to the netlist text and the deck it was measured on by a sha256 over them: the subcircuits
+# that the sideband deck instantiates, with every child they instantiate, taken from the cells netlist (so
+# that cells the deck does not use, and their order, do not count), and the deck as pumice.oscillator writes
+# it. Comment lines (xschem's sch_path lines name the checkout), blank lines, the deck's title line and runs
+# of blanks are left out, continuation lines are joined, and the deck's band, vtune and duty lines, which each
+# run sets, read <run>. ngspice keeps a subcircuit's first definition, and so does the digest.
+
+@dataclass(frozen=True)
+class Inputs:
+    digest: str
+    cells: tuple
+
+
+def logical_lines(text):
+    """The text's SPICE lines with continuations joined, without comment lines, blank lines or runs of blanks."""
+    lines = []
+    for raw in text.splitlines():
+        line = " ".join(raw.split())
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise InputError("a continuation line '+' opens the text")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(netlist):
+    """Each subcircuit's name (lower case) to its logical lines from .subckt to .ends; the first definition."""
+    found, current, name = {}, None, None
+    for line in logical_lines(netlist):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise InputError(f"subcircuit {words[1] if len(words) > 1 else '?'} opens inside {name}")
+            if len(words) < 2:
+                raise InputError("a .subckt line without a name")
+            current, name = [line], words[1].lower()
+        elif current is not None:
+            current.append(line)
+            if keyword == ".ends":
+                found.setdefault(name, current)
+                current, name = None, None
+    if current is not None:
+        raise InputError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def instantiated(lines):
+    """The subcircuit names (lower case) that the X lines among these logical lines name."""
+    names = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise InputError(f"instance line without a subcircuit: {line}")
+            names.append(plain[-1].lower())
+    return names
+
+
+def closure(netlist, roots):
+    """The named subcircuits and every one they instantiate, each to its logical lines."""
+    defined = subcircuits(netlist)
+    taken, waiting = {}, [(name, "the sideband deck") for name in roots]
+    while waiting:
+        name, user = waiting.pop(0)
+        if name in taken:
+            continue
+        if name not in defined:
+            raise InputError(f"the netlist has no subcircuit {name}, which {user} instantiates")
+        taken[name] = defined[name]
+        waiting += [(child, f"subcircuit {name}") for child in instantiated(defined[name][1:-1])]
+    return taken
+
+
+def normal_deck(text):
+    """The deck's logical lines without its title line, each run's band, vtune and duty lines reading <run>."""
+    lines = logical_lines("\n".join(text.splitlines()[1:]))
+    for param in RUN_PARAMS:
+        pattern = re.compile(rf"^\.param\s+{param}\s*=.*$", re.IGNORECASE)
+        places = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(places) != 1:
+            raise InputError(f"the sideband deck has {len(places)} lines .param {param}=, expected one")
+        lines[places[0]] = f".param {param}=<run>"
+    return lines
+
+
+def sideband_deck_text():
+    """The deck as the sideband runs write it (pumice.oscillator.sideband_deck), at one band, vtune and duty."""
+    try:
+        return oscillator.sideband_deck(0, 0.3, DUTIES[0])
+    except (OSError, SimulationError) as error:
+        raise InputError(f"no sideband deck: {error}") from None
+
+
+def input_digest(netlist, deck=None):
+    """Inputs whose digest is the sha256 of the normalised deck and of the subcircuits it uses."""
+    deck = sideband_deck_text() if deck is None else deck
+    deck_lines = normal_deck(deck)
+    cells = closure(netlist, instantiated(deck_lines))
+    text = [DIGEST_SCHEME, f"deck benches/{DECK}", *deck_lines]
+    for name in sorted(cells):
+        text += [f"subcircuit {name}", *cells[name]]
+    digest = hashlib.sha256(("\n".join(text) + "\n").encode()).hexdigest()
+    return Inputs(digest, tuple(sorted(cells)))
+
+
+def digest_line(inputs):
+    return (f"# inputs sha256:{inputs.digest} of subcircuits {', '.join(inputs.cells)} and deck benches/{DECK} "
+            "as measured, without comments and each run's band, vtune and duty (pumice.ring_sidebands."
+            "input_digest); the model bench refuses this table when its own netlist and deck give another")
+
+
+def check_inputs(table, netlist, deck=None):
+    """Raises TableError unless the table was measured on this netlist's subcircuits and this deck."""
+    try:
+        own = input_digest(netlist, deck)
+    except InputError as error:
+        raise TableError(f"this run's netlist and deck give no input digest to hold the ring's sideband table "
+                         f"against ({error}), so its channels may not be this circuit's") from None
+    if table.digest is None:
+        raise TableError(f"{table.path} carries no input digest, so its channels may not be this circuit's")
+    if own.digest != table.digest:
+        raise TableError(f"{table.path} was measured on another netlist or deck: its input digest is "
+                         f"sha256:{table.digest[:16]}, and this run's subcircuits {', '.join(own.cells)} and deck "
+                         f"benches/{DECK} give sha256:{own.digest[:16]}, so its channels and levels are stale; "
+                         "run make ring-sidebands")
+    return own
+
+
+def level_check(channel, found, tolerance=CHECK_DB):
+    """Lines comparing a run's four levels at the channel with the table's, and what refuses the table.
+
+    found: duty to the run's Sidebands, as pumice.oscillator.sideband_runs returns it. The table ranks its
+    channels by each one's highest level, and the spur figure rests on it, so the run's highest level must be
+    the table's within the tolerance; the other tones are printed beside it. They gate nothing, since a wire
+    load of 2 moves the fref tone at 50% duty, 28 dB under the highest, by 1.7 to 2.2 dB and the highest by
+    0.3 to 0.6 dB (the datasheet's wireload table). A tone missing from the run refuses the table too.
+    """
+    lines, off, own = [], [], {}
+    for harmonic, duty in TONES:
+        table = channel.level(harmonic, duty)
+        try:
+            own[harmonic, duty] = level_dbc(found[duty].index[harmonic - 1])
+        except (KeyError, IndexError, TypeError):
+            off.append(f"{tone_name(harmonic, duty)}: no level in this run")
+            continue
+        level = own[harmonic, duty]
+        lines.append(f"{channel.corner} N = {channel.n} {tone_name(harmonic, duty)}: {level:.2f} dBc, table "
+                     f"{table:.2f} dBc, {level - table:+.2f} dB")
+    if off:
+        return lines, off
+    tone = max(own, key=own.get)
+    highest, table = own[tone], channel.worst_dbc()
+    lines.append(f"{channel.corner} N = {channel.n} highest level: {highest:.2f} dBc ({tone_name(*tone)}), table "
+                 f"{table:.2f} dBc ({tone_name(*channel.worst_tone())}), {highest - table:+.2f} dB against "
+                 f"±{tolerance:g} dB")
+    if not (math.isfinite(highest) and abs(highest - table) <= tolerance):
+        off.append(f"highest level {highest:.2f} dBc at {tone_name(*tone)}, table {table:.2f} dBc at "
+                   f"{tone_name(*channel.worst_tone())}")
+    return lines, off
 
 
 # READING THE TABLE
@@ -120,8 +303,20 @@ def parse_row(fields, where):
     return channel
 
 
-def read_table(path=None):
-    """Every (corner, N) of the committed table to its Channel; a missing or garbled table raises TableError."""
+class Table(dict):
+    """(corner, N) to Channel, with the table's path, first line and input digest."""
+
+    def __init__(self, path, first_line, digest, cells, channels=()):
+        super().__init__(channels)
+        self.path, self.first_line, self.digest, self.cells = path, first_line, digest, cells
+
+
+def read_table(path=None, require_digest=True):
+    """Every (corner, N) of the committed table to its Channel, in a Table that carries the input digest.
+
+    A missing or garbled table, or one without its digest line, raises TableError. require_digest=False
+    reads a table of the form before the digest line (for the stamp alone); its digest is then None.
+    """
     path = Path(TABLE if path is None else path)
     if not path.is_file():
         raise TableError(f"{path} is missing: run make ring-sidebands")
@@ -131,17 +326,33 @@ def read_table(path=None):
         raise TableError(f"{path} cannot be read: {error}") from None
     if not lines or not lines[0].startswith(f"# generated by {GENERATOR}"):
         raise TableError(f"{path}: the first line must name its generator, {GENERATOR}")
-    if len(lines) < 2 or lines[1].strip() != ",".join(HEADER):
-        raise TableError(f"{path}: the second line must be the header {','.join(HEADER)}")
-    channels = {}
-    for line, fields in enumerate(csv.reader(lines[2:]), start=3):
+    digest = cells = None
+    found = DIGEST_LINE.match(lines[1]) if len(lines) > 1 else None
+    if found:
+        digest, cells = found.group(1), tuple(found.group(2).split(", "))
+        if found.group(3) != DECK:
+            raise TableError(f"{path}, line 2: the digest is of deck benches/{found.group(3)}, not benches/{DECK}")
+        start = 2
+    elif not require_digest and len(lines) > 1 and lines[1].strip() == ",".join(HEADER):
+        start = 1
+    elif len(lines) > 1 and lines[1].startswith("# inputs"):
+        raise TableError(f"{path}, line 2: the input digest line is garbled; it must read '# inputs "
+                         "sha256:<64 hex digits> of subcircuits ... and deck benches/...'")
+    else:
+        raise TableError(f"{path}: the second line must be the input digest '# inputs sha256:... of subcircuits "
+                         "... and deck ...', written by make ring-sidebands; a table without it cannot be tied "
+                         "to the netlist it was measured on")
+    if len(lines) <= start or lines[start].strip() != ",".join(HEADER):
+        raise TableError(f"{path}: line {start + 1} must be the header {','.join(HEADER)}")
+    table = Table(path, lines[0], digest, cells)
+    for line, fields in enumerate(csv.reader(lines[start + 1:]), start=start + 2):
         where = f"{path}, line {line}"
         channel = parse_row(fields, where)
         key = (channel.corner, channel.n)
-        if key in channels:
+        if key in table:
             raise TableError(f"{where}: a second row for N = {channel.n} at {channel.corner}")
-        channels[key] = channel
-    return channels
+        table[key] = channel
+    return table
 
 
 def worst_channel(channels, corner):
@@ -182,10 +393,12 @@ def ordered(channels):
     return sorted(channels, key=lambda channel: (rank.get(channel.corner, len(rank)), channel.corner, channel.n))
 
 
-def table_text(channels, commit, date):
+def table_text(channels, commit, date, inputs, note=""):
+    """The table: its generator, commit and date (and a note, the stamp's), its input digest, header and rows."""
     buffer = io.StringIO()
-    buffer.write(f"# generated by {GENERATOR} at commit {commit} on {date}, schematic; edit the generator, "
-                 "not this file\n")
+    buffer.write(f"# generated by {GENERATOR} at commit {commit} on {date}, schematic; "
+                 + (f"{note}; " if note else "") + "edit the generator, not this file\n")
+    buffer.write(digest_line(inputs) + "\n")
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(HEADER)
     for channel in ordered(channels):
@@ -344,13 +557,13 @@ def channel_line(channel):
     return head + f"{levels}; CPU {channel.cpu_s:.0f} s"
 
 
-def corner_run(name, channels, log, runners):
+def corner_run(name, channels, log, runners, netlist):
     started = time.monotonic()
     outcome = CornerRun(name, [])
     runner = None
     try:
         corner = Corner.from_limits(name, FOLDER / name)
-        corner.netlist.write_text(netlists())
+        corner.netlist.write_text(netlist)
         runner = Runner(corner, jobs=len(oscillator.BANDS))
         runners.append(runner)
         blocks = log.held(calibrate, runner, corner)
@@ -403,24 +616,86 @@ def corner_list(text):
     return [name for name in CORNERS if name in chosen]
 
 
-def run_corners(corners, channels, runners):
+def run_corners(corners, channels, runners, netlist):
     """Every corner side by side, each corner's channels side by side once its calibration is done."""
     stream = sys.stdout
     log = HeldLog(stream)
     sys.stdout = log.output
     try:
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            futures = [pool.submit(corner_run, name, channels, log, runners) for name in corners]
+            futures = [pool.submit(corner_run, name, channels, log, runners, netlist) for name in corners]
         return [future.result() for future in futures]
     finally:
         sys.stdout = stream
+
+
+# STAMP
+# A table measured before the digest line existed gets its digest through stamp(), which recomputes it from
+# this checkout's netlists and deck and from those of the commit the table names, and refuses unless the two
+# are the same: the rows are then the measurement of exactly these inputs, and they are written back unchanged.
+
+def inputs_at(commit, work):
+    """The input digest of the commit's own cells (netlisted by its own make netlists) and its own deck."""
+    archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=False)
+    if archive.returncode != 0:
+        raise InputError(f"git archive {commit}: {archive.stderr.decode(errors='replace').strip()}")
+    subprocess.run(["tar", "-x", "-C", str(work)], input=archive.stdout, check=True)
+    made = subprocess.run(["make", "-C", str(work), "netlists"], capture_output=True, text=True)
+    if made.returncode != 0:
+        raise InputError(f"make netlists at {commit} failed:\n{made.stdout}{made.stderr}")
+    netlist = "".join((work / "build" / "netlist" / f"{block}.spice").read_text() for block in oscillator.BLOCKS)
+    program = ("import sys\nfrom pumice.oscillator import DUTIES, sideband_deck\n"
+               "sys.stdout.write(sideband_deck(0, 0.3, DUTIES[0]))\n")
+    deck = subprocess.run([sys.executable, "-c", program], cwd=work, capture_output=True, text=True)
+    if deck.returncode != 0:
+        raise InputError(f"the sideband deck at {commit} cannot be written:\n{deck.stderr}")
+    return input_digest(netlist, deck.stdout)
+
+
+def stamp(path=None):
+    """Writes the input digest into a table measured before it had one, if its inputs are this checkout's."""
+    path = Path(TABLE if path is None else path)
+    table = read_table(path, require_digest=False)
+    head = re.match(rf"# generated by {re.escape(GENERATOR)} at commit (\w+) on (\d{{4}}-\d\d-\d\d), schematic; ",
+                    table.first_line)
+    if not head:
+        raise TableError(f"{path}: the first line names no commit and date of its run")
+    commit, date = head.groups()
+    now = input_digest(netlists())
+    print(f"this checkout: sha256:{now.digest} (subcircuits {', '.join(now.cells)}, deck benches/{DECK})")
+    with tempfile.TemporaryDirectory(prefix="ring-sidebands-stamp-") as work:
+        then = inputs_at(commit, Path(work))
+    print(f"commit {commit}: sha256:{then.digest} (subcircuits {', '.join(then.cells)}, deck benches/{DECK})")
+    if then != now:
+        raise InputError(f"the netlist or deck differs from that of commit {commit}, which measured the table, "
+                         "so the table is not stamped: run make ring-sidebands")
+    if table.digest is not None and table.digest != now.digest:
+        raise InputError(f"{path} carries another digest, sha256:{table.digest}")
+    note = (f"input digest stamped on {datetime.date.today().isoformat()} by {STAMP} from {commit}'s own "
+            "cells and deck, which give this checkout's digest")
+    text = table_text(table.values(), commit, date, now, note)
+    old_rows = path.read_text().splitlines()[-len(table) - 1:]
+    if text.splitlines()[-len(table) - 1:] != old_rows:
+        raise InputError("the rows would not be written back unchanged, so the table is not stamped")
+    path.write_text(text)
+    print(f"{path} stamped with sha256:{now.digest}")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m pumice.ring_sidebands")
     parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
     parser.add_argument("--channels", type=channel_list, default=list(CHANNELS))
+    parser.add_argument("--stamp", action="store_true",
+                        help="write the input digest into the committed table, whose rows stay as they are, if "
+                             "the commit that measured it has this checkout's netlist and deck; no run")
     arguments = parser.parse_args(argv[1:])
+    if arguments.stamp:
+        try:
+            stamp()
+        except (TableError, InputError, SimulationError, OSError, subprocess.CalledProcessError) as error:
+            print(f"ring sidebands table not stamped: {error}", file=sys.stderr)
+            return 1
+        return 0
     # Only a run of every corner and channel stands for the committed table and the datasheet
     complete = arguments.corners == list(CORNERS) and arguments.channels == list(CHANNELS)
     table_path = TABLE if complete else FOLDER / "ring_sidebands.csv"
@@ -429,19 +704,22 @@ def main(argv):
     commit, date = head_commit(), datetime.date.today().isoformat()
     runners = []
     try:
+        # the digest is of the very netlist text that every corner's runs read, and of their deck
         try:
-            netlists()
-        except SimulationError as error:
+            netlist = netlists()
+            inputs = input_digest(netlist)
+        except (SimulationError, InputError) as error:
             print(f"ring sidebands not run: {error}", file=sys.stderr)
             return 1
-        outcomes = run_corners(arguments.corners, arguments.channels, runners)
+        print(f"inputs sha256:{inputs.digest} (subcircuits {', '.join(inputs.cells)}, deck benches/{DECK})")
+        outcomes = run_corners(arguments.corners, arguments.channels, runners, netlist)
         cpu, wall = sum(runner.cpu_s for runner in runners), time.monotonic() - started
         summary(outcomes)
 
         # TABLE AND DATASHEET
         channels = [channel for outcome in outcomes for channel in outcome.channels]
         table_path.parent.mkdir(parents=True, exist_ok=True)
-        table_path.write_text(table_text(channels, commit, date))
+        table_path.write_text(table_text(channels, commit, date, inputs))
         print(f"\ntable written to {table_path}")
         if complete:
             write_section(DATASHEET, SECTION, section(channels, commit, date, cpu, wall))

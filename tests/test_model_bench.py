@@ -14,6 +14,8 @@ from model import figures  # noqa: E402
 from pumice.measure import Sidebands  # noqa: E402
 from tests.model_cases import blocks  # noqa: E402
 
+NETLIST = (Path(__file__).resolve().parent / "cases" / "ring_sidebands" / "cells.spice").read_text()
+
 
 class PumpRun:
     """A cp_table result as the bench's mismatch figure reads it."""
@@ -25,14 +27,15 @@ class PumpRun:
 
 
 def ring_table(folder, corner, worst):
-    """A sideband table of every channel at the corner, the named channel 6 dB above the rest."""
+    """A sideband table of every channel at the corner, the named channel 6 dB above the rest, measured on
+    the case netlist and the deck."""
     rows = []
     for n in ring_sidebands.CHANNELS:
         scale = 1.0 if n == worst else 0.5
         rows.append(ring_sidebands.Channel(corner, n, band=3, vtune_v=0.3, index={
             tone: scale * index for tone, index in zip(ring_sidebands.TONES, (0.004, 0.11, 0.033, 0.031))}))
     path = folder / "ring_sidebands.csv"
-    path.write_text(ring_sidebands.table_text(rows, "abc1234", "2026-12-24"))
+    path.write_text(ring_sidebands.table_text(rows, "abc1234", "2026-12-24", ring_sidebands.input_digest(NETLIST)))
     return path
 
 
@@ -57,7 +60,8 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
 
     def sideband_runs(runner, band, vtune):
         ring_runs.append((band, vtune))
-        return {0.50: Sidebands((0.002, 0.0326), 3.3e9), 0.45: Sidebands((0.11, 0.030), 3.3e9)}
+        # the table's levels at the channel, within a dB
+        return {0.50: Sidebands((0.0041, 0.0326), 3.3e9), 0.45: Sidebands((0.11, 0.030), 3.3e9)}
 
     noise_corners = []
 
@@ -71,7 +75,7 @@ def test_model_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(block_benches, "measure_pumps", measure_pumps)
     monkeypatch.setattr(block_benches, "measure_seeds", measure_seeds)
     corner = types.SimpleNamespace(name="tt", folder=tmp_path, rspread=1.0, cspread=1.0)
-    model_bench.run(None, corner, None, None)
+    model_bench.run(types.SimpleNamespace(inputs={"cells.spice": NETLIST}), corner, None, None)
 
     output = capsys.readouterr().out
     printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)

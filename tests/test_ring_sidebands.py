@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,9 @@ from pumice.ring_sidebands import (CHANNELS, HEADER, TONES, Channel, TableError,
                                    section, table_text, worst_channel)
 from tests.model_cases import blocks  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases" / "ring_sidebands"
+NETLIST = (CASES / "cells.spice").read_text()
+INPUTS = ring_sidebands.input_digest(NETLIST)
 CLEAN = {(1, 0.50): 0.004, (1, 0.45): 0.11, (2, 0.50): 0.033, (2, 0.45): 0.031}
 
 
@@ -34,7 +38,7 @@ def corner_rows(corner, worst=None, scale=0.5):
 
 def written(tmp_path, rows, name="ring_sidebands.csv"):
     path = tmp_path / name
-    path.write_text(table_text(rows, "abc1234", "2026-12-24"))
+    path.write_text(table_text(rows, "abc1234", "2026-12-24", INPUTS))
     return path
 
 
@@ -81,7 +85,8 @@ def test_a_tie_goes_to_the_lower_channel(tmp_path):
 
 def test_model_bench_takes_the_table_worst(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(ring_sidebands, "TABLE", written(tmp_path, corner_rows("tt", worst=14)))
-    assert model_bench.spur_ratio("tt") == 14
+    ratio, row = model_bench.spur_ratio("tt", NETLIST)
+    assert ratio == 14 and row.n == 14 and row.corner == "tt"
     assert "spur channel N = 14 from the ring's sideband table" in capsys.readouterr().out
 
 
@@ -114,7 +119,7 @@ def test_missing_table_gives_no_channel(monkeypatch, tmp_path):
     with pytest.raises(TableError, match="missing: run make ring-sidebands"):
         read_table()
     with pytest.raises(ValueError, match="no spur channel"):
-        model_bench.spur_ratio("tt")
+        model_bench.spur_ratio("tt", NETLIST)
 
 
 def test_model_bench_spur_without_a_table_prints_vtune_and_no_figure(monkeypatch, tmp_path, capsys):
@@ -122,7 +127,7 @@ def test_model_bench_spur_without_a_table_prints_vtune_and_no_figure(monkeypatch
     runs = []
     monkeypatch.setattr(model_bench.oscillator, "sideband_runs", lambda *arguments, **options: runs.append(1))
     with pytest.raises(ValueError, match="no spur channel"):
-        model_bench.spur(None, blocks())
+        model_bench.spur(types.SimpleNamespace(inputs={"cells.spice": NETLIST}), blocks())
     output = capsys.readouterr().out
     assert all(f"vtune sideband, nominal pump, N = {n}:" in output for n in CHANNELS)
     assert not [line for line in output.splitlines() if re.match(r"\w+ = ", line)]
@@ -137,9 +142,9 @@ def table_lines(tmp_path):
 
 def with_row(tmp_path, edit):
     lines = table_lines(tmp_path)
-    fields = lines[4].split(",")
+    fields = lines[5].split(",")
     edit(fields)
-    lines[4] = ",".join(fields)
+    lines[5] = ",".join(fields)
     path = tmp_path / "edited.csv"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -168,13 +173,13 @@ def put(column, text):
 def test_garbled_line_fails_with_its_number(tmp_path, edit, message):
     with pytest.raises(TableError, match=message) as raised:
         read_table(with_row(tmp_path, edit))
-    assert "line 5" in str(raised.value)
+    assert "line 6" in str(raised.value)
 
 
 def test_repeated_row_fails(tmp_path):
     lines = table_lines(tmp_path)
     path = tmp_path / "twice.csv"
-    path.write_text("\n".join(lines + [lines[6]]) + "\n")
+    path.write_text("\n".join(lines + [lines[7]]) + "\n")
     with pytest.raises(TableError, match="a second row for N = 12 at tt"):
         read_table(path)
 
@@ -182,14 +187,15 @@ def test_repeated_row_fails(tmp_path):
 def test_empty_line_inside_the_table_fails(tmp_path):
     lines = table_lines(tmp_path)
     path = tmp_path / "gap.csv"
-    path.write_text("\n".join(lines[:5] + [""] + lines[5:]) + "\n")
-    with pytest.raises(TableError, match="line 6: 0 fields"):
+    path.write_text("\n".join(lines[:6] + [""] + lines[6:]) + "\n")
+    with pytest.raises(TableError, match="line 7: 0 fields"):
         read_table(path)
 
 
 @pytest.mark.parametrize("line, replacement, message", [
     (0, "# python3 -m pumice.oscillator tt", "name its generator"),
-    (1, ",".join(HEADER[:-1]), "must be the header"),
+    (1, ",".join(HEADER), "the second line must be the input digest"),
+    (2, ",".join(HEADER[:-1]), "line 3 must be the header"),
 ])
 def test_first_lines_must_name_generator_and_columns(tmp_path, line, replacement, message):
     lines = table_lines(tmp_path)
@@ -249,7 +255,7 @@ def test_failed_runs_are_kept_and_the_target_fails(monkeypatch, tmp_path, capsys
 
     monkeypatch.setattr(ring_sidebands, "FOLDER", tmp_path)
     monkeypatch.setattr(ring_sidebands, "TABLE", tmp_path / "committed.csv")
-    monkeypatch.setattr(ring_sidebands, "netlists", lambda: "* no cells\n")
+    monkeypatch.setattr(ring_sidebands, "netlists", lambda: NETLIST)
     monkeypatch.setattr(ring_sidebands, "calibrate", calibrate)
     monkeypatch.setattr(oscillator, "sideband_runs", sideband_runs)
 
@@ -261,6 +267,8 @@ def test_failed_runs_are_kept_and_the_target_fails(monkeypatch, tmp_path, capsys
     assert not (tmp_path / "committed.csv").exists()
 
     found = read_table(tmp_path / "ring_sidebands.csv")
+    assert found.digest == INPUTS.digest and found.cells == ("vco", "vco_stage")
+    assert f"inputs sha256:{INPUTS.digest}" in output.out
     assert sorted(found) == [("ss", 8), ("ss", 9), ("ss", 16), ("tt", 8), ("tt", 9), ("tt", 16)]
     assert found["tt", 9].failure and not found["tt", 9].index and found["tt", 9].band is not None
     assert found["tt", 16].level(1, 0.45) == pytest.approx(dbc(0.076), abs=0.01)

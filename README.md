@@ -86,7 +86,7 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner |
 | `make wireload` | every bench at every corner with each wire load doubled, into the datasheet |
 | `make noise-budget` | the model's noise section at tt, ss and ff, into the datasheet and doc/img |
-| `make ring-sidebands` | the ring's own FM sidebands at every integer channel N = 8 to 16 at tt, ss and ff, in the band and at the vtune that start-up calibration picks, into model/tables/ring_sidebands.csv and the datasheet |
+| `make ring-sidebands` | the ring's own FM sidebands at every integer channel N = 8 to 16 at tt, ss and ff, in the band and at the vtune that start-up calibration picks, into model/tables/ring_sidebands.csv, with a digest of the oscillator's netlist and the deck it measured, and the datasheet; `RING_SIDEBANDS_ARGS=--stamp` writes the digest into a table measured before it had one, if the commit that measured it has this checkout's netlist and deck |
 | `make crossings` | each block's shortest bench at the crossings of the corners, into the datasheet |
 | `make mismatch` | PFD timing and divider counts under mismatch seeds 1 to 8, into the datasheet |
 | `make swaps` | the behavioural-to-transistor swap sequence at tt, into doc/swaps.md |

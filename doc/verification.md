@@ -50,7 +50,7 @@ The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corner
 
 ## Phase-domain model
 
-model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports nothing from pumice/. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The spur channel is the integer channel whose ring sidebands are worst at that corner in the committed table of `make ring-sidebands` (model/tables/ring_sidebands.csv), so the spur row and the ring_sideband rows are read there, and without that table the model bench gives no spur figure. The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+model/ steps the loop once per reference cycle on the block tables of one corner, interpolated and never fitted, with the PFD's state carried across cycles and the filter advanced exactly. model/README.md describes it and its figures. The model runs no simulation and imports nothing from pumice/. The benches in pumice/ measure its block tables and hand them to it: the filter's elements come from the corner's netlist with the switches' resistance from the filter's AC runs, which must agree with the model's impedance within 2% at 0.2, 10 and 50 MHz, the V-to-I pole from its own run, and the ring's own FM sidebands at fref and 2 fref from oscillator runs at the spur channel with ref_clk at 50% and 45% duty, which the spur figure adds to vtune's tone. The spur channel is the integer channel whose ring sidebands are worst at that corner in the committed table of `make ring-sidebands` (model/tables/ring_sidebands.csv), so the spur row and the ring_sideband rows are read there, and without that table the model bench gives no spur figure. The table carries a sha256 of the netlist text and deck it was measured on (the subcircuits the sideband deck instantiates, with their children, from the cells netlist, and the deck as pumice/oscillator.py writes it, without comments and each run's band, vtune and duty); the model bench recomputes it from its own $SIGNOFF_NETLIST and deck and gives no spur figure, saying why, for a table whose digest differs, that is garbled or has no digest line, or whose highest level at the chosen channel and corner, the level that ranks its channels, differs from the highest of the bench's own sideband runs there by more than 1 dB; the bench prints all four tones against the table (tests/test_ring_sidebands_inputs.py). The noise budget (model/noise.py, pumice/noise_bench.py) takes the ring's phase noise from 30 charge kicks in one transient and from .noise at 16 bias points across the cycle, the tail current's noise from .noise on the whole oscillator cell without its ring (reference, V-to-I, servo and mirror, with the bias block feeding it), and the pump, filter and regulator noise from .noise, each through its own transfer function of the model's loop gain. The pump's share takes the measured PFD reset pulse and the jitter channel's own pump and filter codes. The jitter it prints is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Findings behind the results
 

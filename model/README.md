@@ -19,7 +19,7 @@ The model runs no simulation. It imports nothing from pumice/, neither the bench
 | bw_min_mhz, bw_max_mhz, pm_min_deg | L(f) from the pump current at the locked vtune, the filter impedance, the local Kvco, the V-to-I pole, 1/N and half a cycle of delay, for every ratio 8.0 to 16.0 in 0.25 steps after start-up on the corner's tables, with three sets of count phases, and after retunes to both ends of the band |
 | settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window |
 | settle_mash_us, settle_mash_first_us, mash_wander_ppm | the same steps with the MASH running. settle_mash_us is printed only when every step stays within 20 ppm, and settle_mash_first_us gives the worst first entry. mash_wander_ppm is the peak wander of the 64-cycle average in lock at N = 13.2 |
-| spur_dbc | integer mode, at the integer ratio whose ring sidebands are worst at the corner in model/tables/ring_sidebands.csv (`make ring-sidebands`) and the trim code start-up chose there, worst of mismatch seeds 1 to 8: at fref and at 2 fref, the modulation index of vtune's tone in lock (Kvco Vk / (k fref), from vtune's 32 samples a cycle) and that of the ring's own FM, added in magnitude since their phases are not known, and printed as 20 log(beta / 2) with both parts (spur_vtune_dbc, spur_ring_dbc) and the harmonic. The ring's part is measured by pumice/oscillator.py at the spur channel's band and locked vtune with ref_clk at 50% and 45% duty, and the worse duty is taken |
+| spur_dbc | integer mode, at the integer ratio whose ring sidebands are worst at the corner in model/tables/ring_sidebands.csv (`make ring-sidebands`; no figure when the table's digest of the oscillator's netlist and deck is not the run's, or its highest level there is more than 1 dB off the run's own) and the trim code start-up chose there, worst of mismatch seeds 1 to 8: at fref and at 2 fref, the modulation index of vtune's tone in lock (Kvco Vk / (k fref), from vtune's 32 samples a cycle) and that of the ring's own FM, added in magnitude since their phases are not known, and printed as 20 log(beta / 2) with both parts (spur_vtune_dbc, spur_ring_dbc) and the harmonic. The ring's part is measured by pumice/oscillator.py at the spur channel's band and locked vtune with ref_clk at 50% and 45% duty, and the worse duty is taken |
 
 Calibration is model/calibration.py, the control logic's own arithmetic, fed with counts of the table's frequency at the bias bench's tap voltages (quantised with a first-edge phase) and with the RC timer's count from the bias bench. The RC trim aims at 0.96 of nominal R C, because the settling tail follows C2's zero. RC_TARGET = 6717 is 96 times the replica timer's 69.97 cycles at tt with nominal R and C, so tt takes code 2 (R C 1.02 of nominal), ss code 0 (1.04) and ff code 5 (0.94). The control logic carries the same GAIN_K and RC_TARGET, and the logic, the model and every transistor bench take the same code. The model bench prints the count, the code and the R C after trim.
 
