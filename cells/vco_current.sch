@@ -130,19 +130,31 @@ C {lab_pin.sym} 600 630 0 0 {name=l73 lab=vcn}
 C {lab_pin.sym} 560 660 0 0 {name=l74 lab=vcn}
 C {lab_pin.sym} 600 690 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 600 660 0 0 {name=l76 lab=vss}
-T {l 168n: NMOS cascode gate, leaves the sinks about 0.1 V} 640 690 0 0 0.2 0.2 {}
+T {l 168n: A1's NMOS cascode gate, leaves its sinks about 0.1 V} 640 690 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 840 660 0 0 {name=NV2 model=nmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 860 630 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 820 660 0 0 {name=l78 lab=ibias}
 C {lab_pin.sym} 860 690 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 860 660 0 0 {name=l80 lab=vss}
 T {nfin 1: 2.5 uA} 900 690 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1100 660 0 0 {name=NPV2 model=pmos_lvt l=168n nfin=1}
+C {sym/pfet.sym} 1100 660 0 0 {name=NPV2 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 1120 630 0 0 {name=l81 lab=vcp}
 C {lab_pin.sym} 1080 660 0 0 {name=l82 lab=vcp}
 C {lab_pin.sym} 1120 690 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1120 660 0 0 {name=l84 lab=vdd}
-T {l 168n: PMOS cascode gate} 1160 690 0 0 0.2 0.2 {}
+T {nfin 1: PMOS cascode gate one Vsg under vdd, so the cascodes keep room hot} 1160 690 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1360 660 0 0 {name=NPV1B model=pmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 1380 630 0 0 {name=l399 lab=vcn2}
+C {lab_pin.sym} 1340 660 0 0 {name=l400 lab=pbias}
+C {lab_pin.sym} 1380 690 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1380 660 0 0 {name=l402 lab=vdd}
+T {nfin 1: 2.5 uA} 1420 690 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1620 660 0 0 {name=NV1B model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 1640 630 0 0 {name=l403 lab=vcn2}
+C {lab_pin.sym} 1600 660 0 0 {name=l404 lab=vcn2}
+C {lab_pin.sym} 1640 690 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 1640 660 0 0 {name=l406 lab=vss}
+T {l 42n: the sink amplifier's cascode gate sits low, so its output reaches the sink's low gate at ff without leaving the cascode in triode} 1680 690 0 0 0.2 0.2 {}
 T {FIXED GROUP} 0 800 0 0 0.4 0.4 {}
 T {NF4 holds the copy's drain dfr at V0, where the tail's drain sits. The copy is width-trimmed by the code, 24 + 5 code fins.} 0 840 0 0 0.25 0.25 {}
 C {sym/pfet.sym} 60 960 0 0 {name=NPD model=pmos_lvt l=42n nfin=20}
@@ -338,7 +350,7 @@ C {lab_pin.sym} 1380 2110 0 0 {name=l213 lab=b2}
 C {lab_pin.sym} 1340 2140 0 0 {name=l214 lab=o1}
 C {lab_pin.sym} 1380 2170 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1380 2140 0 0 {name=l216 lab=vss}
-C {capa.sym} 1620 2140 0 0 {name=CCA value="\{100f*cspread\}"}
+C {capa.sym} 1620 2140 0 0 {name=CCA value="\{50f*cspread\}"}
 C {lab_pin.sym} 1620 2110 0 0 {name=l217 lab=g}
 C {lab_pin.sym} 1620 2170 0 0 {name=l218 lab=vdd}
 T {to vdd: g follows the supply, so NPX holds its Vsg} 1650 2170 0 0 0.2 0.2 {}
@@ -402,30 +414,30 @@ C {lab_pin.sym} 1640 2670 0 0 {name=l255 lab=d2}
 C {lab_pin.sym} 1640 2640 0 0 {name=l256 lab=vdd}
 C {sym/nfet.sym} 1880 2640 0 0 {name=NC3 model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 1900 2610 0 0 {name=l257 lab=o3}
-C {lab_pin.sym} 1860 2640 0 0 {name=l258 lab=vcn}
+C {lab_pin.sym} 1860 2640 0 0 {name=l258 lab=vcn2}
 C {lab_pin.sym} 1900 2670 0 0 {name=l259 lab=c1}
 C {lab_pin.sym} 1900 2640 0 0 {name=l260 lab=vss}
-T {nfin 8: cascode} 1940 2670 0 0 0.2 0.2 {}
+T {nfin 8: cascode on vcn2} 1940 2670 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 60 2840 0 0 {name=NC4 model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 80 2810 0 0 {name=l261 lab=gtune}
-C {lab_pin.sym} 40 2840 0 0 {name=l262 lab=vcn}
+C {lab_pin.sym} 40 2840 0 0 {name=l262 lab=vcn2}
 C {lab_pin.sym} 80 2870 0 0 {name=l263 lab=c2}
 C {lab_pin.sym} 80 2840 0 0 {name=l264 lab=vss}
-C {sym/nfet.sym} 320 2840 0 0 {name=NS3 model=nmos_lvt l=84n nfin=4}
+C {sym/nfet.sym} 320 2840 0 0 {name=NS3 model=nmos_lvt l=84n nfin=8}
 C {lab_pin.sym} 340 2810 0 0 {name=l265 lab=c1}
 C {lab_pin.sym} 300 2840 0 0 {name=l266 lab=o3}
 C {lab_pin.sym} 340 2870 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 340 2840 0 0 {name=l268 lab=vss}
-T {l 84n nfin 4: low gm against the pair's 20 uA} 380 2870 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 580 2840 0 0 {name=NS4 model=nmos_lvt l=84n nfin=4}
+T {l 84n nfin 8: saturated on the low folding nodes at ss} 380 2870 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 580 2840 0 0 {name=NS4 model=nmos_lvt l=84n nfin=8}
 C {lab_pin.sym} 600 2810 0 0 {name=l269 lab=c2}
 C {lab_pin.sym} 560 2840 0 0 {name=l270 lab=o3}
 C {lab_pin.sym} 600 2870 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 600 2840 0 0 {name=l272 lab=vss}
-C {capa.sym} 840 2840 0 0 {name=CCB value="\{100f*cspread\}"}
+C {capa.sym} 840 2840 0 0 {name=CCB value="\{30f*cspread\}"}
 C {lab_pin.sym} 840 2810 0 0 {name=l273 lab=gtune}
 C {lab_pin.sym} 840 2870 0 0 {name=l274 lab=vss}
-T {dominant pole of the sink loop} 870 2870 0 0 0.2 0.2 {}
+T {with the tail's gates, the sink loop's dominant pole: 20 fF rings at ff at the bottom of the range} 870 2870 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1100 2840 0 0 {name=NT50 model=nmos_lvt l=84n nfin=48}
 C {lab_pin.sym} 1120 2810 0 0 {name=l275 lab=zr}
 C {lab_pin.sym} 1080 2840 0 0 {name=l276 lab=gtune}
@@ -606,3 +618,6 @@ C {lab_pin.sym} 580 4290 0 0 {name=l396 lab=vss}
 C {capa.sym} 840 4260 0 0 {name=CW36 value="\{0.15f*wireload\}"}
 C {lab_pin.sym} 840 4230 0 0 {name=l397 lab=u3}
 C {lab_pin.sym} 840 4290 0 0 {name=l398 lab=vss}
+C {capa.sym} 1100 4260 0 0 {name=CW37 value="\{0.15f*wireload\}"}
+C {lab_pin.sym} 1100 4230 0 0 {name=l407 lab=vcn2}
+C {lab_pin.sym} 1100 4290 0 0 {name=l408 lab=vss}

@@ -37,6 +37,11 @@ RELEASE_TOLERANCE_S = 0.2e-9
 GATE_DELAYS = {"40ns": 40e-9, "140ns": 140e-9}
 GATE_WINDOW_S = 5e-9
 
+# V-TO-I STEP
+STEP_VTUNES = (0.15, 0.30, 0.44)
+STEP_START_S = 20.005e-9          # middle of the deck's 10 ps ramp
+STEP_RINGING = 0.01               # swing over the deck's last 20 ns, as a share of the step
+
 # SWEEP AND SHARE
 SWEEP_VTUNES = tuple(round(0.15 + 0.05 * k, 2) for k in range(7))
 SHARE_VTUNE = 0.45
@@ -246,6 +251,34 @@ def gate_report(result):
 
 # SWEEP
 
+# V-TO-I STEP
+
+def step_pole_mhz(values, run, start=STEP_START_S, ringing=STEP_RINGING):
+    """The pole of the tuning current's response to a rising vtune step, from its 63% time, in MHz, and its
+    overshoot in % of the step. A response still swinging at the end of the run gives no figure."""
+    i0, i1, t63, peak, swing = (finite(values, f"step_{key}", run) for key in ("i0", "i1", "t63", "max", "pp"))
+    step = i1 - i0
+    if step <= 0:
+        raise ValueError(f"{run}: the tuning current moved {1e6 * step:.3f} uA for a rising vtune")
+    if swing > ringing * step:
+        raise ValueError(f"{run}: the tuning current still swings {100 * swing / step:.1f}% of the step at the end "
+                         "of the run, so the cell's loops ring")
+    if not t63 > start:
+        raise ValueError(f"{run}: the 63% point at {1e9 * t63:.3f} ns is not after the step")
+    return 1e-6 / (2 * math.pi * (t63 - start)), 100 * max(peak - i1, 0.0) / step
+
+
+def step_report(results):
+    """results: run name to (vtune, Result). Prints each step's pole and the slowest as the figure."""
+    poles = {}
+    for name, (vtune, result) in results.items():
+        pole, overshoot = step_pole_mhz(result.values, name)
+        print(f"{name}: vtune {vtune:.2f} to {vtune + 0.01:.2f} V, V-to-I pole {pole:.1f} MHz, overshoot "
+              f"{overshoot:.1f}%, CPU {result.cpu_s:.0f} s")
+        poles[name] = pole
+    figure("vtoi_pole_mhz", min(poles.values()))
+
+
 def sweep_record(result, columns=DC_COLUMNS):
     """vtune and each column of the sweep, checked against the sweep's points."""
     vtunes, waves = named_waves(result, "vco_current_dc.txt", columns)
@@ -393,6 +426,9 @@ def bench_vco_current(corner):
                                    trelease=f"{1e9 * RELEASE_S:g}n"), None)
     jobs["noise"] = (with_params(deck("vco_current_noise.sp"), vtune=f"{NOISE_VTUNE:.3f}", code=code), None)
     jobs["sweep"] = (with_params(deck("vco_current_dc.sp"), code=code), None)
+    steps = {f"step_{round(100 * vtune):03d}": vtune for vtune in STEP_VTUNES}
+    jobs.update({name: (with_params(deck("vco_current_step.sp"), vtune=f"{vtune:.2f}", code=code), None)
+                 for name, vtune in steps.items()})
     jobs.update({name: (text, files) for name, (_, text, files) in shares.items()})
     runner = Runner(corner, jobs=JOBS)
     results, failures = run_all(runner, jobs)
@@ -404,6 +440,7 @@ def bench_vco_current(corner):
             {name: (*ripples[name], results[name]) for name in ripples}))),
         (["release"], lambda: gate_report(results["release"])),
         (["sweep"], lambda: sweep_report(results["sweep"])),
+        (list(steps), lambda: step_report({name: (vtune, results[name]) for name, vtune in steps.items()})),
         (list(shares), lambda: share_report(corner, {name: (shares[name][0], results[name]) for name in shares})),
         (["noise", *ripples], lambda: forecast_report(corner, results, readings.get("ripple"))),
     )

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -385,3 +386,47 @@ def test_decks_drive_the_rings_tail_copy(name):
 
 def test_the_dispatcher_knows_both_benches():
     assert {"vco_current", "vco_current_cold"} <= set(bench.BENCHES)
+
+
+# V-TO-I STEP
+
+def step_values(t63, i0=10e-6, i1=16e-6, peak=None, swing=0.0):
+    return {"step_i0": i0, "step_i1": i1, "step_t63": t63, "step_max": i1 if peak is None else peak, "step_pp": swing}
+
+
+def test_step_pole_from_the_63_percent_time():
+    from pumice.vco_current_bench import STEP_START_S, step_pole_mhz
+    tau = 1 / (2 * math.pi * 100e6)
+    pole, overshoot = step_pole_mhz(step_values(STEP_START_S + tau), "step")
+    assert pole == pytest.approx(100.0, rel=1e-9)
+    assert overshoot == 0.0
+    assert step_pole_mhz(step_values(STEP_START_S + tau / 2), "step")[0] == pytest.approx(200.0, rel=1e-9)
+    assert step_pole_mhz(step_values(STEP_START_S + tau, peak=16.6e-6), "step")[1] == pytest.approx(10.0)
+
+
+def test_step_pole_refuses_a_falling_ringing_or_garbled_response():
+    from pumice.vco_current_bench import STEP_START_S, step_pole_mhz
+    tau = 1 / (2 * math.pi * 100e6)
+    with pytest.raises(ValueError, match="moved"):
+        step_pole_mhz(step_values(STEP_START_S + tau, i0=16e-6, i1=10e-6), "step")
+    with pytest.raises(ValueError, match="ring"):
+        step_pole_mhz(step_values(STEP_START_S + tau, swing=0.2e-6), "step")
+    with pytest.raises(ValueError, match="not after"):
+        step_pole_mhz(step_values(STEP_START_S - tau), "step")
+    with pytest.raises(SimulationError):
+        step_pole_mhz(step_values(float("nan")), "step")
+    with pytest.raises(SimulationError):
+        step_pole_mhz({"step_i0": 1e-6}, "step")
+
+
+def test_step_report_takes_the_slowest_step(capsys):
+    from pumice.vco_current_bench import STEP_START_S, step_report
+
+    class Run:
+        def __init__(self, pole):
+            self.values = step_values(STEP_START_S + 1 / (2 * math.pi * pole))
+            self.cpu_s = 1.0
+
+    for order in ((100e6, 300e6), (300e6, 100e6)):
+        step_report({f"step_{k}": (0.15 + 0.15 * k, Run(pole)) for k, pole in enumerate(order)})
+        assert "vtoi_pole_mhz = 100" in capsys.readouterr().out
