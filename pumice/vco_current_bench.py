@@ -6,6 +6,7 @@ import numpy as np
 
 from model import noise
 from model.calibration import rc_trim
+from pumice.crossings import take
 from pumice.decks import deck, figure, named_waves, with_params
 from pumice.forecast import ForecastError, print_forecast
 from pumice.measure import ripple_tone, settled
@@ -58,15 +59,6 @@ def rc_code(rspread, cspread):
     return rc_trim(RC_CYCLES * rspread * cspread)
 
 
-def finite(values, key, run):
-    if key not in values:
-        raise SimulationError(f"{run}: the log has no value {key}")
-    value = values[key]
-    if not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SimulationError(f"{run}: {key} is {value!r}, not a finite number")
-    return float(value)
-
-
 def worse(values):
     """The largest of named figures, each finite."""
     if not values:
@@ -84,7 +76,7 @@ def noise_figures(values, run="noise"):
     found = {}
     for group in GROUPS:
         for label, hertz in NOISE_POINTS.items():
-            density = finite(values, f"noise_{group}_{hertz}", run)
+            density = take(values, f"noise_{group}_{hertz}", run)
             if density <= 0:
                 raise SimulationError(f"{run}: the {group} current's density at {label} is {density!r}")
             found[group, label] = 1e12 * density
@@ -93,7 +85,7 @@ def noise_figures(values, run="noise"):
 
 def tail_currents(values, run="noise"):
     """Total, fixed and tuning currents in uA; each must flow into the tail's drains."""
-    found = {name: 1e6 * finite(values, f"i_{name}", run) for name in GROUPS}
+    found = {name: 1e6 * take(values, f"i_{name}", run) for name in GROUPS}
     wrong = [name for name, value in found.items() if value <= 0]
     if wrong:
         raise SimulationError(f"{run}: the {', '.join(wrong)} current does not flow into the tail")
@@ -230,7 +222,7 @@ def gate_offset_mv(t, gate, copy, at, window=GATE_WINDOW_S):
 
 def gate_offsets(result):
     """The gate against the copy's mean at each delay after hold fell through half of vdd, in mV."""
-    released = finite(result.values, "t_release", result.name)
+    released = take(result.values, "t_release", result.name)
     if abs(released - RELEASE_S) > RELEASE_TOLERANCE_S:
         raise SimulationError(f"{result.name}: hold fell through half of vdd at {1e9 * released:.3f} ns, "
                               f"not near {1e9 * RELEASE_S:g} ns")
@@ -256,7 +248,7 @@ def gate_report(result):
 def step_pole_mhz(values, run, start=STEP_START_S, ringing=STEP_RINGING):
     """The pole of the tuning current's response to a rising vtune step, from its 63% time, in MHz, and its
     overshoot in % of the step. A response still swinging at the end of the run gives no figure."""
-    i0, i1, t63, peak, swing = (finite(values, f"step_{key}", run) for key in ("i0", "i1", "t63", "max", "pp"))
+    i0, i1, t63, peak, swing = (take(values, f"step_{key}", run) for key in ("i0", "i1", "t63", "max", "pp"))
     step = i1 - i0
     if step <= 0:
         raise ValueError(f"{run}: the tuning current moved {1e6 * step:.3f} uA for a rising vtune")
@@ -359,11 +351,11 @@ def share_reading(values, rspread, cspread, code, run):
     """The run's tuning share at SHARE_VTUNE, once its printed spreads, code and vtune are the ones asked."""
     asked = {"rspread": rspread, "cspread": cspread, "code": code, "vtune": SHARE_VTUNE}
     for key, value in asked.items():
-        taken = finite(values, key, run)
+        taken = take(values, key, run)
         if abs(taken - value) > 1e-9 * max(1.0, abs(value)):
             raise SimulationError(f"{run}: ran at {key} {taken:g}, not the {value:g} asked")
     try:
-        return tuning_share(finite(values, "i_fixed", run), finite(values, "i_tuning", run))
+        return tuning_share(take(values, "i_fixed", run), take(values, "i_tuning", run))
     except ValueError as error:
         raise SimulationError(f"{run}: {error}") from None
 
