@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the requirements and the plan.
 Each case below was shown with numbers, and the plan was changed before design. A second review of the
 plan added cases D1 to D3, the review of the first closed loop added E1 to E8, and the review of
-the model's inputs added H1 to H5, and the review of the layout step and the model's inputs added I1 to I6. The last column says
+the model's inputs added H1 to H5, the review of the layout step and the model's inputs added I1 to I6, and the review of the flow, the faults and
+the model's inputs added J1 to J5. The last column says
 whether the test or run that covers a case exists in the project yet; every case without one, and every
 case whose run still misses, is on ``signoff/pending``.
 
@@ -342,6 +343,57 @@ case whose run still misses, is on ``signoff/pending``.
        rest. With the flow gathering them under a claim, the CI run of 9b4ba88 took 3201 s (2092 s and
        1071 s), 16,324 CPU s of benches and 7,296 under the faults, with the same figures
      - yes
+   * - J1
+     - The spur row's channel comes from the committed ring sideband table, which nothing ties to the
+       netlist: a clone with no netlists still picks N = 16, 15 and 15, and the table's channels spread by
+       about ss's 6 dB of margin, so a stale table could keep a missed spur green
+     - blocks a true spur row after the oscillator's rebuild
+     - The table carries a sha256 of the subcircuits its deck instantiates and of the deck; the model bench
+       recomputes it from its own netlist and refuses a table whose digest differs, that is garbled or has
+       no digest line, or whose highest level at the chosen channel is more than 1 dB from its own run
+       there. The committed table was stamped from d0181d4's own cells and deck, which give this
+       checkout's digest
+     - tests/test_ring_sidebands_inputs.py (a stale digest, a changed deck, garbled tables, a level off the
+       table, the stamp); one sideband pair at tt through the model bench's path matched the table to
+       0.00 dB on all four tones (471fd91, 614 CPU s)
+     - yes
+   * - J2
+     - The supply bench's run labelled as the top band at 4.0 GHz is band 7 clipped at vtune 0.15 V,
+       4.151 GHz at tt, while band 5 at 0.30 V makes 3.981 GHz
+     - an untrue label
+     - Each supply run prints its band, vtune and measured frequency, and every label says what it runs; the
+       runs and the figure are unchanged
+     - supply bench at tt (signoff sim at 4e510de): band 7 at 0.150 V measured 4.1508 GHz, fdev_pct 2.102%
+       as in the last CI run; tests/test_supply_bench.py
+     - yes
+   * - J3
+     - flow_drc's reason was measured on 2 cores only
+     - an incomplete reason
+     - The reason also cites the 8-core run: still on rule GATE.ACTIVE.S.4 at 30 minutes, 11.4 GB, on the
+       routed block of the CI run of 3ad10be
+     - signoff/pending, read
+     - yes
+   * - J4
+     - The model-row fault reran the 2,700 CPU s model bench at three corners, 8,236 CPU s and 26 minutes
+       of the faults' wall time, and CI read 34,278 CPU s in all
+     - CI time, and no room for the oscillator's rows
+     - The circuit fault that moves a row computed through the model now aims at filter_rc_after_trim, which
+       the short filter_trim bench computes from the RC timer's count through model/calibration.py and the
+       filter's AC-confirmed elements: C2's bit 1 slice switched by ctrim0, a copy-and-paste slip
+     - filter_trim at edde385: 1.020, 1.037 and 0.941 clean, 0.720 and 1.133 at tt and ff under the fault
+       (ss's code 0 closes no slice), 8 to 10 CPU s a corner; the CI log's CPU with the faults in, against
+       24,000 s
+     - yes
+   * - J5
+     - Settling reads 0.984 and 0.988 µs at tt and ss against 1.0, set by the filter's zero at 1.14 MHz; a
+       linear model of the loop gives 0.72 µs with C2 at 16 pF (56.7°) and 0.60 µs at 14 pF (54.6°), and the
+       rebuilt ring moves Kvco and the bands, so this margin will not survive the loop's redesign by chance
+     - settling margin
+     - When the loop is designed again on the rebuilt ring's tables, the zero is placed for settling at most
+       0.8 µs at every corner with at least 53° of phase margin at the least bandwidth (a zero near 1.5 MHz)
+     - the settling and phase_margin rows with their margins, after the loop's redesign; not built yet, and
+       on signoff/pending as loop_settling_margin
+     - no
 
 Changes found during the first design
 -------------------------------------

@@ -195,6 +195,39 @@ Every row of the specification and of the project's configuration, with its figu
 | bias_off_vco | ≤ 100 nA | 0.6009 | 16.76 | 0.01024 | 83.24 | met |
 <!-- END rows -->
 
+## Oscillator current
+
+The ring's tail current is generated in a leaf cell of its own, vco_current, which the ring takes in the next change of the oscillator; the present ring still runs from its switched-capacitor reference and 1:10 mirror. The cell gives two gates for a tail split into a fixed group (10 × 18 fins, l = 84 nm) and a tuning group (4 × 24 fins, l = 84 nm), both with their drains at the ring's tail drain, which the ring is to hold near V0 = 0.125 V.
+
+- The fixed group's gate is a copy of a 50 µA DAC current from iref in a reference of 24 + 5·code fins at the tail's density, whose drain a flipped follower holds at V0. The copy reaches the gate through 2 MΩ with 40 pF to vss (2 kHz), bypassed while hold is high. Nothing in the cell is clocked.
+- The V-to-I forces xa to vtune with a folded cascode that has both a PMOS and an NMOS input pair, so it works at both ends of the control range at every corner and at -40 °C. The current (vtune − V0)/RT flows into a sink of 48 + 10·code fins whose drain a second folded cascode holds at V0, and the tuning group copies the sink at 96/(48 + 10·code), 2 at code 0 and 0.81 at code 7.
+- Both references are width-trimmed by the filter's RC code rc[2:0] in the ratio 0.72 + 0.15·code, the filter capacitor's own trim law. The tail then follows C and not R, and the tuning share does not depend on the code.
+
+| Port | Direction | Function |
+|---|---|---|
+| vtune | in | control voltage, 0.15 to 0.45 V, gate load only |
+| rc0, rc1, rc2 | in | the RC trim code that the logic takes from the replica timer's count |
+| hold | in | high closes the fixed gate's bypass: while the ring is held and on a code change |
+| ibias | in | 10 µA from the bias block's ib_vco |
+| gfix, gtune | out | gates of the ring's fixed and tuning groups |
+| vdd, vss | supply | 0.7 V and ground |
+
+The figures below come from `signoff sim signoff/pumice-tile.toml vco_current` at tt, ss and ff and `vco_current_cold` at commit e35e1d9, whose netlists 41db6ed keeps (schematic, the bias block feeding ibias, the tail copy's drains at 0.125 V). The tail current is 393, 467 and 341 µA at vtune 0.30 V.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tail current noise at 0.3 / 1 / 3 / 10 MHz (pA/√Hz) | ≤ 30 | 19.7 / 17.4 / 16.9 / 16.7 | 28.5 / 25.7 / 24.9 / 24.6 | 16.5 / 13.4 / 12.9 / 12.8 |
+| tail current ripple for 20 mV at 50 MHz on vdd, fitted tone, worse of vtune 0.30 and 0.45 V (%) | ≤ 0.3 | 0.027 | 0.106 | 0.011 |
+| fixed gate against the DAC copy's mean, 40 / 140 ns after release (µV) | within ±100 | −0.12 / −0.14 | −0.50 / −0.55 | −0.21 / −0.22 |
+| V-to-I local gain over 0.15 to 0.45 V in 50 mV steps, largest departure from the average (%) | ≤ 7 | 0.44 | 1.14 | 0.15 |
+| tuning share at 0.45 V over rspread and cspread 0.8 to 1.2, largest departure (%) | ≤ 10 | 2.14 | 7.13 | 2.62 |
+| V-to-I pole, slowest of 10 mV steps at 0.15, 0.30 and 0.44 V (MHz) | ≥ 100 | 225.8 | 108.3 | 520.8 |
+| supply current of the cell at vtune 0.45 V (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 |
+
+At the slow and cold crossing (ss models, 0.665 V, -40 °C, spreads 1.2) the V-to-I's least room under vdd at vtune 0.45 V is 87.9 mV against 60, on the NMOS pair's folding nodes, and its local gain spread is 0.25%. The tuning share is 3.85% at 0.15 V and 61.7% at 0.45 V at tt, so the tail's current rises by 1.56 over the control range.
+
+The bench also prints a forecast, which is not a row: with this cell's tail noise in place of today's tail, on today's ring sensitivities (7.44 GHz/mA at 0.311 mA) and loop, the model gives 8.68 ps of jitter at ss against 15 (5.81 ps from the tail, 6.45 ps from the other sources as `make noise-budget` gave them at 8dcc53d), and the supply figure becomes 0.036, 0.091 and 0.030% at tt, ss and ff against 0.5, with the regulator's and bias block's own paths added. These are forecasts on the ring as it stands, to be replaced by the rows of the rebuilt ring.
+
 ## Noise
 
 The jitter row is judged at ss, where the model bench makes its noise estimate in CI. The ring's tail current, through the 1:10 tail mirror, carries almost all of it at every corner, and the other sources add about 7 ps in power at tt and ss and 9 ps at ff. At ff the tail gain and the ring's vtune gain are highest, and the estimate reads 54.8 ps. The table comes from `make noise-budget`, which runs the model bench's noise section alone at each corner on its own oscillator table and block runs. CI makes the estimate at ss alone, since the noise runs would take the model bench at ff, CI's last bench, past 80 minutes (failure note "Noise estimate at tt and ff voided the model bench", which also gives the repair of the three decks that failed at tt and ff). At ss the table's 37.55 ps and the CI run's figure come from the same code. The CI run of 1326eae read 37.49 ps with the sensitivity run's 6 ps step, now 5 ps. With doubled wire loads the estimate reads 40.57 ps at tt and 36.09 ps at ss (`make wireload`, see below).

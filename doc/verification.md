@@ -16,6 +16,19 @@ A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond 
 
 Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
 
+## Oscillator current
+
+The cell vco_current is measured alone by the vco_current bench at tt, ss and ff, on a copy of the ring's tail (the fixed and tuning groups the ring will carry) with its drains held at 0.125 V by sense sources, and with the bias block feeding ibias. It is not in the ring yet, so no loop, oscillator or supply row sees it.
+
+- Noise: .noise of the whole tail's current and of each group's at 0.3, 1, 3 and 10 MHz at vtune 0.30 V, each frequency a run of its own whose end frequency is checked, and the whole tail's spectrum from 10 kHz to 100 MHz for the forecast.
+- Ripple: 20 mV at 50 MHz on every vdd pin from 20 ns, the tail's 50 MHz tone fitted over four whole periods after one, at vtune 0.30 and 0.45 V, beside a control run without ripple that must read under 0.01%. The current must hold still before the ripple, a second fit one period later must agree within 10%, and the current's swing must be the fitted tone's, so a start-up or an oscillation gives no figure.
+- Gate: hold released at 20 ns through 1 kΩ, the fixed gate against the mean of the DAC copy over the 5 ns before 40 and 140 ns after the release.
+- Gain and share: a DC sweep of vtune at 0.15 to 0.45 V in 50 mV steps, and the tuning share at 0.45 V at rspread and cspread of 0.8, 1.0 and 1.2 each, with the code that rc_trim takes from the replica's count at those spreads.
+- V-to-I pole: a 10 mV vtune step at 0.15, 0.30 and 0.44 V, the pole from the 63% time, with no figure while the current still swings 60 ns after the step. This was added once a step run outside the bench had shown the two loops ringing at ff at the bottom of the range (failure note "the two V-to-I loops rang at ff at the bottom of the range").
+- The no_corners bench vco_current_cold builds the slow and cold crossing itself and prints the V-to-I's least room under vdd and its gain spread there.
+- Outside CI the step runs were also made at the fast and hot crossing at low supply (ff, 110 °C, 0.665 V, spreads 0.8) and at vtune 0.10 and 0.50 V at tt, ss and ff, on scratch decks: no ringing, the slowest pole inside the control range 221 MHz at the slow and cold crossing and 260 MHz at the fast and hot one. No mismatch run of the cell was made.
+- The forecast of the jitter and supply rows (pumice/forecast.py) was checked against today's tail: the noise bench's own tail runs at ss fed to it give 36.98 ps, the tail share of `make noise-budget` at 8dcc53d.
+
 ## Control logic
 
 The logic in rtl/ is synthesisable SystemVerilog, one module a file, on ref_clk with a div_clk domain for the MASH and the count. The MASH is pipelined to one 16-bit adder a div_clk cycle, so a new word reaches p three cycles later than in a modulator without pipeline registers. The sequencer enables the bias and the regulator, waits 2 µs, trims the filter capacitors from the replica RC timer, searches the band with vctrl forced to vc_mid, counts at vc_lo and vc_hi for the gain, sets the pump trim, closes the loop and opens clk_out only after the lock detector has seen 1024 reference cycles within one count. A new FREQ inside the band retunes in place with the trim recomputed, and one outside it reruns the search with clk_out gated. A target that no band holds ends in CAL_ERROR with the loop open and clk_out gated. Every crossing between the two clocks goes through a two-flop synchroniser on a Gray count or a toggle. The register map and the sequence's timing are in doc/datasheet.md.
