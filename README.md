@@ -44,10 +44,17 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
+| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
+| vco_current_ripple (%, fitted 50 MHz tone of the tail current) | ≤ 0.3 | 0.027 | 0.106 | 0.011 | met |
+| vco_current_gate_40ns, _140ns (µV, fixed gate against the DAC copy) | within ±100 | −0.14 | −0.55 | −0.22 | met |
+| vco_current_gain_spread, vco_current_share_spread (%) | ≤ 7, ≤ 10 | 0.44, 2.14 | 1.14, 7.13 | 0.15, 2.62 | met |
+| vco_current_vtoi_pole (MHz, slowest of three steps) | ≥ 100 | 225.8 | 108.3 | 520.8 | met |
+| vco_current_supply (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 | met |
+| vco_current_headroom (mV), vco_current_gain_spread_cold (%), at the slow and cold crossing | ≥ 60, ≤ 7 | 87.9, 0.25 | | | met |
 
 Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), 8 to 9 CPU s a corner (signoff sim at edde385 with the patch applied, schematic); it has not yet run under CI. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
-Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
+Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. That current now exists as a leaf cell of its own, vco_current, characterised alone on a copy of the ring's tail (rows vco_current_*, [doc/datasheet.md](doc/datasheet.md), Oscillator current). Nothing in it is clocked: the fixed group's gate is a DAC copy of iref behind a 2 kHz filter to vss, and the tuning group copies the V-to-I's own sink at a ratio of 2 or less, both trimmed by the filter's RC code. Its bench forecasts, on today's ring and loop, 8.68 ps of jitter at ss and a supply figure of 0.091% at ss; these are forecasts and not rows, and the ring takes the cell in the next change of the oscillator. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
