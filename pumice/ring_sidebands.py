@@ -126,10 +126,15 @@ def subcircuits(netlist):
                 raise InputError("a .subckt line without a name")
             current, name = [line], words[1].lower()
         elif current is not None:
-            current.append(line)
             if keyword == ".ends":
+                # signoff's netlist closes each cell with ".ends NAME", xschem's with ".ends"
+                if len(words) > 2 or (len(words) == 2 and words[1].lower() != name):
+                    raise InputError(f"subcircuit {name} closes with {line!r}")
+                current.append(".ends")
                 found.setdefault(name, current)
                 current, name = None, None
+            else:
+                current.append(line)
     if current is not None:
         raise InputError(f"subcircuit {name} has no .ends")
     return found

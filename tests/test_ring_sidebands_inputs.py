@@ -73,6 +73,14 @@ def test_other_cells_paths_order_and_spacing_leave_the_digest():
     assert input_digest(case("cells_more_cells.spice")) == input_digest(NETLIST)
 
 
+def test_signoff_s_named_ends_leave_the_digest():
+    named = re.sub(r"^(\.subckt (\S+).*?^)\.ends$", r"\1.ends \2", NETLIST, flags=re.MULTILINE | re.DOTALL)
+    assert ".ends vco" in named
+    assert input_digest(named) == input_digest(NETLIST)
+    with pytest.raises(InputError, match="closes with"):
+        input_digest(named.replace(".ends vco_stage", ".ends vco_other", 1))
+
+
 def test_a_changed_child_changes_the_digest():
     assert input_digest(case("cells_rebuilt.spice")).digest != input_digest(NETLIST).digest
 
