@@ -52,6 +52,8 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | vco_current_supply (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 | met |
 | vco_current_headroom (mV), vco_current_gain_spread_cold (%), at the slow and cold crossing | ≥ 60, ≤ 7 | 87.9, 0.25 | | | met |
 
+The CI run of 41db6ed (a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24) ended SIGNOFF FAIL in 5526 s, 30,354 CPU s of benches and 3,403 under the faults. Every row met in the CI run of 1d2de8c read the same figure, but three things of this change failed there and are mended in the commit after it, which no whole CI run has seen yet: filter_trim at ss and ff and the oscillator current's benches at tt ran out of their time limits (10 and 30 minutes) while waiting for run slots, so filter_rc_after_trim and the cell's rows had no figure at those corners and the loop filter fault could not be judged; and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the model bench gave no spur figure. The limits now cover the wait, the digest reads ".ends NAME" as ".ends" (the three CI netlists then give the table's digest), and `signoff sim` of filter_trim at ss and of vco_current_cold met their rows on it.
+
 Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), 8 to 9 CPU s a corner (signoff sim at edde385 with the patch applied, schematic); it has not yet run under CI. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. That current now exists as a leaf cell of its own, vco_current, characterised alone on a copy of the ring's tail (rows vco_current_*, [doc/datasheet.md](doc/datasheet.md), Oscillator current). Nothing in it is clocked: the fixed group's gate is a DAC copy of iref behind a 2 kHz filter to vss, and the tuning group copies the V-to-I's own sink at a ratio of 2 or less, both trimmed by the filter's RC code. Its bench forecasts, on today's ring and loop, 8.68 ps of jitter at ss and a supply figure of 0.091% at ss; these are forecasts and not rows, and the ring takes the cell in the next change of the oscillator. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).

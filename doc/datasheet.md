@@ -212,7 +212,7 @@ The ring's tail current is generated in a leaf cell of its own, vco_current, whi
 | gfix, gtune | out | gates of the ring's fixed and tuning groups |
 | vdd, vss | supply | 0.7 V and ground |
 
-The figures below come from `signoff sim signoff/pumice-tile.toml vco_current` at tt, ss and ff and `vco_current_cold` at commit e35e1d9, whose netlists 41db6ed keeps (schematic, the bias block feeding ibias, the tail copy's drains at 0.125 V). The tail current is 393, 467 and 341 µA at vtune 0.30 V.
+The figures below come from `signoff sim signoff/pumice-tile.toml vco_current` at tt, ss and ff and `vco_current_cold` at commit e35e1d9, whose netlists 41db6ed keeps (schematic, the bias block feeding ibias, the tail copy's drains at 0.125 V). The tail current is 393, 467 and 341 µA at vtune 0.30 V. The CI run of 41db6ed gave the same figures to the last printed digit at ss and ff; at tt the bench, and vco_current_cold, ran out of their time limits while they waited for run slots behind the long benches, so that run has no figure of the cell at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
