@@ -381,9 +381,11 @@ case whose run still misses, is on ``signoff/pending``.
        the short filter_trim bench computes from the RC timer's count through model/calibration.py and the
        filter's AC-confirmed elements: C2's bit 1 slice switched by ctrim0, a copy-and-paste slip
      - filter_trim at edde385: 1.020, 1.037 and 0.941 clean, 0.720 and 1.133 at tt and ff under the fault
-       (ss's code 0 closes no slice), 8 to 10 CPU s a corner; the CI log's CPU with the faults in, against
-       24,000 s
-     - yes
+       (ss's code 0 closes no slice), 8 to 10 CPU s a corner. In the CI run of 41db6ed the clean filter_trim
+       runs at ss and ff ran out of their 10-minute limit waiting for run slots, so the fault was not judged
+       there (limits raised after it), and CI read 30,354 CPU s of benches and 3,403 under the faults, over
+       the 24,000 s target on this machine
+     - yes, the CPU target missed
    * - J5
      - Settling reads 0.984 and 0.988 µs at tt and ss against 1.0, set by the filter's zero at 1.14 MHz; a
        linear model of the loop gives 0.72 µs with C2 at 16 pF (56.7°) and 0.60 µs at 14 pF (54.6°), and the

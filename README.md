@@ -44,7 +44,7 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
-| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
+| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from `signoff sim` at e35e1d9, schematic, ss and ff the same in the CI run of 41db6ed) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
 | vco_current_ripple (%, fitted 50 MHz tone of the tail current) | ≤ 0.3 | 0.027 | 0.106 | 0.011 | met |
 | vco_current_gate_40ns, _140ns (µV, fixed gate against the DAC copy) | within ±100 | −0.14 | −0.55 | −0.22 | met |
 | vco_current_gain_spread, vco_current_share_spread (%) | ≤ 7, ≤ 10 | 0.44, 2.14 | 1.14, 7.13 | 0.15, 2.62 | met |
