@@ -241,8 +241,6 @@ def gate_report(result):
         figure(f"gate_{label}_mv", offset)
 
 
-# SWEEP
-
 # V-TO-I STEP
 
 def step_pole_mhz(values, run, start=STEP_START_S, ringing=STEP_RINGING):
@@ -270,6 +268,8 @@ def step_report(results):
         poles[name] = pole
     figure("vtoi_pole_mhz", min(poles.values()))
 
+
+# SWEEP
 
 def sweep_record(result, columns=DC_COLUMNS):
     """vtune and each column of the sweep, checked against the sweep's points."""
