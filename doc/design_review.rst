@@ -341,8 +341,12 @@ case whose run still misses, is on ``signoff/pending``.
        1d2de8c took 3743 s (2469 s of benches and 1228 s of faults), 17,653 CPU s of benches and 8,297 CPU s
        under the faults; the flow had held some of its four run slots idle for 714 s while it gathered the
        rest. With the flow gathering them under a claim, the CI run of 9b4ba88 took 3201 s (2092 s and
-       1071 s), 16,324 CPU s of benches and 7,296 under the faults, with the same figures
-     - yes
+       1071 s), 16,324 CPU s of benches and 7,296 under the faults, with the same figures. With the
+       oscillator current's benches added and the loop filter fault in place of the pump fault, the CI run
+       of 16bf955 took 4458 s (3545 s of benches and 842 s of faults), 27,168 CPU s of benches and 2,387
+       under the faults, its benches taking 1.2 to 1.6 times the CPU that the same benches of the same
+       commit had taken in an earlier CI run cut off by its machine's shutdown; every figure was the same
+     - yes, within 80 minutes
    * - J1
      - The spur row's channel comes from the committed ring sideband table, which nothing ties to the
        netlist: a clone with no netlists still picks N = 16, 15 and 15, and the table's channels spread by
@@ -355,7 +359,8 @@ case whose run still misses, is on ``signoff/pending``.
        checkout's digest
      - tests/test_ring_sidebands_inputs.py (a stale digest, a changed deck, garbled tables, a level off the
        table, the stamp); one sideband pair at tt through the model bench's path matched the table to
-       0.00 dB on all four tones (471fd91, 614 CPU s)
+       0.00 dB on all four tones (471fd91, 614 CPU s); in the CI run of 16bf955 the model bench accepted the
+       table's digest at every corner and took its channel (N = 16, 15 and 15)
      - yes
    * - J2
      - The supply bench's run labelled as the top band at 4.0 GHz is band 7 clipped at vtune 0.15 V,
@@ -383,9 +388,11 @@ case whose run still misses, is on ``signoff/pending``.
      - filter_trim at edde385: 1.020, 1.037 and 0.941 clean, 0.720 and 1.133 at tt and ff under the fault
        (ss's code 0 closes no slice), 8 to 10 CPU s a corner. In the CI run of 41db6ed the clean filter_trim
        runs at ss and ff ran out of their 10-minute limit waiting for run slots, so the fault was not judged
-       there (limits raised after it), and CI read 30,354 CPU s of benches and 3,403 under the faults, over
-       the 24,000 s target on this machine
-     - yes, the CPU target missed
+       there (limits raised after it). In the CI run of 16bf955 the fault was caught at tt and ff (0.720 and
+       1.133, 7 to 9 CPU s a corner), and the faults took 842 s and 2,387 CPU s, 2,309 of them the flow's
+       rerun under the flow fault; CI read 27,168 CPU s of benches and 4458 s of wall time, over the 24,000
+       CPU s and 70 minutes aimed at (doc/failures/ci-cpu-over-target.md)
+     - yes for the fault; the CPU target missed
    * - J5
      - Settling reads 0.984 and 0.988 µs at tt and ss against 1.0, set by the filter's zero at 1.14 MHz; a
        linear model of the loop gives 0.72 µs with C2 at 16 pF (56.7°) and 0.60 µs at 14 pF (54.6°), and the

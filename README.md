@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN), which the CI run of 9b4ba88 gave again to the last digit, with the flow bench gathering its run slots under a claim, in 3201 s of wall time against 3743 s, the benches' CPU time 16,324 s and 7,296 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are now read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
+Figures of the CI run of 16bf955 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN), which gave every row of the CI run of 1d2de8c again to the last digit and the oscillator current's rows at every corner, in 4458 s of wall time, the benches' CPU time 27,168 s and 2,387 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run missed the wall time of 70 minutes and the 24,000 CPU s that CI is held to on this machine ([doc/failures/ci-cpu-over-target.md](doc/failures/ci-cpu-over-target.md)). Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
-| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from `signoff sim` at e35e1d9, schematic, ss and ff the same in the CI run of 41db6ed) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
+| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from the CI run of 16bf955, schematic, the same as `signoff sim` at e35e1d9) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
 | vco_current_ripple (%, fitted 50 MHz tone of the tail current) | ≤ 0.3 | 0.027 | 0.106 | 0.011 | met |
 | vco_current_gate_40ns, _140ns (µV, fixed gate against the DAC copy) | within ±100 | −0.14 | −0.55 | −0.22 | met |
 | vco_current_gain_spread, vco_current_share_spread (%) | ≤ 7, ≤ 10 | 0.44, 2.14 | 1.14, 7.13 | 0.15, 2.62 | met |
@@ -52,9 +52,9 @@ Figures of the CI run of 1d2de8c (`bash .ci/run` on a fresh clone with the share
 | vco_current_supply (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 | met |
 | vco_current_headroom (mV), vco_current_gain_spread_cold (%), at the slow and cold crossing | ≥ 60, ≤ 7 | 87.9, 0.25 | | | met |
 
-The CI run of 41db6ed (a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24) ended SIGNOFF FAIL in 5526 s, 30,354 CPU s of benches and 3,403 under the faults. Every row met in the CI run of 1d2de8c read the same figure, but three things of this change failed there and are mended in the commit after it, which no whole CI run has seen yet: filter_trim at ss and ff and the oscillator current's benches at tt ran out of their time limits (10 and 30 minutes) while waiting for run slots, so filter_rc_after_trim and the cell's rows had no figure at those corners and the loop filter fault could not be judged; and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the model bench gave no spur figure. The limits now cover the wait, the digest reads ".ends NAME" as ".ends" (the three CI netlists then give the table's digest), and `signoff sim` of filter_trim at ss and of vco_current_cold met their rows on it.
+The CI run of 41db6ed ended SIGNOFF FAIL: filter_trim at ss and ff and the oscillator current's bench at tt ran out of their time limits while waiting for run slots, and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the spur row had no figure. The limits now cover the wait and the digest reads ".ends NAME" as ".ends"; in the CI run of 16bf955 every one of those rows had its figure at every corner, and the model bench took the table's channel and level at each corner (spur -25.2, -41.34 and -10.72 dBc, as before).
 
-Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), 8 to 9 CPU s a corner (signoff sim at edde385 with the patch applied, schematic); it has not yet run under CI. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
+Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), the same in the CI run of 16bf955, where all four faults were caught in 842 s of wall time and 2,387 CPU s, 2,309 of them the flow's rerun under the flow fault. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. That current now exists as a leaf cell of its own, vco_current, characterised alone on a copy of the ring's tail (rows vco_current_*, [doc/datasheet.md](doc/datasheet.md), Oscillator current). Nothing in it is clocked: the fixed group's gate is a DAC copy of iref behind a 2 kHz filter to vss, and the tuning group copies the V-to-I's own sink at a ratio of 2 or less, both trimmed by the filter's RC code. Its bench forecasts, on today's ring and loop, 8.68 ps of jitter at ss and a supply figure of 0.091% at ss; these are forecasts and not rows, and the ring takes the cell in the next change of the oscillator. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 

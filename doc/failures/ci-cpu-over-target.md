@@ -1,0 +1,33 @@
+# CI over its CPU and wall time targets
+
+The CI run of 16bf955 (fresh clone, shared folder beside it, 8 cores) passed, every figure the same as in
+the CI run of 1d2de8c, but took 4458 s of wall time and 27,168 CPU s of benches and 2,387 under the
+planted faults, against the 70 minutes and 24,000 CPU s aimed at for this machine. The work had not grown
+to match: the oscillator current's benches add about 1,000 CPU s, and the loop filter fault took the
+faults from 7,296 to 2,387 CPU s. The benches took 1.2 to 1.6 times the CPU that the same commit's
+benches had taken in an earlier CI run on a machine of the same kind, cut off by that machine's shutdown
+after its spec section:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model, earlier run / CI run of 16bf955 (CPU s) | 2098 / 3078 | 2388 / 3397 | 2210 / 3106 |
+| loop | 1323 / 1533 | 1155 / 1746 | 1690 / 1974 |
+| integer | 1522 / 2000 | 823 / 1324 | 989 / 1601 |
+| mmd_counts | 304 / 469 | 372 / 523 | 392 / 461 |
+
+So the target holds on one machine and not on another, and what CI needs is less work, not a luckier
+machine. Where the CPU goes, per corner at tt (ngspice's analysis time in the CI run of 16bf955):
+
+- The ring's tuning table is run four times. The model bench runs all eight bands (1038 s); the loop
+  bench runs bands 3 and 4 again (250 s), the integer bench bands 0, 1, 2 and 5 (421 s) and the supply
+  bench band 7 (152 s), each on the same netlist and deck. About 820 s a corner, some 2,500 s in all, is
+  repeated work.
+- The oscillator's runs wait for the switched-capacitor reference to settle before they take a figure:
+  45 ns of the table's 115 ns run at the ring's fine steps, and the start-up, V-to-I, sideband, supply,
+  loop and integer runs each start the reference too. The static oscillator current takes the reference
+  out of the ring's current path, and with it that wait.
+- The flow fault reruns the whole flow, 2,309 CPU s and 840 s that are most of the faults' wall time.
+
+Fix: not made in this change. The next change of the oscillator puts the ring on the static current,
+which takes the reference's settle out of every oscillator run; the benches of a corner then take the
+ring's table from one run of it instead of four.
