@@ -59,7 +59,7 @@ Four slips a designer could make are kept as patches in tests/faults/, and signo
 | loop_filter_c2_bit1_switch_on_ctrim0 | the three gates of the switch chain of C2S1, C2's 6 pF slice on ctrim bit 1, are labelled ctrim0 as on the bit 0 slice's chain it was copied from, so bit 0 closes both slices and bit 1 none of C2 | filter_rc_after_trim (the project's own row, through the short filter_trim bench) | 1.020 / 1.037 / 0.941 | 0.720 / 1.037 / 1.133 |
 | flow_div_clk_period_unit | the div_clk period written in ns (1.6) in the flow's SDC, which is in ps | setup_slack (and the own row flow_div_clk_period) | +0.501 ns | −1.083 ns |
 
-The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow, except the loop filter fault's, which are `signoff sim` of the filter_trim bench at edde385 (schematic) on the clean tree and on a copy with the patch applied and `make netlists`; that fault misses at tt and ff and leaves ss, whose code 0 closes no slice, unchanged. The CI run of 16bf955 caught it the same way (0.720 at tt, 1.037 at ss and 1.133 at ff under the fault, 7.1 to 8.4 CPU s a corner), and caught the other three: bias_off_cp 41,294 nA at ff, logic_bench 1 and setup_slack −1.083 ns, in 842 s of wall time and 2,387 CPU s, 2,309 of them the flow under its fault. It replaced cp_trim_bit3_switch_on_trim2 (pump trim bit 3's switch on trim2, caught by bandwidth_high: 5.475 / 5.221 / 5.770 MHz clean, 10.05 / 7.41 / 10.41 MHz under the fault in the CI run of 1d2de8c), which reran the whole model bench at three corners; the filter_trim bench took 9.3, 8.0 and 8.1 CPU s at tt, ss and ff clean and 8.3, 9.2 and 8.2 CPU s under its fault. In the CI run of 1d2de8c every fault then planted was caught (signoff's faults check, 4 of 4 in 1228 s of wall time and 8,297 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.69 and 1.78 MHz at tt and ss and the phase margin to 50.3° at tt (1.76 MHz and 48.2° in the CI run of 0b48fea, before the model took the V-to-I's slowest pole and the filter code 2 at tt). Before CI, each of the four of 1d2de8c was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip of cp_trim_bit3_switch_on_trim2.
+The figures are the CI run of 1d2de8c, tt / ss / ff where a row has three corners, and the setup slack at slow for the flow, except the loop filter fault's, which are `signoff sim` of the filter_trim bench at edde385 (schematic) on the clean tree and on a copy with the patch applied and `make netlists`; that fault misses at tt and ff and leaves ss, whose code 0 closes no slice, unchanged. The CI run of 16bf955 caught it the same way (0.720 at tt, 1.037 at ss and 1.133 at ff under the fault, 7.1 to 8.4 CPU s a corner), and caught the other three: bias_off_cp 41,294 nA at ff, logic_bench 1 and setup_slack −1.083 ns, in 842 s of wall time and 2,387 CPU s, 2,309 of them the flow under its fault. The loop filter fault replaced cp_trim_bit3_switch_on_trim2 (pump trim bit 3's switch on trim2, caught by bandwidth_high: 5.475 / 5.221 / 5.770 MHz clean, 10.05 / 7.41 / 10.41 MHz under the fault in the CI run of 1d2de8c), which reran the whole model bench at three corners; the filter_trim bench took 9.3, 8.0 and 8.1 CPU s at tt, ss and ff clean and 8.3, 9.2 and 8.2 CPU s under its fault. In the CI run of 1d2de8c every fault then planted was caught (signoff's faults check, 4 of 4 in 1228 s of wall time and 8,297 CPU s of bench runs). Under the pump fault the least bandwidth also fell to 1.69 and 1.78 MHz at tt and ss and the phase margin to 50.3° at tt (1.76 MHz and 48.2° in the CI run of 0b48fea, before the model took the V-to-I's slowest pole and the filter code 2 at tt). Before CI, each of the four of 1d2de8c was tried alone: the logic fault by the logic bench on a patched copy (failures 1, at 41ef32b), the bias fault by `signoff sim` of bias_off at tt, ss and ff (26,395, 16,747 and 41,294 nA at 49666cb), the pump fault by `signoff sim` of the model bench at tt (bandwidth 1.76 to 10.22 MHz and phase margin 48.2°, at 095af8c), and the flow fault by the flow bench (setup slack −1.083 ns at slow and −0.520 ns at fast, at b6e17b3, 536 s). A first pump fault, trim bit 3's mirror leg drawn at bit 2's 12 fins, moved bandwidth_low at tt from 4.78 to 3.28 MHz (d43faca), 6% under its limit, and was replaced by the firmer slip of cp_trim_bit3_switch_on_trim2.
 
 ## Phase-domain model
 
