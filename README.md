@@ -26,13 +26,13 @@ Figures of the CI run of 16bf955 (`bash .ci/run` on a fresh clone with the share
 | bandwidth_low (MHz) | ≥ 3.5 | 4.722 | 4.029 | 4.770 | met |
 | bandwidth_high (MHz) | ≤ 6.5 | 5.475 | 5.221 | 5.770 | met |
 | phase_margin (°) | ≥ 50 | 60.04 | 58.95 | 60.52 | met |
-| settling (µs) | ≤ 1.0 | 0.984 | 0.988 | 0.928 | met |
+| settling (µs, from the first division at the new word, which the logic reaches 26 to 45 reference cycles after the FREQ write, [datasheet](doc/datasheet.md), Control logic) | ≤ 1.0 | 0.984 | 0.988 | 0.928 | met |
 | spur (dBc) | ≤ −35 | −25.2 | −41.3 | −10.7 | open at tt and ff |
 | jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.83 | | open |
 | supply_ripple (%) | ≤ 0.5 | 2.102 | 1.483 | no figure | open |
 | lock_typical | 1 at tt | 1 | | | met |
 | lock_corners | 1 | 1 | 1 | 0 | open at ff |
-| model_agreement (%) | ≤ 20 | 4.37 | 10.43 | 10.30 | met |
+| model_agreement (%, pump, PFD and filter only, on the settling form, whose behavioural oscillator and divider are fitted to the oscillator table that the model reads, with no comparison yet against the oscillator on transistors) | ≤ 20 | 4.37 | 10.43 | 10.30 | met |
 | static_phase_error (ps) | ≤ 25 | 1.53 | 2.90 | 1.15 | met |
 | power (mW) | ≤ 32 at tt | 0.882 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |

@@ -137,6 +137,8 @@ en_clk falls a reference cycle before any forced control voltage reaches the pum
 
 The MASH is pipelined so that no div_clk path crosses more than one of its 16-bit adders. Each accumulator adds the sum that the stage before it registered a cycle earlier, and the carries and n_int are delayed to line up before the error cancellation and the registered p. A word therefore reaches p three div_clk cycles later than in a MASH 1-1-1 without pipeline registers, whose sequence p carries exactly. p is 16 while the MASH is held in reset and n_int for the first three cycles after it. The stock ASAP7 flow's synthesis of the logic at commit 992e89b (slow-corner RVT cells, 9505 cells and 1202 µm²), timed in OpenSTA with div_clk at 1.6 ns, ref_clk at 4.0 ns, ideal clocks and 5% derate, leaves 572 ps of setup slack on div_clk, on the adder of the second accumulator.
 
+A FREQ write inside the band reaches the divider through RETUNE and the crossing into div_clk. The register takes the word on the ref_clk edge that ends the write's access phase, and the sequencer enters RETUNE on the next edge. RETUNE lasts 16 cycles, or until the cycle after gain trim gives its code if that comes later. Gain trim takes a cycle more for each step of the code, and RETUNE lasts at most 34 cycles. The word and a toggle for div_clk are loaded on the edge after RETUNE. In lock a div_clk edge falls close to that ref_clk edge, so the synchroniser's first flop takes the toggle on it or on the next, and the word is taken on the third div_clk edge. The MASH's three pipeline stages and its p register take four more edges, the divider loads p on the next modout edge, and that word sets the division after the one the edge starts. This is 8 or 9 div_clk cycles, and div_clk runs at fref in lock at every ratio from 8.0 to 16.0. The first division at the new word therefore starts 26 or 27 reference cycles after the write when RETUNE lasts 16 cycles, and at most 45 after it. The pump takes the new trim as soon as gain trim gives it, at least 9 reference cycles before that division.
+
 ### Layout of the logic
 
 The logic is placed and routed by the kit's stock OpenROAD flow with the default RVT cells (`make flow`, the sign-off bench `flow`). ref_clk runs at 4.0 ns and div_clk at 1.6 ns with derates of 1.05 and 0.95, and each crossing between them is held to one div_clk period with no hold check. Each corner is timed in its own session on the routed database with its parasitics. The figures are the flow bench's in the CI run of 1d2de8c.
@@ -207,6 +209,8 @@ Every row of the specification and of the project's configuration, with its figu
 | vco_current_headroom | ≥ 60 mV | 87.9 | not judged | not judged | 27.9 | met |
 | vco_current_gain_spread_cold | ≤ 7 % | 0.2514 | not judged | not judged | 6.749 | met |
 <!-- END rows -->
+
+The settling row is timed from the first division at the new word, with the new trim in place, so a tile that times from its FREQ write adds the 26 to 45 reference cycles that the logic takes to reach that division (Control logic). The model_agreement row compares the model with the settling form, whose oscillator and divider are behavioural and fitted to the oscillator table that the model reads, so it covers the pump, PFD and filter only and leaves out the oscillator's own response to a reference step. No comparison with the oscillator on transistors has been run.
 
 ## Oscillator current
 

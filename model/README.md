@@ -17,7 +17,7 @@ The model runs no simulation. It imports nothing from pumice/, neither the bench
 | Figure | How |
 |---|---|
 | bw_min_mhz, bw_max_mhz, pm_min_deg | L(f) from the pump current at the locked vtune, the filter impedance, the local Kvco, the V-to-I pole, 1/N and half a cycle of delay, for every ratio 8.0 to 16.0 in 0.25 steps after start-up on the corner's tables, with three sets of count phases, and after retunes to both ends of the band |
-| settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window |
+| settle_us | exact division, 200 MHz steps both ways at 2.0, 3.0 and 4.0 GHz within one band, retuned in place; time until the 64-cycle average ring frequency stays within 20 ppm, measured at the end of the window. The time runs from the reference edge at which the divider takes the new ratio for its next division and the pump the new trim. The logic reaches its first division at a new word 26 to 45 reference cycles after the FREQ write and sets the trim at least 9 cycles before it (datasheet, Control logic), so a tile that times from the write adds that latency |
 | settle_mash_us, settle_mash_first_us, mash_wander_ppm | the same steps with the MASH running. settle_mash_us is printed only when every step stays within 20 ppm, and settle_mash_first_us gives the worst first entry. mash_wander_ppm is the peak wander of the 64-cycle average in lock at N = 13.2 |
 | spur_dbc | integer mode, at the integer ratio whose ring sidebands are worst at the corner in model/tables/ring_sidebands.csv (`make ring-sidebands`; no figure when the table's digest of the oscillator's netlist and deck is not the run's, or its highest level there is more than 1 dB off the run's own) and the trim code start-up chose there, worst of mismatch seeds 1 to 8: at fref and at 2 fref, the modulation index of vtune's tone in lock (Kvco Vk / (k fref), from vtune's 32 samples a cycle) and that of the ring's own FM, added in magnitude since their phases are not known, and printed as 20 log(beta / 2) with both parts (spur_vtune_dbc, spur_ring_dbc) and the harmonic. The ring's part is measured by pumice/oscillator.py at the spur channel's band and locked vtune with ref_clk at 50% and 45% duty, and the worse duty is taken |
 
