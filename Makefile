@@ -64,7 +64,8 @@ plots: all
 supply-paths: all
 	$(PYTHON) -m pumice.supply_paths tt ss ff
 
-# oscillator and pump tables at tt, ss and ff for the logic's bench, written to model/tables
+# oscillator and pump tables at tt, ss, ff and the fast and hot crossing at high supply for the logic's bench,
+# written to model/tables
 tables: netlists
 	$(PYTHON) -m pumice.tables $(TABLE_CORNERS)
 

@@ -7,6 +7,7 @@ from pumice.filter_trim import bench_filter_trim
 from pumice.integer_bench import bench_integer
 from pumice.loop_bench import bench_loop
 from pumice.model_bench import bench_model
+from pumice.oscillator import bench_vco_fast_hot
 from pumice.spice import Corner, SimulationError
 from pumice.supply_bench import bench_supply
 from pumice.vco_current_bench import bench_vco_current, bench_vco_current_cold
@@ -14,7 +15,8 @@ from pumice.vco_current_bench import bench_vco_current, bench_vco_current_cold
 
 BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply,
            "filter_trim": bench_filter_trim,
-           "vco_current": bench_vco_current, "vco_current_cold": bench_vco_current_cold}
+           "vco_current": bench_vco_current, "vco_current_cold": bench_vco_current_cold,
+           "vco_fast_hot": bench_vco_fast_hot}
 
 
 def cpu_seconds():

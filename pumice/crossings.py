@@ -44,6 +44,7 @@ class Crossing:
 CROSSINGS = (
     Crossing("ss_cold", "ss", "ss, 0.665 V, −40 °C, R and C 1.2", {"temp": -40}),
     Crossing("ff_hot_low", "ff", "ff, 0.665 V, 110 °C, R and C 0.8", {"vdd": 0.665, "temp": 110}),
+    Crossing("ff_hot_high", "ff", "ff, 0.735 V, 110 °C, R and C 0.8", {"temp": 110}),
     Crossing("tt_r12_c08", "tt", "tt, R 1.2, C 0.8", {"rspread": 1.2, "cspread": 0.8}),
     Crossing("tt_r08_c12", "tt", "tt, R 0.8, C 1.2", {"rspread": 0.8, "cspread": 1.2}),
 )

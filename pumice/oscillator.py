@@ -12,7 +12,7 @@ from pumice.decks import FREF, deck, figure, named_waves, with_params
 from pumice.parallel import side_by_side
 from pumice.measure import fm_sidebands, settled
 from pumice.operating_point import op_failed
-from pumice.spice import ROOT, Corner, Runner, SimulationError
+from pumice.spice import ROOT, Corner, Runner, SimulationError, crossing_corner
 
 # The switched-capacitor reference node and its RC filter, preset from the corner's oscillator run. The
 # amplifier's output g between them is left to the operating point: forcing both the input and the output
@@ -234,6 +234,31 @@ def oscillator_figures(corner):
     figure("osc_ref_settle_ns", 1e9 * max(details["settle_s"]))
     figure("osc_table_cpu_s", sum(details["cpu_s"]))
     return vtunes, table
+
+
+# FAST AND HOT CROSSING AT HIGH SUPPLY
+
+# Sign-off's fast corner is cold, where the ring is slowest, so the bottom of the range is also judged here,
+# where the ring's current is highest
+FAST_HOT = {"process": "ff", "vdd": 0.735, "temp": 110.0, "rspread": 0.8, "cspread": 0.8}
+RANGE_BANDS = (0, 7)
+
+
+def bench_vco_fast_hot(corner):
+    crossing = crossing_corner(corner, FAST_HOT, "ff_hot_high")
+    print(f"{crossing.name}: ff models, {crossing.vdd:g} V, {crossing.temp:g} C, rspread {crossing.rspread:g}, "
+          f"cspread {crossing.cspread:g}")
+    runner = Runner(crossing, jobs=len(RANGE_BANDS))
+    try:
+        vtunes, table = vco_table(runner, RANGE_BANDS)
+    finally:
+        print(f"{crossing.name}: CPU of the ngspice runs {runner.cpu_s:.0f} s")
+    for band, row in zip(RANGE_BANDS, table):
+        print(f"band {band}: " + " ".join(f"{f:.4f}" for f in row) + " GHz at vtune "
+              + " ".join(f"{v:.2f}" for v in vtunes) + " V")
+    fmin, fmax = range_figures(vtunes, table)[:2]
+    figure("osc_fmin_ghz", fmin)
+    figure("osc_fmax_ghz", fmax)
 
 
 # RING'S OWN SIDEBANDS

@@ -164,6 +164,20 @@ class Corner:
         environ.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in entry["params"].items()})
         return cls(environ)
 
+    @classmethod
+    def crossing(cls, settings, folder, label):
+        """A crossing of the limits file's corners: settings names the process whose models it takes and every
+        one of vdd, temp, rspread and cspread. Refused unless it comes out as asked."""
+        crossing = cls.from_limits(settings["process"], folder, label=label,
+                                   **{key: settings[key] for key in ("vdd", "temp", "rspread", "cspread")})
+        taken = {"vdd": crossing.vdd, "temp": crossing.temp, "rspread": crossing.rspread, "cspread": crossing.cspread}
+        wrong = [f"{key} {value:g}" for key, value in taken.items() if abs(value - settings[key]) > 1e-9]
+        if wrong:
+            raise SimulationError(f"the crossing came out at {', '.join(wrong)}, not {settings}")
+        if not re.search(rf"7nm_{settings['process'].upper()}\.pm", crossing.header.read_text()):
+            raise SimulationError(f"the crossing's header does not include the {settings['process']} models")
+        return crossing
+
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
@@ -181,6 +195,14 @@ class Corner:
         self.wireload = float(environ.get("SIGNOFF_WIRELOAD", "1"))
         seed = environ.get("SIGNOFF_SEED", "")
         self.seed = int(seed) if seed.strip() else None
+
+
+def crossing_corner(corner, settings, label):
+    """A crossing of the corners that signoff's own do not reach, built in a folder under the bench's on the
+    netlist that signoff hands it."""
+    crossing = Corner.crossing(settings, corner.folder / label, label)
+    crossing.netlist.write_text(corner.netlist.read_text())
+    return crossing
 
 
 def osdi_path():

@@ -3,9 +3,20 @@ import sys
 from model.pump import PumpCurves
 from model.tables import (CELLS, FOLDER, TRIMS, VCTRL_STEPS, TableError, cells_commit, write_oscillator,
                           write_pump)
-from pumice.oscillator import vco_table
+from pumice.oscillator import FAST_HOT, vco_table
 from pumice.pump_tables import cp_table, pump_currents
 from pumice.spice import ROOT, Corner, Runner, SimulationError
+
+
+# The logic's bench also calibrates on the crossing where the ring runs fastest
+CROSSINGS = {"ff_hot_high": FAST_HOT}
+CORNERS = ["tt", "ss", "ff", *CROSSINGS]
+
+
+def table_corner(name, folder):
+    if name in CROSSINGS:
+        return Corner.crossing(CROSSINGS[name], folder, name)
+    return Corner.from_limits(name, folder)
 
 
 def generate(name, root):
@@ -13,7 +24,7 @@ def generate(name, root):
     missing = [str(path) for path in netlists if not path.exists()]
     if missing:
         raise TableError(f"netlists missing ({', '.join(missing)}): run make netlists")
-    corner = Corner.from_limits(name, root / "build" / "tables" / name)
+    corner = table_corner(name, root / "build" / "tables" / name)
     corner.netlist.write_text("".join(path.read_text() for path in netlists))
     runner = Runner(corner, jobs=2)
     commit = cells_commit(root)
@@ -37,7 +48,7 @@ def generate(name, root):
 
 
 def main(argv):
-    corners = argv[1:] or ["tt", "ss", "ff"]
+    corners = argv[1:] or CORNERS
     refused = []
     for name in corners:
         refused += generate(name, ROOT)

@@ -1,5 +1,4 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,7 +10,7 @@ from pumice.decks import deck, figure, named_waves, with_params
 from pumice.forecast import ForecastError, print_forecast
 from pumice.measure import ripple_tone, settled
 from pumice.oscillator import gain_spread_pct
-from pumice.spice import Corner, Runner, SimulationError, set_param
+from pumice.spice import Runner, SimulationError, crossing_corner, set_param
 
 RC_CYCLES = 69.97                 # replica timer's count at tt with nominal R and C, in reference cycles
 JOBS = 4
@@ -473,21 +472,8 @@ def headroom_mv(vtunes, headroom, vtune=SHARE_VTUNE):
     return 1e3 * value
 
 
-def cold_corner(corner):
-    """The slow and cold crossing, built in the bench's own folder on the netlist that signoff hands it."""
-    crossing = Corner.from_limits(COLD["process"], corner.folder / "ss_cold", label="ss_cold", temp=COLD["temp"])
-    taken = {"vdd": crossing.vdd, "temp": crossing.temp, "rspread": crossing.rspread, "cspread": crossing.cspread}
-    wrong = [f"{key} {value:g}" for key, value in taken.items() if abs(value - COLD[key]) > 1e-9]
-    if wrong:
-        raise SimulationError(f"the crossing came out at {', '.join(wrong)}, not {COLD}")
-    if not re.search(rf"7nm_{COLD['process'].upper()}\.pm", crossing.header.read_text()):
-        raise SimulationError(f"the crossing's header does not include the {COLD['process']} models")
-    crossing.netlist.write_text(corner.netlist.read_text())
-    return crossing
-
-
 def bench_vco_current_cold(corner):
-    crossing = cold_corner(corner)
+    crossing = crossing_corner(corner, COLD, "ss_cold")
     code = rc_code(crossing.rspread, crossing.cspread)
     print(f"{crossing.name}: ss models, {crossing.vdd:g} V, {crossing.temp:g} C, rspread {crossing.rspread:g}, "
           f"cspread {crossing.cspread:g}, ctrim {code}")

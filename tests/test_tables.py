@@ -94,3 +94,30 @@ def test_wrdata_repeated_time_kept_once_and_backward_time_refused(tmp_path):
     (tmp_path / "b.txt").write_text("0 0.0\n2 0.1\n1 0.2\n")
     with pytest.raises(SimulationError, match="time runs backwards"):
         Result("run", tmp_path, "", 0).table("b.txt")
+
+
+# FAST AND HOT CROSSING
+
+def test_fast_hot_bench_runs_the_crossing_and_prints_both_ends(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    from pumice import oscillator
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends\n")
+    asked = {}
+
+    def vco_table(runner, bands):
+        asked.update(corner=runner.corner, bands=bands)
+        return VTUNES, np.array([band(1.93, 2.71), band(4.41, 6.72)])
+
+    monkeypatch.setattr(oscillator, "vco_table", vco_table)
+    oscillator.bench_vco_fast_hot(SimpleNamespace(folder=tmp_path, netlist=netlist))
+    crossing = asked["corner"]
+    assert (crossing.vdd, crossing.temp, crossing.rspread, crossing.cspread) == (0.735, 110.0, 0.8, 0.8)
+    assert "7nm_FF.pm" in crossing.header.read_text()
+    assert crossing.netlist.read_text() == netlist.read_text()
+    assert asked["bands"] == (0, 7)
+    printed = capsys.readouterr().out
+    assert "osc_fmin_ghz = 1.93\n" in printed
+    assert "osc_fmax_ghz = 6.72\n" in printed

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pumice import bench  # noqa: E402
 from pumice.decks import deck  # noqa: E402
-from pumice.spice import Result, SimulationError, read_values  # noqa: E402
-from pumice.vco_current_bench import (DC_WRITE, NOISE_POINTS, RIPPLE_HZ, cold_corner, gate_offset_mv,  # noqa: E402
+from pumice.spice import Result, SimulationError, crossing_corner, read_values  # noqa: E402
+from pumice.vco_current_bench import (COLD, DC_WRITE, NOISE_POINTS, RIPPLE_HZ, gate_offset_mv,  # noqa: E402
                                       gate_offsets, headroom_mv, noise_figures, rc_code, ripple_deck,
                                       ripple_pct, ripple_report, share_jobs, share_reading, share_spread_pct,
                                       supply_ma, sweep_record, sweep_report, tail_currents, tuning_share, with_headroom,
@@ -361,7 +361,7 @@ def test_headroom_is_the_least_room_at_the_top():
 def test_cold_corner_is_slow_cold_and_on_the_netlist_handed_over(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco_current a b\n.ends\n")
-    crossing = cold_corner(SimpleNamespace(folder=tmp_path, netlist=netlist))
+    crossing = crossing_corner(SimpleNamespace(folder=tmp_path, netlist=netlist), COLD, "ss_cold")
     assert (crossing.vdd, crossing.temp, crossing.rspread, crossing.cspread) == (0.665, -40.0, 1.2, 1.2)
     assert "7nm_SS.pm" in crossing.header.read_text()
     assert crossing.netlist.read_text() == netlist.read_text()

@@ -24,8 +24,9 @@ STATE_NAMES = ["IDLE", "POWER_UP", "RC_TRIM", "BAND_SEARCH", "GAIN_TRIM", "CLOSE
 
 TAP_CODES = {"lo": 1, "mid": 2, "hi": 3}
 # Replica RC timer of the bias block's own bench, schematic, at each corner (69.97, 100.9 and 44.89 cycles
-# in the model bench of the CI run of 0b48fea)
-RC_TIMER_NS = {"tt": 279.9, "ss": 403.6, "ff": 179.6}
+# in the model bench of the CI run of 0b48fea), and at the fast and hot crossing at high supply (46.41 cycles
+# from benches/bias_rctimer.sp at that crossing on the cells of 976f1ed)
+RC_TIMER_NS = {"tt": 279.9, "ss": 403.6, "ff": 179.6, "ff_hot_high": 185.6}
 PERIOD_NS = 4.0
 CALIBRATION_US = 60                          # start-up to lock, with margin
 LOCK_US = 25                                 # closed loop to lock, with margin
@@ -338,6 +339,15 @@ async def lock_from_reset(dut, ratio):
     bench = Bench(dut, table("tt"))
     await bench.start()
     await bench.lock_from_reset(ratio, f"N {ratio}")
+    bench.finish()
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def lowest_channel_fast_and_hot(dut):
+    """N = 8.0 where the ring runs fastest, so band 0 must still reach 2.0 GHz inside the control range."""
+    bench = Bench(dut, table("ff_hot_high"), rc_ns=RC_TIMER_NS["ff_hot_high"])
+    await bench.start()
+    await bench.lock_from_reset(8.0, "ff, 0.735 V, 110 C, N 8.0")
     bench.finish()
 
 

@@ -91,7 +91,7 @@ make check     # pytest, then signoff run signoff/pumice-tile.toml over every be
 | `make flow-picture` | doc/img/logic_layout.png from the flow's routing picture |
 | `make area` | the analog blocks' area estimated from their netlists, into the datasheet |
 | `make power-blocks` | the power run at tt with each block's vdd pin on its own source, into the datasheet |
-| `make tables` | oscillator and pump tables at tt, ss and ff into model/tables |
+| `make tables` | oscillator and pump tables at tt, ss, ff and the fast and hot crossing at high supply into model/tables |
 | `make supply-paths` | ripple on each block's vdd pin alone, at every corner |
 | `make wireload` | every bench at every corner with each wire load doubled, into the datasheet |
 | `make noise-budget` | the model's noise section at tt, ss and ff, into the datasheet and doc/img |

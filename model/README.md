@@ -41,4 +41,4 @@ times, errors = phase_step(found, band, trim, ctrim, vtune, n_int, frac, ref_adv
 
 ## Tables for the logic's bench
 
-`make tables` runs `python3 -m pumice.tables` at tt, ss and ff (`TABLE_CORNERS=tt` for one) and writes model/tables/oscillator_CORNER.csv (vtune_v, band0_ghz to band7_ghz, vtune 0.10 to 0.50 V) and pump_CORNER.csv (vctrl_v, then up and dn in µA for trim codes 0 to 15). The first line of each names the generator and the commit of the cells. The reader also accepts the generator's former name, python3 -m model.tables, which the committed tables carry until they are next written. A corner whose table the bench refuses is reported and left out.
+`make tables` runs `python3 -m pumice.tables` at tt, ss, ff and ff_hot_high, the fast and hot crossing at high supply (ff models, 0.735 V, 110 °C, R and C 0.8), where the ring runs fastest (`TABLE_CORNERS=tt` for one), and writes model/tables/oscillator_CORNER.csv (vtune_v, band0_ghz to band7_ghz, vtune 0.10 to 0.50 V) and pump_CORNER.csv (vctrl_v, then up and dn in µA for trim codes 0 to 15). The first line of each names the generator and the commit of the cells. The reader also accepts the generator's former name, python3 -m model.tables, which the committed tables carry until they are next written. A corner whose table the bench refuses is reported and left out.
