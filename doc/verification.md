@@ -29,6 +29,10 @@ The cell vco_current is measured alone by the vco_current bench at tt, ss and ff
 - Outside CI the step runs were also made at the fast and hot crossing at low supply (ff, 110 °C, 0.665 V, spreads 0.8) and at vtune 0.10 and 0.50 V at tt, ss and ff, on scratch decks: no ringing, the slowest pole inside the control range 221 MHz at the slow and cold crossing and 260 MHz at the fast and hot one. No mismatch run of the cell was made.
 - The forecast of the jitter and supply rows (pumice/forecast.py) was checked against today's tail: the noise bench's own tail runs at ss fed to it give 36.98 ps, the tail share of `make noise-budget` at 8dcc53d.
 
+## Range where the ring runs fastest
+
+Sign-off's fast corner is cold, and the ring runs fastest hot and at high supply. The no_corners bench vco_fast_hot builds that crossing itself (ff models, 0.735 V, 110 °C, R and C at 0.8) and runs the oscillator table deck in bands 0 and 7. Its rows range_low_fast_hot and range_high_fast_hot hold band 0 at vtune 0.15 V under 2.0 GHz and band 7 at 0.45 V over 4.0 GHz. `make tables` writes the whole table at that crossing, and the logic bench's case lowest_channel_fast_and_hot must lock N = 8.0 on it.
+
 ## Control logic
 
 The logic in rtl/ is synthesisable SystemVerilog, one module a file, on ref_clk with a div_clk domain for the MASH and the count. The MASH is pipelined to one 16-bit adder a div_clk cycle, so a new word reaches p three cycles later than in a modulator without pipeline registers. The sequencer enables the bias and the regulator, waits 2 µs, trims the filter capacitors from the replica RC timer, searches the band with vctrl forced to vc_mid, counts at vc_lo and vc_hi for the gain, sets the pump trim, closes the loop and opens clk_out only after the lock detector has seen 1024 reference cycles within one count. A new FREQ inside the band retunes in place with the trim recomputed, and one outside it reruns the search with clk_out gated. A target that no band holds ends in CAL_ERROR with the loop open and clk_out gated. Every crossing between the two clocks goes through a two-flop synchroniser on a Gray count or a toggle. The register map and the sequence's timing are in doc/datasheet.md.

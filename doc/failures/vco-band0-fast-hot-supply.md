@@ -1,0 +1,19 @@
+# vco: band 0 above 2.0 GHz fast and hot at high supply
+
+At the crossing of fast models, 0.735 V and 110 °C (rspread = cspread = 0.8), band 0 ran at 2.018 GHz at vtune 0.15 V, so the tile could not reach 2.0 GHz there. The oscillator table deck (benches/vco_table.sp, ideal 10 µA/rspread bias, vc_mid 0.30 V and vreg 0.50 V from the deck's sources) read 1.960 GHz at 0.665 V and 2.018 GHz at 0.735 V at the same crossing of models, temperature and spreads, on the cells of 16bf955. The logic's bench, calibrating on that crossing's table, ended FREQ = 8.0 in CAL_ERROR, with count_lo at 569 against the 512 that 2.0 GHz gives. Sign-off's fast corner is cold, where band 0 starts at 1.496 GHz, and the crossings table had run fast and hot only at 0.665 V, so no bench saw it.
+
+## Cause
+
+The bottom of the band plan had 2% of room at the fast and hot crossing at low supply, and the ring's current rises with vdd. With the ring on its own 0.50 V rail, the tail current in band 0 at 0.15 V went from 224.5 to 232.5 µA (+3.6%) between 0.665 and 0.735 V. Node voltages of the two runs put most of it in the oscillator's vdd-side current path:
+
+- The reference servo's output g sits one PMOS source-gate voltage under vdd, so it moves 70 mV with the supply, and the amplifier's gain of about 16 turns that into 4.3 mV more on xs, the switched capacitors' voltage, which is 1.45% more reference current.
+- The V-to-I's folding mirror (NT7 into the PMOS diode NPT8, copied by NPT9) sees its drains move with vdd. A cascode on NT7 and 84 nm mirror devices took 0.45% off.
+- The tail mirror's drain servo lets dm drift 6.3 mV against vrs.
+
+## Fix
+
+The capacitor bank's seven steps are 9% larger (6.49 fF down to 3.12 fF a node, from 5.95 fF down to 2.86 fF), so band 0 starts 4% under 2.0 GHz at 0.15 V at this crossing. Band 7 carries no bank capacitor that is switched in, so the top of the range moves by less than 0.1% and range_high at ss and at the slow and cold crossing keeps its margin. The band steps grow a little, and the least overlap of adjacent bands at ss goes from 50.2 to 45.9%.
+
+The vdd dependence of the ring's current is not removed by this. Patching the three paths above (longer mirror loads in the servo, the folding cascode, a slower drain servo) took it only from 3.6 to 1.9% and moved the reference's own operating point by 19 mV, so the bank carries the margin instead, and the supply path stays on signoff/pending as vco_supply_path until the oscillator's current is rebuilt with its fixed group referenced to vss.
+
+The crossing is now a row of the project's configuration (bench vco_fast_hot, rows range_low_fast_hot and range_high_fast_hot), `make tables` writes its oscillator table, and the logic's bench locks FREQ = 8.0 on it (case lowest_channel_fast_and_hot).
