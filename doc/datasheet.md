@@ -78,14 +78,14 @@ Each figure was made by the named bench, run on its own outside CI during design
 | ldo | supply rejection at 50 MHz, worst load (dB), 20 mV below vdd | 29.9 | 22.9 | 33.3 | benches/ldo_ac.sp |
 | loop_filter | code the RC timer picks (RC_TARGET 6717), R·C after trim against nominal, and the model's transimpedance against the AC run, worst of 0.2, 10 and 50 MHz (%) | 2, 1.020, 0.268 | 0, 1.037, 0.446 | 5, 0.941, 0.103 | benches/loop_filter_ac.sp through pumice/filter_bench.py on the T-switch cell of 7224c8a, model bench in the CI run of 1d2de8c |
 | loop_filter | open T-switch chain at the code in use (Gohm) | 0.87 to 1.37 | 0.59 to 0.91 | 1.5 to 3.0 | the same runs; the single switch of before read 11.6 to 124 Mohm at tt and 1.1 to 12 Mohm at ss |
-| vco | V-to-I pole that the ring's tail current sees, steps at vtune 0.15, 0.30 and 0.40 V, and the slowest, which the model takes (MHz) | 439.5, 291.6, 273.6; 273.6 | 227.3, 160.7, 121.3; 121.3 | 809.8, 1224, 654.8; 654.8 | benches/vco_vtoi.sp through pumice/filter_bench.py, model bench in the CI run of 1d2de8c |
-| vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.762, 5.908 | 1.546, 5.047 | 1.496, 6.093 | benches/vco_table.sp on the repaired ring of commits 6ff3bb8 to 69a3371 (ss by the model bench under signoff sim, tt and ff by design runs of the same deck) |
-| vco | least band overlap (%) and span S over 0.15 to 0.45 V | 69.0, 1.41 to 1.43 | 50.3, 1.28 to 1.30 | 86.0, 1.85 to 1.91 | benches/vco_table.sp, the same runs |
-| vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 676 | 617 | 663 | benches/vco_start.sp, the same commits |
+| vco | V-to-I pole that the ring's tail current sees, steps at vtune 0.15, 0.30 and 0.40 V, and the slowest, which the model takes (MHz) | 407.7, 286.9, 240.2; 240.2 | 222.4, 159.3, 121.7; 121.7 | 1045, 708.4, 715.3; 708.4 | benches/vco_vtoi.sp through pumice/filter_bench.py, model bench in the CI run of 75f7386 (cells of 976f1ed) |
+| vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.672, 5.904 | 1.464, 5.051 | 1.424, 6.084 | benches/vco_table.sp, model bench in the CI run of 75f7386 (cells of 976f1ed) |
+| vco | least band overlap (%) and span S over 0.15 to 0.45 V | 66.2, 1.41 to 1.43 | 45.9, 1.28 to 1.30 | 85.2, 1.85 to 1.91 | benches/vco_table.sp, the same runs |
+| vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 692 | 666 | 662 | benches/vco_start.sp, the same run |
 | vco | start-up hold released (ns) | 6.68 | 6.79 | 6.61 | benches/vco_start.sp, the same runs |
-| vco | reference settled (end of the first pair of 10 ns windows within 1 mV, ns) | 34.5 | 40 | 35 | benches/vco_start.sp, the same runs |
-| vco | V-to-I current gain dI/dvtune, spread about its average (%) | 2.16 | 2.70 | 1.03 | oscillator table runs above |
-| vco | ring df/dvtune, spread about the band's average (%) | 9.51 | 8.65 | 11.8 | oscillator table runs above |
+| vco | reference settled (end of the first pair of 10 ns windows within 1 mV, ns) | 34.5 | 45.5 | 35 | benches/vco_start.sp, the same runs |
+| vco | V-to-I current gain dI/dvtune, spread about its average (%) | 2.08 | 2.59 | 1.33 | oscillator table runs above |
+| vco | ring df/dvtune, spread about the band's average (%) | 9.71 | 7.97 | 13.1 | oscillator table runs above |
 | outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
 | mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
 | mmd | highest input frequency at modulus 16 (GHz) | ≥ 9.68 (end of the sweep) | | | benches/mmd_fmax.sp with its supply ramp and a check of every division, design run at b261e19 |
@@ -333,6 +333,8 @@ At ff the worst channel is N = 15 in band 5, at −10.9 dBc (fref, 45% duty).
 
 Every stated wire load (0.15 fF on a local net, 1 fF on an inter-block net) is doubled by the corner parameter wireload = 2, since nothing analog is drawn on this kit. `make wireload` runs every bench of the sign-off configuration at every corner that way and writes the table below, which also gives every row at every corner with its margin at normal loads. The figures below come from its runs A to C (schematic).
 
+These runs predate the capacitor bank's larger steps (976f1ed), which moved every band, and `make wireload` has not been run on that bank.
+
 - Of the rows that have a figure at both loads, every row met with normal loads stays met with doubled loads except lock at tt. There the transistor check run's first two divisions, from the divider's operating-point state and the modulator's reset word, run 9.8 and 7.9 ns, the run opens with UP pulses of 7.7 ns, and no DN pulse comes after the reference is held back. The settling run locks at −15.6 ps. This is the check run's failure at ff with normal loads, and it stays with the lock_corners row.
 - The top of the range falls most, by 5 to 6% (band 7 at 0.45 V reads 5.594 GHz at tt, 4.793 GHz at ss and 5.755 GHz at ff), because the ring's outputs and the cell's local nets carry twice the load. range_high keeps 0.79 GHz of margin at ss. The bottom of the range moves by under 1%.
 - Bandwidth and phase margin move by under 1%, settling at ss becomes faster (0.968 µs against 0.988), and the static phase error rises to 8.4 ps at ff, against 25.
@@ -532,21 +534,21 @@ The loop held lock over the window, with every division counted right and PFD pu
 ## Area
 
 <!-- BEGIN area -->
-Estimate from the schematic netlists at commit 0c885db on 2026-12-24, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
+Estimate from the schematic netlists at commit 75f7386 on 2026-12-25, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
 
 | Block | Devices (transistors, capacitors, resistors) | Fin area (µm²) | Capacitor area (µm²) | Resistor area (µm²) | Estimate (µm²) |
 |---|---|---|---|---|---|
 | bias | 50 (35, 5, 10) | 1.0 | 4337.0 | 549.7 | 4889.7 |
 | ldo | 16 (11, 2, 3) | 5.9 | 41847.9 | 0.8 | 41866.5 |
-| vco | 298 (215, 74, 9) | 13.0 | 1025.2 | 778.4 | 1842.5 |
+| vco | 298 (215, 74, 9) | 13.0 | 1029.5 | 778.4 | 1846.8 |
 | outbuf | 34 (34, 0, 0) | 0.6 | 0.0 | 0.0 | 1.8 |
 | mmd | 407 (407, 0, 0) | 2.7 | 0.0 | 0.0 | 8.1 |
 | pfd | 88 (88, 0, 0) | 0.7 | 0.0 | 0.0 | 2.1 |
 | cp | 95 (91, 3, 1) | 1.4 | 451.8 | 12.8 | 468.6 |
 | loop_filter | 41 (27, 12, 2) | 1.9 | 7356.7 | 10.9 | 7373.3 |
 | logic, from the flow bench, the CI run of 1d2de8c | | | | | 1317 |
-| **analog blocks** | | | | | **56453** |
-| **sum** | | | | | **57769** |
+| **analog blocks** | | | | | **56457** |
+| **sum** | | | | | **57774** |
 
 The estimate rests on these figures of the kit and assumptions.
 
