@@ -12,8 +12,8 @@ The lead-in now runs 38 ns in place of 26, and the run pairs with whichever of i
 
 ## Cause
 
-The force holds vctrl at vc_mid, so the ring runs the lead-in at vtune 0.2895 V and 3.857 GHz, while C2 is preset to the vtune that 4.0 GHz needs, 0.3215 V. At the release vctrl and vtune rise to C2's level through R2 C1 and R3 C3, a few nanoseconds in which the ring runs up to 3.6% slow, so the divider falls about 200 ps behind before the pump answers. On the old bank band 5 made 4.0 GHz at 0.300 V at tt, within 10 mV of the forced level, and the same step was small. The larger bank puts 4.0 GHz at 0.318 V in band 5 and 0.211 V in band 6, so no band starts the run near a tap.
+The force holds vctrl at vc_mid, so the ring runs the lead-in at vtune 0.2895 V and 3.857 GHz, while C2 is preset to the vtune that 4.0 GHz needs, 0.3215 V. At the release vctrl and vtune rise to C2's level through R2 C1 and R3 C3, a few nanoseconds in which the ring runs up to 3.6% slow, so the divider falls about 200 ps behind before the pump answers. On the old bank band 5 made 4.0 GHz at 0.300 V at tt, within 10 mV of the forced level, and the same step was small. The larger bank puts 4.0 GHz at 0.318 V in band 5, and at 0.211 V in band 6, 11 mV above vc_lo, but the bench forces vc_mid and its table run does not measure band 6.
 
 ## Next
 
-Not fixed yet, so the larger bank stays off main. Either the power run starts closer to its locked vtune (a forced tap near it, or the filter's nodes preset at the locked level with the pump's start-up pulses kept off them), or the bank grows only in the steps that band 5 does not switch in (t1 to t5), which leaves bands 5 to 7, the power run and the top of the range as they were.
+Not fixed yet, so the larger bank stays off main. Either the power run starts closer to its locked vtune (band 6 forced at vc_lo, or the filter's nodes preset at the locked level with the pump's start-up pulses kept off them), or the bank grows only in the steps that band 5 does not switch in (t1 to t5), which leaves bands 5 to 7, the power run and the top of the range as they were.
