@@ -56,7 +56,7 @@ POWER_FORCE = 2                   # force[1:0] = 10 holds vctrl at vc_mid while 
 # The forced lead-in runs at 50 steps a cycle at 4.0 GHz. The run proper stays at 2 ps, since at 5 ps it
 # collapsed at 28.9 ns, ten cycles after the release, even with the tighter charge tolerance
 POWER_LEAD_STEP = "5p"
-POWER_LEAD_NS = 38
+POWER_LEAD_NS = 26
 POWER_SETTLE_NS = 8               # from the release to the averaging window
 RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD has reset
 # The ring starts late, so UP is still pending from an earlier reference edge when the divider's first
@@ -64,11 +64,6 @@ RELEASE_AFTER_S = 0.5e-9          # release after the paired edges, once the PFD
 # pfd_pulses, which has no reset time, took it as a new UP and paired every later cycle one edge late.
 # The moved crossing therefore comes ahead of the divider edge, where both absorb it.
 PAIR_LEAD_S = 40e-12
-# The reference's step shortens or stretches a cycle of the oscillator's switched-capacitor reference, and the
-# ring then runs off frequency for some tens of ns (a 247 ps step at tt left the window's pulses at 244 ps in the
-# CI run of 61a6aa7). The lead-in's ring runs off 4.0 GHz, so each later divider edge needs a step about
-# 140 ps different, and the run pairs with whichever of these edges needs the smallest
-POWER_ANCHOR_SKIPS = (1, 2, 3)
 
 
 def forced_lead_timing(waves, vdd, skip=1):
@@ -122,20 +117,6 @@ def with_force(text, code, release_s):
     return text.replace(plain, lines)
 
 
-def least_step_pairing(waves, vdd, delay, skips=POWER_ANCHOR_SKIPS):
-    """Of the forced lead-in's divider edges numbered `skips`, the one whose pairing needs the smallest
-    reference step. Returns that edge's number, its forced_lead_timing and its release_plan."""
-    divider = edges(waves["t"], waves["div"], vdd / 2)
-    usable = [skip for skip in skips if skip + 2 <= len(divider)] or [skips[0]]
-    choices = []
-    for skip in usable:
-        timing = forced_lead_timing(waves, vdd, skip)
-        plan = release_plan(timing[0], delay)
-        choices.append((abs(plan[1]), skip, timing, plan))
-    _, skip, timing, plan = min(choices)
-    return skip, timing, plan
-
-
 def power_deck_at(band, trim, ctrim, vtune, run_ns, step, release_s, step_at=None, advance=0.0, plates=""):
     """The transistor loop deck at 4.0 GHz, forced to vc_mid until release_s, its reference stepped at step_at."""
     text = with_force(loop_deck(band, trim, ctrim, vtune, run_ns, step, plates=plates), POWER_FORCE, release_s)
@@ -155,15 +136,14 @@ def power_in_lock(runner, corner, band, vtune, vtunes, row, trim, ctrim, files):
     lead, start = run_settling(runner, "power_4g0_lead",
                                power_deck_at(band, trim, ctrim, vtune, POWER_LEAD_NS, POWER_LEAD_STEP, 1.0,
                                              plates=plates), files)
-    skip, (_, frequency, forced), (step_at, advance, anchor, release) = least_step_pairing(
-        waveforms(lead, start), corner.vdd, REFERENCE_DELAY)
+    anchor, frequency, forced = forced_lead_timing(waveforms(lead, start), corner.vdd)
     locked = corrected_vtune(vtunes, row, forced, frequency, 4.0e9)
+    step_at, advance, anchor, release = release_plan(anchor, REFERENCE_DELAY)
     run_ns = round(1e9 * release) + POWER_SETTLE_NS + 4 * POWER_CYCLES + 2
     delay = REFERENCE_DELAY - advance
     print(f"power run: forced lead-in ring {frequency / 1e9:.5f} GHz at vtune {forced:.4f} V, CPU {lead.cpu_s:.0f} s; "
           f"released at {1e9 * release:.3f} ns at vtune {locked:.4f} V, reference advanced {1e12 * advance:.0f} ps "
-          f"from {1e9 * step_at:.3f} ns onto the divider edge at {1e9 * anchor:.3f} ns (regular edge {skip}), "
-          f"{run_ns} ns")
+          f"from {1e9 * step_at:.3f} ns onto the divider edge at {1e9 * anchor:.3f} ns, {run_ns} ns")
     text = power_deck(power_deck_at(band, trim, ctrim, locked, run_ns, TRANSISTOR_STEP, release, step_at, advance,
                                     plates),
                       run_ns, f"{delay * 1e9:.4f}n")

@@ -407,29 +407,6 @@ def test_forced_lead_timing_skips_the_start_up_divisions():
         forced_lead_timing(lead_record(divider, 0.5e9, stop=26e-9), VDD)
 
 
-def test_power_run_pairs_the_edge_that_needs_the_smallest_reference_step():
-    from pumice.integer_bench import least_step_pairing, release_plan
-
-    # the lead-in's ring runs 3% slow or fast, so each later divider edge needs a different step
-    for ring_hz in (3.868e9, 4.12e9):
-        period = 16 / ring_hz
-        divider = [9.5e-9] + [17.803e-9 + k * period for k in range(5)]
-        record = lead_record(divider, ring_hz, stop=38e-9)
-        record["vtune"] = np.full(record["t"].shape, 0.29)
-        skip, timing, plan = least_step_pairing(record, VDD, 2e-9)
-        steps = {k: abs(release_plan(divider[k], 2e-9)[1]) for k in (1, 2, 3)}
-        assert skip == min(steps, key=steps.get)
-        assert steps[skip] < max(steps.values())
-        assert timing[0] == pytest.approx(divider[skip], abs=2e-12)
-        assert plan == release_plan(timing[0], 2e-9)
-    # a lead-in with one regular edge leaves the first, and one with none fails
-    short = lead_record(divider[:3], 3.868e9, stop=24e-9)
-    short["vtune"] = np.full(short["t"].shape, 0.29)
-    assert least_step_pairing(short, VDD, 2e-9)[0] == 1
-    with pytest.raises(SimulationError, match="divider edges"):
-        least_step_pairing({**short, "div": lead_record(divider[:1], 3.868e9, stop=24e-9)["div"]}, VDD, 2e-9)
-
-
 def test_charge_tolerance_goes_on_the_one_options_line():
     from pumice.loop_runs import with_charge_tolerance
 
