@@ -430,5 +430,5 @@ These changed the plan while the blocks were drawn. They have not had a review o
   The noise budget exists now (``make noise-budget`` at 8dcc53d, model estimates on schematic block runs):
   the ring's own devices give 4.4, 4.7 and 6.9 ps of jitter at tt, ss and ff, and the tail current 36.9,
   37.0 and 54.1 ps of the 37.5, 37.6 and 54.8 ps in all.
-- Band 0 started at 2.018 GHz at vtune 0.15 V at ff, 0.735 V and 110 °C, because the ring's current rises 3.6%
-  with vdd there. The bank's steps are 9% larger, and the bench vco_fast_hot holds that crossing.
+- Band 0 started at 2.018 GHz at vtune 0.15 V at ff, 0.735 V, 110 °C: the ring's current rises 3.6% with vdd.
+  Bank steps 1 to 5 grew 11%, bands 5 to 7 unchanged; bench vco_fast_hot holds that crossing.

@@ -12,7 +12,7 @@ A whole lock run on transistors costs 10.6 CPU seconds per simulated nanosecond 
 - Every loop run takes the filter code that the logic would take, the RC timer deck's count through model/calibration.py's rc_trim, and prints it (loop.ctrim, loop.rc_timer_cycles). The open filter slices' bottom plates start at vdd, where their T-switches' pull-ups leave them, since a plate held only by an off device gives the deck no operating point.
 - loop.locked is 1 only when both runs pass.
 - The phase-step run is the settling run with the reference advanced 100 ps at 100 ns. Its response is the per-cycle phase error less that of the settling run, so the MASH's quantisation cancels. The phase-domain model is given the same step from the settled vtune, on the same oscillator band and the pump table at the run's trim code, with an exact divider, and loop.agree_pct is the largest difference of the two responses over 200 ns as a share of the transistor response's peak. The comparison runs on the settling form at every corner, since the whole transistor deck would cost over half an hour a corner for 200 ns.
-- The integer bench runs the settling form in integer mode, started in lock in the same way for 284 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 38 ns lead-in while the ring and divider start, moves its reference onto whichever of the divider's first three regular edges needs the smallest step, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
+- The integer bench runs the settling form in integer mode, started in lock in the same way for 284 ns, at the ratio and band whose vtune lies nearest 0.16, 0.30 and 0.44 V inside the control range (bands 0, 1, 2 and 5), each with a named mismatch seed. At tt a transistor run at 4.0 GHz holds vctrl at vc_mid through a 26 ns lead-in while the ring and divider start, moves its reference onto the divider's edges, releases the force into lock and averages the supply current over its last eight reference cycles; the figure stands only where every PFD pulse in that window is under 200 ps.
 
 Before the cells existed the loop was closed on behavioural stand-ins with the cells' ports (benches/behavioural/blocks.sp), and the blocks were then swapped for their transistors one at a time. doc/swaps.md records each stage.
 
