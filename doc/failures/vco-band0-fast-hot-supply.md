@@ -12,7 +12,7 @@ The bottom of the band plan had 2% of room at the fast and hot crossing at low s
 
 ## Fix
 
-The capacitor bank's seven steps are 9% larger (6.49 fF down to 3.12 fF a node, from 5.95 fF down to 2.86 fF), so band 0 starts 4% under 2.0 GHz at 0.15 V at this crossing. Band 7 carries no bank capacitor that is switched in, so the top of the range moves by less than 0.1% and range_high at ss and at the slow and cold crossing keeps its margin. The band steps grow a little, and the least overlap of adjacent bands at ss goes from 50.2 to 45.9%.
+The capacitor bank carries the margin. Band b switches in steps b+1 to 7, so band 0 sees all seven steps and bands 5 to 7 see only steps 6 and 7. Steps 1 to 5 are 11.3% larger (6.62, 5.87, 5.19, 4.60 and 4.06 fF a node, from 5.95, 5.27, 4.66, 4.13 and 3.65 fF), and steps 6 and 7 keep 3.23 and 2.86 fF, so band 0 gains 9% of bank capacitance and starts about 4% under 2.0 GHz at 0.15 V at this crossing, while bands 5 to 7, and with them the top of the range and the band that holds 4.0 GHz near vc_mid, stay as they were. A first fix grew all seven steps by 9% (976f1ed); it moved band 5's 4.0 GHz 22 mV up the control range, and the integer bench's power run, whose lead-in holds vtune at vc_mid, then lost lock on its release (doc/failures, Power run off lock after the capacitor bank grew in every step).
 
 The vdd dependence of the ring's current is not removed by this. Patching the three paths above (longer mirror loads in the servo, the folding cascode, a slower drain servo) took it only from 3.6 to 1.9% and moved the reference's own operating point by 19 mV, so the bank carries the margin instead, and the supply path stays on signoff/pending as vco_supply_path until the oscillator's current is rebuilt with its fixed group referenced to vss.
 
