@@ -534,7 +534,7 @@ The loop held lock over the window, with every division counted right and PFD pu
 ## Area
 
 <!-- BEGIN area -->
-Estimate from the schematic netlists at commit 75f7386 on 2026-12-25, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
+Estimate from the schematic netlists at commit 40d26b8 on 2026-12-25, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
 
 | Block | Devices (transistors, capacitors, resistors) | Fin area (µm²) | Capacitor area (µm²) | Resistor area (µm²) | Estimate (µm²) |
 |---|---|---|---|---|---|
