@@ -591,8 +591,16 @@ def vtoi_pole(result, levels=VTOI_STEPS[1], step_at_s=None):
     def edge_near(when):
         return edges[np.argmin(np.abs(edges - when))]
 
+    # A window runs from the ring edge nearest its start over the whole number of ring cycles nearest its
+    # length. Snapping both ends to their nearest edges instead took 9 or 11 cycles for a 10-cycle reference
+    # period when the ring ran at 10 fref with its edges halfway between reference edges (band 4 at 0.15 V
+    # at ff), and the level then jumped by 1.3% of the bottom step between two reference cycles
     def mean(integral, start, end):
-        a, b = edge_near(start), edge_near(end)
+        first = int(np.argmin(np.abs(edges - start)))
+        inside = edges[(edges >= start) & (edges <= end)]
+        period = float(np.median(np.diff(inside))) if len(inside) > 2 else float(np.median(np.diff(edges)))
+        last = min(first + max(1, round((end - start) / period)), len(edges) - 1)
+        a, b = edges[first], edges[last]
         return (np.interp(b, t, integral) - np.interp(a, t, integral)) / (b - a)
 
     middle = 0.5 * sum(levels)

@@ -240,14 +240,16 @@ STEP_AT = 40e-9
 RING_HZ = 3.3e9
 
 
-def vtoi_result(tmp_path, tau, stop=56e-9, ref_move_mv=0.2, jump=0.0, drift=0.0):
+def vtoi_result(tmp_path, tau, stop=56e-9, ref_move_mv=0.2, jump=0.0, drift=0.0, ring_hz=RING_HZ, ring_phase=0.0,
+                ref_ripple=1.5e-6):
     """A synthetic vco_vtoi run: ring edges, the GHz ripple of the ring current and the reference's 250 MHz
     ripple on a current that steps by 26 uA with a single pole of time constant tau."""
     t = np.arange(30e-9, stop, 2e-12)
-    phase = 2 * np.pi * RING_HZ * t
+    phase = 2 * np.pi * ring_hz * t + ring_phase
     after = np.clip(t - STEP_AT, 0, None)
     rise = 26e-6 * (jump + (1 - jump) * (1 - np.exp(-after / tau))) * (t > STEP_AT)
-    current = 345e-6 + drift * (t - STEP_AT) + rise + 150e-6 * np.sin(phase) + 1.5e-6 * np.sin(2 * np.pi * 250e6 * t + 0.3)
+    current = (345e-6 + drift * (t - STEP_AT) + rise + 150e-6 * np.sin(phase)
+               + ref_ripple * np.sin(2 * np.pi * 250e6 * t + 0.3))
     vtune = np.where(t < STEP_AT, 0.30, np.where(t < STEP_AT + 20e-12, 0.30 + 0.05 * (t - STEP_AT) / 20e-12, 0.35))
     dn = 0.3155 + 170 * rise
     columns = [-current, 0.25 + 0.25 * np.sin(phase), 0.25 - 0.25 * np.sin(phase), vtune, dn]
@@ -270,6 +272,15 @@ def test_a_fast_jump_and_a_slow_tail_give_the_mean_delay(tmp_path):
     # 90% at once and 10% with 4 ns: the phase lag at a few MHz is that of 0.4 ns
     found = fb.vtoi_pole(vtoi_result(tmp_path, 4e-9, stop=72e-9, jump=0.9))
     assert found.delay_s == pytest.approx(0.4e-9, rel=0.1)
+
+
+@pytest.mark.parametrize("ring_phase", np.linspace(0, 2 * np.pi, 16, endpoint=False))
+def test_a_ring_near_ten_times_fref_gives_steady_levels(tmp_path, ring_phase):
+    # the ring's edges slide slowly past the reference's, and each level must still span whole ring cycles
+    # of one count, or the reference's ripple reads as a current that has not settled
+    found = fb.vtoi_pole(vtoi_result(tmp_path, 0.5e-9, ring_hz=2.5e9 * 1.004, ring_phase=ring_phase,
+                                     ref_ripple=8e-6))
+    assert found.current_after - found.current_before == pytest.approx(26e-6, rel=0.02)
 
 
 def test_an_unsettled_reference_fails(tmp_path):
