@@ -16,45 +16,46 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 16bf955 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-24, SIGNOFF OPEN), which gave every row of the CI run of 1d2de8c again to the last digit and the oscillator current's rows at every corner, in 4458 s of wall time, the benches' CPU time 27,168 s and 2,387 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run missed the wall time of 70 minutes and the 24,000 CPU s that CI is held to on this machine ([doc/failures/ci-cpu-over-target.md](doc/failures/ci-cpu-over-target.md)). Against the CI run of 0b48fea, the filter code's aim (code 2 in place of 1 at tt) and the V-to-I's slowest pole in the model moved settling at tt from 0.844 to 0.984 µs, the least bandwidth at tt from 4.777 to 4.722 MHz and the least phase margin from 60.21 to 60.04° at tt and 59.67 to 58.95° at ss; the spur and ring sideband rows are read at each corner's worst integer channel (N = 16 at tt, 15 at ss and ff); the logic's flow, with RC_TARGET changed, reads +0.501 ns of setup slack and +0.021 ns of hold slack. Every row met there is still met.
+Figures of the CI run of 0ca0cde (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-25, SIGNOFF OPEN), in 3697 s of wall time, the benches' CPU time 22,184 s and 1,879 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run kept within the 70 minutes of wall time that CI is held to on this machine, and its 24,063 CPU s of benches and faults missed the 24,000 s target by 63 s ([doc/failures/ci-cpu-over-target.md](doc/failures/ci-cpu-over-target.md)). Against the CI run of 16bf955, the capacitor bank's steps 1 to 5 are 11% larger, so that band 0 starts under 2.0 GHz where the ring runs fastest (rows range_low_fast_hot and range_high_fast_hot, at ff, 0.735 V and 110 °C), while bands 5 to 7 are as they were: range_low moved from 1.762 / 1.547 / 1.496 to 1.672 / 1.464 / 1.424 GHz, band_overlap from 69.0 / 50.2 / 86.0 to 65.6 / 46.2 / 84.9%, the least bandwidth to 4.821 / 4.050 / 4.573 MHz, the least phase margin to 59.97 / 58.93 / 60.53° and settling to 0.980 / 0.992 / 0.920 µs; the integer bench's channels moved with the bands, and power is 0.882 mW as before. Every row met there is still met.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.0 | 1.762 | 1.547 | 1.496 | met |
-| range_high (GHz) | ≥ 4.0 | 5.908 | 5.047 | 6.093 | met |
-| band_overlap (%) | ≥ 25 | 69.0 | 50.2 | 86.0 | met |
-| bandwidth_low (MHz) | ≥ 3.5 | 4.722 | 4.029 | 4.770 | met |
-| bandwidth_high (MHz) | ≤ 6.5 | 5.475 | 5.221 | 5.770 | met |
-| phase_margin (°) | ≥ 50 | 60.04 | 58.95 | 60.52 | met |
-| settling (µs, from the first division at the new word, which the logic reaches 26 to 45 reference cycles after the FREQ write, [datasheet](doc/datasheet.md), Control logic) | ≤ 1.0 | 0.984 | 0.988 | 0.928 | met |
-| spur (dBc) | ≤ −35 | −25.2 | −41.3 | −10.7 | open at tt and ff |
+| range_low (GHz) | ≤ 2.0 | 1.672 | 1.464 | 1.424 | met |
+| range_high (GHz) | ≥ 4.0 | 5.904 | 5.051 | 6.084 | met |
+| band_overlap (%) | ≥ 25 | 65.6 | 46.2 | 84.9 | met |
+| bandwidth_low (MHz) | ≥ 3.5 | 4.821 | 4.050 | 4.573 | met |
+| bandwidth_high (MHz) | ≤ 6.5 | 5.455 | 5.221 | 5.802 | met |
+| phase_margin (°) | ≥ 50 | 59.97 | 58.93 | 60.53 | met |
+| settling (µs, from the first division at the new word, which the logic reaches 26 to 45 reference cycles after the FREQ write, [datasheet](doc/datasheet.md), Control logic) | ≤ 1.0 | 0.980 | 0.992 | 0.920 | met |
+| spur (dBc) | ≤ −35 | −24.9 | −41.3 | −10.7 | open at tt and ff |
 | jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.83 | | open |
 | supply_ripple (%) | ≤ 0.5 | 2.102 | 1.483 | no figure | open |
 | lock_typical | 1 at tt | 1 | | | met |
 | lock_corners | 1 | 1 | 1 | 0 | open at ff |
-| model_agreement (%, pump, PFD and filter only, on the settling form, whose behavioural oscillator and divider are fitted to the oscillator table that the model reads, with no comparison yet against the oscillator on transistors) | ≤ 20 | 4.37 | 10.43 | 10.30 | met |
-| static_phase_error (ps) | ≤ 25 | 1.53 | 2.90 | 1.15 | met |
+| model_agreement (%, pump, PFD and filter only, on the settling form, whose behavioural oscillator and divider are fitted to the oscillator table that the model reads, with no comparison yet against the oscillator on transistors) | ≤ 20 | 5.07 | 14.74 | 11.32 | met |
+| static_phase_error (ps) | ≤ 25 | 1.12 | 1.36 | 0.28 | met |
 | power (mW) | ≤ 32 at tt | 0.882 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_violations (routed logic) | 0 | 0 | | | met |
 | setup_slack, hold_slack (ns, routed logic, worst of slow and fast) | ≥ 0 | +0.501, +0.021 | | | met |
 | flow_ref_clk_period, flow_div_clk_period (ns, project's own) | 4.0, 1.6 | 4.0, 1.6 | | | met |
 | jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.83 | | stretch, printed |
-| spur_stretch (dBc) | ≤ −45 | −25.2 | −41.3 | −10.7 | stretch, printed |
+| spur_stretch (dBc) | ≤ −45 | −24.9 | −41.3 | −10.7 | stretch, printed |
 | filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
-| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from the CI run of 16bf955, schematic, the same as `signoff sim` at e35e1d9) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
+| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from the CI run of 0ca0cde, schematic, the same as `signoff sim` at e35e1d9) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
 | vco_current_ripple (%, fitted 50 MHz tone of the tail current) | ≤ 0.3 | 0.027 | 0.106 | 0.011 | met |
 | vco_current_gate_40ns, _140ns (µV, fixed gate against the DAC copy) | within ±100 | −0.14 | −0.55 | −0.22 | met |
 | vco_current_gain_spread, vco_current_share_spread (%) | ≤ 7, ≤ 10 | 0.44, 2.14 | 1.14, 7.13 | 0.15, 2.62 | met |
 | vco_current_vtoi_pole (MHz, slowest of three steps) | ≥ 100 | 225.8 | 108.3 | 520.8 | met |
 | vco_current_supply (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 | met |
 | vco_current_headroom (mV), vco_current_gain_spread_cold (%), at the slow and cold crossing | ≥ 60, ≤ 7 | 87.9, 0.25 | | | met |
+| range_low_fast_hot, range_high_fast_hot (GHz, project's own, band 0 at vtune 0.15 V and band 7 at 0.45 V at the fast and hot crossing at high supply: ff, 0.735 V, 110 °C, R and C 0.8) | ≤ 2.0, ≥ 4.0 | 1.921, 6.723 | | | met |
 
-The CI run of 41db6ed ended SIGNOFF FAIL: filter_trim at ss and ff and the oscillator current's bench at tt ran out of their time limits while waiting for run slots, and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the spur row had no figure. The limits now cover the wait and the digest reads ".ends NAME" as ".ends"; in the CI run of 16bf955 every one of those rows had its figure at every corner, and the model bench took the table's channel and level at each corner (spur -25.2, -41.34 and -10.72 dBc, as before).
+The CI run of 41db6ed ended SIGNOFF FAIL: filter_trim at ss and ff and the oscillator current's bench at tt ran out of their time limits while waiting for run slots, and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the spur row had no figure. The limits now cover the wait and the digest reads ".ends NAME" as ".ends"; in the CI runs of 16bf955 and 0ca0cde every one of those rows had its figure at every corner, and the model bench took the table's channel and level at each corner (spur -24.89, -41.34 and -10.72 dBc in the CI run of 0ca0cde).
 
-Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), the same in the CI run of 16bf955, where all four faults were caught in 842 s of wall time and 2,387 CPU s, 2,309 of them the flow's rerun under the flow fault. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
+Four planted faults, one in the logic, two in the analog blocks and one in the logic's flow, are each aimed at one row (tests/faults/). In the CI run of 1d2de8c each was caught by its row, the pump fault then by bandwidth_high, which reran the whole model bench at three corners. That fault is now replaced by one in the loop filter, the switch chain of C2's bit 1 slice on ctrim0, which the short filter_trim bench's row filter_rc_after_trim catches: 0.720 at tt and 1.133 at ff against 0.9 to 1.1 (1.037 at ss, unchanged), the same in the CI run of 0ca0cde, where all four faults were caught in 646 s and 1,879 CPU s, 1,818 of them the flow's rerun under the flow fault. The logic takes 1316.8 µm² routed, and the analog blocks an estimated 0.056 mm², most of it the regulator's 800 pF output capacitor ([doc/datasheet.md](doc/datasheet.md), Area). The datasheet also gives power by block, the pinout and every row's margin.
 
 Spur, jitter, supply ripple and lock at ff all stall on the oscillator's current path, where a 1:10 tail mirror carries the switched-capacitor reference's noise, ripple and edge steps into the ring. Each has three recorded attempts, and each stays open with its best figure until that current is rebuilt with a split tail off the reference clock. That current now exists as a leaf cell of its own, vco_current, characterised alone on a copy of the ring's tail (rows vco_current_*, [doc/datasheet.md](doc/datasheet.md), Oscillator current). Nothing in it is clocked: the fixed group's gate is a DAC copy of iref behind a 2 kHz filter to vss, and the tuning group copies the V-to-I's own sink at a ratio of 2 or less, both trimmed by the filter's RC code. Its bench forecasts, on today's ring and loop, 8.68 ps of jitter at ss and a supply figure of 0.091% at ss; these are forecasts and not rows, and the ring takes the cell in the next change of the oscillator. signoff/pending gives every open row's reason. The ring's own sideband rows and the findings behind the figures (wire loads doubled, crossings of the corners, mismatch) are in [doc/verification.md](doc/verification.md) and [doc/datasheet.md](doc/datasheet.md).
 

@@ -13,3 +13,5 @@ The force holds vctrl at vc_mid, so the lead-in runs the ring at vtune 0.2895 V 
 ## Fix
 
 The bank's extra capacitance went to the steps that only the low bands switch in. Band b switches in steps b+1 to 7, so bands 5 to 7 see steps 6 and 7 alone: those two keep their earlier size (3.23 and 2.86 fF a node) and steps 1 to 5 grow by 11.3%, which gives band 0 the same capacitance as the uniform growth and leaves bands 5 to 7, 4.0 GHz near vc_mid and the power run's start as they were. The power bench is the landed one again (26 ns lead-in, first regular divider edge).
+
+In the CI run of 0ca0cde (schematic) the power run at tt counted its ten divisions right, its window's PFD pulses were at most 112.8 ps, and it read 0.882 mW, as on the bank before.

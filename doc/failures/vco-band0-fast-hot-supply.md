@@ -14,6 +14,8 @@ The bottom of the band plan had 2% of room at the fast and hot crossing at low s
 
 The capacitor bank carries the margin. Band b switches in steps b+1 to 7, so band 0 sees all seven steps and bands 5 to 7 see only steps 6 and 7. Steps 1 to 5 are 11.3% larger (6.62, 5.87, 5.19, 4.60 and 4.06 fF a node, from 5.95, 5.27, 4.66, 4.13 and 3.65 fF), and steps 6 and 7 keep 3.23 and 2.86 fF, so band 0 gains 9% of bank capacitance and starts about 4% under 2.0 GHz at 0.15 V at this crossing, while bands 5 to 7, and with them the top of the range and the band that holds 4.0 GHz near vc_mid, stay as they were. A first fix grew all seven steps by 9% (976f1ed); it moved band 5's 4.0 GHz 22 mV up the control range, and the integer bench's power run, whose lead-in holds vtune at vc_mid, then lost lock on its release (doc/failures, Power run off lock after the capacitor bank grew in every step).
 
+In the CI run of 0ca0cde (schematic) band 0 at 0.15 V reads 1.921 GHz and band 7 at 0.45 V 6.723 GHz at this crossing (rows range_low_fast_hot and range_high_fast_hot), range_low reads 1.672, 1.464 and 1.424 GHz at tt, ss and ff, the least band overlap 65.6, 46.2 and 84.9% (50.2% at ss before), and the power run at 4.0 GHz reads 0.882 mW as before.
+
 The vdd dependence of the ring's current is not removed by this. Patching the three paths above (longer mirror loads in the servo, the folding cascode, a slower drain servo) took it only from 3.6 to 1.9% and moved the reference's own operating point by 19 mV, so the bank carries the margin instead, and the supply path stays on signoff/pending as vco_supply_path until the oscillator's current is rebuilt with its fixed group referenced to vss.
 
 The crossing is now a row of the project's configuration (bench vco_fast_hot, rows range_low_fast_hot and range_high_fast_hot), `make tables` writes its oscillator table, and the logic's bench locks FREQ = 8.0 on it (case lowest_channel_fast_and_hot).
