@@ -391,8 +391,10 @@ case whose run still misses, is on ``signoff/pending``.
        there (limits raised after it). In the CI run of 16bf955 the fault was caught at tt and ff (0.720 and
        1.133, 7 to 9 CPU s a corner), and the faults took 842 s and 2,387 CPU s, 2,309 of them the flow's
        rerun under the flow fault; CI read 27,168 CPU s of benches and 4458 s of wall time, over the 24,000
-       CPU s and 70 minutes aimed at (doc/failures/ci-cpu-over-target.md)
-     - yes for the fault; the CPU target missed
+       CPU s and 70 minutes aimed at (doc/failures/ci-cpu-over-target.md). In the CI run of 0ca0cde the
+       fault was caught at tt and ff (0.720 and 1.133), the faults took 646 s and 1,879 CPU s, and CI read
+       22,184 CPU s of benches and 3697 s of wall time: 24,063 CPU s in all, 63 s over the target
+     - yes for the fault; the CPU target missed by 63 s in the CI run of 0ca0cde
    * - J5
      - Settling reads 0.984 and 0.988 µs at tt and ss against 1.0, set by the filter's zero at 1.14 MHz; a
        linear model of the loop gives 0.72 µs with C2 at 16 pF (56.7°) and 0.60 µs at 14 pF (54.6°), and the

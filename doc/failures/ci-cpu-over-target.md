@@ -28,6 +28,9 @@ machine. Where the CPU goes, per corner at tt (ngspice's analysis time in the CI
   out of the ring's current path, and with it that wait.
 - The flow fault reruns the whole flow, 2,309 CPU s and 840 s that are most of the faults' wall time.
 
+In the CI run of 0ca0cde (same set-up) the wall time was 3697 s, within the 70 minutes, and the CPU
+22,184 s of benches and 1,879 s under the faults, 24,063 s in all, still 63 s over the 24,000 s target.
+
 Fix: not made in this change. The next change of the oscillator puts the ring on the static current,
 which takes the reference's settle out of every oscillator run; the benches of a corner then take the
 ring's table from one run of it instead of four.
