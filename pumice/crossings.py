@@ -19,7 +19,7 @@ from pumice.filter_bench import FilterNetlistError
 from pumice.filter_code import rc_timer
 from pumice.lead_in import ring_period
 from pumice.measure import edges
-from pumice.operating_point import OP_FAILURES
+from pumice.operating_point import OP_FAILURES, ShuntedRunner
 from pumice.oscillator import START_SWING_V, reference_move_mv, reference_record, settle_time
 from pumice.spice import FINISHED, ROOT, Corner, Runner, SimulationError
 
@@ -368,6 +368,14 @@ def prepare(crossing):
     return corner
 
 
+SHUNTED = ("vco", "outbuf")
+
+
+def runner_for(block, corner):
+    """The oscillator's and output buffer's decks run again with a shunt where they find no operating point."""
+    return ShuntedRunner(corner, jobs=1) if block in SHUNTED else Runner(corner, jobs=1)
+
+
 # Longest runs first, so the two slots stay busy to the end
 ORDER = ("vco", "mmd", "outbuf", "pfd", "bias", "cp", "ldo")
 
@@ -384,7 +392,7 @@ def run_all(plan, jobs):
                     futures.append(pool.submit(bias_and_filter, corner, blocks))
                 elif block in blocks and block != "bias":
                     futures.append(pool.submit(lambda corner=corner, block=block: [
-                        timed(corner, block, BLOCKS[block], Runner(corner, jobs=1))]))
+                        timed(corner, block, BLOCKS[block], runner_for(block, corner))]))
     return [outcome for future in futures for outcome in future.result()]
 
 

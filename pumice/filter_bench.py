@@ -582,7 +582,7 @@ def vtoi_pole(result, levels=VTOI_STEPS[1], step_at_s=None):
         raise FilterNetlistError(f"{result.name}: vtoi.txt has {data.shape[1]} columns, expected 10")
     t, current, ph, phb, vtune, dn = data[:, 0], -data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
     edges = ring_edges(t, ph, phb)
-    stop = t[-1]
+    stop = edges[-1] if len(edges) else t[-1]     # the late windows end at the last ring edge
     if len(edges) < 20 or edges[0] > step_at - 2 * REFERENCE_PERIOD_S or stop - step_at < 3 * REFERENCE_PERIOD_S:
         raise FilterNetlistError(f"{result.name}: the record holds too few ring cycles around the step")
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
@@ -591,31 +591,30 @@ def vtoi_pole(result, levels=VTOI_STEPS[1], step_at_s=None):
     def edge_near(when):
         return edges[np.argmin(np.abs(edges - when))]
 
-    # A window runs from the ring edge nearest its start over the whole number of ring cycles nearest its
-    # length. Snapping both ends to their nearest edges instead took 9 or 11 cycles for a 10-cycle reference
-    # period when the ring ran at 10 fref with its edges halfway between reference edges (band 4 at 0.15 V
-    # at ff), and the level then jumped by 1.3% of the bottom step between two reference cycles
-    def mean(integral, start, end):
-        first = int(np.argmin(np.abs(edges - start)))
-        inside = edges[(edges >= start) & (edges <= end)]
-        period = float(np.median(np.diff(inside))) if len(inside) > 2 else float(np.median(np.diff(edges)))
-        last = min(first + max(1, round((end - start) / period)), len(edges) - 1)
-        a, b = edges[first], edges[last]
-        return (np.interp(b, t, integral) - np.interp(a, t, integral)) / (b - a)
+    # The charge is read at the ring's edges, where its GHz ripple is zero, and interpolated between them to
+    # the window's exact ends, so a window always spans whole reference periods. Windows made of whole ring
+    # cycles took 9 or 11 cycles for a 10-cycle reference period when the ring ran at 10 fref (band 4 at
+    # 0.15 V at ff), and the level then jumped by 1.3% of the bottom step between two reference cycles
+    charge_at_edges = np.interp(edges, t, charge)
+    flux_at_edges = np.interp(edges, t, flux)
+
+    def mean(at_edges, start, end):
+        ends = np.interp([start, end], edges, at_edges)
+        return (ends[1] - ends[0]) / (end - start)
 
     middle = 0.5 * sum(levels)
     step = _crossing(t, vtune, middle, step_at - 1e-9, rising=True)
     if step is None:
         raise FilterNetlistError(f"{result.name}: vtune never crossed {middle:.3f} V")
-    before = mean(charge, step - 2 * REFERENCE_PERIOD_S, step)
-    after = mean(charge, stop - 2 * REFERENCE_PERIOD_S, stop)
-    previous = mean(charge, stop - 2 * REFERENCE_PERIOD_S, stop - REFERENCE_PERIOD_S)
-    last = mean(charge, stop - REFERENCE_PERIOD_S, stop)
+    before = mean(charge_at_edges, step - 2 * REFERENCE_PERIOD_S, step)
+    after = mean(charge_at_edges, stop - 2 * REFERENCE_PERIOD_S, stop)
+    previous = mean(charge_at_edges, stop - 2 * REFERENCE_PERIOD_S, stop - REFERENCE_PERIOD_S)
+    last = mean(charge_at_edges, stop - REFERENCE_PERIOD_S, stop)
     rise = after - before
     if not rise > 0:
         raise FilterNetlistError(f"{result.name}: the ring current did not rise with vtune")
-    early = mean(charge, step - 2 * REFERENCE_PERIOD_S, step - REFERENCE_PERIOD_S)
-    late = mean(charge, step - REFERENCE_PERIOD_S, step)
+    early = mean(charge_at_edges, step - 2 * REFERENCE_PERIOD_S, step - REFERENCE_PERIOD_S)
+    late = mean(charge_at_edges, step - REFERENCE_PERIOD_S, step)
     if abs(late - early) > SETTLED_PCT / 100 * rise:
         moved = 100 * abs(late - early) / rise
         raise FilterNetlistError(f"{result.name}: the ring current moved {moved:.2f}% of the step over the last "
@@ -636,8 +635,8 @@ def vtoi_pole(result, levels=VTOI_STEPS[1], step_at_s=None):
     averaged = np.diff(np.interp(edges, t, charge)) / np.diff(edges)
     gate = np.diff(np.interp(edges, t, flux)) / np.diff(edges)
     t63 = _crossing(centres, averaged, before + 0.632 * rise, step, rising=True)
-    gate_before = mean(flux, step - 2 * REFERENCE_PERIOD_S, step)
-    gate_after = mean(flux, stop - 2 * REFERENCE_PERIOD_S, stop)
+    gate_before = mean(flux_at_edges, step - 2 * REFERENCE_PERIOD_S, step)
+    gate_after = mean(flux_at_edges, stop - 2 * REFERENCE_PERIOD_S, stop)
     dn63 = _crossing(centres, gate, gate_before + 0.632 * (gate_after - gate_before), step,
                      rising=gate_after > gate_before)
     return VtoiPole(tuple(levels), 1 / (2 * np.pi * delay), delay, None if t63 is None else t63 - step,

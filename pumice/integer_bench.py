@@ -15,6 +15,7 @@ from pumice.measure import edges
 from pumice.oscillator import CONTROL_RANGE, VTUNE_STEPS, vco_table
 from pumice.parallel import run_side_by_side
 from pumice.pulses import division_counts, pfd_pulses
+from pumice.operating_point import ShuntedRunner
 from pumice.spice import Runner, SimulationError
 
 INTEGER_RUN_NS = 284              # 70 paired cycles from a first divider edge near 4 ns; judge_lock needs 68
@@ -223,7 +224,9 @@ def power_job(runner, corner, vtunes, table, settled, trim, ctrim):
 def bench_integer(corner):
     runner = Runner(corner, jobs=3)
     settled = {}
-    table_run = partial(vco_table, runner, INTEGER_BANDS, settled)
+    # the loop runs keep their own start from the behavioural form, so only the table takes the shunt
+    table_runner = ShuntedRunner(corner, jobs=runner.jobs)
+    table_run = partial(vco_table, table_runner, INTEGER_BANDS, settled)
     (vtunes, table), found_code = with_filter_code(corner, "oscillator table", table_run)
     plan = integer_plan(vtunes, table)
     trim, ctrim = INTEGER_TRIM, found_code.code

@@ -16,6 +16,7 @@ from pumice.measure import response_difference_pct
 from pumice.oscillator import VTUNE_STEPS
 from pumice.parallel import run_side_by_side
 from pumice.pulses import correction_by_sign, division_counts, filter_charge, sign_failures
+from pumice.operating_point import ShuntedRunner
 from pumice.spice import Runner, SimulationError
 
 LOOP_CHANNEL = (13, 13107)        # N = 13.2 at 250 MHz, 3.3 GHz
@@ -132,7 +133,8 @@ def bench_loop(corner):
     n_int, frac = LOOP_CHANNEL
     target = FREF * (n_int + frac / 65536)
     # the timer goes beside the band presets' oscillator runs, a fourth process for a few seconds
-    presets_run = partial(preset_codes, runner, target)
+    # the loop runs keep their own start from the behavioural form, so only the oscillator runs take the shunt
+    presets_run = partial(preset_codes, ShuntedRunner(corner, jobs=runner.jobs), target)
     (band, vtune, presets, preset_ic), found_code = with_filter_code(corner, "band presets", presets_run)
     trim, ctrim = 8, found_code.code
     plates = filter_plates(runner, ctrim)
@@ -180,7 +182,7 @@ def bench_loop(corner):
 
     # The block runs go one at a time ahead of the settling runs' lead-in, so the bench holds no more
     # than three simulations at once
-    block_runner = Runner(corner, jobs=1)
+    block_runner = ShuntedRunner(corner, jobs=1)
 
     def blocks_then_settling():
         try:

@@ -14,6 +14,7 @@ from pumice.decks import figure
 from pumice.filter_bench import report
 from pumice.pump_tables import mismatch_figures
 from pumice.parallel import side_by_side
+from pumice.operating_point import ShuntedRunner
 from pumice.spice import Runner, SimulationError
 
 MISMATCH_SEEDS = range(1, 9)
@@ -257,7 +258,7 @@ def jitter(runner, corner, blocks):
 
 
 def bench_model(corner):
-    runner = Runner(corner, jobs=8)
+    runner = ShuntedRunner(corner, jobs=8)
     vtunes, table = oscillator.oscillator_figures(corner)
 
     # PHASE-DOMAIN MODEL ON THIS CORNER'S BLOCK TABLES

@@ -49,7 +49,7 @@ GAIN_SETTLE = 140e-9              # the oscillator reference takes about 120 ns 
 
 # OSCILLATOR NODES OF THE TAIL SECTION
 TAIL_NODES = {"vdd", "vss", "vtune", "vc_mid", "ibias", "pbias", "vb", "xs", "g", "tail", "da", "f1", "f2", "f3",
-              "ft", "xt", "yt", "zt", "wt", "fm", "xm", "ym", "zm", "wm", "pt", "dn", "dm", "gc", "ls1", "ls2",
+              "xt", "zt", "wt", "xm", "zm", "wm", "pt", "dn", "dm", "gc", "ls1", "ls2",
               "vrsf", "tn", "e1", "vrs", "hs", "xr", "hold"}
 RING_SIDE = re.compile(r"^(ph\d|phb\d|bp\w+|t\d|xphb?\d|d\d\w*|clkb?|sclb?|g[ab]|k[12]|pp|cnt|run|vreg|ref_clk|band\d)$")
 SWITCHED = {"k1", "k2"}           # the reference's switched capacitors
@@ -112,6 +112,8 @@ def tail_section(body, fref=FREF):
             nodes = [node.lower() for node in words[1:5]]
         elif kind in "RC":
             nodes = [node.lower() for node in words[1:3]]
+        elif kind == "X":
+            nodes = [node.lower() for node in words[1:-1]]
         else:
             raise SimulationError(f"the tail section cannot place the oscillator's line {line.strip()!r}")
         unplaced = [node for node in nodes if node not in TAIL_NODES and not RING_SIDE.match(node)]

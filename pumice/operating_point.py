@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from pumice.decks import text_stop, with_tran
-from pumice.spice import SimulationError, read_first_point
+from pumice.spice import Runner, SimulationError, read_first_point
 
 OP_FAILURES = ("Transient op failed", "could not be simulated", "initial timepoint")
 RAMP_NS = 8
@@ -16,6 +16,37 @@ SUPPLY_LEVEL = re.compile(r"^(v\w*\s+\S+\s+\S+)\s+(\{vdd[^}]*\})[ \t]*$", re.MUL
 def op_failed(runner, name):
     log = runner.base / name / "run.log"
     return log.exists() and any(marker in log.read_text(errors="replace") for marker in OP_FAILURES)
+
+
+# SHUNT ON EVERY NODE
+
+SHUNT = ".options rshunt=1e10\n"
+
+
+def with_shunt(text):
+    """The deck with 10 Gohm from every node to ground, 70 pA at vdd against the ring's 200 uA and more."""
+    control = "\n.control\n"
+    if text.count(control) != 1:
+        raise SimulationError("deck needs exactly one control block to add a shunt")
+    return text.replace(control, f"\n{SHUNT}{control}", 1)
+
+
+class ShuntedRunner(Runner):
+    """A runner that runs a deck again with a shunt on every node when ngspice finds no operating point.
+
+    With the V-to-I buffers the oscillator's decks at ff and at ss, -40 C, 0.665 V stop on NaN at the
+    oscillator's bias input before any transient, while the same decks with the shunt converge. Only a run
+    whose log shows that failure is repeated, so every deck takes the same path each time.
+    """
+
+    def run(self, name, deck, extra_files=None, netlist_edit=None):
+        try:
+            return super().run(name, deck, extra_files, netlist_edit)
+        except SimulationError:
+            if not op_failed(self, name):
+                raise
+        print(f"{name}: no operating point, run again with 10 Gohm from every node to ground")
+        return super().run(f"{name}_shunt", with_shunt(deck), extra_files, netlist_edit)
 
 
 def with_levels_ramped(text):

@@ -11,7 +11,7 @@ from model.measure import level_dbc
 from pumice.decks import FREF, deck, figure, named_waves, with_params
 from pumice.parallel import side_by_side
 from pumice.measure import fm_sidebands, settled
-from pumice.operating_point import op_failed
+from pumice.operating_point import ShuntedRunner, op_failed, with_shunt
 from pumice.spice import ROOT, Corner, Runner, SimulationError, crossing_corner
 
 # The switched-capacitor reference node and its RC filter, preset from the corner's oscillator run. The
@@ -205,7 +205,7 @@ def range_figures(vtunes, table):
 
 def oscillator_figures(corner):
     """Start-up runs and the table at this corner, with the range figures; returns the table."""
-    oscillator = Runner(corner, jobs=OSC_JOBS)
+    oscillator = ShuntedRunner(corner, jobs=OSC_JOBS)
     details = {}
     try:
         # the table needs nothing from the start-up runs, so both go at once
@@ -248,7 +248,7 @@ def bench_vco_fast_hot(corner):
     crossing = crossing_corner(corner, FAST_HOT, "ff_hot_high")
     print(f"{crossing.name}: ff models, {crossing.vdd:g} V, {crossing.temp:g} C, rspread {crossing.rspread:g}, "
           f"cspread {crossing.cspread:g}")
-    runner = Runner(crossing, jobs=len(RANGE_BANDS))
+    runner = ShuntedRunner(crossing, jobs=len(RANGE_BANDS))
     try:
         vtunes, table = vco_table(runner, RANGE_BANDS)
     finally:
@@ -340,14 +340,6 @@ def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     except ValueError as error:
         raise SimulationError(f"{result.name}: {error}") from None
     return found, 1e3 * worst
-
-
-def with_shunt(text):
-    """The deck with 10 Gohm from every node to ground, 70 pA at vdd against the ring's 200 uA and more."""
-    line = ".options method=trap\n"
-    if text.count(line) != 1:
-        raise SimulationError("sideband deck needs exactly one line .options method=trap")
-    return text.replace(line, ".options method=trap rshunt=1e10\n")
 
 
 def sideband_run(runner, name, text):

@@ -23,6 +23,7 @@ from pumice.datasheet import DATASHEET, head_commit, write_section
 from pumice.decks import figure
 from pumice.oscillator import DUTIES, HARMONIC_NAMES, duty_label
 from pumice.parallel import HeldOutput
+from pumice.operating_point import ShuntedRunner
 from pumice.spice import ROOT, Corner, Runner, SimulationError
 
 CORNERS = ("tt", "ss", "ff")
@@ -569,7 +570,7 @@ def corner_run(name, channels, log, runners, netlist):
     try:
         corner = Corner.from_limits(name, FOLDER / name)
         corner.netlist.write_text(netlist)
-        runner = Runner(corner, jobs=len(oscillator.BANDS))
+        runner = ShuntedRunner(corner, jobs=len(oscillator.BANDS))
         runners.append(runner)
         blocks = log.held(calibrate, runner, corner)
     except (SimulationError, ValueError) as error:

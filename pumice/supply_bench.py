@@ -5,7 +5,7 @@ import numpy as np
 
 from pumice.decks import deck, figure, named_waves, split_subcircuits, with_params, without_subcircuits
 from pumice.measure import fm_deviation, ripple_tone, settled
-from pumice.operating_point import behavioural_start, op_failed, with_start
+from pumice.operating_point import ShuntedRunner, behavioural_start, op_failed, with_start
 from pumice.oscillator import CONTROL_RANGE, REFERENCE_NODES, VTUNE_STEPS, vco_table
 from pumice.spice import ROOT, Runner, SimulationError
 
@@ -160,7 +160,7 @@ def supply_runs(runner, cases, bias=False):
     runner has one slot, so no more than runner.jobs simulations run at once.
     """
     waiting = [case for case in cases if case[2] is None]
-    table_runner = Runner(runner.corner, jobs=1)
+    table_runner = ShuntedRunner(runner.corner, jobs=1)
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
         table = pool.submit(band_vtune, table_runner, waiting[0][1]) if waiting else None
         fixed = [(case, pool.submit(run_supply, runner, case[0], supply_deck(*case[1:])))

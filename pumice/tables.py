@@ -5,7 +5,8 @@ from model.tables import (CELLS, FOLDER, TRIMS, VCTRL_STEPS, TableError, cells_c
                           write_pump)
 from pumice.oscillator import FAST_HOT, vco_table
 from pumice.pump_tables import cp_table, pump_currents
-from pumice.spice import ROOT, Corner, Runner, SimulationError
+from pumice.operating_point import ShuntedRunner
+from pumice.spice import ROOT, Corner, SimulationError
 
 
 # The logic's bench also calibrates on the crossing where the ring runs fastest
@@ -26,7 +27,7 @@ def generate(name, root):
         raise TableError(f"netlists missing ({', '.join(missing)}): run make netlists")
     corner = table_corner(name, root / "build" / "tables" / name)
     corner.netlist.write_text("".join(path.read_text() for path in netlists))
-    runner = Runner(corner, jobs=2)
+    runner = ShuntedRunner(corner, jobs=2)
     commit = cells_commit(root)
     FOLDER.mkdir(exist_ok=True)
     refused = []

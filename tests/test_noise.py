@@ -391,7 +391,8 @@ CR2 k2 vss {0.243p*cspread} m=1
 CF xs vss {4p*cspread} m=1
 NRA0 ph0 phb3 vrs vss nmos_lvt l=21n nfin=80
 CB10 ph0 bp10 {5.95f*cspread} m=1
-CW90 vrs vss {0.15f*wireload} m=1""".splitlines()
+CW90 vrs vss {0.15f*wireload} m=1
+XBT vtune ibias pbias xt vdd vss vtoi_buffer""".splitlines()
 
 
 def test_tail_section_keeps_the_mirror_and_drops_the_ring():
@@ -400,7 +401,7 @@ def test_tail_section_keeps_the_mirror_and_drops_the_ring():
     text = tail_section(OSCILLATOR)
     names = [line.split()[0] for line in text.splitlines()]
     assert names[:4] == ["NPF", "ND", "NSK0", "CF"]
-    assert "CW90" in names
+    assert "CW90" in names and "XBT" in names
     assert not {"NS1", "CR1", "CR2", "NRA0", "CB10"} & set(names)
 
 
@@ -421,6 +422,8 @@ def test_tail_section_refuses_an_unplaced_node():
         tail_section(OSCILLATOR + ["NPC dn vcas pdn vdd pmos_lvt l=42n nfin=8"])
     with pytest.raises(SimulationError):
         tail_section(OSCILLATOR + ["L1 dn vss 1n"])
+    with pytest.raises(SimulationError):
+        tail_section(OSCILLATOR + ["XBQ vtune ibias pbias xq vdd vss vtoi_buffer"])
     with pytest.raises(SimulationError):
         tail_section([line for line in OSCILLATOR if not line.startswith("CR")])
 

@@ -277,8 +277,35 @@ def test_other_failures_are_not_rerun(tmp_path):
     assert runner.names == ["sidebands_b5_d45"]
 
 
-def test_shunt_goes_on_the_options_line():
+def test_shunt_goes_before_the_control_block():
     text = osc.with_shunt(osc.sideband_deck(5, 0.30, 0.5))
-    assert ".options method=trap rshunt=1e10\n" in text
+    assert "\n.options rshunt=1e10\n\n.control\n" in text
     with pytest.raises(SimulationError):
-        osc.with_shunt("* no options line\n")
+        osc.with_shunt("* no control block\n")
+
+
+def test_shunted_runner_reruns_only_a_missing_operating_point(tmp_path, monkeypatch):
+    from pumice import operating_point
+    from pumice.spice import Runner
+
+    names = []
+
+    def fake_run(self, name, deck, extra_files=None, netlist_edit=None):
+        names.append(name)
+        folder = tmp_path / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if "rshunt" in deck:
+            return name
+        (folder / "run.log").write_text(self.log_text)
+        raise SimulationError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(Runner, "run", fake_run)
+    runner = object.__new__(operating_point.ShuntedRunner)
+    runner.base = tmp_path
+    runner.log_text = "Error: The operating point could not be simulated successfully.\n"
+    deck = osc.sideband_deck(5, 0.30, 0.5)
+    assert runner.run("table", deck) == "table_shunt"
+    runner.log_text = "Error: Timestep too small at 41 ns\n"
+    with pytest.raises(SimulationError):
+        runner.run("other", deck)
+    assert names == ["table", "table_shunt", "other"]
