@@ -434,3 +434,6 @@ These changed the plan while the blocks were drawn. They have not had a review o
   37.0 and 54.1 ps of the 37.5, 37.6 and 54.8 ps in all.
 - Band 0 started at 2.018 GHz at vtune 0.15 V at ff, 0.735 V, 110 °C: the ring's current rises 3.6% with vdd.
   Bank steps 1 to 5 grew 11%, bands 5 to 7 unchanged; bench vco_fast_hot holds that crossing.
+- At ss, 0.665 V, −40 °C the V-to-I's PMOS follower ran out of room above vtune 0.40 V, and retunes to a
+  band's top gave 0.8 MHz and 33°. Buffers now hold xt at vtune + 0.1 V; bench model_slow_cold holds that
+  crossing.

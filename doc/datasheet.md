@@ -6,7 +6,7 @@ pumice-tile is a fractional-N charge-pump PLL for one tile of a many-core accele
 
 The reference and the divided clock meet in a NAND-reset tri-state PFD. Its UP and DN pulses steer a pump current of 19 µA at trim code 8 either into the loop filter or into a dummy node, and the pump never switches its sources off. Between pulses both currents flow into the dummy node, where an amplifier with complementary input pairs compares the dummy node with vctrl and sets the DN sink's gate through a sample switch. The servo equalises DN against UP on the pump's own devices, so threshold mismatch in the sources does not appear as a static phase error. A 2 pF hold capacitor keeps the DN gate still while a pulse is on.
 
-The third-order passive filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF) drives a V-to-I whose fixed part comes from a switched-capacitor reference of the bank's capacitor type, so a band's centre follows the capacitor spread. The tuning part is (vtune − vc_mid)/18.6 kΩ. The four-stage pseudo-differential ring feeds an output buffer that restores the swing to vdd, gates clk_out glitch-free with en, and always drives the divider.
+The third-order passive filter (C1 0.5 pF, R2 7 kΩ, C2 20 pF, R3 10 kΩ, C3 0.2 pF) drives a V-to-I whose fixed part comes from a switched-capacitor reference of the bank's capacitor type, so a band's centre follows the capacitor spread. The tuning part is (vtune − vc_mid)/18.6 kΩ. Two buffers, folded cascodes with both an NMOS and a PMOS input pair, hold the resistors' top nodes 0.1 V above vtune and vc_mid, so the tuning gain holds up to vtune 0.45 V at 0.665 V and −40 °C. The four-stage pseudo-differential ring feeds an output buffer that restores the swing to vdd, gates clk_out glitch-free with en, and always drives the divider.
 
 The ring starts from a held state. A small switched-capacitor counter on ref_clk keeps ph1 and phb0 at vreg and the ring's tail turned down until the second or third reference edge, about 6.7 ns after power-up, and then releases the ring from a differential state, so the common-mode state that an even loop of inverters allows is never reached. The oscillator's reference node has a DC path during the hold and its switched capacitors start at release, so the reference settles within 35 to 40 ns. A follower holds the tail mirror's diode drain at the ring's tail drain, which keeps the V-to-I's current gain within ±3% over the control range.
 
