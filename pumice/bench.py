@@ -6,7 +6,7 @@ from pumice.decks import figure
 from pumice.filter_trim import bench_filter_trim
 from pumice.integer_bench import bench_integer
 from pumice.loop_bench import bench_loop
-from pumice.model_bench import bench_model
+from pumice.model_bench import bench_model, bench_model_slow_cold
 from pumice.oscillator import bench_vco_fast_hot
 from pumice.spice import Corner, SimulationError
 from pumice.supply_bench import bench_supply
@@ -16,7 +16,7 @@ from pumice.vco_current_bench import bench_vco_current, bench_vco_current_cold
 BENCHES = {"model": bench_model, "loop": bench_loop, "integer": bench_integer, "supply": bench_supply,
            "filter_trim": bench_filter_trim,
            "vco_current": bench_vco_current, "vco_current_cold": bench_vco_current_cold,
-           "vco_fast_hot": bench_vco_fast_hot}
+           "vco_fast_hot": bench_vco_fast_hot, "model_slow_cold": bench_model_slow_cold}
 
 
 def cpu_seconds():

@@ -12,14 +12,15 @@ from model.startup import COUNT_PHASES, retune, start_up, timer_count
 from pumice import noise_bench, oscillator, ring_sidebands
 from pumice.decks import figure
 from pumice.filter_bench import report
+from pumice.operating_point import ShuntedRunner
 from pumice.pump_tables import mismatch_figures
 from pumice.parallel import side_by_side
-from pumice.spice import Runner, SimulationError
+from pumice.spice import Runner, SimulationError, crossing_corner
 
 MISMATCH_SEEDS = range(1, 9)
 JITTER_CORNERS = ("ss",)
-
-
+SLOW_COLD_JOBS = 8
+TOP_SLOPES_FROM_V = 0.40
 
 
 def codes_in_use(blocks):
@@ -130,6 +131,7 @@ def dynamics(blocks):
     figure("bw_max_mhz", max(bandwidths) / 1e6)
     figure("pm_min_deg", 0.0 if failures else margin.phase_margin_deg)
     figure("cal_failures", len(failures))
+    return points
 
 
 def settling(blocks, corner):
@@ -268,3 +270,56 @@ def bench_model(corner):
         run(runner, corner, vtunes, table)
     finally:
         figure("model_part_wall_s", time.monotonic() - started)
+
+
+# SLOW AND COLD CROSSING AT LOW SUPPLY
+
+def top_slopes(vtunes, table):
+    """Prints each band's local slopes over its average above TOP_SLOPES_FROM_V; returns the least slope ratio
+    of the step that ends at the top of the control range."""
+    top = int(np.flatnonzero(np.abs(vtunes - figures.CONTROL_RANGE[1]) < 1e-9)[0]) - 1
+    ratios = []
+    for band, row in enumerate(table):
+        slopes = oscillator.local_slopes(vtunes, row)
+        shown = [k for k in range(len(slopes)) if vtunes[k] >= TOP_SLOPES_FROM_V - 1e-9]
+        print(f"band {band}: local slope over the 0.15-0.45 V average "
+              + ", ".join(f"{slopes[k]:.3f} at {vtunes[k]:.2f}-{vtunes[k + 1]:.2f} V" for k in shown))
+        ratios.append(slopes[top])
+    return min(ratios)
+
+
+def bench_model_slow_cold(corner):
+    crossing = crossing_corner(corner, oscillator.SLOW_COLD, "ss_cold_low")
+    print(f"{crossing.name}: ss models, {crossing.vdd:g} V, {crossing.temp:g} C, rspread {crossing.rspread:g}, "
+          f"cspread {crossing.cspread:g}, wireload {crossing.wireload:g}")
+    # No deck of the oscillator finds an operating point here without the shunt (doc/failures/vco-op-ss-cold.md)
+    runner = ShuntedRunner(Runner(crossing, jobs=SLOW_COLD_JOBS))
+    try:
+        # OSCILLATOR TABLE ON TRANSISTORS
+        vtunes, table = oscillator.vco_table(runner, levels=oscillator.TOP_STEPS)
+        for band, row in enumerate(table):
+            print(f"band {band}: " + " ".join(f"{f:.4f}" for f in row) + " GHz at vtune "
+                  + " ".join(f"{v:.2f}" for v in vtunes) + " V")
+        np.savetxt(crossing.folder / "vco_table.csv", np.column_stack([vtunes, table.T]), delimiter=",",
+                   header="vtune_v," + ",".join(f"band{b}_ghz" for b in range(len(table))))
+        figure("top_slope_ratio_min", top_slopes(vtunes, table))
+
+        # BLOCK TABLES
+        blocks = block_benches.measure(runner, crossing, vtunes, table)
+        print(f"RC timer {blocks.rc_cycles:.2f} reference cycles, ctrim {blocks.ctrims[0]}")
+        report(blocks)
+        blocks.check_filter()
+        codes = codes_in_use(blocks)
+        print("pump tables at trim codes " + " ".join(str(code) for code in codes))
+        block_benches.measure_pumps(runner, blocks, codes)
+    finally:
+        print(f"{crossing.name}: CPU of the ngspice runs {runner.cpu_s:.0f} s")
+
+    # LOOP DYNAMICS
+    points = dynamics(blocks)
+    for label, point in (("least bandwidth", min(points, key=lambda p: p.bandwidth_hz)),
+                         ("greatest bandwidth", max(points, key=lambda p: p.bandwidth_hz)),
+                         ("least phase margin", min(points, key=lambda p: p.phase_margin_deg))):
+        print(f"{label}: ratio {point.ratio:.3f} ({point.case}), band {point.band}, trim {point.trim}, "
+              f"ctrim {point.ctrim}, vtune {point.vtune:.3f} V, bandwidth {point.bandwidth_hz / 1e6:.3f} MHz, "
+              f"phase margin {point.phase_margin_deg:.2f} deg")

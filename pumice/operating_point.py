@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -6,6 +7,7 @@ from pumice.decks import text_stop, with_tran
 from pumice.spice import SimulationError, read_first_point
 
 OP_FAILURES = ("Transient op failed", "could not be simulated", "initial timepoint")
+SHUNT_OPTIONS = ".options method=trap\n"
 RAMP_NS = 8
 RAMP_SUPPLY = "vdd vdd 0 {vdd}"
 RAMP_REFERENCE_CURRENT = "iref vdd iref {10u/rspread}"
@@ -16,6 +18,47 @@ SUPPLY_LEVEL = re.compile(r"^(v\w*\s+\S+\s+\S+)\s+(\{vdd[^}]*\})[ \t]*$", re.MUL
 def op_failed(runner, name):
     log = runner.base / name / "run.log"
     return log.exists() and any(marker in log.read_text(errors="replace") for marker in OP_FAILURES)
+
+
+def with_shunt(text):
+    """The deck with 10 Gohm from every node to ground, 70 pA at vdd against the ring's 200 uA and more."""
+    if text.count(SHUNT_OPTIONS) != 1:
+        raise SimulationError("deck needs exactly one line .options method=trap to take the shunt")
+    return text.replace(SHUNT_OPTIONS, ".options method=trap rshunt=1e10\n")
+
+
+class ShuntedRunner:
+    """A runner that runs a deck again with the shunt on every node when its log shows no operating point.
+
+    The plain deck always goes first and no other failure is retried, so a deck always takes the same path.
+    """
+
+    def __init__(self, runner):
+        self.runner = runner
+
+    def __getattr__(self, name):
+        if name == "runner":
+            raise AttributeError(name)
+        return getattr(self.runner, name)
+
+    def run(self, name, text, *args):
+        try:
+            return self.runner.run(name, text, *args)
+        except SimulationError:
+            if not op_failed(self.runner, name):
+                raise
+        print(f"{name}: no operating point, run again with 10 Gohm from every node to ground")
+        try:
+            shunted = with_shunt(text)
+        except SimulationError as error:
+            raise SimulationError(f"{name}: no operating point, and {error}") from None
+        return self.runner.run(f"{name}_shunt", shunted, *args)
+
+    def run_many(self, jobs):
+        """jobs as Runner.run_many takes them."""
+        with ThreadPoolExecutor(max_workers=self.runner.jobs) as pool:
+            futures = [pool.submit(self.run, *job) for job in jobs]
+            return [future.result() for future in futures]
 
 
 def with_levels_ramped(text):

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +12,7 @@ from model.measure import level_dbc
 from pumice.decks import FREF, deck, figure, named_waves, with_params
 from pumice.parallel import side_by_side
 from pumice.measure import fm_sidebands, settled
-from pumice.operating_point import op_failed
+from pumice.operating_point import ShuntedRunner
 from pumice.spice import ROOT, Corner, Runner, SimulationError, crossing_corner
 
 # The switched-capacitor reference node and its RC filter, preset from the corner's oscillator run. The
@@ -90,7 +91,78 @@ def gain_spread_pct(vtunes, row, span=CONTROL_RANGE):
     return float(100 * np.max(np.abs(local / average - 1)))
 
 
-def band_row(name, values):
+def local_slopes(vtunes, row, span=CONTROL_RANGE):
+    """Slope between each pair of adjacent vtune steps over the band's average slope across span, whose
+    ends must be steps of the table."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    row = np.asarray(row, dtype=float)
+    if vtunes.ndim != 1 or vtunes.shape != row.shape or vtunes.size < 2:
+        raise ValueError("local slopes need one value for each of two or more vtune steps")
+    if not np.all(np.diff(vtunes) > 0) or not np.all(np.isfinite(row)):
+        raise ValueError("local slopes need rising vtune steps and finite values")
+    ends = []
+    for volts in span:
+        found = np.flatnonzero(np.abs(vtunes - volts) < 1e-9)
+        if found.size != 1:
+            raise ValueError(f"vtune {volts:g} V is not a step of the table")
+        ends.append(found[0])
+    average = (row[ends[1]] - row[ends[0]]) / (vtunes[ends[1]] - vtunes[ends[0]])
+    if average == 0:
+        raise ValueError("local slopes of a flat band")
+    return np.diff(row) / np.diff(vtunes) / average
+
+
+# STAIRCASE OF OTHER LEVELS
+# The deck's own pwl holds VTUNE_STEPS. For other levels the pwl, the level measures, the tail drain's window
+# at the top of the control range and the stop time are written again on the same 10 ns grid.
+
+STAIRCASE_SOURCE = re.compile(r"^Vtn tune_src 0 pwl\(.*\)$", re.MULTILINE)
+LEVEL_MEASURES = re.compile(r"(?:^\.meas tran (?:ta\d+|tb\d+|i_ring_\d+_raw|i_ring_\d+) .*\n)+", re.MULTILINE)
+TAIL_DRAIN = re.compile(r"^(\.meas tran vrs_top_raw avg v\(xvco\.vrs\)) from=\S+ to=\S+$", re.MULTILINE)
+STOP = re.compile(r"^(tran \$&step) \S+ (0 \$&step)$", re.MULTILINE)
+
+
+def level_end_ns(k):
+    return 1e9 * (TABLE_CHECK_S + k * TABLE_LEVEL_S)
+
+
+def level_measures(k):
+    start = level_end_ns(k) - 7
+    trigger = start - 1 if k == 0 else start
+    return (f".meas tran ta{k} when v(ph0)=v(phb0) rise=1 td={trigger:g}n\n"
+            f".meas tran tb{k} when v(ph0)=v(phb0) rise={TABLE_CYCLES + 1} td={trigger:g}n\n"
+            f".meas tran i_ring_{k}_raw avg i(Vreg) from={start:g}n to={level_end_ns(k):g}n\n"
+            f".meas tran i_ring_{k} param='i_ring_{k}_raw'\n")
+
+
+def staircase(text, levels):
+    """The table deck with its vtune staircase at these levels, one every 10 ns after the reference check."""
+    levels = [float(level) for level in levels]
+    if len(levels) < 3 or not all(b > a for a, b in zip(levels, levels[1:])):
+        raise SimulationError(f"a staircase needs three or more rising levels, got {levels}")
+    top = [k for k, level in enumerate(levels) if abs(level - CONTROL_RANGE[1]) < 1e-9]
+    if not top:
+        raise SimulationError(f"the staircase has no level at {CONTROL_RANGE[1]:g} V for the tail drain")
+    for pattern, what in ((STAIRCASE_SOURCE, "Vtn pwl"), (LEVEL_MEASURES, "block of level measures"),
+                          (TAIL_DRAIN, "tail drain measure"), (STOP, "tran line")):
+        if len(pattern.findall(text)) != 1:
+            raise SimulationError(f"table deck needs exactly one {what}")
+
+    points = [f"0 {levels[0]:g}"]
+    for k in range(1, len(levels)):
+        edge = level_end_ns(k - 1)
+        points.append(f"{edge:g}n {levels[k - 1]:g} {edge + 0.05:g}n {levels[k]:g}")
+    body = text.split("\n", 1)[1]
+    text = ("pumice-tile oscillator table, one band, vtune " + " ".join(f"{level:g}" for level in levels)
+            + " V\n" + body)
+    text = STAIRCASE_SOURCE.sub(lambda _: "Vtn tune_src 0 pwl(" + " ".join(points) + ")", text)
+    text = LEVEL_MEASURES.sub(lambda _: "".join(level_measures(k) for k in range(len(levels))), text)
+    end = level_end_ns(top[0])
+    text = TAIL_DRAIN.sub(lambda match: f"{match.group(1)} from={end - 7:g}n to={end:g}n", text)
+    return STOP.sub(lambda match: f"{match.group(1)} {level_end_ns(len(levels) - 1):g}n {match.group(2)}", text)
+
+
+def band_row(name, values, levels=VTUNE_STEPS):
     """Frequencies (GHz) and tail currents (A) of one table run, after its checks."""
     move = reference_move_mv(values)
     print(f"{name}: reference moved {move:.3f} mV between 25-35 ns and 35-45 ns")
@@ -101,7 +173,7 @@ def band_row(name, values):
         print(f"{name}: latched, ph0 - phb0 {1e3 * swing:.0f} mV peak to peak")
         raise SimulationError(f"{name}: the ring is latched")
     frequencies, currents = [], []
-    for k in range(len(VTUNE_STEPS)):
+    for k in range(len(levels)):
         if any(key not in values for key in (f"ta{k}", f"tb{k}", f"i_ring_{k}")):
             raise SimulationError(f"{name}: level {k} has no measure")
         first, last = values[f"ta{k}"], values[f"tb{k}"]
@@ -112,15 +184,18 @@ def band_row(name, values):
     return np.array(frequencies), np.array(currents)
 
 
-def vco_table(runner, bands=BANDS, settled=None, details=None):
-    """Ring frequency against vtune (VTUNE_STEPS) in each band, one staircase run a band.
+def vco_table(runner, bands=BANDS, settled=None, details=None, levels=VTUNE_STEPS):
+    """Ring frequency against vtune (levels, by default the deck's own VTUNE_STEPS) in each band, one
+    staircase run a band.
 
     settled, a dict, receives the oscillator reference's settled node voltages of the last band run.
     details, a dict, receives the tail currents, the tail drain at 0.45 V and the reference settle times.
     """
     template = deck("vco_table.sp")
+    if list(levels) != VTUNE_STEPS:
+        template = staircase(template, levels)
     results = runner.run_many([(f"vco_band{band}", with_params(template, band=band)) for band in bands])
-    rows, currents = zip(*(band_row(result.name, result.values) for result in results))
+    rows, currents = zip(*(band_row(result.name, result.values, levels) for result in results))
     table = np.array(rows)
     # A ring that does not oscillate cleanly gives crossings of noise, so every band must rise step by step
     for band, row in zip(bands, table):
@@ -135,7 +210,7 @@ def vco_table(runner, bands=BANDS, settled=None, details=None):
         details["tail_drain_v"] = np.array([result.value("vrs_top") for result in results])
         details["settle_s"] = [settle_time(*reference_record(result)) for result in results]
         details["cpu_s"] = [result.cpu_s for result in results]
-    return np.array(VTUNE_STEPS), table
+    return np.array(levels), table
 
 
 def reference_record(result):
@@ -243,6 +318,12 @@ def oscillator_figures(corner):
 FAST_HOT = {"process": "ff", "vdd": 0.735, "temp": 110.0, "rspread": 0.8, "cspread": 0.8}
 RANGE_BANDS = (0, 7)
 
+# SLOW AND COLD CROSSING AT LOW SUPPLY
+# Sign-off's slow corner is hot. The table's steps close in above 0.40 V to give the local slope at 0.45 V,
+# and stop at 0.46 V, above which the bands no longer rise at this crossing.
+SLOW_COLD = {"process": "ss", "vdd": 0.665, "temp": -40.0, "rspread": 1.2, "cspread": 1.2}
+TOP_STEPS = [0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.42, 0.44, 0.45, 0.46]
+
 
 def bench_vco_fast_hot(corner):
     crossing = crossing_corner(corner, FAST_HOT, "ff_hot_high")
@@ -342,14 +423,6 @@ def fit_sidebands(result, periods=FIT_PERIODS, start_ns=FIT_START_NS):
     return found, 1e3 * worst
 
 
-def with_shunt(text):
-    """The deck with 10 Gohm from every node to ground, 70 pA at vdd against the ring's 200 uA and more."""
-    line = ".options method=trap\n"
-    if text.count(line) != 1:
-        raise SimulationError("sideband deck needs exactly one line .options method=trap")
-    return text.replace(line, ".options method=trap rshunt=1e10\n")
-
-
 def sideband_run(runner, name, text):
     """One sideband run, and the same deck with a shunt on every node where it has no operating point.
 
@@ -357,13 +430,7 @@ def sideband_run(runner, name, text):
     though 0.280 and 0.290 V converged, so the solver misses a DC state there. The fallback is fixed, so a
     deck always takes the same path.
     """
-    try:
-        return runner.run(name, text)
-    except SimulationError:
-        if not op_failed(runner, name):
-            raise
-    print(f"{name}: no operating point, run again with 10 Gohm from every node to ground")
-    return runner.run(f"{name}_shunt", with_shunt(text))
+    return ShuntedRunner(runner).run(name, text)
 
 
 def sideband_runs(runner, band, vtune, duties=DUTIES, periods=FIT_PERIODS, prefix="ring", channel=None):

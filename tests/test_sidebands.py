@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pumice.measure import Sidebands, fm_sidebands, settled, sideband_fit  # noqa: E402
 from pumice import oscillator as osc  # noqa: E402
+from pumice.operating_point import with_shunt  # noqa: E402
 from pumice.oscillator import FIT_START_NS, fit_sidebands, reference_settled  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 
@@ -278,7 +279,7 @@ def test_other_failures_are_not_rerun(tmp_path):
 
 
 def test_shunt_goes_on_the_options_line():
-    text = osc.with_shunt(osc.sideband_deck(5, 0.30, 0.5))
+    text = with_shunt(osc.sideband_deck(5, 0.30, 0.5))
     assert ".options method=trap rshunt=1e10\n" in text
     with pytest.raises(SimulationError):
-        osc.with_shunt("* no options line\n")
+        with_shunt("* no options line\n")
