@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pumice.measure import Sidebands, fm_sidebands, settled, sideband_fit  # noqa: E402
 from pumice import oscillator as osc  # noqa: E402
+from pumice.operating_point import with_shunt  # noqa: E402
 from pumice.oscillator import FIT_START_NS, fit_sidebands, reference_settled  # noqa: E402
 from pumice.spice import SimulationError  # noqa: E402
 
