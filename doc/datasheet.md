@@ -536,21 +536,21 @@ The loop held lock over the window, with every division counted right and PFD pu
 ## Area
 
 <!-- BEGIN area -->
-Estimate from the schematic netlists at commit 40d26b8 on 2026-12-25, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
+Estimate from the schematic netlists at commit b1a5019 on 2026-12-26, by `make area` (python3 -m pumice.area). No analog block is drawn, so each area is its devices at the kit's pitches and densities below, and no layout has checked it.
 
 | Block | Devices (transistors, capacitors, resistors) | Fin area (µm²) | Capacitor area (µm²) | Resistor area (µm²) | Estimate (µm²) |
 |---|---|---|---|---|---|
 | bias | 50 (35, 5, 10) | 1.0 | 4337.0 | 549.7 | 4889.7 |
 | ldo | 16 (11, 2, 3) | 5.9 | 41847.9 | 0.8 | 41866.5 |
-| vco | 298 (215, 74, 9) | 13.0 | 1029.5 | 778.4 | 1846.8 |
+| vco | 340 (251, 78, 11) | 14.1 | 1077.7 | 829.5 | 1949.6 |
 | outbuf | 34 (34, 0, 0) | 0.6 | 0.0 | 0.0 | 1.8 |
 | mmd | 407 (407, 0, 0) | 2.7 | 0.0 | 0.0 | 8.1 |
 | pfd | 88 (88, 0, 0) | 0.7 | 0.0 | 0.0 | 2.1 |
 | cp | 95 (91, 3, 1) | 1.4 | 451.8 | 12.8 | 468.6 |
 | loop_filter | 41 (27, 12, 2) | 1.9 | 7356.7 | 10.9 | 7373.3 |
 | logic, from the flow bench, the CI run of 1d2de8c | | | | | 1317 |
-| **analog blocks** | | | | | **56457** |
-| **sum** | | | | | **57774** |
+| **analog blocks** | | | | | **56560** |
+| **sum** | | | | | **57877** |
 
 The estimate rests on these figures of the kit and assumptions.
 
@@ -560,7 +560,7 @@ The estimate rests on these figures of the kit and assumptions.
 - The kit's layer tables include no capacitor or resistor layer (ASAP7 PDK design rule manual, section 2, layer information). Capacitors are taken as finger capacitors on M1 to M5 at 4.98 fF/µm². This is the lateral field between fingers at each layer's minimum width and space (18 nm on M1 to M3, 24 nm on M4 and M5), at an assumed aspect ratio of 2 and k of 3 (6.64 fF/µm²), less a quarter for ends, vias and wiring.
 - The regulator's output capacitor (COUT), which holds vreg to vss, is a MOS capacitor of 46.9 aF a fin and gate (oxide and overlap terms of the kit's TT model card, fringe left out) on a fin pitch by a gate pitch, times the row factor, which gives 19.3 fF/µm².
 - Resistors are minimum-width M1 meanders at 70.4 Ω/µm on a 36 nm pitch with a quarter more for turns and contacts (1.56 kΩ/µm²), from the M1 resistance that the OpenROAD flow scripts set for ASAP7.
-- The 528 wire-load capacitors of the netlists stand for wiring and have no area of their own.
+- The 548 wire-load capacitors of the netlists stand for wiring and have no area of their own.
 <!-- END area -->
 
 ## Plots
