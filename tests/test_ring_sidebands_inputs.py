@@ -120,7 +120,7 @@ def test_the_committed_table_carries_this_checkout_s_digest():
     """The committed table was measured on this checkout's oscillator and deck; an oscillator rebuilt without
     its table regenerated fails here as well as in the model bench."""
     table = read_table()
-    assert table.digest and table.cells == ("vco",)
+    assert table.digest and table.cells == ("vco", "vtoi_buffer")
     if not all((ring_sidebands.ROOT / "build" / "netlist" / f"{block}.spice").exists()
                for block in oscillator.BLOCKS):
         pytest.skip("no netlists: run make netlists")
