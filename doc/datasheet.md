@@ -430,11 +430,11 @@ Wireload 1 is the CI run of 1326eae on 2026-12-23, whose model bench at tt and f
 
 ## Crossings
 
-We run the shortest bench of every block at the five crossings of the corners that the specification's ranges allow and no sign-off row gates: ss models at -40 °C (slow and cold), ff models at 110 °C with 0.665 V and with 0.735 V (fast and hot at low and at high supply), and tt with rspread and cspread pulled apart both ways. The table below is of the cells of d1410bc, with the capacitor bank's steps 1 to 5 grown. Each crossing is a corner of the limits file with some values changed, wireload stays at 1, and a run that fails stays in the table with its cause. The bias, regulator, PFD, pump and filter runs are repeated at the nearer sign-off corners for comparison. The oscillator, output buffer and divider runs are not, since they take about 400 CPU s a corner, and their figures at tt, ss and ff are in the block table above.
+We run the shortest bench of every block at the five crossings of the corners that the specification's ranges allow and no sign-off row gates: ss models at -40 °C (slow and cold), ff models at 110 °C with 0.665 V and with 0.735 V (fast and hot at low and at high supply), and tt with rspread and cspread pulled apart both ways. The table below is of the cells of a8fbc09, with the V-to-I's input buffers. Each crossing is a corner of the limits file with some values changed, wireload stays at 1, and a run that fails stays in the table with its cause. The bias, regulator, PFD, pump and filter runs are repeated at the nearer sign-off corners for comparison. The oscillator, output buffer and divider runs are not, since they take about 400 CPU s a corner, and their figures at tt, ss and ff are in the block table above.
 
-- At the slow and cold crossing the oscillator start-up deck (both bands) and the output buffer deck have no operating point. ngspice stops on the oscillator's bias input ibias after gmin and source stepping, so the ring's start and range and the buffer's duty are not known there from these runs. A diagnostic run of the same decks with a 10 GΩ shunt on every node converged, and the ring started in both bands (failure note "vco and outbuf: no operating point at ss and -40 °C"). Every other block works at this crossing.
-- The ring runs fastest hot and at high supply. At ff, 0.735 V and 110 °C band 0 starts at 1.923 GHz at vtune 0.15 V, 77 MHz under the specification's 2.0 GHz, against 1.866 GHz at 0.665 V, so the supply alone moves it by 3%. Before the bank's steps 1 to 5 grew by 11% it started at 2.018 GHz there, and FREQ = 8.0 could not lock (failure note "vco: band 0 above 2.0 GHz fast and hot at high supply"). The crossing is now the bench vco_fast_hot and its rows range_low_fast_hot and range_high_fast_hot.
-- With R at 1.2 and C at 0.8 the oscillator's range narrows from both ends (band 0 at 0.15 V rises to 1.732 GHz and band 7 at 0.45 V falls to 5.726 GHz), which fits a tuning current (vtune − vc_mid)/RT that falls with 1/rspread. R at 0.8 and C at 1.2 widen it the other way. Both ends still cover the specification's 2.0 to 4.0 GHz.
+- At the slow and cold crossing the oscillator start-up deck (both bands) and the output buffer deck still have no operating point of their own. ngspice stops on NaN at the oscillator's bias input ibias after gmin and source stepping, and the runner then runs each deck again with a 10 GΩ shunt on every node, which converges (failure note "vco and outbuf: no operating point at ss and -40 °C"). The figures in that column come from the shunted runs. The ring starts in both bands and spans 1.415 to 5.265 GHz there, and every other block works at this crossing.
+- The ring runs fastest hot and at high supply. At ff, 0.735 V and 110 °C band 0 starts at 1.852 GHz at vtune 0.15 V, 148 MHz under the specification's 2.0 GHz, against 1.798 GHz at 0.665 V, so the supply alone moves it by 3%. Before the bank's steps 1 to 5 grew by 11% it started at 2.018 GHz there, and FREQ = 8.0 could not lock (failure note "vco: band 0 above 2.0 GHz fast and hot at high supply"). The crossing is now the bench vco_fast_hot and its rows range_low_fast_hot and range_high_fast_hot.
+- With R at 1.2 and C at 0.8 the oscillator's range narrows from both ends (band 0 at 0.15 V rises to 1.697 GHz and band 7 at 0.45 V falls to 5.782 GHz, against 1.639 and 5.966 GHz at tt in the oscillator table of `make tables` on the same cells), which fits a tuning current (vtune − vc_mid)/RT that falls with 1/rspread. R at 0.8 and C at 1.2 widen it the other way. Both ends still cover the specification's 2.0 to 4.0 GHz.
 - The regulator's phase margin follows temperature more than process. At 6 mA it is 62.7° at the slow and cold crossing against 92.1° at ss.
 - The RC timer's code follows the R C product, so both spread crossings (a product of 0.96) take code 2, as tt does, and the filter's R C after trim lies between 0.941 and 1.037 of nominal at every crossing and sign-off corner. The divider divides by 16 to the end of its sweep near 9.7 GHz at every crossing.
 

@@ -21,7 +21,7 @@ The step from 0.44 to 0.45 V has between 0.27 (band 6) and 0.35 (band 5) of the 
 
 ## Cause
 
-The V-to-I's input follower runs out of room under vdd. The PMOS input device NPT1 (gate at vtune) holds its source xt one source-gate voltage above vtune, and the supply device NPT2 feeds xt from vdd. This only works while vtune + Vsg(NPT1) stays about 60 mV under vdd, which NPT2 needs as its drain-source voltage. Cold on the slow models Vsg is about 0.22 V, so at 0.665 V that room is gone above vtune 0.40 V. We read the operating point of the band 5 table deck from the same run with vtune held (with the shunt that the crossing needs, doc/failures/vco-op-ss-cold.md):
+The V-to-I's input follower runs out of room under vdd. The PMOS input device NPT1 (gate at vtune) holds its source xt one source-gate voltage above vtune, and the supply device NPT2 feeds xt from vdd. This only works while vtune + Vsg(NPT1) stays about 60 mV under vdd, which NPT2 needs as its drain-source voltage. Cold on the slow models Vsg is about 0.22 V, so at 0.665 V that room is gone above vtune 0.40 V. We read the operating point of the band 5 table deck from the same run with vtune held (with the shunt that the crossing needs, failure note "vco and outbuf: no operating point at ss and -40 °C"):
 
 | vtune (V) | 0.30 | 0.40 | 0.42 | 0.44 | 0.45 | 0.46 |
 |---|---|---|---|---|---|---|
@@ -32,4 +32,33 @@ Above 0.42 V, xt no longer follows vtune and NPT2's gate is driven to the bottom
 
 ## Fix
 
-The fix is still to come. We plan to drive the V-to-I's node from a buffer that holds it at vtune + 0.1 V, in place of one PMOS source-gate voltage, so that the follower keeps its room at 0.665 V and -40 °C up to the top of the control range. Until then, bandwidth_low_slow_cold and phase_margin_slow_cold stay on signoff/pending. bandwidth_high_slow_cold is met on the landed cells.
+The followers and their folds (NPT1, NT3, NT8, NPT7, NPT2 and the same five on vc_mid) gave way to two
+instances of a new cell, vtoi_buffer. It is a folded cascode with an NMOS and a PMOS input pair, copied from
+the input stage of vco_current, driving a PMOS pass device (nfin 8) that feeds xt. The amplifier holds the
+node s at the input, and a 40 kΩ resistor from xt to s carries 2.5 µA to a sink, so xt sits 0.1 V above
+vtune and xm 0.1 V above vc_mid. The shift is common to both paths, so the tuning current (vtune − vc_mid)/RT
+keeps its value, and at vtune 0.46 V xt is at 0.56 V, 0.1 V under vdd at 0.665 V and -40 °C. With 25 fF
+from the amplifier's output to vdd the buffer rang at ff, -40 °C, 0.735 V (a 10 mV step overshot by 108%,
+with a sustained tone at the top of the range), because the resistor and the input pair's gates made a
+pole near 660 MHz. 20 fF across the resistor and 100 fF at the output bring the overshoot under 6% at tt,
+ss cold, ff hot and ff cold, and the 10 mV step settles within 2.6 ns.
+
+The same bench on the cells of a8fbc09 (signoff sim, outside CI) reads:
+
+| Row | Figure | Limit |
+|---|---|---|
+| bandwidth_low_slow_cold (MHz) | 4.612 | ≥ 3.5 |
+| bandwidth_high_slow_cold (MHz) | 5.665 | ≤ 6.5 |
+| phase_margin_slow_cold (°) | 56.87 | ≥ 50 |
+
+Band 5 now reads 3.8268, 3.9043, 3.9742, 4.0120 and 4.0465 GHz at 0.40, 0.42, 0.44, 0.45 and 0.46 V, and the
+least slope of the step ending at 0.45 V is 0.948 of its band's average (band 7). The least bandwidth is now
+a start-up case at the bottom of band 3, and the least margin a retune to the top of band 4 (vtune 0.442 V).
+The bench took 1834 CPU s.
+
+Two costs remain. The sink's current rises by 11% as s goes from 0.15 to 0.45 V, a drain conductance that a
+longer channel (336 nm) did not reduce, so the buffer's gain is 1.06 at the bottom of the range and 1.02 at
+the top, and the ring's gain spread about each band's average grew from 9.8, 8.2 and 12.2% to 12.9, 14.2 and
+15.8% at tt, ss and ff (tables of `make tables` on a8fbc09); the row vco_gain was already unmet. And with
+the buffers the oscillator's decks at ff, as at the slow and cold crossing, find no operating point and are
+run again with the shunt.
