@@ -78,14 +78,14 @@ Each figure was made by the named bench, run on its own outside CI during design
 | ldo | supply rejection at 50 MHz, worst load (dB), 20 mV below vdd | 29.9 | 22.9 | 33.3 | benches/ldo_ac.sp |
 | loop_filter | code the RC timer picks (RC_TARGET 6717), R·C after trim against nominal, and the model's transimpedance against the AC run, worst of 0.2, 10 and 50 MHz (%) | 2, 1.020, 0.268 | 0, 1.037, 0.446 | 5, 0.941, 0.103 | benches/loop_filter_ac.sp through pumice/filter_bench.py on the T-switch cell of 7224c8a, model bench in the CI run of 1d2de8c |
 | loop_filter | open T-switch chain at the code in use (Gohm) | 0.87 to 1.37 | 0.59 to 0.91 | 1.5 to 3.0 | the same runs; the single switch of before read 11.6 to 124 Mohm at tt and 1.1 to 12 Mohm at ss |
-| vco | V-to-I pole that the ring's tail current sees, steps at vtune 0.15, 0.30 and 0.40 V, and the slowest, which the model takes (MHz) | 503.5, 306.5, 252.7; 252.7 | 216.8, 161.4, 120.2; 120.2 | 1135, 759.9, 718.5; 718.5 | benches/vco_vtoi.sp through pumice/filter_bench.py, model bench in the CI run of 0ca0cde (cells of d1410bc) |
-| vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.672, 5.904 | 1.464, 5.051 | 1.424, 6.084 | benches/vco_table.sp, model bench in the CI run of 0ca0cde (cells of d1410bc) |
-| vco | least band overlap (%) and span S over 0.15 to 0.45 V | 65.6, 1.41 to 1.43 | 46.2, 1.28 to 1.30 | 84.9, 1.85 to 1.91 | benches/vco_table.sp, the same runs |
-| vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 692 | 666 | 662 | benches/vco_start.sp, the same run |
-| vco | start-up hold released (ns) | 6.68 | 6.79 | 6.61 | benches/vco_start.sp, the same runs |
+| vco | V-to-I pole that the ring's tail current sees, steps at vtune 0.15, 0.30 and 0.40 V, and the slowest, which the model takes (MHz) | 285.2, 286.6, 200.2; 200.2 | 138.6, 122.3, 70.8; 70.8 | 691.2, 772.1, 645.2; 645.2 | benches/vco_vtoi.sp through pumice/filter_bench.py, model bench in the CI run of e080b58 (cells of a8fbc09) |
+| vco | band 0 at vtune 0.15 V, band 7 at 0.45 V (GHz) | 1.639, 5.966 | 1.438, 5.073 | 1.368, 6.178 | benches/vco_table.sp, model bench in the CI run of e080b58 (cells of a8fbc09) |
+| vco | least band overlap (%) and span S over 0.15 to 0.45 V | 68.8, 1.46 to 1.48 | 51.3, 1.31 to 1.33 | 86.4, 1.95 to 2.02 | benches/vco_table.sp, the same runs |
+| vco | ph0 − phb0 at 16 to 20 ns after start from a bias ramp and from a forced common mode, least of bands 0 and 7 (mV) | 686 | 659 | 654 | benches/vco_start.sp, the same run |
+| vco | start-up hold released (ns) | 6.68 | 6.79 | 6.62 | benches/vco_start.sp, the same runs |
 | vco | reference settled (end of the first pair of 10 ns windows within 1 mV, ns) | 34.5 | 45.5 | 35 | benches/vco_start.sp, the same runs |
-| vco | V-to-I current gain dI/dvtune, spread about its average (%) | 1.93 | 2.35 | 1.33 | oscillator table runs above |
-| vco | ring df/dvtune, spread about the band's average (%) | 9.83 | 8.16 | 12.2 | oscillator table runs above |
+| vco | V-to-I current gain dI/dvtune, spread about its average (%) | 3.90 | 6.27 | 1.81 | oscillator table runs above |
+| vco | ring df/dvtune, spread about the band's average (%) | 12.9 | 14.2 | 15.8 | oscillator table runs above |
 | outbuf | clk_out duty at 4.58 GHz, edges 20-80% at 30 fF | 52.2%, 30 ps | | | benches/outbuf_duty.sp |
 | mmd | division cycles checked at 4 GHz, words 4 to 31 crossing 7/8 and 15/16 both ways (7→8, 8→7, 15→16, 16→15, 4→31, 31→4 and six more changes); signoff's rows mmd_count_errors and mmd_count_coverage, CI run of commit 4b715b5 | 33, no error | 33, no error | 36, no error | benches/mmd_counts.sp, benches/mmd_counts.py |
 | mmd | highest input frequency at modulus 16 (GHz) | ≥ 9.68 (end of the sweep) | | | benches/mmd_fmax.sp with its supply ramp and a check of every division, design run at b261e19 |

@@ -1,6 +1,6 @@
 # Mismatch offsets moved by a cell added ahead of the pump
 
-pumice/mismatch.py gave every FinFET line of the cells file a threshold offset taken from one generator seeded with the seed's number, in netlist order. A device's offset was therefore set by its position in the file, and any device added ahead of it moved it onto another draw. The oscillator is to get a V-to-I buffer subcircuit of 23 devices, which the netlist carries ahead of the divider, the PFD and the pump. In a trial of that change (schematic, not landed), seed 1 gave the pump and the PFD other offsets, and the integer bench changed as follows:
+pumice/mismatch.py gave every FinFET line of the cells file a threshold offset taken from one generator seeded with the seed's number, in netlist order. A device's offset was therefore set by its position in the file, and any device added ahead of it moved it onto another draw. The oscillator's V-to-I buffer subcircuit (vtoi_buffer, 23 devices) comes ahead of the PFD and the pump in the netlist. In a CI run of that change on a branch that did not land (ff94eb8, schematic), seed 1 gave the pump and the PFD other offsets, and the integer bench changed as follows:
 
 | Corner | static_phase_error, landed draws (CI run of 0ca0cde) | static_phase_error, trial |
 |---|---|---|
