@@ -16,42 +16,45 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of 0ca0cde (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-25, SIGNOFF OPEN), in 3697 s of wall time, the benches' CPU time 22,184 s and 1,879 s more under the planted faults; schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run kept within the 70 minutes of wall time that CI is held to on this machine, and its 24,063 CPU s of benches and faults missed the 24,000 s target by 63 s ([doc/failures/ci-cpu-over-target.md](doc/failures/ci-cpu-over-target.md)). Against the CI run of 16bf955, the capacitor bank's steps 1 to 5 are 11% larger, so that band 0 starts under 2.0 GHz where the ring runs fastest (rows range_low_fast_hot and range_high_fast_hot, at ff, 0.735 V and 110 °C), while bands 5 to 7 are as they were: range_low moved from 1.762 / 1.547 / 1.496 to 1.672 / 1.464 / 1.424 GHz, band_overlap from 69.0 / 50.2 / 86.0 to 65.6 / 46.2 / 84.9%, the least bandwidth to 4.821 / 4.050 / 4.573 MHz, the least phase margin to 59.97 / 58.93 / 60.53° and settling to 0.980 / 0.992 / 0.920 µs; the integer bench's channels moved with the bands, and power is 0.882 mW as before. Every row met there is still met.
+Figures of the CI run of e080b58 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-26, SIGNOFF OPEN); schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run took 4816 s of wall time, 16 s over the 80 minutes that CI may take and well over the 70 minutes it is held to on this machine, and its benches took 30,127 CPU s and 2,243 s more under the planted faults, against the 24,000 s target (failure note "CI over its CPU and wall time targets"). The new bench model_slow_cold took 2,045 CPU s of it, and the other benches took about the CPU that they took in the CI run of 16bf955, more than in the CI run of 0ca0cde.
+
+Against the CI run of 0ca0cde, the V-to-I's PMOS input followers gave way to buffers that hold its resistors' top nodes 0.1 V above vtune and vc_mid, so the ring's gain holds up to vtune 0.45 V at ss, 0.665 V and −40 °C, where a retune to the top of a band had left 0.800 MHz and 33.1° (rows bandwidth_low_slow_cold, bandwidth_high_slow_cold and phase_margin_slow_cold, now 4.612 MHz, 5.665 MHz and 56.87°). Mismatch offsets are now keyed by seed, subcircuit and device, so static_phase_error reads on other draws. The least bandwidth at ss fell from 4.050 to 3.612 MHz and settling at tt rose from 0.980 to 0.996 µs, from the buffers' slower pole (70.8 MHz at ss) and the ring's larger gain spread (signoff/pending, vco_gain and loop_settling_margin). Every row met there is still met.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.0 | 1.672 | 1.464 | 1.424 | met |
-| range_high (GHz) | ≥ 4.0 | 5.904 | 5.051 | 6.084 | met |
-| band_overlap (%) | ≥ 25 | 65.6 | 46.2 | 84.9 | met |
-| bandwidth_low (MHz) | ≥ 3.5 | 4.821 | 4.050 | 4.573 | met |
-| bandwidth_high (MHz) | ≤ 6.5 | 5.455 | 5.221 | 5.802 | met |
-| phase_margin (°) | ≥ 50 | 59.97 | 58.93 | 60.53 | met |
-| settling (µs, from the first division at the new word, which the logic reaches 26 to 45 reference cycles after the FREQ write, [datasheet](doc/datasheet.md), Control logic) | ≤ 1.0 | 0.980 | 0.992 | 0.920 | met |
-| spur (dBc) | ≤ −35 | −24.9 | −41.3 | −10.7 | open at tt and ff |
-| jitter (ps rms, model estimate) | ≤ 15 at ss | | 37.83 | | open |
-| supply_ripple (%) | ≤ 0.5 | 2.102 | 1.483 | no figure | open |
+| range_low (GHz) | ≤ 2.0 | 1.639 | 1.438 | 1.368 | met |
+| range_high (GHz) | ≥ 4.0 | 5.966 | 5.073 | 6.178 | met |
+| band_overlap (%) | ≥ 25 | 68.8 | 51.3 | 86.4 | met |
+| bandwidth_low (MHz) | ≥ 3.5 | 4.714 | 3.612 | 4.769 | met |
+| bandwidth_high (MHz) | ≤ 6.5 | 5.465 | 5.357 | 5.968 | met |
+| phase_margin (°) | ≥ 50 | 59.64 | 56.95 | 60.30 | met |
+| settling (µs, from the first division at the new word, which the logic reaches 26 to 45 reference cycles after the FREQ write, [datasheet](doc/datasheet.md), Control logic) | ≤ 1.0 | 0.996 | 0.992 | 0.904 | met |
+| spur (dBc) | ≤ −35 | −25.0 | −42.0 | −10.7 | open at tt and ff |
+| jitter (ps rms, model estimate) | ≤ 15 at ss | | 39.30 | | open |
+| supply_ripple (%) | ≤ 0.5 | 2.037 | 1.471 | no figure | open |
 | lock_typical | 1 at tt | 1 | | | met |
 | lock_corners | 1 | 1 | 1 | 0 | open at ff |
-| model_agreement (%, pump, PFD and filter only, on the settling form, whose behavioural oscillator and divider are fitted to the oscillator table that the model reads, with no comparison yet against the oscillator on transistors) | ≤ 20 | 5.07 | 14.74 | 11.32 | met |
-| static_phase_error (ps) | ≤ 25 | 1.12 | 1.36 | 0.28 | met |
-| power (mW) | ≤ 32 at tt | 0.882 | | | met |
+| model_agreement (%, pump, PFD and filter only, on the settling form, whose behavioural oscillator and divider are fitted to the oscillator table that the model reads, with no comparison yet against the oscillator on transistors) | ≤ 20 | 6.37 | 11.18 | 15.21 | met |
+| static_phase_error (ps) | ≤ 25 | 2.85 | 3.99 | 2.22 | met |
+| power (mW) | ≤ 32 at tt | 0.919 | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_violations (routed logic) | 0 | 0 | | | met |
 | setup_slack, hold_slack (ns, routed logic, worst of slow and fast) | ≥ 0 | +0.501, +0.021 | | | met |
 | flow_ref_clk_period, flow_div_clk_period (ns, project's own) | 4.0, 1.6 | 4.0, 1.6 | | | met |
-| jitter_stretch (ps rms, model estimate) | ≤ 10 | | 37.83 | | stretch, printed |
-| spur_stretch (dBc) | ≤ −45 | −24.9 | −41.3 | −10.7 | stretch, printed |
+| jitter_stretch (ps rms, model estimate) | ≤ 10 | | 39.30 | | stretch, printed |
+| spur_stretch (dBc) | ≤ −45 | −25.0 | −42.0 | −10.7 | stretch, printed |
 | filter_rc_after_trim (R·C after trim against nominal, project's own; the filter_trim bench gives the same at edde385) | 0.9 to 1.1 | 1.020 | 1.037 | 0.941 | met |
 | mmd_count_errors, mmd_count_coverage (project's own) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | bias_off_cp, bias_off_ldo, bias_off_vco (nA, project's own, largest) | ≤ 100 | 0.60 | 16.76 | 0.010 | met |
-| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below from the CI run of 0ca0cde, schematic, the same as `signoff sim` at e35e1d9) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
+| vco_current_noise_300k to _10m (pA/√Hz, oscillator current cell alone, project's own, worst of 0.3, 1, 3 and 10 MHz; this row and the six below the same in the CI runs of 0ca0cde and e080b58, schematic) | ≤ 30 | 19.7 | 28.5 | 16.5 | met |
 | vco_current_ripple (%, fitted 50 MHz tone of the tail current) | ≤ 0.3 | 0.027 | 0.106 | 0.011 | met |
 | vco_current_gate_40ns, _140ns (µV, fixed gate against the DAC copy) | within ±100 | −0.14 | −0.55 | −0.22 | met |
 | vco_current_gain_spread, vco_current_share_spread (%) | ≤ 7, ≤ 10 | 0.44, 2.14 | 1.14, 7.13 | 0.15, 2.62 | met |
 | vco_current_vtoi_pole (MHz, slowest of three steps) | ≥ 100 | 225.8 | 108.3 | 520.8 | met |
 | vco_current_supply (mA) | ≤ 1.5 | 0.294 | 0.246 | 0.368 | met |
 | vco_current_headroom (mV), vco_current_gain_spread_cold (%), at the slow and cold crossing | ≥ 60, ≤ 7 | 87.9, 0.25 | | | met |
-| range_low_fast_hot, range_high_fast_hot (GHz, project's own, band 0 at vtune 0.15 V and band 7 at 0.45 V at the fast and hot crossing at high supply: ff, 0.735 V, 110 °C, R and C 0.8) | ≤ 2.0, ≥ 4.0 | 1.921, 6.723 | | | met |
+| range_low_fast_hot, range_high_fast_hot (GHz, project's own, band 0 at vtune 0.15 V and band 7 at 0.45 V at the fast and hot crossing at high supply: ff, 0.735 V, 110 °C, R and C 0.8) | ≤ 2.0, ≥ 4.0 | 1.849, 6.803 | | | met |
+| bandwidth_low_slow_cold, bandwidth_high_slow_cold (MHz), phase_margin_slow_cold (°) (project's own, the phase-domain model after start-up and retunes to both ends of every band on the oscillator and block tables of the slow and cold crossing at low supply: ss, 0.665 V, −40 °C, R and C 1.2) | ≥ 3.5, ≤ 6.5, ≥ 50 | 4.612, 5.665, 56.87 | | | met |
 
 The CI run of 41db6ed ended SIGNOFF FAIL: filter_trim at ss and ff and the oscillator current's bench at tt ran out of their time limits while waiting for run slots, and the ring sideband table's digest read signoff's ".ends vco" as a change of the netlist, so the spur row had no figure. The limits now cover the wait and the digest reads ".ends NAME" as ".ends"; in the CI runs of 16bf955 and 0ca0cde every one of those rows had its figure at every corner, and the model bench took the table's channel and level at each corner (spur -24.89, -41.34 and -10.72 dBc in the CI run of 0ca0cde).
 

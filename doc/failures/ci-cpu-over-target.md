@@ -34,3 +34,21 @@ In the CI run of 0ca0cde (same set-up) the wall time was 3697 s, within the 70 m
 Fix: not made in this change. The next change of the oscillator puts the ring on the static current,
 which takes the reference's settle out of every oscillator run; the benches of a corner then take the
 ring's table from one run of it instead of four.
+
+The CI run of e080b58, which added the V-to-I's input buffers and the bench model_slow_cold, took 4816 s
+of wall time, 16 s over the 80 minutes that CI may take, and 30,127 CPU s of benches and 2,243 s under
+the faults. The spec section alone took 3968 s, the model bench at ff being the last to end, and the
+faults 774 s. Its benches against the CI run of 16bf955:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| model, 16bf955 / e080b58 (CPU s) | 3078 / 2907 | 3397 / 3577 | 3106 / 3191 |
+| loop | 1533 / 1862 | 1746 / 1775 | 1974 / 1917 |
+| integer | 2000 / 2054 | 1324 / 1197 | 1601 / 1321 |
+
+model_slow_cold adds 2,045 CPU s at its one crossing, of which the oscillator table is 1,237 s, the three
+V-to-I steps 404 s and the pump tables most of the rest. The decks that now run again with the shunt at
+ff spent about 5 s each on the failed attempt. So the new bench is about 250 s of the wall time on 8
+cores. The other benches took about the CPU that they took in the CI run of 16bf955, which was also
+over its targets, and more than in the CI run of 0ca0cde; which of the two this machine gives was not
+measured. The fix above stands, and it is now needed for CI to fit at all.
