@@ -292,7 +292,8 @@ def bench_model_slow_cold(corner):
     crossing = crossing_corner(corner, oscillator.SLOW_COLD, "ss_cold_low")
     print(f"{crossing.name}: ss models, {crossing.vdd:g} V, {crossing.temp:g} C, rspread {crossing.rspread:g}, "
           f"cspread {crossing.cspread:g}, wireload {crossing.wireload:g}")
-    # No deck of the oscillator finds an operating point here without the shunt (doc/failures/vco-op-ss-cold.md)
+    # No deck of the oscillator finds an operating point here without the shunt (failure note "vco and outbuf:
+    # no operating point at ss and -40 °C")
     runner = ShuntedRunner(crossing, jobs=SLOW_COLD_JOBS)
     try:
         # OSCILLATOR TABLE ON TRANSISTORS
