@@ -574,7 +574,7 @@ The estimate rests on these figures of the kit and assumptions.
 
 ![Phase noise by source at ss](img/phase_noise_ss.png)
 
-The tuning curves at tt are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of 0ca0cde, and the lock transients (the settling runs at tt, ss and ff, img/lock_*.png) from that of the CI run of 1326eae, both on the schematic. The closed-loop phase noise by source at tt, ss and ff (img/phase_noise_*.png) is a model estimate drawn by `make noise-budget` at 8dcc53d. The model's settling after the worst 200 MHz step of each corner is in img/settle_model_*.png, and the routed logic is shown above under the control logic.
+The tuning curves at tt are drawn by `make plots` (pumice/plots.py) from the folder of the CI run of e080b58, and the lock transients (the settling runs at tt, ss and ff, img/lock_*.png) from that of the CI run of 1326eae, both on the schematic. The closed-loop phase noise by source at tt, ss and ff (img/phase_noise_*.png) is a model estimate drawn by `make noise-budget` at 8dcc53d. The model's settling after the worst 200 MHz step of each corner is in img/settle_model_*.png, and the routed logic is shown above under the control logic.
 
 ## Open items
 
