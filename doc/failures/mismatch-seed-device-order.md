@@ -14,13 +14,9 @@ The limit is 25 ps. In the trial the quiet lead-in of the run near 0.16 V (seed 
 
 Each offset is now drawn from a generator of its own, keyed by the seed, the name of the subcircuit that holds the line and the device's own name, both lower-cased (`np.random.default_rng([seed, crc32(subckt), crc32(device)])`). Lines outside any subcircuit take an empty subcircuit name. An offset no longer depends on any other cell, and a device keeps its offset when lines are added, removed or reordered elsewhere. A subcircuit instanced several times still carries one offset per netlist line, shared by its instances, so `make mismatch` flattens the divider first as before. Two FinFET lines of one name in one subcircuit are refused, since they would share a draw.
 
-Every seeded figure moves onto new draws with this change. Until they are rerun, these documented figures are from the old draws:
+Every seeded figure moved onto new draws with this change. The CI run of e080b58 reads static_phase_error 2.85, 3.99 and 2.22 ps at tt, ss and ff, and vtune's tone at the worst of eight pump seeds −96.0, −90.8 and −98.5 dBc. The datasheet's mismatch section (PFD timing and divider counts, seeds 1 to 8) was made again by `make mismatch` on the keyed draws.
 
-- static_phase_error at tt, ss and ff (README, datasheet rows and margins, wire-load table)
-- the datasheet's mismatch section from `make mismatch` (PFD timing and divider counts, seeds 1 to 8)
-- the model bench's pump seeds: model.cp_mismatch_worst_pct and vtune's tone at the worst of eight seeds (−95.9, −91.3 and −101.7 dBc in the spur row's reason)
-
-The spur figure itself is set by the ring's own sideband, 50 dB or more above vtune's tone, and the power row's run carries no offsets, so neither should move.
+The spur figure itself is set by the ring's own sideband, 50 dB or more above vtune's tone, and the power row's run carries no offsets, so neither moved with the draws.
 
 ## Integer bench with keyed draws
 
