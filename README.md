@@ -16,7 +16,7 @@ pumice-tile is a fractional-N charge-pump PLL that clocks one tile of a many-cor
 
 ## Results
 
-Figures of the CI run of e080b58 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-26, SIGNOFF OPEN); schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run took 4816 s of wall time, 16 s over the 80 minutes that CI may take and well over the 70 minutes it is held to on this machine, and its benches took 30,127 CPU s and 2,243 s more under the planted faults, against the 24,000 s target (failure note "CI over its CPU and wall time targets"). The new bench model_slow_cold took 2,045 CPU s of it, and the other benches took about the CPU that they took in the CI run of 16bf955, more than in the CI run of 0ca0cde.
+Figures of the CI run of e080b58 (`bash .ci/run` on a fresh clone with the shared folder beside it, 8 cores, empty HOME, 2026-12-26, SIGNOFF OPEN); schematic for the transistor benches, the phase-domain model on schematic block runs of the same corner for the model rows, and the routed layout for the logic's flow rows. No analog block is extracted. Jitter is a model estimate from simulated sensitivities and device noise. That run took 4816 s of wall time, 16 s over the 80 minutes that CI may take and well over the 70 minutes it is held to on this machine, and its benches took 30,127 CPU s and 2,243 s more under the planted faults, against the 24,000 s target (failure note "CI over its CPU and wall time targets"). The new bench model_slow_cold took 2,045 CPU s of it, and the other benches took about the CPU that they took in the CI run of 16bf955, more than in the CI run of 0ca0cde. The CI run of 60bb822, whose commits after e080b58 change only documents, gave every figure the same in 4366 s of wall time, within the 80 minutes but over the 70, with 27,643 CPU s of benches and 2,158 s under the faults.
 
 Against the CI run of 0ca0cde, the V-to-I's PMOS input followers gave way to buffers that hold its resistors' top nodes 0.1 V above vtune and vc_mid, so the ring's gain holds up to vtune 0.45 V at ss, 0.665 V and −40 °C, where a retune to the top of a band had left 0.800 MHz and 33.1° (rows bandwidth_low_slow_cold, bandwidth_high_slow_cold and phase_margin_slow_cold, now 4.612 MHz, 5.665 MHz and 56.87°). Mismatch offsets are now keyed by seed, subcircuit and device, so static_phase_error reads on other draws. The least bandwidth at ss fell from 4.050 to 3.612 MHz and settling at tt rose from 0.980 to 0.996 µs, from the buffers' slower pole (70.8 MHz at ss) and the ring's larger gain spread (signoff/pending, vco_gain and loop_settling_margin). Every row met there is still met.
 

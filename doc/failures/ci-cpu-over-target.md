@@ -51,4 +51,6 @@ V-to-I steps 404 s and the pump tables most of the rest. The decks that now run 
 ff spent about 5 s each on the failed attempt. So the new bench is about 250 s of the wall time on 8
 cores. The other benches took about the CPU that they took in the CI run of 16bf955, which was also
 over its targets, and more than in the CI run of 0ca0cde; which of the two this machine gives was not
-measured. The fix above stands, and it is now needed for CI to fit at all.
+measured. The CI run of 60bb822, the same benches with documents changed, gave every figure the same in 4366 s of wall time (spec 3574 s, faults 733 s) with 27,643 CPU s of benches and 2,158 s under the faults, so one
+machine gives 73 to 80 minutes for the same work. The fix above stands, and it is now needed for CI to keep
+within its 70 minutes.
